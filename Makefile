@@ -1,0 +1,27 @@
+# ginstrobe: build, loop run and tests
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+include rtl/Makefile.inc
+include model/Makefile.inc
+
+.PHONY: setup build test loop signoff ci
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy
+
+build: cosim
+
+test:
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests
+
+# Transistor loop at typical, with the lock-transient plot
+loop: setup build
+	PYTHONPATH=. SIGNOFF_DIR=$(CURDIR)/build/loop $(PYTHON) benches/loop.py --plot doc/plots/lock_transient.png
+
+signoff: build
+	signoff run signoff/ginstrobe.toml
+
+ci:
+	bash .ci/run

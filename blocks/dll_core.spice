@@ -1,0 +1,59 @@
+* ginstrobe analog core
+.subckt dll_core ck_p ck_n rx_en bias_en line_en pd_en meas b0 b1
++ se0 se1 se2 se3 se4 se5 se6 se7 se8
++ so0 so1 so2 so3 so4 so5 so6 so7
++ w0 w1 w2 w3 w4 w5 w6 w7
++ ck_logic ck_out dec q0 q1 q2 q3 q4 q5 q6 q7 dll_clk padp padn vdd vss
+
+* receivers and clock buffer
+Xrx ck_p ck_n rx_en ckr vdd vss ck_rx
+Xrx_copy padp padn rx_en fbr vdd vss ck_rx
+Xbuf ckr ck_logic vdd vss ck_buf
+* equal loads on both receivers
+Xbuf_dummy fbr vdd vss ck_buf_dummy
+Xmux_dummy vss fbr vss mux_dummy_y vdd vss clk_mux
+
+* line source, bias and coarse line
+Xline_src ckr fbr meas t0 vdd vss clk_mux
+Xbias bias_en nbias pbias vdd vss bias_gen
+Xline t0 line_en b0 b1 nbias pbias t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss coarse_line
+
+* interpolator and output selects
+Xfine t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ se0 se1 se2 se3 se4 se5 se6 se7 se8
++ so0 so1 so2 so3 so4 so5 so6 so7
++ w0 w1 w2 w3 w4 w5 w6 w7
++ b0 b1 ck_out vdd vss fine_interp
+Xout_mux ck_out vss vss dll_clk vdd vss clk_mux
+Xrep_src ck_out ckr meas rep_in vdd vss clk_mux
+* input of the real clock tree, estimated
+XCtree dll_clk vss cparasitic c=20f
+* code retiming register clock, one flip-flop and wire
+XCretime ck_out vss cparasitic c=4f
+
+* replica of tree and output driver
+Xreplica rep_in padp padn vdd vss replica
+
+* detector
+Xpd ckr fbr pd_en dec vdd vss bbpd
+
+* samplers on even taps, dummies on odd taps
+Xsa0 t2 ck_logic q0 vdd vss sa_flop
+Xsa1 t4 ck_logic q1 vdd vss sa_flop
+Xsa2 t6 ck_logic q2 vdd vss sa_flop
+Xsa3 t8 ck_logic q3 vdd vss sa_flop
+Xsa4 t10 ck_logic q4 vdd vss sa_flop
+Xsa5 t12 ck_logic q5 vdd vss sa_flop
+Xsa6 t14 ck_logic q6 vdd vss sa_flop
+Xsa7 t16 ck_logic q7 vdd vss sa_flop
+Xsa_dummy0 t1 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy1 t3 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy2 t5 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy3 t7 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy4 t9 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy5 t11 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy6 t13 ck_logic vdd vss sa_flop_dummy
+Xsa_dummy7 t15 ck_logic vdd vss sa_flop_dummy
+* logic clock input and wire
+XClogic ck_logic vss cparasitic c=6f
+.ends dll_core

@@ -1,0 +1,67 @@
+* replica: clock-tree and output-driver replica with pad termination
+.subckt replica in padp padn vdd vss
+* clock-tree replica
+* 1u/2u per level, with the tree wire scaled by half
+XMT1N t1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT1P t1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT2N t2 t1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT2P t2 t1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT3N t3 t2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT3P t3 t2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT4N tree t3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMT4P tree t3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* phase splitter
+* an always-on transmission gate in the true branch stands in for the first inverter of the complement branch
+XMSN1 sn1 tree vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP1 sn1 tree vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSN2 sn2 sn1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP2 sn2 sn1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGN sp1 vdd tree vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMGP sp1 vss tree vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSN3 sp2 sp1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP3 sp2 sp1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* cross-coupled pair aligns the two phases
+* half the splitter inverters, so it aligns without fighting
+XMXN1 sp2 sn2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXP1 sp2 sn2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXN2 sn2 sp2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXP2 sn2 sp2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* pre-drivers
+* taper 1-2-3 toward the driver
+XMPN1 sp3 sp2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPP1 sp3 sp2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPN2 prep sp3 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPP2 prep sp3 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNN1 sn3 sn2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNP1 sn3 sn2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNN2 pren sn3 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNP2 pren sn3 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* pad drivers
+* well below the series resistor in on-resistance, PMOS 2.4x to match the edges
+XMDPN dp prep vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDPP dp prep vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMDNN dn pren vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDNP dn pren vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+
+* series and termination resistors
+* 2 kohm series and 3 kohm across: 0.5 V differential swing at 50 ps edges into the receiver copy
+XRSP dp padp vss rppd w=1u l=7.5u
+XRSN dn padn vss rppd w=1u l=7.5u
+XRD padp padn vss rppd w=1u l=11.5u
+
+* scaled pad loads
+XCPP padp vss cap_cmim w=2u l=2u
+XCPN padn vss cap_cmim w=2u l=2u
+
+* wire loads
+XCW1 t1 vss cparasitic c=15f
+XCW2 t2 vss cparasitic c=15f
+XCW3 t3 vss cparasitic c=15f
+XCW4 tree vss cparasitic c=15f
+XCW5 padp vss cparasitic c=3f
+XCW6 padn vss cparasitic c=3f
+.ends replica

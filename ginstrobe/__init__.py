@@ -1,0 +1,1 @@
+"""ginstrobe bench and model support."""

@@ -1,0 +1,282 @@
+// ginstrobe control logic.
+// CK is divided by four for the logic, and the detector decisions and sampler
+// readings are gathered on CK into one word per logic cycle. The codes leave
+// through a register clocked by the falling edge of the interpolator output.
+// Standby gates the logic clock and the analog enables, and the wake count runs
+// on the ungated CK.
+module dll_ctrl #(
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
+) (
+    input  logic       ck,
+    input  logic       ck_out,
+    input  logic       rst_n,
+    input  logic       standby,
+    input  logic       dec,
+    input  logic [7:0] q,
+    output logic [1:0] band,
+    output logic [8:0] se,
+    output logic [7:0] so,
+    output logic [7:0] w,
+    output logic       meas,
+    output logic       line_en,
+    output logic       rx_en,
+    output logic       bias_en,
+    output logic       sa_en,
+    output logic       pd_en,
+    output logic       lock,
+    output logic       cal_fail,
+    output logic       clk_div4,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata
+);
+    logic reset_n;
+    reset_synchroniser reset_sync (
+        .clock      (ck),
+        .reset_in_n (rst_n),
+        .reset_n    (reset_n)
+    );
+
+    // CK domain
+    logic hold;
+    logic phase_zero;
+    logic capture;
+    logic enable;
+    logic sleep;
+    clock_divider divider (
+        .ck         (ck),
+        .reset_n    (reset_n),
+        .hold       (hold),
+        .clk_div4   (clk_div4),
+        .phase_zero (phase_zero),
+        .capture    (capture)
+    );
+
+    standby_control power (
+        .ck         (ck),
+        .reset_n    (reset_n),
+        .standby    (standby),
+        .sleep      (sleep),
+        .phase_zero (phase_zero),
+        .hold       (hold),
+        .enable     (enable)
+    );
+
+    logic [3:0] word;
+    logic [7:0] samples;
+    decision_deserialiser deserialiser (
+        .ck      (ck),
+        .reset_n (reset_n),
+        .capture (capture),
+        .dec     (dec),
+        .q       (q),
+        .word    (word),
+        .samples (samples)
+    );
+
+    // Registers
+    logic              restart;
+    logic              resume;
+    logic              override_enable;
+    logic [1:0]        override_band;
+    logic [3:0]        resume_coarse;
+    logic [3:0]        resume_fine;
+    logic [1:0]        resume_band;
+    logic signed [7:0] offset_band0;
+    logic signed [7:0] offset_band1;
+    logic signed [7:0] offset_band2;
+    logic signed [7:0] offset_band3;
+    logic [3:0]        state;
+    logic              codes_valid;
+    logic [3:0]        coarse_code;
+    logic [3:0]        fine_code;
+    logic [1:0]        band_code;
+
+    register_block #(
+        .OFFSET_BAND0 (OFFSET_BAND0),
+        .OFFSET_BAND1 (OFFSET_BAND1),
+        .OFFSET_BAND2 (OFFSET_BAND2),
+        .OFFSET_BAND3 (OFFSET_BAND3)
+    ) registers (
+        .clock           (clk_div4),
+        .reset_n         (reset_n),
+        .address         (reg_addr),
+        .write_data      (reg_wdata),
+        .write_enable    (reg_we),
+        .read_data       (reg_rdata),
+        .state           (state),
+        .lock            (lock),
+        .cal_fail        (cal_fail),
+        .codes_valid     (codes_valid),
+        .coarse          (coarse_code),
+        .fine            (fine_code),
+        .band            (band_code),
+        .restart         (restart),
+        .resume          (resume),
+        .override_enable (override_enable),
+        .override_band   (override_band),
+        .resume_coarse   (resume_coarse),
+        .resume_fine     (resume_fine),
+        .resume_band     (resume_band),
+        .offset_band0    (offset_band0),
+        .offset_band1    (offset_band1),
+        .offset_band2    (offset_band2),
+        .offset_band3    (offset_band3)
+    );
+
+    // Band search
+    logic       search_start;
+    logic       search_active;
+    logic       search_found;
+    logic       search_failed;
+    logic [3:0] search_code;
+    logic       band_load;
+    band_search search (
+        .clock           (clk_div4),
+        .reset_n         (reset_n),
+        .start           (search_start),
+        .active          (search_active),
+        .samples         (samples),
+        .override_enable (override_enable),
+        .override_band   (override_band),
+        .offset_band0    (offset_band0),
+        .offset_band1    (offset_band1),
+        .offset_band2    (offset_band2),
+        .offset_band3    (offset_band3),
+        .load            (band_load),
+        .load_band       (resume_band),
+        .band            (band_code),
+        .found           (search_found),
+        .failed          (search_failed),
+        .code            (search_code)
+    );
+
+    // Tracking
+    logic       filter_enable;
+    logic       filter_clear;
+    logic       detector_clear;
+    logic       coarse;
+    logic       single;
+    logic       update;
+    logic       move;
+    logic       direction;
+    logic [3:0] steps;
+    logic       reversal;
+    decision_filter filter (
+        .clock     (clk_div4),
+        .reset_n   (reset_n),
+        .word      (word),
+        .enable    (filter_enable),
+        .coarse    (coarse),
+        .single    (single),
+        .clear     (filter_clear),
+        .update    (update),
+        .move      (move),
+        .direction (direction),
+        .steps     (steps),
+        .reversal  (reversal)
+    );
+
+    logic locked;
+    logic lost;
+    lock_detector detector (
+        .clock    (clk_div4),
+        .reset_n  (reset_n),
+        .clear    (detector_clear),
+        .update   (update),
+        .move     (move),
+        .reversal (reversal),
+        .locked   (locked),
+        .lost     (lost)
+    );
+
+    logic       code_load;
+    logic [7:0] load_position;
+    logic [7:0] position;
+    logic [8:0] even_select;
+    logic [7:0] odd_select;
+    logic [7:0] weight;
+    logic       changed;
+    logic       busy;
+    logic       end_stop;
+    phase_code code (
+        .clock         (clk_div4),
+        .reset_n       (reset_n),
+        .load          (code_load),
+        .load_position (load_position),
+        .request       (move),
+        .direction     (direction),
+        .steps         (steps),
+        .position      (position),
+        .even_select   (even_select),
+        .odd_select    (odd_select),
+        .weight        (weight),
+        .changed       (changed),
+        .busy          (busy),
+        .end_stop      (end_stop)
+    );
+
+    // P = 128 reads back as (15, 8)
+    assign coarse_code = position[7] ? 4'd15 : position[6:3];
+    assign fine_code   = position[7] ? 4'd8 : {1'b0, position[2:0]};
+
+    sequencer control (
+        .clock          (clk_div4),
+        .reset_n        (reset_n),
+        .standby        (standby),
+        .restart        (restart),
+        .resume         (resume),
+        .resume_coarse  (resume_coarse),
+        .resume_fine    (resume_fine),
+        .search_found   (search_found),
+        .search_failed  (search_failed),
+        .search_code    (search_code),
+        .reversal       (reversal),
+        .locked         (locked),
+        .lost           (lost),
+        .changed        (changed),
+        .busy           (busy),
+        .end_stop       (end_stop),
+        .state          (state),
+        .lock           (lock),
+        .cal_fail       (cal_fail),
+        .codes_valid    (codes_valid),
+        .meas           (meas),
+        .sleep          (sleep),
+        .search_start   (search_start),
+        .search_active  (search_active),
+        .code_load      (code_load),
+        .load_position  (load_position),
+        .band_load      (band_load),
+        .filter_enable  (filter_enable),
+        .filter_clear   (filter_clear),
+        .detector_clear (detector_clear),
+        .coarse         (coarse),
+        .single         (single)
+    );
+
+    // Codes to the line and interpolator
+    code_retimer retimer (
+        .ck_out    (ck_out),
+        .reset_n   (reset_n),
+        .band_in   (band_code),
+        .even_in   (even_select),
+        .odd_in    (odd_select),
+        .weight_in (weight),
+        .band      (band),
+        .se        (se),
+        .so        (so),
+        .w         (w)
+    );
+
+    // Enables return as soon as the standby pin falls
+    assign rx_en   = enable;
+    assign bias_en = enable;
+    assign line_en = enable;
+    assign pd_en   = enable;
+    assign sa_en   = enable && meas;
+endmodule

@@ -1,0 +1,83 @@
+// Control, status, code and measure-offset registers on the logic clock
+module register_block #(
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
+    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
+) (
+    input  logic              clock,
+    input  logic              reset_n,
+    input  logic [2:0]        address,
+    input  logic [7:0]        write_data,
+    input  logic              write_enable,
+    output logic [7:0]        read_data,
+    input  logic [3:0]        state,
+    input  logic              lock,
+    input  logic              cal_fail,
+    input  logic              codes_valid,
+    input  logic [3:0]        coarse,
+    input  logic [3:0]        fine,
+    input  logic [1:0]        band,
+    output logic              restart,
+    output logic              resume,
+    output logic              override_enable,
+    output logic [1:0]        override_band,
+    output logic [3:0]        resume_coarse,
+    output logic [3:0]        resume_fine,
+    output logic [1:0]        resume_band,
+    output logic signed [7:0] offset_band0,
+    output logic signed [7:0] offset_band1,
+    output logic signed [7:0] offset_band2,
+    output logic signed [7:0] offset_band3
+);
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n) begin
+            restart         <= 1'b0;
+            resume          <= 1'b0;
+            override_enable <= 1'b0;
+            override_band   <= 2'd0;
+            resume_coarse   <= 4'd0;
+            resume_fine     <= 4'd0;
+            resume_band     <= 2'd0;
+            offset_band0    <= OFFSET_BAND0;
+            offset_band1    <= OFFSET_BAND1;
+            offset_band2    <= OFFSET_BAND2;
+            offset_band3    <= OFFSET_BAND3;
+        end else begin
+            restart <= write_enable && (address == 3'd0) && write_data[0];
+            resume  <= write_enable && (address == 3'd0) && write_data[1];
+            if (write_enable) begin
+                case (address)
+                    3'd0: begin
+                        override_enable <= write_data[2];
+                        override_band   <= write_data[4:3];
+                    end
+                    3'd2: resume_coarse <= write_data[3:0];
+                    3'd3: begin
+                        resume_band <= write_data[5:4];
+                        resume_fine <= write_data[3:0];
+                    end
+                    3'd4: offset_band0 <= write_data;
+                    3'd5: offset_band1 <= write_data;
+                    3'd6: offset_band2 <= write_data;
+                    3'd7: offset_band3 <= write_data;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // Code registers read back the live codes
+    always_comb begin
+        case (address)
+            3'd0:    read_data = {3'd0, override_band, override_enable, 2'd0};
+            3'd1:    read_data = {1'b0, codes_valid, cal_fail, lock, state};
+            3'd2:    read_data = {4'd0, coarse};
+            3'd3:    read_data = {2'd0, band, fine};
+            3'd4:    read_data = offset_band0;
+            3'd5:    read_data = offset_band1;
+            3'd6:    read_data = offset_band2;
+            default: read_data = offset_band3;
+        endcase
+    end
+endmodule
