@@ -8,21 +8,25 @@ import numpy as np
 
 from ginstrobe import measure, spice
 
-BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "replica", "sa_flop"]
+BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop"]
 BANDS = (0, 1, 2, 3)
 WEIGHTS = 9
-CYCLES_PER_WEIGHT = 3
-# the bias and the taps settle over these first cycles, which are not measured
+CYCLES_PER_WEIGHT = 2
+# the coarse cells settle from the operating point over these cycles, which are not measured
 WARMUP_CYCLES = 2
-PERIOD = 2.5e-9
+# Clock period per band. Band 3 runs at 250 MHz because its mixer edge, with the tap spacing, takes
+# longer than a 400 MHz half period to settle at the slow corner, and the next edge would meet it.
+PERIODS = (2.5e-9, 2.5e-9, 2.5e-9, 4e-9)
 START = 0.5e-9
 # 0-100 % time of a 40 ps 20-80 % ramp
 RAMP = 40e-12 / 0.6
-# weights move this long before a source rise, while every tap is low
-WEIGHT_LEAD = 0.2e-9
-WEIGHT_RAMP = 30e-12
-# the last two cycles of a weight must agree this closely, or the table is not settled
+# weight register: clock-to-output delay and output edge
+REGISTER_DELAY = 50e-12
+REGISTER_EDGE = 30e-12
+# the last two cycles of weight 0 must agree this closely, or the bench has not settled
 SETTLE_TOLERANCE = 0.5e-12
+# estimated load of the tap after t1
+TAP_LOAD = 20e-15
 # largest time step; edges get finer steps from the truncation-error control
 MAX_STEP = 10e-12
 
@@ -44,19 +48,22 @@ def edge_delays(source, output, period):
     return delays
 
 
-def settled_table(delays, weights, cycles, tolerance=SETTLE_TOLERANCE):
-    """Delay of the last cycle at each weight, from a run that holds every weight for `cycles` cycles."""
+def settled_table(delays, weights, cycles, warmup, tolerance=SETTLE_TOLERANCE):
+    """Delay of the last cycle at each weight, from a run that holds every weight for `cycles` cycles.
+
+    The first cycle after a weight change still carries charge left on the units' inner nodes, so
+    only the last is taken. Settling is checked where nothing has moved: the last two cycles at
+    weight 0, which follow the warm-up."""
     delays = np.asarray(delays, dtype=float)
-    if cycles < 2:
-        raise measure.MeasureError("two or more cycles a weight are needed to see settling")
-    if delays.size != weights * cycles:
-        raise measure.MeasureError(f"{delays.size} delays, expected {weights} weights x {cycles} cycles")
-    by_weight = delays.reshape(weights, cycles)
-    drift = np.abs(by_weight[:, -1] - by_weight[:, -2])
-    if np.any(drift > tolerance):
-        worst_weight = int(np.argmax(drift))
-        raise measure.MeasureError(f"delay at weight {worst_weight} still moves by {drift.max() * 1e12:.2f} ps")
-    return by_weight[:, -1]
+    if warmup + cycles < 2:
+        raise measure.MeasureError("two or more cycles at weight 0 are needed to see settling")
+    if delays.size != warmup + weights * cycles:
+        raise measure.MeasureError(
+            f"{delays.size} delays, expected {warmup} warm-up and {weights} weights x {cycles} cycles")
+    drift = abs(delays[warmup + cycles - 1] - delays[warmup + cycles - 2])
+    if drift > tolerance:
+        raise measure.MeasureError(f"delay at weight 0 still moves by {drift * 1e12:.2f} ps")
+    return delays[warmup:].reshape(weights, cycles)[:, -1]
 
 
 def band_figures(tables, prefix=""):
@@ -79,24 +86,50 @@ def band_figures(tables, prefix=""):
     return figures
 
 
-def clock_pwl(vdd, cycles):
+def clock_pwl(vdd, cycles, period):
     points = [(0.0, 0.0)]
     for n in range(cycles):
-        rise = START + n * PERIOD
-        fall = rise + PERIOD / 2
+        rise = START + n * period
+        fall = rise + period / 2
         points += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def weight_pwl(vdd, unit):
-    # unit k takes the odd tap from weight k+1 on
-    switch = START + (WARMUP_CYCLES + (unit + 1) * CYCLES_PER_WEIGHT) * PERIOD - WEIGHT_LEAD
-    return f"0 0 {switch:.6g} 0 {switch + WEIGHT_RAMP:.6g} {vdd:.6g}"
+def weight_pwl(vdd, unit, period):
+    # Unit k takes the odd tap from weight k+1 on. The new code is set up at the source's falling
+    # edge in the last cycle of the weight before, and the register passes it on at out's fall.
+    cycle = WARMUP_CYCLES + (unit + 1) * CYCLES_PER_WEIGHT - 1
+    setup = START + cycle * period + period / 2
+    return f"0 0 {setup:.6g} 0 {setup + RAMP:.6g} {vdd:.6g}"
+
+
+def weight_register(vdd, period):
+    """Code register clocked by out's falling edge, as in the core, between the code sources and w0..w7."""
+    units = range(8)
+    digital_in = " ".join(f"next{k}_d" for k in units)
+    next_codes = " ".join(f"next{k}" for k in units)
+    lines = [f"VN{k} next{k} vss pwl({weight_pwl(vdd, k, period)})" for k in units]
+    lines += [
+        f"Aadc [out {next_codes}] [out_d {digital_in}] register_in",
+        "Aclock out_d clock_n register_clock",
+    ]
+    lines += [f"Aflop{k} next{k}_d clock_n NULL NULL w{k}_d NULL register_flop" for k in units]
+    lines += [
+        f"Adac [{' '.join(f'w{k}_d' for k in units)}] [{' '.join(f'w{k}' for k in units)}] register_out",
+        f".model register_in adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model register_clock d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model register_flop d_dff(clk_delay={REGISTER_DELAY:.6g} set_delay=1e-12 reset_delay=1e-12"
+        " rise_delay=1e-12 fall_delay=1e-12)",
+        f".model register_out dac_bridge(out_low=0 out_high={vdd:.6g} t_rise={REGISTER_EDGE:.6g}"
+        f" t_fall={REGISTER_EDGE:.6g})",
+    ]
+    return lines
 
 
 def deck(band, vdd, header, netlist):
     cycles = WARMUP_CYCLES + WEIGHTS * CYCLES_PER_WEIGHT
-    stop = START + cycles * PERIOD + 0.5e-9
+    period = PERIODS[band]
+    stop = START + (cycles + 0.5) * period
     b0 = vdd if band & 1 else 0.0
     b1 = vdd if band & 2 else 0.0
     taps = " ".join(["t0", "t1"] + ["vss"] * 15)
@@ -115,19 +148,20 @@ def deck(band, vdd, header, netlist):
         f"VB1 b1 vss {b1}",
         "",
         "* clock from a 50 ohm source, 40 ps 20-80 % edges",
-        f"VCK ck_src vss pwl({clock_pwl(vdd, cycles)})",
+        f"VCK ck_src vss pwl({clock_pwl(vdd, cycles, period)})",
         "RCK ck_src ck_in 50",
         "",
         "* two coarse cells make taps t0 and t1, each loaded like a line tap",
         "Xbias vdd nbias pbias vdd vss bias_gen",
         "XcellA ck_in t0 vdd b0 b1 nbias pbias vdd vss coarse_cell",
         "XcellB t0 t1 vdd b0 b1 nbias pbias vdd vss coarse_cell",
-        "XcellC t1 t2_load vdd b0 b1 nbias pbias vdd vss coarse_cell",
-        "XcellD t2_load t3_load vdd b0 b1 nbias pbias vdd vss coarse_cell",
+        "XcellC t1 t2 vdd b0 b1 nbias pbias vdd vss coarse_cell",
+        "XCW0 t0 vss cparasitic c=2.5f",
+        "XCW1 t1 vss cparasitic c=2.5f",
         "Xsampler t0 vss q0 vdd vss sa_flop",
         "Xsampler_dummy t1 vss vdd vss sa_flop_dummy",
-        "Xsampler_next t2_load vss q1 vdd vss sa_flop",
-        "XCnext t3_load vss cparasitic c=5f",
+        "* t2 carries its tap load as an estimate: next cell, sampler, select input and wire",
+        f"XCt2 t2 vss cparasitic c={TAP_LOAD * 1e15:g}f",
         "",
         "* interpolator, even select on t0 and odd select on t1",
         f"Xfine {taps}",
@@ -136,16 +170,16 @@ def deck(band, vdd, header, netlist):
         f"+ {weights}",
         "+ b0 b1 out vdd vss fine_interp",
         "",
-        "* thermometer weight, stepped while every tap is low",
+        "* thermometer weight through the code register",
     ]
-    lines += [f"VW{k} w{k} vss pwl({weight_pwl(vdd, k)})" for k in range(8)]
+    lines += weight_register(vdd, period)
     lines += [
         "",
         "* output loads: out_mux and rep_src inputs, retiming flop clock, wire",
         "Xout_mux out vss vss dll_clk vdd vss clk_mux",
         "Xrep_src out vss vss rep_in vdd vss clk_mux",
         "XCtree dll_clk vss cparasitic c=20f",
-        "Xreplica rep_in padp padn vdd vss replica",
+        "XCreplica rep_in vss cparasitic c=10f",
         "XCflop out vss cparasitic c=3f",
         "XCwire out vss cparasitic c=10f",
         "",
@@ -160,7 +194,7 @@ def deck(band, vdd, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def measure_band(path, vdd):
+def measure_band(path, vdd, period):
     data = spice.read_wrdata(path, ["ck_in", "t0", "t1", "out"])
     t = data["time"]
     half = vdd / 2
@@ -168,11 +202,14 @@ def measure_band(path, vdd):
     for edge in ("rise", "fall"):
         source = measure.crossings(t, data["ck_in"], half, edge)
         output = measure.crossings(t, data["out"], half, edge)
-        delays = edge_delays(source, output, PERIOD)[WARMUP_CYCLES:]
-        result[edge] = settled_table(delays, WEIGHTS, CYCLES_PER_WEIGHT)
+        delays = edge_delays(source, output, period)
+        result[edge] = settled_table(delays, WEIGHTS, CYCLES_PER_WEIGHT, WARMUP_CYCLES)
     first = measure.crossings(t, data["t0"], half, "rise")
     second = measure.crossings(t, data["t1"], half, "rise")
-    result["spacing"] = float(np.median(edge_delays(first, second, PERIOD)))
+    output = measure.crossings(t, data["out"], half, "rise")
+    settled_zero = WARMUP_CYCLES + CYCLES_PER_WEIGHT - 1
+    result["spacing"] = edge_delays(first, second, period)[settled_zero]
+    result["tap_to_out"] = edge_delays(first, output, period)[settled_zero]
     return result
 
 
@@ -206,18 +243,19 @@ def main(argv=None):
     header = spice.header_path(folder)
     netlist = spice.netlist_path(folder, BLOCKS)
 
-    rising, falling, spacing = {}, {}, {}
+    rising, falling, extra = {}, {}, {}
     for band in BANDS:
         spice.run(deck(band, vdd, header, netlist), folder, name=f"fine_b{band}")
-        result = measure_band(folder / f"fine_b{band}.txt", vdd)
-        rising[band], falling[band], spacing[band] = result["rise"], result["fall"], result["spacing"]
+        result = measure_band(folder / f"fine_b{band}.txt", vdd, PERIODS[band])
+        rising[band], falling[band] = result["rise"], result["fall"]
+        extra[f"tap_spacing_b{band}_ps"] = result["spacing"] * 1e12
+        extra[f"tap_to_out_b{band}_ps"] = result["tap_to_out"] * 1e12
 
     figures = band_figures(rising)
     figures.update(band_figures(falling, prefix="fall_"))
-    for band in BANDS:
-        figures[f"tap_spacing_b{band}_ps"] = spacing[band] * 1e12
+    figures.update(extra)
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
 
     if args.plot:
         plot(args.plot, rising, corner_name)

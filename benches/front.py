@@ -8,21 +8,15 @@ import numpy as np
 from ginstrobe import measure, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+BLOCKS = ["ck_rx", "ck_buf", "clk_mux", "replica", "bbpd", "sa_flop"]
 FREQUENCY = 600e6
 CYCLES = 6
 SETTLE_CYCLES = 2
 EDGE_20_80 = 40e-12
 CK_LOW, CK_HIGH = 0.35, 0.85
 
-# Next stages that belong to other blocks, with the estimate used while their file is missing
-OPTIONAL_LOADS = {
-    "bbpd": 3e-15,
-    "sa_flop": 16e-15,
-}
-
-
-class BenchError(RuntimeError):
-    pass
+FRONT_COLUMNS = ["ck_p", "ck_n", "ckr", "ck_logic", "t0", "rep_in", "padp", "padn", "fbr", "irx", "irep"]
+STANDBY_COLUMNS = ["ckr", "irx"]
 
 
 def edge_delays(inputs, outputs, period):
@@ -42,9 +36,11 @@ def edge_delays(inputs, outputs, period):
 
 
 def transition_times(t, v, edge="rise", low=0.2, high=0.8):
-    """20-80 % times of every complete edge, levels taken from the waveform's own swing."""
+    """20-80 % times of every complete edge, with the levels taken from the waveform's own swing."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if v.size < 2:
+        raise measure.MeasureError("waveform has fewer than two samples")
     bottom, top = float(np.min(v)), float(np.max(v))
     if not top > bottom:
         raise measure.MeasureError("waveform does not swing")
@@ -76,28 +72,22 @@ def mean_figure(values):
 
 
 def ck_sources(period):
+    # linear ramps, so 0-100 % is the 20-80 % time over 0.6
     ramp = EDGE_20_80 / 0.6
     high = period / 2 - ramp
     return (f"Vckp ck_p_src 0 PULSE({CK_LOW} {CK_HIGH} {period / 4} {ramp} {ramp} {high} {period})\n"
             f"Vckn ck_n_src 0 PULSE({CK_HIGH} {CK_LOW} {period / 4} {ramp} {ramp} {high} {period})\n"
             "Rckp ck_p_src ck_p 50\n"
-            "Rckn ck_n_src ck_n 50\n")
-
-
-def optional_load(block, instance, estimate_net):
-    """The block's instance if its file exists, else an estimated capacitance on its input net."""
-    if (ROOT / "blocks" / f"{block}.spice").is_file():
-        return instance + "\n", None
-    name = "XCest_" + estimate_net
-    return f"{name} {estimate_net} 0 cparasitic c={OPTIONAL_LOADS[block]}\n", block
+            "Rckn ck_n_src ck_n 50")
 
 
 def front_deck(header, netlist, meas, period):
-    """The receiver, its copy, the clock buffer, both source muxes and the replica, connected as in the loop.
+    """Both receivers, the clock buffer, the source muxes and the replica, connected and loaded as in dll_core.
 
     With meas=0 ckr passes line_src (a) to t0, and t0 stands in for ck_out at rep_src (a).
     With meas=1 ckr passes rep_src (b) into the replica, and fbr passes line_src (b) to t0."""
-    loads = []
+    samplers = [f"Xsa{k} 0 ck_logic q{k} vdd 0 sa_flop\nXsa_dummy{k} 0 ck_logic vdd 0 sa_flop_dummy"
+                for k in range(8)]
     lines = [f"* front end, meas={meas}",
              f".include {header}",
              f".include {netlist}",
@@ -108,47 +98,38 @@ def front_deck(header, netlist, meas, period):
              "Ven en 0 PWL(0 0 50p 0 100p {vdd})",
              f"Vmeas meas 0 {'{vdd}' if meas else 0}",
              ck_sources(period),
+             "",
+             "* receivers and their loads",
              "Xrx ck_p ck_n en ckr vdd_rx 0 ck_rx",
              "Xrx_copy padp padn en fbr vdd 0 ck_rx",
              "Xbuf ckr ck_logic vdd 0 ck_buf",
              "Xbuf_dummy fbr vdd 0 ck_buf_dummy",
              "Xmux_dummy 0 fbr 0 mux_dummy_y vdd 0 clk_mux",
+             "Xpd ckr fbr en dec vdd 0 bbpd",
+             "XClogic ck_logic 0 cparasitic c=6f",
+             *samplers,
+             "",
+             "* source muxes and replica",
              "Xline_src ckr fbr meas t0 vdd 0 clk_mux",
              "Xrep_src t0 ckr meas rep_in vdd 0 clk_mux",
              "Xout_mux t0 0 0 dll_clk vdd 0 clk_mux",
              "XCtree dll_clk 0 cparasitic c=20f",
+             # coarse cell 1 and interpolator tap 0, estimated
+             "XCt0 t0 0 cparasitic c=8f",
              "Xreplica rep_in padp padn vdd_rep 0 replica",
-             "XClogic ck_logic 0 cparasitic c=6f",
-             # t0 also drives coarse cell 1 and the interpolator's tap 0
-             "XCt0 t0 0 cparasitic c=8f"]
-    for ref, fb in (("ckr", "fbr"),):
-        text, missing = optional_load("bbpd", f"Xpd {ref} {fb} en dec vdd 0 bbpd", ref)
-        lines.append(text.rstrip())
-        if missing:
-            lines.append(f"XCest_{fb} {fb} 0 cparasitic c={OPTIONAL_LOADS['bbpd']}")
-            loads.append(missing)
-    sampler_lines = "\n".join(f"Xsa{k} 0 ck_logic q{k} vdd 0 sa_flop" for k in range(8))
-    text, missing = optional_load("sa_flop", sampler_lines, "ck_logic")
-    lines.append(text.rstrip())
-    if missing:
-        loads.append(missing)
-    stop = CYCLES * period
-    lines += [f".tran 1p {stop}",
-              ".control",
-              "run",
-              "set wr_singlescale",
-              "wrdata front.dat v(ck_p) v(ck_n) v(ckr) v(ck_logic) v(t0) v(rep_in) v(padp) v(padn) v(fbr)"
-              " i(Vrx) i(Vrep)",
-              ".endc",
-              ".end"]
-    return "\n".join(lines) + "\n", loads
-
-
-STANDBY_COLUMNS = ["ckr", "irx"]
+             "",
+             f".tran 1p {CYCLES * period}",
+             ".control",
+             "run",
+             "set wr_singlescale",
+             "wrdata front.dat v(ck_p) v(ck_n) v(ckr) v(ck_logic) v(t0) v(rep_in) v(padp) v(padn) v(fbr)"
+             " i(Vrx) i(Vrep)",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def standby_deck(header, netlist, period):
-    stop = CYCLES * period
     return "\n".join([
         "* receiver in standby",
         f".include {header}",
@@ -159,7 +140,7 @@ def standby_deck(header, netlist, period):
         ck_sources(period),
         "Xrx ck_p ck_n en ckr vdd_rx 0 ck_rx",
         "Xbuf ckr ck_logic vdd 0 ck_buf",
-        f".tran 1p {stop}",
+        f".tran 1p {CYCLES * period}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -168,79 +149,72 @@ def standby_deck(header, netlist, period):
         ".end"]) + "\n"
 
 
-FRONT_COLUMNS = ["ck_p", "ck_n", "ckr", "ck_logic", "t0", "rep_in", "padp", "padn", "fbr", "irx", "irep"]
-
-
-def figures_from_front(data, vdd, period, meas):
+def front_figures(data, vdd, period, meas):
+    """Delays, edges, pad levels and currents of one front-end run, in ps, V and uA."""
     t = data["time"]
     keep = t > SETTLE_CYCLES * period
     t = t[keep]
     wave = {name: data[name][keep] for name in FRONT_COLUMNS}
-    half = vdd / 2
-    out = {}
 
-    def delay(source, target, edge, invert=False):
-        start = source(edge)
-        stop = measure.crossings(t, wave[target], half, ("fall" if edge == "rise" else "rise") if invert else edge)
-        return mean_figure(edge_delays(start, stop, period))
+    def single(name, edge):
+        return measure.crossings(t, wave[name], vdd / 2, edge)
 
-    def single(name):
-        return lambda edge: measure.crossings(t, wave[name], half, edge)
+    def differential(plus, minus, edge):
+        return measure.differential_crossings(t, wave[plus], wave[minus], edge)
 
-    def pins(edge):
-        return measure.differential_crossings(t, wave["ck_p"], wave["ck_n"], edge)
+    def delay_ps(start, stop):
+        return mean_figure(edge_delays(start, stop, period)) * 1e12
 
-    def pads(edge):
-        return measure.differential_crossings(t, wave["padp"], wave["padn"], edge)
-
+    figures = {}
     for edge in ("rise", "fall"):
-        out[f"t_rx_{edge}_ps"] = delay(pins, "ckr", edge)
-        out[f"t_rx_copy_{edge}_ps"] = delay(pads, "fbr", edge)
-        out[f"t_buf_{edge}_ps"] = delay(single("ckr"), "ck_logic", edge)
-        mux_source = "ckr" if not meas else "fbr"
-        letter = "a" if not meas else "b"
-        out[f"t_mux_{letter}_{edge}_ps"] = delay(single(mux_source), "t0", edge)
-        out[f"t_mux_{letter}_rep_{edge}_ps"] = delay(single("t0" if not meas else "ckr"), "rep_in", edge)
-        out[f"t_replica_p_{edge}_ps"] = delay(single("rep_in"), "padp", edge)
-        out[f"t_replica_n_{edge}_ps"] = delay(single("rep_in"), "padn", edge, invert=True)
-        out[f"t_replica_{edge}_ps"] = mean_figure(edge_delays(single("rep_in")(edge), pads(edge), period))
-        for name in ("ckr", "ck_logic", "t0", "padp"):
-            out[f"{edge}_time_{name}_ps"] = mean_figure(transition_times(t, wave[name], edge))
+        other = "fall" if edge == "rise" else "rise"
+        if not meas:
+            figures[f"t_rx_{edge}_ps"] = delay_ps(differential("ck_p", "ck_n", edge), single("ckr", edge))
+            figures[f"t_rx_copy_{edge}_ps"] = delay_ps(differential("padp", "padn", edge), single("fbr", edge))
+            figures[f"t_buf_{edge}_ps"] = delay_ps(single("ckr", edge), single("ck_logic", edge))
+            figures[f"t_mux_a_{edge}_ps"] = delay_ps(single("ckr", edge), single("t0", edge))
+            figures[f"t_replica_{edge}_ps"] = delay_ps(single("rep_in", edge), differential("padp", "padn", edge))
+            figures[f"t_replica_padp_{edge}_ps"] = delay_ps(single("rep_in", edge), single("padp", edge))
+            figures[f"t_replica_padn_{edge}_ps"] = delay_ps(single("rep_in", edge), single("padn", other))
+            for name in ("ckr", "ck_logic", "t0", "padp", "padn"):
+                figures[f"edge_{name}_{edge}_ps"] = mean_figure(transition_times(t, wave[name], edge)) * 1e12
+        else:
+            figures[f"t_mux_b_{edge}_ps"] = delay_ps(single("fbr", edge), single("t0", edge))
+    if not meas:
+        for edge in ("rise", "fall"):
+            figures[f"rx_copy_excess_{edge}_ps"] = figures[f"t_rx_copy_{edge}_ps"] - figures[f"t_rx_{edge}_ps"]
+        for pad in ("padp", "padn"):
+            figures[f"{pad}_min_v"] = float(np.min(wave[pad]))
+            figures[f"{pad}_max_v"] = float(np.max(wave[pad]))
+        figures["rx_current_ua"] = -mean_figure(wave["irx"]) * 1e6
+        figures["replica_current_ua"] = -mean_figure(wave["irep"]) * 1e6
+    return figures
 
-    out = {key: value * 1e12 if key.endswith("_ps") else value for key, value in out.items()}
-    for pad in ("padp", "padn"):
-        out[f"{pad}_min_v"] = float(np.min(wave[pad]))
-        out[f"{pad}_max_v"] = float(np.max(wave[pad]))
-    out["rx_current_ua"] = -mean_figure(wave["irx"]) * 1e6
-    out["replica_current_ua"] = -mean_figure(wave["irep"]) * 1e6
-    return out
+
+def standby_figures(data, period):
+    t = data["time"]
+    keep = t > SETTLE_CYCLES * period
+    return {"rx_standby_current_ua": -mean_figure(data["irx"][keep]) * 1e6,
+            "rx_standby_out_max_v": float(np.max(data["ckr"][keep]))}
 
 
 def main():
     name, vdd, temp = spice.corner()
     folder = spice.run_folder(ROOT / "build" / "front")
-    blocks = ["ck_rx", "ck_buf", "clk_mux", "replica"]
-    blocks += [block for block in OPTIONAL_LOADS if (ROOT / "blocks" / f"{block}.spice").is_file()]
     header = spice.header_path(folder)
-    netlist = spice.netlist_path(folder, blocks)
+    netlist = spice.netlist_path(folder, BLOCKS)
     period = 1 / FREQUENCY
     print(f"# corner {name}, vdd {vdd} V, {temp} C, {FREQUENCY / 1e6:.0f} MHz, schematic")
 
     figures = {}
     for meas in (0, 1):
-        deck, missing = front_deck(header, netlist, meas, period)
-        for block in missing:
-            print(f"# {block} missing: its input is an estimated capacitance")
-        spice.run(deck, folder, f"front_meas{meas}")
+        spice.run(front_deck(header, netlist, meas, period), folder, f"front_meas{meas}")
         data = spice.read_wrdata(folder / "front.dat", FRONT_COLUMNS)
-        result = figures_from_front(data, vdd, period, meas)
-        for key, value in result.items():
-            figures.setdefault(key, value) if meas else figures.__setitem__(key, value)
+        (folder / "front.dat").rename(folder / f"front_meas{meas}.dat")
+        figures.update(front_figures(data, vdd, period, meas))
 
     spice.run(standby_deck(header, netlist, period), folder, "standby")
-    data = spice.read_wrdata(folder / "standby.dat", STANDBY_COLUMNS)
-    figures["rx_standby_current_ua"] = -mean_figure(data["irx"]) * 1e6
-    figures["rx_standby_out_max_v"] = float(np.max(data["ckr"]))
+    figures.update(standby_figures(spice.read_wrdata(folder / "standby.dat", STANDBY_COLUMNS), period))
 
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
@@ -249,6 +223,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, measure.MeasureError, BenchError) as error:
+    except (spice.SpiceError, measure.MeasureError) as error:
         print(f"front bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,17 +26,18 @@ FINE_TRACK = 4
 
 COST_NOTE = "not measured yet"
 
-CK_LOW, CK_HIGH = 0.35, 0.85
+CK_SWING = 0.25  # each leg, about the crossing
 CK_EDGE = 40e-12 / 0.6  # 40 ps from 20 to 80 %
 START = 1e-9
 
 
-def clock_sources(period):
-    """CK legs from 50 ohm sources, complementary, with real edges."""
+def clock_sources(period, vdd):
+    """CK legs from 50 ohm sources, complementary, crossing at half the supply, with real edges."""
+    low, high = vdd / 2 - CK_SWING, vdd / 2 + CK_SWING
     width = period / 2 - CK_EDGE
     return "\n".join([
-        f"Vckp ck_p_src 0 pulse({CK_LOW} {CK_HIGH} {START} {CK_EDGE} {CK_EDGE} {width} {period})",
-        f"Vckn ck_n_src 0 pulse({CK_HIGH} {CK_LOW} {START} {CK_EDGE} {CK_EDGE} {width} {period})",
+        f"Vckp ck_p_src 0 pulse({low} {high} {START} {CK_EDGE} {CK_EDGE} {width} {period})",
+        f"Vckn ck_n_src 0 pulse({high} {low} {START} {CK_EDGE} {CK_EDGE} {width} {period})",
         "Rckp ck_p_src ck_p 50",
         "Rckn ck_n_src ck_n 50",
     ])
@@ -50,7 +51,9 @@ def core_instance():
 
 
 def includes(folder):
+    # a 1 Gohm shunt on every node lets the operating point converge with the trim plates and latches
     return "\n".join([
+        ".option rshunt=1e9",
         f".include {spice.header_path(folder)}",
         f".include {spice.netlist_path(folder)}",
         f".include {STDCELLS}",
@@ -59,16 +62,31 @@ def includes(folder):
     ])
 
 
-def held_codes(band, coarse, fine, vdd):
-    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f."""
+def held_codes(coarse, fine, vdd, band=None, band_window=None):
+    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f.
+
+    With band_window set, the band steps through 0..3, one window each, instead of holding `band`."""
     even, odd, weight = select_pattern(coarse, fine)
-    values = {"b0": band & 1, "b1": band >> 1, "meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
+    values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
     values.update({f"se{k}": int(k == even) for k in range(9)})
     values.update({f"so{k}": int(k == odd) for k in range(8)})
     values.update({f"w{k}": int(k < weight) for k in range(8)})
     lines = []
+    for bit in range(2):
+        name = f"b{bit}"
+        if band_window is None:
+            lines.append(f"V{name}_held {name}_logic 0 {vdd * ((band >> bit) & 1)}")
+            continue
+        points = []
+        for step in range(4):
+            level = vdd * ((step >> bit) & 1)
+            begin = START + step * band_window
+            points += [f"{begin + 20e-12:.6g} {level}", f"{begin + band_window:.6g} {level}"]
+        lines.append(f"V{name}_held {name}_logic 0 pwl(0 0 {' '.join(points)})")
     for name in loopdeck.CODES:
-        lines.append(f"V{name}_held {name}_logic 0 {vdd * values[name]}")
+        if name not in ("b0", "b1"):
+            lines.append(f"V{name}_held {name}_logic 0 {vdd * values[name]}")
+    for name in loopdeck.CODES:
         lines.append(f"Xdrive_{name} {name} {name}_logic vdd 0 sg13g2_buf_1")
     return "\n".join(lines)
 
@@ -102,18 +120,56 @@ def logic_drivers(vdd):
     return "\n".join(lines)
 
 
-def open_loop_deck(folder, band, coarse, fine, period, cycles, vdd, probe_taps):
-    probes = ["ck_p_src", "ck_n_src", "padp", "padn"]
-    if probe_taps:
-        probes += [f"xcore.t{k}" for k in range(17)]
+def bias_start(folder, vdd):
+    """Operating point of bias_gen alone, as .ic lines for the core's copy.
+
+    The reference's start-up takes far longer than the loop run, so every run starts with the bias
+    at its operating point, as the loop rows allow (preset codes and voltages)."""
     deck = "\n".join([
-        f"* open-loop forward path, band {band} code {coarse},{fine}",
+        "* bias_gen operating point",
         includes(folder),
         f"Vdd vdd 0 {vdd}",
-        clock_sources(period),
-        held_codes(band, coarse, fine, vdd),
+        f"Ven en 0 {vdd}",
+        "Xbias en nbias pbias vdd 0 bias_gen",
+        ".op",
+        ".control",
+        "run",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    log = spice.run(deck, folder, "bias")
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name, value = parts[0].strip().lower(), parts[1].strip()
+        # kit capacitors have an inner node behind their series resistor, which needs its start value too
+        if name in ("nbias", "pbias") or name.startswith("xbias."):
+            values[name.replace("xbias.", "", 1)] = float(value)
+    if "nbias" not in values or "pbias" not in values:
+        raise measure.MeasureError("bias_gen operating point has no nbias or pbias")
+    if not (0.2 < values["nbias"] < vdd - 0.2 and 0.2 < values["pbias"] < vdd - 0.2):
+        raise measure.MeasureError(f"bias_gen is not running: nbias {values['nbias']}, pbias {values['pbias']}")
+    names = {"nbias": "xcore.nbias", "pbias": "xcore.pbias"}
+    return ".ic " + " ".join(f"v({names.get(node, 'xcore.xbias.' + node)})={value:.5g}"
+                             for node, value in sorted(values.items()))
+
+
+def open_loop_deck(folder, period, window_cycles, vdd):
+    """Forward path with the codes held at phase code 0, the band stepping through 0..3."""
+    probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [f"xcore.t{k}" for k in range(17)]
+    window = window_cycles * period
+    deck = "\n".join([
+        "* open-loop forward path, phase code 0, every band",
+        includes(folder),
+        f"Vdd vdd 0 {vdd}",
+        clock_sources(period, vdd),
+        held_codes(0, 0, vdd, band_window=window),
         core_instance(),
-        f".tran {period / 50} {START + cycles * period}",
+        bias_start(folder, vdd),
+        f".tran {period / 200} {START + 4 * window}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -121,54 +177,56 @@ def open_loop_deck(folder, band, coarse, fine, period, cycles, vdd, probe_taps):
         ".endc",
         ".end",
     ]) + "\n"
-    return deck, probes
+    return deck, [p.replace("xcore.", "") for p in probes]
 
 
-def last_delay(data, a, b, vdd, pos="padp", neg="padn"):
-    """Delay of the last rising edge of pos-neg after the CK edge before it (open loop, settled)."""
-    ck = measure.differential_crossings(data["time"], data["ck_p_src"], data["ck_n_src"], "rise")
-    pad = measure.differential_crossings(data["time"], data[pos], data[neg], "rise") if neg \
-        else measure.crossings(data["time"], data[pos], vdd / 2, "rise")
-    if pad.size < 2 or ck.size < 2:
-        raise measure.MeasureError("open-loop run shows no settled edges")
-    edge = pad[-1]
-    source = ck[ck < edge]
-    return edge - source
+def band_tables(folder, period, vdd, window_cycles=6):
+    """Per band: forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0.
 
-
-def forward_delays(folder, band, period, vdd):
-    """Forward delay (CK to pad) at code 0 and the delay of every tap relative to tap 0."""
-    deck, probes = open_loop_deck(folder, band, 0, 0, period, 6, vdd, True)
-    spice.run(deck, folder, f"open_b{band}")
-    data = spice.read_wrdata(folder / "open.txt", [p.replace("xcore.", "") for p in probes])
-    pad = measure.differential_crossings(data["time"], data["padp"], data["padn"], "rise")
-    ck = measure.differential_crossings(data["time"], data["ck_p_src"], data["ck_n_src"], "rise")
-    base = pad[-1] - ck[ck < pad[-1]][-1]
-    taps = [measure.crossings(data["time"], data[f"t{k}"], vdd / 2, "rise")[-1] for k in range(17)]
-    return base, np.array(taps) - taps[0]
-
-
-def find_lock_code(folder, period, vdd):
-    """Band, coarse code and fractional phase code at which the forward delay is a whole number of periods."""
-    best = None
+    Each band's window is read on the CK edge a period after the band change."""
+    deck, probes = open_loop_deck(folder, period, window_cycles, vdd)
+    spice.run(deck, folder, "open")
+    data = spice.read_wrdata(folder / "open.txt", probes)
+    time_axis = data["time"]
+    ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
+    pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
+    taps = [measure.crossings(time_axis, data[f"t{k}"], vdd / 2, "rise") for k in range(17)]
+    tables = []
     for band in range(4):
-        base, taps = forward_delays(folder, band, period, vdd)
-        # forward delay at code c: base + taps[c] + whole periods lost in the last-edge pairing
-        for n in range(1, 6):
+        # an edge launched a period after the band change travels the whole line in the new band
+        window_start = START + band * window_cycles * period
+        reference = ck[ck > window_start + period][0]
+        tap_times = follow(reference, taps)
+        forward = follow(tap_times[0], [pad])[0] - reference
+        tables.append((forward, tap_times - tap_times[0]))
+    return tables
+
+
+def follow(start, chain):
+    """Edge times along a chain of nodes: each node's first edge after the one before it."""
+    times = []
+    for edges in chain:
+        edges = np.asarray(edges)
+        after = edges[edges > start]
+        if after.size == 0:
+            raise measure.MeasureError("an edge is missing along the chain")
+        start = after[0]
+        times.append(start)
+    return np.array(times)
+
+
+def find_lock_code(tables, period, window=(2, 13)):
+    """Band and fractional phase code at which the forward delay is a whole number of periods.
+
+    As in the logic's band search, the band is the lowest whose lock code lies in the window."""
+    for band, (base, taps) in enumerate(tables):
+        for n in range(1, 8):
             target = n * period
-            for c in range(16):
+            for c in range(window[0], window[1] + 1):
                 low, high = base + taps[c], base + taps[c + 1]
-                while low > target + period / 2 and high > target + period / 2:
-                    low -= period
-                    high -= period
                 if low <= target < high:
-                    margin = min(c, 15 - c)
-                    phase = 8 * c + 8 * (target - low) / (high - low)
-                    if best is None or margin > best[0]:
-                        best = (margin, band, phase, (high - low) / 8)
-    if best is None:
-        raise measure.MeasureError("no band reaches a whole number of periods")
-    return best[1:]
+                    return band, 8 * c + 8 * (target - low) / (high - low), (high - low) / 8
+    raise measure.MeasureError("no band reaches a whole number of periods within the code window")
 
 
 def closed_loop_deck(folder, period, cycles, vdd, start_code):
@@ -179,10 +237,13 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code):
         "* closed loop on transistors",
         includes(folder),
         f"Vdd vdd 0 {vdd}",
-        clock_sources(period),
+        clock_sources(period, vdd),
         core_instance(),
+        bias_start(folder, vdd),
         logic_drivers(vdd),
-        f"Vrst rst_src 0 pwl(0 0 {reset_end} 0 {reset_end + 20e-12} {vdd})",
+        # reset falls after 20 ps: d_cosim evaluates the logic only on an input event, and the receivers
+        # must be enabled by reset before CK can reach the logic
+        f"Vrst rst_src 0 pwl(0 {vdd} 20p {vdd} 40p 0 {reset_end} 0 {reset_end + 20e-12} {vdd})",
         "Vstandby standby_src 0 0",
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
         loopdeck.preset_lines(True, band, coarse, fine),
@@ -248,7 +309,11 @@ def main():
     _, vdd, _ = spice.corner()
     period = 1 / args.frequency
 
-    band, phase, fine_step = find_lock_code(folder, period, vdd)
+    tables = band_tables(folder, period, vdd)
+    for band, (base, taps) in enumerate(tables):
+        print(f"forward_b{band}_ps = {base * 1e12:.1f}")
+        print(f"line_b{band}_ps = {taps[-1] * 1e12:.1f}")
+    band, phase, fine_step = find_lock_code(tables, period)
     start_phase = int(round(phase - args.offset_ps * 1e-12 / fine_step))
     start = (band, start_phase // 8, start_phase % 8)
     print(f"lock_band = {band}")

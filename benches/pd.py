@@ -14,19 +14,25 @@ EDGE_20_80 = 40e-12
 CK_LOW, CK_HIGH = 0.35, 0.85
 
 # Skew sweep: up in 1 ps steps, then down on the half-picoseconds between, so each
-# direction of approach is seen and the grid is 0.5 ps.
+# direction of approach is seen and the grid is 0.5 ps. Coarse wings catch a flip point that
+# mismatch has moved outside the fine window, at their own coarser resolution.
 SWEEP_LIMIT = 8e-12
 SWEEP_STEP = 1e-12
+WINGS = [10e-12, 13e-12, 16e-12, 20e-12, 25e-12, 30e-12, 40e-12]
 SETTLE = [30e-12, -30e-12, 30e-12]
 DUTY_SKEW = 30e-12
 DUTY_PATTERN = [1, 1, -1, -1, 1, -1, 1, -1]
 DUTY_RATIO = {"hi": 1.1, "lo": 0.9}
+DUTY_SWEEP_STEP = 2e-12
 
-# Decisions further than this from the flip point must all be right
-FLIP_BAND = 2e-12
+# Decisions further than this from the flip point (ps) must all be right
+FLIP_BAND = 2.0
 
-# Next stages on each receiver output, besides bbpd and the clock buffer or its dummy
+# Next stages on each receiver output, besides bbpd and the clock buffer. signoff passes only
+# the named subcircuit of each cell, so fb gets a whole ck_buf with the same output load in place
+# of ck_buf_dummy, whose input stage and fanout are those of ck_buf.
 MUX_INPUTS_AND_WIRE = 16e-15
+CLOCK_BUFFER_LOAD = 6e-15
 LOGIC_FLOP_INPUT = 5e-15
 
 
@@ -95,10 +101,10 @@ def logic_levels(t, v, times, vdd):
     return (values >= 0.8 * vdd).astype(int)
 
 
-def sweep(limit=SWEEP_LIMIT, step=SWEEP_STEP):
+def sweep(limit=SWEEP_LIMIT, step=SWEEP_STEP, wings=WINGS):
     up = np.arange(-limit, limit + step / 2, step)
     down = np.arange(limit - step / 2, -limit, -step)
-    return list(up) + list(down)
+    return [-w for w in reversed(wings)] + list(up) + list(wings) + list(down)
 
 
 def schedule():
@@ -107,8 +113,10 @@ def schedule():
     cycles += [("offset", skew, 1.0) for skew in sweep()]
     for case, ratio in DUTY_RATIO.items():
         cycles += [(f"duty_{case}", sign * DUTY_SKEW, ratio) for sign in DUTY_PATTERN]
+    # coarser, one direction: these show only that fb's high time does not move the flip point
+    coarse = np.arange(-SWEEP_LIMIT, SWEEP_LIMIT + DUTY_SWEEP_STEP / 2, DUTY_SWEEP_STEP)
     for case, ratio in DUTY_RATIO.items():
-        cycles += [(f"offset_duty_{case}", skew, ratio) for skew in sweep(step=2 * SWEEP_STEP)]
+        cycles += [(f"offset_duty_{case}", skew, ratio) for skew in coarse]
     # one more cycle so the last decision is read at a following ref edge
     cycles.append(("tail", SETTLE[0], 1.0))
     return cycles
@@ -152,10 +160,11 @@ def detector_deck(header, netlist, cycles, period):
         "Xrx_ref refp refn en ref vdd 0 ck_rx",
         "Xrx_fb fbp fbn en fb vdd 0 ck_rx",
         "Xbuf ref ck_logic vdd 0 ck_buf",
-        "Xbuf_dummy fb vdd 0 ck_buf_dummy",
+        "Xbuf_copy fb ck_copy vdd 0 ck_buf",
         f"XCmux_ref ref 0 cparasitic c={MUX_INPUTS_AND_WIRE}",
         f"XCmux_fb fb 0 cparasitic c={MUX_INPUTS_AND_WIRE}",
-        "XClogic ck_logic 0 cparasitic c=6f",
+        f"XClogic ck_logic 0 cparasitic c={CLOCK_BUFFER_LOAD}",
+        f"XCcopy ck_copy 0 cparasitic c={CLOCK_BUFFER_LOAD}",
         "Xpd ref fb en dec vdd 0 bbpd",
         f"XCdec dec 0 cparasitic c={LOGIC_FLOP_INPUT}",
         f".tran 1p {stop:.6e} 0 20p",
@@ -182,8 +191,13 @@ def detector_figures(cycles, decisions):
     for case in DUTY_RATIO:
         pick = segments == f"duty_{case}"
         figures[f"duty_{case}_correct"] = duty_verdict(skews[pick], decisions[pick])
+
+    # The duty sweeps have no wings, so a flip point outside them leaves the figure out.
     for case in DUTY_RATIO:
         pick = segments == f"offset_duty_{case}"
+        if np.all(decisions[pick] == decisions[pick][0]):
+            print(f"# offset_duty_{case}_ps not measured: flip point outside +-{SWEEP_LIMIT * 1e12:.0f} ps")
+            continue
         figures[f"offset_duty_{case}_ps"] = flip_skew(skews[pick], decisions[pick])
     return figures
 
@@ -238,6 +252,7 @@ def sampler_deck(header, netlist, clk_edges, tap_edges, vdd, stop):
              "Xsa tap ck_logic q vdd 0 sa_flop",
              f"XCq q 0 cparasitic c={LOGIC_FLOP_INPUT}"]
     lines += [f"Xsa_other{k} 0 ck_logic q_other{k} vdd 0 sa_flop" for k in range(7)]
+    lines += [f"Xsa_dummy{k} 0 ck_logic vdd 0 sa_flop_dummy" for k in range(8)]
     lines += [f".tran 1p {stop:.6e} 0 20p",
               ".control",
               "run",

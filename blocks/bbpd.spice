@@ -13,42 +13,35 @@ XMBLP2 both_low fb bl_a vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 XMBLP3 bl_b fb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBLP4 both_low ref bl_b vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reset delay, four minimum inverters (about 110 ps typical) to outlast the retime flop's hold time
-XMD1N dly1 both_low vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD1P dly1 both_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD2N dly2 dly1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD2P dly2 dly1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD3N dly3 dly2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3P dly3 dly2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMD4N reset_start dly3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4P reset_start dly3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset width, three inverters at 1.4x minimum length
+XMW1N wid1 both_low vss vss sg13_lv_nmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW1P wid1 both_low vdd vdd sg13_lv_pmos w=0.6u l=0.18u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMW2N wid2 wid1 vss vss sg13_lv_nmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW2P wid2 wid1 vdd vdd sg13_lv_pmos w=0.6u l=0.18u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMW3N reset_end wid2 vss vss sg13_lv_nmos w=0.3u l=0.18u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMW3P reset_end wid2 vdd vdd sg13_lv_pmos w=0.6u l=0.18u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* reset width, three inverters at 2x length (about 130 ps typical)
-XMW1N wid1 reset_start vss vss sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMW1P wid1 reset_start vdd vdd sg13_lv_pmos w=0.6u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMW2N wid2 wid1 vss vss sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMW2P wid2 wid1 vdd vdd sg13_lv_pmos w=0.6u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMW3N reset_end wid2 vss vss sg13_lv_nmos w=0.3u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMW3P reset_end wid2 vdd vdd sg13_lv_pmos w=0.6u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* reset pulse, held on while disabled: pulse_n = !((reset_start & reset_end) | enb)
-XMAN1 pulse_n reset_start aoi_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset pulse, held on while disabled: pulse_n = !((both_low & reset_end) | enb)
+* The pulse reaches the latch state three gates after both inputs are low, while the flop's
+* master closes two gates after ref falls, so the decision outlasts the flop's hold time.
+XMAN1 pulse_n both_low aoi_n vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMAN2 aoi_n reset_end vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMAN3 pulse_n enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMAP1 aoi_p reset_start vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMAP1 aoi_p both_low vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMAP2 aoi_p reset_end vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMAP3 pulse_n enb aoi_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* reset driver, 3x taper to the precharge and foot gates of both halves (about 8 fF)
-XMPB1N pulse pulse_n vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMPB1P pulse pulse_n vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* reset driver: pulse also forces both state gates, reset_n drives the precharge and foot gates (about 15 fF)
+XMPB1N pulse pulse_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB1P pulse pulse_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPB2N reset_n pulse vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMPB2P reset_n pulse vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * latch, ref half: precharged low-active node ref_won_n
 * The cross devices sit next to the node, so both lower stack nodes start every cycle from the same charge.
-XMPPR ref_won_n reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cross pull-up, as strong as the pull-down stack's weakest device
+* precharge, 2u: the node is back high within a third of the pulse at the slow corner
+XMPPR ref_won_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cross pull-up, 1u: holds the losing node high once the other half has won
 XMPXR ref_won_n fb_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * keeper, long and weak so the input overrides it at once
 XMPKR ref_won_n ref_won vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -57,16 +50,19 @@ XMNXR ref_won_n fb_won_n ref_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p
 XMNIR ref_mid ref ref_foot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * hold, keeps the decision after ref falls
 XMNHR ref_mid ref_won ref_foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* foot, open during the reset pulse
+* foot, off during the reset pulse
 XMNFR ref_foot reset_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* state inverter and buffer to the retime flop
+* state, forced low during the reset so the hold device lets go before the foot opens again
 XMRIN ref_won ref_won_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRIP ref_won ref_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRIC ref_won pulse vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRIQ ref_state_p pulse vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRIP ref_won ref_won_n ref_state_p vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* buffer to the retime flop
 XMRBN retime_d ref_won vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRBP retime_d ref_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch, fb half: exact mirror of the ref half
-XMPPF fb_won_n reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPPF fb_won_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPXF fb_won_n ref_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPKF fb_won_n fb_won vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNXF fb_won_n ref_won_n fb_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -74,7 +70,9 @@ XMNIF fb_mid fb fb_foot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u
 XMNHF fb_mid fb_won fb_foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNFF fb_foot reset_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFIN fb_won fb_won_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMFIP fb_won fb_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFIC fb_won pulse vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFIQ fb_state_p pulse vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMFIP fb_won fb_won_n fb_state_p vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMFBN fb_copy fb_won vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMFBP fb_copy fb_won vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dummy of the retime flop's data input

@@ -1,7 +1,7 @@
 * replica: clock-tree and output-driver replica with pad termination
 .subckt replica in padp padn vdd vss
 * clock-tree replica
-* 1u/2u per level, with the tree wire scaled by half
+* 1u/2u per level, the tree scaled by half with its wire
 XMT1N t1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT1P t1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMT2N t2 t1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -41,21 +41,24 @@ XMNN2 pren sn3 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6
 XMNP2 pren sn3 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * pad drivers
-* well below the series resistor in on-resistance, PMOS 2.4x to match the edges
-XMDPN dp prep vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMDPP dp prep vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XMDNN dn pren vss vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMDNP dn pren vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* well below the series resistor in on-resistance, PMOS 2.5x so padp and padn cross together
+XMDPN dp prep vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMDPP dp prep vdd vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+XMDNN dn pren vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMDNP dn pren vdd vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * series and termination resistors
-* 2 kohm series and 3 kohm across: 0.5 V differential swing at 50 ps edges into the receiver copy
-XRSP dp padp vss rppd w=1u l=7.5u
-XRSN dn padn vss rppd w=1u l=7.5u
-XRD padp padn vss rppd w=1u l=11.5u
+* 1.4 kohm series and 2.2 kohm across: 0.5 V swing a leg at about 40 ps edges into the receiver copy
+XRSP dp padp vss rppd w=1u l=5.5u
+XRSN dn padn vss rppd w=1u l=5.5u
+XRD padp padn vss rppd w=1u l=8.5u
 
 * scaled pad loads
 XCPP padp vss cap_cmim w=2u l=2u
 XCPN padn vss cap_cmim w=2u l=2u
+
+* trim on the complement branch, matches the transmission gate's delay
+XCT sn1 vss cparasitic c=2f
 
 * wire loads
 XCW1 t1 vss cparasitic c=15f

@@ -99,7 +99,17 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="deck", steps_limit=None):
+# Log lines that void a run, in lower case
+PROBLEMS = ("simulation(s) aborted", "timestep too small", "cannot open", "failed to load",
+            "could not find", "unknown subckt", "unable to find definition", "no such vector")
+
+
+def _is_problem(line):
+    lowered = line.strip().lower()
+    return lowered.startswith(("error", "fatal")) or any(text in lowered for text in PROBLEMS)
+
+
+def run(deck, folder, name="deck"):
     """Run one deck in batch in folder; return the log text. Fail on any ngspice error."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,9 +121,7 @@ def run(deck, folder, name="deck", steps_limit=None):
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                               stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-                or "timestep too small" in line.lower()]
+    problems = [line for line in text.splitlines() if _is_problem(line)]
     if proc.returncode != 0 or problems:
         tail = "\n".join(text.splitlines()[-20:])
         raise SpiceError(f"ngspice failed on {deck_path} (exit {proc.returncode}):\n"

@@ -6,10 +6,13 @@ LOGIC_BUILD ?= build/logic
 LOGIC_COSIM ?= build/logic/cosim
 PYTHON      ?= python3
 
-.PHONY: logic-test logic-lint logic-synth logic-reset logic-cosim cosim-smoke
+.PHONY: logic-test logic-bench logic-lint logic-synth logic-reset logic-cosim cosim-smoke
 
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_logic.py
+	PYTHONPATH=. $(PYTHON) -m pytest -q tests/test_logic.py
+
+logic-bench:
+	PYTHONPATH=. $(PYTHON) tb/logic_bench.py
 
 logic-lint:
 	verilator --lint-only -Wall --top-module dll_ctrl $(LOGIC_RTL)
@@ -19,9 +22,7 @@ logic-synth:
 	yosys -l $(LOGIC_BUILD)/synth.log -p "read_slang $(LOGIC_RTL); synth -top dll_ctrl; stat"
 
 logic-reset:
-	mkdir -p $(LOGIC_BUILD)
-	iverilog -g2012 -o $(LOGIC_BUILD)/reset.vvp -s reset_tb $(LOGIC_RTL) tb/reset_tb.sv
-	vvp -n $(LOGIC_BUILD)/reset.vvp
+	PYTHONPATH=. $(PYTHON) tb/logic_bench.py --reset
 
 logic-cosim: $(LOGIC_COSIM)/dll_ctrl_cosim.so
 

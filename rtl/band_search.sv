@@ -1,9 +1,10 @@
 // Band search and the one-shot fast-lock code.
-// Each band is held for three logic cycles: one to settle, then two sampler
-// readings. Readings one sampler apart are accepted (the lower one is used),
-// wider disagreement repeats the pair up to twice and then takes the lower
-// reading that shows a step. A band is rejected only when its corrected code
-// lies outside 2..13 or no 1-to-0 step is seen.
+// Each band is held for four logic cycles: two to settle, then two sampler
+// readings. The readings are copied onto the logic clock a cycle before they are
+// used, so the search runs on clk_div4 alone. Readings one sampler apart are
+// accepted (the lower one is used), wider disagreement repeats the pair up to
+// twice and then takes the lower reading that shows a step. A band is rejected
+// only when its corrected code lies outside 2..13 or no 1-to-0 step is seen.
 module band_search (
     input  logic              clock,
     input  logic              reset_n,
@@ -19,21 +20,37 @@ module band_search (
     input  logic              load,
     input  logic [1:0]        load_band,
     output logic [1:0]        band,
+    output logic [1:0]        band_next,
     output logic              found,
     output logic              failed,
     output logic [3:0]        code
 );
     localparam int REPEATS = 2;
 
-    logic [1:0] dwell;
+    // Dwell on a band
+    localparam logic [2:0] IDLE     = 3'd0;
+    localparam logic [2:0] SETTLE   = 3'd1;
+    localparam logic [2:0] COPY     = 3'd2;
+    localparam logic [2:0] FIRST    = 3'd3;
+    localparam logic [2:0] EVALUATE = 3'd4;
+
+    logic [7:0] readings;
+    logic [2:0] dwell;
     logic [1:0] repeats;
     logic       first_found;
     logic [2:0] first_index;
 
+    always_ff @(posedge clock or negedge reset_n) begin
+        if (!reset_n)
+            readings <= 8'd0;
+        else
+            readings <= samples;
+    end
+
     logic       reading_found;
     logic [2:0] reading_index;
     priority_encoder encoder (
-        .samples (samples),
+        .samples (readings),
         .found   (reading_found),
         .index   (reading_index)
     );
@@ -76,7 +93,7 @@ module band_search (
     logic retry;
     logic accept;
     logic last_band;
-    assign evaluate  = active && (dwell == 2'd3);
+    assign evaluate  = active && (dwell == EVALUATE);
     assign retry     = !agree && (repeats < 2'(REPEATS));
     assign accept    = any_found && in_window;
     assign last_band = override_enable || (band == 2'd3);
@@ -85,44 +102,54 @@ module band_search (
     assign code   = corrected[3:0];
     assign failed = evaluate && !retry && !accept && last_band;
 
+    // The band also goes to the code register on CK, which takes it at the same edge
+    always_comb begin
+        band_next = band;
+        if (start)
+            band_next = override_enable ? override_band : 2'd0;
+        else if (load)
+            band_next = load_band;
+        else if (evaluate && !retry && !accept && !last_band)
+            band_next = band + 2'd1;
+    end
+
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
             band        <= 2'd0;
-            dwell       <= 2'd0;
+            dwell       <= IDLE;
             repeats     <= 2'd0;
             first_found <= 1'b0;
             first_index <= 3'd0;
-        end else if (start) begin
-            band    <= override_enable ? override_band : 2'd0;
-            dwell   <= 2'd1;
-            repeats <= 2'd0;
-        end else if (load) begin
-            band  <= load_band;
-            dwell <= 2'd0;
-        end else if (active) begin
-            case (dwell)
-                2'd1: dwell <= 2'd2;
-                2'd2: begin
-                    first_found <= reading_found;
-                    first_index <= reading_index;
-                    dwell       <= 2'd3;
-                end
-                2'd3: begin
-                    if (retry) begin
-                        repeats <= repeats + 2'd1;
-                        dwell   <= 2'd2;
-                    end else if (accept) begin
-                        dwell <= 2'd0;
-                    end else if (!last_band) begin
-                        band    <= band + 2'd1;
-                        repeats <= 2'd0;
-                        dwell   <= 2'd1;
-                    end else begin
-                        dwell <= 2'd0;
+        end else begin
+            band <= band_next;
+            if (start) begin
+                dwell   <= SETTLE;
+                repeats <= 2'd0;
+            end else if (load) begin
+                dwell <= IDLE;
+            end else if (active) begin
+                case (dwell)
+                    SETTLE: dwell <= COPY;
+                    COPY:   dwell <= FIRST;
+                    FIRST: begin
+                        first_found <= reading_found;
+                        first_index <= reading_index;
+                        dwell       <= EVALUATE;
                     end
-                end
-                default: ;
-            endcase
+                    EVALUATE: begin
+                        if (retry) begin
+                            repeats <= repeats + 2'd1;
+                            dwell   <= FIRST;
+                        end else if (accept || last_band) begin
+                            dwell <= IDLE;
+                        end else begin
+                            repeats <= 2'd0;
+                            dwell   <= SETTLE;
+                        end
+                    end
+                    default: ;
+                endcase
+            end
         end
     end
 endmodule

@@ -1,16 +1,50 @@
-// Line and interpolator codes, retimed on the falling edge of the interpolator output
+// Line and interpolator codes: launched on the falling edge of CK and retimed on the interpolator output
 module code_retimer (
+    input  logic       ck,
     input  logic       ck_out,
     input  logic       reset_n,
-    input  logic [1:0] band_in,
-    input  logic [8:0] even_in,
-    input  logic [7:0] odd_in,
-    input  logic [7:0] weight_in,
+    input  logic       tick,
+    input  logic       launch,
+    input  logic [1:0] band_next,
+    input  logic [8:0] even_next,
+    input  logic [7:0] odd_next,
+    input  logic [7:0] weight_next,
     output logic [1:0] band,
     output logic [8:0] se,
     output logic [7:0] so,
     output logic [7:0] w
 );
+    // The clk_div4 tree hangs behind the divider register, so no clk_div4 register may feed the
+    // half-period launch path. The band is held on CK as well, taken at the edge on which clk_div4
+    // rises. The selects and weight come from the word and the phase code's mid-cycle registers.
+    logic [1:0] code_band;
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n)
+            code_band <= 2'd0;
+        else if (tick)
+            code_band <= band_next;
+    end
+
+    // The codes change once a logic cycle, on the falling edge of CK after clk_div4 rises. In lock
+    // at 600 MHz the falling edge of ck_out can coincide with a rising edge of CK, and launching on
+    // the falling edge keeps every change half a period away from the retiming edge.
+    logic [1:0] launch_band;
+    logic [8:0] launch_even;
+    logic [7:0] launch_odd;
+    logic [7:0] launch_weight;
+    logic [26:0] launch_next;
+    assign launch_next = launch ? {code_band, even_next, odd_next, weight_next}
+                                : {launch_band, launch_even, launch_odd, launch_weight};
+
+    always_ff @(negedge ck or negedge reset_n) begin
+        if (!reset_n)
+            {launch_band, launch_even, launch_odd, launch_weight} <= {2'd0, 9'd1, 8'd1, 8'd0};
+        else
+            {launch_band, launch_even, launch_odd, launch_weight} <= launch_next;
+    end
+
+    // Retime
     always_ff @(negedge ck_out or negedge reset_n) begin
         if (!reset_n) begin
             band <= 2'd0;
@@ -18,10 +52,10 @@ module code_retimer (
             so   <= 8'd1;
             w    <= 8'd0;
         end else begin
-            band <= band_in;
-            se   <= even_in;
-            so   <= odd_in;
-            w    <= weight_in;
+            band <= launch_band;
+            se   <= launch_even;
+            so   <= launch_odd;
+            w    <= launch_weight;
         end
     end
 endmodule

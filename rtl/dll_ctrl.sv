@@ -1,9 +1,11 @@
 // ginstrobe control logic.
 // CK is divided by four for the logic, and the detector decisions and sampler
-// readings are gathered on CK into one word per logic cycle. The codes leave
-// through a register clocked by the falling edge of the interpolator output.
-// Standby gates the logic clock and the analog enables, and the wake count runs
-// on the ungated CK.
+// readings are gathered on CK into one word per logic cycle. The word picks one
+// of the codes that the phase code has registered at mid-cycle, the codes are
+// launched on the falling edge of CK and retimed on the falling edge of the
+// interpolator output, and the filter, lock detector and sequencer count the
+// vote one logic cycle later. Standby gates the logic clock and the analog
+// enables, and the wake count runs on the ungated CK.
 module dll_ctrl #(
     parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
     parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
@@ -44,16 +46,22 @@ module dll_ctrl #(
     // CK domain
     logic hold;
     logic phase_zero;
-    logic capture;
+    logic capture_word;
+    logic capture_samples;
+    logic tick;
+    logic launch;
     logic enable;
     logic sleep;
     clock_divider divider (
-        .ck         (ck),
-        .reset_n    (reset_n),
-        .hold       (hold),
-        .clk_div4   (clk_div4),
-        .phase_zero (phase_zero),
-        .capture    (capture)
+        .ck              (ck),
+        .reset_n         (reset_n),
+        .hold            (hold),
+        .clk_div4        (clk_div4),
+        .phase_zero      (phase_zero),
+        .capture_word    (capture_word),
+        .capture_samples (capture_samples),
+        .tick            (tick),
+        .launch          (launch)
     );
 
     standby_control power (
@@ -66,16 +74,19 @@ module dll_ctrl #(
         .enable     (enable)
     );
 
-    logic [3:0] word;
+    logic [3:0] word_count;
+    logic       word_last;
     logic [7:0] samples;
     decision_deserialiser deserialiser (
-        .ck      (ck),
-        .reset_n (reset_n),
-        .capture (capture),
-        .dec     (dec),
-        .q       (q),
-        .word    (word),
-        .samples (samples)
+        .ck              (ck),
+        .reset_n         (reset_n),
+        .capture_word    (capture_word),
+        .capture_samples (capture_samples),
+        .dec             (dec),
+        .q               (q),
+        .word_count      (word_count),
+        .word_last       (word_last),
+        .samples         (samples)
     );
 
     // Registers
@@ -135,6 +146,7 @@ module dll_ctrl #(
     logic       search_failed;
     logic [3:0] search_code;
     logic       band_load;
+    logic [1:0] band_next;
     band_search search (
         .clock           (clk_div4),
         .reset_n         (reset_n),
@@ -150,6 +162,7 @@ module dll_ctrl #(
         .load            (band_load),
         .load_band       (resume_band),
         .band            (band_code),
+        .band_next       (band_next),
         .found           (search_found),
         .failed          (search_failed),
         .code            (search_code)
@@ -157,28 +170,36 @@ module dll_ctrl #(
 
     // Tracking
     logic       filter_enable;
+    logic       voting;
     logic       filter_clear;
     logic       detector_clear;
     logic       coarse;
     logic       single;
     logic       update;
     logic       move;
-    logic       direction;
-    logic [3:0] steps;
     logic       reversal;
+    logic [3:0] counted;
+    logic [3:0] steps_up4;
+    logic [3:0] steps_up3;
+    logic [3:0] steps_down3;
+    logic [3:0] steps_down4;
     decision_filter filter (
-        .clock     (clk_div4),
-        .reset_n   (reset_n),
-        .word      (word),
-        .enable    (filter_enable),
-        .coarse    (coarse),
-        .single    (single),
-        .clear     (filter_clear),
-        .update    (update),
-        .move      (move),
-        .direction (direction),
-        .steps     (steps),
-        .reversal  (reversal)
+        .clock       (clk_div4),
+        .reset_n     (reset_n),
+        .word_count  (word_count),
+        .word_last   (word_last),
+        .enable      (voting),
+        .coarse      (coarse),
+        .single      (single),
+        .clear       (filter_clear),
+        .update      (update),
+        .move        (move),
+        .reversal    (reversal),
+        .counted     (counted),
+        .steps_up4   (steps_up4),
+        .steps_up3   (steps_up3),
+        .steps_down3 (steps_down3),
+        .steps_down4 (steps_down4)
     );
 
     logic locked;
@@ -194,30 +215,40 @@ module dll_ctrl #(
         .lost     (lost)
     );
 
+    logic       code_resume;
+    logic [7:0] resume_position;
     logic       code_load;
     logic [7:0] load_position;
     logic [7:0] position;
-    logic [8:0] even_select;
-    logic [7:0] odd_select;
-    logic [7:0] weight;
-    logic       changed;
-    logic       busy;
+    logic [8:0] even_next;
+    logic [7:0] odd_next;
+    logic [7:0] weight_next;
+    logic       pending;
+    logic       loaded;
     logic       end_stop;
     phase_code code (
-        .clock         (clk_div4),
-        .reset_n       (reset_n),
-        .load          (code_load),
-        .load_position (load_position),
-        .request       (move),
-        .direction     (direction),
-        .steps         (steps),
-        .position      (position),
-        .even_select   (even_select),
-        .odd_select    (odd_select),
-        .weight        (weight),
-        .changed       (changed),
-        .busy          (busy),
-        .end_stop      (end_stop)
+        .clock           (clk_div4),
+        .reset_n         (reset_n),
+        .resume          (code_resume),
+        .resume_position (resume_position),
+        .load            (code_load),
+        .load_position   (load_position),
+        .enable          (filter_enable),
+        .counted         (counted),
+        .steps_up4       (steps_up4),
+        .steps_up3       (steps_up3),
+        .steps_down3     (steps_down3),
+        .steps_down4     (steps_down4),
+        .word_count      (word_count),
+        .word_last       (word_last),
+        .voting          (voting),
+        .pending         (pending),
+        .loaded          (loaded),
+        .end_stop        (end_stop),
+        .position        (position),
+        .even_next       (even_next),
+        .odd_next        (odd_next),
+        .weight_next     (weight_next)
     );
 
     // P = 128 reads back as (15, 8)
@@ -225,52 +256,58 @@ module dll_ctrl #(
     assign fine_code   = position[7] ? 4'd8 : {1'b0, position[2:0]};
 
     sequencer control (
-        .clock          (clk_div4),
-        .reset_n        (reset_n),
-        .standby        (standby),
-        .restart        (restart),
-        .resume         (resume),
-        .resume_coarse  (resume_coarse),
-        .resume_fine    (resume_fine),
-        .search_found   (search_found),
-        .search_failed  (search_failed),
-        .search_code    (search_code),
-        .reversal       (reversal),
-        .locked         (locked),
-        .lost           (lost),
-        .changed        (changed),
-        .busy           (busy),
-        .end_stop       (end_stop),
-        .state          (state),
-        .lock           (lock),
-        .cal_fail       (cal_fail),
-        .codes_valid    (codes_valid),
-        .meas           (meas),
-        .sleep          (sleep),
-        .search_start   (search_start),
-        .search_active  (search_active),
-        .code_load      (code_load),
-        .load_position  (load_position),
-        .band_load      (band_load),
-        .filter_enable  (filter_enable),
-        .filter_clear   (filter_clear),
-        .detector_clear (detector_clear),
-        .coarse         (coarse),
-        .single         (single)
+        .clock           (clk_div4),
+        .reset_n         (reset_n),
+        .standby         (standby),
+        .restart         (restart),
+        .resume          (resume),
+        .resume_coarse   (resume_coarse),
+        .resume_fine     (resume_fine),
+        .search_found    (search_found),
+        .search_failed   (search_failed),
+        .search_code     (search_code),
+        .move            (move),
+        .reversal        (reversal),
+        .locked          (locked),
+        .lost            (lost),
+        .pending         (pending),
+        .loaded          (loaded),
+        .end_stop        (end_stop),
+        .state           (state),
+        .lock            (lock),
+        .cal_fail        (cal_fail),
+        .codes_valid     (codes_valid),
+        .meas            (meas),
+        .sleep           (sleep),
+        .search_start    (search_start),
+        .search_active   (search_active),
+        .code_resume     (code_resume),
+        .resume_position (resume_position),
+        .code_load       (code_load),
+        .load_position   (load_position),
+        .band_load       (band_load),
+        .filter_enable   (filter_enable),
+        .filter_clear    (filter_clear),
+        .detector_clear  (detector_clear),
+        .coarse          (coarse),
+        .single          (single)
     );
 
     // Codes to the line and interpolator
     code_retimer retimer (
-        .ck_out    (ck_out),
-        .reset_n   (reset_n),
-        .band_in   (band_code),
-        .even_in   (even_select),
-        .odd_in    (odd_select),
-        .weight_in (weight),
-        .band      (band),
-        .se        (se),
-        .so        (so),
-        .w         (w)
+        .ck          (ck),
+        .ck_out      (ck_out),
+        .reset_n     (reset_n),
+        .tick        (tick),
+        .launch      (launch),
+        .band_next   (band_next),
+        .even_next   (even_next),
+        .odd_next    (odd_next),
+        .weight_next (weight_next),
+        .band        (band),
+        .se          (se),
+        .so          (so),
+        .w           (w)
     );
 
     // Enables return as soon as the standby pin falls

@@ -15,6 +15,7 @@ module band_search_tb;
     logic              load = 1'b0;
     logic [1:0]        load_band = 2'd0;
     logic [1:0]        band;
+    logic [1:0]        band_next;
     logic              found;
     logic              failed;
     logic [3:0]        code;
@@ -94,11 +95,21 @@ module band_search_tb;
             samples = stepped(forced.size() > 0 ? forced[0] : 0);
     end
 
-    // Consume one injected reading per logic edge
-    always @(posedge clock) begin
-        if (use_table == 0 && active && dut.dwell >= 2'd2 && forced.size() > 1)
+    // Consume an injected reading once the search has copied it for a reading of its own, which it has
+    // when it dwells on the first or the second reading of a pair
+    always @(negedge clock) begin
+        if (use_table == 0 && active && (dut.dwell == 3'd3 || dut.dwell == 3'd4) && forced.size() > 1)
             forced.pop_front();
     end
+
+    // The band's CK copy takes band_next at the logic edge, so it must always equal the band after it
+    logic [1:0] band_copy = 2'd0;
+    int         copy_mismatches = 0;
+    always @(posedge clock)
+        band_copy <= band_next;
+    always @(negedge clock)
+        if (reset_n && band_copy != band)
+            copy_mismatches++;
 
     int edges;
     int result_band;
@@ -141,8 +152,8 @@ module band_search_tb;
               $sformatf("%s %0.0f MHz: band %0d, expected %0d", name, frequency_mhz, result_band, expected_band));
         check(real'(result_code) - target <= 2.0 && target - real'(result_code) <= 2.0,
               $sformatf("%s %0.0f MHz: code %0d, lock at %0.2f", name, frequency_mhz, result_code, target));
-        check(edges == 3 * (expected_band + 1),
-              $sformatf("%s %0.0f MHz: %0d logic cycles, expected %0d", name, frequency_mhz, edges, 3 * (expected_band + 1)));
+        check(edges == 4 * (expected_band + 1),
+              $sformatf("%s %0.0f MHz: %0d logic cycles, expected %0d", name, frequency_mhz, edges, 4 * (expected_band + 1)));
         $display("%s %0.0f MHz: band %0d code %0d (lock %0.2f), %0d CK", name, frequency_mhz, result_band,
                  result_code, target, 4 * edges);
     endtask
@@ -176,17 +187,17 @@ module band_search_tb;
         corner("fast", 250.0);
         search(40);
         check(!result_found && result_band == 3, "fast 250 MHz: calibration must fail in band 3");
-        check(edges == 12, $sformatf("fast 250 MHz: failed after %0d logic cycles", edges));
+        check(edges == 16, $sformatf("fast 250 MHz: failed after %0d logic cycles", edges));
 
         // Override: only the chosen band is measured
         corner("typical", 600.0);
         override_enable = 1'b1;
         override_band   = 2'd2;
         search(40);
-        check(result_found && result_band == 2 && edges == 3, "override band 2");
+        check(result_found && result_band == 2 && edges == 4, "override band 2");
         override_band = 2'd0;
         search(40);
-        check(!result_found && result_band == 0 && edges == 3, "override band 0 out of reach");
+        check(!result_found && result_band == 0 && edges == 4, "override band 0 out of reach");
         override_enable = 1'b0;
 
         // Band 3 (offset 1): 2*index+1-1 = 2*index
@@ -211,6 +222,7 @@ module band_search_tb;
         forced_search("window 1 rejected", '{1, 1}, 1'b0, 0);
         offset_band3 = 8'sd1;
 
+        check(copy_mismatches == 0, $sformatf("band_next differed from the band %0d times", copy_mismatches));
         $display("band_search: %0d passed, %0d failed", passed, failed_checks);
         $finish;
     end

@@ -36,6 +36,7 @@ module loop_tb;
     // Sequencer states used here
     localparam int BAND_SEARCH = 1;
     localparam int FAST_LOCK   = 2;
+    localparam int COARSE_TRACK = 3;
     localparam int FINE_TRACK  = 4;
     localparam int LOCKED      = 5;
     localparam int CAL_FAIL    = 6;
@@ -61,10 +62,11 @@ module loop_tb;
     endtask
 
     // ------------------------------------------------------------------
-    // Loop model
+    // Loop model, from typed-in budget figures rather than the block benches
 
     int  period = 1667;
-    int  out_delay = 500;
+    int  launch_ps = 300;
+    int  return_ps = 550;
     real step_ps[4];
     real loop_ps;
     real missing_ps;
@@ -73,9 +75,9 @@ module loop_tb;
     task automatic corner(input string name, input int frequency_mhz);
         real scale;
         case (name)
-            "slow":  begin scale = 1.45; loop_ps = 1320.0; end
-            "fast":  begin scale = 0.7;  loop_ps = 640.0;  end
-            default: begin scale = 1.0;  loop_ps = 910.0;  end
+            "slow":  begin scale = 1.45; loop_ps = 1320.0; launch_ps = 500; return_ps = 800; end
+            "fast":  begin scale = 0.7;  loop_ps = 640.0;  launch_ps = 150; return_ps = 385; end
+            default: begin scale = 1.0;  loop_ps = 910.0;  launch_ps = 300; return_ps = 550; end
         endcase
         step_ps[0] = 55.0 * scale;
         step_ps[1] = 85.0 * scale;
@@ -83,7 +85,6 @@ module loop_tb;
         step_ps[3] = 240.0 * scale;
         missing_ps = 150.0 * scale;
         period     = 1000000 / frequency_mhz;
-        out_delay  = period * 3 / 10;
         drift_ps   = 0.0;
     endtask
 
@@ -101,14 +102,6 @@ module loop_tb;
         end
     end
 
-    // Interpolator output, falling while CK is high
-    always @(posedge ck) begin
-        #(out_delay);
-        ck_out = 1'b1;
-        #(period / 2);
-        ck_out = 1'b0;
-    end
-
     function automatic int units(input logic [7:0] value);
         units = 0;
         for (int i = 0; i < 8; i++)
@@ -122,16 +115,28 @@ module loop_tb;
                 index_of = i;
     endfunction
 
-    // Phase error of the retimed codes at the detector, fb against the nearest CK edge
-    function automatic real loop_error();
+    // Phase code P of launched codes {band, se, so, w}, in eighths of a tap
+    function automatic int launched_phase(input logic [26:0] value);
+        int odd_units;
+        odd_units = units(value[7:0]);
+        return (8 - odd_units) * 2 * index_of(value[24:16]) + odd_units * (2 * index_of({1'b0, value[15:8]}) + 1);
+    endfunction
+
+    // Delay from a CK pin edge to its feedback edge, less the receiver, at the retimed codes
+    function automatic real loop_delay();
         real taps;
-        real delay;
-        real edges;
         int  odd_units;
         odd_units = units(w);
-        taps  = (real'((8 - odd_units) * 2 * index_of(se)) +
-                 real'(odd_units * (2 * index_of({1'b0, so}) + 1))) / 8.0;
-        delay = loop_ps + drift_ps + taps * step_ps[band];
+        taps = (real'((8 - odd_units) * 2 * index_of(se)) +
+                real'(odd_units * (2 * index_of({1'b0, so}) + 1))) / 8.0;
+        return loop_ps + drift_ps + taps * step_ps[band];
+    endfunction
+
+    // Phase error of the retimed codes at the detector, fb against the nearest CK edge
+    function automatic real loop_error();
+        real delay;
+        real edges;
+        delay = loop_delay();
         edges = $floor(delay / real'(period) + 0.5);
         return delay - edges * real'(period);
     endfunction
@@ -165,14 +170,131 @@ module loop_tb;
         alternate_toggle <= ~alternate_toggle;
 
     // ------------------------------------------------------------------
-    // Detector and monitors, evaluated at the falling edge of CK
+    // Interpolator output and detector
 
     localparam int HISTORY = 64;
     int  cycle = 0;
-    real error_history[HISTORY];
+    real pin_ps = 0.0;
+    real pad_error[HISTORY];
+    int  pad_cycle[HISTORY];
     int  band_history[HISTORY];
     bit  meas_history[HISTORY];
     logic [15:0] noise = 16'hace1;
+
+    // Every change of the codes that leave the logic clock's registers starts a new generation,
+    // and each decision carries the generation of the retimed codes that made it.
+    localparam int GENERATIONS = 16;
+    int          generation = 0;
+    logic [26:0] generation_codes[GENERATIONS];
+    logic [26:0] last_codes = '0;
+    bit          detector_dec = 1'b0;
+    int          detector_generation = -1;
+    int          generation_cycle = 0;
+    bit          latency_open = 1'b0;
+    int          latency_shortest = 99;
+    int          latency_longest = 0;
+    int          sample_generations[4] = '{-1, -1, -1, -1};
+    int          word_generations[4] = '{-1, -1, -1, -1};
+
+    function automatic int generation_of(input logic [26:0] value);
+        for (int back = 0; back < GENERATIONS && back <= generation; back++)
+            if (generation_codes[(generation - back) % GENERATIONS] == value)
+                return generation - back;
+        return -1;
+    endfunction
+
+    // CK reaches the logic launch_ps after its pin edge
+    always @(posedge ck) begin
+        cycle  = cycle + 1;
+        pin_ps = $realtime - real'(launch_ps);
+    end
+
+    // The interpolator output rises loop_delay - return_ps after a pin edge, so in lock it falls
+    // return_ps before the middle of the pin's period. Its phase follows the retimed codes.
+    initial begin
+        @(posedge ck);
+        forever begin
+            real rise;
+            if (!rx_en) begin
+                wait (rx_en);
+                @(posedge ck);
+            end
+            rise = pin_ps + loop_delay() - real'(return_ps);
+            rise -= real'(period) * $floor((rise - $realtime) / real'(period));
+            #(int'(rise - $realtime));
+            ck_out = 1'b1;
+            detect();
+            #(period / 2);
+            ck_out = 1'b0;
+            // let the retiming register take the codes before the next edge is placed
+            #1;
+        end
+    end
+
+    // The feedback edge meets the reference edge of the pin edge reference_pin. Its decision is
+    // retimed on the reference's falling edge and reaches the deserialiser at the next CK edge.
+    task automatic detect();
+        real error;
+        real reference_pin;
+        int  reference_cycle;
+        int  wait_ps;
+        error           = loop_error();
+        reference_pin   = $realtime + real'(return_ps) - error;
+        reference_cycle = cycle + int'($floor((reference_pin - pin_ps) / real'(period) + 0.5));
+        pad_error[reference_cycle % HISTORY] = error;
+        pad_cycle[reference_cycle % HISTORY] = reference_cycle;
+        wait_ps = int'(reference_pin - $realtime) + launch_ps + period / 2 - 2;
+        fork
+            begin
+                automatic bit late = error > 0.0;
+                automatic int made_by = generation_of({band, se, so, w});
+                automatic int delay = wait_ps;
+                #(delay);
+                detector_dec        = late;
+                detector_generation = made_by;
+            end
+        join_none
+    endtask
+
+    // Retiming margin in lock: time between a change of the launched codes and a falling edge of
+    // ck_out, either way round
+    localparam real GUARD_PS = 150.0;
+    real launch_change_ps = -1.0e9;
+    real capture_ps = -1.0e9;
+    real retime_margin_ps = 1.0e9;
+    int  retime_hazards = 0;
+
+    function automatic bit settled();
+        real error;
+        error = loop_error();
+        return lock && error <= 25.0 && error >= -25.0;
+    endfunction
+
+    task automatic note_margin(input real margin);
+        if (margin < retime_margin_ps)
+            retime_margin_ps = margin;
+        if (margin < GUARD_PS) begin
+            retime_hazards++;
+            if (retime_hazards <= 4)
+                $display("retiming hazard [%s]: codes change %0.0f ps from a ck_out falling edge (cycle %0d)",
+                         case_name, margin, cycle);
+        end
+    endtask
+
+    always @(dut.retimer.launch_band, dut.retimer.launch_even, dut.retimer.launch_odd, dut.retimer.launch_weight) begin
+        launch_change_ps = $realtime;
+        if (settled())
+            note_margin($realtime - capture_ps);
+    end
+
+    always @(negedge ck_out) begin
+        capture_ps = $realtime;
+        if (settled())
+            note_margin($realtime - launch_change_ps);
+    end
+
+    // ------------------------------------------------------------------
+    // Decisions, samplers and monitors, at the falling edge of CK
 
     // Open-loop decision pattern, repeated every four CK cycles
     bit       open_loop = 1'b0;
@@ -188,6 +310,7 @@ module loop_tb;
     int state_before = 0;
     int poison_mixed = 0;
     int stale_updates = 0;
+    int stale_words = 0;
     int locked_big_moves = 0;
     int fast_lock_position = -1;
     int band_search_entries = 0;
@@ -201,51 +324,74 @@ module loop_tb;
     bit       have_run = 1'b0;
     bit       run_direction = 1'b0;
     int       lock_mismatches = 0;
+    int       flag_mismatches = 0;
     int       lost_mismatches = 0;
     int  trace_cycles[$];
     real trace_errors[$];
     int change_cycles[$];
     int change_values[$];
 
-    always @(posedge ck)
-        cycle <= cycle + 1;
-
     always @(negedge ck) begin
-        int  slot;
-        bit  truth;
-        bit  garbage;
-        int  now_state;
+        int          slot;
+        bit          garbage;
+        int          now_state;
+        int          dec_generation;
+        logic [26:0] codes;
 
         slot = cycle % HISTORY;
-        error_history[slot] = loop_error();
-        band_history[slot]  = int'(band);
-        meas_history[slot]  = meas;
+        band_history[slot] = int'(band);
+        meas_history[slot] = meas;
         noise = {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
 
-        // Decision for the next rising edge reflects the codes of two cycles before it
-        truth   = error_history[(cycle - 1 + HISTORY) % HISTORY] > 0.0;
+        // Codes launched at this edge
+        codes = dut.retimer.launch_next;
+        if (codes != last_codes) begin
+            generation++;
+            generation_codes[generation % GENERATIONS] = codes;
+            generation_cycle = cycle;
+            latency_open = dut.control.tracking;
+            last_codes = codes;
+        end
+
+        // Decision for the next rising edge
         garbage = 1'b0;
         for (int back = 1; back <= 6; back++)
             garbage |= meas_history[(cycle - back + HISTORY) % HISTORY];
-        if (open_loop)
+        dec_generation = detector_generation;
+        if (open_loop) begin
             dec <= pattern[(cycle + 1) % 4];
-        else if (garbage)
+        end else if (garbage) begin
             dec <= noise[0];
-        else if (poison && cycle + 1 < last_change + 3)
-            dec <= ~truth;
-        else
-            dec <= truth;
+            dec_generation = -1;
+            latency_open = 1'b0;
+        end else if (poison && detector_generation != generation) begin
+            dec <= ~detector_dec;
+        end else begin
+            dec <= detector_dec;
+        end
+
+        // CK edges from a code change to the first decision made with it
+        if (latency_open && dec_generation == generation) begin
+            int latency;
+            latency = cycle + 1 - generation_cycle;
+            if (latency < latency_shortest) latency_shortest = latency;
+            if (latency > latency_longest) latency_longest = latency;
+            latency_open = 1'b0;
+        end
+        sample_generations = '{sample_generations[1], sample_generations[2], sample_generations[3], dec_generation};
+        if (dut.capture_word)
+            word_generations = sample_generations;
 
         // Sampler reading of an edge that entered the line after the band settled
         q <= sampler_word(band_history[(cycle - 3 + HISTORY) % HISTORY],
                           meas_history[(cycle - 3 + HISTORY) % HISTORY]);
 
-        // Code changes made at the last rising edge
-        if (int'(dut.position) != last_position) begin
+        // Phase changes launched at this edge
+        if (launched_phase(codes) != last_position) begin
             if (state_before == LOCKED && dut.state == LOCKED &&
-                int'(dut.position) - last_position != 1 && last_position - int'(dut.position) != 1)
+                launched_phase(codes) - last_position != 1 && last_position - launched_phase(codes) != 1)
                 locked_big_moves++;
-            last_position = int'(dut.position);
+            last_position = launched_phase(codes);
             last_change   = cycle;
             changes++;
             change_cycles.push_back(cycle);
@@ -253,6 +399,8 @@ module loop_tb;
         end
 
         now_state = int'(dut.state);
+        if (dut.coarse != (now_state == COARSE_TRACK) || dut.single != (now_state == LOCKED))
+            flag_mismatches++;
         if (now_state != last_state) begin
             if (now_state == FAST_LOCK)
                 fast_lock_position = int'(dut.position);
@@ -283,7 +431,7 @@ module loop_tb;
             reversals      = int'(dut.reversal);
             for (int i = 0; i < 7; i++)
                 reversals += int'(reversal_history[i]);
-            run_next = (have_run && dut.direction == run_direction) ? ((run < 8) ? run + 1 : 8) : 1;
+            run_next = (have_run && dut.filter.direction == run_direction) ? ((run < 8) ? run + 1 : 8) : 1;
             if (dut.update && !dut.end_stop) begin
                 expect_lock = now_state == FINE_TRACK && reversals >= 3;
                 expect_lost = now_state == LOCKED && dut.move && run_next == 8;
@@ -297,24 +445,33 @@ module loop_tb;
                 if (dut.move) begin
                     run           = run_next;
                     have_run      = 1'b1;
-                    run_direction = dut.direction;
+                    run_direction = dut.filter.direction;
                 end
             end
             judge_edge = 1'b1;
-            if (dut.update) begin
+
+            // The phase code takes the word at this edge
+            if (dut.voting) begin
+                bit stale;
                 updates++;
                 if (first_update < 0)
                     first_update = cycle + 1;
-                if (cycle + 1 - last_change < 8)
+                // every decision of the word must come from the codes that the update moves from
+                stale = 1'b0;
+                foreach (word_generations[i])
+                    stale |= word_generations[i] != generation;
+                if (stale) begin
                     stale_updates++;
-                if (poison && dut.word != 4'b0000 && dut.word != 4'b1111)
+                    stale_words++;
+                end
+                if (poison && !(dut.word_count[0] && !dut.word_last) && !(dut.word_count[3] && dut.word_last))
                     poison_mixed++;
             end
         end
 
-        if (watch_relock) begin
+        if (watch_relock && pad_cycle[slot] == cycle) begin
             trace_cycles.push_back(cycle);
-            trace_errors.push_back(error_history[(cycle - 2 + HISTORY) % HISTORY]);
+            trace_errors.push_back(pad_error[slot]);
         end
     end
 
@@ -375,12 +532,21 @@ module loop_tb;
         data = int'(reg_rdata);
     endtask
 
-    // Every case ends with the lock detector checked against its rule
+    // Every case ends with the lock detector, the word freshness and the retiming margin checked
     task automatic end_case();
         check(lock_mismatches == 0, $sformatf("lock declared against the three-reversal rule %0d times", lock_mismatches));
         check(lost_mismatches == 0, $sformatf("loss of lock against the eight-move rule %0d times", lost_mismatches));
-        lock_mismatches = 0;
-        lost_mismatches = 0;
+        check(stale_words == 0, $sformatf("%0d updates took decisions made before the last code change", stale_words));
+        check(flag_mismatches == 0, $sformatf("coarse or single flag against the state %0d times", flag_mismatches));
+        check(retime_hazards == 0, $sformatf("%0d code changes within %0.0f ps of a retiming edge in lock", retime_hazards, GUARD_PS));
+        lock_mismatches  = 0;
+        flag_mismatches  = 0;
+        lost_mismatches  = 0;
+        stale_words      = 0;
+        retime_hazards   = 0;
+        retime_margin_ps = 1.0e9;
+        latency_shortest = 99;
+        latency_longest  = 0;
         if (case_failures > 0)
             misses.push_back(case_name);
     endtask
@@ -420,18 +586,27 @@ module loop_tb;
     task automatic hold_lock(input int count, input string what);
         real worst;
         bit  dropped;
+        int  missing;
         worst   = 0.0;
         dropped = 1'b0;
+        missing = 0;
         locked_big_moves = 0;
         repeat (count) begin
             real seen;
+            int  slot;
             @(negedge ck);
-            seen = error_history[(cycle - 2 + HISTORY) % HISTORY];
-            if (seen > worst) worst = seen;
-            if (-seen > worst) worst = -seen;
+            slot = cycle % HISTORY;
+            if (pad_cycle[slot] != cycle) begin
+                missing++;
+            end else begin
+                seen = pad_error[slot];
+                if (seen > worst) worst = seen;
+                if (-seen > worst) worst = -seen;
+            end
             dropped |= !lock;
         end
         check(!dropped, {what, ": lock held"});
+        check(missing == 0, $sformatf("%s: %0d reference edges without a feedback edge", what, missing));
         check(worst <= 25.0, $sformatf("%s: error in lock %0.1f ps", what, worst));
         check(locked_big_moves == 0, $sformatf("%s: %0d moves in lock larger than one step", what, locked_big_moves));
     endtask
@@ -481,9 +656,13 @@ module loop_tb;
         check(stale_updates == 0, $sformatf("%0d updates from stale words", stale_updates));
         if (taken > cold_worst)
             cold_worst = taken;
-        $display("cold lock %s %0d MHz: band %0d, fast-lock code %0d, lock after %0d CK",
-                 corner_name, frequency_mhz, band, fast_lock_position / 8, taken);
+        retime_margin_ps = 1.0e9;
+        latency_shortest = 99;
+        latency_longest  = 0;
         hold_lock(64, "after cold lock");
+        $display("cold lock %s %0d MHz: band %0d, fast-lock code %0d, lock after %0d CK, then decisions %0d to %0d CK after a change, retiming margin %0.0f ps",
+                 corner_name, frequency_mhz, band, fast_lock_position / 8, taken, latency_shortest, latency_longest,
+                 retime_margin_ps);
     endtask
 
     // Relock from a resumed code (c, f) with a phase error of error_ps
@@ -493,7 +672,7 @@ module loop_tb;
         real at_start;
         string tag;
         tag = with_poison ? ", stale decisions inverted" : "";
-        begin_case($sformatf("relock f=%0d %0.0f ps%s", fine, error_ps, tag), "typical", 600);
+        begin_case($sformatf("relock from fine code %0d, %0.0f ps%s", fine, error_ps, tag), "typical", 600);
         wait_lock(400, taken);
         check(taken > 0, "cold lock before the step");
         write_register(2, coarse);
@@ -523,7 +702,37 @@ module loop_tb;
             check(poison_mixed == 0, $sformatf("%0d words mixed stale decisions", poison_mixed));
         if (relock_cycles > relock_worst)
             relock_worst = relock_cycles;
-        $display("relock f=%0d %0.0f ps%s: %0d cycles", fine, error_ps, tag, relock_cycles);
+        $display("relock from fine code %0d, %0.0f ps%s: %0d cycles", fine, error_ps, tag, relock_cycles);
+    endtask
+
+    // With the feedback early by most of half a period at the slow corner, ck_out falls just before
+    // the codes are launched, so a change takes the longest path to the deserialiser
+    task automatic early_feedback(input real error_ps);
+        int taken;
+        int position;
+        begin_case($sformatf("feedback %0.0f ps early, slow 600 MHz, stale decisions inverted", -error_ps), "slow", 600);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock");
+        check(int'(band) == 0, $sformatf("band %0d", band));
+        position = 24;
+        write_register(2, position / 8);
+        write_register(3, position % 8);
+        drift_ps = error_ps - (loop_ps + real'(position) * step_ps[0] / 8.0 - real'(period));
+        poison   = 1'b1;
+        write_register(0, 2);
+        for (int i = 0; i < 40 && int'(dut.state) != FINE_TRACK; i++)
+            @(negedge ck);
+        check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
+        clear_monitors();
+        latency_shortest = 99;
+        latency_longest  = 0;
+        wait_lock(400, taken);
+        check(taken > 0, "lock");
+        check(latency_longest == 4, $sformatf("longest decision path %0d CK, expected 4", latency_longest));
+        check(poison_mixed == 0, $sformatf("%0d words mixed stale decisions", poison_mixed));
+        hold_lock(64, "after relock");
+        $display("feedback %0.0f ps early: lock after %0d CK, decisions %0d to %0d CK after a change",
+                 -error_ps, taken, latency_shortest, latency_longest);
     endtask
 
     // Moves seen since the monitors were cleared
@@ -543,7 +752,9 @@ module loop_tb;
         end
     endtask
 
+    // The load at resume counts as a change even when the code was already there
     task automatic resume_open_loop(input int coarse, input int fine, input bit [3:0] decisions);
+        int loaded;
         write_register(2, coarse);
         write_register(3, (1 << 4) | fine);
         open_loop = 1'b1;
@@ -552,9 +763,10 @@ module loop_tb;
         for (int i = 0; i < 40 && !(int'(dut.state) == FINE_TRACK && int'(dut.position) == 8 * coarse + fine); i++)
             @(negedge ck);
         check(int'(dut.state) == FINE_TRACK && int'(dut.position) == 8 * coarse + fine, "resume");
+        loaded = cycle;
         wait_cycles(2);
         clear_monitors();
-        change_cycles.push_back(last_change);
+        change_cycles.push_back(loaded);
         change_values.push_back(8 * coarse + fine);
     endtask
 
@@ -811,6 +1023,7 @@ module loop_tb;
         end
         relock(6, 3, 100.0, 1'b1);
         relock(6, 5, -100.0, 1'b1);
+        early_feedback(-700.0);
 
         filter_gears();
         standby_in_band_search();

@@ -30,3 +30,9 @@ def test_failing_deck_raises(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a 0 nosuchmodel_value\n.op\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path)
+
+
+def test_library_load_failure_is_a_problem():
+    assert spice._is_problem("Cannot open shared library /x/loop_cosim.so: no such file")
+    assert spice._is_problem("Instance: alogic   Message: d_cosim failed to load simulation binary x.so")
+    assert not spice._is_problem("Note: Simulation executed from .control section")

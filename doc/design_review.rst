@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second review of the plan and the specification
+followed. Both worked concrete cases through the plan by hand; nothing was simulated. This table
+keeps each finding with its failing case, severity, fix, and the test or run that covers it. A test
+marked *not run yet* belongs to later work and stands in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The filter could not get four fresh decisions a logic cycle. A code change reaches the detector
+       about two CK cycles later, so relock of 100 ps at 7 to 10 ps steps took 44 to 60 cycles.
+     - blocker
+     - One update every 8 CK from a word taken wholly after the last change. Gears of four, two and one
+       fine steps outside lock.
+     - Logic bench ``loop_tb``: filter cadence and gears, a check on every vote that its word holds only
+       decisions made after the last change, relock of ±100 ps from every fine code (21 to 41 cycles).
+       Loop bench ``loop.relock_cycles`` at typical. Model cold lock at 400 and 600 MHz at every corner:
+       not run yet.
+   * - 2
+     - Fast lock landed high and the band window tested the raw tap. At 400 MHz fast the only band
+       that reaches sits near code 12.65, and an encoder reporting the first 0 gives 14 and raises
+       cal_fail.
+     - major
+     - The encoder takes the last tap reading 1 plus one, less a per-band offset register. The window
+       tests the corrected code.
+     - Logic bench ``band_search_tb``: encoder and offsets against 400 MHz fast and 600 MHz slow tables.
+       The coarse bench prints the offsets. Model cold lock at every corner: not run yet.
+   * - 3
+     - One mixer time constant cannot interpolate an 8 to 1 range of tap spacing. Sized for band 0 at
+       slow, band 3 gave steps of 0.29 to 2.5 times the mean.
+     - blocker
+     - The band bits switch a load on the mixer node.
+     - Fine bench in all four bands (``fine.step_min_ratio``, ``fine.step_max_ratio``) at every corner.
+   * - 4
+     - Plain CMOS gates have a supply sensitivity near −1.3, which gives 59 ps of supply-induced jitter
+       at 400 MHz against the 45 ps limit.
+     - major
+     - Current-starved coarse cells from a supply-independent bias (bias_gen).
+     - Supply bench at 400 and 600 MHz: not built yet.
+   * - 5
+     - A loop run could pass 30 minutes a corner, and logic run through d_cosim draws no current.
+     - major
+     - Short runs with the cost a cycle measured first. Logic power from the routed netlist.
+     - The loop bench's notes record the timed run. Power bench: not built yet.
+   * - 6
+     - The lock point missed the rep_src mux, and the two receivers carried different loads. DQ came out
+       early by the mux delay and late by the receiver's extra load.
+     - major
+     - A fixed-select copy of clk_mux (out_mux) in dll_clk, the sampler and logic clocks on ck_buf with a
+       dummy on the copy, and the static error read at the replica pad.
+     - Loop bench ``loop.static_error_ps``, read at the pad against the CK source. The case with out_mux
+       removed: not run yet.
+   * - 7
+     - Tap selects changed under weight, giving a two-step jump in lock and a runt on dll_clk.
+     - major
+     - f runs 0 to 8, a select moves only at zero weight, moves stop at a tap, and the codes are retimed
+       on the falling edge of the interpolator output.
+     - Logic bench ``phase_code_tb`` over every transition of P from 0 to 128. Minimum pulse width at
+       dll_clk in the loop bench: not run yet.
+   * - 8
+     - The detector's decision vanished at the retime when fb's high time was 30 ps shorter than ref's.
+     - blocker
+     - The latch holds its decision until a reset that starts after both inputs are low plus a delay.
+     - Detector bench ``pd.duty_hi_correct`` and ``pd.duty_lo_correct``, fb duty cycle 10 % above and
+       below ref's.
+   * - 9
+     - Standby during band search woke into tracking in a wrong band.
+     - minor
+     - Wake restarts from band search unless the codes are valid.
+     - Logic bench ``loop_tb``: standby during band search.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A second standby before relock completes found lock low and woke into band search, overwriting
+       valid codes.
+     - major
+     - A codes_valid flag, set at first lock and kept through standby and wake, decides the wake path.
+     - Logic bench ``loop_tb``: repeated standby before relock completes.
+   * - 2
+     - Two valid sampler readings that differ by one sampler rejected the only usable band at 400 MHz
+       fast and parked the logic in cal_fail.
+     - major
+     - Readings one sampler apart are accepted (the lower is used). A larger difference repeats the
+       measurement and never counts as out of range.
+     - Logic bench ``loop_tb`` and ``band_search_tb``: adjacent and wide alternating readings in band 3.
+   * - 3
+     - Relock from some fine codes took six updates, over the 48-cycle limit, while a single start code
+       passed.
+     - major
+     - The first reversal moves two steps, and the update after a move stopped at a tap is a fresh full
+       move.
+     - Logic bench ``loop_tb``: relock of ±100 ps from every fine code and both signs. The model sweep
+       and a transistor run from the worst start: not run yet.
+   * - 4
+     - The receiver copy got a single-ended signal while the input receiver got a differential one.
+     - major
+     - The replica has complementary pad outputs with CK's swing and common mode, which drive both
+       inputs of the copy. Every bench drives CK differentially.
+     - Loop bench and coarse bench, with differential CK and the replica's pads. The second leg in the
+       power budget: not run yet.
+   * - 5
+     - With the bias off in standby the starved cells floated, and the held selects could make the
+       interpolator draw current once the taps drifted.
+     - major
+     - In standby bias_gen parks nbias at vdd and pbias at vss.
+     - Standby current from a settled operating point: not built yet.
+   * - 6
+     - Falling output edges were neither aligned nor measured. A 3 % source-sink mismatch moves the
+       falling pad edge by about 43 ps at 400 MHz fast in band 3.
+     - major
+     - The trim load of each coarse cell is split equally between both NAND outputs.
+     - Falling pad edges against CK's falling edges: not built yet.

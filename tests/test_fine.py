@@ -1,0 +1,116 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+from ginstrobe import measure
+
+_spec = importlib.util.spec_from_file_location(
+    "fine_bench", pathlib.Path(__file__).resolve().parent.parent / "benches" / "fine.py")
+fine = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(fine)
+
+PS = 1e-12
+
+
+def test_edge_delays_known_answer():
+    source = np.array([1.0, 3.5, 6.0]) * 1e-9
+    output = source + np.array([310, 320, 330]) * PS
+    assert fine.edge_delays(source, output, 2.5e-9) == pytest.approx(np.array([310, 320, 330]) * PS)
+
+
+def test_edge_delays_rejects_output_before_source():
+    source = np.array([1.0, 3.5]) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        fine.edge_delays(source, source - 50 * PS, 2.5e-9)
+
+
+def test_edge_delays_rejects_delay_past_the_period():
+    source = np.array([1.0, 3.5]) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        fine.edge_delays(source, source + 2.6e-9, 2.5e-9)
+
+
+@pytest.mark.parametrize("output", [[1.3e-9], [1.3e-9, 3.8e-9, 6.3e-9]])
+def test_edge_delays_rejects_missing_or_extra_edges(output):
+    with pytest.raises(measure.MeasureError):
+        fine.edge_delays([1.0e-9, 3.5e-9], output, 2.5e-9)
+
+
+def test_edge_delays_rejects_no_edges():
+    with pytest.raises(measure.MeasureError):
+        fine.edge_delays([], [], 2.5e-9)
+
+
+def test_settled_table_takes_last_cycle_of_each_weight():
+    delays = np.array([130, 100, 100, 112, 110.2, 125, 120]) * PS
+    table = fine.settled_table(delays, weights=3, cycles=2, warmup=1)
+    assert table == pytest.approx(np.array([100, 110.2, 120]) * PS)
+
+
+def test_settled_table_rejects_drift_at_weight_zero():
+    delays = np.array([130, 100, 101, 110, 110]) * PS
+    with pytest.raises(measure.MeasureError):
+        fine.settled_table(delays, weights=2, cycles=2, warmup=1)
+
+
+@pytest.mark.parametrize("count", [6, 8])
+def test_settled_table_rejects_wrong_count(count):
+    with pytest.raises(measure.MeasureError):
+        fine.settled_table(np.zeros(count), weights=3, cycles=2, warmup=1)
+
+
+def test_band_figures_known_answer():
+    # band 0: steps 5,10,...; mean 10 ps, smallest 0.5, largest 1.5
+    band0 = np.cumsum([0, 5, 10, 10, 10, 10, 10, 10, 15]) * PS
+    band1 = np.arange(9) * 20 * PS
+    figures = fine.band_figures({0: band0, 1: band1})
+    assert figures["mean_step_b0_ps"] == pytest.approx(10.0)
+    assert figures["mean_step_b1_ps"] == pytest.approx(20.0)
+    assert figures["min_ratio_b0"] == pytest.approx(0.5)
+    assert figures["max_ratio_b0"] == pytest.approx(1.5)
+    assert figures["min_ratio_b1"] == pytest.approx(1.0)
+    assert figures["mean_step_lowest_band_ps"] == pytest.approx(10.0)
+    assert figures["step_min_ratio"] == pytest.approx(0.5)
+    assert figures["step_max_ratio"] == pytest.approx(1.5)
+
+
+def test_band_figures_worst_in_both_orders():
+    even = np.arange(9) * 10 * PS
+    low = np.cumsum([0, 4, 11, 11, 11, 11, 11, 11, 10]) * PS
+    high = np.cumsum([0, 20, 10, 10, 10, 10, 10, 5, 5]) * PS
+    for tables in ({0: low, 1: high, 2: even}, {0: high, 1: low, 2: even}):
+        figures = fine.band_figures(tables)
+        assert figures["step_min_ratio"] == pytest.approx(0.4)
+        assert figures["step_max_ratio"] == pytest.approx(2.0)
+
+
+def test_band_figures_shows_non_monotonic_step():
+    table = np.array([0, 10, 25, 20, 40, 50, 60, 70, 80]) * PS
+    assert fine.band_figures({0: table})["step_min_ratio"] < 0
+
+
+def test_band_figures_fall_prefix():
+    figures = fine.band_figures({0: np.arange(9) * 7 * PS}, prefix="fall_")
+    assert figures["fall_mean_step_lowest_band_ps"] == pytest.approx(7.0)
+    assert "step_min_ratio" not in figures
+
+
+@pytest.mark.parametrize("tables", [{}, {0: np.array([0.0, np.nan, 2e-11])}, {0: np.zeros(9)}])
+def test_band_figures_rejects_garbled(tables):
+    with pytest.raises(measure.MeasureError):
+        fine.band_figures(tables)
+
+
+@pytest.mark.parametrize("period", fine.PERIODS)
+def test_weight_codes_are_set_up_in_the_last_cycle_of_the_weight_before(period):
+    vdd = 1.2
+    for unit in range(8):
+        points = [float(x) for x in fine.weight_pwl(vdd, unit, period).split()]
+        setup = points[2]
+        cycle = fine.WARMUP_CYCLES + (unit + 1) * fine.CYCLES_PER_WEIGHT - 1
+        source_fall = fine.START + cycle * period + period / 2
+        next_rise = fine.START + (cycle + 1) * period
+        assert source_fall <= setup < next_rise
+        assert points[-1] == pytest.approx(vdd)
