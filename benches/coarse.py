@@ -14,8 +14,9 @@ BLOCKS = ["coarse_cell", "bias_gen", "ck_rx", "ck_buf", "clk_mux", "fine_interp"
 BANDS = (0, 1, 2, 3)
 CODES = 17
 FREQUENCIES = (400e6, 600e6)
-# the delay table is taken at the loop rows' frequency
-TABLE_FREQUENCY = 600e6
+# the delay table is taken at the lowest loop frequency: at 600 MHz the slowest band no longer settles
+# between edges (its pad delay alternates by up to 37 ps from cycle to cycle), and it is not used there
+TABLE_FREQUENCY = 400e6
 START = 1e-9
 # 0-100 % time of a 40 ps 20-80 % ramp
 RAMP = 40e-12 / 0.6
@@ -28,8 +29,9 @@ CONTROL_RAMP = 30e-12
 WINDOW_OPEN = 1.8e-9
 WINDOW_CLOSE = 0.4e-9
 # the last two counted edges of one code must agree this closely, or the table is not settled; at 50
-# steps a cycle the edge times scatter by a few ps, and the first edge after a code change can still move
-SETTLE_TOLERANCE = 10e-12
+# steps a cycle the edge times scatter by up to about 15 ps at 400 MHz, and the first edge after a code
+# change can still move
+SETTLE_TOLERANCE = 20e-12
 # measure mode: time for the replica path and the whole line to refill after a band change
 MEASURE_SETTLE = 12e-9
 READINGS = 2
@@ -216,9 +218,8 @@ def deck(title, vdd, header, netlist, period, cycles, meas, band_levels, code_so
         f".include {netlist}",
         f".include {spice.ROOT / 'blocks' / 'coarse_line.spice'}",
         ".options method=trap",
-        "* the trim capacitors of disabled bands have floating bottom plates, which the operating point needs tied,",
-        "* and the default solver does not converge on the whole path",
-        ".options rshunt=1e12 klu",
+        "* the trim capacitors of disabled bands have floating bottom plates, which the operating point needs tied",
+        ".options rshunt=1e12",
         "",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
@@ -326,14 +327,17 @@ def table_from_run(path, switches, period):
             raise measure.MeasureError(f"no {edge} edges at the pins or the pads")
         if pad[0] < source[0]:
             raise measure.MeasureError(f"a pad {edge} edge comes before the first CK edge")
-        code_residues = []
+        code_residues, scatter = [], []
         for code, switch in enumerate(switches):
             # code 0 holds from the start, so its window opens after the first cycle instead
             open_ = max(switch, START + WARMUP_CYCLES * period) + WINDOW_OPEN
             close = switches[code + 1] + WINDOW_CLOSE if code + 1 < len(switches) else source[-1] + period
             counted = pad[(pad > open_) & (pad < close)]
-            code_residues.append(settled_residue(residues(source, counted, period)))
+            values = residues(source, counted, period)
+            code_residues.append(settled_residue(values))
+            scatter.append(float(np.ptp(values[-2:])))
         tables[edge] = unwrap_table(pad[0] - source[0], code_residues, period)
+        tables[f"{edge}_scatter"] = max(scatter)
     return tables
 
 
@@ -380,7 +384,8 @@ def plot(path, tables, corner_name):
         axes.plot([], [], color="grey", linestyle=style, linewidth=0.8, label=f"N/F, {frequency / 1e6:.0f} MHz")
     axes.set_xlabel("coarse code")
     axes.set_ylabel("loop delay, CK pins to pads (ns)")
-    axes.set_title(f"coarse bench, schematic, {corner_name} corner", fontsize=9)
+    axes.set_title(f"coarse bench, schematic, {corner_name} corner, CK at {TABLE_FREQUENCY / 1e6:.0f} MHz",
+                   fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -400,12 +405,13 @@ def main(argv=None):
     netlist = spice.netlist_path(folder, BLOCKS)
     period = 1 / TABLE_FREQUENCY
 
-    rising, falling = {}, {}
+    rising, falling, scatter = {}, {}, []
     for band in BANDS:
         text, switches = table_deck(band, vdd, header, netlist)
         spice.run(text, folder, name=f"table_b{band}")
         tables = table_from_run(folder / f"table_b{band}.txt", switches, period)
         rising[band], falling[band] = tables["rise"], tables["fall"]
+        scatter += [tables["rise_scatter"], tables["fall_scatter"]]
     write_csv(folder / "coarse_delay.csv", rising, falling)
 
     figures = {}
@@ -414,6 +420,7 @@ def main(argv=None):
             figures[f"delay_b{band}_c{code}_ps"] = rising[band][code] * 1e12
     for band in BANDS:
         figures[f"step_b{band}_ps"] = mean_step(rising[band]) * 1e12
+    figures["table_scatter_max_ps"] = max(scatter) * 1e12
     figures["fall_skew_max_ps"] = max(float(np.max(np.abs(falling[band] - rising[band]))) for band in BANDS) * 1e12
     for frequency in FREQUENCIES:
         figures[f"reach_{frequency / 1e6:.0f}_ps"] = reach(rising, frequency) * 1e12

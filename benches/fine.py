@@ -27,8 +27,9 @@ REGISTER_EDGE = 30e-12
 SETTLE_TOLERANCE = 0.5e-12
 # estimated load of the tap after t1
 TAP_LOAD = 20e-15
-# largest time step; edges get finer steps from the truncation-error control
-MAX_STEP = 10e-12
+# Largest time step as a fraction of the period (10 ps at 400 MHz). With 20 ps at 400 MHz, repeated
+# cycles of one weight disagreed by up to 0.4 ps at the fast corner.
+STEPS_PER_CYCLE = 250
 
 
 def edge_delays(source, output, period):
@@ -183,7 +184,7 @@ def deck(band, vdd, header, netlist):
         "XCflop out vss cparasitic c=3f",
         "XCwire out vss cparasitic c=10f",
         "",
-        f".tran 1p {stop:.6g} 0 {MAX_STEP:.3g}",
+        f".tran 1p {stop:.6g} 0 {period / STEPS_PER_CYCLE:.3g}",
         ".control",
         "run",
         "set wr_singlescale",

@@ -7,7 +7,9 @@ Bench notes
   the chosen coarse code reads the interpolator. The logic's register writer loads the start codes after reset
   and resumes fine tracking; cycle 0 of the figures is the first cycle in fine tracking.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
-- Cost: see COST_NOTE below, measured on a 10-cycle transistor run before this bench was written.
+- Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
+  d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
+  whole run at typical (24 open-loop cycles, then 130 closed-loop cycles) took 2199 s of ngspice CPU.
 """
 
 import argparse
@@ -23,8 +25,6 @@ ROOT = spice.ROOT
 LOGIC_LIBRARY = ROOT / "build" / "cosim" / "loop_cosim.so"
 STDCELLS = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 FINE_TRACK = 4
-
-COST_NOTE = "not measured yet"
 
 CK_SWING = 0.25  # each leg, about the crossing
 CK_EDGE = 40e-12 / 0.6  # 40 ps from 20 to 80 %
@@ -266,6 +266,9 @@ def loop_trace(folder, probes, period, vdd):
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
     pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
     edges, errors = measure.phase_error(ck, pad, period)
+    falling = measure.phase_error(measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "fall"),
+                                  measure.differential_crossings(time_axis, data["padp"], data["padn"], "fall"),
+                                  period)[1]
     index = np.clip(np.searchsorted(time_axis, edges), 0, time_axis.size - 1)
     bit = {n: data[n + "_obs"][index] > vdd / 2 for n in loopdeck.STATUS}
     state = sum(bit[f"state{k}"].astype(int) << k for k in range(4))
@@ -275,24 +278,27 @@ def loop_trace(folder, probes, period, vdd):
     if tracking.size == 0:
         raise measure.MeasureError("the logic never entered fine tracking")
     first = tracking[0]
-    return edges[first:], errors[first:], bit["lock"][first:], state[first:], coarse[first:], fine[first:]
+    return (edges[first:], errors[first:], bit["lock"][first:], state[first:], coarse[first:], fine[first:],
+            falling[-32:])
 
 
-def plot(path, errors, lock):
+def plot(path, errors, lock, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     cycles = np.arange(errors.size)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.axhspan(-25, 25, color="0.9", label="±25 ps")
     axis.plot(cycles, errors * 1e12, marker=".", lw=1, label="phase error at the pad")
-    axis.axhspan(-25, 25, color="0.9", label="+-25 ps")
-    axis.step(cycles, np.where(lock, 80, np.nan), where="post", color="C2", lw=3, label="lock")
+    axis.step(cycles, np.where(lock, 100, np.nan), where="post", color="C2", lw=3, label="lock")
+    axis.set_ylim(-150, 150)
     axis.set_xlabel("CK cycle from the start of fine tracking")
     axis.set_ylabel("ps")
-    axis.set_title("Relock at 600 MHz, typical (schematic, transistor loop)")
+    axis.set_title(f"Relock at 600 MHz, {corner} corner (schematic, transistor loop)")
     axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
+    plt.close(figure)
 
 
 def main():
@@ -324,18 +330,24 @@ def main():
     lead_in = 30
     deck, probes = closed_loop_deck(folder, period, args.cycles + lead_in, vdd, start)
     spice.run(deck, folder, "loop")
-    edges, errors, lock, state, coarse, fine = loop_trace(folder, probes, period, vdd)
+    edges, errors, lock, state, coarse, fine, falling = loop_trace(folder, probes, period, vdd)
     for k in range(errors.size):
         print(f"# cycle {k:3d} error {errors[k] * 1e12:7.1f} ps state {state[k]} code {coarse[k]},{fine[k]} "
               f"lock {int(lock[k])}")
     rows = measure.loop_figures(errors, lock)
-    print(f"start_error_ps = {errors[0] * 1e12:.1f}")
+    # the preset codes reach the pad two cycles after the start
+    print(f"start_error_ps = {errors[2] * 1e12:.1f}")
     print(f"cycles_run = {errors.size}")
     for name, value in rows.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    # falling pad edges against CK's falling edges over the last 32 cycles, not yet a row
+    print(f"falling_static_error_ps = {abs(falling.mean()) * 1e12:.2f}")
+    print(f"falling_dj_pp_ps = {np.ptp(falling) * 1e12:.2f}")
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    name, _, _ = spice.corner()
+    plot(folder / "lock_transient.png", errors, lock, name)
     if args.plot:
-        plot(args.plot, errors, lock)
+        plot(args.plot, errors, lock, name)
 
 
 if __name__ == "__main__":

@@ -11,14 +11,16 @@ XMP1 pcore pcore vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04
 XMP2 ncore pcore vdd vdd sg13_lv_pmos w=32u l=2u ng=4 as=8.16p ad=5.44p ps=50.04u pd=33.36u
 XMN1 ncore ncore vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN2 pcore ncore rtop vss sg13_lv_nmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+* about 4.3 kohm with its heads
 XR1 rtop vss vss rppd w=0.5u l=8u
 
 * start-up: a weak pull-up kicks the core until ncore turns MS2 on
+* 0.15u/4u: about 1 uA, which MS2 overrides once the core runs
 XMS1 start enb vdd vdd sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS2 start ncore vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 pcore start ncore vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* core off in standby
+* core off in standby, minimum
 XMKN ncore enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKP pcore en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -33,11 +35,11 @@ XMC pbias pbias psw vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4
 XMBS nsw en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCS psw enb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* standby parking: starving devices fully on
+* standby parking, minimum: starving devices fully on
 XMPK nbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNK pbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* decoupling, pbias to vdd so the pmos gate drive holds under supply ripple
+* decoupling, 150 fF each, pbias to vdd so the pmos gate drive holds under supply ripple
 XCN nbias vss cap_cmim w=10u l=10u
 XCP vdd pbias cap_cmim w=10u l=10u
 .ends bias_gen

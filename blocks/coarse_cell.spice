@@ -7,6 +7,7 @@ Xsecond mid en out nbias pbias vdd vss coarse_cell_nand
 Xtrim_mid mid b0 b1 vss coarse_cell_trim
 Xtrim_out out b0 b1 vss coarse_cell_trim
 
+* mid wire, estimated
 XCW1 mid vss cparasitic c=0.5f
 .ends coarse_cell
 
@@ -14,10 +15,11 @@ XCW1 mid vss cparasitic c=0.5f
 .subckt coarse_cell_nand a b y nbias pbias vdd vss
 * 9.5x the pbias diode of bias_gen, same length: a fifth above the nmos side, which evens rise and fall with the tap load
 XMPS py pbias vdd vdd sg13_lv_pmos w=19u l=0.2u ng=2 as=6.46p ad=3.23p ps=39.36u pd=19.68u
-* 2x the nmos for about equal strength; sets the input load on the tap
+* 2x the nmos for about equal strength
 XMPA y a py vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * enable pull-up only holds the output high, minimum to keep the output light
 XMPB y b py vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* with XMPA about 5 fF of input, the largest share of a tap's load
 XMNA y a x1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * static gate, so 4x the signal device costs no input load and keeps the stack drop small
 XMNB x1 b x2 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
@@ -27,6 +29,7 @@ XMNS x2 nbias vss vss sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.36p ps=17.36u 
 
 * switched load of one output: b0 adds A, b1 adds B, both add A, B and C
 .subckt coarse_cell_trim node b0 b1 vss
+* on both outputs, A adds about 65 ps to the cell, B about 130 ps, all three about 260 ps (typical)
 XCA node bot_a cap_cmim w=2.2u l=2.2u
 XCB node bot_b cap_cmim w=3.9u l=3.9u
 XCC node bot_c cap_cmim w=3.2u l=3.2u

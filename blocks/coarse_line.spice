@@ -19,7 +19,7 @@ Xcell16 t15 t16 en b0 b1 nbias pbias vdd vss coarse_cell
 * dummy input on t16, so the last tap carries a cell like every other
 Xcell_dummy t16 dummy_out en b0 b1 nbias pbias vdd vss coarse_cell
 
-* tap wires to the interpolator select and the sampler
+* tap wires to the interpolator select and the sampler, about 25 um each
 XCW0 in vss cparasitic c=2.5f
 XCW1 t1 vss cparasitic c=2.5f
 XCW2 t2 vss cparasitic c=2.5f

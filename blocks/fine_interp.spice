@@ -107,7 +107,7 @@ XC mix bot cap_cmim w=2.83u l=2.83u
 XMS bot sw vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends fine_interp_load
 
-* band decode: load1 = b0 or b1 (bands 1 to 3), load3 = b0 and b1 (band 3); b1 switches band 2's cells
+* band decode: load1 = b0 or b1 (bands 1 to 3), load3 = b0 and b1 (band 3); b1 itself switches the cells added in band 2
 .subckt fine_interp_band b0 b1 load1 load3 vdd vss
 * static gates, minimum
 XMNO1 nor b0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -38,10 +38,16 @@ set_input_delay -clock clk_div4_port -min 0.10 $register_inputs
 set_output_delay -clock clk_div4_port -max [expr {0.2 * $div4_period}] [get_ports {reg_rdata[*]}]
 set_output_delay -clock clk_div4_port -min 0.00 [get_ports {reg_rdata[*]}]
 
-# Modes, enables and status change at most once a logic cycle
-set mode_outputs [get_ports {meas lock cal_fail rx_en bias_en line_en pd_en sa_en}]
-set_output_delay -clock clk_div4 -max [expr {0.5 * $div4_period}] $mode_outputs
-set_output_delay -clock clk_div4 -min 0.00 $mode_outputs
+# Modes and status change at most once a logic cycle
+set status_outputs [get_ports {meas lock cal_fail}]
+set_output_delay -clock clk_div4 -max [expr {0.5 * $div4_period}] $status_outputs
+set_output_delay -clock clk_div4 -min 0.00 $status_outputs
+
+# Analog enables, one CK cycle. sa_en also follows meas, which changes on clk_div4.
+set enable_outputs [get_ports {rx_en bias_en line_en pd_en sa_en}]
+set_output_delay -clock ck -max 0.00 [get_ports {rx_en bias_en line_en pd_en}]
+set_output_delay -clock ck -min 0.00 $enable_outputs
+set_output_delay -clock clk_div4 -max 0.00 -add_delay [get_ports sa_en]
 
 # New codes must reach the interpolator before the next rising tap edge reaches
 # the mixer, about half a period after the falling edge of ck_out less the tap
@@ -109,6 +115,11 @@ set_multicycle_path -hold -start 3 -from $reset_register -to [get_clocks clk_div
 set_max_delay -ignore_clock_latency 0.60 -from [get_clocks ck] -to [get_clocks ck_out]
 set_false_path -hold -from [get_clocks ck] -to [get_clocks ck_out]
 
-# Reset release into the retimer loads the values that it already holds (the
-# codes are at their reset values too), so one CK period bounds it.
+# Reset release into the falling-edge CK registers (the launch register and its
+# enable) and into the retiming register loads the values that they already hold
+# (the divider and the codes are at their reset values too), so one CK period
+# bounds it.
+set falling_registers [get_cells {retimer.launch_* divider.launch*}]
+set_multicycle_path -setup -end 2 -from $reset_register -to $falling_registers
+set_multicycle_path -hold -end 1 -from $reset_register -to $falling_registers
 set_max_delay -ignore_clock_latency $clk_period -from $reset_register -to [get_clocks ck_out]

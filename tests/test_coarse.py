@@ -58,9 +58,9 @@ def test_settled_residue_mean_of_the_last_two():
     assert coarse.settled_residue(np.array([300e-12, 304e-12])) == pytest.approx(302e-12)
     assert coarse.settled_residue(np.array([340e-12, 300e-12, 304e-12])) == pytest.approx(302e-12)
     with pytest.raises(measure.MeasureError):
-        coarse.settled_residue(np.array([300e-12, 320e-12]))
+        coarse.settled_residue(np.array([300e-12, 330e-12]))
     with pytest.raises(measure.MeasureError):
-        coarse.settled_residue(np.array([300e-12, 304e-12, 330e-12]))
+        coarse.settled_residue(np.array([300e-12, 304e-12, 340e-12]))
     with pytest.raises(measure.MeasureError):
         coarse.settled_residue(np.array([300e-12]))
 
@@ -131,6 +131,7 @@ def test_table_from_run_known_answer(tmp_path):
 
     tables = coarse.table_from_run(path, switches, period)
     assert tables["rise"] == pytest.approx(true, abs=0.5e-12)
+    assert tables["rise_scatter"] < 0.5e-12
     assert tables["fall"] - tables["rise"] == pytest.approx(np.full(coarse.CODES, 7e-12), abs=0.5e-12)
 
 

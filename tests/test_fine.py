@@ -112,5 +112,5 @@ def test_weight_codes_are_set_up_in_the_last_cycle_of_the_weight_before(period):
         cycle = fine.WARMUP_CYCLES + (unit + 1) * fine.CYCLES_PER_WEIGHT - 1
         source_fall = fine.START + cycle * period + period / 2
         next_rise = fine.START + (cycle + 1) * period
-        assert source_fall <= setup < next_rise
+        assert source_fall - 1e-15 <= setup < next_rise
         assert points[-1] == pytest.approx(vdd)
