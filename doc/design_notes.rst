@@ -106,3 +106,49 @@ it decides.
 **The receivers' mismatch dominates the detector bench's offset.** With every device mismatched the
 offset spread over seeds 1 to 10 was 9.6 ps (one sigma), while the detector alone gave about 1 ps.
 The spread comes from the two ck_rx copies that drive ref and fb, and it stands in the pending list.
+
+Front end and replica
+---------------------
+
+**The classic Bazes bias was slow.** With the tails biased from one side, the bias node swung
+0.35 to 0.86 V each cycle and the receiver took 253 ps rising. The tails are now biased from the
+output common mode through two 20 kΩ resistors, which brought the amplifier to about 60 ps.
+
+**The two-inverter output buffer added about 120 ps.** It was replaced by one inverter on the
+opposite-phase node, with a matching inverter on the other side.
+
+**The receiver's delay moved with common mode.** A ±30 mV step moved the delay by up to 8 ps at
+typical. A cross-coupled pair between the two outputs halves the shift for about 10 ps of delay. In
+standby it fought the output inverter (555 µA) until a footer and header on ``en`` were added.
+
+**ck_buf was sized for 8 sampler clocks, but dll_core hangs 16 on it** (8 samplers and 8 dummies).
+Its 87 ps edges were fixed with 2u/4u and 10u/20u stages.
+
+**The replica's pads were skewed.** The transmission-gate branch of the phase splitter was 7 ps
+late and the PMOS-driven rising edges were slow, which put 12 ps on the receiver copy. Wider pad
+drivers and a 2 fF trim on the complement branch took it to 6 ps.
+
+**The receiver copy is still 5 to 13 ps slower than the input receiver** (front-end bench,
+schematic, typical to slow). Its source is the pads' impedance of about 1 kΩ against CK's 50 Ω, and
+at slow and fast the pads' midpoint at half the supply against a CK crossing fixed at 0.6 V. The
+loop benches now drive CK about half the supply, as DDR3 references its CK crossing to half of
+VDDQ (here the core supply). The impedance part stands.
+
+Interpolator
+------------
+
+**Weight changes hit edges in flight.** The first fine bench switched the weights at a fixed time
+before each source edge, and once band 3's chain grew the switch landed on a falling edge still in
+flight. The weights now come through a model of the code register clocked on the interpolator
+output's falling edge, as in the core.
+
+**Steps shrank toward weight 8 when the tap spacing exceeded the mixer edge.** Contention from the
+late units made the last steps small (0.47 of the mean in band 3 at typical). The band loads were
+raised to 0, 24, 72 and 204 fF.
+
+**Switched-off load cells loaded band 0.** With 34 cells of 6 fF, the off switches' junctions left
+about 14 fF on the mixer node. 17 cells of 12 fF with 0.6 µm switches recovered about 13 ps.
+
+**The mean fine step at slow sits at the limit.** The fine bench at slow gave 24.997 ps in band 0
+(limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The coarse step
+must come down for margin.
