@@ -50,10 +50,14 @@ def core_instance():
             "+ ck_logic ck_out dec " + " ".join(f"q{k}" for k in range(8)) + " dll_clk padp padn vdd 0 dll_core")
 
 
-def includes(folder):
-    # a 1 Gohm shunt on every node lets the operating point converge with the trim plates and latches
+# Node shunts tried in turn: the core's operating point has trim plates and latches that can keep
+# gmin and source stepping from converging, and a shunt of 100 Mohm or more on every node moves no edge
+SHUNTS = ("1e8", "1e7")
+
+
+def includes(folder, shunt):
     return "\n".join([
-        ".option rshunt=1e9",
+        f".option rshunt={shunt}",
         f".include {spice.header_path(folder)}",
         f".include {spice.netlist_path(folder)}",
         f".include {STDCELLS}",
@@ -120,6 +124,19 @@ def logic_drivers(vdd):
     return "\n".join(lines)
 
 
+def run_deck(make_deck, folder, name):
+    """Run a deck built for each shunt in turn until its operating point converges."""
+    failure = None
+    for shunt in SHUNTS:
+        try:
+            return spice.run(make_deck(shunt), folder, name)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error):
+                raise
+            failure = error
+    raise failure
+
+
 def bias_start(folder, vdd):
     """Operating point of bias_gen alone, as .ic lines for the core's copy.
 
@@ -127,7 +144,7 @@ def bias_start(folder, vdd):
     at its operating point, as the loop rows allow (preset codes and voltages)."""
     deck = "\n".join([
         "* bias_gen operating point",
-        includes(folder),
+        includes(folder, SHUNTS[0]),
         f"Vdd vdd 0 {vdd}",
         f"Ven en 0 {vdd}",
         "Xbias en nbias pbias vdd 0 bias_gen",
@@ -157,18 +174,18 @@ def bias_start(folder, vdd):
                              for node, value in sorted(values.items()))
 
 
-def open_loop_deck(folder, period, window_cycles, vdd):
+def open_loop_deck(folder, period, window_cycles, vdd, shunt):
     """Forward path with the codes held at phase code 0, the band stepping through 0..3."""
     probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [f"xcore.t{k}" for k in range(17)]
     window = window_cycles * period
     deck = "\n".join([
         "* open-loop forward path, phase code 0, every band",
-        includes(folder),
+        includes(folder, shunt),
         f"Vdd vdd 0 {vdd}",
         clock_sources(period, vdd),
         held_codes(0, 0, vdd, band_window=window),
         core_instance(),
-        bias_start(folder, vdd),
+        "BIAS_START",
         f".tran {period / 200} {START + 4 * window}",
         ".control",
         "run",
@@ -180,12 +197,14 @@ def open_loop_deck(folder, period, window_cycles, vdd):
     return deck, [p.replace("xcore.", "") for p in probes]
 
 
-def band_tables(folder, period, vdd, window_cycles=6):
+def band_tables(folder, period, vdd, window_cycles=8):
     """Per band: forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0.
 
     Each band's window is read on the CK edge a period after the band change."""
-    deck, probes = open_loop_deck(folder, period, window_cycles, vdd)
-    spice.run(deck, folder, "open")
+    start = bias_start(folder, vdd)
+    run_deck(lambda shunt: open_loop_deck(folder, period, window_cycles, vdd, shunt)[0].replace("BIAS_START", start),
+             folder, "open")
+    probes = open_loop_deck(folder, period, window_cycles, vdd, SHUNTS[0])[1]
     data = spice.read_wrdata(folder / "open.txt", probes)
     time_axis = data["time"]
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
@@ -196,8 +215,14 @@ def band_tables(folder, period, vdd, window_cycles=6):
         # an edge launched a period after the band change travels the whole line in the new band
         window_start = START + band * window_cycles * period
         reference = ck[ck > window_start + period][0]
-        tap_times = follow(reference, taps)
-        forward = follow(tap_times[0], [pad])[0] - reference
+        try:
+            tap_times = follow(reference, taps)
+            forward = follow(tap_times[0], [pad])[0] - reference
+        except measure.MeasureError:
+            # a band whose line outlasts its window cannot be read, and is left out of the search
+            print(f"# band {band}: the line outlasts its window, band left out")
+            tables.append(None)
+            continue
         tables.append((forward, tap_times - tap_times[0]))
     return tables
 
@@ -219,7 +244,10 @@ def find_lock_code(tables, period, window=(2, 13)):
     """Band and fractional phase code at which the forward delay is a whole number of periods.
 
     As in the logic's band search, the band is the lowest whose lock code lies in the window."""
-    for band, (base, taps) in enumerate(tables):
+    for band, table in enumerate(tables):
+        if table is None:
+            continue
+        base, taps = table
         for n in range(1, 8):
             target = n * period
             for c in range(window[0], window[1] + 1):
@@ -229,17 +257,17 @@ def find_lock_code(tables, period, window=(2, 13)):
     raise measure.MeasureError("no band reaches a whole number of periods within the code window")
 
 
-def closed_loop_deck(folder, period, cycles, vdd, start_code):
+def closed_loop_deck(folder, period, cycles, vdd, start_code, shunt, bias):
     band, coarse, fine = start_code
     probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [n + "_obs" for n in loopdeck.STATUS]
     reset_end = START + 3 * period
     deck = "\n".join([
         "* closed loop on transistors",
-        includes(folder),
+        includes(folder, shunt),
         f"Vdd vdd 0 {vdd}",
         clock_sources(period, vdd),
         core_instance(),
-        bias_start(folder, vdd),
+        bias,
         logic_drivers(vdd),
         # reset falls after 20 ps: d_cosim evaluates the logic only on an input event, and the receivers
         # must be enabled by reset before CK can reach the logic
@@ -316,9 +344,10 @@ def main():
     period = 1 / args.frequency
 
     tables = band_tables(folder, period, vdd)
-    for band, (base, taps) in enumerate(tables):
-        print(f"forward_b{band}_ps = {base * 1e12:.1f}")
-        print(f"line_b{band}_ps = {taps[-1] * 1e12:.1f}")
+    for band, table in enumerate(tables):
+        if table is not None:
+            print(f"forward_b{band}_ps = {table[0] * 1e12:.1f}")
+            print(f"line_b{band}_ps = {table[1][-1] * 1e12:.1f}")
     band, phase, fine_step = find_lock_code(tables, period)
     start_phase = int(round(phase - args.offset_ps * 1e-12 / fine_step))
     start = (band, start_phase // 8, start_phase % 8)
@@ -328,8 +357,10 @@ def main():
     print(f"start_phase_code = {start_phase}")
 
     lead_in = 30
-    deck, probes = closed_loop_deck(folder, period, args.cycles + lead_in, vdd, start)
-    spice.run(deck, folder, "loop")
+    bias = bias_start(folder, vdd)
+    build = lambda shunt: closed_loop_deck(folder, period, args.cycles + lead_in, vdd, start, shunt, bias)
+    run_deck(lambda shunt: build(shunt)[0], folder, "loop")
+    probes = build(SHUNTS[0])[1]
     edges, errors, lock, state, coarse, fine, falling = loop_trace(folder, probes, period, vdd)
     for k in range(errors.size):
         print(f"# cycle {k:3d} error {errors[k] * 1e12:7.1f} ps state {state[k]} code {coarse[k]},{fine[k]} "

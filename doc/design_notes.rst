@@ -152,3 +152,30 @@ about 14 fF on the mixer node. 17 cells of 12 fF with 0.6 µm switches recovered
 **The mean fine step at slow sits at the limit.** The fine bench at slow gave 24.997 ps in band 0
 (limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The coarse step
 must come down for margin.
+
+Logic flow
+----------
+
+The control logic goes through the stock OpenROAD flow for ihp-sg13g2 with ``bash flow/run.sh``,
+which builds into build/flow from a clean folder, times the routed design at the slow and fast
+Liberty corners with a 5 % derate, and prints the routing violations and the worst setup and hold
+slack.
+
+**Clock tree synthesis crashed on a clock defined at a register output.** The divided clock is now
+moved onto a buffer after floorplan and defined there, the tree builder's own buffer is marked as
+part of the netlist so it gets a tree, and clock inverters are cloned per load so the falling-edge
+registers keep their clock.
+
+**Hold repair made a 3 ns setup miss.** The default hold check from the deserialiser's registers to
+the divided-clock registers (about 2.5 ns of clock skew) made repair insert a 17-buffer chain. Hold
+multicycles against the registers' next load removed it.
+
+**The flow ran on one thread under sign-off.** nproc follows OMP_NUM_THREADS, which sign-off sets for
+its simulators, so the flow took the bench's whole time limit. The core count now comes from the CPU
+affinity, at most four.
+
+**Setup still misses at slow by 0.27 ns** (flow bench, routed netlist). The codes leaving the
+retiming register must reach the interpolator within 0.6 ns of ck_out's falling edge, which is an
+estimate of the interpolator's own timing, and the path from the coarse flag to the mid-cycle entry
+registers is too deep for the slow corner. After clock tree synthesis clk_div4 reaches its registers
+3.1 to 3.5 ns after CK at slow, far more than the logic bench's timing assumes.

@@ -43,7 +43,9 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 
 export OR_SEED = 1
-NPROC := $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which the sign-off command sets for its simulators,
+# so the cores are taken from the CPU affinity alone, at most four.
+NPROC := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export NUM_CORES ?= $(shell if [ $(NPROC) -gt 4 ]; then echo 4; else echo $(NPROC); fi)
 
 export POST_FLOORPLAN_TCL = $(FLOW_DIR)/divider_clock.tcl

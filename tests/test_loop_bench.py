@@ -69,3 +69,8 @@ def test_follow_missing_edge_fails():
     import numpy as np
     with pytest.raises(loop_bench.measure.MeasureError):
         loop_bench.follow(5.0, [np.array([1.0, 2.0])])
+
+
+def test_lock_code_skips_unread_band():
+    period = 1 / 600e6
+    assert loop_bench.find_lock_code([None, linear_table(900, 85)], period)[0] == 1
