@@ -332,7 +332,7 @@ def plot(path, errors, lock, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--frequency", type=float, default=600e6)
-    parser.add_argument("--cycles", type=int, default=110, help="CK cycles after the start of fine tracking")
+    parser.add_argument("--cycles", type=int, default=90, help="CK cycles after the start of fine tracking")
     parser.add_argument("--offset-ps", type=float, default=100.0, help="start this far short of lock")
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
