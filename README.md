@@ -29,7 +29,25 @@ holds it. Standby keeps every code for a fast relock on power-down exit.
 
 ## Results
 
-RESULTS_TABLE
+Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
+with junction areas and estimated wire loads; nothing is extracted yet. Rows not met, and parts not
+built, stand in signoff/pending.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| Loop locked on transistors, typical | 1 | see the loop bench's signoff run | loop bench | schematic |
+| Loop at slow and fast | | no figure at slow yet: the core's operating point does not converge there | loop bench | schematic |
+| Fine step, smallest over mean | ≥ 0.5 | 0.632 typical, 0.699 slow, 0.584 fast | fine bench, signoff run | schematic |
+| Fine step, largest over mean | ≤ 1.5 | 1.342 typical, 1.271 slow, 1.336 fast | fine bench, signoff run | schematic |
+| Mean fine step, band 0, slow | ≤ 25 ps | 24.997 ps | fine bench, signoff run | schematic |
+| Delay range and band overlap | ≥ 0 ps, ≥ 2 steps | no figure yet: the coarse bench does not complete | coarse bench | schematic |
+| Detector offset, no mismatch | | −0.25 ps typical, −0.75 slow, −0.25 fast | pd bench, run by hand | schematic |
+| Detector offset under mismatch, 3 sigma | ±10 ps | not met: about ±20 ps spread over samples, from the two receivers | pd bench, signoff run | schematic |
+| Logic bench failures / cases | 0 / ≥ 6 | 0 / 39 | logic bench (RTL around a behavioural loop) | RTL |
+| Unknown logic outputs after reset | 0 | 0 | reset test in Icarus | RTL |
+| Routing violations | 0 | 0 | flow bench | routed logic |
+| Setup / hold slack, slow and fast, 5 % derate | ≥ 0 | −0.27 ns (not met) / +0.10 ns | flow bench | routed logic |
+| Supply-induced jitter, power, cold lock, model agreement | | not built yet | | |
 
 ## Set-up and runs
 
