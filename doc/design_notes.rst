@@ -179,3 +179,23 @@ retiming register must reach the interpolator within 0.6 ns of ck_out's falling 
 estimate of the interpolator's own timing, and the path from the coarse flag to the mid-cycle entry
 registers is too deep for the slow corner. After clock tree synthesis clk_div4 reaches its registers
 3.1 to 3.5 ns after CK at slow, far more than the logic bench's timing assumes.
+
+Coarse line
+-----------
+
+**Starving gave no positive supply sensitivity.** Even with an ideal bias, heavily starved stages
+stayed at a normalised sensitivity of −0.2 to −0.9, and the cell as built is near −1.6 (plain
+NAND-NAND −2.1). DIBL and channel-length modulation in the starving devices, contention between
+equal pull-up and pull-down currents on slow edges, and charge sharing into the stack all
+contribute. This is not fixed, and it puts the supply-jitter row at risk.
+
+**Band 0 at 55 ps was out of reach.** The three-high stack with about 9 fF of tap load gives 75 ps
+unstarved and about 145 ps starved. The steps now are about 157, 223, 292 and 418 ps at typical,
+which gives fine steps near 20 ps in band 0 and puts the slow-corner fine-step mean at its limit.
+
+**The first bias had weak supply rejection.** Its current rose 5 to 8 % for a 10 % supply change
+because one core device was near triode at 1.14 V. Wide long-L devices and output diodes matched to
+the starving devices fixed it.
+
+**Falling edges ran 3 to 5 ps a cell faster than rising ones.** The pmos starving device went from
+16 to 19 µm, and the chain skew is now about zero.
