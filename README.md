@@ -35,7 +35,10 @@ built, stand in signoff/pending.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| Loop locked on transistors, typical | 1 | see the loop bench's signoff run | loop bench | schematic |
+| Loop locked on transistors, typical | 1 | 1 | loop bench at typical, run by hand on this code (110 cycles) | schematic |
+| Relock from 76 ps short of lock, typical | ≤ 48 cycles | 26 cycles | same run | schematic |
+| Static phase error, typical | ≤ 25 ps | 13.5 ps (falling edges 4.3 ps) | same run | schematic |
+| Deterministic jitter, typical | ≤ 40 ps pp | 22.8 ps pp (falling edges 21.3 ps pp) | same run | schematic |
 | Loop at slow and fast | | no figure at slow yet: the core's operating point does not converge there | loop bench | schematic |
 | Fine step, smallest over mean | ≥ 0.5 | 0.632 typical, 0.699 slow, 0.584 fast | fine bench, signoff run | schematic |
 | Fine step, largest over mean | ≤ 1.5 | 1.342 typical, 1.271 slow, 1.336 fast | fine bench, signoff run | schematic |
@@ -48,6 +51,8 @@ built, stand in signoff/pending.
 | Routing violations | 0 | 0 | flow bench | routed logic |
 | Setup / hold slack, slow and fast, 5 % derate | ≥ 0 | −0.27 ns (not met) / +0.10 ns | flow bench | routed logic |
 | Supply-induced jitter, power, cold lock, model agreement | | not built yet | | |
+
+The relock transient of that run is in doc/plots/lock_transient.png.
 
 ## Set-up and runs
 
