@@ -9,7 +9,7 @@ Bench notes
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
-  whole run at typical (24 open-loop cycles, then 130 closed-loop cycles) took 2199 s of ngspice CPU.
+  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
 """
 
 import argparse
