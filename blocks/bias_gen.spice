@@ -28,9 +28,9 @@ XMKP pcore en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMO1 nbias pcore vdd vdd sg13_lv_pmos w=40u l=2u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMO2 pbias ncore vss vss sg13_lv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* output diodes at the starving length; the cells scale them by 8 (nmos) and 9.5 (pmos)
-XMB nbias nbias nsw vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC pbias pbias psw vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output diodes at the starving length; the cells scale them by 5 (nmos) and 4 (pmos)
+XMB nbias nbias nsw vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC pbias pbias psw vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * cut switches, wide so their drop stays a few mV
 XMBS nsw en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCS psw enb vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
