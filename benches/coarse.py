@@ -1,9 +1,10 @@
-"""Coarse-line bench: loop delay of the forward path per band and code, band reach and overlap, fast-lock offsets."""
+"""Coarse-line bench: loop delay per band and code, band reach and overlap, and band search in measure mode."""
 
 import argparse
 import csv
 import math
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -13,86 +14,111 @@ from ginstrobe import measure, spice
 BLOCKS = ["coarse_cell", "bias_gen", "ck_rx", "ck_buf", "clk_mux", "fine_interp", "sa_flop", "replica"]
 BANDS = (0, 1, 2, 3)
 CODES = 17
+TAPS = 17
 FREQUENCIES = (400e6, 600e6)
-# the delay table is taken at the lowest loop frequency: at 600 MHz the slowest band no longer settles
-# between edges (its pad delay alternates by up to 37 ps from cycle to cycle), and it is not used there
 TABLE_FREQUENCY = 400e6
-START = 1e-9
-# 0-100 % time of a 40 ps 20-80 % ramp
-RAMP = 40e-12 / 0.6
-CK_LOW, CK_HIGH = 0.35, 0.85
-CYCLES_PER_CODE = 3
+START = 0.5e-9
+# CK legs swing 0.25 V about half the supply, 40 ps 20-80 % edges
+CK_SWING = 0.25
+CK_EDGE = 40e-12 / 0.6
+# 25 ps: with 35 ps the pad edges moved by up to 5 ps against a run at 25 ps, at the slow corner
+MAX_STEP = 25e-12
+
+# Delay table runs
 WARMUP_CYCLES = 2
-CONTROL_RAMP = 30e-12
-# pad edges count for a code from this long after its selects move until this long after the next move,
-# so every counted edge passed the interpolator while the code was steady
-WINDOW_OPEN = 1.8e-9
-WINDOW_CLOSE = 0.4e-9
-# the last two counted edges of one code must agree this closely, or the table is not settled; at 50
-# steps a cycle the edge times scatter by up to about 15 ps at 400 MHz, and the first edge after a code
-# change can still move
-SETTLE_TOLERANCE = 20e-12
-# measure mode: time for the replica path and the whole line to refill after a band change
-MEASURE_SETTLE = 12e-9
+# chain allowance of band 0, and of each later band over the one before it
+FIRST_ALLOWANCE = 6e-9
+ALLOWANCE_GROWTH = 1.45
+# Two successive CK edges must give every code's delay within this share of the band's mean step.
+# bias_gen starts at its static operating point and its nodes drift with the line's switching (time
+# constant about 6 ns), which still lengthens band 3 by 8 to 13 ps an edge at the measured edges at
+# typical and fast. The drift left after a pair within a twentieth of a step moves no code by more
+# than about a tenth of a step (33 ps of 324 ps in band 3 at fast).
+EDGE_TOLERANCE_STEPS = 0.05
+
+# Measure-mode runs
 READINGS = 2
-STEPS_PER_CYCLE = 50
+BAND_RAMP = 30e-12
+# A band switch shifts the line's delay for some cycles (by up to 66 ps at tap 16 in band 3 at 600 MHz,
+# slow corner), and the windows are shorter than the logic's dwell of 16 CK, so successive cycles of
+# the measure path may differ by up to this much. Their spread widens the sampler model's guard.
+MEASURE_SPREAD_LIMIT = 100e-12
+MEASURE_WARMUP_CYCLES = 2
+# the sampler clock runs later in measure mode than in the table runs, under its samplers' load
+READ_MARGIN = 0.1e-9
+# on the line's delay from the table runs, which a band switch can lengthen for some cycles
+LINE_MARGIN = 0.1e-9
+
+# Band search as in the logic: the default offsets (OFFSET_BAND0..3 of dll_ctrl) and the code window
+DEFAULT_OFFSETS = (0, 0, 0, 0)
+WINDOW = (2, 13)
+PICK_GRID_MHZ = range(400, 601, 5)
+# a sampler reading whose tap edge lies within this of the sampling instant is not held against
+# the model, because the sampler's aperture is not modelled
+APERTURE_GUARD = 25e-12
 
 
-# Delay table
+# Edge chains
 
-def select_pattern(code):
-    """Even select, odd select and odd weight (0..8) that put the interpolator output on tap `code`."""
-    if not 0 <= code < CODES:
-        raise measure.MeasureError(f"code {code} outside 0..{CODES - 1}")
-    if code % 2 == 0:
-        return code // 2, min(code // 2, 7), 0
-    return (code + 1) // 2, (code - 1) // 2, 8
-
-
-def residues(source, output, period):
-    """Delay of each output edge after the latest source edge, in [0, period)."""
-    source = np.asarray(source, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if source.size == 0 or output.size == 0:
-        raise measure.MeasureError("no edges to pair")
-    index = np.searchsorted(source, output, side="right") - 1
-    if np.any(index < 0):
-        raise measure.MeasureError("an output edge comes before the first source edge")
-    delays = output - source[index]
-    if np.any(delays >= period * 1.001):
-        raise measure.MeasureError("source edges are missing: an output edge lies a period past its source")
-    return delays
+def follow(start, chain):
+    """Edge times along a chain of nodes: each node's first edge after the one before it."""
+    times = []
+    for edges in chain:
+        edges = np.asarray(edges, dtype=float)
+        after = edges[edges > start]
+        if after.size == 0:
+            raise measure.MeasureError("an edge is missing along the chain")
+        start = after[0]
+        times.append(start)
+    return np.array(times)
 
 
-def settled_residue(values, tolerance=SETTLE_TOLERANCE):
-    """Mean delay of the last two counted edges of a code, which must agree."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise measure.MeasureError(f"{values.size} counted edges, two or more are needed")
-    last = values[-2:]
-    if np.ptp(last) > tolerance:
-        raise measure.MeasureError(f"the last counted edges differ by {np.ptp(last) * 1e12:.2f} ps, the code is not settled")
-    return float(last.mean())
+def table_from_chain(source, pad, taps):
+    """Loop delay at every coarse code: CK-to-pad at code 0 plus the tap's delay after tap 0."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (TAPS,) or not np.all(np.isfinite(taps)):
+        raise measure.MeasureError(f"a chain needs {TAPS} finite tap times")
+    if not source < taps[0] < pad:
+        raise measure.MeasureError("tap 0 must lie between the CK edge and the pad edge")
+    if np.any(np.diff(taps) <= 0):
+        raise measure.MeasureError("tap edges must follow one another along the line")
+    return (pad - source) + (taps - taps[0])
 
 
-def unwrap_table(first_delay, code_residues, period):
-    """Whole delays from per-code residues (code order), given the whole delay of code 0's first edge.
+def agreed(first, second, tolerance):
+    """Mean of two tables from successive CK edges, which must agree within tolerance, and their spread."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.size == 0:
+        raise measure.MeasureError("two tables of equal length are needed")
+    spread = float(np.max(np.abs(first - second)))
+    if not spread <= tolerance:
+        raise measure.MeasureError(f"successive CK edges differ by {spread * 1e12:.2f} ps, the line is not settled")
+    return (first + second) / 2, spread
 
-    Neighbouring codes differ by less than half a period, which sets the number of periods."""
-    code_residues = np.asarray(code_residues, dtype=float)
-    if code_residues.ndim != 1 or code_residues.size < 2 or not np.all(np.isfinite(code_residues)):
-        raise measure.MeasureError("residues must be a finite list of two or more codes")
-    if not math.isfinite(first_delay) or first_delay <= 0:
-        raise measure.MeasureError("the first delay must be positive")
-    turns = round((first_delay - code_residues[0]) / period)
-    delays = [code_residues[0] + turns * period]
-    for value in code_residues[1:]:
-        step = (value - delays[-1]) % period
-        if step >= period / 2:
-            step -= period
-        delays.append(delays[-1] + step)
-    return np.array(delays)
 
+def edge_tables(data, vdd, reference_edges):
+    """Rising and falling tables from the CK edge indices given per direction, and the worst spread."""
+    time_axis = data["time"]
+    tables, spreads = {}, []
+    for edge in ("rise", "fall"):
+        source = measure.differential_crossings(time_axis, data["ck_p"], data["ck_n"], edge)
+        pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], edge)
+        taps = [measure.crossings(time_axis, data[f"t{k}"], vdd / 2, edge) for k in range(TAPS)]
+        found = []
+        for index in reference_edges[edge]:
+            if index >= source.size:
+                raise measure.MeasureError(f"CK {edge} edge {index} is missing")
+            tap_times = follow(source[index], taps)
+            pad_time = follow(tap_times[0], [pad])[0]
+            found.append(table_from_chain(source[index], pad_time, tap_times))
+        tolerance = EDGE_TOLERANCE_STEPS * (found[0][-1] - found[0][0]) / (CODES - 1)
+        tables[edge], spread = agreed(*found, tolerance)
+        spreads.append(spread)
+    return tables, max(spreads)
+
+
+# Band figures
 
 def mean_step(delays):
     delays = _table(delays)
@@ -154,7 +180,7 @@ def lock_code(delays, period):
     raise measure.MeasureError("the band table is not monotonic where it crosses N periods")
 
 
-# Fast lock
+# Band search
 
 def encoder_estimate(bits):
     """Lock tap estimate from the samplers on taps 2, 4 .. 16: the tap 2j before the first 1-to-0 step, plus one.
@@ -170,6 +196,37 @@ def encoder_estimate(bits):
     return None
 
 
+def paired_estimate(first, second):
+    """Estimate from two readings of one band: equal, or one sampler apart (the lower is used).
+
+    The logic repeats a pair that disagrees more widely. In a settled run two readings never do, so
+    that fails here."""
+    estimates = [encoder_estimate(first), encoder_estimate(second)]
+    if estimates[0] is None and estimates[1] is None:
+        return None
+    if None in estimates or abs(estimates[0] - estimates[1]) > 2:
+        raise measure.MeasureError(f"readings {first} and {second} disagree by more than one sampler")
+    return min(estimates)
+
+
+def band_search(readings, offsets=DEFAULT_OFFSETS, window=WINDOW):
+    """Lowest band whose corrected code (estimate less the band's offset) lies in the window.
+
+    readings maps each band to its two sampler readings. Returns (band, corrected code) or None."""
+    if not readings:
+        raise measure.MeasureError("no band readings")
+    for band in sorted(readings):
+        if band not in BANDS:
+            raise measure.MeasureError(f"band {band} outside 0..3")
+        estimate = paired_estimate(*readings[band])
+        if estimate is None:
+            continue
+        corrected = estimate - offsets[band]
+        if window[0] <= corrected <= window[1]:
+            return band, corrected
+    return None
+
+
 def offset(estimate, lock):
     """Offset register value: estimate less the true lock code, rounded half up to whole coarse steps."""
     if not (math.isfinite(estimate) and math.isfinite(lock)):
@@ -177,69 +234,217 @@ def offset(estimate, lock):
     return math.floor(estimate - lock + 0.5)
 
 
+# Sampler model
+
+def sampled_level(rise, fall, sample, period):
+    """Level a tap shows at the sampling instant: 1 when its last edge before it was a rising one.
+
+    rise and fall are the tap's delays after CK's rising and falling pin edges, sample the sampling
+    instant after CK's rising pin edge, all in seconds. CK has an even duty cycle."""
+    if period <= 0:
+        raise measure.MeasureError("period must be positive")
+    since_rise = (sample - rise) % period
+    since_fall = (sample - period / 2 - fall) % period
+    return int(since_rise < since_fall)
+
+
+def edge_distance(rise, fall, sample, period):
+    """Time from the sampling instant to the nearest edge of the tap, either direction."""
+    distances = []
+    for delay, shift in ((rise, 0.0), (fall, period / 2)):
+        offset_ = (sample - shift - delay) % period
+        distances.append(min(offset_, period - offset_))
+    return min(distances)
+
+
+def interpolated(timing, frequency):
+    """Measure-path timing at a frequency, linear between the runs at 400 and 600 MHz."""
+    low, high = FREQUENCIES
+    if not low <= frequency <= high:
+        raise measure.MeasureError(f"{frequency / 1e6:.0f} MHz lies outside the measured {low / 1e6:.0f} to "
+                                   f"{high / 1e6:.0f} MHz")
+    share = (frequency - low) / (high - low)
+    return {key: (1 - share) * np.asarray(timing[low][key], dtype=float)
+            + share * np.asarray(timing[high][key], dtype=float) for key in ("rise", "fall", "sample")}
+
+
+def modelled_bits(timing, period):
+    """Sampler readings on taps 2, 4 .. 16 from one band's measure-path timing."""
+    rise = np.asarray(timing["rise"], dtype=float)
+    fall = np.asarray(timing["fall"], dtype=float)
+    if rise.shape != (TAPS,) or fall.shape != (TAPS,) or not np.all(np.isfinite(np.r_[rise, fall])):
+        raise measure.MeasureError(f"measure-path timing needs {TAPS} rising and falling tap delays")
+    sample = float(timing["sample"])
+    return tuple(sampled_level(rise[k], fall[k], sample, period) for k in range(2, TAPS, 2))
+
+
+def check_model(timing, bits, period, guard=APERTURE_GUARD):
+    """The model must give every simulated reading whose tap edge lies clear of the sampling instant.
+
+    The guard widens by the spread of the measured timing between its two cycles."""
+    model = modelled_bits(timing, period)
+    guard += timing.get("spread", 0.0)
+    for index, (seen, expected) in enumerate(zip(bits, model)):
+        tap = 2 * index + 2
+        distance = edge_distance(timing["rise"][tap], timing["fall"][tap], timing["sample"], period)
+        if seen != expected and distance > guard:
+            raise measure.MeasureError(f"tap {tap} read {seen}, the sampler model gives {expected} with its edge "
+                                       f"{distance * 1e12:.0f} ps from the sampling instant")
+
+
+def pick_limits(timing, offsets=DEFAULT_OFFSETS, grid=PICK_GRID_MHZ):
+    """Per band, the highest CK on the grid (MHz) at which band search picks it, or -1.
+
+    timing maps each measured frequency (400 and 600 MHz) to every band's measure-path timing: each
+    tap's rising and falling delays after CK's rising and falling pin edges, and the sampler clock's
+    delay after CK's rising pin edge. The samplers are modelled from it alone. Between the two runs
+    the delays are interpolated linearly in frequency. A sampler decides at its clock's mid-swing
+    crossing, where the flop's aperture is centred, and reads 1 when its tap's last edge before that
+    instant was a rising one. CK has an even duty cycle and the line is taken as settled, so both
+    readings of a band agree. The readings then pass the encoder, the default offsets and the 2..13
+    window as in the logic, and the lowest band that passes is picked. The bench holds the model to
+    every simulated reading at 400 and 600 MHz (check_model)."""
+    picked = {band: -1 for band in BANDS}
+    for megahertz in grid:
+        readings = {}
+        for band in BANDS:
+            bits = modelled_bits(interpolated({f: timing[f][band] for f in FREQUENCIES}, megahertz * 1e6),
+                                 1 / (megahertz * 1e6))
+            readings[band] = (bits, bits)
+        found = band_search(readings, offsets)
+        if found is not None:
+            picked[found[0]] = max(picked[found[0]], megahertz)
+    return picked
+
+
 # Decks
 
-def clock_pwl(period, cycles, low, high, invert=False):
-    first, second = (high, low) if invert else (low, high)
-    points = [(0.0, first)]
-    for n in range(cycles):
-        rise = START + n * period
-        fall = rise + period / 2
-        points += [(rise, first), (rise + RAMP, second), (fall, second), (fall + RAMP, first)]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def clock_sources(period, vdd):
+    """CK legs from 50 ohm sources, complementary, crossing at half the supply, with real edges."""
+    low, high = vdd / 2 - CK_SWING, vdd / 2 + CK_SWING
+    width = period / 2 - CK_EDGE
+    return [
+        f"VCKP ckp_src vss pulse({low:.6g} {high:.6g} {START:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} {width:.6g} {period:.6g})",
+        f"VCKN ckn_src vss pulse({high:.6g} {low:.6g} {START:.6g} {CK_EDGE:.6g} {CK_EDGE:.6g} {width:.6g} {period:.6g})",
+        "RCKP ckp_src ck_p 50",
+        "RCKN ckn_src ck_n 50",
+    ]
 
 
-def step_pwl(levels, times):
-    """Levels held from t=0 and switched at the given times, with a short ramp."""
-    points = [(0.0, levels[0])]
-    for level, time in zip(levels[1:], times):
-        points += [(time, points[-1][1]), (time + CONTROL_RAMP, level)]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def band_sources(vdd, band=None, switches=None):
+    """Band bits: held at `band`, or stepping 0..3 at the given switch times."""
+    lines = []
+    for bit in range(2):
+        if switches is None:
+            lines.append(f"VB{bit} b{bit} vss {vdd * ((band >> bit) & 1):.6g}")
+            continue
+        points = [(0.0, 0.0)]
+        for step, time in enumerate(switches, start=1):
+            points += [(time, points[-1][1]), (time + BAND_RAMP, vdd * ((step >> bit) & 1))]
+        lines.append(f"VB{bit} b{bit} vss pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")")
+    return lines
 
 
-def code_levels(vdd, codes):
-    """Per control source, its level for each code in turn."""
-    levels = {}
-    for code in codes:
-        even, odd, weight = select_pattern(code)
-        for index in range(9):
-            levels.setdefault(f"se{index}", []).append(vdd if index == even else 0.0)
-        for index in range(8):
-            levels.setdefault(f"so{index}", []).append(vdd if index == odd else 0.0)
-            levels.setdefault(f"w{index}", []).append(vdd if index < weight else 0.0)
-    return levels
+def bias_deck(header, netlist, vdd):
+    return "\n".join([
+        "* bias_gen operating point",
+        f".include {header}",
+        f".include {netlist}",
+        ".options rshunt=1e12",
+        f"VDD vdd 0 {vdd}",
+        f"VEN en 0 {vdd}",
+        "Xbias en nbias pbias vdd 0 bias_gen",
+        ".op",
+        ".control",
+        "run",
+        "print all",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def deck(title, vdd, header, netlist, period, cycles, meas, band_levels, code_sources, probes, output):
-    taps = " ".join(f"t{i}" for i in range(1, 17))
+def bias_start(log, vdd):
+    """.ic line that starts the bench's bias_gen at the operating point printed by its own run.
+
+    Kit capacitors have an inner node behind their series resistor, which needs its value too."""
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2:
+            continue
+        name = parts[0].strip().lower()
+        if name in ("nbias", "pbias") or name.startswith("xbias."):
+            try:
+                values[name] = float(parts[1])
+            except ValueError:
+                raise measure.MeasureError(f"unreadable bias operating point line: {line.strip()}") from None
+    if "nbias" not in values or "pbias" not in values:
+        raise measure.MeasureError("the bias operating point has no nbias or pbias")
+    if not (0.2 < values["nbias"] < vdd - 0.2 and 0.2 < values["pbias"] < vdd - 0.2):
+        raise measure.MeasureError(f"bias_gen is not running: nbias {values['nbias']}, pbias {values['pbias']}")
+    return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items()))
+
+
+# nodes driven by the bench's sources, and bias_gen's, which starts from .ic instead
+DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "b0", "b1", "nbias", "pbias"} \
+    | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)}
+
+
+def first_nodesets():
+    """Node sets for the first run: with CK's positive leg low, the path rests low from the receiver on."""
+    nodes = [f"t{k}" for k in range(TAPS)] + ["ckr", "fbr", "ck_logic", "ck_out", "dll_clk", "rep_in"]
+    return [".nodeset " + " ".join(f"v({node})=0" for node in nodes)]
+
+
+def operating_point(log):
+    """Node sets from the initial transient solution that an earlier run printed in its log."""
+    if "Initial Transient Solution" not in log:
+        raise measure.MeasureError("the log holds no initial transient solution")
+    values = {}
+    for line in log.split("Initial Transient Solution", 1)[1].splitlines():
+        parts = line.split()
+        if len(parts) != 2 or "#" in parts[0]:
+            continue
+        try:
+            value = float(parts[1])
+        except ValueError:
+            continue
+        name = parts[0].lower()
+        if name not in DRIVEN and not name.startswith("xbias."):
+            values[name] = value
+    if not {f"t{k}" for k in range(TAPS)} <= set(values):
+        raise measure.MeasureError("the initial transient solution lacks the line's taps")
+    items = [f"v({name})={value:.6g}" for name, value in values.items()]
+    return [".nodeset " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16)]
+
+
+def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, output):
+    taps = " ".join(f"t{k}" for k in range(1, TAPS))
+    sampler_clock = "ck_logic" if meas else "vss"
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {spice.ROOT / 'blocks' / 'coarse_line.spice'}",
-        ".options method=trap",
-        "* the trim capacitors of disabled bands have floating bottom plates, which the operating point needs tied",
+        "* KLU gives the same waveforms as the default solver in about half the time",
+        ".options method=trap klu",
+        "* the trim capacitors of disabled bands float their bottom plates, so the operating point needs",
+        "* a shunt; 1 Tohm passes about a picoamp",
         ".options rshunt=1e12",
         "",
-        "VDD vdd 0 {vdd}",
+        f"VDD vdd 0 {vdd}",
         "VSS vss 0 0",
+        *clock_sources(period, vdd),
         "",
-        "* CK from two 50 ohm sources, 40 ps 20-80 % edges",
-        f"VCKP ckp_src vss pwl({clock_pwl(period, cycles, CK_LOW, CK_HIGH)})",
-        f"VCKN ckn_src vss pwl({clock_pwl(period, cycles, CK_LOW, CK_HIGH, invert=True)})",
-        "RCKP ckp_src ck_p 50",
-        "RCKN ckn_src ck_n 50",
-        "",
-        "* modes and codes, static logic levels",
-        "VRXEN rx_en vss {vdd}",
-        "VBIASEN bias_en vss {vdd}",
-        "VLINEEN line_en vss {vdd}",
+        "* modes and codes: static logic levels, phase code 0",
+        f"VRXEN rx_en vss {vdd}",
+        f"VBIASEN bias_en vss {vdd}",
+        f"VLINEEN line_en vss {vdd}",
         f"VMEAS meas vss {vdd if meas else 0}",
-        f"VB0 b0 vss pwl({band_levels[0]})",
-        f"VB1 b1 vss pwl({band_levels[1]})",
-    ]
-    lines += [f"V{name.upper()} {name} vss pwl({text})" for name, text in code_sources.items()]
-    lines += [
+        *bands,
+        *[f"VSE{k} se{k} vss {vdd if k == 0 else 0}" for k in range(9)],
+        *[f"VSO{k} so{k} vss {vdd if k == 0 else 0}" for k in range(8)],
+        *[f"VW{k} w{k} vss 0" for k in range(8)],
         "",
         "* receivers and clock buffer, equal loads on both receivers",
         "Xrx ck_p ck_n rx_en ckr vdd vss ck_rx",
@@ -256,20 +461,16 @@ def deck(title, vdd, header, netlist, period, cycles, meas, band_levels, code_so
         "Xbias bias_en nbias pbias vdd vss bias_gen",
         f"Xline t0 line_en b0 b1 nbias pbias {taps} vdd vss coarse_line",
         "",
-        "* samplers on even taps, dummies on odd taps",
-    ]
-    # the samplers are clocked only in measure mode; otherwise their clock is gated, as in the chip
-    sampler_clock = "ck_logic" if meas else "vss"
-    lines += [f"Xsa{j} t{2 * j + 2} {sampler_clock} q{j} vdd vss sa_flop" for j in range(8)]
-    lines += [f"Xsa_dummy{j} t{2 * j + 1} {sampler_clock} vdd vss sa_flop_dummy" for j in range(8)]
-    lines += [
+        "* samplers on even taps, dummies on odd taps; their clock is gated outside measure mode",
+        *[f"Xsa{j} t{2 * j + 2} {sampler_clock} q{j} vdd vss sa_flop" for j in range(8)],
+        *[f"Xsa_dummy{j} t{2 * j + 1} {sampler_clock} vdd vss sa_flop_dummy" for j in range(8)],
         "XClogic ck_logic vss cparasitic c=6f",
         "",
         "* interpolator, output mux and replica",
         "Xfine t0 " + taps,
-        "+ " + " ".join(f"se{i}" for i in range(9)),
-        "+ " + " ".join(f"so{i}" for i in range(8)),
-        "+ " + " ".join(f"w{i}" for i in range(8)),
+        "+ " + " ".join(f"se{k}" for k in range(9)),
+        "+ " + " ".join(f"so{k}" for k in range(8)),
+        "+ " + " ".join(f"w{k}" for k in range(8)),
         "+ b0 b1 ck_out vdd vss fine_interp",
         "Xout_mux ck_out vss vss dll_clk vdd vss clk_mux",
         "XCtree dll_clk vss cparasitic c=20f",
@@ -277,7 +478,10 @@ def deck(title, vdd, header, netlist, period, cycles, meas, band_levels, code_so
         "Xrep_src ck_out ckr meas rep_in vdd vss clk_mux",
         "Xreplica rep_in padp padn vdd vss replica",
         "",
-        f".tran 1p {START + cycles * period:.6g} 0 {period / STEPS_PER_CYCLE:.4g}",
+        "* bias_gen from its own operating point, and node sets that spare the operating point the",
+        "* gmin and source stepping it needs otherwise (3700 iterations at typical)",
+        *start,
+        f".tran 1p {stop:.6g} 0 {MAX_STEP:.4g}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -288,74 +492,167 @@ def deck(title, vdd, header, netlist, period, cycles, meas, band_levels, code_so
     return "\n".join(lines) + "\n"
 
 
-def table_deck(band, vdd, header, netlist):
+TABLE_PROBES = ["ck_p", "ck_n", "padp", "padn"] + [f"t{k}" for k in range(TAPS)] + ["ck_logic"]
+MEASURE_PROBES = TABLE_PROBES + [f"q{j}" for j in range(8)]
+
+
+def table_deck(band, vdd, header, netlist, start, allowance):
+    """One band at phase code 0, long enough for the chain of the last measured rising edge."""
     period = 1 / TABLE_FREQUENCY
-    cycles = WARMUP_CYCLES + CODES * CYCLES_PER_CODE + 1
-    switches = [START + (WARMUP_CYCLES + code * CYCLES_PER_CODE) * period + period / 4 for code in range(1, CODES)]
-    sources = {name: step_pwl(levels, switches) for name, levels in code_levels(vdd, range(CODES)).items()}
-    bits = [step_pwl([vdd if band & (1 << bit) else 0.0], []) for bit in (0, 1)]
-    text = deck(f"coarse line delay table, band {band}", vdd, header, netlist, period, cycles, False, bits,
-                sources, ["ck_p", "ck_n", "padp", "padn"], f"table_b{band}.txt")
-    return text, [0.0] + switches
+    stop = START + (WARMUP_CYCLES + 1) * period + allowance
+    return deck(f"coarse line delay table, band {band}", vdd, header, netlist, period, stop, False,
+                band_sources(vdd, band), start, TABLE_PROBES, f"table_b{band}.txt")
 
 
-def measure_deck(frequency, vdd, header, netlist):
+def measure_windows(frequency, line_delays, sample_delay):
+    """Begin, band switch and end of each band's window in a measure run.
+
+    line_delays holds, per band, an upper estimate of the line's delay from tap 0 to tap 16, and
+    sample_delay a lower estimate of the sampler clock's delay after CK. A window holds two sampler
+    decisions on taps whose last edges all entered the line after the switch, each read half a period
+    later, and then the next band's switch. Band 0 also holds the warm-up."""
     period = 1 / frequency
-    per_band = math.ceil(MEASURE_SETTLE / period) + READINGS
-    cycles = len(BANDS) * per_band + 1
-    switches = [START + index * per_band * period + period / 4 for index in range(1, len(BANDS))]
-    bits = [step_pwl([vdd if band & (1 << bit) else 0.0 for band in BANDS], switches) for bit in (0, 1)]
-    sources = {name: step_pwl(levels, []) for name, levels in code_levels(vdd, [0]).items()}
-    probes = ["ck_logic"] + [f"t{2 * j + 2}" for j in range(8)]
+    windows, switch = [], START
+    for band in BANDS:
+        ready = switch + line_delays[band] + period / 2 + BAND_RAMP
+        if band == BANDS[0]:
+            ready += MEASURE_WARMUP_CYCLES * period
+        first = START + math.ceil((ready - START - sample_delay) / period) * period + sample_delay
+        end = first + (READINGS - 1) * period + period / 2 + READ_MARGIN
+        windows.append((switch, switch, end))
+        switch = end
+    return windows
+
+
+def measure_deck(frequency, vdd, header, netlist, start, windows):
+    period = 1 / frequency
     name = f"measure_{frequency / 1e6:.0f}"
-    text = deck(f"coarse line in measure mode, {frequency / 1e6:.0f} MHz", vdd, header, netlist, period, cycles,
-                True, bits, sources, probes, f"{name}.txt")
-    ends = switches + [START + cycles * period]
-    return text, name, ends
+    switches = [switch for _, switch, _ in windows[1:]]
+    text = deck(f"coarse line in measure mode, {frequency / 1e6:.0f} MHz", vdd, header, netlist, period,
+                windows[-1][2], True, band_sources(vdd, switches=switches), start, MEASURE_PROBES, f"{name}.txt")
+    return text, name
 
 
 # Measurement
 
-def table_from_run(path, switches, period):
-    data = spice.read_wrdata(path, ["ck_p", "ck_n", "padp", "padn"])
-    t = data["time"]
-    tables = {}
-    for edge in ("rise", "fall"):
-        source = measure.differential_crossings(t, data["ck_p"], data["ck_n"], edge)
-        pad = measure.differential_crossings(t, data["padp"], data["padn"], edge)
-        if source.size == 0 or pad.size == 0:
-            raise measure.MeasureError(f"no {edge} edges at the pins or the pads")
-        if pad[0] < source[0]:
-            raise measure.MeasureError(f"a pad {edge} edge comes before the first CK edge")
-        code_residues, scatter = [], []
-        for code, switch in enumerate(switches):
-            # code 0 holds from the start, so its window opens after the first cycle instead
-            open_ = max(switch, START + WARMUP_CYCLES * period) + WINDOW_OPEN
-            close = switches[code + 1] + WINDOW_CLOSE if code + 1 < len(switches) else source[-1] + period
-            counted = pad[(pad > open_) & (pad < close)]
-            values = residues(source, counted, period)
-            code_residues.append(settled_residue(values))
-            scatter.append(float(np.ptp(values[-2:])))
-        tables[edge] = unwrap_table(pad[0] - source[0], code_residues, period)
-        tables[f"{edge}_scatter"] = max(scatter)
-    return tables
+def tables_from_run(path, vdd):
+    """Rising and falling tables of a band, their worst spread, and the sampler clock's delay after CK.
+
+    The sampler clock has no sampler load here, so its delay is a lower bound of the measure runs'."""
+    data = spice.read_wrdata(path, TABLE_PROBES)
+    tables, spread = edge_tables(data, vdd, {"rise": (WARMUP_CYCLES, WARMUP_CYCLES + 1),
+                                             "fall": (WARMUP_CYCLES - 1, WARMUP_CYCLES)})
+    source = measure.differential_crossings(data["time"], data["ck_p"], data["ck_n"], "rise")[WARMUP_CYCLES]
+    clock = measure.crossings(data["time"], data["ck_logic"], vdd / 2, "rise")
+    return tables, spread, follow(source, [clock])[0] - source
 
 
-def readings_from_run(path, ends, vdd):
-    names = ["ck_logic"] + [f"t{2 * j + 2}" for j in range(8)]
-    data = spice.read_wrdata(path, names)
-    t = data["time"]
-    reference = measure.crossings(t, data["ck_logic"], vdd / 2, "rise")
-    readings = []
-    for end in ends:
-        edges = reference[reference < end][-READINGS:]
-        if edges.size < READINGS:
-            raise measure.MeasureError("too few reference edges in a band of the measure run")
-        words = [tuple(int(np.interp(edge, t, data[name]) > vdd / 2) for name in names[1:]) for edge in edges]
-        if len(set(words)) != 1:
-            raise measure.MeasureError(f"sampler readings differ between cycles: {words}")
-        readings.append(words[0])
-    return readings
+def last_chains(source, nodes, switch, end):
+    """Delays along the chain of the last two successive CK edges whose chains run inside a window.
+
+    A chain counts when its tap-0 edge comes after the band switch and its last edge before the end."""
+    found = []
+    for index in np.nonzero(source < end)[0][::-1]:
+        try:
+            chain = follow(source[index], nodes)
+        except measure.MeasureError:
+            continue
+        if chain[-1] > end:
+            continue
+        if chain[1] < switch + BAND_RAMP:
+            break
+        if found and found[-1][0] != index + 1:
+            raise measure.MeasureError("the two measured CK cycles of a band are not successive")
+        found.append((index, chain - source[index]))
+        if len(found) == 2:
+            return found
+    raise measure.MeasureError(f"fewer than two CK cycles run the whole line inside a {(end - switch) * 1e9:.1f} ns "
+                               "band window")
+
+
+def edges_kept(first, last, switch, end):
+    """Check that the line passes every edge: tap 16 carries as many as tap 0 in the window's second half."""
+    middle = (switch + end) / 2
+    counts = [int(np.count_nonzero((np.asarray(edges) >= middle) & (np.asarray(edges) < end))) for edges in (first, last)]
+    if abs(counts[0] - counts[1]) > 1:
+        raise measure.MeasureError(f"the line loses edges: tap 0 carries {counts[0]} and tap 16 {counts[1]} in the "
+                                   "second half of a band window")
+
+
+def window_timing(edges, switch, end, period):
+    """Measure-path timing of one band, from the last two CK cycles of each direction inside the window.
+
+    edges holds, per edge direction, CK edge times and the edge lists of the chain's nodes (pad, then
+    taps 0..16), and the sampler clock's rising edges. Tap delays are from the CK pin edge of their
+    direction, the sampler clock's from CK's rising pin edge."""
+    timing, spreads = {}, []
+    for direction in ("rise", "fall"):
+        source, nodes = edges[direction]
+        chains = last_chains(source, nodes, switch, end)
+        timing[direction], spread = agreed(chains[0][1][1:], chains[1][1][1:], MEASURE_SPREAD_LIMIT)
+        spreads.append(spread)
+        if direction == "rise":
+            samples = [follow(source[index], [edges["sample"]])[0] - source[index] for index, _ in chains]
+    sample, spread = agreed(samples[:1], samples[1:], MEASURE_SPREAD_LIMIT)
+    timing["sample"] = float(sample[0])
+    timing["spread"] = max(spreads + [spread])
+    if not 0 < timing["sample"] < period:
+        raise measure.MeasureError("the sampler clock edge lies outside the CK cycle")
+    return timing
+
+
+def entered_after(decision, ck_edges, timing, switch):
+    """Whether every tap's last edge before a decision entered the line after the band switch."""
+    for tap in range(TAPS):
+        latest = (-math.inf, -math.inf)
+        for direction in ("rise", "fall"):
+            source = np.asarray(ck_edges[direction], dtype=float)
+            arrivals = source + timing[direction][tap]
+            before = np.nonzero(arrivals < decision)[0]
+            if before.size:
+                latest = max(latest, (arrivals[before[-1]], source[before[-1]] + timing[direction][0]))
+        if latest[1] < switch + BAND_RAMP:
+            return False
+    return True
+
+
+def window_readings(time_axis, outputs, ck_edges, sample_edges, timing, switch, end, period, vdd):
+    """The last two sampler decisions of a window, each read half a period after its clock edge.
+
+    Half a period is more than twice the slowest clock-to-output delay seen (380 ps, slow corner)."""
+    decisions = sample_edges[(sample_edges > switch) & (sample_edges + period / 2 < end)][-READINGS:]
+    if decisions.size < READINGS:
+        raise measure.MeasureError("too few sampler clock edges in a band window")
+    if not entered_after(decisions[0], ck_edges, timing, switch):
+        raise measure.MeasureError("a sampler decision sees an edge that entered the line before the band switch")
+    return [tuple(int(np.interp(decision + period / 2, time_axis, output) > vdd / 2) for output in outputs)
+            for decision in decisions]
+
+
+def measure_from_run(path, vdd, frequency, windows):
+    """Per band: the two sampler readings and the measure-path timing."""
+    period = 1 / frequency
+    data = spice.read_wrdata(path, MEASURE_PROBES)
+    time_axis = data["time"]
+    edges = {"sample": measure.crossings(time_axis, data["ck_logic"], vdd / 2, "rise")}
+    for direction in ("rise", "fall"):
+        ck = measure.differential_crossings(time_axis, data["ck_p"], data["ck_n"], direction)
+        pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], direction)
+        taps = [measure.crossings(time_axis, data[f"t{k}"], vdd / 2, direction) for k in range(TAPS)]
+        edges[direction] = (ck, [pad] + taps)
+    ck_edges = {direction: edges[direction][0] for direction in ("rise", "fall")}
+    outputs = [data[f"q{j}"] for j in range(8)]
+    results = []
+    for band, (_, switch, end) in zip(BANDS, windows):
+        for direction in ("rise", "fall"):
+            try:
+                edges_kept(edges[direction][1][1], edges[direction][1][-1], switch, end)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"band {band} at {frequency / 1e6:.0f} MHz: {error}") from None
+        timing = window_timing(edges, switch, end, period)
+        words = window_readings(time_axis, outputs, ck_edges, edges["sample"], timing, switch, end, period, vdd)
+        results.append((words, timing))
+    return results
 
 
 def write_csv(path, rising, falling):
@@ -394,6 +691,19 @@ def plot(path, tables, corner_name):
     plt.close(figure)
 
 
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run(text, folder, name):
+    """Run a deck and note its share of ngspice CPU time."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = spice.run(text, folder, name=name)
+    print(f"# {name}: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of ngspice CPU")
+    return log
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the rising-edge delay table to this PNG")
@@ -403,15 +713,21 @@ def main(argv=None):
     folder = spice.run_folder("build/coarse")
     header = spice.header_path(folder)
     netlist = spice.netlist_path(folder, BLOCKS)
-    period = 1 / TABLE_FREQUENCY
+    bias = bias_start(run(bias_deck(header, netlist, vdd), folder, "bias"), vdd)
 
-    rising, falling, scatter = {}, {}, []
+    # delay tables, each band's run sized from the band before it
+    rising, falling, spreads, sample_delays = {}, {}, [], []
+    allowance = FIRST_ALLOWANCE
+    start = [bias] + first_nodesets()
     for band in BANDS:
-        text, switches = table_deck(band, vdd, header, netlist)
-        spice.run(text, folder, name=f"table_b{band}")
-        tables = table_from_run(folder / f"table_b{band}.txt", switches, period)
+        log = run(table_deck(band, vdd, header, netlist, start, allowance), folder, f"table_b{band}")
+        if band == BANDS[0]:
+            start = [bias] + operating_point(log)
+        tables, spread, sample_delay = tables_from_run(folder / f"table_b{band}.txt", vdd)
+        sample_delays.append(sample_delay)
         rising[band], falling[band] = tables["rise"], tables["fall"]
-        scatter += [tables["rise_scatter"], tables["fall_scatter"]]
+        spreads.append(spread)
+        allowance = ALLOWANCE_GROWTH * max(rising[band][-1], falling[band][-1])
     write_csv(folder / "coarse_delay.csv", rising, falling)
 
     figures = {}
@@ -420,29 +736,53 @@ def main(argv=None):
             figures[f"delay_b{band}_c{code}_ps"] = rising[band][code] * 1e12
     for band in BANDS:
         figures[f"step_b{band}_ps"] = mean_step(rising[band]) * 1e12
-    figures["table_scatter_max_ps"] = max(scatter) * 1e12
+    figures["table_scatter_max_ps"] = max(spreads) * 1e12
     figures["fall_skew_max_ps"] = max(float(np.max(np.abs(falling[band] - rising[band]))) for band in BANDS) * 1e12
     for frequency in FREQUENCIES:
         figures[f"reach_{frequency / 1e6:.0f}_ps"] = reach(rising, frequency) * 1e12
     figures["overlap_steps"] = overlap_steps(rising)
+    show(figures)
 
+    # measure mode and band search
+    line_delays = {band: max(rising[band][-1] - rising[band][0], falling[band][-1] - falling[band][0]) + LINE_MARGIN
+                   for band in BANDS}
+    timing, figures = {}, {}
     for frequency in FREQUENCIES:
-        text, name, ends = measure_deck(frequency, vdd, header, netlist)
-        spice.run(text, folder, name=name)
-        readings = readings_from_run(folder / f"{name}.txt", ends, vdd)
-        for band, bits in zip(BANDS, readings):
-            megahertz = f"{frequency / 1e6:.0f}"
+        megahertz = f"{frequency / 1e6:.0f}"
+        windows = measure_windows(frequency, line_delays, min(sample_delays))
+        text, name = measure_deck(frequency, vdd, header, netlist, start, windows)
+        run(text, folder, name)
+        results = measure_from_run(folder / f"{name}.txt", vdd, frequency, windows)
+        readings, timing[frequency] = {}, {}
+        for band, (words, band_timing) in zip(BANDS, results):
+            for word in words:
+                check_model(band_timing, word, 1 / frequency)
+            readings[band] = tuple(words)
+            timing[frequency][band] = band_timing
             found = lock_code(rising[band], 1 / frequency)
-            estimate = encoder_estimate(bits)
-            print(f"band {band} at {megahertz} MHz: samplers {''.join(map(str, bits))}, estimate {estimate}, "
-                  f"lock {'none' if found is None else f'{found[1]:.2f} at N {found[0]}'}", file=sys.stderr)
-            if found is None or estimate is None:
-                continue
-            figures[f"lock_code_b{band}_{megahertz}"] = found[1]
-            figures[f"offset_b{band}_{megahertz}"] = offset(estimate, found[1])
+            estimate = paired_estimate(*readings[band])
+            print(f"# band {band} at {megahertz} MHz: samplers {' '.join(''.join(map(str, w)) for w in words)}, "
+                  f"estimate {estimate}, lock {'none' if found is None else f'{found[1]:.2f} at N {found[0]}'}")
+            if found is not None and estimate is not None:
+                figures[f"lock_code_b{band}_{megahertz}"] = found[1]
+                figures[f"offset_b{band}_{megahertz}"] = offset(estimate, found[1])
+        picked = band_search(readings)
+        figures[f"accepted_band_{megahertz}"] = -1 if picked is None else picked[0]
+        figures[f"band_accepted_{megahertz}"] = int(picked is not None)
+        if picked is not None:
+            figures[f"corrected_code_{megahertz}"] = picked[1]
+            found = lock_code(rising[picked[0]], 1 / frequency)
+            if found is None:
+                print(f"# band {picked[0]} is accepted at {megahertz} MHz, but its table reaches no whole period")
+            else:
+                figures[f"fastlock_error_{megahertz}_steps"] = picked[1] - found[1]
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    figures["measure_spread_max_ps"] = max(timing[f][band]["spread"] for f in FREQUENCIES for band in BANDS) * 1e12
+    for band, megahertz in pick_limits(timing).items():
+        figures[f"pick_max_mhz_b{band}"] = megahertz
+
+    show(figures)
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
     if args.plot:
         plot(args.plot, rising, corner_name)

@@ -12,11 +12,19 @@ BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop"]
 BANDS = (0, 1, 2, 3)
 WEIGHTS = 9
 CYCLES_PER_WEIGHT = 2
-# the coarse cells settle from the operating point over these cycles, which are not measured
-WARMUP_CYCLES = 2
-# Clock period per band. Band 3 runs at 250 MHz because its mixer edge, with the tap spacing, takes
-# longer than a 400 MHz half period to settle at the slow corner, and the next edge would meet it.
-PERIODS = (2.5e-9, 2.5e-9, 2.5e-9, 4e-9)
+# the coarse cells settle from the operating point over these cycles, which are not measured; with two,
+# band 3 at 400 MHz still moved by 1.2 ps between the cycles at weight 0 at the slow corner
+WARMUP_CYCLES = 3
+# CK per band and corner, in MHz: the highest at which band search picks the band, which is where
+# its mixer must settle. None marks a band that band search never picks at that corner, and it runs
+# at the lowest CK. From pick_max_mhz_b0..3 of the coarse bench (schematic, signoff sim at each
+# corner) on the blocks of commit 942be97; refill it when the line, the samplers or the offsets change.
+BAND_CLOCK_MHZ = {
+    "typical": (600, None, None, None),
+    "slow": (600, None, None, None),
+    "fast": (600, 420, None, None),
+}
+LOWEST_CLOCK_MHZ = 400
 START = 0.5e-9
 # 0-100 % time of a 40 ps 20-80 % ramp
 RAMP = 40e-12 / 0.6
@@ -87,13 +95,25 @@ def band_figures(tables, prefix=""):
     return figures
 
 
+def band_clock(corner_name, band, table=BAND_CLOCK_MHZ):
+    """CK for a band at a corner in Hz, and whether band search picks the band there."""
+    if corner_name not in table:
+        raise measure.MeasureError(f"no band clock for the {corner_name} corner")
+    megahertz = table[corner_name][band]
+    if megahertz is None:
+        return LOWEST_CLOCK_MHZ * 1e6, False
+    if not LOWEST_CLOCK_MHZ <= megahertz <= 600:
+        raise measure.MeasureError(f"band {band} clock of {megahertz} MHz lies outside 400 to 600 MHz")
+    return megahertz * 1e6, True
+
+
 def clock_pwl(vdd, cycles, period):
     points = [(0.0, 0.0)]
     for n in range(cycles):
         rise = START + n * period
         fall = rise + period / 2
         points += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
 def weight_pwl(vdd, unit, period):
@@ -101,7 +121,7 @@ def weight_pwl(vdd, unit, period):
     # edge in the last cycle of the weight before, and the register passes it on at out's fall.
     cycle = WARMUP_CYCLES + (unit + 1) * CYCLES_PER_WEIGHT - 1
     setup = START + cycle * period + period / 2
-    return f"0 0 {setup:.6g} 0 {setup + RAMP:.6g} {vdd:.6g}"
+    return f"0 0 {setup:.9g} 0 {setup + RAMP:.9g} {vdd:.6g}"
 
 
 def weight_register(vdd, period):
@@ -127,9 +147,8 @@ def weight_register(vdd, period):
     return lines
 
 
-def deck(band, vdd, header, netlist):
+def deck(band, vdd, header, netlist, period):
     cycles = WARMUP_CYCLES + WEIGHTS * CYCLES_PER_WEIGHT
-    period = PERIODS[band]
     stop = START + (cycles + 0.5) * period
     b0 = vdd if band & 1 else 0.0
     b1 = vdd if band & 2 else 0.0
@@ -246,8 +265,14 @@ def main(argv=None):
 
     rising, falling, extra = {}, {}, {}
     for band in BANDS:
-        spice.run(deck(band, vdd, header, netlist), folder, name=f"fine_b{band}")
-        result = measure_band(folder / f"fine_b{band}.txt", vdd, PERIODS[band])
+        frequency, picked = band_clock(corner_name, band)
+        if not picked:
+            print(f"# band {band}: band search never picks it at the {corner_name} corner, run at "
+                  f"{frequency / 1e6:.0f} MHz")
+        extra[f"clock_b{band}_mhz"] = frequency / 1e6
+        extra[f"picked_b{band}"] = int(picked)
+        spice.run(deck(band, vdd, header, netlist, 1 / frequency), folder, name=f"fine_b{band}")
+        result = measure_band(folder / f"fine_b{band}.txt", vdd, 1 / frequency)
         rising[band], falling[band] = result["rise"], result["fall"]
         extra[f"tap_spacing_b{band}_ps"] = result["spacing"] * 1e12
         extra[f"tap_to_out_b{band}_ps"] = result["tap_to_out"] * 1e12

@@ -103,7 +103,7 @@ def test_band_figures_rejects_garbled(tables):
         fine.band_figures(tables)
 
 
-@pytest.mark.parametrize("period", fine.PERIODS)
+@pytest.mark.parametrize("period", [1 / 400e6, 1 / 600e6])
 def test_weight_codes_are_set_up_in_the_last_cycle_of_the_weight_before(period):
     vdd = 1.2
     for unit in range(8):
@@ -114,3 +114,27 @@ def test_weight_codes_are_set_up_in_the_last_cycle_of_the_weight_before(period):
         next_rise = fine.START + (cycle + 1) * period
         assert source_fall - 1e-15 <= setup < next_rise
         assert points[-1] == pytest.approx(vdd)
+
+
+def test_band_clock_from_the_table():
+    table = {"typical": (600, 455, None, 400)}
+    assert fine.band_clock("typical", 0, table) == (600e6, True)
+    assert fine.band_clock("typical", 1, table) == (455e6, True)
+    # never picked: the lowest CK
+    assert fine.band_clock("typical", 2, table) == (400e6, False)
+    assert fine.band_clock("typical", 3, table) == (400e6, True)
+
+
+@pytest.mark.parametrize("table, corner", [({"typical": (600, None, None, None)}, "slow"),
+                                           ({"typical": (650, None, None, None)}, "typical"),
+                                           ({"typical": (250, None, None, None)}, "typical")])
+def test_band_clock_missing_or_out_of_range_fails(table, corner):
+    with pytest.raises(measure.MeasureError):
+        fine.band_clock(corner, 0, table)
+
+
+def test_band_clock_table_covers_every_corner_and_band():
+    for corner in ("typical", "slow", "fast"):
+        for band in fine.BANDS:
+            frequency, _ = fine.band_clock(corner, band)
+            assert 400e6 <= frequency <= 600e6
