@@ -30,11 +30,11 @@ WARMUP_CYCLES = 2
 FIRST_ALLOWANCE = 6e-9
 ALLOWANCE_GROWTH = 1.45
 # Two successive CK edges must give every code's delay within this share of the band's mean step.
-# bias_gen starts at its static operating point and its nodes drift with the line's switching (time
-# constant about 6 ns), which still lengthens band 3 by 8 to 13 ps an edge at the measured edges at
-# typical and fast. The drift left after a pair within a twentieth of a step moves no code by more
-# than about a tenth of a step (33 ps of 324 ps in band 3 at fast).
-EDGE_TOLERANCE_STEPS = 0.05
+# bias_gen starts at its static operating point and its nodes drift with the line's switching, which
+# still lengthens band 3 by 5 to 13 ps an edge at the measured rising edges. The drift left after a
+# pair within a twentieth of a step moves no code by more than about a tenth of a step. Falling edges
+# drift for longer (18 ps an edge in band 3 at fast), and their table feeds only the fall skew.
+EDGE_TOLERANCE_STEPS = {"rise": 0.05, "fall": 0.15}
 
 # Measure-mode runs
 READINGS = 2
@@ -112,7 +112,7 @@ def edge_tables(data, vdd, reference_edges):
             tap_times = follow(source[index], taps)
             pad_time = follow(tap_times[0], [pad])[0]
             found.append(table_from_chain(source[index], pad_time, tap_times))
-        tolerance = EDGE_TOLERANCE_STEPS * (found[0][-1] - found[0][0]) / (CODES - 1)
+        tolerance = EDGE_TOLERANCE_STEPS[edge] * (found[0][-1] - found[0][0]) / (CODES - 1)
         tables[edge], spread = agreed(*found, tolerance)
         spreads.append(spread)
     return tables, max(spreads)
@@ -497,9 +497,9 @@ MEASURE_PROBES = TABLE_PROBES + [f"q{j}" for j in range(8)]
 
 
 def table_deck(band, vdd, header, netlist, start, allowance):
-    """One band at phase code 0, long enough for the chain of the last measured rising edge."""
+    """One band at phase code 0, long enough for the chain of the last measured falling edge."""
     period = 1 / TABLE_FREQUENCY
-    stop = START + (WARMUP_CYCLES + 1) * period + allowance
+    stop = START + (WARMUP_CYCLES + 1.5) * period + allowance
     return deck(f"coarse line delay table, band {band}", vdd, header, netlist, period, stop, False,
                 band_sources(vdd, band), start, TABLE_PROBES, f"table_b{band}.txt")
 
@@ -540,8 +540,8 @@ def tables_from_run(path, vdd):
 
     The sampler clock has no sampler load here, so its delay is a lower bound of the measure runs'."""
     data = spice.read_wrdata(path, TABLE_PROBES)
-    tables, spread = edge_tables(data, vdd, {"rise": (WARMUP_CYCLES, WARMUP_CYCLES + 1),
-                                             "fall": (WARMUP_CYCLES - 1, WARMUP_CYCLES)})
+    edges = (WARMUP_CYCLES, WARMUP_CYCLES + 1)
+    tables, spread = edge_tables(data, vdd, {"rise": edges, "fall": edges})
     source = measure.differential_crossings(data["time"], data["ck_p"], data["ck_n"], "rise")[WARMUP_CYCLES]
     clock = measure.crossings(data["time"], data["ck_logic"], vdd / 2, "rise")
     return tables, spread, follow(source, [clock])[0] - source

@@ -86,10 +86,10 @@ def test_agreed_garbled_fails():
         coarse.agreed([1.0, np.nan], [1.0, 2.0], 10 * PS)
 
 
-def table_run(path, period, ck_to_t0, spacing, t0_to_pad, fall_skew, vdd=1.2, cycles=6, drift=0.0):
+def table_run(path, period, ck_to_t0, spacing, t0_to_pad, fall_skew, vdd=1.2, cycles=6, drift=0.0, fall_drift=0.0):
     """Waveforms of a table run: CK differential, the pad differential, taps 0..16 and the sampler clock.
 
-    drift lengthens every cell by that much more on each CK cycle."""
+    drift lengthens every cell by that much more on each CK cycle, fall_drift only for falling edges."""
     t = np.arange(0, coarse.START + (cycles + 4) * period + 8 * NS, 1 * PS)
     rise = coarse.START + period * np.arange(cycles)
     fall = rise + period / 2
@@ -98,7 +98,8 @@ def table_run(path, period, ck_to_t0, spacing, t0_to_pad, fall_skew, vdd=1.2, cy
     taps = []
     for k in range(coarse.TAPS):
         delay = ck_to_t0 + k * (spacing + drift * np.arange(cycles))
-        taps.append(square(t, rise + delay - 10 * PS, fall + delay + fall_skew - 10 * PS, 0, vdd))
+        late = k * fall_drift * np.arange(cycles)
+        taps.append(square(t, rise + delay - 10 * PS, fall + delay + late + fall_skew - 10 * PS, 0, vdd))
     pad_delay = ck_to_t0 + t0_to_pad
     pad = square(t, rise + pad_delay - 10 * PS, fall + pad_delay + fall_skew - 10 * PS, -0.25, 0.25)
     clock = square(t, rise + 0.2 * NS - 10 * PS, fall + 0.2 * NS - 10 * PS, 0, vdd)
@@ -126,8 +127,20 @@ def test_tables_from_run_drift_against_the_step(tmp_path):
     table_run(path, period, 0.3 * NS, 0.2 * NS, 1.4 * NS, 0.0, drift=0.5 * PS)
     _, spread, _ = coarse.tables_from_run(path, 1.2)
     assert spread == pytest.approx(8 * PS, abs=0.5 * PS)
-    # 1 ps a cell and cycle is 16 ps, outside it
+    # 1 ps a cell and cycle is 16 ps, outside it for the rising edges
     table_run(path, period, 0.3 * NS, 0.2 * NS, 1.4 * NS, 0.0, drift=1 * PS)
+    with pytest.raises(measure.MeasureError):
+        coarse.tables_from_run(path, 1.2)
+
+
+def test_edge_tables_hold_falling_edges_to_their_own_tolerance(tmp_path):
+    period = 1 / coarse.TABLE_FREQUENCY
+    path = tmp_path / "table.txt"
+    # the falling edges alone drift by 1 ps a cell and cycle: 16 ps, inside 0.15 of the 200 ps step
+    table_run(path, period, 0.3 * NS, 0.2 * NS, 1.4 * NS, 0.0, fall_drift=1 * PS)
+    _, spread, _ = coarse.tables_from_run(path, 1.2)
+    assert spread == pytest.approx(16 * PS, abs=0.5 * PS)
+    table_run(path, period, 0.3 * NS, 0.2 * NS, 1.4 * NS, 0.0, fall_drift=2 * PS)
     with pytest.raises(measure.MeasureError):
         coarse.tables_from_run(path, 1.2)
 
