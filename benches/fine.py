@@ -2,6 +2,7 @@
 
 import argparse
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -282,6 +283,7 @@ def main(argv=None):
     figures.update(extra)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
     if args.plot:
         plot(args.plot, rising, corner_name)

@@ -153,6 +153,26 @@ about 14 fF on the mixer node. 17 cells of 12 fF with 0.6 µm switches recovered
 (limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The coarse step
 must come down for margin.
 
+Benches
+-------
+
+**The coarse bench stepped every code and took 41 minutes a corner.** It ran the interpolator
+through all 17 codes, three cycles a code, in every band, and its table did not settle at typical.
+It now runs one 400 MHz transient a band with the codes at phase code 0, follows each tap's edge
+along the line, and adds the tap's delay to the measured CK-to-pad delay at code 0. With KLU and node
+sets taken from the first run's operating point it takes about 230 s of ngspice CPU a corner.
+
+**Fast lock lands three to five coarse steps late with the default offsets.** The coarse bench passes
+its measure-mode readings through the encoder, the default offsets of dll_ctrl (0 in every band) and
+the 2..13 window. The corrected code exceeds the true lock code by 3.3 to 4.9 steps at 400 MHz and
+3.8 to 4.0 at 600 MHz (typical and fast), because the measure path lacks the interpolator and the
+output mux. At slow and 600 MHz the measure path finds the lock point one CK period short of the one
+the loop locks to (N of 2). The offsets are still to be fitted and stand in the pending list.
+
+**The supply bench's operating point failed with a 1 GΩ shunt.** The transient's own operating point
+did not converge with gmin and source stepping, while a plain ``.op`` of the same deck did. The bench
+now starts its transient from node sets taken from that ``.op``, which moves no figure.
+
 Logic flow
 ----------
 
@@ -183,19 +203,107 @@ registers is too deep for the slow corner. After clock tree synthesis clk_div4 r
 Coarse line
 -----------
 
-**Starving gave no positive supply sensitivity.** Even with an ideal bias, heavily starved stages
-stayed at a normalised sensitivity of −0.2 to −0.9, and the cell as built is near −1.6 (plain
-NAND-NAND −2.1). DIBL and channel-length modulation in the starving devices, contention between
-equal pull-up and pull-down currents on slow edges, and charge sharing into the stack all
-contribute. This is not fixed, and it puts the supply-jitter row at risk.
+The line now uses a starved NAND that drives the trimmed node (mid) and an unstarved NAND that
+drives the tap. Band 0 steps about 124 ps rising and 119 ps falling at typical, 154 and 145 ps at
+slow, 105 and 105 ps at fast, and band 3 about 1.45 times that (scratch line runs of this cell with
+its real tap loads, schematic). The notes below cover the first cut and the rework.
 
 **Band 0 at 55 ps was out of reach.** The three-high stack with about 9 fF of tap load gives 75 ps
-unstarved and about 145 ps starved. The steps now are about 157, 223, 292 and 418 ps at typical,
-which gives fine steps near 20 ps in band 0 and puts the slow-corner fine-step mean at its limit.
+unstarved and about 145 ps starved. The first cut stepped about 157, 223, 292 and 418 ps at
+typical, and 199 ps in band 0 at slow, which put the slow fine-step mean at 24.997 ps against 25.
+
+**The first cut's NAND pair was stack-limited, not starved.** Its starving devices passed about
+400 µA, far more than the 1.5 µm signal devices could carry without a large drop, so the edge rate
+followed the signal devices' drive and the cell's supply coefficient sat near −1.5. Smaller signal
+devices made it slower and worse (−1.7). We moved the trim onto the first NAND's output only and
+made the second NAND unstarved. The taps now have sharp edges whatever the band, the tap load is
+driven by a full-swing gate, and band 0 meets its budget at every corner with the band-3 step about
+1.45 times band 0, which still reaches the 400 MHz delay at fast by code 11 (about 157 ps a step).
+
+**Falling edges ran 3 to 5 ps a cell faster than rising ones** in the first cut. Its pmos starving
+device went from 16 to 19 µm, which brought the chain skew to about zero.
+
+**Rise and fall parted with the trim on one node.** With the trim on mid alone, rising taps depend on
+the nmos starving current and falling taps on the pmos one, and the output NAND's switching point
+adds to whichever edge comes on the slower mid ramp. The first sizes gave 138 ps rising against
+98 ps falling in band 0. The starving devices are now 5 and 4 times their bias diodes (nmos and
+pmos), and the output NAND has a 4 µm pmos against a 4 µm and 8 µm nmos stack. Rise and fall agree
+within 7 % in every band at the three corners; this replaces the earlier split of the trim across
+both outputs, and the loop bench's falling-edge figures show what it leaves at the pad.
 
 **The first bias had weak supply rejection.** Its current rose 5 to 8 % for a 10 % supply change
 because one core device was near triode at 1.14 V. Wide long-L devices and output diodes matched to
 the starving devices fixed it.
 
-**Falling edges ran 3 to 5 ps a cell faster than rising ones.** The pmos starving device went from
-16 to 19 µm, and the chain skew is now about zero.
+Supply sensitivity of the line
+------------------------------
+
+The supply row needs the line's normalised supply coefficient near zero or above, because at
+400 MHz the line carries about half of the 2.5 ns path. Every cell tried so far stays negative. The
+figures below come from scratch runs of the 16-cell line with its real tap loads, one supply 10 mV
+below and one 10 mV above nominal, band 0 at typical unless stated (schematic).
+
+**A current-starved stage does not follow its current.** In a chain of starved stages each node
+triggers the next when it has moved a threshold voltage from its rail, which does not scale with the
+supply. The inner nodes of the stack (between the signal, enable and starving devices) sit at the
+rail between edges and share their charge with the output as soon as the signal device turns on.
+That first step is proportional to the supply and, in these cells, is a large part of the swing, so
+the node reaches the next stage's threshold earlier at a higher supply. With the bias gates held by
+ideal sources the cell as built gives −1.1 to −1.3, and with bias_gen −1.4.
+
+**Attempt 1: starved first NAND, unstarved second NAND.** The starved ramp on mid should take a time
+proportional to the supply, because the unstarved NAND switches near half the supply. In the line
+the ramp is short next to the charge-sharing step and the input edge, and the unstarved NAND's
+response to the slow ramp adds about −1.1 to −1.8 over half the cell delay. The cell as kept gives
+−1.4 to −1.5 in band 0 and −1.1 to −1.2 in band 3 at typical, −1.8 to −1.9 at slow and −0.9 to −1.2
+at fast.
+
+**Attempt 2: fully starved pair with the stack kept out of the way.** Narrow starving devices at
+0.5 µm length and signal devices several times stronger than the starved current gave −0.1 to +0.3
+in a single stage driven by a sharp edge, but −1.0 to −1.4 inside the line at 180 to 345 ps a cell,
+which is outside the band-0 budget.
+
+**Attempt 3: a bias current that falls with the supply.** With the starving gates driven by ideal
+sources whose voltage falls by α times the supply step, the cell of attempt 1 reached about +0.2 at
+α = 0.5 V/V (one edge +0.6 to +0.8, the other −0.2). A supply-proportional current subtracted from
+the bias diodes can give that slope, but at twice the diode current the subtraction moved nbias from
+0.30 V (fast) to 0.64 V (slow) across the corners, which breaks the line's range. A subtraction that
+is a small share of the diode current is kept in bias_gen, for a smaller gain.
+
+**Attempt 4: MOS varactors referred to half the supply.** An nmos and a pmos varactor on each
+starved node, with source and drain at half the supply, hold more charge as the supply rises. They
+took a single starved stage from −1.07 to +0.27, but the line only from −1.1 to −0.8 at 35 to 50 %
+more delay, so they were not kept.
+
+Bias
+----
+
+bias_gen is a beta multiplier with the resistor in the gate path of its 4x device, whose output
+mirrors feed the nbias and pbias diodes. At 45 to 55 µA a diode, its currents fall by 0.23 to 0.46 %
+for each 1 % of supply (a ±10 mV step, bias bench at the three corners, schematic), and it settles
+to 1 % of its current 42 to 45 ns after en rises, inside the 53 ns wake count at 600 MHz.
+
+**The first bias took 95 to 145 ns to start and its currents rose with the supply.** Its start-up
+device gave about 1 µA into 2 µm core devices and two 150 fF capacitors, and its currents rose by
+0.4 to 1.2 % for each 1 % of supply (bias bench on that block). The core now uses 1 µm devices and a
+5 µA start-up device, and half of the resistor current passes a copy whose drains follow the supply,
+which lowers the core current as the supply rises. A supply-proportional share of a third of the diode
+current (0.25 to 0.5 over the corners) is mirrored out of both diodes and cut in standby. The pbias
+node, with about 2.4 pF of cell gates on its diode, sets the settling time at 8 ns a time constant.
+
+**Longer core devices did not help.** Lengths of 2 to 8 µm left the current coefficient at +0.27 to
++0.85, because the drift comes from drain-induced threshold shift.
+
+**Self-cascodes and a larger ratio pushed the 4x device into triode at slow** (coefficient up to
++1.7) while the resistor sat in its source. Moving the resistor into its gate path restored the
+headroom.
+
+**All of the resistor current through the supply-following copy rang.** The loop gain reached 1.2
+near 200 MHz and the core took 160 ns to settle. A 0.75 pF capacitor damped it but left a large
+quadrature part in the 10 MHz response. Half through the copy gives a loop gain of 0.4.
+
+**A kick capacitor from en slowed the start.** Onto ncore it overdrove the pbias mirror (41 ns against
+24 ns for that node at slow), and onto pbias it made slow worse (70 ns). Both were dropped.
+
+**A resistor share alone on the old core needed 0.34 to 0.84 of the diode current**, and the diode
+currents then spread from −22 % to +46 % over the corners, so the core itself was changed.

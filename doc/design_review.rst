@@ -133,3 +133,106 @@ Second review
      - major
      - The trim load of each coarse cell is split equally between both NAND outputs.
      - Falling pad edges against CK's falling edges: not built yet.
+
+Review of the first closed loop
+-------------------------------
+
+Held on the landed design once the loop locked on transistors at typical. Its findings are failing
+cases of that design, and the table gives them as they stand after the rework of the line, its bias
+and the interpolator. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The mean fine step in band 0 at slow was 24.997 ps against 25, from a 199 ps coarse step, so
+       the drawn interpolator's extra load would fail the row.
+     - blocker (layout)
+     - A coarse cell with a starved NAND into the trimmed node and an unstarved NAND onto the tap.
+       Band 0 steps about 124, 154 and 104 ps at typical, slow and fast.
+     - Coarse bench ``coarse.step_b0_ps`` and fine bench ``fine.mean_step_lowest_band_ps`` (19.65 ps at
+       slow), signoff run at three corners.
+   * - 11
+     - The path's supply sensitivity gave about 92 ps peak-to-peak at 400 MHz and 63 ps at 600 MHz at
+       typical for 20 mV of ripple, against 45.
+     - major
+     - Partly fixed. bias_gen's currents now fall with the supply, and the interpolator and clk_mux
+       are faster. The line stays near −1.1 to −1.9 after four recorded attempts (design notes), so
+       the row stays open.
+     - Supply bench ``supply.jitter_pp_ps`` at three corners and 400 and 600 MHz, with each block's
+       k and delay. Commit bca07c7: 70.2 and 56.8 ps at typical; 92.7 and 116.0 ps at slow; 48.6 and 35.9 ps at fast.
+   * - 12
+     - Receiver mismatch spread the detector's offset over ±31, ±40 and ±17 ps at 3 sigma.
+     - major
+     - Not yet fixed.
+     - Detector bench over 30 samples: not run yet on a reworked receiver.
+   * - 13
+     - The receiver copy is 5 to 13 ps slower than the input receiver.
+     - major
+     - Not yet fixed.
+     - Loop static error at three corners and both frequencies: not run yet.
+   * - 14
+     - No loop figure at slow: the core's operating point does not converge.
+     - major
+     - Not yet fixed. The supply bench starts from node sets of a plain operating point with a 1 GΩ
+       shunt, which the loop bench can use.
+     - Loop rows at three corners: not run yet.
+   * - 15
+     - The relock run started 76 ps from lock and ran one sign only.
+     - major
+     - Not yet fixed.
+     - Loop relock from both signs: not run yet.
+   * - 16
+     - CI took 80 to 100 of its 120 minutes. The coarse bench alone took 2451 s at typical.
+     - major
+     - The coarse bench reads every tap from one transient a band (about 230 s of ngspice CPU a
+       corner). The loop and detector benches are not shortened yet.
+     - CI time and each bench's CPU time in the README.
+   * - 17
+     - The samplers are clocked in tracking.
+     - minor
+     - Not yet fixed.
+     - Analog supply current in the loop run: not run yet.
+   * - 18
+     - The fine bench ran band 3 at 250 MHz, which hid whether its mixer settles where band search uses
+       it.
+     - minor
+     - Each band runs at the highest CK at which band search picks it at that corner, from the coarse
+       bench's ``pick_max_mhz`` figures. A band never picked runs at 400 MHz with a printed note.
+     - Fine bench at three corners.
+   * - 19
+     - Falling pad edges were held by no row.
+     - major
+     - Not yet fixed. The coarse bench prints the path's worst falling-against-rising skew.
+     - Loop falling-edge row: not built yet.
+   * - 20
+     - The lock point sat at the edge of the ±25 ps window.
+     - major
+     - Not yet fixed.
+     - Loop rows from both signs at three corners: not run yet.
+   * - 21
+     - A band-3 target of code 13 at 400 MHz fast let band search reject the only band that reaches.
+     - blocker
+     - Band 3 at fast steps about 156 ps and reaches the 400 MHz delay near code 10. The coarse bench
+       passes its measure-mode readings through the encoder, the default offsets and the 2..13
+       window at 400 and 600 MHz.
+     - Coarse bench rows ``band_accepted_400`` and ``band_accepted_600`` at three corners. Model cold
+       lock: not run yet.
+   * - 22
+     - The fine-step and supply findings pull the coarse cell apart.
+     - major
+     - Band 0's speed now comes from an unstarved tap driver, not from more starving current. The
+       line's coefficient target is not met (finding 11).
+     - Supply bench, each block's share at three corners and two frequencies.
+   * - 23
+     - bias_gen restarted far slower than the 32-cycle wake count.
+     - major
+     - A stronger start-up and a 1 µm core. It settles in 42 to 45 ns at the three corners.
+     - Bias bench row ``bias_settle`` at three corners. The model's wake and a transistor wake: not run
+       yet.

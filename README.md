@@ -30,29 +30,50 @@ holds it. Standby keeps every code for a fast relock on power-down exit.
 ## Results
 
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
-with junction areas and estimated wire loads; nothing is extracted yet. Rows not met, and parts not
-built, stand in signoff/pending.
+with junction areas and estimated wire loads; nothing is extracted yet. The line, bias and bench
+figures come from `signoff sim` runs of each bench at each corner on commit bca07c7, one bench and
+corner a run; the loop figures from the loop bench run by hand at typical on the same commit. Rows
+not met, and parts not built, stand in signoff/pending.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| Loop locked on transistors, typical | 1 | 1 | loop bench at typical, run by hand on this code (110 cycles) | schematic |
-| Relock from 76 ps short of lock, typical | ≤ 48 cycles | 26 cycles | same run | schematic |
-| Static phase error, typical | ≤ 25 ps | 13.5 ps (falling edges 4.3 ps) | same run | schematic |
-| Deterministic jitter, typical | ≤ 40 ps pp | 22.8 ps pp (falling edges 21.3 ps pp) | same run | schematic |
-| Loop at slow and fast | | no figure at slow yet: the core's operating point does not converge there | loop bench | schematic |
-| Fine step, smallest over mean | ≥ 0.5 | 0.632 typical, 0.699 slow, 0.584 fast | fine bench, signoff run | schematic |
-| Fine step, largest over mean | ≤ 1.5 | 1.342 typical, 1.271 slow, 1.336 fast | fine bench, signoff run | schematic |
-| Mean fine step, band 0, slow | ≤ 25 ps | 24.997 ps | fine bench, signoff run | schematic |
-| Delay range and band overlap | ≥ 0 ps, ≥ 2 steps | no figure yet: the coarse bench does not complete | coarse bench | schematic |
-| Detector offset, no mismatch | | −0.25 ps typical, −0.75 slow, −0.25 fast | pd bench, run by hand | schematic |
-| Detector offset under mismatch, 3 sigma | ±10 ps | not met: about ±20 ps spread over samples, from the two receivers | pd bench, signoff run | schematic |
-| Logic bench failures / cases | 0 / ≥ 6 | 0 / 39 | logic bench (RTL around a behavioural loop) | RTL |
-| Unknown logic outputs after reset | 0 | 0 | reset test in Icarus | RTL |
-| Routing violations | 0 | 0 | flow bench | routed logic |
-| Setup / hold slack, slow and fast, 5 % derate | ≥ 0 | −0.27 ns (not met) / +0.10 ns | flow bench | routed logic |
-| Supply-induced jitter, power, cold lock, model agreement | | not built yet | | |
+| Row | Limit | Typical | Slow | Fast | Run | Source |
+|---|---|---|---|---|---|---|
+| Loop locked on transistors | 1 | 1 | no figure yet | in CI only | loop bench (94 cycles) | schematic |
+| Relock from about 100 ps short of lock | ≤ 48 cycles | 38 cycles (start -97 ps) | | | loop bench | schematic |
+| Static phase error (falling edges) | ≤ 25 ps | 10.6 ps (7.8 ps) | | | loop bench | schematic |
+| Deterministic jitter (falling edges) | ≤ 40 ps pp | 14.3 ps pp (14.7 ps pp) | | | loop bench | schematic |
+| Delay range, margin at 400 MHz | ≥ 0 ps | 1094 ps | 883 ps | 1092 ps | coarse bench | schematic |
+| Delay range, margin at 600 MHz | ≥ 0 ps | 1203 ps | 1386 ps | 751 ps | coarse bench | schematic |
+| Band overlap | ≥ 2 steps | 11.8 | 12.1 | 12.0 | coarse bench | schematic |
+| Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 0 | band 3 / band 0 | coarse bench | schematic |
+| Coarse step, bands 0 to 3 | | 124/140/147/179 ps | 156/176/184/221 ps | 103/118/124/153 ps | coarse bench | schematic |
+| Fine step, smallest over mean | ≥ 0.5 | 0.868 | 0.845 | 0.825 | fine bench | schematic |
+| Fine step, largest over mean | ≤ 1.5 | 1.078 | 1.071 | 1.111 | fine bench | schematic |
+| Mean fine step, band 0 | ≤ 25 ps at slow | 15.22 ps | 19.65 ps | 12.33 ps | fine bench | schematic |
+| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 70.2 / 56.8 ps | 92.7 / 116.0 ps | 48.6 / 35.9 ps | supply bench | schematic |
+| bias_gen start-up to 1 % | ≤ 53 ns | 44.7 ns | 42.3 ns | 43.8 ns | bias bench | schematic |
+| Detector offset under mismatch, 3 sigma | ±10 ps | not met: about ±31, ±40 and ±17 ps from the two receivers | | | pd bench, last CI run | schematic |
+| Logic bench failures / cases | 0 / ≥ 6 | 0 / 39 | | | logic bench (RTL around a behavioural loop) | RTL |
+| Unknown logic outputs after reset | 0 | 0 | | | reset test in Icarus | RTL |
+| Routing violations | 0 | 0 | | | flow bench | routed logic |
+| Setup / hold slack, slow and fast, 5 % derate | ≥ 0 | −0.27 ns (not met) / +0.10 ns | | | flow bench | routed logic |
+| Power, cold lock, model agreement | | not built yet | | | | |
 
-The relock transient of that run is in doc/plots/lock_transient.png.
+Rows with a figure in the typical column only are read at one corner or, for the loop, are not run
+at slow and fast yet. The supply bench also prints each block's delay t and normalised supply
+coefficient k; at typical and 600 MHz they are receiver 192 ps at -3.62, line src 114 ps at -2.03, line 366 ps at -1.27, interpolator 402 ps at -2.17, rep src 90 ps at -1.91, replica 516 ps at -1.89. The receiver would need a share of +1410, +554, +2300, +3630, +330, -317 ps (typical, slow, fast at 400 and 600 MHz) for the whole path to reach 36 ps, against its own -675, -694, -959, -960, -384, -365 ps.
+
+The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine steps at slow in
+doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/lock_transient.png.
+
+Each bench's ngspice CPU time per corner on this 8-core machine, from the same runs:
+
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| coarse | 173 s | 166 s | 190 s |
+| fine | nan s | nan s | nan s |
+| bias | 10 s | 7 s | 10 s |
+| supply, 400 / 600 MHz | 426 / 467 s | 427 / 483 s | 447 / 473 s |
+| loop | 1000 s | | |
 
 ## Set-up and runs
 
