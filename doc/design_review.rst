@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second review of the plan and the specification
-followed. Both worked concrete cases through the plan by hand; nothing was simulated. This table
+followed. Both worked concrete cases through the plan by hand; nothing was simulated. A third review
+was held on the first closed loop, with the project's own runs as its figures. This table
 keeps each finding with its failing case, severity, fix, and the test or run that covers it. A test
 marked *not run yet* belongs to later work and stands in the pending list.
 
@@ -157,7 +158,7 @@ and the interpolator. Figures are schematic.
      - A coarse cell with a starved NAND into the trimmed node and an unstarved NAND onto the tap.
        Band 0 steps about 124, 154 and 104 ps at typical, slow and fast.
      - Coarse bench ``coarse.step_b0_ps`` and fine bench ``fine.mean_step_lowest_band_ps`` (19.65 ps at
-       slow), signoff run at three corners.
+       slow), signoff sim at three corners and the CI run.
    * - 11
      - The path's supply sensitivity gave about 92 ps peak-to-peak at 400 MHz and 63 ps at 600 MHz at
        typical for 20 mV of ripple, against 45.

@@ -31,7 +31,7 @@ holds it. Standby keeps every code for a fast relock on power-down exit.
 
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
 with junction areas and estimated wire loads; nothing is extracted yet. The line, bias and bench
-figures come from `signoff sim` runs of each bench at each corner on commit bca07c7, one bench and
+figures come from `signoff sim` runs of each bench at each corner on the blocks of commit bca07c7, one bench and
 corner a run; the loop figures from the loop bench run by hand at typical on the same commit. Rows
 not met, and parts not built, stand in signoff/pending.
 
@@ -46,7 +46,7 @@ not met, and parts not built, stand in signoff/pending.
 | Band overlap | ≥ 2 steps | 11.8 | 12.1 | 12.0 | coarse bench | schematic |
 | Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 0 | band 3 / band 0 | coarse bench | schematic |
 | Coarse step, bands 0 to 3 | | 124/140/147/179 ps | 156/176/184/221 ps | 103/118/124/153 ps | coarse bench | schematic |
-| Fine step, smallest over mean | ≥ 0.5 | 0.868 | 0.845 | 0.825 | fine bench | schematic |
+| Fine step, smallest over mean | ≥ 0.5 | 0.868 | 0.845 | 0.829 | fine bench | schematic |
 | Fine step, largest over mean | ≤ 1.5 | 1.078 | 1.071 | 1.111 | fine bench | schematic |
 | Mean fine step, band 0 | ≤ 25 ps at slow | 15.22 ps | 19.65 ps | 12.33 ps | fine bench | schematic |
 | Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 70.2 / 56.8 ps | 92.7 / 116.0 ps | 48.6 / 35.9 ps | supply bench | schematic |
@@ -70,7 +70,7 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
 | coarse | 173 s | 166 s | 190 s |
-| fine | nan s | nan s | nan s |
+| fine | not printed | not printed | 154 s |
 | bias | 10 s | 7 s | 10 s |
 | supply, 400 / 600 MHz | 426 / 467 s | 427 / 483 s | 447 / 473 s |
 | loop | 1000 s | | |
