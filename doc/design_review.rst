@@ -181,9 +181,11 @@ and the interpolator. Figures are schematic.
    * - 14
      - No loop figure at slow: the core's operating point does not converge.
      - major
-     - Not yet fixed. The supply bench starts from node sets of a plain operating point with a 1 GΩ
-       shunt, which the loop bench can use.
-     - Loop rows at three corners: not run yet.
+     - Not yet fixed. The reworked core now converges at slow, but with the loop bench's 100 MΩ node
+       shunt. The supply bench starts from node sets of a plain operating point with a 1 GΩ shunt,
+       which the loop bench can use.
+     - Loop rows at three corners in the CI run: slow relocks in 41 cycles to 10.1 ps but never
+       declares lock.
    * - 15
      - The relock run started 76 ps from lock and ran one sign only.
      - major

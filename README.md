@@ -37,10 +37,10 @@ not met, and parts not built, stand in signoff/pending.
 
 | Row | Limit | Typical | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|---|
-| Loop locked on transistors | 1 | 1 | no figure yet | in CI only | loop bench (94 cycles) | schematic |
-| Relock from about 100 ps short of lock | ≤ 48 cycles | 38 cycles (start -97 ps) | | | loop bench | schematic |
-| Static phase error (falling edges) | ≤ 25 ps | 10.6 ps (7.8 ps) | | | loop bench | schematic |
-| Deterministic jitter (falling edges) | ≤ 40 ps pp | 14.3 ps pp (14.7 ps pp) | | | loop bench | schematic |
+| Loop locked on transistors | 1 | 1 | 0 | 1 | loop bench (94 cycles at typical) | schematic |
+| Relock from the start error | ≤ 48 cycles | 38 cycles (start −97 ps) | 41 cycles (start −82 ps) | 27 cycles (start −85 ps) | loop bench | schematic |
+| Static phase error (falling edges) | ≤ 25 ps | 10.6 ps (7.8 ps) | 10.1 ps (85.2 ps) | 3.7 ps (21.4 ps) | loop bench | schematic |
+| Deterministic jitter (falling edges) | ≤ 40 ps pp | 14.3 ps pp (14.7 ps pp) | 0.1 ps pp (0.4 ps pp) | 14.5 ps pp (15.5 ps pp) | loop bench | schematic |
 | Delay range, margin at 400 MHz | ≥ 0 ps | 1094 ps | 883 ps | 1092 ps | coarse bench | schematic |
 | Delay range, margin at 600 MHz | ≥ 0 ps | 1203 ps | 1386 ps | 751 ps | coarse bench | schematic |
 | Band overlap | ≥ 2 steps | 11.8 | 12.1 | 12.0 | coarse bench | schematic |
@@ -58,8 +58,13 @@ not met, and parts not built, stand in signoff/pending.
 | Setup / hold slack, slow and fast, 5 % derate | ≥ 0 | −0.27 ns (not met) / +0.10 ns | | | flow bench | routed logic |
 | Power, cold lock, model agreement | | not built yet | | | | |
 
-Rows with a figure in the typical column only are read at one corner or, for the loop, are not run
-at slow and fast yet. The supply bench also prints each block's delay t and normalised supply
+The loop's slow and fast figures come from the loop bench in the clean-clone CI run of commit
+fe0a6f0, and its typical figures are the same in that run. At slow the loop holds phase code 9,3
+with the pad 10 ps early and never reverses, so lock is not declared, and its operating point there
+still needs a 100 MΩ node shunt, which the rules do not allow; both stand in the pending list. At
+fast the preset codes reach the pad at cycle 4 rather than 2, so the bench's own start_error_ps
+reads a settling edge (+384 ps); the settled start error there is −85 ps. Rows with a
+figure in the typical column only are read at one corner. The supply bench also prints each block's delay t and normalised supply
 coefficient k; at typical and 600 MHz they are receiver 192 ps at -3.62, line src 114 ps at -2.03, line 366 ps at -1.27, interpolator 402 ps at -2.17, rep src 90 ps at -1.91, replica 516 ps at -1.89. The receiver would need a share of +1410, +554, +2300, +3630, +330, -317 ps (typical, slow, fast at 400 and 600 MHz) for the whole path to reach 36 ps, against its own -675, -694, -959, -960, -384, -365 ps.
 
 The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine steps at slow in
