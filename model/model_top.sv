@@ -3,10 +3,10 @@
 `timescale 1ps/1fs
 module model_top (
     input  logic [13:0] din,
-    output logic [14:0] dout
+    output logic [17:0] dout
 );
-    logic [29:0] plant_in;
-    logic [12:0] plant_out;
+    logic [31:0] plant_in;
+    logic [13:0] plant_out;
     logic [55:0] logic_out;
 
     plant behaviour (
@@ -20,11 +20,11 @@ module model_top (
         .dout (logic_out)
     );
 
-    // ck, band, se, so, w, meas, rx_en
-    assign plant_in = {logic_out[29], logic_out[27], logic_out[26:19], logic_out[18:11], logic_out[10:2],
-                       logic_out[1:0], din[0]};
+    // ck, band, se, so, w, meas, rx_en, bias_en, line_en
+    assign plant_in = {logic_out[28], logic_out[30], logic_out[29], logic_out[27], logic_out[26:19], logic_out[18:11],
+                       logic_out[10:2], logic_out[1:0], din[0]};
 
-    // pad, lock, cal_fail, coarse, fine, state
-    assign dout = {logic_out[55:52], logic_out[51:48], logic_out[47:44], logic_out[34], logic_out[33],
+    // pad, lock, cal_fail, coarse, fine, state, dll_clk, band
+    assign dout = {logic_out[1:0], plant_out[13], logic_out[55:52], logic_out[51:48], logic_out[47:44], logic_out[34], logic_out[33],
                    plant_out[11]};
 endmodule
