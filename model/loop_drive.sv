@@ -5,8 +5,8 @@
 // cycles and the number of events, then one word an event: its time in fs above the 14 input bits.
 `timescale 1ps/1fs
 module loop_drive (
-    input  logic       unused,
-    output logic [18:0] dout
+    input  logic        unused,
+    output logic [19:0] dout
 );
     localparam logic [63:0] MAGIC = 64'h53544d4c;
     localparam logic [63:0] EVENTS = 64'd65536;
@@ -21,10 +21,11 @@ module loop_drive (
         .dout (model_out)
     );
 
+    // A missing or garbled stimulus makes no CK, and valid stays low for the bench to see
+    logic stimulus_ok = 1'b0;
     initial begin
         $readmemh("stimulus.mem", words);
-        if (words[0] !== MAGIC || words[4] > EVENTS)
-            $fatal(1, "stimulus.mem is missing or is not a stimulus of up to %0d events", EVENTS);
+        stimulus_ok = words[0] == MAGIC && words[4] <= EVENTS;
     end
 
     function automatic real fs_to_ps(input logic [63:0] value);
@@ -33,16 +34,16 @@ module loop_drive (
 
     // CK edges from their own times, so rounding does not build up over a long run
     initial begin
-        for (longint k = 0; k < longint'(words[3]); k++) begin
+        for (longint k = 0; stimulus_ok && k < longint'(words[3]); k++) begin
             #(fs_to_ps(words[2] + (k * words[1] + 500) / 1000) - $realtime) ck = 1'b1;
             #(fs_to_ps(words[2] + ((2 * k + 1) * words[1] / 2 + 500) / 1000) - $realtime) ck = 1'b0;
         end
     end
 
     initial begin
-        for (int k = 0; k < int'(words[4]); k++)
+        for (int k = 0; stimulus_ok && k < int'(words[4]); k++)
             #(fs_to_ps(words[5 + k] >> 14) - $realtime) inputs = words[5 + k][13:0];
     end
 
-    assign dout = {ck, model_out};
+    assign dout = {stimulus_ok & loop.behaviour.table_ok, ck, model_out};
 endmodule

@@ -17,8 +17,8 @@ MODEL_IN = (["ck", "rst_n", "standby", "preset", "pband0", "pband1"] + [f"pcoars
             + [f"pfine{k}" for k in range(4)])
 MODEL_OUT = (["pad", "lock", "cal_fail"] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)]
              + [f"state{k}" for k in range(4)] + ["dll_clk", "band0", "band1"])
-# loop_drive adds the CK it makes to model_top's outputs
-DRIVE_OUT = MODEL_OUT + ["ck"]
+# loop_drive adds the CK it makes to model_top's outputs, and whether its stimulus and plant table read well
+DRIVE_OUT = MODEL_OUT + ["ck", "valid"]
 STIMULUS_MAGIC = 0x53544D4C
 STIMULUS_EVENTS = 65536
 
@@ -111,10 +111,14 @@ def run(folder, name, stimulus, cycles, table):
         raise ModelError(f"{MODEL_LIBRARY} is missing: run make build")
     folder = pathlib.Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
+    plantfit.read_table(table)
     (folder / "plant.mem").write_text(pathlib.Path(table).read_text())
     (folder / "stimulus.mem").write_text(stimulus.words(cycles))
     spice.run(deck(stimulus.edge(cycles)), folder, "loop")
-    return read_vcd(folder / "loop.vcd", DRIVE_OUT, shift={name: OUTPUT_DELAY for name in DRIVE_OUT})
+    signals = read_vcd(folder / "loop.vcd", DRIVE_OUT, shift={name: OUTPUT_DELAY for name in DRIVE_OUT})
+    if level_at(signals["valid"], [stimulus.edge(cycles)])[0] != 1:
+        raise ModelError(f"{folder}: the model did not accept plant.mem or stimulus.mem")
+    return signals
 
 
 # Reading the run

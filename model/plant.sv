@@ -1,4 +1,4 @@
-// Behavioural DLL plant for the loop model; its delays are read once at start from plant.mem in the simulator's working folder ($readmemh), which the fit writes for each corner.
+// Behavioural DLL plant for the loop model; its delays come from plant.mem in the working folder ($readmemh at start), which the fit writes for each corner.
 // Every block is a delay per edge direction, in fs in the table and in ps here. The line is a table
 // of each tap's delay after tap 0 per band, and the interpolator a table per band of its delay from
 // the earlier tap at each weight. The detector and the samplers compare edge times against their
@@ -75,16 +75,18 @@ module plant (
         return delay_ps(INTERP + (int'(b) * 9 + weight) * 2 + edge_index);
     endfunction
 
+    // A table that is missing, of another layout, or whose flip points lie beyond the lookahead leaves
+    // the plant without a single edge, and table_ok low for the bench to see.
+    logic table_ok = 1'b0;
     initial begin
         $readmemh("plant.mem", words);
-        if (words[0] !== MAGIC || words[1] !== SET)
-            $fatal(1, "plant.mem is missing or is not a plant table of %0d words a set", SET);
+        table_ok = words[0] == MAGIC && words[1] == SET;
         for (int set = 0; set < 2; set++)
             if (magnitude(word_ps(set[0], PD_FLIP)) >= LOOKAHEAD_PS
                     || magnitude(word_ps(set[0], SA_APERTURE)) >= LOOKAHEAD_PS
                     || magnitude(word_ps(set[0], SA_APERTURE + 1)) >= LOOKAHEAD_PS
                     || word_ps(set[0], SA_DELAY) <= LOOKAHEAD_PS)
-                $fatal(1, "plant.mem: a flip point lies %0.0f ps or more away, or the sampler is faster", LOOKAHEAD_PS);
+                table_ok = 1'b0;
     end
 
     // Bias: up since long before the run. Once bias_en is seen low on a CK edge, the line passes no
@@ -110,7 +112,7 @@ module plant (
     logic ck_in;
     logic ckr = 1'b0;
     logic ck_logic = 1'b0;
-    assign ck_in = ck & rx_en;
+    assign ck_in = ck & rx_en & table_ok;
     always @(posedge ck_in) ckr <= #(delay_ps(RX)) 1'b1;
     always @(negedge ck_in) ckr <= #(delay_ps(RX + 1)) 1'b0;
     always @(posedge ckr) ck_logic <= #(delay_ps(BUF)) 1'b1;

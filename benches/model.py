@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Model bench: the plant fitted at the corner, then cold lock, the relock sweep and the drift relock in the loop model.
+
+Bench notes
+- Every table of the plant comes from transistor runs made here at 600 MHz (ginstrobe/plantfit.py): one core
+  run a band at phase code 0, a short interpolator run a band, the detector and sampler flip points, and
+  bias_gen's start-up. The loop model is the logic RTL around that plant, run in ngspice through d_cosim.
+- Cold lock counts CK cycles from the release of rst_n to the rise of lock, band search included, for every
+  fourth start code from 0 to 128 and four release phases at 400 and 600 MHz. Each case first holds its
+  start code in fine tracking, then resets.
+- The relock sweep starts in fine tracking at 600 MHz from codes about 100 ps either side of lock, one at
+  each fine code, and counts as the loop bench does: cycle 0 is the first cycle in fine tracking, and the
+  relock ends after the last cycle whose pad error lies outside +-25 ps.
+- Drift relock locks at the corner's junction, enters standby, and wakes with the plant of a junction 40 C
+  away, both ways, at 400 and 600 MHz. It counts from the fall of standby, and a cycle without a pad edge
+  counts as outside +-25 ps.
+"""
+
+import resource
+import sys
+
+import numpy as np
+
+from ginstrobe import measure, plantfit, spice
+from model import loop_model
+
+FREQUENCIES = (400e6, 600e6)
+RELOCK_FREQUENCY = 600e6
+# rst_n is released this share of a period after a rising pin edge of CK
+RELEASE_PHASES = (0.125, 0.375, 0.625, 0.875)
+START_CODES = range(0, 129, 4)
+HOLD_CYCLES = 40
+RESET_CYCLES = 4
+COLD_WINDOW = 260
+# lock must have held this long by the end of a case's window
+LOCKED_CYCLES = 32
+RELOCK_ERROR = 100e-12
+RELOCK_CYCLES = 110
+BOUND = 25e-12
+DRIFT = 40.0
+JUNCTION = (-40.0, 125.0)
+DRIFT_LOCK_CYCLES = 280
+STANDBY_CYCLES = 40
+DRIFT_WINDOW = 200
+
+
+def release_time(stimulus, cycle, phase):
+    return stimulus.edge(cycle) + phase * stimulus.period
+
+
+def cold_stimulus(frequency, phase, codes=START_CODES):
+    """One run of cold-lock cases: each holds its start code in fine tracking, then resets and
+    releases rst_n at the given phase. Returns the stimulus, each case's release and window end, and
+    the run's length in cycles."""
+    stimulus = loop_model.Stimulus(frequency)
+    cases = []
+    cycle = 0
+    for code in codes:
+        stimulus.set(stimulus.edge(cycle) + 0.3 * stimulus.period, rst_n=0)
+        stimulus.preset(stimulus.edge(cycle) + 0.3 * stimulus.period, 0, code)
+        stimulus.set(stimulus.edge(cycle + 3) + 0.3 * stimulus.period, rst_n=1)
+        cycle += HOLD_CYCLES
+        stimulus.set(stimulus.edge(cycle) + 0.3 * stimulus.period, rst_n=0, preset=0)
+        cycle += RESET_CYCLES
+        release = release_time(stimulus, cycle, phase)
+        stimulus.set(release, rst_n=1)
+        cycle += COLD_WINDOW
+        cases.append((code, release, stimulus.edge(cycle)))
+    return stimulus, cases, cycle + 1
+
+
+def cold_cases(signals, cases, period):
+    """Per case: start code, cycles to lock (None if lock has not held its last LOCKED_CYCLES), and
+    the band and phase code at the end of the window."""
+    ck = loop_model.rising(signals["ck"])
+    results = []
+    for code, release, end in cases:
+        cycles = loop_model.lock_cycles(ck, release, end, signals["lock"])
+        if cycles is not None and cycles > COLD_WINDOW - LOCKED_CYCLES:
+            cycles = None
+        at_end = [end - period / 2]
+        band = int(loop_model.word_at(signals, "band", 2, at_end)[0])
+        phase = int(8 * loop_model.word_at(signals, "c", 4, at_end)[0] + loop_model.word_at(signals, "f", 4, at_end)[0])
+        results.append((code, cycles, band, phase))
+    return results
+
+
+def worst_cold(results):
+    """Worst case of (frequency, release phase, start code, cycles, band, phase code) rows; a case
+    that never locked is the worst."""
+    if not results:
+        raise measure.MeasureError("no cold-lock cases")
+    return max(results, key=lambda row: np.inf if row[3] is None else row[3])
+
+
+def relock_starts(plant, band, period, error=RELOCK_ERROR):
+    """Start codes of the relock sweep: for each sign, the phase codes within four fine codes of the
+    one whose pad error lies nearest +-error, so every fine code is met. Returns (code, start error)."""
+    errors = np.array([plantfit.pad_delay(plant, band, code) for code in range(129)])
+    errors = (errors + period / 2) % period - period / 2
+    starts = []
+    for sign in (-1, 1):
+        centre = int(np.argmin(np.abs(errors - sign * error)))
+        for code in range(centre - 4, centre + 5):
+            if 0 <= code <= 128:
+                starts.append((code, float(errors[code])))
+    return starts
+
+
+def relock_stimulus(frequency, band, code):
+    stimulus = loop_model.Stimulus(frequency)
+    stimulus.preset(stimulus.edge(0) / 2, band, code)
+    stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
+    return stimulus
+
+
+def from_fine_tracking(signals, period):
+    """Per-cycle pad error and lock flag from the first CK cycle in fine tracking."""
+    ck = loop_model.rising(signals["ck"])
+    state = loop_model.word_at(signals, "state", 4, ck)
+    tracking = np.nonzero(state == loop_model.FINE_TRACK)[0]
+    if tracking.size == 0:
+        raise measure.MeasureError("the logic never entered fine tracking")
+    first = tracking[0]
+    errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
+    return errors[first:], loop_model.level_at(signals["lock"], ck)[first:]
+
+
+def fine_step(plant, band, phase):
+    coarse = min(int(phase // 8), 15)
+    taps = plant["taps"][band, :, 0]
+    return (taps[coarse + 1] - taps[coarse]) / 8
+
+
+def drift_stimulus(frequency):
+    stimulus = loop_model.Stimulus(frequency)
+    stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
+    stimulus.set(stimulus.edge(DRIFT_LOCK_CYCLES) + 0.3 * stimulus.period, standby=1)
+    wake = stimulus.edge(DRIFT_LOCK_CYCLES + STANDBY_CYCLES) + 0.3 * stimulus.period
+    stimulus.set(wake, standby=0)
+    return stimulus, wake, DRIFT_LOCK_CYCLES + STANDBY_CYCLES + DRIFT_WINDOW
+
+
+def drift_cycles(signals, wake, period):
+    """Cycles from the fall of standby to the end of the last cycle whose pad error is missing or outside
+    +-25 ps, or None if lock and the error have not held over the last LOCKED_CYCLES."""
+    ck = loop_model.rising(signals["ck"])
+    ck = ck[ck > wake]
+    errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
+    lock = loop_model.level_at(signals["lock"], ck)
+    if ck.size < LOCKED_CYCLES:
+        raise measure.MeasureError("the run ends too soon after the wake")
+    tail = errors[-LOCKED_CYCLES:]
+    if not (np.all(lock[-LOCKED_CYCLES:] == 1) and np.all(np.abs(tail) <= BOUND)):
+        return None
+    outside = np.nonzero(~(np.abs(errors) <= BOUND))[0]
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def other_junction(temp):
+    """A junction DRIFT away inside the specification's range, hotter where it fits."""
+    if temp + DRIFT <= JUNCTION[1]:
+        return temp + DRIFT
+    if temp - DRIFT >= JUNCTION[0]:
+        return temp - DRIFT
+    raise measure.MeasureError(f"no junction {DRIFT:g} C from {temp:g} C lies inside the range")
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def fit_figures(plant, prefix="fit_"):
+    for name in plantfit.PAIRS:
+        for index, edge in enumerate(plantfit.EDGES):
+            show(f"{prefix}{name}_{edge}_ps", plant[name][index] * 1e12)
+    for band in plantfit.BANDS:
+        taps = plant["taps"][band, :, 0]
+        show(f"{prefix}step_b{band}_ps", (taps[-1] - taps[0]) / 16 * 1e12)
+        show(f"{prefix}interp0_b{band}_ps", plant["interp"][band, 0, 0] * 1e12)
+    show(f"{prefix}pd_flip_ps", plant["pd_flip"] * 1e12)
+    show(f"{prefix}pd_delay_ps", plant["pd_delay"] * 1e12)
+    show(f"{prefix}sa_delay_ps", plant["sa_delay"] * 1e12)
+    show(f"{prefix}bias_settle_ns", plant["bias_settle"] * 1e9)
+
+
+def cpu():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def main():
+    _, vdd, temp = spice.corner()
+    folder = spice.run_folder(spice.ROOT / "build" / "model")
+    plant, fit_cpu = plantfit.fit(folder / "fit", vdd)
+    table = folder / "plant.mem"
+    plantfit.write_table(table, plant)
+    fit_figures(plant)
+    show("fit_cpu_s", fit_cpu)
+
+    # cold lock
+    before = cpu()
+    rows = []
+    for frequency in FREQUENCIES:
+        for phase in RELEASE_PHASES:
+            stimulus, cases, cycles = cold_stimulus(frequency, phase)
+            name = f"cold_{frequency / 1e6:.0f}_{phase:g}"
+            signals = loop_model.run(folder / "runs", name, stimulus, cycles, table)
+            rows += [(frequency, phase, *case) for case in cold_cases(signals, cases, stimulus.period)]
+    unlocked = sum(row[3] is None for row in rows)
+    for frequency in FREQUENCIES:
+        megahertz = f"{frequency / 1e6:.0f}"
+        worst = worst_cold([row for row in rows if row[0] == frequency])
+        show(f"cold_lock_{megahertz}_cycles", COLD_WINDOW if worst[3] is None else worst[3])
+        show(f"cold_lock_{megahertz}_worst_start_code", worst[2])
+        show(f"cold_lock_{megahertz}_worst_release_phase", worst[1])
+        bands = sorted({row[4] for row in rows if row[0] == frequency and row[3] is not None})
+        print(f"# {megahertz} MHz: locked in band {', '.join(map(str, bands)) or 'none'}")
+    worst = worst_cold(rows)
+    if unlocked:
+        print(f"# {unlocked} of {len(rows)} cases did not hold lock over the last {LOCKED_CYCLES} of "
+              f"{COLD_WINDOW} cycles; the figure gives the window")
+    show("cold_lock_unlocked_cases", unlocked)
+    show("cold_lock_cases", len(rows))
+    show("cold_lock_cycles", COLD_WINDOW if worst[3] is None else worst[3])
+    show("cold_lock_cpu_s", cpu() - before)
+
+    # relock sweep from held codes at 600 MHz, in the band that cold lock settles in
+    before = cpu()
+    period = 1 / RELOCK_FREQUENCY
+    locked = [row for row in rows if row[0] == RELOCK_FREQUENCY and row[3] is not None]
+    if not locked:
+        raise measure.MeasureError("no cold-lock case locked at 600 MHz, so the relock band is unknown")
+    band = max({row[4] for row in locked}, key=lambda value: sum(row[4] == value for row in locked))
+    lock_phase = plantfit.lock_phase(plant, band, period)
+    step = fine_step(plant, band, lock_phase)
+    show("lock_band_600", band)
+    show("lock_phase_code_600", lock_phase)
+    show("fine_step_600_ps", step * 1e12)
+    sweep = []
+    for code, error in relock_starts(plant, band, period):
+        signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code),
+                                 RELOCK_CYCLES + 30, table)
+        errors, lock = from_fine_tracking(signals, period)
+        figures = measure.loop_figures(errors[:RELOCK_CYCLES], lock[:RELOCK_CYCLES])
+        clear = loop_model.clear_of_bound(errors[:RELOCK_CYCLES], step, BOUND)
+        sweep.append((figures["relock_cycles"], code, error, clear, figures["locked"]))
+        print(f"# relock from code {code} ({error * 1e12:+.1f} ps): {figures['relock_cycles']} cycles, "
+              f"locked {figures['locked']}, held errors {'clear of' if clear else 'near'} +-25 ps")
+    worst = max(sweep)
+    show("relock_worst_cycles", worst[0])
+    show("relock_worst_start_code", worst[1])
+    show("relock_worst_start_error_ps", worst[2] * 1e12)
+    show("relock_unlocked_starts", sum(not row[4] for row in sweep))
+    clear = [row for row in sweep if row[3]]
+    if clear:
+        chosen = max(clear)
+        show("comparison_start_code", chosen[1])
+        show("comparison_start_error_ps", chosen[2] * 1e12)
+        show("comparison_relock_cycles", chosen[0])
+    else:
+        print("# no start of the sweep keeps every held error half a fine step from +-25 ps")
+    show("relock_cpu_s", cpu() - before)
+
+    # drift relock, a second fit at the other junction
+    other = other_junction(temp)
+    drifted, drift_fit_cpu = plantfit.fit(folder / f"fit_{other:g}C", vdd, other)
+    show("drift_junction_c", other)
+    fit_figures(drifted, prefix="drift_fit_")
+    show("drift_fit_cpu_s", drift_fit_cpu)
+    before = cpu()
+    results = []
+    for order, (first, second) in (("to", (plant, drifted)), ("from", (drifted, plant))):
+        path = folder / f"plant_drift_{order}.mem"
+        plantfit.write_table(path, first, second)
+        for frequency in FREQUENCIES:
+            stimulus, wake, cycles = drift_stimulus(frequency)
+            signals = loop_model.run(folder / "runs", f"drift_{order}_{frequency / 1e6:.0f}", stimulus, cycles, path)
+            found = drift_cycles(signals, wake, stimulus.period)
+            print(f"# wake {order} {other:g} C at {frequency / 1e6:.0f} MHz: "
+                  f"{'no relock' if found is None else f'{found} cycles'}")
+            results.append(DRIFT_WINDOW if found is None else found)
+    show("drift_relock_cycles", max(results))
+    show("drift_cpu_s", cpu() - before)
+    print("# random jitter estimate (rj_rms_ps) not built")
+    show("ngspice_cpu_s", cpu())
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, measure.MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
