@@ -16,13 +16,18 @@ Bench notes
   counts as outside +-25 ps.
 """
 
+import importlib.util
 import resource
 import sys
 
 import numpy as np
 
 from ginstrobe import measure, plantfit, spice
-from model import loop_model
+
+# this script's own name hides the model folder from a plain import
+_spec = importlib.util.spec_from_file_location("loop_model", spice.ROOT / "model" / "loop_model.py")
+loop_model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_model)
 
 FREQUENCIES = (400e6, 600e6)
 RELOCK_FREQUENCY = 600e6
@@ -242,23 +247,29 @@ def main():
                                  RELOCK_CYCLES + 30, table)
         errors, lock = from_fine_tracking(signals, period)
         figures = measure.loop_figures(errors[:RELOCK_CYCLES], lock[:RELOCK_CYCLES])
-        clear = loop_model.clear_of_bound(errors[:RELOCK_CYCLES], step, BOUND)
-        sweep.append((figures["relock_cycles"], code, error, clear, figures["locked"]))
+        margin = loop_model.bound_margin(errors[:RELOCK_CYCLES], BOUND)
+        sweep.append((figures["relock_cycles"], code, error, margin, figures["locked"]))
         print(f"# relock from code {code} ({error * 1e12:+.1f} ps): {figures['relock_cycles']} cycles, "
-              f"locked {figures['locked']}, held errors {'clear of' if clear else 'near'} +-25 ps")
+              f"locked {figures['locked']}, held errors {margin * 1e12:.1f} ps from +-25 ps at the nearest")
     worst = max(sweep)
     show("relock_worst_cycles", worst[0])
     show("relock_worst_start_code", worst[1])
     show("relock_worst_start_error_ps", worst[2] * 1e12)
     show("relock_unlocked_starts", sum(not row[4] for row in sweep))
-    clear = [row for row in sweep if row[3]]
-    if clear:
-        chosen = max(clear)
-        show("comparison_start_code", chosen[1])
-        show("comparison_start_error_ps", chosen[2] * 1e12)
-        show("comparison_relock_cycles", chosen[0])
-    else:
+    for sign, name in ((-1, "early"), (1, "late")):
+        nearest = min(sweep, key=lambda row: abs(row[2] - sign * RELOCK_ERROR))
+        show(f"relock_{name}_100_cycles", nearest[0])
+        show(f"relock_{name}_100_start_error_ps", nearest[2] * 1e12)
+    # the transistor loop starts from the worst start whose held errors keep half a fine step from the
+    # bound, or failing that from the start that keeps the most
+    clear = [row for row in sweep if row[3] >= step / 2]
+    chosen = max(clear) if clear else max(sweep, key=lambda row: row[3])
+    if not clear:
         print("# no start of the sweep keeps every held error half a fine step from +-25 ps")
+    show("comparison_start_code", chosen[1])
+    show("comparison_start_error_ps", chosen[2] * 1e12)
+    show("comparison_relock_cycles", chosen[0])
+    show("comparison_margin_ps", chosen[3] * 1e12)
     show("relock_cpu_s", cpu() - before)
 
     # drift relock, a second fit at the other junction

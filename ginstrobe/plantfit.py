@@ -121,7 +121,9 @@ def code_sources(band, vdd, switch=None):
     if switch is None:
         lines.append("Vmeas_held meas_logic 0 0")
     else:
-        lines.append(f"Vmeas_held meas_logic 0 pwl(0 {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
+        # measure mode from just after time zero, because at the slow corner the core's operating point
+        # converges in normal mode only
+        lines.append(f"Vmeas_held meas_logic 0 pwl(0 0 10p 0 30p {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
     lines += [f"Xdrive_{name} {name} {name}_logic vdd 0 sg13g2_buf_1" for name in loopdeck.CODES]
     return "\n".join(lines)
 
@@ -278,8 +280,9 @@ REGISTER_DELAY = 50e-12
 REGISTER_EDGE = 30e-12
 # 0-100 % time of a 40 ps 20-80 % ramp
 CK_RAMP = 40e-12 / 0.6
-# the two cycles at weight 0 after the warm-up must agree this closely
-INTERP_SETTLE = 1e-12
+# the two cycles at weight 0 after the warm-up must agree this closely; falling edges settle more slowly,
+# and only the retiming clock and the falling pad edge follow them
+INTERP_SETTLE = {"rise": 1e-12, "fall": 2e-12}
 TAP_LOAD = 20e-15
 
 
@@ -373,7 +376,7 @@ def read_interp(data, vdd):
         # the last warm-up cycle and weight 0's own cycle
         settled = INTERP_WARMUP + CYCLES_PER_WEIGHT - 1
         drift = abs(rows[settled, 0] - rows[settled - 1, 0])
-        if drift > INTERP_SETTLE:
+        if drift > INTERP_SETTLE[edge]:
             raise FitError(f"{edge} interpolator delay at weight 0 still moves by {drift * 1e12:.2f} ps")
         last = [INTERP_WARMUP + (weight + 1) * CYCLES_PER_WEIGHT - 1 for weight in range(WEIGHTS)]
         result[edge] = {"rep": rows[last, 0], "spacing": float(np.mean(rows[last, 1]))}

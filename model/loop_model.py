@@ -41,7 +41,7 @@ class ModelError(measure.MeasureError):
 # Stimulus
 
 class Stimulus:
-    """CK and the logic's inputs as timed events for a d_source file."""
+    """CK and the logic's inputs as timed events for model/loop_drive.sv."""
 
     def __init__(self, frequency, start=START):
         if frequency <= 0:
@@ -226,11 +226,12 @@ def plateaus(errors, tolerance=0.5e-12):
     return held
 
 
-def clear_of_bound(errors, step, bound=25e-12):
-    """Whether every held error lies at least half a fine step from +-bound."""
-    if step <= 0:
-        raise ModelError("the fine step must be positive")
-    return all(abs(abs(error) - bound) >= step / 2 for error in plateaus(errors))
+def bound_margin(errors, bound=25e-12):
+    """Smallest distance of a held error from +-bound."""
+    held = plateaus(errors)
+    if not held:
+        raise ModelError("no error is held for two cycles")
+    return min(abs(abs(error) - bound) for error in held)
 
 
 def main():

@@ -25,6 +25,6 @@ module model_top (
                        logic_out[10:2], logic_out[1:0], din[0]};
 
     // pad, lock, cal_fail, coarse, fine, state, dll_clk, band
-    assign dout = {logic_out[1:0], plant_out[13], logic_out[55:52], logic_out[51:48], logic_out[47:44], logic_out[34], logic_out[33],
-                   plant_out[11]};
+    assign dout = {logic_out[1:0], plant_out[13], logic_out[55:52], logic_out[51:48], logic_out[47:44],
+                   logic_out[34], logic_out[33], plant_out[11]};
 endmodule

@@ -1,9 +1,9 @@
-// Behavioural DLL plant for the loop model; its delays come from plant.mem in the working folder ($readmemh at start), which the fit writes for each corner.
-// Every block is a delay per edge direction, in fs in the table and in ps here. The line is a table
-// of each tap's delay after tap 0 per band, and the interpolator a table per band of its delay from
-// the earlier tap at each weight. The detector and the samplers compare edge times against their
-// measured flip points. The table holds two sets: the first is used until the first wake from
-// standby, the second after it, so a wake can meet the blocks at another temperature.
+// Behavioural DLL plant for the loop model, its delays read once at start from plant.mem in the working
+// folder ($readmemh), which the fit writes for each corner.
+// Every block is a delay per edge direction. The line holds each tap's delay after tap 0 per band, the
+// interpolator its delay from the earlier tap at each weight per band, and the detector and samplers
+// compare edge times against their measured flip points. The table's second set applies from the first
+// wake out of standby, so a wake can meet the blocks at another temperature.
 `timescale 1ps/1fs
 module plant (
     input  logic [31:0] din,
@@ -181,8 +181,9 @@ module plant (
             return own_ps(trigger, edge_index);
         share = (interp_ps(band, later_units, edge_index) - interp_ps(band, 0, edge_index))
                 / (interp_ps(band, 8, edge_index) - interp_ps(band, 0, edge_index));
-        return own_ps(trigger, edge_index) + share * (tap_ps(band, later, edge_index) - tap_ps(band, trigger, edge_index)
-                                                      + own_ps(later, edge_index) - own_ps(trigger, edge_index));
+        return own_ps(trigger, edge_index)
+               + share * (tap_ps(band, later, edge_index) - tap_ps(band, trigger, edge_index)
+                          + own_ps(later, edge_index) - own_ps(trigger, edge_index));
     endfunction
 
     logic mixer_in;

@@ -110,11 +110,11 @@ def test_lock_cycles_counts_to_the_last_rise():
 def test_plateaus_and_bound():
     errors = np.array([-100, -100, -60, -60, -60, -24, -8, -8, 6, 6]) * PS
     assert loop_model.plateaus(errors) == pytest.approx([-100 * PS, -60 * PS, -8 * PS, 6 * PS])
-    assert loop_model.clear_of_bound(errors, 16 * PS)
-    errors[5:7] = -20 * PS
-    assert not loop_model.clear_of_bound(errors, 16 * PS)
+    assert loop_model.bound_margin(errors) == pytest.approx(17 * PS)
+    errors[5:7] = -28 * PS
+    assert loop_model.bound_margin(errors) == pytest.approx(3 * PS)
     with pytest.raises(loop_model.ModelError):
-        loop_model.clear_of_bound(errors, 0.0)
+        loop_model.bound_margin(np.arange(5) * PS)
 
 
 def test_word_at_least_significant_bit_first():

@@ -258,8 +258,9 @@ def test_read_sampler_gives_apertures_with_their_signs():
         last_rise = max([r for r in tap_rises if r <= clock + aperture["rise"]], default=-1)
         last_fall = max([f for f in tap_falls if f <= clock + aperture["fall"]], default=-1)
         readings.append(int(last_rise > last_fall))
-    q_rises = [clock + 250 * PS for clock, level, before in zip(clocks, readings, [0] + readings) if level and not before]
-    q_falls = [clock + 250 * PS for clock, level, before in zip(clocks, readings, [0] + readings) if before and not level]
+    pairs = list(zip(clocks, readings, [0] + readings))
+    q_rises = [clock + 250 * PS for clock, level, before in pairs if level and not before]
+    q_falls = [clock + 250 * PS for clock, level, before in pairs if before and not level]
     q_falls += [time_axis[-1] + 1] * (len(q_rises) - len(q_falls))
     data = {"time": time_axis, "ck_logic": square(time_axis, clocks, clocks + period / 2),
             "t2": square(time_axis, tap_rises, tap_falls), "q0": square(time_axis, q_rises, q_falls)}
