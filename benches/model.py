@@ -10,10 +10,13 @@ Bench notes
   start code in fine tracking, then resets.
 - The relock sweep starts in fine tracking at 600 MHz from codes about 100 ps either side of lock, one at
   each fine code, and counts as the loop bench does: cycle 0 is the first cycle in fine tracking, and the
-  relock ends after the last cycle whose pad error lies outside +-25 ps.
-- Drift relock locks at the corner's junction, enters standby, and wakes with the plant of a junction 40 C
-  away, both ways, at 400 and 600 MHz. It counts from the fall of standby, and a cycle without a pad edge
-  counts as outside +-25 ps.
+  relock ends after the last cycle whose pad error lies outside +-25 ps. The fixed lock point puts the
+  nine starts of a sign within four fine steps of 100 ps, not at 100 ps each.
+- The relock sweep and the drift relock start at the lock point that the loop bench starts near: the lowest
+  band with a whole number of periods at a coarse code from 2 to 13, from the fitted plant.
+- Drift relock locks from held codes at the corner's junction, enters standby, and wakes with the plant of a
+  junction 40 C away, both ways, at 400 and 600 MHz. It counts from the fall of standby, and a cycle
+  without a pad edge counts as outside +-25 ps.
 """
 
 import importlib.util
@@ -40,11 +43,13 @@ COLD_WINDOW = 260
 # lock must have held this long by the end of a case's window
 LOCKED_CYCLES = 32
 RELOCK_ERROR = 100e-12
+# start codes are looked for this many fine codes either side of the lock point
+NEAR_LOCK = 24
 RELOCK_CYCLES = 110
 BOUND = 25e-12
 DRIFT = 40.0
 JUNCTION = (-40.0, 125.0)
-DRIFT_LOCK_CYCLES = 280
+DRIFT_LOCK_CYCLES = 150
 STANDBY_CYCLES = 40
 DRIFT_WINDOW = 200
 
@@ -98,17 +103,17 @@ def worst_cold(results):
     return max(results, key=lambda row: np.inf if row[3] is None else row[3])
 
 
-def relock_starts(plant, band, period, error=RELOCK_ERROR):
-    """Start codes of the relock sweep: for each sign, the phase codes within four fine codes of the
-    one whose pad error lies nearest +-error, so every fine code is met. Returns (code, start error)."""
-    errors = np.array([plantfit.pad_delay(plant, band, code) for code in range(129)])
-    errors = (errors + period / 2) % period - period / 2
+def relock_starts(plant, band, lock, period, error=RELOCK_ERROR):
+    """Start codes of the relock sweep around a lock point: for each sign, the phase codes within four
+    fine codes of the one whose pad error lies nearest +-error, so every fine code is met. Returns
+    (code, start error) pairs."""
+    near = [code for code in range(129) if abs(code - lock) <= NEAR_LOCK]
+    errors = {code: plantfit.pad_delay(plant, band, code) for code in near}
+    errors = {code: (value + period / 2) % period - period / 2 for code, value in errors.items()}
     starts = []
     for sign in (-1, 1):
-        centre = int(np.argmin(np.abs(errors - sign * error)))
-        for code in range(centre - 4, centre + 5):
-            if 0 <= code <= 128:
-                starts.append((code, float(errors[code])))
+        centre = min(near, key=lambda code: abs(errors[code] - sign * error))
+        starts += [(code, errors[code]) for code in range(centre - 4, centre + 5) if code in errors]
     return starts
 
 
@@ -137,18 +142,22 @@ def fine_step(plant, band, phase):
     return (taps[coarse + 1] - taps[coarse]) / 8
 
 
-def drift_stimulus(frequency):
-    stimulus = loop_model.Stimulus(frequency)
-    stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
-    stimulus.set(stimulus.edge(DRIFT_LOCK_CYCLES) + 0.3 * stimulus.period, standby=1)
+def drift_stimulus(frequency, band, phase):
+    """Lock from held codes at the lock point, standby, and the wake."""
+    stimulus = relock_stimulus(frequency, band, int(round(phase)))
+    standby = stimulus.edge(DRIFT_LOCK_CYCLES) + 0.3 * stimulus.period
+    stimulus.set(standby, standby=1)
     wake = stimulus.edge(DRIFT_LOCK_CYCLES + STANDBY_CYCLES) + 0.3 * stimulus.period
     stimulus.set(wake, standby=0)
-    return stimulus, wake, DRIFT_LOCK_CYCLES + STANDBY_CYCLES + DRIFT_WINDOW
+    return stimulus, standby, wake, DRIFT_LOCK_CYCLES + STANDBY_CYCLES + DRIFT_WINDOW
 
 
-def drift_cycles(signals, wake, period):
+def drift_cycles(signals, standby, wake, period):
     """Cycles from the fall of standby to the end of the last cycle whose pad error is missing or outside
-    +-25 ps, or None if lock and the error have not held over the last LOCKED_CYCLES."""
+    +-25 ps, or None if the loop was not locked when standby rose, or if lock and the error have not
+    held over the last LOCKED_CYCLES."""
+    if loop_model.level_at(signals["lock"], [standby])[0] != 1:
+        return None
     ck = loop_model.rising(signals["ck"])
     ck = ck[ck > wake]
     errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
@@ -229,20 +238,17 @@ def main():
     show("cold_lock_cycles", COLD_WINDOW if worst[3] is None else worst[3])
     show("cold_lock_cpu_s", cpu() - before)
 
-    # relock sweep from held codes at 600 MHz, in the band that cold lock settles in
+    # relock sweep from held codes at 600 MHz, at the lock point that the loop bench starts near
     before = cpu()
     period = 1 / RELOCK_FREQUENCY
-    locked = [row for row in rows if row[0] == RELOCK_FREQUENCY and row[3] is not None]
-    if not locked:
-        raise measure.MeasureError("no cold-lock case locked at 600 MHz, so the relock band is unknown")
-    band = max({row[4] for row in locked}, key=lambda value: sum(row[4] == value for row in locked))
-    lock_phase = plantfit.lock_phase(plant, band, period)
+    band, turns, lock_phase = plantfit.lock_point(plant, period)
     step = fine_step(plant, band, lock_phase)
     show("lock_band_600", band)
+    show("lock_periods_600", turns)
     show("lock_phase_code_600", lock_phase)
     show("fine_step_600_ps", step * 1e12)
     sweep = []
-    for code, error in relock_starts(plant, band, period):
+    for code, error in relock_starts(plant, band, lock_phase, period):
         signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code),
                                  RELOCK_CYCLES + 30, table)
         errors, lock = from_fine_tracking(signals, period)
@@ -284,10 +290,11 @@ def main():
         path = folder / f"plant_drift_{order}.mem"
         plantfit.write_table(path, first, second)
         for frequency in FREQUENCIES:
-            stimulus, wake, cycles = drift_stimulus(frequency)
+            band, _, phase = plantfit.lock_point(first, 1 / frequency)
+            stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase)
             signals = loop_model.run(folder / "runs", f"drift_{order}_{frequency / 1e6:.0f}", stimulus, cycles, path)
-            found = drift_cycles(signals, wake, stimulus.period)
-            print(f"# wake {order} {other:g} C at {frequency / 1e6:.0f} MHz: "
+            found = drift_cycles(signals, standby, wake, stimulus.period)
+            print(f"# wake {order} {other:g} C at {frequency / 1e6:.0f} MHz, band {band}: "
                   f"{'no relock' if found is None else f'{found} cycles'}")
             results.append(DRIFT_WINDOW if found is None else found)
     show("drift_relock_cycles", max(results))

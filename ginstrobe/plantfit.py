@@ -790,13 +790,20 @@ def pad_delay(plant, band, phase, edge=0):
             + plant["rep_src"][edge] + plant["replica"][edge])
 
 
-def lock_phase(plant, band, period):
-    """Fractional phase code at which the pad lags CK by a whole number of periods, the smallest the band reaches."""
+def lock_phases(plant, band, period):
+    """Fractional phase codes at which the pad lags CK by a whole number of periods, by that number."""
     delays = np.array([pad_delay(plant, band, phase) for phase in range(129)])
     if np.any(np.diff(delays) <= 0):
         raise FitError(f"band {band}: the pad delay does not rise with the phase code")
-    turns = math.ceil(delays[0] / period)
-    target = turns * period
-    if target > delays[-1]:
-        raise FitError(f"band {band} does not reach {turns} periods")
-    return float(np.interp(target, delays, np.arange(129)))
+    turns = range(math.ceil(delays[0] / period), math.floor(delays[-1] / period) + 1)
+    return {count: float(np.interp(count * period, delays, np.arange(129))) for count in turns}
+
+
+def lock_point(plant, period, window=(2, 13)):
+    """Lowest band with a lock point whose coarse code lies in the window, as the loop bench picks
+    its start: the band, the number of periods and the fractional phase code."""
+    for band in BANDS:
+        for count, phase in sorted(lock_phases(plant, band, period).items()):
+            if window[0] <= phase / 8 < window[1] + 1:
+                return band, count, phase
+    raise FitError("no band has a lock point inside the code window")

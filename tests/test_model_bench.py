@@ -149,8 +149,8 @@ def test_worst_cold_case_either_order():
 def test_relock_starts_cover_every_fine_code_at_both_signs():
     plant = linear_plant()
     period = 1 / 600e6
-    starts = model_bench.relock_starts(plant, 0, period)
-    lock = plantfit.lock_phase(plant, 0, period)
+    lock = plantfit.lock_phases(plant, 0, period)[1]
+    starts = model_bench.relock_starts(plant, 0, lock, period)
     early = [code for code, error in starts if error < 0]
     late = [code for code, error in starts if error > 0]
     assert len(early) == len(late) == 9
@@ -161,6 +161,15 @@ def test_relock_starts_cover_every_fine_code_at_both_signs():
     assert len(centre) == 2
 
 
+def test_relock_starts_stay_near_their_own_lock_point():
+    # two periods up in a slow band: the codes near one period's lock point are not taken
+    plant = linear_plant(steps=(360, 124, 140, 150))
+    period = 1 / 600e6
+    phases = plantfit.lock_phases(plant, 0, period)
+    starts = model_bench.relock_starts(plant, 0, phases[2], period)
+    assert all(abs(code - phases[2]) <= model_bench.NEAR_LOCK + 4 for code, _ in starts)
+
+
 def test_drift_cycles_counts_missing_edges_as_outside():
     period = 1e-9
     ck = np.arange(0, 120) * period
@@ -168,11 +177,13 @@ def test_drift_cycles_counts_missing_edges_as_outside():
     pad[:20] += 60 * PS
     signals = {"ck": (np.repeat(ck, 2) + np.tile([0, period / 2], ck.size), np.tile([1, 0], ck.size)),
                "pad": (np.repeat(pad, 2) + np.tile([0, period / 2], pad.size), np.tile([1, 0], pad.size)),
-               "lock": (np.array([0.0, 50e-9]), np.array([0, 1]))}
-    # woken at 5.3 ns: cycles 6 to 10 have no pad edge, the next 20 are late by 65 ps
-    assert model_bench.drift_cycles(signals, 5.3e-9, period) == 25
-    signals["lock"] = (np.array([0.0]), np.array([0]))
-    assert model_bench.drift_cycles(signals, 5.3e-9, period) is None
+               "lock": (np.array([0.0, 1e-9, 4e-9, 50e-9]), np.array([0, 1, 0, 1]))}
+    # locked at standby (2 ns), woken at 5.3 ns: cycles 6 to 10 have no pad edge, the next 20 are late by 65 ps
+    assert model_bench.drift_cycles(signals, 2e-9, 5.3e-9, period) == 25
+    # not locked when standby rose
+    assert model_bench.drift_cycles(signals, 0.5e-9, 5.3e-9, period) is None
+    signals["lock"] = (np.array([0.0, 1e-9, 60e-9]), np.array([0, 1, 0]))
+    assert model_bench.drift_cycles(signals, 2e-9, 5.3e-9, period) is None
 
 
 def test_other_junction_inside_the_range():

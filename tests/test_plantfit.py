@@ -121,24 +121,37 @@ def test_mixer_follows_the_measured_weight_shape_and_mirrors_on_odd_taps():
     assert plantfit.mixer_delay(plant, 0, 2, 1, 8) == (3, pytest.approx(300 * PS))
 
 
-def test_lock_phase_known_answer():
+def test_lock_phases_known_answer():
     plant = linear_plant()
     period = 1 / 600e6
     fixed = (194 + 100 + 290 + 117 + 516) * PS
     expected = (period - fixed) / (124 * PS) * 8
-    assert plantfit.lock_phase(plant, 0, period) == pytest.approx(expected, abs=1e-6)
-    # two periods at 1.2 GHz equal one at 600 MHz
-    assert plantfit.lock_phase(plant, 0, period / 2) == pytest.approx(expected, abs=1e-6)
+    assert plantfit.lock_phases(plant, 0, period) == {1: pytest.approx(expected, abs=1e-6)}
+    # at twice the frequency the same code is two periods, and three periods lie further up
+    found = plantfit.lock_phases(plant, 0, period / 2)
+    assert found[2] == pytest.approx(expected, abs=1e-6)
+    assert found[3] == pytest.approx(expected + period / 2 / (124 * PS) * 8, abs=1e-6)
 
 
-def test_lock_phase_out_of_reach_or_not_rising_fails():
-    plant = linear_plant(steps=(5, 5, 5, 5))
+def test_lock_point_takes_the_lowest_band_in_the_window():
+    period = 1 / 600e6
+    # band 0 locks one period up at code 1.2, below the window, and two periods up at code 5.9
+    band, count, phase = plantfit.lock_point(linear_plant(steps=(360, 124, 140, 150)), period)
+    assert (band, count) == (0, 2)
+    assert phase == pytest.approx((2 * period - 1217 * PS) / (360 * PS) * 8, abs=1e-6)
+    # band 0 locks at code 15, above the window, so band 1 at code 11.2 is taken
+    band, count, phase = plantfit.lock_point(linear_plant(steps=(30, 40, 140, 150)), period)
+    assert (band, count) == (1, 1)
+    assert phase == pytest.approx((period - 1217 * PS) / (40 * PS) * 8, abs=1e-6)
     with pytest.raises(plantfit.FitError):
-        plantfit.lock_phase(plant, 0, 1 / 400e6)
+        plantfit.lock_point(linear_plant(steps=(10, 10, 10, 10)), period)
+
+
+def test_lock_phases_not_rising_fails():
     plant = linear_plant()
     plant["taps"][0, 9, 0] = plant["taps"][0, 7, 0]
     with pytest.raises(plantfit.FitError):
-        plantfit.lock_phase(plant, 0, 1 / 600e6)
+        plantfit.lock_phases(plant, 0, 1 / 600e6)
 
 
 # Measurement helpers
