@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the plant fitted at the corner, then cold lock, the relock sweep and the drift relock in the loop model.
+"""Model bench: the plant fitted at the corner, and cold lock, the relock sweep and drift relock in the loop model.
 
 Bench notes
 - Every table of the plant comes from transistor runs made here at 600 MHz (ginstrobe/plantfit.py): one core
@@ -16,7 +16,8 @@ Bench notes
   band with a whole number of periods at a coarse code from 2 to 13, from the fitted plant.
 - Drift relock locks from held codes at the corner's junction, enters standby, and wakes with the plant of a
   junction 40 C away, both ways, at 400 and 600 MHz. It counts from the fall of standby, and a cycle
-  without a pad edge counts as outside +-25 ps.
+  without a pad edge counts as outside +-25 ps. The second fit covers only the bands that the runs lock
+  in, and a run that leaves its band counts as no relock, since band search alone outlasts the limit.
 """
 
 import importlib.util
@@ -184,11 +185,11 @@ def show(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def fit_figures(plant, prefix="fit_"):
+def fit_figures(plant, prefix="fit_", bands=plantfit.BANDS):
     for name in plantfit.PAIRS:
         for index, edge in enumerate(plantfit.EDGES):
             show(f"{prefix}{name}_{edge}_ps", plant[name][index] * 1e12)
-    for band in plantfit.BANDS:
+    for band in bands:
         taps = plant["taps"][band, :, 0]
         show(f"{prefix}step_b{band}_ps", (taps[-1] - taps[0]) / 16 * 1e12)
         show(f"{prefix}interp0_b{band}_ps", plant["interp"][band, 0, 0] * 1e12)
@@ -278,11 +279,15 @@ def main():
     show("comparison_margin_ps", chosen[3] * 1e12)
     show("relock_cpu_s", cpu() - before)
 
-    # drift relock, a second fit at the other junction
+    # Drift relock, from a second fit at the other junction. It fits only the bands that the runs lock
+    # in; the runs start from the corner's lock points, and a run that leaves its band counts as no relock.
     other = other_junction(temp)
-    drifted, drift_fit_cpu = plantfit.fit(folder / f"fit_{other:g}C", vdd, other)
+    starts = {frequency: plantfit.lock_point(plant, 1 / frequency) for frequency in FREQUENCIES}
+    drift_bands = sorted({band for band, _, _ in starts.values()})
+    drifted, drift_fit_cpu = plantfit.fit(folder / f"fit_{other:g}C", vdd, other, drift_bands, plant)
     show("drift_junction_c", other)
-    fit_figures(drifted, prefix="drift_fit_")
+    print(f"# second fit in band {', '.join(map(str, drift_bands))}")
+    fit_figures(drifted, prefix="drift_fit_", bands=drift_bands)
     show("drift_fit_cpu_s", drift_fit_cpu)
     before = cpu()
     results = []
@@ -290,10 +295,15 @@ def main():
         path = folder / f"plant_drift_{order}.mem"
         plantfit.write_table(path, first, second)
         for frequency in FREQUENCIES:
-            band, _, phase = plantfit.lock_point(first, 1 / frequency)
+            band, _, phase = starts[frequency]
             stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase)
             signals = loop_model.run(folder / "runs", f"drift_{order}_{frequency / 1e6:.0f}", stimulus, cycles, path)
             found = drift_cycles(signals, standby, wake, stimulus.period)
+            ck = loop_model.rising(signals["ck"])
+            tracked = ck[ck > release_time(stimulus, 3, 0.25) + 40 * stimulus.period]
+            if np.any(loop_model.word_at(signals, "band", 2, tracked) != band):
+                print(f"# wake {order} {other:g} C at {frequency / 1e6:.0f} MHz left band {band}")
+                found = None
             print(f"# wake {order} {other:g} C at {frequency / 1e6:.0f} MHz, band {band}: "
                   f"{'no relock' if found is None else f'{found} cycles'}")
             results.append(DRIFT_WINDOW if found is None else found)

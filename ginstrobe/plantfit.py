@@ -243,9 +243,10 @@ def final_values(data, nodes):
     return {node: float(data[name][-1]) for node, name in nodes.items()}
 
 
-def run_bands(header, netlist, vdd, folder, period=1 / FREQUENCY):
-    """One core run a band; returns the per-band readings, each band starting from the bias voltages
-    that the one before it ended with."""
+def run_bands(header, netlist, vdd, folder, bands=BANDS, period=1 / FREQUENCY):
+    """One core run a band; returns the per-band readings. The first run starts in measure mode, and
+    each later one starts from the bias voltages that the run before it ended with, which settle in
+    fewer cycles when the band is the next one up."""
     values = bias_point(header, netlist, vdd, folder, "bias_point")
     names = bias_nodes(values, "xcore")
     probes = [names[node] for node in sorted(values)]
@@ -253,9 +254,9 @@ def run_bands(header, netlist, vdd, folder, period=1 / FREQUENCY):
     readings = {}
     nodesets = ""
     allowance = FIRST_ALLOWANCE
-    for band in BANDS:
-        first = band == BANDS[0]
-        reads = FIRST_READ if first else LATER_READ
+    for index, band in enumerate(bands):
+        first = index == 0
+        reads = LATER_READ if not first and band == bands[index - 1] + 1 else FIRST_READ
         stop = coredeck.START + (reads[-1] + 0.5) * period + allowance
         start = bias_ic(values, "xcore")
         deck = band_deck(band, header, netlist, vdd, start, stop, probes, first, period)
@@ -264,8 +265,7 @@ def run_bands(header, netlist, vdd, folder, period=1 / FREQUENCY):
         spice.run(coredeck.with_nodesets(deck, nodesets), folder, f"band{band}")
         data = spice.read_wrdata(pathlib.Path(folder) / f"band{band}.txt", columns)
         readings[band] = read_band(data, vdd, reads, MEASURE_READ if first else None)
-        final = final_values(data, {node: names[node].replace("xcore.", "", 1) for node in values})
-        values = final
+        values = final_values(data, {node: names[node].replace("xcore.", "", 1) for node in values})
         allowance = ALLOWANCE_GROWTH * max(readings[band][edge]["longest"] for edge in EDGES)
     return readings
 
@@ -663,33 +663,37 @@ def run_wake(header, netlist, vdd, folder):
 
 # The whole fit
 
-def fit(folder, vdd, temp=None, period=1 / FREQUENCY):
+def fit(folder, vdd, temp=None, bands=BANDS, base=None, period=1 / FREQUENCY):
     """Plant at the corner, or with the junction at `temp`: every table from runs made here.
 
-    Returns the plant and its CPU time in s."""
+    With fewer bands, the others keep the tables of `base`, a plant fitted at the corner, which the
+    caller must keep its runs from using. Returns the plant and its CPU time in s."""
+    bands = sorted(bands)
+    if not bands or not set(bands) <= set(BANDS) or (len(bands) < len(BANDS) and base is None):
+        raise FitError(f"bands {bands}: a subset of 0..3, and a base plant unless all are fitted")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     header = corner_header(folder, temp)
     netlist = spice.netlist_path(folder)
-    bands = run_bands(header, netlist, vdd, folder, period)
+    readings = run_bands(header, netlist, vdd, folder, bands, period)
     values = bias_point(header, netlist, vdd, folder, "bias_point")
     plant = {}
     for name in ("rx", "buf", "line_src", "out_mux", "rep_src", "replica", "rx_copy", "line_src_meas",
                  "rep_src_meas"):
-        plant[name] = np.array([bands[0][edge]["fixed"][name] for edge in EDGES])
-    taps = np.zeros((len(BANDS), TAPS, 2))
-    interp = np.zeros((len(BANDS), WEIGHTS, 2))
-    for band in BANDS:
+        plant[name] = np.array([readings[bands[0]][edge]["fixed"][name] for edge in EDGES])
+    taps = np.array(base["taps"]) if base is not None else np.zeros((len(BANDS), TAPS, 2))
+    interp = np.array(base["interp"]) if base is not None else np.zeros((len(BANDS), WEIGHTS, 2))
+    for band in bands:
         spice.run(interp_deck(band, header, netlist, vdd, bias_ic(values, ""), period), folder, f"interp{band}")
         shape = read_interp(spice.read_wrdata(folder / f"interp{band}.txt", ["ck_src", "t0", "t1", "ck_out", "rep_in"]),
                             vdd)
         for index, edge in enumerate(EDGES):
-            taps[band, :, index] = bands[band][edge]["taps"]
+            taps[band, :, index] = readings[band][edge]["taps"]
             # The interpolator's delay at weight 0 is the core's and its steps are the short run's, scaled
             # to the core's tap spacing. rep_src's delay follows the mixer's edge, which changes with the
-            # band and the weight, so the table keeps band 0's and the interpolator carries the rest.
-            core = bands[band][edge]["fixed"]
+            # band and the weight, so the table keeps the first band's and the interpolator carries the rest.
+            core = readings[band][edge]["fixed"]
             steps = (shape[edge]["rep"] - shape[edge]["rep"][0]) * taps[band, 1, index] / shape[edge]["spacing"]
             interp[band, :, index] = core["interp0"] + core["rep_src"] - plant["rep_src"][index] + steps
     plant["taps"], plant["interp"] = taps, interp

@@ -154,6 +154,15 @@ def test_lock_phases_not_rising_fails():
         plantfit.lock_phases(plant, 0, 1 / 600e6)
 
 
+def test_fit_of_some_bands_needs_a_base(tmp_path):
+    with pytest.raises(plantfit.FitError):
+        plantfit.fit(tmp_path, 1.2, bands=[0, 3])
+    with pytest.raises(plantfit.FitError):
+        plantfit.fit(tmp_path, 1.2, bands=[4], base=linear_plant())
+    with pytest.raises(plantfit.FitError):
+        plantfit.fit(tmp_path, 1.2, bands=[], base=linear_plant())
+
+
 # Measurement helpers
 
 def test_flip_point_known_answer_in_either_order():
