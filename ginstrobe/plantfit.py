@@ -15,10 +15,10 @@ BANDS = (0, 1, 2, 3)
 TAPS = 17
 WEIGHTS = 9
 EDGES = ("rise", "fall")
+# node shunt of the operating points, about 1 nA a node
 SHUNT = "1e9"
 
-# Band runs at phase code 0: band 0 starts in measure mode, and each later band starts from the bias
-# voltages that the band before it ended with
+# Band runs at phase code 0, the first of them starting in measure mode
 MEASURE_CYCLES = 4
 MEASURE_READ = (1, 2)
 FIRST_READ = (8, 9)
@@ -243,11 +243,10 @@ def final_values(data, nodes):
     return {node: float(data[name][-1]) for node, name in nodes.items()}
 
 
-def run_bands(header, netlist, vdd, folder, bands=BANDS, period=1 / FREQUENCY):
-    """One core run a band; returns the per-band readings. The first run starts in measure mode, and
-    each later one starts from the bias voltages that the run before it ended with, which settle in
-    fewer cycles when the band is the next one up."""
-    values = bias_point(header, netlist, vdd, folder, "bias_point")
+def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY):
+    """One core run a band, bias_gen starting from `values`; returns the per-band readings. The first
+    run starts in measure mode, and each later one starts from the bias voltages that the run before
+    it ended with, which settle in fewer cycles when the band is the next one up."""
     names = bias_nodes(values, "xcore")
     probes = [names[node] for node in sorted(values)]
     columns = [probe.replace("xcore.", "", 1) for probe in CORE_PROBES + probes]
@@ -676,8 +675,8 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, period=1 / FREQUENCY):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     header = corner_header(folder, temp)
     netlist = spice.netlist_path(folder)
-    readings = run_bands(header, netlist, vdd, folder, bands, period)
     values = bias_point(header, netlist, vdd, folder, "bias_point")
+    readings = run_bands(header, netlist, vdd, values, folder, bands, period)
     plant = {}
     for name in ("rx", "buf", "line_src", "out_mux", "rep_src", "replica", "rx_copy", "line_src_meas",
                  "rep_src_meas"):
