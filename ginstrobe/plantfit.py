@@ -111,8 +111,9 @@ def bias_ic(values, instance):
 
 # Band runs
 
-def code_sources(band, vdd, switch=None):
-    """Codes at phase code 0 in one band through logic output cells, in measure mode until `switch`."""
+def code_sources(band, vdd, switch=None, from_zero=False):
+    """Codes at phase code 0 in one band through logic output cells, in measure mode until `switch`
+    (from time zero, or else from just after it, so that the operating point is in normal mode)."""
     held = {"b0": band & 1, "b1": band >> 1 & 1, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
     held.update({f"se{k}": int(k == 0) for k in range(9)})
     held.update({f"so{k}": int(k == 0) for k in range(8)})
@@ -120,9 +121,9 @@ def code_sources(band, vdd, switch=None):
     lines = [f"V{name}_held {name}_logic 0 {vdd * level:g}" for name, level in held.items()]
     if switch is None:
         lines.append("Vmeas_held meas_logic 0 0")
+    elif from_zero:
+        lines.append(f"Vmeas_held meas_logic 0 pwl(0 {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
     else:
-        # measure mode from just after time zero, because at the slow corner the core's operating point
-        # converges in normal mode only
         lines.append(f"Vmeas_held meas_logic 0 pwl(0 0 10p 0 30p {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
     lines += [f"Xdrive_{name} {name} {name}_logic vdd 0 sg13g2_buf_1" for name in loopdeck.CODES]
     return "\n".join(lines)
@@ -132,7 +133,7 @@ CORE_PROBES = ["ck_p_src", "ck_n_src", "xcore.ckr", "ck_logic"] + [f"xcore.t{k}"
     + ["ck_out", "dll_clk", "xcore.rep_in", "padp", "padn", "xcore.fbr"]
 
 
-def band_deck(band, header, netlist, vdd, start, stop, bias_probes, measure, period=1 / FREQUENCY):
+def band_deck(band, header, netlist, vdd, start, stop, bias_probes, measure, from_zero=False, period=1 / FREQUENCY):
     """Whole core with the codes held at phase code 0 in one band, every tap and block boundary probed."""
     switch = coredeck.START + MEASURE_CYCLES * period - period / 4 if measure else None
     probes = CORE_PROBES + bias_probes
@@ -141,7 +142,7 @@ def band_deck(band, header, netlist, vdd, start, stop, bias_probes, measure, per
         includes(header, netlist),
         f"Vdd vdd 0 {vdd}",
         coredeck.clock_sources(period, vdd),
-        code_sources(band, vdd, switch),
+        code_sources(band, vdd, switch, from_zero),
         coredeck.core_instance(),
         start,
         f".tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g}",
@@ -243,6 +244,23 @@ def final_values(data, nodes):
     return {node: float(data[name][-1]) for node, name in nodes.items()}
 
 
+def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period):
+    """The first band's deck and node sets from an operating point of the core that converges.
+
+    The core's .op converged in normal mode but not in measure mode at the slow corner, and the
+    other way round at typical with the junction at 65 C, so both are tried."""
+    failure = None
+    for from_zero in (False, True):
+        deck = band_deck(band, header, netlist, vdd, start, stop, probes, True, from_zero, period)
+        try:
+            return deck, coredeck.operating_point(deck, folder, "core_op")
+        except spice.SpiceError as error:
+            if "operating point" not in str(error):
+                raise
+            failure = error
+    raise failure
+
+
 def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY):
     """One core run a band, bias_gen starting from `values`; returns the per-band readings. The first
     run starts in measure mode, and each later one starts from the bias voltages that the run before
@@ -258,9 +276,10 @@ def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQ
         reads = LATER_READ if not first and band == bands[index - 1] + 1 else FIRST_READ
         stop = coredeck.START + (reads[-1] + 0.5) * period + allowance
         start = bias_ic(values, "xcore")
-        deck = band_deck(band, header, netlist, vdd, start, stop, probes, first, period)
         if first:
-            nodesets = coredeck.operating_point(deck, folder, "core_op")
+            deck, nodesets = first_deck(band, header, netlist, vdd, start, stop, probes, folder, period)
+        else:
+            deck = band_deck(band, header, netlist, vdd, start, stop, probes, False, period=period)
         spice.run(coredeck.with_nodesets(deck, nodesets), folder, f"band{band}")
         data = spice.read_wrdata(pathlib.Path(folder) / f"band{band}.txt", columns)
         readings[band] = read_band(data, vdd, reads, MEASURE_READ if first else None)

@@ -346,3 +346,29 @@ def test_read_band_unsettled_line_fails():
     data["padn"] = vdd - data["padp"]
     with pytest.raises(plantfit.FitError):
         plantfit.read_band(data, vdd, (2, 3))
+
+
+def test_first_deck_tries_measure_mode_at_the_operating_point_next(tmp_path, monkeypatch):
+    tried = []
+
+    def operating_point(deck, folder, name):
+        meas = next(line for line in deck.splitlines() if line.startswith("Vmeas_held"))
+        tried.append(meas)
+        if len(tried) == 1:
+            raise plantfit.spice.SpiceError("Error: The operating point could not be simulated successfully.")
+        return ".nodeset v(x)=0\n"
+
+    monkeypatch.setattr(plantfit.coredeck, "operating_point", operating_point)
+    deck, nodesets = plantfit.first_deck(0, "h.spice", "n.spice", 1.2, "", 1e-8, [], tmp_path, 1 / 600e6)
+    assert nodesets == ".nodeset v(x)=0\n"
+    assert "pwl(0 0 10p 0" in tried[0]
+    assert "pwl(0 1.2 " in tried[1] and "pwl(0 1.2 " in deck
+
+
+def test_first_deck_passes_other_failures_on(tmp_path, monkeypatch):
+    def operating_point(deck, folder, name):
+        raise plantfit.spice.SpiceError("Error: unknown subckt")
+
+    monkeypatch.setattr(plantfit.coredeck, "operating_point", operating_point)
+    with pytest.raises(plantfit.spice.SpiceError, match="subckt"):
+        plantfit.first_deck(0, "h.spice", "n.spice", 1.2, "", 1e-8, [], tmp_path, 1 / 600e6)
