@@ -206,7 +206,7 @@ def cpu():
 def main():
     _, vdd, temp = spice.corner()
     folder = spice.run_folder(spice.ROOT / "build" / "model")
-    plant, fit_cpu = plantfit.fit(folder / "fit", vdd)
+    plant, fit_cpu, nodesets = plantfit.fit(folder / "fit", vdd)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
     fit_figures(plant)
@@ -284,7 +284,7 @@ def main():
     other = other_junction(temp)
     starts = {frequency: plantfit.lock_point(plant, 1 / frequency) for frequency in FREQUENCIES}
     drift_bands = sorted({band for band, _, _ in starts.values()})
-    drifted, drift_fit_cpu = plantfit.fit(folder / f"fit_{other:g}C", vdd, other, drift_bands, plant)
+    drifted, drift_fit_cpu, _ = plantfit.fit(folder / f"fit_{other:g}C", vdd, other, drift_bands, plant, nodesets)
     show("drift_junction_c", other)
     print(f"# second fit in band {', '.join(map(str, drift_bands))}")
     fit_figures(drifted, prefix="drift_fit_", bands=drift_bands)

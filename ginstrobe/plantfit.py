@@ -244,16 +244,17 @@ def final_values(data, nodes):
     return {node: float(data[name][-1]) for node, name in nodes.items()}
 
 
-def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period):
+def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period, guess=""):
     """The first band's deck and node sets from an operating point of the core that converges.
 
     The core's .op converged in normal mode but not in measure mode at the slow corner, and the
-    other way round at typical with the junction at 65 C, so both are tried."""
+    other way round at typical with the junction at 65 C, so both are tried. A guess (node sets from
+    another fit's operating point) spares the .op its stepping."""
     failure = None
     for from_zero in (False, True):
         deck = band_deck(band, header, netlist, vdd, start, stop, probes, True, from_zero, period)
         try:
-            return deck, coredeck.operating_point(deck, folder, "core_op")
+            return deck, coredeck.operating_point(deck, folder, "core_op", guess)
         except spice.SpiceError as error:
             if "operating point" not in str(error):
                 raise
@@ -261,10 +262,11 @@ def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period):
     raise failure
 
 
-def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY):
-    """One core run a band, bias_gen starting from `values`; returns the per-band readings. The first
-    run starts in measure mode, and each later one starts from the bias voltages that the run before
-    it ended with, which settle in fewer cycles when the band is the next one up."""
+def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY, guess=""):
+    """One core run a band, bias_gen starting from `values`; returns the per-band readings and the
+    node sets of the core's operating point. The first run starts in measure mode, and each later
+    one starts from the bias voltages that the run before it ended with, which settle in fewer cycles
+    when the band is the next one up."""
     names = bias_nodes(values, "xcore")
     probes = [names[node] for node in sorted(values)]
     columns = [probe.replace("xcore.", "", 1) for probe in CORE_PROBES + probes]
@@ -277,7 +279,7 @@ def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQ
         stop = coredeck.START + (reads[-1] + 0.5) * period + allowance
         start = bias_ic(values, "xcore")
         if first:
-            deck, nodesets = first_deck(band, header, netlist, vdd, start, stop, probes, folder, period)
+            deck, nodesets = first_deck(band, header, netlist, vdd, start, stop, probes, folder, period, guess)
         else:
             deck = band_deck(band, header, netlist, vdd, start, stop, probes, False, period=period)
         spice.run(coredeck.with_nodesets(deck, nodesets), folder, f"band{band}")
@@ -285,7 +287,7 @@ def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQ
         readings[band] = read_band(data, vdd, reads, MEASURE_READ if first else None)
         values = final_values(data, {node: names[node].replace("xcore.", "", 1) for node in values})
         allowance = ALLOWANCE_GROWTH * max(readings[band][edge]["longest"] for edge in EDGES)
-    return readings
+    return readings, nodesets
 
 
 # Interpolator runs: taps 0 and 1 from two coarse cells, the weight stepping 0..8 through a register
@@ -681,11 +683,12 @@ def run_wake(header, netlist, vdd, folder):
 
 # The whole fit
 
-def fit(folder, vdd, temp=None, bands=BANDS, base=None, period=1 / FREQUENCY):
+def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess="", period=1 / FREQUENCY):
     """Plant at the corner, or with the junction at `temp`: every table from runs made here.
 
     With fewer bands, the others keep the tables of `base`, a plant fitted at the corner, which the
-    caller must keep its runs from using. Returns the plant and its CPU time in s."""
+    caller must keep its runs from using. guess holds node sets for the core's operating point.
+    Returns the plant, its CPU time in s, and the node sets of the core's operating point."""
     bands = sorted(bands)
     if not bands or not set(bands) <= set(BANDS) or (len(bands) < len(BANDS) and base is None):
         raise FitError(f"bands {bands}: a subset of 0..3, and a base plant unless all are fitted")
@@ -695,7 +698,7 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, period=1 / FREQUENCY):
     header = corner_header(folder, temp)
     netlist = spice.netlist_path(folder)
     values = bias_point(header, netlist, vdd, folder, "bias_point")
-    readings = run_bands(header, netlist, vdd, values, folder, bands, period)
+    readings, nodesets = run_bands(header, netlist, vdd, values, folder, bands, period, guess)
     plant = {}
     for name in ("rx", "buf", "line_src", "out_mux", "rep_src", "replica", "rx_copy", "line_src_meas",
                  "rep_src_meas"):
@@ -717,7 +720,7 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, period=1 / FREQUENCY):
     plant["taps"], plant["interp"] = taps, interp
     plant.update(run_flips(header, netlist, vdd, values, folder, period))
     plant["bias_settle"] = run_wake(header, netlist, vdd, folder)
-    return plant, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return plant, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, nodesets
 
 
 # Plant table

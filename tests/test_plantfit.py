@@ -351,7 +351,7 @@ def test_read_band_unsettled_line_fails():
 def test_first_deck_tries_measure_mode_at_the_operating_point_next(tmp_path, monkeypatch):
     tried = []
 
-    def operating_point(deck, folder, name):
+    def operating_point(deck, folder, name, guess):
         meas = next(line for line in deck.splitlines() if line.startswith("Vmeas_held"))
         tried.append(meas)
         if len(tried) == 1:
@@ -366,7 +366,7 @@ def test_first_deck_tries_measure_mode_at_the_operating_point_next(tmp_path, mon
 
 
 def test_first_deck_passes_other_failures_on(tmp_path, monkeypatch):
-    def operating_point(deck, folder, name):
+    def operating_point(deck, folder, name, guess):
         raise plantfit.spice.SpiceError("Error: unknown subckt")
 
     monkeypatch.setattr(plantfit.coredeck, "operating_point", operating_point)
