@@ -149,9 +149,38 @@ raised to 0, 24, 72 and 204 fF.
 **Switched-off load cells loaded band 0.** With 34 cells of 6 fF, the off switches' junctions left
 about 14 fF on the mixer node. 17 cells of 12 fF with 0.6 µm switches recovered about 13 ps.
 
-**The mean fine step at slow sits at the limit.** The fine bench at slow gave 24.997 ps in band 0
-(limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The coarse step
-must come down for margin.
+**The mean fine step at slow sat at the limit.** The fine bench at slow gave 24.997 ps in band 0
+(limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The reworked coarse
+cell (Coarse line) brought it to 19.7 ps.
+
+**The interpolator was the largest supply share after the line.** Tap to output it took 385 to 402 ps
+in band 0 and 755 ps in band 3 at typical, at a coefficient of −2.1 to −2.2, because each of the even
+and odd nodes carried nine select drains and eight unit inputs, and the mixer node needed a buffer.
+The selects now drive three group nodes a side (taps 0, 6, 12 on one, 2, 8, 14 on the next, and so
+on), so a group node carries three drains. Each mixer unit is a tri-state NAND3 of the three group
+nodes of its side and drives the output directly. An idle group node is held high by a small keeper,
+so a unit sees only the selected tap. The weak units and the output's own load integrate the two
+taps' currents, which keeps the steps even without a separate mixer node and buffer, and the band
+loads (6, 9 and 33 fF in bands 1 to 3) now sit on the output. In the supply bench at 400 MHz
+(schematic, commit 794d901) the interpolator takes 372 ps at typical from the earlier tap of its
+pair at phase code 87, of which 108 ps is the fraction of a step, at a coefficient of −1.8 (−2.1 at
+slow, −1.5 at fast).
+
+**A single NAND3 stack bent the coarse steps by group.** The bottom input of a stack was up to 25 ps
+slower than the top one, so taps on the bottom group arrived late. Each unit now has three 0.2 µm
+stacks with the inputs in rotated order, so every group's tap meets every stack position.
+
+**The shorter interpolator helps only where the line is short.** With the codes at lock the loop
+fills a whole number of periods, so a faster interpolator is paid back by a longer line, and only
+the difference of the two coefficients times the saved delay leaves the supply figure. At 400 MHz the
+supply bench gave 70.3 ps at typical and 91.1 ps at slow, as before, and 39.8 ps at fast (48.6 ps
+before). The clock mux got a static foot under each pull-down, so the signal sees one series device,
+and stays at about 100 ps at typical.
+
+**The coarse bench's first operating point failed at slow with the new interpolator.** Its transient
+operating point from node sets of zero on the taps hit a singular matrix in a select cell's stack and
+fell back on ngspice's transient start, which had not finished after 20 minutes. The first table run
+now starts from node sets taken from a plain .op of its own deck, which converges in about 30 s.
 
 Benches
 -------
