@@ -2,34 +2,52 @@
 """Closed loop on transistors at 600 MHz: every analog block as transistors, the logic RTL through d_cosim.
 
 Bench notes
-- The run starts from codes 100 ps short of lock with the logic in fine tracking. The lock code is found first
-  by open-loop runs of the same core with the codes held: one run per band reads every tap, then one run at
-  the chosen coarse code reads the interpolator. The logic's register writer loads the start codes after reset
-  and resumes fine tracking; cycle 0 of the figures is the first cycle in fine tracking.
+- The run starts from codes at least 100 ps from lock with the logic in fine tracking. Short open-loop runs
+  of the same core with the codes held find the lock code: one run a band reads every tap at phase code 0,
+  from band 0 up to the first band whose lock code lies in the search window. The start code is then read
+  back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
+  whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
+  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is read on the last cycle
+  before the first move, where the preset codes have surely reached the pad.
+- Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
+  of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
+  before it.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
+- Every transient takes 200 steps a cycle (the longest step is a 200th of a period).
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
   whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
 """
 
 import argparse
+import math
 import pathlib
+import re
 import resource
 import sys
 
 import numpy as np
 
 from ginstrobe import loopdeck, measure, spice
-from ginstrobe.coredeck import (START, band_tables, bias_start, clock_sources, core_instance, find_lock_code,
-                                follow, includes, run_deck, select_pattern)
+from ginstrobe.coredeck import (START, bias_start, clock_sources, core_instance, find_lock_code, follow,
+                                held_codes, includes, operating_point, with_nodesets)
 
 ROOT = spice.ROOT
 LOGIC_LIBRARY = ROOT / "build" / "cosim" / "loop_cosim.so"
 FINE_TRACK = 4
 
-# Node shunts tried in turn: the core's operating point has trim plates and latches that can keep
-# gmin and source stepping from converging, and a shunt of 100 Mohm or more on every node moves no edge
-SHUNTS = ("1e8", "1e7")
+# 1 Gohm on every node, about 1 nA a node; every transient starts from an .op's node voltages
+SHUNT = "1e9"
+
+WINDOW = 32
+STEPS_PER_CYCLE = 200
+TABLE_CYCLES = 4
+CHECK_CYCLES = 4
+START_ERROR = 100e-12
+# CK cycles from the start of the transient to the first cycle in fine tracking, with one to spare
+LEAD_IN = 27
+
+SIGNS = {"early": -1, "late": 1}
 
 
 def logic_drivers(vdd):
@@ -47,16 +65,90 @@ def logic_drivers(vdd):
     return "\n".join(lines)
 
 
-def closed_loop_deck(folder, period, cycles, vdd, start_code, shunt, bias):
+def supply(vdd):
+    """The bench supply, and the core's own supply node behind a 0 V source that reads its current."""
+    return f"Vdd vdd 0 {vdd}\nVcore vdd vdd_core 0"
+
+
+def held_deck(folder, period, cycles, vdd, code, bias, core=None):
+    """Open-loop core with the codes held at (band, coarse, fine), probing CK, the pad and every tap."""
+    band, coarse, fine = code
+    probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [f"xcore.t{k}" for k in range(17)]
+    deck = "\n".join([
+        f"* open-loop core, band {band}, phase code {8 * coarse + fine}",
+        includes(folder, SHUNT, core),
+        supply(vdd),
+        clock_sources(period, vdd),
+        held_codes(coarse, fine, vdd, band=band),
+        core_instance("vdd_core"),
+        bias,
+        f".tran {period / STEPS_PER_CYCLE} {START + cycles * period}",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "wrdata held.txt " + " ".join(f"v({p})" for p in probes),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return deck, [p.replace("xcore.", "") for p in probes]
+
+
+def run_held(folder, name, period, vdd, code, bias, guess, cycles, core=None):
+    """Run a held-code deck from its own .op; returns its waveforms and node sets."""
+    deck, probes = held_deck(folder, period, cycles, vdd, code, bias, core)
+    nodesets = operating_point(deck, folder, name + "_op", guess)
+    spice.run(with_nodesets(deck, nodesets), folder, name)
+    (folder / "held.txt").rename(folder / f"{name}.txt")
+    return spice.read_wrdata(folder / f"{name}.txt", probes), nodesets
+
+
+def band_table(data, period, vdd):
+    """Forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0, from the CK edge a
+    period after the start."""
+    time_axis = data["time"]
+    ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
+    pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
+    taps = [measure.crossings(time_axis, data[f"t{k}"], vdd / 2, "rise") for k in range(17)]
+    later = ck[ck > START + period / 2]
+    if later.size == 0:
+        raise measure.MeasureError("no CK edge after the first")
+    reference = later[0]
+    tap_times = follow(reference, taps)
+    forward = follow(tap_times[0], [pad])[0] - reference
+    return forward, tap_times - tap_times[0]
+
+
+def held_error(data, period):
+    """Pad error of the last pad edge of a held-code run."""
+    time_axis = data["time"]
+    ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
+    pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
+    return float(measure.phase_error(ck, pad, period)[1][-1])
+
+
+def start_phase(phase, fine_step, offset, sign):
+    """Whole phase code at least offset from the fractional lock code, on the side of sign."""
+    if fine_step <= 0 or offset < 0 or sign not in (-1, 1):
+        raise measure.MeasureError("a start code needs a positive step, an offset and a sign of +-1")
+    away = phase + sign * offset / fine_step
+    code = math.ceil(away - 1e-9) if sign > 0 else math.floor(away + 1e-9)
+    if not 0 <= code <= 128:
+        raise measure.MeasureError(f"start code {code} lies outside 0..128")
+    return code
+
+
+def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
+    """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
-    probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [n + "_obs" for n in loopdeck.STATUS]
+    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
+              + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
     deck = "\n".join([
         "* closed loop on transistors",
-        includes(folder, shunt),
-        f"Vdd vdd 0 {vdd}",
+        includes(folder, SHUNT, core),
+        supply(vdd),
         clock_sources(period, vdd),
-        core_instance(),
+        core_instance("vdd_core"),
         bias,
         logic_drivers(vdd),
         # reset falls after 20 ps: d_cosim evaluates the logic only on an input event, and the receivers
@@ -66,27 +158,23 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, shunt, bias):
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
         loopdeck.preset_lines(True, band, coarse, fine),
         loopdeck.logic_instance(LOGIC_LIBRARY),
-        f".tran {period / 200} {START + cycles * period}",
+        f".tran {period / STEPS_PER_CYCLE} {START + cycles * period}",
         ".control",
         "run",
         "set wr_singlescale",
-        "wrdata loop.txt " + " ".join(f"v({p})" for p in probes),
+        "wrdata loop.txt " + " ".join(f"v({p})" for p in probes) + " i(vcore)",
         ".endc",
         ".end",
     ]) + "\n"
-    return deck, probes
+    return deck, [p.replace("xcore.", "") for p in probes] + ["i_core"]
 
 
-def loop_trace(folder, probes, period, vdd):
-    """Per-cycle pad error, lock flag and logic state, from the first cycle in fine tracking."""
-    data = spice.read_wrdata(folder / "loop.txt", probes)
+def loop_trace(data, period, vdd):
+    """Per-cycle pad error, lock flag, logic state and codes, from the first cycle in fine tracking."""
     time_axis = data["time"]
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
     pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
     edges, errors = measure.phase_error(ck, pad, period)
-    falling = measure.phase_error(measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "fall"),
-                                  measure.differential_crossings(time_axis, data["padp"], data["padn"], "fall"),
-                                  period)[1]
     index = np.clip(np.searchsorted(time_axis, edges), 0, time_axis.size - 1)
     bit = {n: data[n + "_obs"][index] > vdd / 2 for n in loopdeck.STATUS}
     state = sum(bit[f"state{k}"].astype(int) << k for k in range(4))
@@ -96,8 +184,89 @@ def loop_trace(folder, probes, period, vdd):
     if tracking.size == 0:
         raise measure.MeasureError("the logic never entered fine tracking")
     first = tracking[0]
-    return (edges[first:], errors[first:], bit["lock"][first:], state[first:], coarse[first:], fine[first:],
-            falling[-32:])
+    return {"edges": edges[first:], "errors": errors[first:], "lock": bit["lock"][first:],
+            "state": state[first:], "coarse": coarse[first:], "fine": fine[first:]}
+
+
+def start_error(errors, tolerance, plateau=3):
+    """Index and value of the error on the last cycle before the first move.
+
+    The first move is the first change larger than tolerance after `plateau` or more cycles that agree
+    within it, so edges that still carry the codes from before the preset are passed over."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < plateau + 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a start error needs a run of finite errors")
+    run_start = 0
+    for k in range(1, errors.size):
+        if abs(errors[k] - errors[k - 1]) > tolerance:
+            if k - run_start >= plateau:
+                return k - 1, float(errors[k - 1])
+            run_start = k
+    raise measure.MeasureError("no steady start before the first move")
+
+
+def decisions(data, vdd):
+    """Detector output as the logic reads it: its level at each rising edge of the logic clock."""
+    time_axis = data["time"]
+    clock = measure.crossings(time_axis, data["ck_logic"], vdd / 2, "rise")
+    return clock, np.interp(clock, time_axis, data["dec"]) > vdd / 2
+
+
+def pulse_widths(time_axis, values, level):
+    """Shortest high and shortest low pulse, between crossings of level; the ends of the record do not count."""
+    rises = measure.crossings(time_axis, values, level, "rise")
+    falls = measure.crossings(time_axis, values, level, "fall")
+    highs = [f - r for r in rises for f in falls[falls > r][:1]]
+    lows = [r - f for f in falls for r in rises[rises > f][:1]]
+    if not highs or not lows:
+        raise measure.MeasureError("no whole high and low pulse")
+    return min(highs), min(lows)
+
+
+def mean_current(time_axis, current, start, stop):
+    """Mean of a current over [start, stop], by the trapezoid rule on the simulator's own time points."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time_axis.ndim != 1 or time_axis.shape != current.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("time and current must be equal 1-D arrays of finite samples")
+    if not time_axis[0] <= start < stop <= time_axis[-1]:
+        raise measure.MeasureError("the averaging window lies outside the record")
+    inside = (time_axis > start) & (time_axis < stop)
+    t = np.concatenate(([start], time_axis[inside], [stop]))
+    i = np.interp(t, time_axis, current)
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def dq_errors(ck, dll_clk, rep_in, pad, period):
+    """Error against CK of each dll_clk edge plus the replica's delay in its cycle.
+
+    The replica copies the tree and output driver behind dll_clk, so this is where DQ would leave. It
+    differs from the pad's own error by the delay of out_mux less that of rep_src. An edge whose replica
+    edge has not reached the pad by the end of the record is left out."""
+    rep_in = np.asarray(rep_in, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    if rep_in.size == 0 or pad.size == 0:
+        raise measure.MeasureError("no replica edges")
+    out = []
+    for edge in np.asarray(dll_clk, dtype=float):
+        launch = rep_in[np.argmin(np.abs(rep_in - edge))]
+        if abs(launch - edge) > period / 2:
+            raise measure.MeasureError("a dll_clk edge has no replica input edge within half a period")
+        after = pad[pad > launch]
+        if after.size == 0:
+            break
+        out.append(edge + after[0] - launch)
+    if not out:
+        raise measure.MeasureError("no dll_clk edge with a pad edge after it")
+    return measure.phase_error(ck, np.array(out), period)[1]
+
+
+def without_out_mux(netlist):
+    """dll_core with out_mux replaced by a wire, for the case that shows what the mux copy is for."""
+    pattern = re.compile(r"^Xout_mux ck_out \S+ \S+ dll_clk .*$", re.MULTILINE)
+    if len(pattern.findall(netlist)) != 1:
+        raise measure.MeasureError("dll_core has no single out_mux from ck_out to dll_clk")
+    return pattern.sub("Rout_mux_removed ck_out dll_clk 1", netlist)
 
 
 def plot(path, errors, lock, corner):
@@ -122,50 +291,123 @@ def plot(path, errors, lock, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--frequency", type=float, default=600e6)
-    parser.add_argument("--cycles", type=int, default=90, help="CK cycles after the start of fine tracking")
-    parser.add_argument("--offset-ps", type=float, default=100.0, help="start this far short of lock")
+    parser.add_argument("--cycles", type=int, default=112, help="CK cycles after the start of fine tracking")
+    parser.add_argument("--sign", choices=sorted(SIGNS), default="early",
+                        help="start short of lock (early pad) or past it (late pad)")
+    parser.add_argument("--without-out-mux", action="store_true", help="replace out_mux in dll_core by a wire")
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
 
     if not LOGIC_LIBRARY.is_file():
         sys.exit(f"{LOGIC_LIBRARY} is missing: run make build")
     folder = spice.run_folder(ROOT / "build" / "loop")
-    _, vdd, _ = spice.corner()
+    name, vdd, _ = spice.corner()
     period = 1 / args.frequency
+    sign = SIGNS[args.sign]
+    core = None
+    if args.without_out_mux:
+        core = folder / "dll_core_without_out_mux.spice"
+        core.write_text(without_out_mux((ROOT / "blocks" / "dll_core.spice").read_text()))
+        print("# out_mux replaced by a wire")
 
-    tables = band_tables(folder, period, vdd, SHUNTS)
-    for band, table in enumerate(tables):
-        if table is not None:
-            print(f"forward_b{band}_ps = {table[0] * 1e12:.1f}")
-            print(f"line_b{band}_ps = {table[1][-1] * 1e12:.1f}")
-    band, phase, fine_step = find_lock_code(tables, period)
-    start_phase = int(round(phase - args.offset_ps * 1e-12 / fine_step))
-    start = (band, start_phase // 8, start_phase % 8)
+    # lock code from one short run a band
+    bias = bias_start(folder, vdd, SHUNT)
+    nodesets = ""
+    for band in range(4):
+        data, nodesets = run_held(folder, f"table_b{band}", period, vdd, (band, 0, 0), bias, nodesets,
+                                  TABLE_CYCLES, core)
+        try:
+            table = band_table(data, period, vdd)
+        except measure.MeasureError:
+            print(f"# band {band}: the line outlasts the run, band left out")
+            continue
+        print(f"forward_b{band}_ps = {table[0] * 1e12:.1f}")
+        print(f"line_b{band}_ps = {table[1][-1] * 1e12:.1f}")
+        try:
+            _, phase, fine_step = find_lock_code([table], period)
+            break
+        except measure.MeasureError:
+            continue
+    else:
+        raise measure.MeasureError("no band reaches a whole number of periods within the code window")
     print(f"lock_band = {band}")
     print(f"lock_phase_code = {phase:.2f}")
     print(f"fine_step_ps = {fine_step * 1e12:.2f}")
-    print(f"start_phase_code = {start_phase}")
 
-    lead_in = 30
-    bias = bias_start(folder, vdd, SHUNTS[0])
-    build = lambda shunt: closed_loop_deck(folder, period, args.cycles + lead_in, vdd, start, shunt, bias)
-    run_deck(lambda shunt: build(shunt)[0], folder, "loop", SHUNTS)
-    probes = build(SHUNTS[0])[1]
-    edges, errors, lock, state, coarse, fine, falling = loop_trace(folder, probes, period, vdd)
+    # start code: the code nearest lock whose held pad error is START_ERROR or more
+    code = start_phase(phase, fine_step, START_ERROR, sign)
+    held = {}
+    for attempt in range(6):
+        data, nodesets = run_held(folder, f"start{attempt}", period, vdd, (band, code // 8, code % 8), bias,
+                                  nodesets, CHECK_CYCLES, core)
+        held[code] = held_error(data, period)
+        print(f"# start code {code}: held pad error {held[code] * 1e12:.1f} ps")
+        enough = sign * held[code] >= START_ERROR
+        if enough and code - sign in held:
+            break
+        if not enough and code + sign in held:
+            code += sign
+            break
+        code += -sign if enough else sign
+    else:
+        raise measure.MeasureError("the start code search did not settle within six runs")
+    print(f"start_phase_code = {code}")
+    print(f"held_start_error_ps = {held[code] * 1e12:.1f}")
+
+    # closed loop
+    deck, probes = closed_loop_deck(folder, period, args.cycles + LEAD_IN, vdd, (band, code // 8, code % 8), bias,
+                                    core)
+    nodesets = operating_point(deck, folder, "loop_op", nodesets)
+    spice.run(with_nodesets(deck, nodesets), folder, "loop")
+    data = spice.read_wrdata(folder / "loop.txt", probes)
+    trace = loop_trace(data, period, vdd)
+    errors, lock = trace["errors"], trace["lock"]
+    clock, decided = decisions(data, vdd)
+    late = decided[np.clip(np.searchsorted(clock, trace["edges"]), 0, clock.size - 1)]
     for k in range(errors.size):
-        print(f"# cycle {k:3d} error {errors[k] * 1e12:7.1f} ps state {state[k]} code {coarse[k]},{fine[k]} "
-              f"lock {int(lock[k])}")
-    rows = measure.loop_figures(errors, lock)
-    # the preset codes reach the pad two cycles after the start
-    print(f"start_error_ps = {errors[2] * 1e12:.1f}")
+        print(f"# cycle {k:3d} error {errors[k] * 1e12:7.1f} ps state {trace['state'][k]} "
+              f"code {trace['coarse'][k]},{trace['fine'][k]} lock {int(lock[k])} late {int(late[k])}")
+    at, value = start_error(errors, fine_step / 2)
+    print(f"start_error_ps = {value * 1e12:.1f}")
+    print(f"start_error_cycle = {at}")
     print(f"cycles_run = {errors.size}")
-    for name, value in rows.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    # falling pad edges against CK's falling edges over the last 32 cycles, not yet a row
+    unlocked = np.nonzero(~lock)[0]
+    print(f"lock_cycle = {unlocked[-1] + 1 if unlocked.size else 0}")
+    for key, figure in measure.loop_figures(errors, lock, WINDOW).items():
+        print(f"{key} = {figure:.6g}" if isinstance(figure, float) else f"{key} = {figure}")
+
+    # falling pad edges against CK's falling edges, not yet a row
+    time_axis = data["time"]
+    falling = measure.phase_error(
+        measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "fall"),
+        measure.differential_crossings(time_axis, data["padp"], data["padn"], "fall"), period)[1][-WINDOW:]
     print(f"falling_static_error_ps = {abs(falling.mean()) * 1e12:.2f}")
     print(f"falling_dj_pp_ps = {np.ptp(falling) * 1e12:.2f}")
+
+    # dll_clk pulses in tracking, from the cycle the preset codes are in, and from the resume on
+    tracking = time_axis >= trace["edges"][at] - period
+    high, low = pulse_widths(time_axis[tracking], data["dll_clk"][tracking], vdd / 2)
+    print(f"dll_clk_min_high_ps = {high * 1e12:.1f}")
+    print(f"dll_clk_min_low_ps = {low * 1e12:.1f}")
+    print(f"dll_clk_min_pulse_ps = {min(high, low) * 1e12:.1f}")
+    resumed = time_axis >= trace["edges"][0] - period
+    print(f"dll_clk_min_pulse_from_resume_ps = "
+          f"{min(pulse_widths(time_axis[resumed], data['dll_clk'][resumed], vdd / 2)) * 1e12:.1f}")
+
+    # the output edge that dll_clk gives, through a copy of the replica
+    ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
+    pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
+    window_start = time_axis[-1] - WINDOW * period
+    dll_clk = measure.crossings(time_axis, data["dll_clk"], vdd / 2, "rise")
+    out = dq_errors(ck, dll_clk[dll_clk > window_start - period],
+                    measure.crossings(time_axis, data["rep_in"], vdd / 2, "rise"), pad, period)
+    print(f"mean_error_ps = {errors[-WINDOW:].mean() * 1e12:.2f}")
+    print(f"dq_mean_error_ps = {out[-WINDOW:].mean() * 1e12:.2f}")
+
+    # analog supply current in lock
+    supply_a = mean_current(time_axis, data["i_core"], window_start, time_axis[-1])
+    print(f"supply_ma = {supply_a * 1e3:.3f}")
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
-    name, _, _ = spice.corner()
     plot(folder / "lock_transient.png", errors, lock, name)
     if args.plot:
         plot(args.plot, errors, lock, name)

@@ -1,5 +1,5 @@
 * ginstrobe analog core
-.subckt dll_core ck_p ck_n rx_en bias_en line_en pd_en meas b0 b1
+.subckt dll_core ck_p ck_n rx_en bias_en line_en pd_en meas sa_en b0 b1
 + se0 se1 se2 se3 se4 se5 se6 se7 se8
 + so0 so1 so2 so3 so4 so5 so6 so7
 + w0 w1 w2 w3 w4 w5 w6 w7
@@ -37,23 +37,35 @@ Xreplica rep_in padp padn vdd vss replica
 * detector
 Xpd ckr fbr pd_en dec vdd vss bbpd
 
-* samplers on even taps, dummies on odd taps
-Xsa0 t2 ck_logic q0 vdd vss sa_flop
-Xsa1 t4 ck_logic q1 vdd vss sa_flop
-Xsa2 t6 ck_logic q2 vdd vss sa_flop
-Xsa3 t8 ck_logic q3 vdd vss sa_flop
-Xsa4 t10 ck_logic q4 vdd vss sa_flop
-Xsa5 t12 ck_logic q5 vdd vss sa_flop
-Xsa6 t14 ck_logic q6 vdd vss sa_flop
-Xsa7 t16 ck_logic q7 vdd vss sa_flop
-Xsa_dummy0 t1 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy1 t3 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy2 t5 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy3 t7 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy4 t9 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy5 t11 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy6 t13 ck_logic vdd vss sa_flop_dummy
-Xsa_dummy7 t15 ck_logic vdd vss sa_flop_dummy
+* sampler clock gate, stopped low outside measure mode
+* 4u nmos stack and 4u pmos: the inverter's 30u of gate at about 40 ps edges
+XMGN1 sa_clk_b ck_logic gate_mid vss sg13_lv_nmos w=4u l=0.13u as=0.68p ad=1.36p ps=4.34u pd=8.68u
+XMGN2 gate_mid sa_en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.68p ps=8.68u pd=4.34u
+XMGP1 sa_clk_b ck_logic vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMGP2 sa_clk_b sa_en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 10u/20u as ck_buf's output stage: 16 sampler clocks and their wire
+XMGN3 sa_clk sa_clk_b vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMGP3 sa_clk sa_clk_b vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XCgate sa_clk_b vss cparasitic c=1f
+XCsa_clk sa_clk vss cparasitic c=15f
+
+* samplers on even taps, dummies on odd taps, all on the gated clock
+Xsa0 t2 sa_clk q0 vdd vss sa_flop
+Xsa1 t4 sa_clk q1 vdd vss sa_flop
+Xsa2 t6 sa_clk q2 vdd vss sa_flop
+Xsa3 t8 sa_clk q3 vdd vss sa_flop
+Xsa4 t10 sa_clk q4 vdd vss sa_flop
+Xsa5 t12 sa_clk q5 vdd vss sa_flop
+Xsa6 t14 sa_clk q6 vdd vss sa_flop
+Xsa7 t16 sa_clk q7 vdd vss sa_flop
+Xsa_dummy0 t1 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy1 t3 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy2 t5 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy3 t7 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy4 t9 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy5 t11 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy6 t13 sa_clk vdd vss sa_flop_dummy
+Xsa_dummy7 t15 sa_clk vdd vss sa_flop_dummy
 * logic clock input and wire
 XClogic ck_logic vss cparasitic c=6f
 .ends dll_core

@@ -26,21 +26,25 @@ def clock_sources(period, vdd):
     ])
 
 
-def core_instance():
+def core_instance(supply="vdd"):
+    """The analog core on its supply node (a node of its own lets a bench read the core's current)."""
     codes = " ".join(loopdeck.CODES[:2]) + "\n+ " + " ".join(loopdeck.CODES[2:11]) + "\n+ " \
         + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27])
-    return (f"Xcore ck_p ck_n rx_en bias_en line_en pd_en meas {codes}\n"
-            "+ ck_logic ck_out dec " + " ".join(f"q{k}" for k in range(8)) + " dll_clk padp padn vdd 0 dll_core")
+    return (f"Xcore ck_p ck_n rx_en bias_en line_en pd_en meas sa_en {codes}\n"
+            "+ ck_logic ck_out dec " + " ".join(f"q{k}" for k in range(8))
+            + f" dll_clk padp padn {supply} 0 dll_core")
 
 
-def includes(folder, shunt):
-    """Models, cells and levels, with a node shunt of `shunt` ohms unless it is None."""
+def includes(folder, shunt, core=None):
+    """Models, cells and levels, with a node shunt of `shunt` ohms unless it is None.
+
+    core names another dll_core netlist in place of the project's, for a bench case."""
     return "\n".join(([f".option rshunt={shunt}"] if shunt is not None else []) + [
         f".include {spice.header_path(folder)}",
         f".include {spice.netlist_path(folder)}",
         f".include {STDCELLS}",
         f".include {ROOT / 'blocks' / 'coarse_line.spice'}",
-        f".include {ROOT / 'blocks' / 'dll_core.spice'}",
+        f".include {core or ROOT / 'blocks' / 'dll_core.spice'}",
     ])
 
 
@@ -49,7 +53,7 @@ def held_codes(coarse, fine, vdd, band=None, band_window=None):
 
     With band_window set, the band steps through 0..3, one window each, instead of holding `band`."""
     even, odd, weight = select_pattern(coarse, fine)
-    values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
+    values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1, "sa_en": 0}
     values.update({f"se{k}": int(k == even) for k in range(9)})
     values.update({f"so{k}": int(k == odd) for k in range(8)})
     values.update({f"w{k}": int(k < weight) for k in range(8)})

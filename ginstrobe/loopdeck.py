@@ -12,7 +12,7 @@ LOGIC_OUT = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in ra
 
 # Logic outputs that drive the analog core
 CODES = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
-         + [f"w{k}" for k in range(8)] + ["meas", "line_en", "rx_en", "bias_en", "pd_en"])
+         + [f"w{k}" for k in range(8)] + ["meas", "line_en", "rx_en", "bias_en", "pd_en", "sa_en"])
 
 # Logic outputs read back by the bench
 STATUS = ["lock", "cal_fail"] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)] \

@@ -1,4 +1,8 @@
-// Lock after three reversals within eight updates; lost after eight moves of one sign
+// Lock detector.
+// Lock is declared when three of the last eight updates either reverse the last move or hold the code
+// (a tied vote). A loop that dithers across the detector's zero reverses, and one that sits at the zero
+// ties, while a loop still slewing toward lock has agreeing decisions and does neither. Lock is lost
+// after eight moves of one sign.
 module lock_detector (
     input  logic clock,
     input  logic reset_n,
@@ -12,9 +16,13 @@ module lock_detector (
     logic [6:0] history;
     logic [3:0] same_sign;
 
+    // evidence of lock from this update
+    logic settled;
+    assign settled = reversal || (update && !move);
+
     logic [3:0] count;
     always_comb begin
-        count = {3'd0, reversal};
+        count = {3'd0, settled};
         for (int i = 0; i < 7; i++)
             count = count + {3'd0, history[i]};
     end
@@ -35,7 +43,7 @@ module lock_detector (
             same_sign <= 4'd0;
         end else begin
             if (update)
-                history <= {history[5:0], reversal};
+                history <= {history[5:0], settled};
             if (move)
                 same_sign <= same_next;
         end

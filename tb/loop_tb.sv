@@ -231,6 +231,10 @@ module loop_tb;
         end
     end
 
+    // Within dead_zone_ps of its zero the detector alternates its decisions, so the votes tie
+    real dead_zone_ps = 0.0;
+    bit  dead_toggle = 1'b0;
+
     // The feedback edge meets the reference edge of the pin edge reference_pin. Its decision is
     // retimed on the reference's falling edge and reaches the deserialiser at the next CK edge.
     task automatic detect();
@@ -244,9 +248,10 @@ module loop_tb;
         pad_error[reference_cycle % HISTORY] = error;
         pad_cycle[reference_cycle % HISTORY] = reference_cycle;
         wait_ps = int'(reference_pin - $realtime) + launch_ps + period / 2 - 2;
+        dead_toggle = !dead_toggle;
         fork
             begin
-                automatic bit late = error > 0.0;
+                automatic bit late = (error < dead_zone_ps && error > -dead_zone_ps) ? dead_toggle : error > 0.0;
                 automatic int made_by = generation_of({band, se, so, w});
                 automatic int delay = wait_ps;
                 #(delay);
@@ -319,11 +324,13 @@ module loop_tb;
     bit       command_before = 1'b0;
     bit       expect_lock = 1'b0;
     bit       expect_lost = 1'b0;
-    bit [7:0] reversal_history = 8'd0;
+    bit [7:0] settled_history = 8'd0;
     int       run = 0;
     bit       have_run = 1'b0;
     bit       run_direction = 1'b0;
     int       lock_mismatches = 0;
+    int       reversals_seen = 0;
+    int       holds_seen = 0;
     int       flag_mismatches = 0;
     int       lost_mismatches = 0;
     int  trace_cycles[$];
@@ -422,26 +429,33 @@ module loop_tb;
 
         // A logic edge follows: look at what the filter will do there
         if (dut.divider.count == 2'd1) begin
-            int reversals;
+            int settled_count;
+            bit settled_now;
             int run_next;
             state_before   = now_state;
             command_before = dut.control.command;
             expect_lock    = 1'b0;
             expect_lost    = 1'b0;
-            reversals      = int'(dut.reversal);
+            // a reversal or a held (tied) vote is evidence of lock
+            settled_now    = dut.reversal || (dut.update && !dut.move);
+            settled_count  = int'(settled_now);
             for (int i = 0; i < 7; i++)
-                reversals += int'(reversal_history[i]);
+                settled_count += int'(settled_history[i]);
             run_next = (have_run && dut.filter.direction == run_direction) ? ((run < 8) ? run + 1 : 8) : 1;
             if (dut.update && !dut.end_stop) begin
-                expect_lock = now_state == FINE_TRACK && reversals >= 3;
+                expect_lock = now_state == FINE_TRACK && settled_count >= 3;
                 expect_lost = now_state == LOCKED && dut.move && run_next == 8;
             end
+            if (dut.update && dut.reversal)
+                reversals_seen++;
+            if (dut.update && !dut.move)
+                holds_seen++;
             if (dut.detector_clear) begin
-                reversal_history = 8'd0;
+                settled_history = 8'd0;
                 run      = 0;
                 have_run = 1'b0;
             end else if (dut.update) begin
-                reversal_history = {reversal_history[6:0], dut.reversal};
+                settled_history = {settled_history[6:0], settled_now};
                 if (dut.move) begin
                     run           = run_next;
                     have_run      = 1'b1;
@@ -484,6 +498,8 @@ module loop_tb;
         locked_big_moves = 0;
         fast_lock_position = -1;
         band_search_entries = 0;
+        reversals_seen = 0;
+        holds_seen = 0;
         change_cycles.delete();
         change_values.delete();
         trace_cycles.delete();
@@ -534,7 +550,8 @@ module loop_tb;
 
     // Every case ends with the lock detector, the word freshness and the retiming margin checked
     task automatic end_case();
-        check(lock_mismatches == 0, $sformatf("lock declared against the three-reversal rule %0d times", lock_mismatches));
+        check(lock_mismatches == 0, $sformatf("lock declared against the rule of three reversals or held votes %0d times",
+                                              lock_mismatches));
         check(lost_mismatches == 0, $sformatf("loss of lock against the eight-move rule %0d times", lost_mismatches));
         check(stale_words == 0, $sformatf("%0d updates took decisions made before the last code change", stale_words));
         check(flag_mismatches == 0, $sformatf("coarse or single flag against the state %0d times", flag_mismatches));
@@ -560,6 +577,7 @@ module loop_tb;
         open_loop      = 1'b0;
         poison         = 1'b0;
         alternate_band = -1;
+        dead_zone_ps   = 0.0;
         standby        = 1'b0;
         corner(corner_name, frequency_mhz);
         rst_n = 1'b0;
@@ -803,6 +821,52 @@ module loop_tb;
         open_loop = 1'b0;
     endtask
 
+    // A detector that ties near its zero holds the loop still there, with no reversal to count
+    task automatic held_lock(input real error_ps);
+        int taken;
+        int held;
+        int moved;
+        begin_case($sformatf("held lock in a 20 ps dead zone from %0.0f ps", error_ps), "typical", 600);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock before the step");
+        write_register(2, 6);
+        write_register(3, 1 << 4);
+        drift_ps = error_ps - (loop_ps + 6.0 * step_ps[1] - real'(period));
+        dead_zone_ps = 20.0;
+        write_register(0, 2);
+        for (int i = 0; i < 40 && int'(dut.state) != FINE_TRACK; i++)
+            @(negedge ck);
+        check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
+        clear_monitors();
+        wait_lock(200, taken);
+        held  = holds_seen;
+        moved = changes;
+        check(taken > 0, "lock while the code is held");
+        check(reversals_seen == 0, $sformatf("%0d reversals", reversals_seen));
+        check(held >= 3, $sformatf("%0d held votes before lock", held));
+        hold_lock(64, "held at the detector's zero");
+        check(reversals_seen == 0 && changes == moved, "no move in lock");
+        $display("held lock from %0.0f ps: lock after %0d CK, %0d held votes before it, no reversal", error_ps, taken, held);
+    endtask
+
+    // A loop still slewing never reads locked, with one decision in four against the others
+    task automatic slewing_not_locked(input bit [3:0] decisions);
+        int taken;
+        bit seen;
+        begin_case($sformatf("slewing on decisions %4b is not lock", decisions), "typical", 600);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock");
+        resume_open_loop(8, 0, decisions);
+        seen = 1'b0;
+        repeat (56) begin
+            @(negedge ck);
+            seen |= lock;
+        end
+        check(changes >= 6, $sformatf("%0d moves", changes));
+        check(!seen, "lock read while slewing");
+        open_loop = 1'b0;
+    endtask
+
     task automatic standby_in_band_search();
         int taken;
         int edges;
@@ -1026,6 +1090,10 @@ module loop_tb;
         early_feedback(-700.0);
 
         filter_gears();
+        held_lock(-100.0);
+        held_lock(100.0);
+        slewing_not_locked(4'b1110);
+        slewing_not_locked(4'b0001);
         standby_in_band_search();
         standby_before_lock();
         standby_relock();
