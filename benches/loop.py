@@ -13,7 +13,9 @@ Bench notes
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
-- Every transient takes 200 steps a cycle (the longest step is a 200th of a period).
+- The transients take 200 steps a cycle (the longest step is a 200th of a period), except the first 24
+  cycles of the closed loop, in which the logic is reset and the start codes are written. Those run on
+  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1).
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
   whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
@@ -46,6 +48,8 @@ CHECK_CYCLES = 4
 START_ERROR = 100e-12
 # CK cycles from the start of the transient to the first cycle in fine tracking, with one to spare
 LEAD_IN = 27
+# cycles of the lead-in, up to the resume, that run on ngspice's own step control
+COARSE_CYCLES = 24
 
 SIGNS = {"early": -1, "late": 1}
 
@@ -140,6 +144,7 @@ def start_phase(phase, fine_step, offset, sign):
 def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
     """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
+    coarse_end = START + COARSE_CYCLES * period
     probes = (["ck_p_src", "ck_n_src", "padp", "padn", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
               + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
@@ -160,7 +165,16 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         loopdeck.logic_instance(LOGIC_LIBRARY),
         f".tran {period / STEPS_PER_CYCLE} {START + cycles * period}",
         ".control",
+        # Reset and the register writes need no accuracy, so they run with the step control of an analog
+        # deck and no longest step. ngspice reads both settings again when the run resumes.
+        "set nostepsizelimit",
+        "set xtrtol=7",
+        f"stop when time > {coarse_end:.6g}",
         "run",
+        "unset nostepsizelimit",
+        "unset xtrtol",
+        "delete all",
+        "resume",
         "set wr_singlescale",
         "wrdata loop.txt " + " ".join(f"v({p})" for p in probes) + " i(vcore)",
         ".endc",
