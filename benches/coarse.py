@@ -721,7 +721,8 @@ def main(argv=None):
     # The first transient starts from a plain .op of its own deck: at slow its transient operating
     # point from node sets alone did not converge.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
-    start = [bias, coredeck.operating_point(first, folder, "op_b0").rstrip("\n")]
+    guess = coredeck.receiver_guess(prefix="")
+    start = [bias, coredeck.operating_point(first, folder, "op_b0", guess).rstrip("\n")]
     for band in BANDS:
         log = run(table_deck(band, vdd, header, netlist, start, allowance), folder, f"table_b{band}")
         if band == BANDS[0]:

@@ -326,7 +326,7 @@ def main():
 
     # lock code from one short run a band
     bias = bias_start(folder, vdd, SHUNT)
-    nodesets = ""
+    nodesets = None
     for band in range(4):
         data, nodesets = run_held(folder, f"table_b{band}", period, vdd, (band, 0, 0), bias, nodesets,
                                   TABLE_CYCLES, core)

@@ -107,7 +107,15 @@ def run_deck(make_deck, folder, name, shunts):
 NODE_VALUE = re.compile(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.e]+)\s*$", re.IGNORECASE)
 
 
-def operating_point(deck, folder, name, guess=""):
+def receiver_guess(prefix="xcore."):
+    """.nodeset line that starts both receivers' amplifier and common-mode nodes near half the supply.
+
+    Without it the whole core's .op at slow found no solution from the receivers' rails."""
+    nodes = [f"{prefix}{receiver}.{node}" for receiver in ("xrx", "xrx_copy") for node in ("cm", "ampn", "ampp")]
+    return ".nodeset " + " ".join(f"v({node})=0.6" for node in nodes) + "\n"
+
+
+def operating_point(deck, folder, name, guess=None):
     """.nodeset lines for every node of a transient deck's circuit, from an .op of that circuit.
 
     The whole core's transient operating point does not converge from scratch with a 1 Gohm node shunt.
@@ -117,6 +125,8 @@ def operating_point(deck, folder, name, guess=""):
     body = deck.split(".control", 1)[0]
     if not re.search(r"^\.tran ", body, re.MULTILINE):
         raise spice.SpiceError(f"{name}: the deck has no .tran line")
+    if guess is None:
+        guess = receiver_guess() if "Xcore " in body else ""
     op = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE) + guess + ".control\nop\nprint all\n.endc\n.end\n"
     log = spice.run(op, folder, name)
     values = []
