@@ -390,7 +390,7 @@ def main():
     for key, figure in measure.loop_figures(errors, lock, WINDOW).items():
         print(f"{key} = {figure:.6g}" if isinstance(figure, float) else f"{key} = {figure}")
 
-    # falling pad edges against CK's falling edges, not yet a row
+    # falling pad edges against CK's falling edges
     time_axis = data["time"]
     falling = measure.phase_error(
         measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "fall"),

@@ -46,6 +46,12 @@ as the loop rows allow, through ``.ic`` on its nodes.
 failed at the transient's operating point with gmin and source stepping. A 1 GΩ shunt on every node
 (``rshunt``) lets it converge and adds about 1 nA a node.
 
+**A receiver with a filtered common mode stopped the core's operating point at slow.** With that
+receiver, the whole core's .op at slow failed gmin and source stepping and then the pseudo-transient
+("timestep too small"). Every core .op now starts with node sets of 0.6 V on both receivers'
+amplifier and common-mode nodes, which converges at once. A node set is only a first guess, so it
+moves no figure.
+
 **A missed ngspice load passed as a run.** A deck whose d_cosim library was missing printed
 "cannot open shared library" and ran on with the logic absent. The deck runner now fails on that
 message and on every other load or lookup failure.
@@ -104,8 +110,14 @@ switch per side above them, and a weak bridge between the switch nodes keeps the
 it decides.
 
 **The receivers' mismatch dominates the detector bench's offset.** With every device mismatched the
-offset spread over seeds 1 to 10 was 9.6 ps (one sigma), while the detector alone gave about 1 ps.
-The spread comes from the two ck_rx copies that drive ref and fb, and it stands in the pending list.
+offset spread over seeds 1 to 10 was 9.6 ps (one sigma), while the detector alone gave about 1 ps,
+and a whole CI run gave ±31, ±40 and ±17 ps at 3 sigma (typical, slow, fast). Mismatching one group
+of ck_rx devices at a time showed the largest share in the two 20 kΩ common-mode resistors, whose
+sheet mismatch moved cm in opposite directions on the two half cycles. A receiver with rppd
+resistors, a 100 fF filter on cm and strong tails at twice minimum length gave mean ± 3 sigma within
+8 ps at typical and fast and 8.1 ps at slow (detector bench, 30 samples a corner, schematic). In the
+slow loop run it moved the lock point to −26 ps (the receiver copy, driven by the replica's pads
+through about 1 kΩ, lagged more), so it is held back until the copy's drive is mended.
 
 Front end and replica
 ---------------------
@@ -264,6 +276,25 @@ both outputs, and the loop bench's falling-edge figures show what it leaves at t
 because one core device was near triode at 1.14 V. Wide long-L devices and output diodes matched to
 the starving devices fixed it.
 
+Falling edges
+-------------
+
+DQ leaves on both edges, so the falling pad edge must also sit within 25 ps of CK's falling edge.
+The loop aligns only the rising edges, so the falling error is the forward path's rise-fall skew.
+In lock at 600 MHz it was 13 ps at typical, 108 ps at slow and 26 ps at fast (loop bench, schematic,
+the row falling_static_error).
+
+**The skew comes from the coarse cells and changes sign across the corners.** Scratch runs of the
+open-loop path with the codes held (schematic) put the whole path's falling-minus-rising delay at
+−11 ps at typical, −95 ps at slow and +26 ps at fast at the 600 MHz lock code in band 0, and +50,
++33 and +197 ps at the 400 MHz code in band 3. The line carries nearly all of it. A coarse cell's
+falling edge is 5.5 ps faster than its rising edge at typical in band 0, 11 ps faster at slow and
+2 ps slower at fast, because the starved stage and the unstarved NAND see the corner's pmos-to-nmos
+strength in opposite ways. Since the sign changes with the corner, no sizing of the cell holds the
+error at every corner. A falling-edge aligner is therefore being designed: a falling-edge delay set
+by a digital code after the interpolator, a second detector on the complementary clocks, and a
+tracker in the logic that moves the code by the same bang-bang rule as the phase loop.
+
 Supply sensitivity of the line
 ------------------------------
 
@@ -303,6 +334,14 @@ is a small share of the diode current is kept in bias_gen, for a smaller gain.
 starved node, with source and drain at half the supply, hold more charge as the supply rises. They
 took a single starved stage from −1.07 to +0.27, but the line only from −1.1 to −0.8 at 35 to 50 %
 more delay, so they were not kept.
+
+**The replica's share sets a floor.** The supply bench's shares at slow, 400 MHz (schematic, commit
+794d901) are receiver −963 ps, line_src −265 ps, line −1235 ps, interpolator −891 ps, rep_src
+−326 ps and replica −1453 ps, which gives 91 ps for 20 mV. The replica copies the real clock tree and
+output driver, which sit on the same supply, so its share is real and stays (25 ps alone). The rest
+is the IP's own path. On a rail that rejects the 10 MHz ripple by 20 dB the IP's blocks would add
+about 6 ps, for about 31 ps at slow and 15 ps at typical. A regulator for the core's own blocks is
+the next step for this row.
 
 Bias
 ----
