@@ -721,8 +721,11 @@ def main(argv=None):
     # The first transient starts from a plain .op of its own deck: at slow its transient operating
     # point from node sets alone did not converge.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
-    guess = coredeck.receiver_guess(prefix="")
-    start = [bias, coredeck.operating_point(first, folder, "op_b0", guess).rstrip("\n")]
+    try:
+        nodesets = coredeck.operating_point(first, folder, "op_b0", "")
+    except spice.SpiceError:
+        nodesets = coredeck.operating_point(first, folder, "op_b0_guess", coredeck.receiver_guess(prefix=""))
+    start = [bias, nodesets.rstrip("\n")]
     for band in BANDS:
         log = run(table_deck(band, vdd, header, netlist, start, allowance), folder, f"table_b{band}")
         if band == BANDS[0]:
