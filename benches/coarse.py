@@ -718,14 +718,17 @@ def main(argv=None):
     # delay tables, each band's run sized from the band before it
     rising, falling, spreads, sample_delays = {}, {}, [], []
     allowance = FIRST_ALLOWANCE
-    # The first transient starts from a plain .op of its own deck: at slow its transient operating
-    # point from node sets alone did not converge.
+    # The first transient starts from a plain .op of its own deck where one converges: at slow its
+    # transient operating point from node sets alone did not converge, and at typical the plain .op
+    # did not, with or without the receivers' guess, while the transient's own did.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
-    try:
-        nodesets = coredeck.operating_point(first, folder, "op_b0", "")
-    except spice.SpiceError:
-        nodesets = coredeck.operating_point(first, folder, "op_b0_guess", coredeck.receiver_guess(prefix=""))
-    start = [bias, nodesets.rstrip("\n")]
+    start = [bias] + first_nodesets()
+    for name, guess in (("op_b0", ""), ("op_b0_guess", coredeck.receiver_guess(prefix=""))):
+        try:
+            start = [bias, coredeck.operating_point(first, folder, name, guess).rstrip("\n")]
+            break
+        except spice.SpiceError as error:
+            print(f"# {name}: no operating point ({str(error).splitlines()[0][:80]})")
     for band in BANDS:
         log = run(table_deck(band, vdd, header, netlist, start, allowance), folder, f"table_b{band}")
         if band == BANDS[0]:
