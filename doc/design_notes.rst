@@ -193,6 +193,10 @@ and stays at about 100 ps at typical.
 operating point from node sets of zero on the taps hit a singular matrix in a select cell's stack and
 fell back on ngspice's transient start, which had not finished after 20 minutes. The first table run
 now starts from node sets taken from a plain .op of its own deck, which converges in about 30 s.
+At typical that .op failed in turn, with or without node sets on the receivers, while the
+transient's own operating point converged, and a CI run lost the coarse rows at typical and slow
+to it. The bench now tries the plain .op, then the .op with the receivers' guess, and then the
+transient's own operating point from node sets of zero on the taps, and prints which one failed.
 
 Benches
 -------

@@ -61,15 +61,15 @@ First review
      - major
      - A fixed-select copy of clk_mux (out_mux) in dll_clk, the sampler and logic clocks on ck_buf with a
        dummy on the copy, and the static error read at the replica pad.
-     - Loop bench ``loop.static_error_ps``, read at the pad against the CK source. The case with out_mux
-       removed: not run yet.
+     - Loop bench ``loop.static_error_ps``, read at the pad against the CK source. The loop bench has a
+       case with out_mux replaced by a wire (``--without-out-mux``), not yet run and recorded.
    * - 7
      - Tap selects changed under weight, giving a two-step jump in lock and a runt on dll_clk.
      - major
      - f runs 0 to 8, a select moves only at zero weight, moves stop at a tap, and the codes are retimed
        on the falling edge of the interpolator output.
-     - Logic bench ``phase_code_tb`` over every transition of P from 0 to 128. Minimum pulse width at
-       dll_clk in the loop bench: not run yet.
+     - Logic bench ``phase_code_tb`` over every transition of P from 0 to 128. The loop bench prints the
+       shortest high and low pulse at dll_clk in tracking (``dll_clk_min_pulse_ps``).
    * - 8
      - The detector's decision vanished at the retime when fb's high time was 30 ps shorter than ref's.
      - blocker
@@ -172,36 +172,43 @@ and the interpolator. Figures are schematic.
      - Receiver mismatch spread the detector's offset over ±31, ±40 and ±17 ps at 3 sigma.
      - major
      - Not yet fixed.
-     - Detector bench over 30 samples: not run yet on a reworked receiver.
+     - Detector bench over 30 samples. A reworked receiver (rppd common-mode resistors with a filter
+       capacitor, strong tails) gave 8 ps at 3 sigma in scratch runs of the bench, but is not landed
+       because it moved the slow loop's lock point to −26 ps (finding 13); the CI run still reads the
+       old receiver.
    * - 13
      - The receiver copy is 5 to 13 ps slower than the input receiver.
      - major
      - Not yet fixed.
-     - Loop static error at three corners and both frequencies: not run yet.
+     - Loop static error at three corners (CI run): the copy's drive is not mended yet, and at slow the
+       lock point sits at about −14 ps.
    * - 14
      - No loop figure at slow: the core's operating point does not converge.
      - major
-     - Not yet fixed. The reworked core now converges at slow, but with the loop bench's 100 MΩ node
-       shunt. The supply bench starts from node sets of a plain operating point with a 1 GΩ shunt,
-       which the loop bench can use.
-     - Loop rows at three corners in the CI run: slow relocks in 41 cycles to 10.1 ps but never
-       declares lock.
+     - Every loop run starts from the node voltages of an .op of its own circuit with a 1 GΩ shunt; the
+       first .op starts both receivers near half the supply, and each later one from the one before.
+     - Loop rows at three corners in the CI run, with no shunt below 1 GΩ.
    * - 15
      - The relock run started 76 ps from lock and ran one sign only.
      - major
-     - Not yet fixed.
-     - Loop relock from both signs: not run yet.
+     - The start code is read back in a held-code run of its own and moved to the code nearest lock whose
+       pad error is 100 ps or more; start_error_ps is read where the preset codes have reached the pad.
+     - Loop relock in the CI run (start short of lock). The start past lock was run by hand at typical
+       (relock in 35 cycles, locked) and fast (43 cycles, locked), not yet at slow, and is not yet
+       recorded in the bench's notes.
    * - 16
      - CI took 80 to 100 of its 120 minutes. The coarse bench alone took 2451 s at typical.
      - major
-     - The coarse bench reads every tap from one transient a band (about 230 s of ngspice CPU a
-       corner). The loop and detector benches are not shortened yet.
+     - The coarse bench reads every tap from one transient a band. The loop bench reads each band's
+       taps in a 4-cycle run, and runs the reset and register writes on ngspice's own step control.
+       The loop run is still over 25 minutes of CPU at its slowest corner, and CI over 45 minutes.
      - CI time and each bench's CPU time in the README.
    * - 17
      - The samplers are clocked in tracking.
      - minor
-     - Not yet fixed.
-     - Analog supply current in the loop run: not run yet.
+     - dll_core takes sa_en, and a gate in the sampler clock branch after ck_buf stops the sampler
+       clocks after fast lock.
+     - The loop run prints the analog supply current in lock (loop.supply_ma).
    * - 18
      - The fine bench ran band 3 at 250 MHz, which hid whether its mixer settles where band search uses
        it.
@@ -212,13 +219,19 @@ and the interpolator. Figures are schematic.
    * - 19
      - Falling pad edges were held by no row.
      - major
-     - Not yet fixed. The coarse bench prints the path's worst falling-against-rising skew.
-     - Loop falling-edge row: not built yet.
+     - The project row falling_static_error holds the falling pad edges to 25 ps in the loop run. The
+       coarse cell's rise-fall skew changes sign across the corners, so a falling-edge aligner (a
+       digitally set falling-edge delay, a second detector and a tracker) is designed and not yet in
+       the core.
+     - Loop bench ``loop.falling_static_error_ps`` at three corners (pending). 400 MHz in the highest
+       band: not run yet.
    * - 20
      - The lock point sat at the edge of the ±25 ps window.
      - major
-     - Not yet fixed.
-     - Loop rows from both signs at three corners: not run yet.
+     - The run covers the start's relock, lock detection and 32 locked cycles, and lock is also declared
+       on held votes (a tied vote holds the code), so a loop resting at the detector's zero with no
+       reversal reads locked. The centred lock point waits on finding 13.
+     - Loop rows at three corners in the CI run; at slow the dither's far code lies outside ±25 ps.
    * - 21
      - A band-3 target of code 13 at 400 MHz fast let band search reject the only band that reaches.
      - blocker
