@@ -85,26 +85,14 @@ doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/l
 
 Each bench's ngspice CPU time per corner on this 8-core machine, from the same runs. Other work
 shared the machine during the CI run, for its first 20 minutes at the same priority, so neither these
-times nor the run's CITIME in all are fair CI times; the loop run is still over its 25-minute aim.
+times nor the run's length are fair CI times; the loop run is still over its 25-minute aim.
 
-CPU| Loop locked on transistors | 1 | no figure | no figure | no figure | loop bench | schematic |
-| Relock from the start error | ≤ 48 cycles | no figure cycles (start no figure ps) | no figure cycles (start no figure ps) | no figure cycles (start no figure ps) | loop bench | schematic |
-| Static phase error | ≤ 25 ps | no figure | no figure | no figure | loop bench | schematic |
-| Deterministic jitter | ≤ 40 ps pp | no figure | no figure | no figure | loop bench | schematic |
-| Falling edges, static error | ≤ 25 ps | no figure | no figure | no figure | loop bench | schematic |
-| dll_clk shortest pulse in tracking | | no figure | no figure | no figure | loop bench | schematic |
-| Analog supply current in lock | | no figure | no figure | no figure | loop bench | schematic |
-| Delay range, margin at 400 MHz | ≥ 0 ps | 1281 ps | 825 ps | 798 ps | coarse bench | schematic |
-| Delay range, margin at 600 MHz | ≥ 0 ps | 748 ps | 1578 ps | 837 ps | coarse bench | schematic |
-| Band overlap | ≥ 2 steps | 13.0 | 13.1 | 12.8 | coarse bench | schematic |
-| Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 0 | band 3 / band 0 | coarse bench | schematic |
-| Coarse step, bands 0 to 3 | | 124/140/147/179 ps | 156/176/184/220 ps | 103/118/123/153 ps | coarse bench | schematic |
-| Fine step, smallest over mean | ≥ 0.5 | 0.719 | 0.804 | 0.645 | fine bench | schematic |
-| Fine step, largest over mean | ≤ 1.5 | 1.227 | 1.122 | 1.351 | fine bench | schematic |
-| Mean fine step, band 0 | ≤ 25 ps at slow | 15.24 ps | 19.67 ps | 12.36 ps | fine bench | schematic |
-| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 69.7 / 53.9 ps | 91.1 / 115.0 ps | 40.2 / 34.6 ps | supply bench | schematic |
-| bias_gen start-up to 1 % | ≤ 53 ns | 44.7 ns | 42.3 ns | 43.8 ns | bias bench | schematic |
-| Detector offset, mean ± 3 sigma | ±10 ps | -31.4 to +29.6 ps (30 samples) | -40.4 to +39.1 ps (28 samples) | -17.2 to +16.4 ps (30 samples) | pd bench | schematic |
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| coarse | 534 s | 433 s | 449 s |
+| fine | 375 s | 369 s | 364 s |
+| loop | no figure | no figure | no figure |
+| supply, 400 / 600 MHz | 789 / 897 s | 744 / 830 s | 837 / 868 s |
 
 ## Set-up and runs
 
