@@ -39,13 +39,13 @@ come from `signoff sim` runs of the coarse bench on the mended commits 850695f (
 
 | Row | Limit | Typical | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|---|
-| Loop locked on transistors | 1 | 1 | 0 | no figure | loop bench | schematic |
-| Relock from the start error | ≤ 48 cycles | 42 cycles (start -116 ps) | 111 cycles (start -105 ps) | no figure cycles (start no figure ps) | loop bench | schematic |
-| Static phase error | ≤ 25 ps | 4.0 ps | 14.4 ps | no figure | loop bench | schematic |
-| Deterministic jitter | ≤ 40 ps pp | 17.0 ps pp | 21.4 ps pp | no figure | loop bench | schematic |
-| Falling edges, static error | ≤ 25 ps | 13.3 ps | 107.8 ps | no figure | loop bench | schematic |
-| dll_clk shortest pulse in tracking | | 814 ps | 734 ps | no figure | loop bench | schematic |
-| Analog supply current in lock | | 2.36 mA | 2.23 mA | no figure | loop bench | schematic |
+| Loop locked on transistors | 1 | 1 | 0 | 1 | loop bench | schematic |
+| Relock from the start error | ≤ 48 cycles | 42 cycles (start -116 ps) | 111 cycles (start -105 ps) | 43 cycles (start -100 ps) | loop bench | schematic |
+| Static phase error | ≤ 25 ps | 4.0 ps | 14.4 ps | 5.5 ps | loop bench | schematic |
+| Deterministic jitter | ≤ 40 ps pp | 17.0 ps pp | 21.4 ps pp | 15.7 ps pp | loop bench | schematic |
+| Falling edges, static error | ≤ 25 ps | 13.3 ps | 107.8 ps | 25.7 ps | loop bench | schematic |
+| dll_clk shortest pulse in tracking | | 814 ps | 734 ps | 773 ps | loop bench | schematic |
+| Analog supply current in lock | | 2.36 mA | 2.23 mA | 2.58 mA | loop bench | schematic |
 | Delay range, margin at 400 MHz | ≥ 0 ps | 1281 ps | 825 ps | 798 ps | coarse bench | schematic |
 | Delay range, margin at 600 MHz | ≥ 0 ps | 748 ps | 1578 ps | 837 ps | coarse bench | schematic |
 | Band overlap | ≥ 2 steps | 13.0 | 13.1 | 12.8 | coarse bench | schematic |
@@ -85,13 +85,13 @@ doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/l
 
 Each bench's ngspice CPU time per corner on this 8-core machine, from the same runs. Other work
 shared the machine during the CI run, for its first 20 minutes at the same priority, so neither these
-times nor the run's length are fair CI times; the loop run is still over its 25-minute aim.
+times nor the run's length (4384 s) are fair CI times; the loop run is still over its 25-minute aim.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
 | coarse | 534 s | 433 s | 449 s |
 | fine | 375 s | 369 s | 364 s |
-| loop | 1590 s | 1559 s | no figure |
+| loop | 1590 s | 1559 s | 1785 s |
 | supply, 400 / 600 MHz | 789 / 897 s | 744 / 830 s | 837 / 868 s |
 
 ## Set-up and runs
