@@ -46,6 +46,12 @@ as the loop rows allow, through ``.ic`` on its nodes.
 failed at the transient's operating point with gmin and source stepping. A 1 GΩ shunt on every node
 (``rshunt``) lets it converge and adds about 1 nA a node.
 
+**A receiver with a filtered common mode stopped the core's operating point at slow.** With that
+receiver, the whole core's .op at slow failed gmin and source stepping and then the pseudo-transient
+("timestep too small"). Every core .op now starts with node sets of 0.6 V on both receivers'
+amplifier and common-mode nodes, which converges at once. A node set is only a first guess, so it
+moves no figure.
+
 **A missed ngspice load passed as a run.** A deck whose d_cosim library was missing printed
 "cannot open shared library" and ran on with the logic absent. The deck runner now fails on that
 message and on every other load or lookup failure.
@@ -104,8 +110,14 @@ switch per side above them, and a weak bridge between the switch nodes keeps the
 it decides.
 
 **The receivers' mismatch dominates the detector bench's offset.** With every device mismatched the
-offset spread over seeds 1 to 10 was 9.6 ps (one sigma), while the detector alone gave about 1 ps.
-The spread comes from the two ck_rx copies that drive ref and fb, and it stands in the pending list.
+offset spread over seeds 1 to 10 was 9.6 ps (one sigma), while the detector alone gave about 1 ps,
+and a whole CI run gave ±31, ±40 and ±17 ps at 3 sigma (typical, slow, fast). Mismatching one group
+of ck_rx devices at a time showed the largest share in the two 20 kΩ common-mode resistors, whose
+sheet mismatch moved cm in opposite directions on the two half cycles. A receiver with rppd
+resistors, a 100 fF filter on cm and strong tails at twice minimum length gave mean ± 3 sigma within
+8 ps at typical and fast and 8.1 ps at slow (detector bench, 30 samples a corner, schematic). In the
+slow loop run it moved the lock point to −26 ps (the receiver copy, driven by the replica's pads
+through about 1 kΩ, lagged more), so it is held back until the copy's drive is mended.
 
 Front end and replica
 ---------------------
@@ -149,9 +161,42 @@ raised to 0, 24, 72 and 204 fF.
 **Switched-off load cells loaded band 0.** With 34 cells of 6 fF, the off switches' junctions left
 about 14 fF on the mixer node. 17 cells of 12 fF with 0.6 µm switches recovered about 13 ps.
 
-**The mean fine step at slow sits at the limit.** The fine bench at slow gave 24.997 ps in band 0
-(limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The coarse step
-must come down for margin.
+**The mean fine step at slow sat at the limit.** The fine bench at slow gave 24.997 ps in band 0
+(limit 25 ps, schematic), set by the coarse cell's band-0 spacing of 199 ps there. The reworked coarse
+cell (Coarse line) brought it to 19.7 ps.
+
+**The interpolator was the largest supply share after the line.** Tap to output it took 385 to 402 ps
+in band 0 and 755 ps in band 3 at typical, at a coefficient of −2.1 to −2.2, because each of the even
+and odd nodes carried nine select drains and eight unit inputs, and the mixer node needed a buffer.
+The selects now drive three group nodes a side (taps 0, 6, 12 on one, 2, 8, 14 on the next, and so
+on), so a group node carries three drains. Each mixer unit is a tri-state NAND3 of the three group
+nodes of its side and drives the output directly. An idle group node is held high by a small keeper,
+so a unit sees only the selected tap. The weak units and the output's own load integrate the two
+taps' currents, which keeps the steps even without a separate mixer node and buffer, and the band
+loads (6, 9 and 33 fF in bands 1 to 3) now sit on the output. In the supply bench at 400 MHz
+(schematic, commit 794d901) the interpolator takes 372 ps at typical from the earlier tap of its
+pair at phase code 87, of which 108 ps is the fraction of a step, at a coefficient of −1.8 (−2.1 at
+slow, −1.5 at fast).
+
+**A single NAND3 stack bent the coarse steps by group.** The bottom input of a stack was up to 25 ps
+slower than the top one, so taps on the bottom group arrived late. Each unit now has three 0.2 µm
+stacks with the inputs in rotated order, so every group's tap meets every stack position.
+
+**The shorter interpolator helps only where the line is short.** With the codes at lock the loop
+fills a whole number of periods, so a faster interpolator is paid back by a longer line, and only
+the difference of the two coefficients times the saved delay leaves the supply figure. At 400 MHz the
+supply bench gave 70.3 ps at typical and 91.1 ps at slow, as before, and 39.8 ps at fast (48.6 ps
+before). The clock mux got a static foot under each pull-down, so the signal sees one series device,
+and stays at about 100 ps at typical.
+
+**The coarse bench's first operating point failed at slow with the new interpolator.** Its transient
+operating point from node sets of zero on the taps hit a singular matrix in a select cell's stack and
+fell back on ngspice's transient start, which had not finished after 20 minutes. The first table run
+now starts from node sets taken from a plain .op of its own deck, which converges in about 30 s.
+At typical that .op failed in turn, with or without node sets on the receivers, while the
+transient's own operating point converged, and a CI run lost the coarse rows at typical and slow
+to it. The bench now tries the plain .op, then the .op with the receivers' guess, and then the
+transient's own operating point from node sets of zero on the taps, and prints which one failed.
 
 Benches
 -------
@@ -235,6 +280,25 @@ both outputs, and the loop bench's falling-edge figures show what it leaves at t
 because one core device was near triode at 1.14 V. Wide long-L devices and output diodes matched to
 the starving devices fixed it.
 
+Falling edges
+-------------
+
+DQ leaves on both edges, so the falling pad edge must also sit within 25 ps of CK's falling edge.
+The loop aligns only the rising edges, so the falling error is the forward path's rise-fall skew.
+In lock at 600 MHz it was 13 ps at typical, 108 ps at slow and 26 ps at fast (loop bench, schematic,
+the row falling_static_error).
+
+**The skew comes from the coarse cells and changes sign across the corners.** Scratch runs of the
+open-loop path with the codes held (schematic) put the whole path's falling-minus-rising delay at
+−11 ps at typical, −95 ps at slow and +26 ps at fast at the 600 MHz lock code in band 0, and +50,
++33 and +197 ps at the 400 MHz code in band 3. The line carries nearly all of it. A coarse cell's
+falling edge is 5.5 ps faster than its rising edge at typical in band 0, 11 ps faster at slow and
+2 ps slower at fast, because the starved stage and the unstarved NAND see the corner's pmos-to-nmos
+strength in opposite ways. Since the sign changes with the corner, no sizing of the cell holds the
+error at every corner. A falling-edge aligner is therefore being designed: a falling-edge delay set
+by a digital code after the interpolator, a second detector on the complementary clocks, and a
+tracker in the logic that moves the code by the same bang-bang rule as the phase loop.
+
 Supply sensitivity of the line
 ------------------------------
 
@@ -274,6 +338,14 @@ is a small share of the diode current is kept in bias_gen, for a smaller gain.
 starved node, with source and drain at half the supply, hold more charge as the supply rises. They
 took a single starved stage from −1.07 to +0.27, but the line only from −1.1 to −0.8 at 35 to 50 %
 more delay, so they were not kept.
+
+**The replica's share sets a floor.** The supply bench's shares at slow, 400 MHz (schematic, commit
+794d901) are receiver −963 ps, line_src −265 ps, line −1235 ps, interpolator −891 ps, rep_src
+−326 ps and replica −1453 ps, which gives 91 ps for 20 mV. The replica copies the real clock tree and
+output driver, which sit on the same supply, so its share is real and stays (25 ps alone). The rest
+is the IP's own path. On a rail that rejects the 10 MHz ripple by 20 dB the IP's blocks would add
+about 6 ps, for about 31 ps at slow and 15 ps at typical. A regulator for the core's own blocks is
+the next step for this row.
 
 Bias
 ----
