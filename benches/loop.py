@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import loopdeck, measure, spice
+from ginstrobe import comparison, loopdeck, measure, spice
 from ginstrobe.coredeck import (START, bias_start, clock_sources, core_instance, find_lock_code, follow,
                                 held_codes, includes, operating_point, with_nodesets)
 
@@ -302,6 +302,17 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
+def model_comparison(folder, vdd, band, code, period, errors, relock):
+    """The loop model, fitted in the lock band at this corner, from the same start code."""
+    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    figures = comparison.compare(folder / "model", vdd, band, code, period, errors, relock, WINDOW)
+    for k, error in enumerate(figures.pop("model_errors")):
+        print(f"# model cycle {k:3d} error {error * 1e12:7.1f} ps, transistors {errors[k] * 1e12:7.1f} ps")
+    for key, figure in figures.items():
+        print(f"{key} = {figure:.6g}" if isinstance(figure, float) else f"{key} = {figure}")
+    print(f"transistor_to_model_cpu = {transistor_cpu / figures['model_run_cpu_s']:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--frequency", type=float, default=600e6)
@@ -425,6 +436,9 @@ def main():
     plot(folder / "lock_transient.png", errors, lock, name)
     if args.plot:
         plot(args.plot, errors, lock, name)
+
+    relock = measure.loop_figures(errors, lock, WINDOW)["relock_cycles"]
+    model_comparison(folder, vdd, band, code, period, errors, relock)
 
 
 if __name__ == "__main__":

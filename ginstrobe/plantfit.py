@@ -120,17 +120,19 @@ def code_sources(band, vdd, switch=None, from_zero=False):
     held.update({f"w{k}": 0 for k in range(8)})
     lines = [f"V{name}_held {name}_logic 0 {vdd * level:g}" for name, level in held.items()]
     if switch is None:
-        lines.append("Vmeas_held meas_logic 0 0")
+        mode = "0"
     elif from_zero:
-        lines.append(f"Vmeas_held meas_logic 0 pwl(0 {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
+        mode = f"pwl(0 {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)"
     else:
-        lines.append(f"Vmeas_held meas_logic 0 pwl(0 0 10p 0 30p {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)")
+        mode = f"pwl(0 0 10p 0 30p {vdd} {switch:.6g} {vdd} {switch + 20e-12:.6g} 0)"
+    # the logic opens the sampler clock gate in measure mode only
+    lines += [f"Vmeas_held meas_logic 0 {mode}", f"Vsa_en_held sa_en_logic 0 {mode}"]
     lines += [f"Xdrive_{name} {name} {name}_logic vdd 0 sg13g2_buf_1" for name in loopdeck.CODES]
     return "\n".join(lines)
 
 
 CORE_PROBES = ["ck_p_src", "ck_n_src", "xcore.ckr", "ck_logic"] + [f"xcore.t{k}" for k in range(TAPS)] \
-    + ["ck_out", "dll_clk", "xcore.rep_in", "padp", "padn", "xcore.fbr"]
+    + ["ck_out", "dll_clk", "xcore.rep_in", "padp", "padn", "xcore.fbr", "xcore.sa_clk"]
 
 
 def band_deck(band, header, netlist, vdd, start, stop, bias_probes, measure, from_zero=False, period=1 / FREQUENCY):
@@ -181,7 +183,9 @@ def measure_chain(edges, index):
     """Node times of CK edge `index` through the measure path: receiver, rep_src, replica, copy, line_src."""
     ck = edges["ck"][index]
     times = coredeck.follow(ck, [edges["ckr"], edges["rep_in"], edges["pad"], edges["fbr"], edges["t0"]])
-    return dict(zip(("ckr", "rep_in", "pad", "fbr", "t0"), times), ck=ck)
+    chain = dict(zip(("ckr", "rep_in", "pad", "fbr", "t0"), times), ck=ck)
+    chain["ck_logic"], chain["sa_clk"] = coredeck.follow(chain["ckr"], [edges["ck_logic"], edges["sa_clk"]])
+    return chain
 
 
 def agreed(first, second, tolerance, what):
@@ -213,6 +217,7 @@ def measure_delays(chain):
         "replica_meas": chain["pad"] - chain["rep_in"],
         "rx_copy_meas": chain["fbr"] - chain["pad"],
         "line_src_meas": chain["t0"] - chain["fbr"],
+        "sa_gate": chain["sa_clk"] - chain["ck_logic"],
     }
 
 
@@ -244,7 +249,7 @@ def final_values(data, nodes):
     return {node: float(data[name][-1]) for node, name in nodes.items()}
 
 
-def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period, guess=""):
+def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period, guess=None):
     """The first band's deck and node sets from an operating point of the core that converges.
 
     The core's .op converged in normal mode but not in measure mode at the slow corner, and the
@@ -262,7 +267,7 @@ def first_deck(band, header, netlist, vdd, start, stop, probes, folder, period, 
     raise failure
 
 
-def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY, guess=""):
+def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQUENCY, guess=None):
     """One core run a band, bias_gen starting from `values`; returns the per-band readings and the
     node sets of the core's operating point. The first run starts in measure mode, and each later
     one starts from the bias voltages that the run before it ended with, which settle in fewer cycles
@@ -683,7 +688,7 @@ def run_wake(header, netlist, vdd, folder):
 
 # The whole fit
 
-def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess="", period=1 / FREQUENCY):
+def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / FREQUENCY):
     """Plant at the corner, or with the junction at `temp`: every table from runs made here.
 
     With fewer bands, the others keep the tables of `base`, a plant fitted at the corner, which the
@@ -719,6 +724,11 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess="", period=1 / FRE
             interp[band, :, index] = core["interp0"] + core["rep_src"] - plant["rep_src"][index] + steps
     plant["taps"], plant["interp"] = taps, interp
     plant.update(run_flips(header, netlist, vdd, values, folder, period))
+    # In the core the samplers clock from ck_logic through the clock gate, which the flip run leaves
+    # out, so the gate's rising delay moves both the aperture and the clock-to-output time.
+    gate = readings[bands[0]]["rise"]["fixed"]["sa_gate"]
+    plant["sa_aperture"] = plant["sa_aperture"] + gate
+    plant["sa_delay"] += gate
     plant["bias_settle"] = run_wake(header, netlist, vdd, folder)
     return plant, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, nodesets
 

@@ -1,9 +1,12 @@
 // Control, status, code and measure-offset registers on the logic clock
 module register_block #(
-    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
+    // Offset reset values, fitted to the coarse bench at three corners. Band 2's takes off one
+    // period at slow 600 MHz, where the measure path finds its first period three taps in and
+    // bands 0 and 1 reject that estimate.
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd3,
+    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd2,
+    parameter logic signed [7:0] OFFSET_BAND2 = -8'sd6,
+    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
     input  logic              clock,
     input  logic              reset_n,

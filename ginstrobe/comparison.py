@@ -1,0 +1,105 @@
+"""Loop model against the transistor loop on the relock from a held start code."""
+
+import importlib.util
+import resource
+
+import numpy as np
+
+from ginstrobe import measure, plantfit, spice
+
+# model/loop_model.py by path, because a bench script named model.py hides the model folder
+_spec = importlib.util.spec_from_file_location("loop_model", spice.ROOT / "model" / "loop_model.py")
+loop_model = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_model)
+
+TRAJECTORY_CYCLES = 48
+ERROR_SCALE = 100e-12
+# the model runs this many cycles past the transistor trace, to cover its reset and register writes
+LEAD_IN = 30
+
+
+class ComparisonError(measure.MeasureError):
+    pass
+
+
+def release_time(stimulus, cycle, phase):
+    return stimulus.edge(cycle) + phase * stimulus.period
+
+
+def relock_stimulus(frequency, band, code):
+    """Reset, with the register writer loading (band, code) and resuming fine tracking."""
+    stimulus = loop_model.Stimulus(frequency)
+    stimulus.preset(stimulus.edge(0) / 2, band, code)
+    stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
+    return stimulus
+
+
+def from_fine_tracking(signals, period):
+    """Per-cycle pad error and lock flag from the first CK cycle in fine tracking."""
+    ck = loop_model.rising(signals["ck"])
+    state = loop_model.word_at(signals, "state", 4, ck)
+    tracking = np.nonzero(state == loop_model.FINE_TRACK)[0]
+    if tracking.size == 0:
+        raise measure.MeasureError("the logic never entered fine tracking")
+    first = tracking[0]
+    errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
+    return errors[first:], loop_model.level_at(signals["lock"], ck)[first:]
+
+
+def model_error_pct(transistor_errors, transistor_relock, model_errors, model_relock,
+                    cycles=TRAJECTORY_CYCLES, scale=ERROR_SCALE):
+    """Model error in %: the larger of the relock-time difference over the transistor's relock time,
+    and the RMS difference of the two per-cycle error trajectories over their first `cycles` cycles
+    over `scale`. Returns (figure, relock part, trajectory part)."""
+    for name, value in (("transistor", transistor_relock), ("model", model_relock)):
+        if value is None or isinstance(value, bool) or not np.isfinite(value) or value < 0:
+            raise ComparisonError(f"the {name} relock time {value!r} is not a count")
+    if transistor_relock == 0:
+        raise ComparisonError("a transistor relock time of 0 cycles gives no scale")
+    trajectories = []
+    for name, errors in (("transistor", transistor_errors), ("model", model_errors)):
+        if errors is None:
+            raise ComparisonError(f"no {name} error trajectory")
+        errors = np.asarray(errors, dtype=float)
+        if errors.ndim != 1 or errors.size < cycles:
+            raise ComparisonError(f"the {name} trajectory has fewer than {cycles} cycles")
+        if not np.all(np.isfinite(errors[:cycles])):
+            raise ComparisonError(f"the {name} trajectory misses a cycle's error")
+        trajectories.append(errors[:cycles])
+    relock = abs(model_relock - transistor_relock) / transistor_relock * 100
+    rms = float(np.sqrt(np.mean((trajectories[1] - trajectories[0]) ** 2)))
+    trajectory = rms / scale * 100
+    return max(relock, trajectory), relock, trajectory
+
+
+def comparison_plant(folder, vdd, band, period):
+    """Plant fitted in the transistor run's band alone; the other bands' tables stay zero, and a model
+    run that leaves the band fails the comparison rather than borrowing another corner's tables."""
+    empty = {"taps": np.zeros((len(plantfit.BANDS), plantfit.TAPS, 2)),
+             "interp": np.zeros((len(plantfit.BANDS), plantfit.WEIGHTS, 2))}
+    plant, cpu, _ = plantfit.fit(folder, vdd, bands=[band], base=empty, period=period)
+    return plant, cpu
+
+
+def compare(folder, vdd, band, code, period, transistor_errors, transistor_relock, window=32):
+    """Fit the band, run the model from the transistor run's start code, and compare. Returns the
+    figures by name."""
+    plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
+    table = folder / "plant.mem"
+    plantfit.write_table(table, plant)
+    cycles = len(transistor_errors)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
+    run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    errors, lock = from_fine_tracking(signals, period)
+    if errors.size < cycles:
+        raise ComparisonError(f"the model run gives {errors.size} cycles in fine tracking, {cycles} needed")
+    ck = loop_model.rising(signals["ck"])
+    if np.any(loop_model.word_at(signals, "band", 2, ck[ck.size - errors.size:]) != band):
+        raise ComparisonError(f"the model run left band {band}")
+    figures = measure.loop_figures(errors[:cycles], lock[:cycles], window)
+    error, relock, trajectory = model_error_pct(transistor_errors, transistor_relock, errors,
+                                                figures["relock_cycles"])
+    return {"model_error_pct": error, "model_relock_error_pct": relock, "model_trajectory_error_pct": trajectory,
+            "model_relock_cycles": figures["relock_cycles"], "model_locked": figures["locked"],
+            "model_fit_cpu_s": fit_cpu, "model_run_cpu_s": run_cpu, "model_errors": errors[:cycles]}

@@ -1,0 +1,113 @@
+"""Default fast-lock offsets, one a band, fitted to the coarse bench's estimates and lock codes."""
+
+import itertools
+import pathlib
+import re
+import tomllib
+
+import numpy as np
+
+from ginstrobe import measure
+
+BANDS = 4
+WINDOW = (2, 13)
+OFFSETS = range(-10, 11)
+
+
+class OffsetError(measure.MeasureError):
+    pass
+
+
+def check_case(case):
+    """A case holds, for one corner and frequency, each band's estimate (None without a 1-to-0 step)
+    and the loop's fractional lock code (None if the band has none inside the line)."""
+    estimates, locks = case.get("estimate"), case.get("lock")
+    if estimates is None or locks is None or len(estimates) != BANDS or len(locks) != BANDS:
+        raise OffsetError(f"case {case.get('name', '?')}: needs an estimate and a lock code for each of {BANDS} bands")
+    for value in estimates:
+        if value is not None and (isinstance(value, bool) or value != int(value) or not 0 <= value <= 17):
+            raise OffsetError(f"case {case.get('name', '?')}: estimate {value!r} is not a tap")
+    for value in locks:
+        if value is not None and not np.isfinite(value):
+            raise OffsetError(f"case {case.get('name', '?')}: lock code {value!r} is not finite")
+
+
+def band_search(case, offsets, window=WINDOW):
+    """Band and corrected code that the logic takes: the lowest band with a step whose estimate less
+    its offset lies in the window, or None."""
+    for band in range(BANDS):
+        estimate = case["estimate"][band]
+        if estimate is None:
+            continue
+        corrected = estimate - offsets[band]
+        if window[0] <= corrected <= window[1]:
+            return band, corrected
+    return None
+
+
+def errors(cases, offsets, window=WINDOW):
+    """Fast-lock error in coarse steps of each case (corrected code less the lock code of the band
+    taken); a case that takes no band, or a band without a lock code, gives infinity."""
+    out = []
+    for case in cases:
+        found = band_search(case, offsets, window)
+        lock = None if found is None else case["lock"][found[0]]
+        out.append(np.inf if lock is None else found[1] - lock)
+    return np.array(out, dtype=float)
+
+
+def fit_offsets(cases, window=WINDOW, span=OFFSETS):
+    """Offsets that give the smallest worst fast-lock error over the cases, then the smallest sum of
+    squares, then the smallest offsets. Fails if no set serves every case."""
+    if not cases:
+        raise OffsetError("no cases to fit")
+    for case in cases:
+        check_case(case)
+    best, best_key = None, None
+    for offsets in itertools.product(span, repeat=BANDS):
+        found = np.abs(errors(cases, offsets, window))
+        key = (float(found.max()), float(np.sum(found ** 2)), sum(abs(value) for value in offsets))
+        if best_key is None or key < best_key:
+            best, best_key = offsets, key
+    if not np.isfinite(best_key[0]):
+        raise OffsetError("no set of offsets takes a band with a lock code in every case")
+    return tuple(best), best_key[0]
+
+
+def read_cases(path):
+    """Cases from a TOML file of [[case]] tables: name, estimate and lock lists, with bands listed in
+    no_step and no_lock standing for None."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise OffsetError(f"{path} is missing")
+    try:
+        tables = tomllib.loads(path.read_text()).get("case", [])
+    except tomllib.TOMLDecodeError as error:
+        raise OffsetError(f"{path}: {error}") from None
+    cases = []
+    for table in tables:
+        case = {"name": table.get("name", "?"), "estimate": list(table.get("estimate", [])),
+                "lock": list(table.get("lock", []))}
+        for key, band_list in (("estimate", "no_step"), ("lock", "no_lock")):
+            for band in table.get(band_list, []):
+                if not 0 <= band < len(case[key]):
+                    raise OffsetError(f"{path}: case {case['name']} lists band {band} in {band_list}")
+                case[key][band] = None
+        check_case(case)
+        cases.append(case)
+    if not cases:
+        raise OffsetError(f"{path} holds no case")
+    return cases
+
+
+def reset_offsets(path):
+    """The offset registers' reset values, OFFSET_BAND0..3 in register_block's parameter list."""
+    text = pathlib.Path(path).read_text()
+    values = []
+    for band in range(BANDS):
+        found = re.findall(rf"parameter\s+logic\s+signed\s+\[7:0\]\s+OFFSET_BAND{band}\s*=\s*(-?)\s*8'sd(\d+)", text)
+        if len(found) != 1:
+            raise OffsetError(f"{path}: no single reset value for OFFSET_BAND{band}")
+        sign, value = found[0]
+        values.append(-int(value) if sign else int(value))
+    return tuple(values)
