@@ -20,18 +20,13 @@ Bench notes
   in, and a run that leaves its band counts as no relock, since band search alone outlasts the limit.
 """
 
-import importlib.util
 import resource
 import sys
 
 import numpy as np
 
-from ginstrobe import measure, plantfit, spice
-
-# this script's own name hides the model folder from a plain import
-_spec = importlib.util.spec_from_file_location("loop_model", spice.ROOT / "model" / "loop_model.py")
-loop_model = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(loop_model)
+from ginstrobe import fastlock, measure, plantfit, spice
+from ginstrobe.comparison import from_fine_tracking, loop_model, release_time, relock_stimulus
 
 FREQUENCIES = (400e6, 600e6)
 RELOCK_FREQUENCY = 600e6
@@ -53,10 +48,6 @@ JUNCTION = (-40.0, 125.0)
 DRIFT_LOCK_CYCLES = 150
 STANDBY_CYCLES = 40
 DRIFT_WINDOW = 200
-
-
-def release_time(stimulus, cycle, phase):
-    return stimulus.edge(cycle) + phase * stimulus.period
 
 
 def cold_stimulus(frequency, phase, codes=START_CODES):
@@ -116,25 +107,6 @@ def relock_starts(plant, band, lock, period, error=RELOCK_ERROR):
         centre = min(near, key=lambda code: abs(errors[code] - sign * error))
         starts += [(code, errors[code]) for code in range(centre - 4, centre + 5) if code in errors]
     return starts
-
-
-def relock_stimulus(frequency, band, code):
-    stimulus = loop_model.Stimulus(frequency)
-    stimulus.preset(stimulus.edge(0) / 2, band, code)
-    stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
-    return stimulus
-
-
-def from_fine_tracking(signals, period):
-    """Per-cycle pad error and lock flag from the first CK cycle in fine tracking."""
-    ck = loop_model.rising(signals["ck"])
-    state = loop_model.word_at(signals, "state", 4, ck)
-    tracking = np.nonzero(state == loop_model.FINE_TRACK)[0]
-    if tracking.size == 0:
-        raise measure.MeasureError("the logic never entered fine tracking")
-    first = tracking[0]
-    errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
-    return errors[first:], loop_model.level_at(signals["lock"], ck)[first:]
 
 
 def fine_step(plant, band, phase):
@@ -211,6 +183,16 @@ def main():
     plantfit.write_table(table, plant)
     fit_figures(plant)
     show("fit_cpu_s", fit_cpu)
+
+    # fast-lock facts of the plant, and the error with the offset registers' reset values
+    offsets = fastlock.reset_offsets(spice.ROOT / "rtl" / "register_block.sv")
+    for frequency in FREQUENCIES:
+        megahertz = f"{frequency / 1e6:.0f}"
+        case = fastlock.plant_case(plant, 1 / frequency)
+        for band in plantfit.BANDS:
+            locks = ", ".join(f"{code:.3f}" for code in fastlock.lock_list(case["lock"][band])) or "none"
+            print(f"# {megahertz} MHz, band {band}: estimate {case['estimate'][band]}, lock codes {locks}")
+        show(f"fastlock_error_{megahertz}_steps", float(fastlock.errors([case], offsets)[0]))
 
     # cold lock
     before = cpu()

@@ -7,7 +7,7 @@ import tomllib
 
 import numpy as np
 
-from ginstrobe import measure
+from ginstrobe import measure, plantfit
 
 BANDS = 4
 WINDOW = (2, 13)
@@ -18,9 +18,16 @@ class OffsetError(measure.MeasureError):
     pass
 
 
+def lock_list(value):
+    """A band's lock codes as a list: None gives none, a number one."""
+    if value is None:
+        return []
+    return [value] if np.isscalar(value) else list(value)
+
+
 def check_case(case):
     """A case holds, for one corner and frequency, each band's estimate (None without a 1-to-0 step)
-    and the loop's fractional lock code (None if the band has none inside the line)."""
+    and the loop's fractional lock codes (one, a list, or None if the band has none in the line)."""
     estimates, locks = case.get("estimate"), case.get("lock")
     if estimates is None or locks is None or len(estimates) != BANDS or len(locks) != BANDS:
         raise OffsetError(f"case {case.get('name', '?')}: needs an estimate and a lock code for each of {BANDS} bands")
@@ -28,7 +35,7 @@ def check_case(case):
         if value is not None and (isinstance(value, bool) or value != int(value) or not 0 <= value <= 17):
             raise OffsetError(f"case {case.get('name', '?')}: estimate {value!r} is not a tap")
     for value in locks:
-        if value is not None and not np.isfinite(value):
+        if value is not None and not np.all(np.isfinite(np.asarray(value, dtype=float))):
             raise OffsetError(f"case {case.get('name', '?')}: lock code {value!r} is not finite")
 
 
@@ -46,13 +53,13 @@ def band_search(case, offsets, window=WINDOW):
 
 
 def errors(cases, offsets, window=WINDOW):
-    """Fast-lock error in coarse steps of each case (corrected code less the lock code of the band
-    taken); a case that takes no band, or a band without a lock code, gives infinity."""
+    """Fast-lock error in coarse steps of each case (corrected code less the nearest lock code of the
+    band taken); a case that takes no band, or a band without a lock code, gives infinity."""
     out = []
     for case in cases:
         found = band_search(case, offsets, window)
-        lock = None if found is None else case["lock"][found[0]]
-        out.append(np.inf if lock is None else found[1] - lock)
+        locks = [] if found is None else lock_list(case["lock"][found[0]])
+        out.append(min((found[1] - lock for lock in locks), key=abs) if locks else np.inf)
     return np.array(out, dtype=float)
 
 
@@ -111,3 +118,44 @@ def reset_offsets(path):
         sign, value = found[0]
         values.append(-int(value) if sign else int(value))
     return tuple(values)
+
+
+# The same facts from a fitted plant, as model/plant.sv applies it
+
+def plant_estimate(plant, band, period):
+    """Encoder estimate from the plant's samplers in measure mode, or None without a 1-to-0 step.
+
+    A sampler reads 1 when the last tap event before its clock is a rising edge, each edge taken at
+    its time less the sampler's aperture for that direction."""
+    rise = {name: plant[name][0] for name in plantfit.PAIRS}
+    fall = {name: plant[name][1] for name in plantfit.PAIRS}
+    sample = rise["rx"] + rise["buf"]
+    bits = []
+    for tap in range(2, plantfit.TAPS, 2):
+        events = []
+        for edge, values, shift in ((0, rise, 0.0), (1, fall, period / 2)):
+            delay = (values["rx"] + values["rep_src_meas"] + values["replica"] + values["rx_copy"]
+                     + values["line_src_meas"] + plant["taps"][band][tap][edge] - values["sa_aperture"] + shift)
+            events.append(delay + np.floor((sample - delay) / period) * period)
+        bits.append(int(events[0] > events[1]))
+    for index in range(1, 8):
+        if bits[index - 1] and not bits[index]:
+            return 2 * index + 1
+    return None
+
+
+def plant_locks(plant, band, period):
+    """Fractional coarse codes at which the detector sees fb on ref's flip point a whole number of
+    periods later, inside the line."""
+    phases = np.arange(129)
+    fb = np.array([plantfit.pad_delay(plant, band, phase) for phase in phases]) + plant["rx_copy"][0]
+    fb -= plant["rx"][0] + plant["pd_flip"]
+    if np.any(np.diff(fb) <= 0):
+        raise OffsetError(f"band {band}: the loop delay does not rise with the phase code")
+    turns = range(int(np.ceil(fb[0] / period)), int(np.floor(fb[-1] / period)) + 1)
+    return [float(np.interp(count * period, fb, phases)) / 8 for count in turns]
+
+
+def plant_case(plant, period, name=""):
+    return {"name": name, "estimate": [plant_estimate(plant, band, period) for band in range(BANDS)],
+            "lock": [plant_locks(plant, band, period) or None for band in range(BANDS)]}

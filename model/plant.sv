@@ -48,9 +48,10 @@ module plant (
     localparam int TAP           = 24;
     localparam int INTERP        = TAP + 4 * 17 * 2;
     localparam int SET           = INTERP + 4 * 9 * 2;
-    // the detector and samplers see delayed copies of their inputs, so a flip point of either sign
-    // can be applied forward in time
-    localparam real LOOKAHEAD_PS = 100.0;
+    // The detector and samplers see delayed copies of their inputs, so a flip point of either sign
+    // can be applied forward in time. The samplers' clock gate puts their aperture up to about 180 ps
+    // after ck_logic at slow.
+    localparam real LOOKAHEAD_PS = 300.0;
 
     logic [31:0] words [0:2 * SET + 1];
     logic        second_set = 1'b0;

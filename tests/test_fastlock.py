@@ -79,3 +79,38 @@ def test_register_block_holds_the_fitted_offsets():
     assert fastlock.reset_offsets(spice.ROOT / "rtl" / "register_block.sv") == offsets
     # the specification's fast lock lands within two coarse steps
     assert worst <= 2
+
+
+# Facts from a fitted plant
+
+def test_plant_estimate_at_the_measure_point():
+    from tests.test_plantfit import linear_plant
+    plant = linear_plant()
+    # measure-path events at 1144 ps + 124 ps a tap against the sampler at 334 ps + 1667 ps: tap 6.9
+    assert fastlock.plant_estimate(plant, 0, 1 / 600e6) == 7
+    # 180 ps a tap: tap 4.8
+    assert fastlock.plant_estimate(plant, 3, 1 / 600e6) == 5
+    # 124 ps a tap at 400 MHz: tap 13.6
+    assert fastlock.plant_estimate(plant, 0, 1 / 400e6) == 13
+    flat = linear_plant()
+    flat["taps"][0] = 0.0
+    assert fastlock.plant_estimate(flat, 0, 1 / 600e6) is None
+
+
+def test_plant_locks_on_the_detector_flip_point():
+    from tests.test_plantfit import linear_plant
+    plant = linear_plant()
+    # fb at code 0: 1217 ps pad delay + 199 - 194 + 1 ps; 124 ps a coarse code up to 1667 ps
+    assert fastlock.plant_locks(plant, 0, 1 / 600e6) == pytest.approx([443.667 / 124], abs=2e-3)
+    assert fastlock.plant_locks(plant, 0, 1 / 400e6) == pytest.approx([1277 / 124], abs=2e-3)
+    # at 300 MHz the first lock point lies past the line
+    assert fastlock.plant_locks(plant, 0, 1 / 300e6) == []
+    case = fastlock.plant_case(plant, 1 / 600e6)
+    assert case["estimate"][0] == 7
+    assert fastlock.errors([case], (3, 0, 0, 0))[0] == pytest.approx(4 - 443.667 / 124, abs=2e-3)
+
+
+def test_nearest_of_two_lock_codes_counts():
+    two = case([9, 9, 9, 9], [[3.0, 12.0]] * 4)
+    assert fastlock.errors([two], (0, 0, 0, 0))[0] == pytest.approx(-3.0)
+    assert fastlock.errors([two], (5, 0, 0, 0))[0] == pytest.approx(1.0)

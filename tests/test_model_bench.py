@@ -240,7 +240,7 @@ def test_model_refuses_a_garbled_table(tmp_path):
 
 def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
     plant = linear_plant()
-    plant["pd_flip"] = 150 * PS
+    plant["pd_flip"] = 350 * PS
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
