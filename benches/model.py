@@ -18,6 +18,8 @@ Bench notes
   junction 40 C away, both ways, at 400 and 600 MHz. It counts from the fall of standby, and a cycle
   without a pad edge counts as outside +-25 ps. The second fit covers only the bands that the runs lock
   in, and a run that leaves its band counts as no relock, since band search alone outlasts the limit.
+  It keeps the first fit's interpolator steps over the tap spacing and its samplers, which a relock
+  from held codes does not use.
 """
 
 import resource
@@ -266,7 +268,8 @@ def main():
     other = other_junction(temp)
     starts = {frequency: plantfit.lock_point(plant, 1 / frequency) for frequency in FREQUENCIES}
     drift_bands = sorted({band for band, _, _ in starts.values()})
-    drifted, drift_fit_cpu, _ = plantfit.fit(folder / f"fit_{other:g}C", vdd, other, drift_bands, plant, nodesets)
+    drifted, drift_fit_cpu, _ = plantfit.fit(folder / f"fit_{other:g}C", vdd, other, drift_bands, plant, nodesets,
+                                             wake_only=True)
     show("drift_junction_c", other)
     print(f"# second fit in band {', '.join(map(str, drift_bands))}")
     fit_figures(drifted, prefix="drift_fit_", bands=drift_bands)

@@ -608,11 +608,13 @@ def read_sampler(data, vdd, period, phases):
     return {"sa_aperture": np.array([result["rise"], result["fall"]]), "sa_delay": float(np.mean(delays))}
 
 
-def run_flips(header, netlist, vdd, values, folder, period=1 / FREQUENCY):
+def run_flips(header, netlist, vdd, values, folder, period=1 / FREQUENCY, samplers=True):
     bias = bias_ic(values, "")
     schedule = detector_schedule(period)
     spice.run(flip_deck("detector", header, netlist, vdd, bias, schedule, len(schedule), period), folder, "detector")
     detector = read_detector(spice.read_wrdata(pathlib.Path(folder) / "detector.txt", FLIP_PROBES), vdd, period)
+    if not samplers:
+        return {"pd_flip": detector["pd_flip"], "pd_delay": detector["pd_delay"]}
     lead_rise = detector["tap_rise"] - detector["clock"]
     lead_fall = detector["tap_fall"] - detector["clock"]
     edges, phases = sampler_schedule(period, lead_rise, lead_fall)
@@ -688,14 +690,16 @@ def run_wake(header, netlist, vdd, folder):
 
 # The whole fit
 
-def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / FREQUENCY):
+def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / FREQUENCY, wake_only=False):
     """Plant at the corner, or with the junction at `temp`: every table from runs made here.
 
     With fewer bands, the others keep the tables of `base`, a plant fitted at the corner, which the
     caller must keep its runs from using. guess holds node sets for the core's operating point.
+    wake_only fits what a relock from held codes uses: the interpolator keeps the base's steps over the
+    tap spacing, and the samplers keep the base's figures.
     Returns the plant, its CPU time in s, and the node sets of the core's operating point."""
     bands = sorted(bands)
-    if not bands or not set(bands) <= set(BANDS) or (len(bands) < len(BANDS) and base is None):
+    if not bands or not set(bands) <= set(BANDS) or ((len(bands) < len(BANDS) or wake_only) and base is None):
         raise FitError(f"bands {bands}: a subset of 0..3, and a base plant unless all are fitted")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -711,9 +715,13 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / F
     taps = np.array(base["taps"]) if base is not None else np.zeros((len(BANDS), TAPS, 2))
     interp = np.array(base["interp"]) if base is not None else np.zeros((len(BANDS), WEIGHTS, 2))
     for band in bands:
-        spice.run(interp_deck(band, header, netlist, vdd, bias_ic(values, ""), period), folder, f"interp{band}")
-        shape = read_interp(spice.read_wrdata(folder / f"interp{band}.txt", ["ck_src", "t0", "t1", "ck_out", "rep_in"]),
-                            vdd)
+        if wake_only:
+            shape = {edge: {"rep": interp[band, :, index].copy(), "spacing": taps[band, 1, index]}
+                     for index, edge in enumerate(EDGES)}
+        else:
+            spice.run(interp_deck(band, header, netlist, vdd, bias_ic(values, ""), period), folder, f"interp{band}")
+            shape = read_interp(spice.read_wrdata(folder / f"interp{band}.txt", ["ck_src", "t0", "t1", "ck_out",
+                                                                                 "rep_in"]), vdd)
         for index, edge in enumerate(EDGES):
             taps[band, :, index] = readings[band][edge]["taps"]
             # The interpolator's delay at weight 0 is the core's and its steps are the short run's, scaled
@@ -723,12 +731,15 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / F
             steps = (shape[edge]["rep"] - shape[edge]["rep"][0]) * taps[band, 1, index] / shape[edge]["spacing"]
             interp[band, :, index] = core["interp0"] + core["rep_src"] - plant["rep_src"][index] + steps
     plant["taps"], plant["interp"] = taps, interp
-    plant.update(run_flips(header, netlist, vdd, values, folder, period))
-    # In the core the samplers clock from ck_logic through the clock gate, which the flip run leaves
-    # out, so the gate's rising delay moves both the aperture and the clock-to-output time.
-    gate = readings[bands[0]]["rise"]["fixed"]["sa_gate"]
-    plant["sa_aperture"] = plant["sa_aperture"] + gate
-    plant["sa_delay"] += gate
+    plant.update(run_flips(header, netlist, vdd, values, folder, period, samplers=not wake_only))
+    if wake_only:
+        plant["sa_aperture"], plant["sa_delay"] = np.array(base["sa_aperture"]), base["sa_delay"]
+    else:
+        # In the core the samplers clock from ck_logic through the clock gate, which the flip run leaves
+        # out, so the gate's rising delay moves both the aperture and the clock-to-output time.
+        gate = readings[bands[0]]["rise"]["fixed"]["sa_gate"]
+        plant["sa_aperture"] = plant["sa_aperture"] + gate
+        plant["sa_delay"] += gate
     plant["bias_settle"] = run_wake(header, netlist, vdd, folder)
     return plant, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, nodesets
 

@@ -48,10 +48,9 @@ module plant (
     localparam int TAP           = 24;
     localparam int INTERP        = TAP + 4 * 17 * 2;
     localparam int SET           = INTERP + 4 * 9 * 2;
-    // The detector and samplers see delayed copies of their inputs, so a flip point of either sign
-    // can be applied forward in time. The samplers' clock gate puts their aperture up to about 180 ps
-    // after ck_logic at slow.
-    localparam real LOOKAHEAD_PS = 300.0;
+    // the detector sees delayed copies of its inputs, so a flip point of either sign can be applied
+    // forward in time
+    localparam real LOOKAHEAD_PS = 100.0;
 
     logic [31:0] words [0:2 * SET + 1];
     logic        second_set = 1'b0;
@@ -76,17 +75,18 @@ module plant (
         return delay_ps(INTERP + (int'(b) * 9 + weight) * 2 + edge_index);
     endfunction
 
-    // A table that is missing, of another layout, or whose flip points lie beyond the lookahead leaves
-    // the plant without a single edge, and table_ok low for the bench to see.
+    // A table that is missing, of another layout, whose detector flip point lies beyond the lookahead,
+    // or whose sampler aperture lies past its clock-to-output time leaves the plant without a single
+    // edge, and table_ok low for the bench to see.
     logic table_ok = 1'b0;
     initial begin
         $readmemh("plant.mem", words);
         table_ok = words[0] == MAGIC && words[1] == SET;
         for (int set = 0; set < 2; set++)
             if (magnitude(word_ps(set[0], PD_FLIP)) >= LOOKAHEAD_PS
-                    || magnitude(word_ps(set[0], SA_APERTURE)) >= LOOKAHEAD_PS
-                    || magnitude(word_ps(set[0], SA_APERTURE + 1)) >= LOOKAHEAD_PS
-                    || word_ps(set[0], SA_DELAY) <= LOOKAHEAD_PS)
+                    || word_ps(set[0], SA_DELAY) <= word_ps(set[0], SA_APERTURE)
+                    || word_ps(set[0], SA_DELAY) <= word_ps(set[0], SA_APERTURE + 1)
+                    || word_ps(set[0], SA_DELAY) <= 0.0)
                 table_ok = 1'b0;
     end
 

@@ -240,8 +240,17 @@ def test_model_refuses_a_garbled_table(tmp_path):
 
 def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
     plant = linear_plant()
-    plant["pd_flip"] = 350 * PS
+    plant["pd_flip"] = 150 * PS
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
         loop_model.run(tmp_path, "far", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
+
+
+def test_library_rejects_a_sampler_aperture_past_its_output(tmp_path):
+    plant = linear_plant()
+    plant["sa_aperture"] = np.array([-10.0, 260.0]) * PS
+    table = tmp_path / "plant.mem"
+    plantfit.write_table(table, plant)
+    with pytest.raises(loop_model.ModelError):
+        loop_model.run(tmp_path, "late", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
