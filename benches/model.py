@@ -27,7 +27,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import fastlock, measure, plantfit, spice
+from ginstrobe import fastlock, jitter, measure, plantfit, spice
 from ginstrobe.comparison import from_fine_tracking, loop_model, release_time, relock_stimulus
 
 FREQUENCIES = (400e6, 600e6)
@@ -294,7 +294,27 @@ def main():
             results.append(DRIFT_WINDOW if found is None else found)
     show("drift_relock_cycles", max(results))
     show("drift_cpu_s", cpu() - before)
-    print("# random jitter estimate (rj_rms_ps) not built")
+    # random jitter estimate at the 600 MHz lock point
+    before = cpu()
+    band, _, phase = starts[RELOCK_FREQUENCY]
+    header, netlist = plantfit.corner_header(folder), spice.netlist_path(folder)
+    bias = plantfit.bias_point(header, netlist, vdd, folder / "jitter", "bias_point")
+    cell = jitter.cell_jitter(folder / "jitter", header, netlist, vdd, bias, band, 1 / RELOCK_FREQUENCY)
+    cells = int(phase // 8) + 1
+    fine = min(int(round(phase % 8)), 8)
+    other = plant["rx"][0] + plant["line_src"][0] + plant["interp"][band, fine, 0] + plant["out_mux"][0]
+    total, line = jitter.path_jitter(cell["own"], cell["shared"], cells, cell["delay"], other)
+    show("rj_cell_own_ps", cell["own"] * 1e12)
+    show("rj_cell_shared_ps", cell["shared"] * 1e12)
+    show("rj_cell_delay_ps", cell["delay"] * 1e12)
+    show("rj_isf_integral_ps_per_fc", cell["gamma_integral"] * 1e12 / 1e15)
+    show("rj_line_cells", cells)
+    show("rj_line_ps", line * 1e12)
+    show("rj_other_stages_delay_ps", other * 1e12)
+    print("# rj_rms_ps is an estimate: the starved cells from .noise and charge kicks, the other stages of the "
+          "path from CK to dll_clk scaled from the cells' own noise by delay")
+    show("rj_rms_ps", total * 1e12)
+    show("rj_cpu_s", cpu() - before)
     show("ngspice_cpu_s", cpu())
     return 0
 

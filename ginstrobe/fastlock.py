@@ -12,6 +12,8 @@ from ginstrobe import measure, plantfit
 BANDS = 4
 WINDOW = (2, 13)
 OFFSETS = range(-10, 11)
+# fast lock must land within two coarse steps of lock; the fit keeps half a step of that in hand
+TOLERANCE = 1.5
 
 
 class OffsetError(measure.MeasureError):
@@ -63,9 +65,11 @@ def errors(cases, offsets, window=WINDOW):
     return np.array(out, dtype=float)
 
 
-def fit_offsets(cases, window=WINDOW, span=OFFSETS):
-    """Offsets that give the smallest worst fast-lock error over the cases, then the smallest sum of
-    squares, then the smallest offsets. Fails if no set serves every case."""
+def fit_offsets(cases, window=WINDOW, span=OFFSETS, tolerance=TOLERANCE):
+    """Offsets that keep every case within `tolerance` coarse steps of lock in the lowest bands that
+    allow it, then with the smallest worst error, sum of squares and offsets. Band search keeps the first
+    band that fits, so a set that passes over a usable band for a smaller error is not preferred. Fails
+    if no set takes a band with a lock code in every case."""
     if not cases:
         raise OffsetError("no cases to fit")
     for case in cases:
@@ -73,12 +77,15 @@ def fit_offsets(cases, window=WINDOW, span=OFFSETS):
     best, best_key = None, None
     for offsets in itertools.product(span, repeat=BANDS):
         found = np.abs(errors(cases, offsets, window))
-        key = (float(found.max()), float(np.sum(found ** 2)), sum(abs(value) for value in offsets))
+        worst = float(found.max())
+        taken = sum(result[0] for result in (band_search(case, offsets, window) for case in cases) if result)
+        key = (worst > tolerance, worst if worst > tolerance else 0.0, taken, worst, float(np.sum(found ** 2)),
+               sum(abs(value) for value in offsets))
         if best_key is None or key < best_key:
             best, best_key = offsets, key
-    if not np.isfinite(best_key[0]):
+    if not np.isfinite(best_key[3]):
         raise OffsetError("no set of offsets takes a band with a lock code in every case")
-    return tuple(best), best_key[0]
+    return tuple(best), best_key[3]
 
 
 def read_cases(path):
