@@ -302,15 +302,28 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
-def model_comparison(folder, vdd, band, code, period, errors, relock):
-    """The loop model, fitted in the lock band at this corner, from the same start code."""
+def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step):
+    """The loop model, fitted in the lock band at this corner and calibrated on this bench's own open-loop
+    band run, from the same start code. Both responses count from their last cycle before the first move."""
     transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    figures = comparison.compare(folder / "model", vdd, band, code, period, errors, relock, WINDOW)
-    for k, error in enumerate(figures.pop("model_errors")):
-        print(f"# model cycle {k:3d} error {error * 1e12:7.1f} ps, transistors {errors[k] * 1e12:7.1f} ps")
-    for key, figure in figures.items():
-        print(f"{key} = {figure:.6g}" if isinstance(figure, float) else f"{key} = {figure}")
-    print(f"transistor_to_model_cpu = {transistor_cpu / figures['model_run_cpu_s']:.4g}")
+    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line)
+    runs = [(errors, lock), (model["errors"], model["lock"])]
+    starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
+    length = min(trace.size - start for (trace, _), start in zip(runs, starts))
+    responses = [(trace[start:start + length], flags[start:start + length]) for (trace, flags), start in zip(runs, starts)]
+    relocks = [measure.loop_figures(trace, flags, WINDOW)["relock_cycles"] for trace, flags in responses]
+    figure, relock, trajectory = comparison.model_error_pct(responses[0][0], relocks[0], responses[1][0], relocks[1])
+    for k in range(comparison.TRAJECTORY_CYCLES):
+        print(f"# step response cycle {k:2d}: model {responses[1][0][k] * 1e12:7.1f} ps, "
+              f"transistors {responses[0][0][k] * 1e12:7.1f} ps")
+    print(f"model_start_cycle = {starts[1]}")
+    print(f"transistor_step_relock_cycles = {relocks[0]}")
+    print(f"model_step_relock_cycles = {relocks[1]}")
+    print(f"model_relock_error_pct = {relock:.2f}")
+    print(f"model_trajectory_error_pct = {trajectory:.2f}")
+    print(f"model_error_pct = {figure:.2f}")
+    print(f"model_fit_cpu_s = {model['fit_cpu']:.0f}")
+    print(f"transistor_to_model_cpu = {transistor_cpu / model['run_cpu']:.4g}")
 
 
 def main():
@@ -437,8 +450,7 @@ def main():
     if args.plot:
         plot(args.plot, errors, lock, name)
 
-    relock = measure.loop_figures(errors, lock, WINDOW)["relock_cycles"]
-    model_comparison(folder, vdd, band, code, period, errors, relock)
+    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step)
 
 
 if __name__ == "__main__":

@@ -81,13 +81,34 @@ def comparison_plant(folder, vdd, band, period):
     return plant, cpu
 
 
-def compare(folder, vdd, band, code, period, transistor_errors, transistor_relock, window=32):
-    """Fit the band, run the model from the transistor run's start code, and compare. Returns the
-    figures by name."""
+def calibrate(plant, band, forward, taps):
+    """The plant with its line and forward delay in `band` taken from an open-loop run of the whole
+    core: rising tap delays after tap 0, and CK to pad at phase code 0. The falling taps and the
+    interpolator's steps scale with the line, and the replica's rising delay takes up the rest."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (plantfit.TAPS,) or not np.all(np.diff(taps) > 0) or not np.isfinite(forward):
+        raise ComparisonError("an open-loop line needs a rising table of every tap and a finite forward delay")
+    plant = {name: np.array(value, dtype=float) if isinstance(value, np.ndarray) else value
+             for name, value in plant.items()}
+    spacing = plant["taps"][band, 1, :].copy()
+    plant["taps"][band, :, 1] *= taps[-1] / plant["taps"][band, -1, 0]
+    plant["taps"][band, :, 0] = taps
+    for edge in range(2):
+        interp = plant["interp"][band, :, edge]
+        plant["interp"][band, :, edge] = interp[0] + (interp - interp[0]) * plant["taps"][band, 1, edge] / spacing[edge]
+    plant["replica"] = plant["replica"] + np.array([forward - plantfit.pad_delay(plant, band, 0), 0.0])
+    return plant
+
+
+def run_model(folder, vdd, band, code, period, cycles, line):
+    """Fit the band, calibrate it on the open-loop line (forward delay, tap table), and run the model
+    from the start code in fine tracking. Returns its per-cycle errors and lock flags from the first
+    cycle in fine tracking, and the CPU times of the fit and the run."""
     plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
+    plant = calibrate(plant, band, *line)
+    folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
-    cycles = len(transistor_errors)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
     run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -97,9 +118,4 @@ def compare(folder, vdd, band, code, period, transistor_errors, transistor_reloc
     ck = loop_model.rising(signals["ck"])
     if np.any(loop_model.word_at(signals, "band", 2, ck[ck.size - errors.size:]) != band):
         raise ComparisonError(f"the model run left band {band}")
-    figures = measure.loop_figures(errors[:cycles], lock[:cycles], window)
-    error, relock, trajectory = model_error_pct(transistor_errors, transistor_relock, errors,
-                                                figures["relock_cycles"])
-    return {"model_error_pct": error, "model_relock_error_pct": relock, "model_trajectory_error_pct": trajectory,
-            "model_relock_cycles": figures["relock_cycles"], "model_locked": figures["locked"],
-            "model_fit_cpu_s": fit_cpu, "model_run_cpu_s": run_cpu, "model_errors": errors[:cycles]}
+    return {"errors": errors[:cycles], "lock": lock[:cycles], "fit_cpu": fit_cpu, "run_cpu": run_cpu}

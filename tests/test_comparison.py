@@ -63,21 +63,37 @@ def test_missing_input_fails(change):
         comparison.model_error_pct(transistor, relock, model, model_relock)
 
 
-# The whole comparison, with a fitted plant stood in for by a linear one
+# Calibration on an open-loop run, and the model run
 
-def test_compare_runs_the_model_from_the_start_code(tmp_path, monkeypatch):
+def test_calibrate_sets_line_and_forward_delay():
+    plant = linear_plant()
+    period = 1 / 600e6
+    taps = np.arange(17) * 130 * PS
+    forward = 1300 * PS
+    calibrated = comparison.calibrate(plant, 1, forward, taps)
+    assert calibrated["taps"][1, :, 0] == pytest.approx(taps)
+    assert calibrated["taps"][1, -1, 1] == pytest.approx(16 * 130 * 1.05 * PS)
+    assert comparison.plantfit.pad_delay(calibrated, 1, 0) == pytest.approx(forward)
+    # the interpolator spans the new tap spacing, and the other bands and the given plant are untouched
+    interp = calibrated["interp"][1, :, 0]
+    assert interp[8] - interp[0] == pytest.approx(130 * PS)
+    assert calibrated["taps"][0, 1, 0] == pytest.approx(124 * PS)
+    assert plant["taps"][1, 1, 0] == pytest.approx(140 * PS)
+    assert comparison.plantfit.pad_delay(calibrated, 1, 8) - forward == pytest.approx(130 * PS)
+    with pytest.raises(measure.MeasureError):
+        comparison.calibrate(plant, 1, forward, taps[::-1])
+    with pytest.raises(measure.MeasureError):
+        comparison.calibrate(plant, 1, np.nan, taps)
+
+
+def test_model_run_from_the_start_code(tmp_path, monkeypatch):
     plant = linear_plant()
     monkeypatch.setattr(comparison, "comparison_plant", lambda folder, vdd, band, period: (plant, 0.0))
     period = 1 / 600e6
-    table = tmp_path / "own.mem"
-    comparison.plantfit.write_table(table, plant)
-    signals = comparison.loop_model.run(tmp_path, "own", comparison.relock_stimulus(600e6, 0, 40), 130, table)
-    errors, lock = comparison.from_fine_tracking(signals, period)
-    errors = errors[:100]
-    relock = measure.loop_figures(errors, lock[:100])["relock_cycles"]
-    figures = comparison.compare(tmp_path, 1.2, 0, 40, period, errors, relock)
-    assert figures["model_error_pct"] == pytest.approx(0, abs=1e-6)
-    assert figures["model_relock_cycles"] == relock
-    shifted = errors + 10 * PS
-    assert comparison.compare(tmp_path, 1.2, 0, 40, period, shifted, relock)["model_error_pct"] == \
-        pytest.approx(10.0, rel=1e-6)
+    forward = comparison.plantfit.pad_delay(plant, 0, 0)
+    model = comparison.run_model(tmp_path, 1.2, 0, 40, period, 100, (forward, plant["taps"][0, :, 0]))
+    assert model["errors"].size == 100
+    assert np.all(np.isfinite(model["errors"][1:]))
+    # the held start code before the first move
+    start = comparison.plantfit.pad_delay(plant, 0, 40)
+    assert model["errors"][5] == pytest.approx((start + period / 2) % period - period / 2, abs=0.01 * PS)
