@@ -307,7 +307,7 @@ def main():
     show("rj_cell_own_ps", cell["own"] * 1e12)
     show("rj_cell_shared_ps", cell["shared"] * 1e12)
     show("rj_cell_delay_ps", cell["delay"] * 1e12)
-    show("rj_isf_integral_ps_per_fc", cell["gamma_integral"] * 1e12 / 1e15)
+    show("rj_isf_peak_ps_per_fc", cell["gamma_peak"] * 1e12 / 1e15)
     show("rj_line_cells", cells)
     show("rj_line_ps", line * 1e12)
     show("rj_other_stages_delay_ps", other * 1e12)

@@ -11,7 +11,7 @@ from ginstrobe import measure, plantfit
 
 BANDS = 4
 WINDOW = (2, 13)
-OFFSETS = range(-10, 11)
+OFFSETS = range(-8, 9)
 # fast lock must land within two coarse steps of lock; the fit keeps half a step of that in hand
 TOLERANCE = 1.5
 
@@ -65,11 +65,23 @@ def errors(cases, offsets, window=WINDOW):
     return np.array(out, dtype=float)
 
 
+def spread(cases, offsets):
+    """Sum of squares of every band's own error in every case, as if band search had taken it."""
+    total = 0.0
+    for case in cases:
+        for band, estimate in enumerate(case["estimate"]):
+            locks = lock_list(case["lock"][band])
+            if estimate is not None and locks:
+                total += min((estimate - offsets[band] - lock) ** 2 for lock in locks)
+    return total
+
+
 def fit_offsets(cases, window=WINDOW, span=OFFSETS, tolerance=TOLERANCE):
     """Offsets that keep every case within `tolerance` coarse steps of lock in the lowest bands that
-    allow it, then with the smallest worst error, sum of squares and offsets. Band search keeps the first
-    band that fits, so a set that passes over a usable band for a smaller error is not preferred. Fails
-    if no set takes a band with a lock code in every case."""
+    allow it, then with the smallest worst error and sum of squares. Band search keeps the first band
+    that fits, so a set that passes over a usable band for a smaller error is not preferred. Last, each
+    band's offset comes nearest its own estimates less lock codes, which sets a band that no case
+    reaches. Fails if no set takes a band with a lock code in every case."""
     if not cases:
         raise OffsetError("no cases to fit")
     for case in cases:
@@ -80,7 +92,7 @@ def fit_offsets(cases, window=WINDOW, span=OFFSETS, tolerance=TOLERANCE):
         worst = float(found.max())
         taken = sum(result[0] for result in (band_search(case, offsets, window) for case in cases) if result)
         key = (worst > tolerance, worst if worst > tolerance else 0.0, taken, worst, float(np.sum(found ** 2)),
-               sum(abs(value) for value in offsets))
+               spread(cases, offsets))
         if best_key is None or key < best_key:
             best, best_key = offsets, key
     if not np.isfinite(best_key[3]):

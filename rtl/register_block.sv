@@ -1,11 +1,11 @@
 // Control, status, code and measure-offset registers on the logic clock
 module register_block #(
-    // Offset reset values, fitted to the coarse bench at three corners. Band 2's takes off one
-    // period at slow 600 MHz, where the measure path finds its first period three taps in and
-    // bands 0 and 1 reject that estimate.
-    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd3,
-    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd2,
-    parameter logic signed [7:0] OFFSET_BAND2 = -8'sd6,
+    // Offset reset values, fitted to the model's plant at three corners. Band 1's takes one period
+    // back at slow 600 MHz, where the measure path finds its first period a few taps in, band 0
+    // rejects that estimate, and the loop locks a period later.
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd4,
+    parameter logic signed [7:0] OFFSET_BAND1 = -8'sd6,
+    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd2,
     parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
     input  logic              clock,
