@@ -14,7 +14,7 @@ KICK_WIDTH = 6e-12
 WARMUP = 4
 STEPS_PER_KICK = 3
 # longest time step, in CK cycles; the kicks' corners are breakpoints
-STEPS_PER_CYCLE = 400
+STEPS_PER_CYCLE = 200
 BAND = (10e3, 300e6)
 # the starved node's bias points, as shares of the supply along its falling edge
 LEVELS = (0.7, 0.5, 0.3)
