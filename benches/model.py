@@ -20,6 +20,14 @@ Bench notes
   in, and a run that leaves its band counts as no relock, since band search alone outlasts the limit.
   It keeps the first fit's interpolator steps over the tap spacing and its samplers, which a relock
   from held codes does not use.
+- The fast-lock facts (encoder estimate and lock codes of each band) are worked out from the plant, with
+  the error that the offset registers' reset values leave; tests/cases/fastlock_offsets.toml holds them
+  at three corners, and the reset values are fitted to that file.
+- Random jitter is an estimate, since the devices are silent in a transient: one starved line cell's
+  impulse sensitivity from 30 charge kicks in one transient, and its current noise from .noise at
+  three bias points on its switching edge (10 kHz to 300 MHz). bias_gen's share adds in amplitude over
+  the cells at the lock point, the cells' own noise in power, and the other stages from CK to dll_clk
+  are scaled from the cells' own noise by delay.
 """
 
 import resource
@@ -302,15 +310,15 @@ def main():
     cell = jitter.cell_jitter(folder / "jitter", header, netlist, vdd, bias, band, 1 / RELOCK_FREQUENCY)
     cells = int(phase // 8) + 1
     fine = min(int(round(phase % 8)), 8)
-    other = plant["rx"][0] + plant["line_src"][0] + plant["interp"][band, fine, 0] + plant["out_mux"][0]
-    total, line = jitter.path_jitter(cell["own"], cell["shared"], cells, cell["delay"], other)
+    rest = plant["rx"][0] + plant["line_src"][0] + plant["interp"][band, fine, 0] + plant["out_mux"][0]
+    total, line = jitter.path_jitter(cell["own"], cell["shared"], cells, cell["delay"], rest)
     show("rj_cell_own_ps", cell["own"] * 1e12)
     show("rj_cell_shared_ps", cell["shared"] * 1e12)
     show("rj_cell_delay_ps", cell["delay"] * 1e12)
     show("rj_isf_peak_ps_per_fc", cell["gamma_peak"] * 1e12 / 1e15)
     show("rj_line_cells", cells)
     show("rj_line_ps", line * 1e12)
-    show("rj_other_stages_delay_ps", other * 1e12)
+    show("rj_other_stages_delay_ps", rest * 1e12)
     print("# rj_rms_ps is an estimate: the starved cells from .noise and charge kicks, the other stages of the "
           "path from CK to dll_clk scaled from the cells' own noise by delay")
     show("rj_rms_ps", total * 1e12)
