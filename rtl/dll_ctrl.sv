@@ -101,6 +101,9 @@ module dll_ctrl #(
     logic signed [7:0] offset_band1;
     logic signed [7:0] offset_band2;
     logic signed [7:0] offset_band3;
+    logic [3:0]        lock_window;
+    logic [3:0]        lock_threshold;
+    logic [3:0]        loss_run;
     logic [3:0]        state;
     logic              codes_valid;
     logic [3:0]        coarse_code;
@@ -136,7 +139,10 @@ module dll_ctrl #(
         .offset_band0    (offset_band0),
         .offset_band1    (offset_band1),
         .offset_band2    (offset_band2),
-        .offset_band3    (offset_band3)
+        .offset_band3    (offset_band3),
+        .lock_window     (lock_window),
+        .lock_threshold  (lock_threshold),
+        .loss_run        (loss_run)
     );
 
     // Band search
@@ -205,14 +211,17 @@ module dll_ctrl #(
     logic locked;
     logic lost;
     lock_detector detector (
-        .clock    (clk_div4),
-        .reset_n  (reset_n),
-        .clear    (detector_clear),
-        .update   (update),
-        .move     (move),
-        .reversal (reversal),
-        .locked   (locked),
-        .lost     (lost)
+        .clock     (clk_div4),
+        .reset_n   (reset_n),
+        .clear     (detector_clear),
+        .update    (update),
+        .move      (move),
+        .reversal  (reversal),
+        .window    (lock_window),
+        .threshold (lock_threshold),
+        .loss_run  (loss_run),
+        .locked    (locked),
+        .lost      (lost)
     );
 
     logic       code_resume;
