@@ -2,6 +2,7 @@
 """dll_ctrl benches: the self-checking loop bench in Verilator, or with --reset the reset test in Icarus."""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -9,15 +10,25 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
 TB_DIR = ROOT / "tb"
+MODEL_DIR = ROOT / "model"
+PLANT = MODEL_DIR / "plant.sv"
+TABLE = MODEL_DIR / "plant_typical.mem"
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from ginstrobe import measure, plantfit  # noqa: E402
 
 # Hang guard only: every bench ends after a fixed number of cycles
 TIMEOUT_S = 900
 
 SUMMARY = re.compile(r"^(?:(\w+): )?(?:(\d+) cases, )?(\d+) passed, (\d+) failed\s*$")
 UNKNOWN = re.compile(r"^unknown outputs: (\d+)\s*$")
+WORST = re.compile(r"^cold lock worst (\d+) cycles, relock worst (\d+) cycles\s*$")
 
 
 class BenchError(Exception):
@@ -61,8 +72,8 @@ def rtl_sources():
     return sources
 
 
-def sources(*names):
-    paths = rtl_sources() + [TB_DIR / name for name in names]
+def sources(*names, extra=()):
+    paths = rtl_sources() + list(extra) + [TB_DIR / name for name in names]
     for path in paths:
         if not path.is_file():
             raise BenchError(f"missing source {path}")
@@ -77,8 +88,8 @@ def run(command, cwd):
     return result.returncode, result.stdout + result.stderr
 
 
-def verilator_bench(workdir, top, *names):
-    """Build TOP with Verilator in WORKDIR, run it and return its log."""
+def verilator_bench(workdir, top, *names, extra=(), arguments=()):
+    """Build TOP with Verilator in WORKDIR, run it there with the given plusargs and return its log."""
     tool("verilator")
     workdir = Path(workdir)
     build = workdir / f"obj_{top}"
@@ -87,13 +98,13 @@ def verilator_bench(workdir, top, *names):
         "verilator", "--binary", "--timing", "-Wno-fatal", "--x-initial-edge", "-j", "2",
         "--top-module", top, "-Mdir", str(build),
         "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
-        *sources(*names),
+        *sources(*names, extra=extra),
     ]
     code, log = run(command, workdir)
     (workdir / f"{top}.build.log").write_text(log)
     if code != 0:
         raise BenchError(f"verilator build of {top} failed:\n{log[-4000:]}")
-    code, log = run([str(build / f"V{top}")], workdir)
+    code, log = run([str(build / f"V{top}"), *arguments], workdir)
     (workdir / f"{top}.log").write_text(log)
     if code != 0:
         raise BenchError(f"{top} exited with {code}:\n{log[-4000:]}")
@@ -116,16 +127,122 @@ def icarus_bench(workdir, top, *names):
     return log
 
 
+# Plant table
+
+def table_words(text):
+    """The table's words without its // comment lines."""
+    return "".join(line.strip() + "\n" for line in text.splitlines()
+                   if line.strip() and not line.lstrip().startswith("//"))
+
+
+def read_plant(path):
+    """First set of a plant table file with comment lines, as plantfit.read_table checks it."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"plant table {path} is missing")
+    words = path.with_name(path.name + ".words")
+    try:
+        words.write_text(table_words(path.read_text()))
+        return plantfit.read_table(words)[0]
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+    finally:
+        words.unlink(missing_ok=True)
+
+
+def longest_delay(plant):
+    """CK pin to pad at the last phase code of the highest band: the line's reach."""
+    return max(plantfit.pad_delay(plant, band, 128) for band in plantfit.BANDS)
+
+
+def reaches(plant, band, period):
+    """Whether a phase code of the band puts the pad a whole number of periods after CK."""
+    try:
+        return bool(plantfit.lock_phases(plant, band, period))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+def fail_frequency(plant, share=0.8):
+    """A reference whose period is longer than the line's reach by 1/share, rounded down to 10 MHz."""
+    megahertz = math.floor(share / longest_delay(plant) / 1e7) * 10
+    if megahertz <= 0 or any(reaches(plant, band, 1e-6 / megahertz) for band in plantfit.BANDS):
+        raise BenchError("no reference below the line's reach")
+    return megahertz
+
+
+def short_frequency(plant, band=0, margin_steps=2):
+    """A reference that the band misses by margin_steps coarse steps beyond its last code while a
+    higher band reaches it, rounded down to 10 MHz."""
+    taps = np.asarray(plant["taps"])[band, :, 0]
+    step = (taps[-1] - taps[0]) / (len(taps) - 1)
+    megahertz = math.floor(1 / (plantfit.pad_delay(plant, band, 128) + margin_steps * step) / 1e7) * 10
+    period = 1e-6 / megahertz
+    if megahertz <= 0 or reaches(plant, band, period) or \
+            not any(reaches(plant, other, period) for other in plantfit.BANDS if other > band):
+        raise BenchError(f"no reference that band {band} misses and a higher band reaches")
+    return megahertz
+
+
+def relock_starts(plant, frequency=600e6, error=100e-12):
+    """Relock starts at every fine code and both signs: (sign, fine code, phase code, period in s).
+
+    Each start takes the lowest phase code with that fine code at or beyond the code that puts the pad
+    `error` from CK at `frequency` in the lock band, and the period that puts it exactly `error` late
+    (sign 1) or early (sign 0), so CK never runs faster than `frequency`."""
+    band, turns, phase = plantfit.lock_point(plant, 1 / frequency)
+    starts = []
+    for sign in (1, 0):
+        wanted = error if sign else -error
+        delays = np.array([plantfit.pad_delay(plant, band, code) for code in range(129)])
+        target = float(np.interp(turns / frequency + wanted, delays, np.arange(129)))
+        for fine in range(9):
+            codes = [8 * coarse + fine for coarse in range(16) if 8 * coarse + fine >= target]
+            if not codes:
+                raise BenchError(f"no phase code with fine code {fine} beyond {target:.1f}")
+            code = min(codes)
+            period = (plantfit.pad_delay(plant, band, code) - wanted) / turns
+            if turns not in plantfit.lock_phases(plant, band, period):
+                raise BenchError(f"band {band} has no lock point at {period * 1e12:.1f} ps for start {code}")
+            starts.append((sign, fine, code, period))
+    return starts
+
+
+def write_relock_starts(path, starts):
+    Path(path).write_text("".join(f"{sign} {fine} {code} {round(period * 1e15)}\n"
+                                  for sign, fine, code, period in starts))
+
+
+def loop_arguments(plant):
+    """Plusargs of loop_tb from the table."""
+    return [f"+fail_mhz={fail_frequency(plant)}", f"+short_mhz={short_frequency(plant)}", "+short_band=0"]
+
+
+def loop_bench(folder, table=TABLE):
+    """loop_tb around model/plant.sv with the table as plant.mem in FOLDER; returns its log."""
+    plant = read_plant(table)
+    (Path(folder) / "plant.mem").write_text(Path(table).read_text())
+    arguments = loop_arguments(plant)
+    write_relock_starts(Path(folder) / "relock_starts.txt", relock_starts(plant))
+    print(f"# plant table {Path(table).name}, {' '.join(arguments)}")
+    return verilator_bench(folder, "loop_tb", "loop_tb.sv", extra=[PLANT], arguments=arguments)
+
+
 def misses(log):
-    return [line for line in log.splitlines() if line.startswith(("FAIL", "miss"))]
+    return [line for line in log.splitlines() if line.startswith(("FAIL", "miss", "listed miss"))]
 
 
 def loop_figures(log):
-    """failures and cases of the loop bench; the summary must name its cases and count some checks."""
+    """failures, cases and the worst cold lock and relock of the loop bench; the summary must name
+    its cases and count some checks, and the worst-case line must appear exactly once."""
     cases, passed, failed = summary(log)
     if cases is None or cases == 0 or passed + failed == 0:
         raise BenchError("the loop bench summary names no cases or checks")
-    return {"failures": failed, "cases": cases}
+    worst = [match for match in map(WORST.match, log.splitlines()) if match]
+    if len(worst) != 1:
+        raise BenchError(f"expected one 'cold lock worst' line, found {len(worst)}")
+    return {"failures": failed, "cases": cases, "cold_lock_worst_cycles": int(worst[0].group(1)),
+            "relock_worst_cycles": int(worst[0].group(2))}
 
 
 def reset_figures(log):
@@ -156,7 +273,7 @@ def main(argv=None):
             log = icarus_bench(workdir("reset"), "reset_tb", "reset_tb.sv")
             figures = reset_figures(log)
         else:
-            log = verilator_bench(workdir("bench"), "loop_tb", "loop_tb.sv")
+            log = loop_bench(workdir("bench"))
             figures = loop_figures(log)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)

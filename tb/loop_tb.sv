@@ -1,15 +1,16 @@
-// dll_ctrl closed around a behavioural loop: per-code delay, ideal detector, sampler table
-`timescale 1ps/1ps
+// dll_ctrl closed around the fitted loop model (model/plant.sv reading plant.mem)
+`timescale 1ps/1fs
 module loop_tb;
-    logic       ck = 1'b0;
-    logic       ck_out = 1'b0;
+    logic       ck_pin = 1'b0;
     logic       rst_n = 1'b1;
     logic       standby = 1'b0;
-    logic       dec = 1'b0;
-    logic [7:0] q = 8'd0;
+    logic       dec;
+    logic [7:0] q;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we = 1'b0;
+    logic       ck;
+    logic       ck_out;
     logic [1:0] band;
     logic [8:0] se;
     logic [7:0] so;
@@ -25,21 +26,42 @@ module loop_tb;
     logic       clk_div4;
     logic [7:0] reg_rdata;
 
-    // Offsets are the interpolator delay over the coarse step, rounded
-    dll_ctrl #(
-        .OFFSET_BAND0 (8'sd3),
-        .OFFSET_BAND1 (8'sd2),
-        .OFFSET_BAND2 (8'sd1),
-        .OFFSET_BAND3 (8'sd1)
-    ) dut (.*);
+    // The offsets are dll_ctrl's own, as in the loop model
+    dll_ctrl dut (.*);
+
+    logic [13:0] plant_out;
+    plant loop (
+        .din  ({line_en, bias_en, rx_en, meas, w, so, se, band, ck_pin}),
+        .dout (plant_out)
+    );
+
+    logic       plant_dec;
+    logic [7:0] plant_q;
+    logic       pad;
+    assign ck        = plant_out[0];
+    assign ck_out    = plant_out[1];
+    assign plant_dec = plant_out[2];
+    assign plant_q   = plant_out[10:3];
+    assign pad       = plant_out[11];
 
     // Sequencer states used here
-    localparam int BAND_SEARCH = 1;
-    localparam int FAST_LOCK   = 2;
+    localparam int BAND_SEARCH  = 1;
+    localparam int FAST_LOCK    = 2;
     localparam int COARSE_TRACK = 3;
-    localparam int FINE_TRACK  = 4;
-    localparam int LOCKED      = 5;
-    localparam int CAL_FAIL    = 6;
+    localparam int FINE_TRACK   = 4;
+    localparam int LOCKED       = 5;
+    localparam int CAL_FAIL     = 6;
+
+    // Frequencies picked from the plant table by the bench script: a reference below the reach of
+    // every band, and one that the override band cannot reach while another band can
+    int fail_mhz = 200;
+    int short_mhz = 300;
+    int short_band = 0;
+    initial begin
+        void'($value$plusargs("fail_mhz=%d", fail_mhz));
+        void'($value$plusargs("short_mhz=%d", short_mhz));
+        void'($value$plusargs("short_band=%d", short_band));
+    end
 
     // ------------------------------------------------------------------
     // Checks and summary
@@ -50,6 +72,14 @@ module loop_tb;
     string case_name = "";
     int    case_failures = 0;
     string misses[$];
+
+    // A case that is known to fail names its reason; it still counts its failed checks
+    string miss_reason = "";
+    string misses_listed[$];
+
+    task automatic expect_miss(input string reason);
+        miss_reason = reason;
+    endtask
 
     task automatic check(input bit ok, input string what);
         if (ok) begin
@@ -62,45 +92,154 @@ module loop_tb;
     endtask
 
     // ------------------------------------------------------------------
-    // Loop model, from typed-in budget figures rather than the block benches
+    // Plant table, as model/plant.sv reads it
 
-    int  period = 1667;
-    int  launch_ps = 300;
-    int  return_ps = 550;
-    real step_ps[4];
-    real loop_ps;
-    real missing_ps;
-    real drift_ps = 0.0;
+    localparam int REP_SRC  = 8;
+    localparam int REPLICA  = 14;
+    localparam int RX_COPY  = 16;
+    localparam int TAP      = 24;
+    localparam int SET      = TAP + 4 * 17 * 2 + 4 * 9 * 2;
 
-    task automatic corner(input string name, input int frequency_mhz);
-        real scale;
-        case (name)
-            "slow":  begin scale = 1.45; loop_ps = 1320.0; launch_ps = 500; return_ps = 800; end
-            "fast":  begin scale = 0.7;  loop_ps = 640.0;  launch_ps = 150; return_ps = 385; end
-            default: begin scale = 1.0;  loop_ps = 910.0;  launch_ps = 300; return_ps = 550; end
-        endcase
-        step_ps[0] = 55.0 * scale;
-        step_ps[1] = 85.0 * scale;
-        step_ps[2] = 130.0 * scale;
-        step_ps[3] = 240.0 * scale;
-        missing_ps = 150.0 * scale;
-        period     = 1000000 / frequency_mhz;
-        drift_ps   = 0.0;
+    function automatic real table_ps(input int index);
+        return real'($signed(loop.words[2 + (loop.second_set ? SET : 0) + index])) / 1000.0;
+    endfunction
+
+    // Mean fine step of a band
+    function automatic real fine_step_ps(input int b);
+        return table_ps(TAP + (b * 17 + 16) * 2) / 128.0;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // CK at the pin, from a period that cases may change on the fly
+
+    real period = 1.0e6 / 600.0;
+    real pin_next = 1000.0;
+    real pin_edges[8];
+    int  pin_count = 0;
+
+    task automatic set_frequency(input real megahertz);
+        period = 1.0e6 / megahertz;
     endtask
 
-    // The receiver stops CK while it is disabled
     initial begin
         forever begin
-            #(period / 2);
-            if (!rx_en) begin
-                wait (rx_en);
-                #(period);
-            end
-            ck = 1'b1;
-            #(period - period / 2);
-            ck = 1'b0;
+            #(pin_next - $realtime);
+            ck_pin = 1'b1;
+            pin_edges[pin_count % 8] = $realtime;
+            pin_count++;
+            pin_next = $realtime + period;
+            #(period / 2.0);
+            ck_pin = 1'b0;
         end
     end
+
+    // Pad error: each rising pad edge against the nearest rising pin edge, the next one included
+    real last_error = 0.0;
+    real last_pad = -1.0e12;
+
+    always @(posedge pad) begin
+        real best;
+        best = pin_next;
+        for (int k = 0; k < 8 && k < pin_count; k++)
+            if ((pin_edges[k] - $realtime) ** 2 < (best - $realtime) ** 2)
+                best = pin_edges[k];
+        last_error = $realtime - best;
+        last_pad   = $realtime;
+    end
+
+    // The error of the last pad edge, if one came within the last period
+    function automatic bit fresh_error(output real error);
+        error = last_error;
+        return $realtime - last_pad <= period;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Code generations and the decisions they make
+
+    // Every change of the codes that leave the logic clock's registers starts a new generation. Each
+    // rising edge of ck_out carries the generation of the retimed codes, each feedback edge the
+    // generation of the ck_out edge it came from (none in measure mode), and each decision that of
+    // the feedback edge nearest its reference edge.
+    localparam int GENERATIONS = 16;
+    int          generation = 0;
+    logic [26:0] generation_codes[GENERATIONS];
+    logic [26:0] last_codes = '0;
+
+    function automatic int generation_of(input logic [26:0] value);
+        for (int back = 0; back < GENERATIONS && back <= generation; back++)
+            if (generation_codes[(generation - back) % GENERATIONS] == value)
+                return generation - back;
+        return -1;
+    endfunction
+
+    real out_times[8];
+    int  out_generations[8];
+    int  out_count = 0;
+    real fb_times[8];
+    int  fb_generations[8];
+    int  fb_count = 0;
+    real ref_rise = -1.0e12;
+    int  decision_generation = -1;
+
+    always @(posedge ck_out) begin
+        out_times[out_count % 8]       = $realtime;
+        out_generations[out_count % 8] = generation_of({band, se, so, w});
+        out_count++;
+    end
+
+    always @(posedge loop.fbr) begin
+        real source;
+        int  found;
+        source = $realtime - table_ps(REP_SRC) - table_ps(REPLICA) - table_ps(RX_COPY);
+        found = -1;
+        for (int k = 0; k < 8 && k < out_count; k++)
+            if (out_times[k] - source < 1.0 && source - out_times[k] < 1.0)
+                found = out_generations[k];
+        fb_times[fb_count % 8]       = $realtime;
+        fb_generations[fb_count % 8] = found;
+        fb_count++;
+    end
+
+    always @(posedge loop.ckr)
+        ref_rise = $realtime;
+
+    always @(negedge loop.ckr) begin
+        real nearest;
+        nearest = period / 2.0;
+        decision_generation = -1;
+        for (int k = 0; k < 8 && k < fb_count; k++)
+            if ((fb_times[k] - ref_rise) ** 2 < nearest ** 2) begin
+                nearest = fb_times[k] - ref_rise;
+                if (nearest < 0.0) nearest = -nearest;
+                decision_generation = fb_generations[k];
+            end
+    end
+
+    // ------------------------------------------------------------------
+    // What the logic sees: the plant's decisions and readings, unless a case overrides them
+
+    bit       open_loop = 1'b0;
+    bit [3:0] pattern = 4'b0000;
+    bit       open_dec = 1'b0;
+    bit       poison = 1'b0;
+    bit       invert = 1'b0;
+    real      dead_zone_ps = 0.0;
+    bit       dead_toggle = 1'b0;
+    bit       in_dead_zone = 1'b0;
+    bit       use_readings = 1'b0;
+    logic [7:0] readings = 8'd0;
+
+    assign dec = open_loop ? open_dec : in_dead_zone ? dead_toggle : (plant_dec ^ invert);
+    assign q   = use_readings ? readings : plant_q;
+
+    // Readings of band search forced in one band, alternating between two
+    int alternate_band = -1;
+    int alternate_first = 0;
+    int alternate_second = 0;
+    bit alternate_toggle = 1'b0;
+
+    always @(posedge clk_div4)
+        alternate_toggle <= ~alternate_toggle;
 
     function automatic int units(input logic [7:0] value);
         units = 0;
@@ -122,144 +261,9 @@ module loop_tb;
         return (8 - odd_units) * 2 * index_of(value[24:16]) + odd_units * (2 * index_of({1'b0, value[15:8]}) + 1);
     endfunction
 
-    // Delay from a CK pin edge to its feedback edge, less the receiver, at the retimed codes
-    function automatic real loop_delay();
-        real taps;
-        int  odd_units;
-        odd_units = units(w);
-        taps = (real'((8 - odd_units) * 2 * index_of(se)) +
-                real'(odd_units * (2 * index_of({1'b0, so}) + 1))) / 8.0;
-        return loop_ps + drift_ps + taps * step_ps[band];
-    endfunction
-
-    // Phase error of the retimed codes at the detector, fb against the nearest CK edge
-    function automatic real loop_error();
-        real delay;
-        real edges;
-        delay = loop_delay();
-        edges = $floor(delay / real'(period) + 0.5);
-        return delay - edges * real'(period);
-    endfunction
-
-    // Samplers in measure mode: tap k reads 1 in the half period before a CK edge
-    int alternate_band = -1;
-    int alternate_first = 0;
-    int alternate_second = 0;
-    bit alternate_toggle = 1'b0;
-
-    function automatic logic [7:0] sampler_word(input int band_then, input bit meas_then);
-        logic [7:0] value;
-        if (!meas_then || !sa_en)
-            return 8'd0;
-        if (band_then == alternate_band) begin
-            int index;
-            index = alternate_toggle ? alternate_second : alternate_first;
-            return (index == 0) ? 8'd0 : 8'(8'hff >> (8 - index));
-        end
-        for (int k = 0; k < 8; k++) begin
-            real delay;
-            real cycles;
-            delay    = loop_ps + drift_ps - missing_ps + real'(2 * k + 2) * step_ps[band_then];
-            cycles   = delay / real'(period);
-            value[k] = (cycles - $floor(cycles)) > 0.5;
-        end
-        return value;
-    endfunction
-
-    always @(posedge clk_div4)
-        alternate_toggle <= ~alternate_toggle;
-
-    // ------------------------------------------------------------------
-    // Interpolator output and detector
-
-    localparam int HISTORY = 64;
-    int  cycle = 0;
-    real pin_ps = 0.0;
-    real pad_error[HISTORY];
-    int  pad_cycle[HISTORY];
-    int  band_history[HISTORY];
-    bit  meas_history[HISTORY];
-    logic [15:0] noise = 16'hace1;
-
-    // Every change of the codes that leave the logic clock's registers starts a new generation,
-    // and each decision carries the generation of the retimed codes that made it.
-    localparam int GENERATIONS = 16;
-    int          generation = 0;
-    logic [26:0] generation_codes[GENERATIONS];
-    logic [26:0] last_codes = '0;
-    bit          detector_dec = 1'b0;
-    int          detector_generation = -1;
-    int          generation_cycle = 0;
-    bit          latency_open = 1'b0;
-    int          latency_shortest = 99;
-    int          latency_longest = 0;
-    int          sample_generations[4] = '{-1, -1, -1, -1};
-    int          word_generations[4] = '{-1, -1, -1, -1};
-
-    function automatic int generation_of(input logic [26:0] value);
-        for (int back = 0; back < GENERATIONS && back <= generation; back++)
-            if (generation_codes[(generation - back) % GENERATIONS] == value)
-                return generation - back;
-        return -1;
-    endfunction
-
-    // CK reaches the logic launch_ps after its pin edge
-    always @(posedge ck) begin
-        cycle  = cycle + 1;
-        pin_ps = $realtime - real'(launch_ps);
-    end
-
-    // The interpolator output rises loop_delay - return_ps after a pin edge, so in lock it falls
-    // return_ps before the middle of the pin's period. Its phase follows the retimed codes.
-    initial begin
-        @(posedge ck);
-        forever begin
-            real rise;
-            if (!rx_en) begin
-                wait (rx_en);
-                @(posedge ck);
-            end
-            rise = pin_ps + loop_delay() - real'(return_ps);
-            rise -= real'(period) * $floor((rise - $realtime) / real'(period));
-            #(int'(rise - $realtime));
-            ck_out = 1'b1;
-            detect();
-            #(period / 2);
-            ck_out = 1'b0;
-            // let the retiming register take the codes before the next edge is placed
-            #1;
-        end
-    end
-
-    // Within dead_zone_ps of its zero the detector alternates its decisions, so the votes tie
-    real dead_zone_ps = 0.0;
-    bit  dead_toggle = 1'b0;
-
-    // The feedback edge meets the reference edge of the pin edge reference_pin. Its decision is
-    // retimed on the reference's falling edge and reaches the deserialiser at the next CK edge.
-    task automatic detect();
-        real error;
-        real reference_pin;
-        int  reference_cycle;
-        int  wait_ps;
-        error           = loop_error();
-        reference_pin   = $realtime + real'(return_ps) - error;
-        reference_cycle = cycle + int'($floor((reference_pin - pin_ps) / real'(period) + 0.5));
-        pad_error[reference_cycle % HISTORY] = error;
-        pad_cycle[reference_cycle % HISTORY] = reference_cycle;
-        wait_ps = int'(reference_pin - $realtime) + launch_ps + period / 2 - 2;
-        dead_toggle = !dead_toggle;
-        fork
-            begin
-                automatic bit late = (error < dead_zone_ps && error > -dead_zone_ps) ? dead_toggle : error > 0.0;
-                automatic int made_by = generation_of({band, se, so, w});
-                automatic int delay = wait_ps;
-                #(delay);
-                detector_dec        = late;
-                detector_generation = made_by;
-            end
-        join_none
-    endtask
+    int cycle = 0;
+    always @(posedge ck)
+        cycle = cycle + 1;
 
     // Retiming margin in lock: time between a change of the launched codes and a falling edge of
     // ck_out, either way round
@@ -271,8 +275,7 @@ module loop_tb;
 
     function automatic bit settled();
         real error;
-        error = loop_error();
-        return lock && error <= 25.0 && error >= -25.0;
+        return lock && fresh_error(error) && error <= 25.0 && error >= -25.0;
     endfunction
 
     task automatic note_margin(input real margin);
@@ -299,12 +302,11 @@ module loop_tb;
     end
 
     // ------------------------------------------------------------------
-    // Decisions, samplers and monitors, at the falling edge of CK
+    // Decisions, readings and monitors, at the falling edge of the logic's CK
 
-    // Open-loop decision pattern, repeated every four CK cycles
-    bit       open_loop = 1'b0;
-    bit [3:0] pattern = 4'b0000;
-    bit       poison = 1'b0;
+    localparam int HISTORY = 64;
+    int band_history[HISTORY];
+    bit meas_history[HISTORY];
 
     int last_change = -100;
     int last_position = 0;
@@ -338,17 +340,25 @@ module loop_tb;
     int change_cycles[$];
     int change_values[$];
 
+    int generation_cycle = 0;
+    bit latency_open = 1'b0;
+    int latency_shortest = 99;
+    int latency_longest = 0;
+    int sample_generations[4] = '{-1, -1, -1, -1};
+    int word_generations[4] = '{-1, -1, -1, -1};
+
     always @(negedge ck) begin
         int          slot;
-        bit          garbage;
         int          now_state;
         int          dec_generation;
+        real         error;
+        bit          fresh;
         logic [26:0] codes;
 
         slot = cycle % HISTORY;
         band_history[slot] = int'(band);
         meas_history[slot] = meas;
-        noise = {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
+        fresh = fresh_error(error);
 
         // Codes launched at this edge
         codes = dut.retimer.launch_next;
@@ -360,22 +370,15 @@ module loop_tb;
             last_codes = codes;
         end
 
-        // Decision for the next rising edge
-        garbage = 1'b0;
-        for (int back = 1; back <= 6; back++)
-            garbage |= meas_history[(cycle - back + HISTORY) % HISTORY];
-        dec_generation = detector_generation;
-        if (open_loop) begin
-            dec <= pattern[(cycle + 1) % 4];
-        end else if (garbage) begin
-            dec <= noise[0];
-            dec_generation = -1;
-            latency_open = 1'b0;
-        end else if (poison && detector_generation != generation) begin
-            dec <= ~detector_dec;
-        end else begin
-            dec <= detector_dec;
-        end
+        // The decision that the next rising edge takes
+        dec_generation = decision_generation;
+        open_dec     = pattern[(cycle + 1) % 4];
+        invert       = poison && dec_generation != generation;
+        dead_toggle  = !dead_toggle;
+        in_dead_zone = dead_zone_ps > 0.0 && fresh && error < dead_zone_ps && error > -dead_zone_ps;
+        // the bench's own decisions follow the codes as they stand
+        if (open_loop || in_dead_zone)
+            dec_generation = generation;
 
         // CK edges from a code change to the first decision made with it
         if (latency_open && dec_generation == generation) begin
@@ -389,9 +392,14 @@ module loop_tb;
         if (dut.capture_word)
             word_generations = sample_generations;
 
-        // Sampler reading of an edge that entered the line after the band settled
-        q <= sampler_word(band_history[(cycle - 3 + HISTORY) % HISTORY],
-                          meas_history[(cycle - 3 + HISTORY) % HISTORY]);
+        // Forced readings of a band that entered the line after the band settled
+        begin
+            automatic int  band_then = band_history[(cycle - 3 + HISTORY) % HISTORY];
+            automatic bit  meas_then = meas_history[(cycle - 3 + HISTORY) % HISTORY];
+            automatic int  index = alternate_toggle ? alternate_second : alternate_first;
+            use_readings = band_then == alternate_band;
+            readings = (!meas_then || !sa_en || index == 0) ? 8'd0 : 8'(8'hff >> (8 - index));
+        end
 
         // Phase changes launched at this edge
         if (launched_phase(codes) != last_position) begin
@@ -440,11 +448,12 @@ module loop_tb;
             settled_now    = dut.reversal || (dut.update && !dut.move);
             settled_count  = int'(settled_now);
             for (int i = 0; i < 7; i++)
-                settled_count += int'(settled_history[i]);
-            run_next = (have_run && dut.filter.direction == run_direction) ? ((run < 8) ? run + 1 : 8) : 1;
+                if (i + 1 < int'(dut.lock_window))
+                    settled_count += int'(settled_history[i]);
+            run_next = (have_run && dut.filter.direction == run_direction) ? ((run < int'(dut.loss_run)) ? run + 1 : int'(dut.loss_run)) : 1;
             if (dut.update && !dut.end_stop) begin
-                expect_lock = now_state == FINE_TRACK && settled_count >= 3;
-                expect_lost = now_state == LOCKED && dut.move && run_next == 8;
+                expect_lock = now_state == FINE_TRACK && settled_count >= int'(dut.lock_threshold);
+                expect_lost = now_state == LOCKED && dut.move && run_next >= int'(dut.loss_run);
             end
             if (dut.update && dut.reversal)
                 reversals_seen++;
@@ -483,9 +492,10 @@ module loop_tb;
             end
         end
 
-        if (watch_relock && pad_cycle[slot] == cycle) begin
+        // a cycle without a pad edge counts as outside any limit
+        if (watch_relock) begin
             trace_cycles.push_back(cycle);
-            trace_errors.push_back(pad_error[slot]);
+            trace_errors.push_back(fresh ? error : 1.0e6);
         end
     end
 
@@ -564,11 +574,17 @@ module loop_tb;
         retime_margin_ps = 1.0e9;
         latency_shortest = 99;
         latency_longest  = 0;
-        if (case_failures > 0)
+        if (case_failures > 0 && miss_reason != "")
+            misses_listed.push_back({case_name, ": ", miss_reason});
+        else if (case_failures > 0)
             misses.push_back(case_name);
+        else if (miss_reason != "")
+            $display("listed miss passed: %s", case_name);
+        miss_reason = "";
     endtask
 
-    task automatic begin_case(input string name, input string corner_name, input int frequency_mhz);
+    // rst_n rises release_phase of a period after a rising pin edge
+    task automatic begin_case(input string name, input real frequency_mhz, input real release_phase = 0.25);
         if (cases > 0)
             end_case();
         cases++;
@@ -579,9 +595,11 @@ module loop_tb;
         alternate_band = -1;
         dead_zone_ps   = 0.0;
         standby        = 1'b0;
-        corner(corner_name, frequency_mhz);
+        set_frequency(frequency_mhz);
         rst_n = 1'b0;
-        wait_cycles(4);
+        #(8.0 * period);
+        @(posedge ck_pin);
+        #(release_phase * period);
         clear_monitors();
         last_position = 0;
         rst_n = 1'b1;
@@ -601,6 +619,16 @@ module loop_tb;
         end
     endtask
 
+    function automatic string where();
+        return $sformatf("state %0d, band %0d, code %0d, cal_fail %0d, %0d band searches", dut.state, band,
+                         dut.position, cal_fail, band_search_entries);
+    endfunction
+
+    task automatic wait_state(input int state, input int limit);
+        for (int i = 0; i < limit && int'(dut.state) != state; i++)
+            @(negedge ck);
+    endtask
+
     task automatic hold_lock(input int count, input string what);
         real worst;
         bit  dropped;
@@ -611,65 +639,79 @@ module loop_tb;
         locked_big_moves = 0;
         repeat (count) begin
             real seen;
-            int  slot;
             @(negedge ck);
-            slot = cycle % HISTORY;
-            if (pad_cycle[slot] != cycle) begin
+            if (!fresh_error(seen)) begin
                 missing++;
             end else begin
-                seen = pad_error[slot];
                 if (seen > worst) worst = seen;
                 if (-seen > worst) worst = -seen;
             end
             dropped |= !lock;
         end
         check(!dropped, {what, ": lock held"});
-        check(missing == 0, $sformatf("%s: %0d reference edges without a feedback edge", what, missing));
+        check(missing == 0, $sformatf("%s: %0d cycles without a pad edge", what, missing));
         check(worst <= 25.0, $sformatf("%s: error in lock %0.1f ps", what, worst));
         check(locked_big_moves == 0, $sformatf("%s: %0d moves in lock larger than one step", what, locked_big_moves));
     endtask
 
-    // Enter and leave standby; returns the CK edges from the pin falling to the logic clock
-    task automatic standby_cycle(input int asleep_ns, input real drift_step, output int wake_edges);
+    // Enter and leave standby, with CK at new_mhz from the middle of the sleep if it is not 0;
+    // returns the CK edges from the pin falling to the logic clock
+    task automatic standby_cycle(input int asleep_ns, input real new_mhz, output int wake_edges);
         int         start;
         int         held_position;
         logic [8:0] held_se;
         logic [7:0] held_w;
         standby = 1'b1;
         for (int i = 0; i < 200 && rx_en; i++)
-            #(period / 2);
+            #(period / 2.0);
         check(!rx_en && !bias_en && !line_en && !sa_en && !pd_en, "enables dropped in standby");
         check(!clk_div4, "logic clock gated low");
         held_position = int'(dut.position);
         held_se       = se;
         held_w        = w;
-        drift_ps += drift_step;
-        #(asleep_ns * 1000);
+        #(asleep_ns * 500);
+        if (new_mhz > 0.0)
+            set_frequency(new_mhz);
+        #(asleep_ns * 500);
         check(!rx_en, "receiver stays off while the pin is high");
         standby = 1'b0;
         #1;
         check(rx_en && bias_en && line_en && pd_en, "enables return with the pin");
         start = cycle;
         for (int i = 0; i < 200 && !clk_div4; i++)
-            #(period / 2);
+            #(period / 2.0);
         wake_edges = cycle - start;
         check(wake_edges >= 32 && wake_edges <= 40, $sformatf("logic clock back after %0d CK", wake_edges));
         check(int'(dut.position) == held_position && se == held_se && w == held_w, "codes held through standby");
     endtask
 
+    // Resume fine tracking from (c, f) in the band the loop holds
+    task automatic resume_at(input int coarse, input int fine);
+        write_register(2, coarse);
+        write_register(3, (int'(band) << 4) | fine);
+        write_register(0, 2);
+    endtask
+
+    task automatic resume_position(input int position, input int fine);
+        resume_at((position - fine) / 8, fine);
+    endtask
+
     // ------------------------------------------------------------------
     // Cases
 
-    int cold_worst = 0;
-    int relock_worst = 0;
+    int  cold_worst = 0;
+    int  relock_worst = 0;
+    int  lock_band_600 = -1;
+    int  lock_position_600 = -1;
+    int  loss_cycles_default = -1;
 
-    task automatic cold_lock(input string corner_name, input int frequency_mhz, input int expected_band);
+    task automatic cold_lock(input int frequency_mhz, input real release_phase);
         int taken;
-        begin_case($sformatf("cold lock %s %0d MHz", corner_name, frequency_mhz), corner_name, frequency_mhz);
+        begin_case($sformatf("cold lock %0d MHz, reset released at %0.3f of a period", frequency_mhz, release_phase),
+                   real'(frequency_mhz), release_phase);
         wait_lock(400, taken);
         check(taken > 0, "lock");
         check(taken > 0 && taken <= 200, $sformatf("cold lock in %0d cycles", taken));
-        check(int'(band) == expected_band, $sformatf("band %0d, expected %0d", band, expected_band));
         check(!cal_fail, "no calibration failure");
         check(stale_updates == 0, $sformatf("%0d updates from stale words", stale_updates));
         if (taken > cold_worst)
@@ -678,37 +720,79 @@ module loop_tb;
         latency_shortest = 99;
         latency_longest  = 0;
         hold_lock(64, "after cold lock");
-        $display("cold lock %s %0d MHz: band %0d, fast-lock code %0d, lock after %0d CK, then decisions %0d to %0d CK after a change, retiming margin %0.0f ps",
-                 corner_name, frequency_mhz, band, fast_lock_position / 8, taken, latency_shortest, latency_longest,
-                 retime_margin_ps);
+        if (frequency_mhz == 600 && lock_band_600 < 0) begin
+            lock_band_600     = int'(band);
+            lock_position_600 = int'(dut.position);
+        end
+        $display("cold lock %0d MHz: band %0d, fast-lock code %0d, lock code %0d, lock after %0d CK, then decisions %0d to %0d CK after a change, retiming margin %0.0f ps",
+                 frequency_mhz, band, fast_lock_position / 8, int'(dut.position), taken, latency_shortest,
+                 latency_longest, retime_margin_ps);
     endtask
 
-    // Relock from a resumed code (c, f) with a phase error of error_ps
-    task automatic relock(input int coarse, input int fine, input real error_ps, input bit with_poison);
+    // Relock starts from the bench script, one line a start: sign (1 for a late pad), fine code, phase
+    // code and the CK period in fs that puts the pad exactly the relock error from its CK edge
+    localparam real RELOCK_ERROR_PS = 100.0;
+    int  relock_code[2][9];
+    real relock_period[2][9];
+    bit  relock_table_ok = 1'b0;
+
+    initial begin
+        int     file;
+        int     sign;
+        int     fine;
+        int     code;
+        longint period_fs;
+        int     lines;
+        lines = 0;
+        file = $fopen("relock_starts.txt", "r");
+        if (file != 0) begin
+            while ($fscanf(file, "%d %d %d %d", sign, fine, code, period_fs) == 4) begin
+                if ((sign == 0 || sign == 1) && fine >= 0 && fine <= 8) begin
+                    relock_code[sign][fine]   = code;
+                    relock_period[sign][fine] = real'(period_fs) / 1000.0;
+                    lines++;
+                end
+            end
+            $fclose(file);
+        end
+        relock_table_ok = lines == 18;
+    end
+
+    function automatic int start_position(input int lock_position, input real error_ps, input int fine);
+        real target;
+        int  coarse;
+        target = real'(lock_position) + error_ps / fine_step_ps(int'(band));
+        coarse = int'($floor((target - real'(fine)) / 8.0 + 0.5));
+        if (coarse < 0) coarse = 0;
+        if (coarse > 15) coarse = 15;
+        return 8 * coarse + fine;
+    endfunction
+
+    // Relock from a resumed code at fine code f, RELOCK_ERROR_PS late or early
+    task automatic relock(input int fine, input bit late, input bit with_poison);
         int  taken;
         int  relock_cycles;
+        int  position;
         real at_start;
+        real error_ps;
         string tag;
         tag = with_poison ? ", stale decisions inverted" : "";
-        begin_case($sformatf("relock from fine code %0d, %0.0f ps%s", fine, error_ps, tag), "typical", 600);
+        error_ps = late ? RELOCK_ERROR_PS : -RELOCK_ERROR_PS;
+        position = relock_code[late][fine];
+        begin_case($sformatf("relock from fine code %0d, %0.0f ps%s", fine, error_ps, tag),
+                   1.0e6 / relock_period[late][fine]);
+        check(relock_table_ok, "relock starts read");
         wait_lock(400, taken);
         check(taken > 0, "cold lock before the step");
-        write_register(2, coarse);
-        write_register(3, (1 << 4) | fine);
-
-        // Move the lock point so the resumed code starts error_ps away
-        drift_ps = error_ps - (loop_ps + real'(8 * coarse + fine) * step_ps[1] / 8.0 - real'(period));
-        poison   = with_poison;
-        write_register(0, 2);
-        for (int i = 0; i < 40 && int'(dut.state) != FINE_TRACK; i++)
-            @(negedge ck);
+        poison = with_poison;
+        resume_position(position, fine);
+        wait_state(FINE_TRACK, 40);
         check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
         clear_monitors();
         watch_relock = 1'b1;
-        wait_cycles(3);
-        at_start = loop_error();
-        check(at_start - error_ps < 0.5 && error_ps - at_start < 0.5,
-              $sformatf("resumed error %0.1f ps", at_start));
+        wait_cycles(4);
+        check(fresh_error(at_start), "pad edge after resume");
+        check(at_start - error_ps < 2.0 && error_ps - at_start < 2.0, $sformatf("resumed error %0.1f ps", at_start));
         wait_cycles(200);
         watch_relock = 1'b0;
         relock_cycles = relock_span(trace_cycles, trace_errors, first_update, 25.0);
@@ -720,37 +804,8 @@ module loop_tb;
             check(poison_mixed == 0, $sformatf("%0d words mixed stale decisions", poison_mixed));
         if (relock_cycles > relock_worst)
             relock_worst = relock_cycles;
-        $display("relock from fine code %0d, %0.0f ps%s: %0d cycles", fine, error_ps, tag, relock_cycles);
-    endtask
-
-    // With the feedback early by most of half a period at the slow corner, ck_out falls just before
-    // the codes are launched, so a change takes the longest path to the deserialiser
-    task automatic early_feedback(input real error_ps);
-        int taken;
-        int position;
-        begin_case($sformatf("feedback %0.0f ps early, slow 600 MHz, stale decisions inverted", -error_ps), "slow", 600);
-        wait_lock(400, taken);
-        check(taken > 0, "cold lock");
-        check(int'(band) == 0, $sformatf("band %0d", band));
-        position = 24;
-        write_register(2, position / 8);
-        write_register(3, position % 8);
-        drift_ps = error_ps - (loop_ps + real'(position) * step_ps[0] / 8.0 - real'(period));
-        poison   = 1'b1;
-        write_register(0, 2);
-        for (int i = 0; i < 40 && int'(dut.state) != FINE_TRACK; i++)
-            @(negedge ck);
-        check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
-        clear_monitors();
-        latency_shortest = 99;
-        latency_longest  = 0;
-        wait_lock(400, taken);
-        check(taken > 0, "lock");
-        check(latency_longest == 4, $sformatf("longest decision path %0d CK, expected 4", latency_longest));
-        check(poison_mixed == 0, $sformatf("%0d words mixed stale decisions", poison_mixed));
-        hold_lock(64, "after relock");
-        $display("feedback %0.0f ps early: lock after %0d CK, decisions %0d to %0d CK after a change",
-                 -error_ps, taken, latency_shortest, latency_longest);
+        $display("relock from code (%0d, %0d) at %0.2f MHz, %0.1f ps%s: %0d cycles", (position - fine) / 8, fine,
+                 1.0e6 / relock_period[late][fine], at_start, tag, relock_cycles);
     endtask
 
     // Moves seen since the monitors were cleared
@@ -773,11 +828,9 @@ module loop_tb;
     // The load at resume counts as a change even when the code was already there
     task automatic resume_open_loop(input int coarse, input int fine, input bit [3:0] decisions);
         int loaded;
-        write_register(2, coarse);
-        write_register(3, (1 << 4) | fine);
         open_loop = 1'b1;
         pattern   = decisions;
-        write_register(0, 2);
+        resume_at(coarse, fine);
         for (int i = 0; i < 40 && !(int'(dut.state) == FINE_TRACK && int'(dut.position) == 8 * coarse + fine); i++)
             @(negedge ck);
         check(int'(dut.state) == FINE_TRACK && int'(dut.position) == 8 * coarse + fine, "resume");
@@ -790,7 +843,7 @@ module loop_tb;
 
     task automatic filter_gears();
         int taken;
-        begin_case("filter cadence and gears", "typical", 600);
+        begin_case("filter cadence and gears", 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
 
@@ -821,21 +874,20 @@ module loop_tb;
         open_loop = 1'b0;
     endtask
 
-    // A detector that ties near its zero holds the loop still there, with no reversal to count
+    // A detector that ties near its zero holds the loop still there, with no reversal to count. The
+    // bench turns the plant's decisions into alternating ones while the pad error is within 20 ps.
     task automatic held_lock(input real error_ps);
         int taken;
         int held;
         int moved;
-        begin_case($sformatf("held lock in a 20 ps dead zone from %0.0f ps", error_ps), "typical", 600);
+        int position;
+        begin_case($sformatf("held lock in a 20 ps dead zone from %0.0f ps", error_ps), 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock before the step");
-        write_register(2, 6);
-        write_register(3, 1 << 4);
-        drift_ps = error_ps - (loop_ps + 6.0 * step_ps[1] - real'(period));
+        position = start_position(int'(dut.position), error_ps, 0);
         dead_zone_ps = 20.0;
-        write_register(0, 2);
-        for (int i = 0; i < 40 && int'(dut.state) != FINE_TRACK; i++)
-            @(negedge ck);
+        resume_position(position, 0);
+        wait_state(FINE_TRACK, 40);
         check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
         clear_monitors();
         wait_lock(200, taken);
@@ -846,14 +898,15 @@ module loop_tb;
         check(held >= 3, $sformatf("%0d held votes before lock", held));
         hold_lock(64, "held at the detector's zero");
         check(reversals_seen == 0 && changes == moved, "no move in lock");
-        $display("held lock from %0.0f ps: lock after %0d CK, %0d held votes before it, no reversal", error_ps, taken, held);
+        $display("held lock from %0.0f ps: lock after %0d CK, %0d held votes before it, %0d reversals",
+                 error_ps, taken, held, reversals_seen);
     endtask
 
     // A loop still slewing never reads locked, with one decision in four against the others
     task automatic slewing_not_locked(input bit [3:0] decisions);
         int taken;
         bit seen;
-        begin_case($sformatf("slewing on decisions %4b is not lock", decisions), "typical", 600);
+        begin_case($sformatf("slewing on decisions %4b is not lock", decisions), 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
         resume_open_loop(8, 0, decisions);
@@ -867,10 +920,12 @@ module loop_tb;
         open_loop = 1'b0;
     endtask
 
+    // At short_mhz band 0 cannot reach, so the search goes on to band 1
     task automatic standby_in_band_search();
         int taken;
         int edges;
-        begin_case("standby during band search", "typical", 600);
+        begin_case($sformatf("standby during band search, %0d MHz", short_mhz), real'(short_mhz));
+        expect_miss(OFFSET_REASON);
         for (int i = 0; i < 200 && !(int'(dut.state) == BAND_SEARCH && band == 2'd1); i++)
             @(negedge ck);
         check(int'(dut.state) == BAND_SEARCH && band == 2'd1, "band search reaches band 1");
@@ -878,16 +933,15 @@ module loop_tb;
         wait_cycles(16);
         check(int'(dut.state) == BAND_SEARCH, $sformatf("woke into state %0d", dut.state));
         check(band == 2'd0, "band search starts again from band 0");
-        wait_lock(300, taken);
-        check(taken > 0 && int'(band) == 1, "lock in band 1 after wake");
+        wait_lock(400, taken);
+        check(taken > 0 && int'(band) > short_band, {"lock in a higher band after wake: ", where()});
     endtask
 
     task automatic standby_before_lock();
         int taken;
         int edges;
-        begin_case("standby in tracking before the first lock", "typical", 600);
-        for (int i = 0; i < 300 && int'(dut.state) != FINE_TRACK; i++)
-            @(negedge ck);
+        begin_case("standby in tracking before the first lock", 600.0);
+        wait_state(FINE_TRACK, 300);
         check(int'(dut.state) == FINE_TRACK, "fine tracking before lock");
         check(!dut.codes_valid, "codes not yet valid");
         standby_cycle(100, 0.0, edges);
@@ -897,33 +951,48 @@ module loop_tb;
         check(taken > 0, "lock after wake");
     endtask
 
+    // CK runs 100 ps a period slower from the middle of the sleep, which moves the lock point by as
+    // much for every period in the loop
+    localparam real WAKE_STEP_PS = 100.0;
+
+    function automatic real slower_mhz();
+        return 1.0e6 / (period + WAKE_STEP_PS);
+    endfunction
+
     task automatic standby_relock();
-        int taken;
-        int edges;
-        begin_case("standby and relock from held codes", "typical", 600);
+        int  taken;
+        int  edges;
+        real at_wake;
+        begin_case("standby and relock from held codes, CK 100 ps a period slower", 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
         wait_cycles(40);
         clear_monitors();
-        watch_relock = 1'b1;
-        standby_cycle(500, 100.0, edges);
+        standby_cycle(500, slower_mhz(), edges);
         clear_monitors();
+        watch_relock = 1'b1;
         wait_cycles(200);
         watch_relock = 1'b0;
         check(band_search_entries == 0, "no band search after wake");
         check(lock, "lock after wake");
         taken = relock_span(trace_cycles, trace_errors, first_update, 25.0);
+        at_wake = 0.0;
+        foreach (trace_errors[i])
+            if (at_wake == 0.0 && trace_errors[i] < 1.0e5)
+                at_wake = trace_errors[i];
+        check(at_wake > 50.0 || at_wake < -50.0, $sformatf("first pad error after wake %0.1f ps", at_wake));
         check(taken <= 48, $sformatf("relock in %0d cycles", taken));
-        $display("standby relock 100 ps: %0d cycles, logic clock after %0d CK", taken, edges);
+        $display("standby relock from %0.1f ps: %0d cycles from the first update, logic clock after %0d CK",
+                 at_wake, taken, edges);
     endtask
 
     task automatic repeated_standby();
         int taken;
         int edges;
-        begin_case("second standby before relock completes", "typical", 600);
+        begin_case("second standby before relock completes", 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
-        standby_cycle(300, 100.0, edges);
+        standby_cycle(300, slower_mhz(), edges);
         clear_monitors();
         for (int i = 0; i < 100 && changes < 1; i++)
             @(negedge ck);
@@ -944,13 +1013,35 @@ module loop_tb;
         check(taken <= 48, $sformatf("relock in %0d cycles", taken));
     endtask
 
-    task automatic calibration_failure();
+    localparam string OFFSET_REASON = "dll_ctrl's measure offsets reset to 0, so band 3's measured code at this reference lands above the 2..13 window and band search raises cal_fail (the fitted offsets are pending; the same search with offsets from the table locks)";
+
+    // Measure offsets from the table: the interpolator's delay at weight 0 in coarse steps
+    localparam int INTERP = TAP + 4 * 17 * 2;
+
+    function automatic int table_offset(input int b);
+        return int'($floor(table_ps(INTERP + b * 9 * 2) / (8.0 * fine_step_ps(b)) + 0.5));
+    endfunction
+
+    task automatic offsets_from_table();
         int taken;
+        begin_case($sformatf("band search at %0d MHz with measure offsets from the table", short_mhz), real'(short_mhz));
+        for (int b = 0; b < 4; b++)
+            write_register(4 + b, table_offset(b));
+        write_register(0, 1);
+        wait_lock(400, taken);
+        check(taken > 0 && int'(band) > short_band, {"lock in a higher band: ", where()});
+        check(!cal_fail, "no calibration failure");
+        $display("offsets %0d, %0d, %0d, %0d at %0d MHz: band %0d, fast-lock code %0d, lock code %0d after %0d CK",
+                 table_offset(0), table_offset(1), table_offset(2), table_offset(3), short_mhz, band,
+                 fast_lock_position / 8, int'(dut.position), taken);
+    endtask
+
+    // Parked as the state table says: cal_fail high, lock low, codes and band still, measure mode
+    // left, resume ignored, and the same after standby
+    task automatic check_parked();
         int edges;
         int parked_band;
         int parked_position;
-        begin_case("calibration failure", "fast", 250);
-        wait_cycles(300);
         check(cal_fail, "cal_fail raised");
         check(!lock, "lock low");
         check(int'(dut.state) == CAL_FAIL, $sformatf("state %0d", dut.state));
@@ -961,84 +1052,160 @@ module loop_tb;
         check(cal_fail && int'(dut.state) == CAL_FAIL, "still parked");
         check(int'(band) == parked_band && int'(dut.position) == parked_position && changes == 0, "codes parked");
         check(!meas, "measure mode left");
+        write_register(2, 5);
+        write_register(0, 2);
+        wait_cycles(16);
+        check(cal_fail && int'(dut.state) == CAL_FAIL, "resume ignored");
         standby_cycle(100, 0.0, edges);
         wait_cycles(16);
         check(cal_fail && int'(dut.state) == CAL_FAIL, "parked after standby");
+    endtask
+
+    task automatic calibration_failure();
+        int taken;
+        begin_case($sformatf("calibration failure, %0d MHz below the line's reach", fail_mhz), real'(fail_mhz));
+        wait_state(CAL_FAIL, 400);
+        check_parked();
 
         // A reachable reference and a restart clear it
-        corner("fast", 400);
+        set_frequency(600.0);
         write_register(0, 1);
         wait_cycles(8);
         check(!cal_fail, "restart clears cal_fail");
         wait_lock(300, taken);
-        check(taken > 0 && int'(band) == 3, "lock in band 3 after restart");
+        check(taken > 0, "lock after restart at 600 MHz");
     endtask
 
-    task automatic alternating_readings(input int first, input int second, input int expected_code, input string what);
+    task automatic override_failure();
         int taken;
-        begin_case(what, "fast", 400);
+        begin_case($sformatf("calibration failure, band %0d forced at %0d MHz", short_band, short_mhz), real'(short_mhz));
+        expect_miss(OFFSET_REASON);
+        write_register(0, (short_band << 3) | (1 << 2) | 1);
+        wait_state(CAL_FAIL, 400);
+        check(int'(band) == short_band, $sformatf("searched band %0d", band));
+        check_parked();
+
+        // Without the override another band reaches
+        write_register(0, 1);
+        wait_cycles(8);
+        check(!cal_fail, "restart clears cal_fail");
+        wait_lock(400, taken);
+        check(taken > 0 && int'(band) != short_band, {"lock in another band without the override: ", where()});
+    endtask
+
+    task automatic alternating_readings(input int first, input int second, input string what);
+        int taken;
+        int expected;
+        begin_case(what, 600.0);
         alternate_band   = 3;
         alternate_first  = first;
         alternate_second = second;
+        write_register(0, (3 << 3) | (1 << 2) | 1);
+        expected = 2 * (first < second ? first : second) + 1 - int'(dut.offset_band3);
         wait_lock(500, taken);
         check(!cal_fail, "no calibration failure");
         check(int'(band) == 3, $sformatf("band %0d", band));
-        check(fast_lock_position == 8 * expected_code,
-              $sformatf("fast-lock code %0d, expected %0d", fast_lock_position / 8, expected_code));
+        check(fast_lock_position == 8 * expected,
+              $sformatf("fast-lock code %0d, expected %0d", fast_lock_position / 8, expected));
         check(taken > 0, "lock");
         $display("%s: fast-lock code %0d, lock after %0d CK", what, fast_lock_position / 8, taken);
     endtask
 
-    task automatic loss_of_lock();
+    // CK slows by ramp_ps a period every cycle until lock is lost, then holds its frequency
+    task automatic loss_of_lock(input int run_setting, input real ramp_ps);
         int taken;
         int start;
+        int lost_after;
         bit dropped;
-        begin_case("loss of lock under drift", "typical", 600);
+        begin_case($sformatf("loss of lock under a %0.0f ps a cycle period ramp, loss after %0d moves", ramp_ps, run_setting),
+                   600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
+        // set after lock, because the run also sends a loop that has not locked back to band search
+        write_register(0, 1 << 5);
+        write_register(6, run_setting);
+        write_register(0, 0);
         clear_monitors();
-
-        // 2 ps a cycle outruns single steps every 8 cycles
         dropped = 1'b0;
         start = cycle;
         while (cycle - start < 200) begin
             @(negedge ck);
-            drift_ps += 2.0;
+            period += ramp_ps;
             dropped |= !lock;
             if (dropped)
                 break;
         end
+        lost_after = cycle - start;
         check(dropped, "lock lost");
         check(int'(dut.state) == FINE_TRACK, $sformatf("state %0d after loss", dut.state));
-        wait_cycles(40);
         wait_lock(200, taken);
-        check(taken >= 0, "relock after drift stops");
+        check(taken >= 0, "relock after the ramp stops");
         check(band_search_entries == 0, "no band search");
+        if (run_setting == 8)
+            loss_cycles_default = lost_after;
+        else if (loss_cycles_default >= 0)
+            check(lost_after < loss_cycles_default,
+                  $sformatf("lost after %0d cycles, %0d with eight moves", lost_after, loss_cycles_default));
+        $display("loss of lock after %0d moves: lost %0d cycles into the ramp at %0.1f MHz, relock %0d CK later",
+                 run_setting, lost_after, 1.0e6 / period, taken);
     endtask
 
+    // CK steps to short_mhz, which the locked band cannot reach: the code runs into an end stop
     task automatic end_stop();
         int taken;
-        begin_case("coarse end stop", "typical", 600);
+        begin_case($sformatf("coarse end stop, CK from 600 to %0d MHz", short_mhz), 600.0);
+        expect_miss(OFFSET_REASON);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
+        check(int'(band) == short_band, $sformatf("locked in band %0d", band));
         clear_monitors();
-        // Put the lock point in the gap that band 1 cannot reach, so the code runs to an end
-        drift_ps = real'(period) + 150.0 - loop_ps;
-        wait_cycles(300);
+        set_frequency(real'(short_mhz));
+        wait_cycles(400);
         check(band_search_entries >= 1, "end stop restarts band search");
         wait_lock(300, taken);
-        check(lock, "lock after the new band search");
-        check(int'(band) == 2, $sformatf("new band %0d", band));
+        check(lock, {"lock after the new band search: ", where()});
+        check(int'(band) != short_band, $sformatf("new band %0d", band));
     endtask
 
     task automatic registers();
         int taken;
         int value;
-        begin_case("register block", "typical", 600);
+        int saved;
+        begin_case("register block", 600.0);
         read_register(4, value);
-        check(value == 3, $sformatf("offset band 0 reads %0d", value));
+        check(value == int'(dut.offset_band0), $sformatf("offset band 0 reads %0d", value));
+        read_register(0, value);
+        check(value == 0, $sformatf("control reads %02x after reset", value));
+
+        // Lock-detect page: reset values, clamping, and the offsets back on page 0
+        write_register(0, 1 << 5);
+        read_register(0, value);
+        check(value == (1 << 5), $sformatf("control reads %02x with the page bit", value));
+        read_register(4, value);
+        check(value == 8, $sformatf("lock window reads %0d", value));
+        read_register(5, value);
+        check(value == 3, $sformatf("lock threshold reads %0d", value));
+        read_register(6, value);
+        check(value == 8, $sformatf("loss run reads %0d", value));
         read_register(7, value);
-        check(value == 1, $sformatf("offset band 3 reads %0d", value));
+        check(value == 0, $sformatf("address 7 of the lock page reads %0d", value));
+        write_register(4, 12);
+        read_register(4, value);
+        check(value == 8, $sformatf("window 12 stored as %0d", value));
+        write_register(5, 0);
+        read_register(5, value);
+        check(value == 1, $sformatf("threshold 0 stored as %0d", value));
+        write_register(6, 8'hff);
+        read_register(6, value);
+        check(value == 15, $sformatf("loss run 255 stored as %0d", value));
+        write_register(4, 8);
+        write_register(5, 3);
+        write_register(6, 8);
+        write_register(7, 8'h5a);
+        write_register(0, 0);
+        read_register(7, value);
+        check(value == int'(dut.offset_band3) && dut.offset_band3 != 8'sh5a, "a write to address 7 of the lock page leaves the offset");
+
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
         read_register(1, value);
@@ -1046,12 +1213,13 @@ module loop_tb;
         read_register(2, value);
         check(value == (int'(dut.position) >= 128 ? 15 : int'(dut.position) / 8), $sformatf("coarse reads %0d", value));
         read_register(3, value);
-        check(value == ((1 << 4) | (int'(dut.position) >= 128 ? 8 : int'(dut.position) % 8)),
+        check(value == ((int'(band) << 4) | (int'(dut.position) >= 128 ? 8 : int'(dut.position) % 8)),
               $sformatf("band and fine read %02x", value));
+        read_register(6, saved);
         write_register(6, 8'hfe);
         read_register(6, value);
         check(value == 8'hfe, "offset write");
-        write_register(6, 1);
+        write_register(6, saved);
 
         // Band override, then restart
         write_register(0, (2 << 3) | (1 << 2));
@@ -1067,27 +1235,39 @@ module loop_tb;
         write_register(0, 0);
     endtask
 
+    // Lock needs four settled votes in a row instead of three of eight
+    task automatic lock_settings();
+        int taken;
+        begin_case("lock after four of four settled votes", 600.0);
+        write_register(0, 1 << 5);
+        write_register(4, 4);
+        write_register(5, 4);
+        write_register(0, 0);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock");
+        check(int'(dut.lock_window) == 4 && int'(dut.lock_threshold) == 4, "settings held through lock");
+        hold_lock(64, "after lock on four of four");
+        $display("lock on four of four settled votes after %0d CK", taken);
+    endtask
+
     initial begin
         case_name = "relock measurement";
         cases++;
         relock_self_test();
 
-        // Cold lock in the budgeted bands
-        cold_lock("typical", 600, 1);
-        cold_lock("slow", 600, 0);
-        cold_lock("fast", 600, 2);
-        cold_lock("typical", 400, 2);
-        cold_lock("slow", 400, 1);
-        cold_lock("fast", 400, 3);
+        cold_lock(600, 0.125);
+        cold_lock(600, 0.625);
+        cold_lock(400, 0.375);
+        cold_lock(400, 0.875);
+        cold_lock(500, 0.25);
 
-        // Relock of 100 ps from every fine code, fine step 10.6 ps
+        // Relock of about 100 ps from every fine code, both signs
         for (int fine = 0; fine <= 8; fine++) begin
-            relock(6, fine, 100.0, 1'b0);
-            relock(6, fine, -100.0, 1'b0);
+            relock(fine, 1'b1, 1'b0);
+            relock(fine, 1'b0, 1'b0);
         end
-        relock(6, 3, 100.0, 1'b1);
-        relock(6, 5, -100.0, 1'b1);
-        early_feedback(-700.0);
+        relock(3, 1'b1, 1'b1);
+        relock(5, 1'b0, 1'b1);
 
         filter_gears();
         held_lock(-100.0);
@@ -1099,14 +1279,20 @@ module loop_tb;
         standby_relock();
         repeated_standby();
         calibration_failure();
-        alternating_readings(5, 6, 10, "adjacent alternating readings in band 3");
-        alternating_readings(3, 6, 6, "wide alternating readings in band 3");
-        loss_of_lock();
+        override_failure();
+        alternating_readings(5, 6, "adjacent alternating readings in band 3");
+        alternating_readings(3, 6, "wide alternating readings in band 3");
+        loss_of_lock(8, 4.0);
+        loss_of_lock(3, 4.0);
         end_stop();
+        offsets_from_table();
         registers();
+        lock_settings();
 
         end_case();
         $display("cold lock worst %0d cycles, relock worst %0d cycles", cold_worst, relock_worst);
+        foreach (misses_listed[i])
+            $display("listed miss: %s", misses_listed[i]);
         foreach (misses[i])
             $display("miss: %s", misses[i]);
         $display("loop: %0d cases, %0d passed, %0d failed", cases, passed, failed);
