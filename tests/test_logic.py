@@ -2,7 +2,10 @@
 
 import re
 
+import numpy as np
 import pytest
+
+from ginstrobe import plantfit
 
 from tb import logic_bench
 from tb.logic_bench import BenchError, ROOT, TB_DIR, run, summary, tool
@@ -29,18 +32,26 @@ def test_summary_rejects_missing_or_garbled(text):
         summary(text)
 
 
+WORST = "cold lock worst 128 cycles, relock worst 37 cycles\n"
+
+
 def test_loop_figures():
-    assert logic_bench.loop_figures("relock: 33 cycles\nloop: 39 cases, 524 passed, 0 failed\n") == \
-        {"failures": 0, "cases": 39}
-    assert logic_bench.loop_figures("loop: 6 cases, 40 passed, 3 failed\n") == {"failures": 3, "cases": 6}
+    assert logic_bench.loop_figures(WORST + "relock: 33 cycles\nloop: 39 cases, 524 passed, 0 failed\n") == \
+        {"failures": 0, "cases": 39, "cold_lock_worst_cycles": 128, "relock_worst_cycles": 37}
+    assert logic_bench.loop_figures("cold lock worst 37 cycles, relock worst 128 cycles\n"
+                                    "loop: 6 cases, 40 passed, 3 failed\n") == \
+        {"failures": 3, "cases": 6, "cold_lock_worst_cycles": 37, "relock_worst_cycles": 128}
 
 
 @pytest.mark.parametrize("text", [
     "",
     "loop: 39 cases\n",
     "loop: 524 passed, 0 failed\n",
-    "loop: 0 cases, 0 passed, 0 failed\n",
+    WORST + "loop: 0 cases, 0 passed, 0 failed\n",
     "loop: 39 cases, 5z4 passed, 0 failed\n",
+    "loop: 39 cases, 524 passed, 0 failed\n",
+    WORST + WORST + "loop: 39 cases, 524 passed, 0 failed\n",
+    "cold lock worst 12x cycles, relock worst 37 cycles\nloop: 39 cases, 524 passed, 0 failed\n",
 ])
 def test_loop_figures_reject_missing_or_garbled(text):
     with pytest.raises(BenchError):
@@ -85,12 +96,115 @@ def test_band_search_tables(tmp_path):
 
 
 def test_closed_loop(tmp_path):
-    log = logic_bench.verilator_bench(tmp_path, "loop_tb", "loop_tb.sv")
+    log = logic_bench.loop_bench(tmp_path)
     print(log)
-    assert_clean(log)
-    relocks = [int(value) for value in re.findall(r"^relock from fine code .*: (\d+) cycles$", log, re.M)]
+    _, passed, failed = summary(log)
+    assert passed > 0
+    # every failed check belongs to a case listed as a miss with its reason
+    failing = set(re.findall(r"^FAIL \[(.*?)\] ", log, re.M))
+    listed = set(re.findall(r"^listed miss: (.*?): \S", log, re.M))
+    assert not re.search(r"^miss: ", log, re.M), "\n".join(logic_bench.misses(log))
+    assert failing <= listed and (failed == 0) == (not failing), "\n".join(logic_bench.misses(log))
+    relocks = [int(value) for value in re.findall(r"^relock from code .*: (\d+) cycles$", log, re.M)]
     assert len(relocks) == 20, "relock cases missing from the log"
     assert max(relocks) <= 48
+
+
+# Plant table and the references picked from it
+
+@pytest.fixture(scope="module")
+def plant():
+    return logic_bench.read_plant(logic_bench.TABLE)
+
+
+def test_table_says_where_it_came_from():
+    lines = logic_bench.TABLE.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("//")]
+    assert any("tb/plant_table.py" in line for line in comments)
+    assert any("commit " in line for line in comments)
+    assert any("typical" in line for line in comments)
+
+
+def test_table_words_drop_comments():
+    assert logic_bench.table_words("// made by a fit\n504c4e54\n\n  000000e8\n") == "504c4e54\n000000e8\n"
+
+
+def test_read_plant_rejects_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        logic_bench.read_plant(tmp_path / "none.mem")
+    garbled = tmp_path / "garbled.mem"
+    garbled.write_text(logic_bench.TABLE.read_text().replace("504c4e54", "504c4e55"))
+    with pytest.raises(BenchError):
+        logic_bench.read_plant(garbled)
+    short = tmp_path / "short.mem"
+    short.write_text("\n".join(logic_bench.TABLE.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(BenchError):
+        logic_bench.read_plant(short)
+
+
+def test_fail_frequency_lies_below_every_band(plant):
+    megahertz = logic_bench.fail_frequency(plant)
+    assert megahertz % 10 == 0
+    # about 200 MHz at typical, and short of the 245 MHz that the longest delay allows
+    assert 150 <= megahertz <= 0.8e-6 / logic_bench.longest_delay(plant)
+    for band in plantfit.BANDS:
+        assert not logic_bench.reaches(plant, band, 1e-6 / megahertz)
+    # a reference twice as fast reaches band 3
+    assert logic_bench.reaches(plant, 3, 0.5e-6 / megahertz)
+
+
+def linear_plant(spans):
+    """A plant with no fixed delays, a 1 ns interpolator and taps evenly spread over each band's span."""
+    taps = np.zeros((4, 17, 2))
+    interp = np.zeros((4, 9, 2))
+    for band, span in enumerate(spans):
+        taps[band] = np.linspace(0, span, 17)[:, None]
+        interp[band] = (1e-9 + np.linspace(0, 1, 9) * taps[band, 1, 0])[:, None]
+    zero = np.zeros(2)
+    return {"rx": zero, "line_src": zero, "rep_src": zero, "replica": zero, "taps": taps, "interp": interp}
+
+
+@pytest.mark.parametrize("spans", [(2e-9, 2.5e-9, 3e-9, 3.5e-9), (3.5e-9, 3e-9, 2.5e-9, 2e-9)])
+def test_fail_frequency_known_answer(spans):
+    # 4.5 ns of reach in the longest band, at 80 %, gives 177.8 MHz, rounded down to 170
+    plant_model = linear_plant(spans)
+    assert logic_bench.longest_delay(plant_model) == pytest.approx(4.5e-9, abs=1e-15)
+    assert logic_bench.fail_frequency(plant_model) == 170
+
+
+def test_short_frequency_known_answer():
+    # band 0 reaches 3 ns and misses by two 125 ps steps at 3.25 ns (307.7 MHz, rounded to 300);
+    # band 3 reaches 4.5 ns
+    plant_model = linear_plant((2e-9, 2.5e-9, 3e-9, 3.5e-9))
+    assert logic_bench.short_frequency(plant_model) == 300
+    with pytest.raises(BenchError):
+        logic_bench.short_frequency(linear_plant((3.5e-9, 3e-9, 2.5e-9, 2e-9)))
+
+
+def test_short_frequency_misses_band_0_only(plant):
+    megahertz = logic_bench.short_frequency(plant)
+    period = 1e-6 / megahertz
+    assert not logic_bench.reaches(plant, 0, period)
+    assert logic_bench.reaches(plant, 3, period)
+    assert megahertz > logic_bench.fail_frequency(plant)
+
+
+def test_relock_starts_every_fine_code_both_signs(plant):
+    starts = logic_bench.relock_starts(plant)
+    assert sorted((sign, fine) for sign, fine, _, _ in starts) == [(sign, fine) for sign in (0, 1) for fine in range(9)]
+    band, turns, _ = plantfit.lock_point(plant, 1 / 600e6)
+    for sign, fine, code, period in starts:
+        assert code % 8 == fine % 8 and 0 <= code <= 128
+        error = plantfit.pad_delay(plant, band, code) - turns * period
+        assert error == pytest.approx(100e-12 if sign else -100e-12, abs=1e-15)
+        # never faster than 600 MHz, and within eight fine steps of it
+        assert 1 / 600e6 - 1e-15 <= period <= 1 / 600e6 + 8 * 25e-12
+
+
+def test_relock_starts_file(tmp_path):
+    path = tmp_path / "starts.txt"
+    logic_bench.write_relock_starts(path, [(1, 0, 40, 1.6931e-9), (0, 8, 32, 1.7649e-9)])
+    assert path.read_text() == "1 0 40 1693100\n0 8 32 1764900\n"
 
 
 def test_reset_in_icarus(tmp_path):

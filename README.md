@@ -118,6 +118,39 @@ locked files are kept beside the project). Only a run whose last line is SIGNOFF
 A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending, each with its reason;
 that file also lists every part of the specification not built yet.
 
+## Registers
+
+The control logic has an 8-bit register port with a 3-bit address, synchronous to the logic clock
+(CK/4). Writes take effect at the next rising edge of clk_div4, and reads are combinational from the
+address. Addresses 4 to 7 are paged: with the page bit of the control register at 0 they hold the
+measure offsets, and with it at 1 the lock-detect settings. The settings reset to three settled
+updates in eight and a loss after eight moves of one sign, which is the lock rule the loop figures
+above were made with. A setting is stored within its range (a window of 12 reads back as 8), so a
+read always shows what the lock detector uses.
+
+| Address | Page | Field | Bits | Width | Reset | Access | Meaning |
+|---|---|---|---|---|---|---|---|
+| 0 | any | restart | 0 | 1 | 0 | write, self-clearing | back to reset: lock, cal_fail and codes_valid cleared, bands searched again |
+| 0 | any | resume | 1 | 1 | 0 | write, self-clearing | fine tracking from the code in addresses 2 and 3, ignored in calibration failure |
+| 0 | any | override_enable | 2 | 1 | 0 | read/write | band search measures only the override band, and cal_fail is raised if it fails |
+| 0 | any | override_band | 4:3 | 2 | 0 | read/write | band measured under the override |
+| 0 | any | page | 5 | 1 | 0 | read/write | what addresses 4 to 7 hold: 0 measure offsets, 1 lock-detect settings |
+| 1 | any | state | 3:0 | 4 | 0 | read | sequencer state, coded as in the testbench notes (sequencer states) |
+| 1 | any | lock | 4 | 1 | 0 | read | lock flag |
+| 1 | any | cal_fail | 5 | 1 | 0 | read | calibration failure |
+| 1 | any | codes_valid | 6 | 1 | 0 | read | codes held from a lock, so a wake relocks without band search |
+| 2 | any | coarse | 3:0 | 4 | 0 | read/write | reads the phase code's coarse code c; a write sets c for the next resume |
+| 3 | any | fine | 3:0 | 4 | 0 | read/write | reads the fine code f (0 to 8); a write sets f for the next resume, above 8 taken as 8 |
+| 3 | any | band | 5:4 | 2 | 0 | read/write | reads the band; a write sets the band for the next resume |
+| 4 to 7 | 0 | offset_band0 to 3 | 7:0 | 8 | OFFSET_BAND0 to 3 of dll_ctrl | read/write | signed, in coarse steps: subtracted from the measured code of each band in band search |
+| 4 | 1 | lock_window | 3:0 | 4 | 8 | read/write | updates counted by the lock rule, this one included (1 to 8) |
+| 5 | 1 | lock_threshold | 3:0 | 4 | 3 | read/write | updates in the window that reverse the last move or tie, needed to declare lock (1 to 8) |
+| 6 | 1 | loss_run | 3:0 | 4 | 8 | read/write | moves of one sign that lose lock, and that send a loop not yet locked back to band search (1 to 15) |
+| 7 | 1 | | | | 0 | read | reads 0, and writes are ignored |
+
+Bits not listed read as 0. A threshold above the window never declares lock. The register reads and
+writes, the clamping of the settings and lock with other settings are cases of the logic bench.
+
 ## Layout of the repository
 
 | Folder | Contents |
