@@ -21,9 +21,9 @@ A wake goes to FINE_TRACK when codes_valid is set (set at the first lock, cleare
 
 ## Code timing
 
-The phase code and band change once a logic cycle, on the falling edge of CK after clk_div4 rises. That edge comes T/2 + 150 to 500 ps after the CK pin edge over the corners. In lock, ck_out falls T/2 − (t_mux + t_replica) after the pin edge, and with t_mux + t_replica between 385 ps (fast) and 800 ps (slow) that is 33 to 450 ps at 600 MHz. Codes that changed just after CK rises could therefore reach the retiming register while they change, and pass a mix of old and new selects and weights for one cycle. Launched on the falling edge of CK, they stay at least 359 ps from every falling edge of ck_out in lock at 400 and 600 MHz in the loop bench below, and the register on the falling edge of ck_out passes them on while both mixer inputs are low.
+The phase code and band change once a logic cycle, on the falling edge of CK after clk_div4 rises. That edge comes T/2 + 150 to 500 ps after the CK pin edge over the corners. In lock, ck_out falls T/2 − (t_mux + t_replica) after the pin edge, and with t_mux + t_replica between 385 ps (fast) and 800 ps (slow) that is 33 to 450 ps at 600 MHz. Codes that changed just after CK rises could therefore reach the retiming register while they change, and pass a mix of old and new selects and weights for one cycle. Launched on the falling edge of CK, they stayed at least 359 ps from every falling edge of ck_out in lock at 400 and 600 MHz and every corner in the earlier budget-table loop, and stay at least 704 ps away at typical in the fitted loop below, and the register on the falling edge of ck_out passes them on while both mixer inputs are low.
 
-The first decision made with a new code reaches the deserialiser 2, 3 or 4 CK edges after the logic edge that set it, depending on where ck_out falls. It is 3 in lock at every corner. It is 4 when ck_out falls shortly before the launch edge, which with the loop bench's tables needs the feedback early by more than 366 ps at slow 600 MHz (or 816 ps at typical). Because the filter votes two logic edges (8 CK) after a change on four decisions, the word is captured one CK cycle before clk_div4 rises, which gives it the decisions of CK edges 4 to 7 after the change. That leaves one and a half CK cycles from the last decision to the launch, so the vote is taken apart as follows.
+The first decision made with a new code reaches the deserialiser 2, 3 or 4 CK edges after the logic edge that set it, depending on where ck_out falls. It is 3 in lock at every corner. It is 4 when ck_out falls shortly before the launch edge, which with the earlier budget tables needed the feedback early by more than 366 ps at slow 600 MHz (or 816 ps at typical). Because the filter votes two logic edges (8 CK) after a change on four decisions, the word is captured one CK cycle before clk_div4 rises, which gives it the decisions of CK edges 4 to 7 after the change. That leaves one and a half CK cycles from the last decision to the launch, so the vote is taken apart as follows.
 
 - The deserialiser counts the first three decisions as they arrive. The word register holds that count (one-hot) and the fourth decision as it came from the detector.
 - On the falling edge of clk_div4, half a logic cycle ahead, the phase code registers the code that each possible vote leads to (four or three decisions late or early, and a tie), as select indices and odd-input units. Without a vote all five entries hold the quiet code: the last vote carried out in full, a resumed code, or the code as it stands.
@@ -94,17 +94,7 @@ Three things must be kept in a deck that uses the library:
 
 ## Register map
 
-The register port is synchronous to clk_div4. Reads are combinational from reg_addr.
-
-| Address | Name | Bits |
-|---|---|---|
-| 0 | control | 0 restart (self-clearing), 1 resume (self-clearing), 2 band override enable, 4:3 override band, 7:5 read as 0 |
-| 1 | status (read-only) | 3:0 state, 4 lock, 5 cal_fail, 6 codes_valid |
-| 2 | coarse | 3:0 c |
-| 3 | band and fine | 3:0 f (0..8), 5:4 band |
-| 4..7 | measure offset of band 0..3 | signed, in coarse steps, defaults from the parameters OFFSET_BAND0..3 of dll_ctrl (0) |
-
-Reads of addresses 2 and 3 return the phase code's position, which takes a vote one logic cycle after its launch. A write to them sets the code that the next resume loads (P = 8c + f, f above 8 taken as 8). Resume starts fine tracking from that code as a wake with valid codes does, and it is ignored in CAL_FAIL. With the band override enabled, band search measures only the override band, and cal_fail is raised if that band fails.
+The registers, the page bit and the lock-detect settings are tabled in the project README (section Registers). Reads of addresses 2 and 3 return the phase code's position, which takes a vote one logic cycle after its launch. Resume starts fine tracking from the written code as a wake with valid codes does, and it is ignored in CAL_FAIL.
 
 ## Benches
 
@@ -114,55 +104,63 @@ Every bench prints a final `N passed, M failed` line and is run by tests/test_lo
 |---|---|---|
 | phase_code_tb | Verilator | the codes as the launch register takes them, for every P from 0 to 128, single-step sweeps both ways, and every pair of moves of 1, 2, 4 and 8 steps in both directions from four and from three agreeing decisions: selects one-hot, w thermometer, the taps give P, no select change while its input has weight, a move stops at the next tap, a turned select launched alone with its weight one launch later, the pending and end-stop flags, end stops, the position one logic cycle behind, a vote right after a tie, a resumed code launched at once and the fast-lock code one logic cycle after its load, (c,8) from below equals (c+1,0) from above |
 | band_search_tb | Verilator | priority encoder, offsets and the 2..13 window against per-tap tables at 400 and 600 MHz and every corner, four logic cycles per band, calibration failure at 250 MHz fast, band override, adjacent and wide disagreement of readings, window edges, and band_next against the band after every edge |
-| loop_tb | Verilator | dll_ctrl around a behavioural loop (below) |
+| loop_tb | Verilator | dll_ctrl around the fitted loop model (below) |
 | reset_tb | Icarus | every output known in reset without clocks, with clocks, for 400 cycles after it, and in a reset while asleep |
 
-tb/logic_bench.py runs loop_tb and reset_tb as the sign-off command benches `logic` and `reset`. It works in $SIGNOFF_DIR, or else in build/logic/bench or build/logic/reset, keeps each build and run log there, and prints the figures below. It exits with 1, and prints no figure, when a tool or source is missing, a build or run fails, or the summary is missing or garbled.
+tb/logic_bench.py runs loop_tb and reset_tb as the sign-off command benches `logic` and `reset`. It works in $SIGNOFF_DIR, or else in build/logic/bench or build/logic/reset, keeps each build and run log there, and prints the figures below. It exits with 1, and prints no figure, when a tool, source or the plant table is missing or garbled, a build or run fails, or the summary is missing or garbled.
 
 | Command | Figures |
 |---|---|
-| `PYTHONPATH=. python3 tb/logic_bench.py` | `failures` (failed checks of loop_tb) and `cases` |
+| `PYTHONPATH=. python3 tb/logic_bench.py` | `failures` (failed checks of loop_tb, listed misses included), `cases`, `cold_lock_worst_cycles` and `relock_worst_cycles` |
 | `PYTHONPATH=. python3 tb/logic_bench.py --reset` | `unknown_outputs`; a failed reset_tb check of any other kind is an error |
 
 ### The loop in loop_tb
 
-The loop model is built from typed-in budget tables and not from block simulations. The loop delays and coarse steps are the architecture's first estimates, and the code change and return delays are the ends of the ranges in the code timing analysis above, with a value between them at typical. None of them is updated from the coarse and fine benches.
+loop_tb closes dll_ctrl around the plant of the loop model (model/plant.sv), the same block delays, detector and samplers that the model bench runs in ngspice. The plant reads its table from plant.mem in the run folder, and the bench script copies model/plant_typical.mem there. That table was fitted at typical, 600 MHz, from schematic runs by `SIGNOFF_CORNER=typical PYTHONPATH=. python3 tb/plant_table.py model/plant_typical.mem`, which calls the model's own fit and names the commit and run folder in the table's comment lines. Slow and fast tables are not made yet, so every case runs at typical. dll_ctrl keeps its own measure offsets, as in the loop model.
 
-| Corner | Loop delay at code 0 | Coarse step, bands 0 to 3 | CK pin to code change | t_mux + t_replica |
-|---|---|---|---|---|
-| typical | 910 ps | 55, 85, 130, 240 ps | 300 ps | 550 ps |
-| slow | 1320 ps | × 1.45 | 500 ps | 800 ps |
-| fast | 640 ps | × 0.7 | 150 ps | 385 ps |
+The bench drives CK at the pin and can change its period on the fly. The pad error is each rising pad edge against the nearest rising pin edge, and a cycle without a pad edge counts as outside every limit. The script picks three things from the table and passes them on:
 
-The delay is linear between taps and follows the retimed codes. The logic's CK rises at the pin edge plus the code change delay, and ck_out rises at the loop delay less t_mux + t_replica after the pin edge, so its phase moves with the codes and in lock it falls where the analysis above puts it. Each rising edge of ck_out meets one reference edge at the ideal detector. The decision is retimed on that reference's falling edge and reaches the deserialiser at the next CK edge. The samplers read the measure path, which lacks 150 ps of interpolator delay (scaled with the corner), from the band of four cycles before, and the detector returns noise while meas is high and for six cycles after it falls. The offsets are set to 3, 2, 1 and 1 through the parameters. CK stops while rx_en is low.
+| What | Rule | Typical table |
+|---|---|---|
+| Reference below the line's reach | 80 % of the frequency whose period equals the longest pin-to-pad delay (band 3, last code), rounded down to 10 MHz | 190 MHz |
+| Reference that band 0 cannot reach | the period of band 0's last code plus two coarse steps, rounded down to 10 MHz, where band 3 still has a lock point | 290 MHz |
+| Relock starts | for each fine code and sign, the lowest code with that fine code at or beyond the one 100 ps from lock at 600 MHz, with the CK period that puts its pad exactly 100 ps late or early | 559 to 595 MHz |
 
-Moves are counted from the codes at the launch register. Besides its own checks, every case checks three timing rules:
+Besides its own checks, every case checks three timing rules:
 
-- the lock detector against its rule at every logic edge at which it counts a vote;
-- every word the filter votes on holds only decisions made with the codes that the vote moves from (each decision carries a number of the codes that made it);
-- in lock (lock high and the error within ±25 ps), no launched code changes within 150 ps of a falling edge of ck_out, either way round.
+- the lock detector against its rule, with the window, threshold and loss run read from the registers, at every logic edge at which it counts a vote;
+- every word the filter votes on holds only decisions made with the codes that the vote moves from (each ck_out edge carries a number of the codes that made it, each feedback edge that of its ck_out edge, and each decision that of the feedback edge nearest its reference edge);
+- in lock (lock high and the pad error within ±25 ps), no launched code changes within 150 ps of a falling edge of ck_out, either way round.
 
 It also checks the sequencer's registered coarse and single flags against its state at every falling edge of CK.
 
-Results of `PYTHONPATH=. python3 tb/logic_bench.py` (RTL around the behavioural loop, log in build/logic/bench/loop_tb.log). The retiming margin is the smallest time between a code change and a falling edge of ck_out in the 64 locked cycles after cold lock.
+A case that is known to fail names its reason, prints it as a listed miss, and still counts its failed checks. Results of `PYTHONPATH=. python3 tb/logic_bench.py` (RTL around the fitted plant, typical table, log in build/logic/bench/loop_tb.log). The retiming margin is the smallest time between a code change and a falling edge of ck_out in the 64 locked cycles after cold lock.
 
 | Case | Result |
 |---|---|
-| Cold lock, typical 600 MHz | band 1, fast-lock code 9, lock 108 CK after reset, retiming margin 814 ps |
-| Cold lock, slow 600 MHz | band 0, code 4, 88 CK, 359 ps |
-| Cold lock, fast 600 MHz | band 2, code 12, 108 CK, 526 ps |
-| Cold lock, typical 400 MHz | band 2, code 12, 112 CK, 847 ps |
-| Cold lock, slow 400 MHz | band 1, code 9, 96 CK, 1191 ps |
-| Cold lock, fast 400 MHz | band 3, code 10, 148 CK, 526 ps |
-| Relock of ±100 ps from f = 0..8, fine step 10.6 ps | 21 to 41 cycles from the first update (the specification's limit is 48) |
-| Relock with the decisions before each change inverted | 21 cycles, every vote unanimous |
-| Feedback 700 ps early, slow 600 MHz, decisions before each change inverted | decisions 3 to 4 CK after each change, no stale word, lock 156 CK after resume |
-| Standby, 100 ps of drift, wake | 9 cycles, clk_div4 back 36 CK after standby falls |
-| Adjacent alternating readings in band 3 | code 10 from the lower reading, lock 148 CK |
-| Wide alternating readings in band 3 | code 6 after two repeats, lock 212 CK |
+| Cold lock, 600 MHz, reset released at 0.125 and 0.625 of a period | band 0, fast-lock code 7, lock code 31, lock 128 CK after reset, retiming margin 704 ps |
+| Cold lock, 400 MHz, released at 0.375 and 0.875 | band 0, code 13, lock code 84, 124 CK, 998 ps |
+| Cold lock, 500 MHz, released at 0.25 | band 0, code 9, lock code 52, 124 CK, 974 ps |
+| Relock of 100 ps from f = 0..8, both signs, 559 to 595 MHz | 9 to 37 cycles from the first update (the specification's limit is 48) |
+| Relock with the decisions made before each change inverted | 13 and 29 cycles, no word mixed stale decisions |
+| Standby and wake with CK 100 ps a period slower | 29 cycles from -113 ps, clk_div4 back 36 CK after standby falls |
+| Calibration failure at 190 MHz | cal_fail, parked through 200 cycles, a resume and a standby; restart at 600 MHz locks |
+| Band 0 forced at 290 MHz | cal_fail and parked as above; listed miss (below) |
+| Adjacent alternating readings in band 3 (override) | fast-lock code 11 from the lower reading, lock 74 CK |
+| Wide alternating readings in band 3 | code 7 after two repeats, lock 138 CK |
+| Loss of lock, CK period 4 ps longer every cycle | lost after 62 cycles (at 521 MHz), relock 80 CK after the ramp stops, no band search |
+| The same with a loss run of 3 | lost after 22 cycles, relock 40 CK later |
+| Band search at 290 MHz with offsets of 2 written from the table | band 3, fast-lock code 13, lock code 98, 126 CK |
+| Lock on four of four settled votes | lock 118 CK after reset, held 64 cycles |
 
-In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other loop_tb cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), standby during band search (wakes into band 0), standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), calibration failure (parks, survives standby, restart clears it), loss of lock under 2 ps per cycle of drift, an end stop that sends the loop back to band search, and the register block. The bench ran 39 cases with 563 checks and no failure.
+In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 45 cases with 680 checks, of which 3 failed, all in listed misses:
+
+| Listed miss | Failed check | Reason |
+|---|---|---|
+| Standby during band search, 290 MHz | lock in a higher band after the wake | dll_ctrl's measure offsets reset to 0, so band 3's measured code at 290 MHz is 15, above the 2..13 window, and band search raises cal_fail. With offsets of 2 it is 13 and the loop locks (case above). |
+| Band 0 forced at 290 MHz | lock in another band after a restart without the override | same cause |
+| Coarse end stop, CK from 600 to 290 MHz | lock after the new band search | same cause |
 
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
 
-The bench was also run on two altered copies of rtl/. With the launch register on the rising edge of CK at the logic edge, it reported codes changing 8 ps from a falling edge of ck_out in lock at typical 600 MHz and 44 ps at slow 400 MHz. With the word captured two CK cycles before the logic edge, the early-feedback case took 9 updates with a decision made before the last change, and 8 of its words mixed stale decisions.
+The earlier loop_tb closed the logic around typed-in budget tables at all three corners. With it, the bench was also run on two altered copies of rtl/. With the launch register on the rising edge of CK at the logic edge, it reported codes changing 8 ps from a falling edge of ck_out in lock at typical 600 MHz and 44 ps at slow 400 MHz. With the word captured two CK cycles before the logic edge, the early-feedback case took 9 updates with a decision made before the last change, and 8 of its words mixed stale decisions. Neither alteration has been run around the fitted plant, and the early-feedback, slow and fast cases need tables of those corners.
