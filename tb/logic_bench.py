@@ -12,16 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
+from ginstrobe import measure, plantfit
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
 TB_DIR = ROOT / "tb"
 MODEL_DIR = ROOT / "model"
 PLANT = MODEL_DIR / "plant.sv"
 TABLE = MODEL_DIR / "plant_typical.mem"
-
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-from ginstrobe import measure, plantfit  # noqa: E402
 
 # Hang guard only: every bench ends after a fixed number of cycles
 TIMEOUT_S = 900

@@ -701,8 +701,6 @@ module loop_tb;
 
     int  cold_worst = 0;
     int  relock_worst = 0;
-    int  lock_band_600 = -1;
-    int  lock_position_600 = -1;
     int  loss_cycles_default = -1;
 
     task automatic cold_lock(input int frequency_mhz, input real release_phase);
@@ -720,10 +718,6 @@ module loop_tb;
         latency_shortest = 99;
         latency_longest  = 0;
         hold_lock(64, "after cold lock");
-        if (frequency_mhz == 600 && lock_band_600 < 0) begin
-            lock_band_600     = int'(band);
-            lock_position_600 = int'(dut.position);
-        end
         $display("cold lock %0d MHz: band %0d, fast-lock code %0d, lock code %0d, lock after %0d CK, then decisions %0d to %0d CK after a change, retiming margin %0.0f ps",
                  frequency_mhz, band, fast_lock_position / 8, int'(dut.position), taken, latency_shortest,
                  latency_longest, retime_margin_ps);
