@@ -7,8 +7,8 @@ Bench notes
   from band 0 up to the first band whose lock code lies in the search window. The start code is then read
   back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
   whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
-  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is read on the last cycle
-  before the first move, where the preset codes have surely reached the pad.
+  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
+  read on the last cycle before the first move, where the preset codes have surely reached the pad.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
@@ -145,7 +145,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
     """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
-    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
+    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "ck_out", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
               + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
     deck = "\n".join([
@@ -275,6 +275,16 @@ def dq_errors(ck, dll_clk, rep_in, pad, period):
     return measure.phase_error(ck, np.array(out), period)[1]
 
 
+def delays_after(starts, ends):
+    """Each end edge less the last start edge before it; end edges with no start edge before them are left out."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    index = np.searchsorted(starts, ends) - 1
+    if starts.size == 0 or not np.any(index >= 0):
+        raise measure.MeasureError("no end edge follows a start edge")
+    return ends[index >= 0] - starts[index[index >= 0]]
+
+
 def without_out_mux(netlist):
     """dll_core with out_mux replaced by a wire, for the case that shows what the mux copy is for."""
     pattern = re.compile(r"^Xout_mux ck_out \S+ \S+ dll_clk .*$", re.MULTILINE)
@@ -384,6 +394,9 @@ def main():
     at, value = start_error(errors, fine_step / 2)
     print(f"start_error_ps = {value * 1e12:.1f}")
     print(f"start_error_cycle = {at}")
+    if abs(value) < START_ERROR:
+        raise measure.MeasureError(f"the closed loop started {abs(value) * 1e12:.1f} ps from lock, under "
+                                   f"{START_ERROR * 1e12:.0f} ps")
     print(f"cycles_run = {errors.size}")
     unlocked = np.nonzero(~lock)[0]
     print(f"lock_cycle = {unlocked[-1] + 1 if unlocked.size else 0}")
@@ -416,6 +429,9 @@ def main():
     out = dq_errors(ck, dll_clk[dll_clk > window_start - period],
                     measure.crossings(time_axis, data["rep_in"], vdd / 2, "rise"), pad, period)
     print(f"mean_error_ps = {errors[-WINDOW:].mean() * 1e12:.2f}")
+    ck_out = measure.crossings(time_axis, data["ck_out"], vdd / 2, "rise")
+    out_mux = delays_after(ck_out, dll_clk[dll_clk > window_start])
+    print(f"dll_clk_after_ck_out_ps = {out_mux.mean() * 1e12:.2f}")
     print(f"dq_mean_error_ps = {out[-WINDOW:].mean() * 1e12:.2f}")
 
     # analog supply current in lock

@@ -244,6 +244,19 @@ def test_decisions_read_at_the_logic_clock():
     assert list(late) == [False, True, True, False, False]
 
 
+def test_delays_after_pair_each_end_with_the_last_start():
+    starts = np.arange(6) * PERIOD
+    ends = starts[1:] + 90 * PS
+    assert loop_bench.delays_after(starts, ends) == pytest.approx(np.full(5, 90 * PS))
+    # an end edge before every start edge is left out, and a late end pairs with the start just before it
+    ends = np.array([-10 * PS, PERIOD + 400 * PS, 3 * PERIOD + 5 * PS])
+    assert loop_bench.delays_after(starts, ends) == pytest.approx([400 * PS, 5 * PS])
+    with pytest.raises(measure.MeasureError):
+        loop_bench.delays_after(starts, np.array([-1e-9]))
+    with pytest.raises(measure.MeasureError):
+        loop_bench.delays_after(np.array([]), ends)
+
+
 def test_without_out_mux():
     netlist = (spice.ROOT / "blocks" / "dll_core.spice").read_text()
     changed = loop_bench.without_out_mux(netlist)

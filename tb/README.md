@@ -12,7 +12,7 @@ The state is readable in the status register and on dout[55:52].
 | 1 | BAND_SEARCH | measure mode (meas = 1), bands from 0 up, 16 CK each |
 | 2 | FAST_LOCK | loads P = 8 × corrected code, leaves measure mode |
 | 3 | COARSE_TRACK | one coarse step (8 fine steps) per majority, until the first reversal |
-| 4 | FINE_TRACK | fine steps (4, 2, then 1) with carry, until three reversals within eight updates |
+| 4 | FINE_TRACK | fine steps (4, 2, then 1) with carry, until three of eight updates reverse or tie |
 | 5 | LOCKED | lock = 1, one fine step per majority |
 | 6 | CAL_FAIL | cal_fail = 1, parked until reset or restart |
 | 7 | STANDBY | codes frozen, clk_div4 gated once the divider reaches phase 0 |
@@ -160,9 +160,12 @@ Results of `PYTHONPATH=. python3 tb/logic_bench.py` (RTL around the behavioural 
 | Standby, 100 ps of drift, wake | 9 cycles, clk_div4 back 36 CK after standby falls |
 | Adjacent alternating readings in band 3 | code 10 from the lower reading, lock 148 CK |
 | Wide alternating readings in band 3 | code 6 after two repeats, lock 212 CK |
+| Relock of ±100 ps with the detector tying within ±20 ps of its zero | lock 36 and 40 CK after resume, from three tied votes and no reversal |
 
-In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other loop_tb cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), standby during band search (wakes into band 0), standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), calibration failure (parks, survives standby, restart clears it), loss of lock under 2 ps per cycle of drift, an end stop that sends the loop back to band search, and the register block. The bench ran 39 cases with 563 checks and no failure.
+In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other loop_tb cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), standby during band search (wakes into band 0), standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), calibration failure (parks, survives standby, restart clears it), loss of lock under 2 ps per cycle of drift, an end stop that sends the loop back to band search, the register block, and two slewing cases (three decisions of four agreeing, either way) in which lock must stay low. The bench ran 43 cases with 611 checks and no failure.
 
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
+
+A tied vote counts toward lock as a reversal does. On the transistor loop at the slow corner (blocks of commit fe0a6f0) the detector's decisions alternated every cycle at its zero, so every vote tied, the code held with the pad 10 ps early, and a detector that counted reversals alone never declared lock. With the dead zone of the held-lock case above, the older rule fails both held-lock cases.
 
 The bench was also run on two altered copies of rtl/. With the launch register on the rising edge of CK at the logic edge, it reported codes changing 8 ps from a falling edge of ck_out in lock at typical 600 MHz and 44 ps at slow 400 MHz. With the word captured two CK cycles before the logic edge, the early-feedback case took 9 updates with a decision made before the last change, and 8 of its words mixed stale decisions.
