@@ -8,17 +8,45 @@ Bench notes
   back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
   whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
   resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
-  read on the last cycle before the first move, where the preset codes have surely reached the pad.
+  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
+  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
+  the held run did, and a run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
+  dq_mean_error_ps adds the replica's delay of each cycle to dll_clk instead, which is where DQ would leave.
 - The transients take 200 steps a cycle (the longest step is a 200th of a period), except the first 24
   cycles of the closed loop, in which the logic is reset and the start codes are written. Those run on
-  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1).
+  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1), at
+  about 60 steps a cycle. Every figure at typical and slow agreed to 0.01 ps with a run at 200 steps a cycle
+  throughout. Fewer steps later in the run were tried and dropped: a held-code run at typical read its pad
+  error 5.7 ps later at 100 steps a cycle than at 200, and ngspice's own step control with XSPICE's
+  tolerance took 236 steps a cycle.
+- Relock from both sides of lock on the schematic (start error, relock cycles, cycle at which lock is
+  declared). The early starts and the late start at typical are runs of commit b6796ca and after it; the
+  late starts at slow and fast ran 120 cycles on commit 30afb44, with 200 steps a cycle throughout.
+
+  | Corner | Early pad (default) | Late pad |
+  |---|---|---|
+  | typical | -115.9 ps, 42, 77 | +112.6 ps, 27, 62 |
+  | slow | -105.2 ps, 111, 64 | +109.2 ps, 115, 60 |
+  | fast | -100.3 ps, 43, 70 | +106.0 ps, 43, 62 |
+
+  At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
+  codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
+  reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
+  reads 0. The early start is run by default, as the worse sign at typical and slow.
+- With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
+  8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
+  That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
+  hangs on ck_out and slows rep_src's input as well.
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
-  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
+  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU. The
+  runs of commit b6796ca took 1738 s at typical, 1719 s at slow and 1937 s at fast, with 9 to 13 jobs on
+  the 8 cores. At a load of 6 to 7 a late-start run at typical took 0.049 s of CPU a time point instead of
+  0.066 s, which puts a run at typical near 1300 s.
 """
 
 import argparse
