@@ -7,18 +7,46 @@ Bench notes
   from band 0 up to the first band whose lock code lies in the search window. The start code is then read
   back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
   whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
-  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is read on the last cycle
-  before the first move, where the preset codes have surely reached the pad.
+  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
+  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
+  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
+  the held run did, and a run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
+  dq_mean_error_ps adds the replica's delay of each cycle to dll_clk instead, which is where DQ would leave.
 - The transients take 200 steps a cycle (the longest step is a 200th of a period), except the first 24
   cycles of the closed loop, in which the logic is reset and the start codes are written. Those run on
-  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1).
+  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1), at
+  about 60 steps a cycle. Every figure at typical and slow agreed to 0.01 ps with a run at 200 steps a cycle
+  throughout. Fewer steps later in the run were tried and dropped: a held-code run at typical read its pad
+  error 5.7 ps later at 100 steps a cycle than at 200, and ngspice's own step control with XSPICE's
+  tolerance took 236 steps a cycle.
+- Relock from both sides of lock on the schematic (start error, relock cycles, cycle at which lock is
+  declared). The early starts and the late start at typical are runs of commit b6796ca and after it; the
+  late starts at slow and fast ran 120 cycles on commit 30afb44, with 200 steps a cycle throughout.
+
+  | Corner | Early pad (default) | Late pad |
+  |---|---|---|
+  | typical | -115.9 ps, 42, 77 | +112.6 ps, 27, 62 |
+  | slow | -105.2 ps, 111, 64 | +109.2 ps, 115, 60 |
+  | fast | -100.3 ps, 43, 70 | +106.0 ps, 43, 62 |
+
+  At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
+  codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
+  reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
+  reads 0. The early start is run by default, as the worse sign at typical and slow.
+- With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
+  8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
+  That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
+  hangs on ck_out and slows rep_src's input as well.
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
-  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
+  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU. The
+  runs of commit b6796ca took 1738 s at typical, 1719 s at slow and 1937 s at fast, with 9 to 13 jobs on
+  the 8 cores. At a load of 6 to 7 a late-start run at typical took 0.049 s of CPU a time point instead of
+  0.066 s, which puts a run at typical near 1300 s.
 """
 
 import argparse
@@ -145,7 +173,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
     """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
-    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
+    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "ck_out", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
               + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
     deck = "\n".join([
@@ -275,6 +303,16 @@ def dq_errors(ck, dll_clk, rep_in, pad, period):
     return measure.phase_error(ck, np.array(out), period)[1]
 
 
+def delays_after(starts, ends):
+    """Each end edge less the last start edge before it; end edges with no start edge before them are left out."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    index = np.searchsorted(starts, ends) - 1
+    if starts.size == 0 or not np.any(index >= 0):
+        raise measure.MeasureError("no end edge follows a start edge")
+    return ends[index >= 0] - starts[index[index >= 0]]
+
+
 def without_out_mux(netlist):
     """dll_core with out_mux replaced by a wire, for the case that shows what the mux copy is for."""
     pattern = re.compile(r"^Xout_mux ck_out \S+ \S+ dll_clk .*$", re.MULTILINE)
@@ -384,6 +422,9 @@ def main():
     at, value = start_error(errors, fine_step / 2)
     print(f"start_error_ps = {value * 1e12:.1f}")
     print(f"start_error_cycle = {at}")
+    if abs(value) < START_ERROR:
+        raise measure.MeasureError(f"the closed loop started {abs(value) * 1e12:.1f} ps from lock, under "
+                                   f"{START_ERROR * 1e12:.0f} ps")
     print(f"cycles_run = {errors.size}")
     unlocked = np.nonzero(~lock)[0]
     print(f"lock_cycle = {unlocked[-1] + 1 if unlocked.size else 0}")
@@ -416,6 +457,9 @@ def main():
     out = dq_errors(ck, dll_clk[dll_clk > window_start - period],
                     measure.crossings(time_axis, data["rep_in"], vdd / 2, "rise"), pad, period)
     print(f"mean_error_ps = {errors[-WINDOW:].mean() * 1e12:.2f}")
+    ck_out = measure.crossings(time_axis, data["ck_out"], vdd / 2, "rise")
+    out_mux = delays_after(ck_out, dll_clk[dll_clk > window_start])
+    print(f"dll_clk_after_ck_out_ps = {out_mux.mean() * 1e12:.2f}")
     print(f"dq_mean_error_ps = {out[-WINDOW:].mean() * 1e12:.2f}")
 
     # analog supply current in lock
