@@ -14,10 +14,10 @@ RIPPLE_PP = 20e-3
 RIPPLE_FREQUENCY = 10e6
 AIM_PP = 36e-12
 WARM_UP_CYCLES = 6
-# Each band's window in the open-loop table run. At slow, 600 MHz, band 0's last tap fires 2.9 ns after the
-# CK edge that is read, 2.7 cycles into the window. Four cycles instead of eight halved that run (6954 to 3561 time points at typical, 600 MHz)
-# and left the lock code as it was. A warm-up of 2 cycles instead of 6 saved 6 % of the ripple run's time
-# points but moved s_line_ps by 2.9 ps, so it stays at 6.
+# Each band's window in the open-loop table run. At slow, 600 MHz, band 0's last tap fires 2.9 ns after the CK
+# edge that is read, 2.7 cycles into the window. Four cycles instead of eight halved that run (6954 to 3561
+# time points at typical, 600 MHz) and left the lock code as it was. A warm-up of 2 cycles instead of 6 saved
+# 6 % of the ripple run's time points but moved s_line_ps by 2.9 ps, so it stays at 6.
 BAND_WINDOW_CYCLES = 4
 # At typical, 600 MHz, the ripple run gave 59.60 ps at 200 steps a cycle, 58.94 ps at 100 and 60.56 ps
 # at 50, where rep_src's coefficient was off by a fifth. 100 steps keeps within 1 ps at about half the CPU.
