@@ -23,6 +23,9 @@ Bench notes
   throughout. Fewer steps later in the run were tried and dropped: a held-code run at typical read its pad
   error 5.7 ps later at 100 steps a cycle than at 200, and ngspice's own step control with XSPICE's
   tolerance took 236 steps a cycle.
+- The closed loop ends 34 cycles (the lock window and two) after the lock flag first rises, or at its full
+  length if lock is never declared. The flag is low through the lead-in, and the run is the same as a full
+  one up to that point.
 - Relock from both sides of lock on the schematic (start error, relock cycles, cycle at which lock is
   declared). The early starts and the late start at typical are runs of commit b6796ca and after it; the
   late starts at slow and fast ran 120 cycles on commit 30afb44, with 200 steps a cycle throughout.
@@ -47,6 +50,29 @@ Bench notes
   runs of commit b6796ca took 1738 s at typical, 1719 s at slow and 1937 s at fast, with 9 to 13 jobs on
   the 8 cores. At a load of 6 to 7 a late-start run at typical took 0.049 s of CPU a time point instead of
   0.066 s, which puts a run at typical near 1300 s.
+- Where the time goes, at typical on commit c559bdd (load 9 on the 8 cores): 1245 s of ngspice CPU, of
+  which the closed loop took 1074 s, the three held-code runs 133 s and the four .op runs 38 s. The closed
+  loop had 27381 time points with 3.9 Newton iterations each, 62 a cycle in the lead-in and 214 a cycle after
+  it. Device evaluation took 88 % of its time, and the matrix factor and solve 8 %. The CPU a time point
+  varied by a quarter between runs at the same load average, so the time points and iterations are the
+  better measure of a change.
+- Tried and dropped, on a held-code run at typical (phase code 25, 976 time points at 200 steps a cycle):
+
+  | Step plan | Time points | Largest change of a pad edge |
+  |---|---|---|
+  | ngspice's own step control, trtol 7, 3, 2, 1 | 315, 510, 584, 772 | 37.8, 14.9, 10.8, 3.1 ps |
+  | longest step a 100th of a period, trtol 3 | 575 | 4.5 ps |
+  | 400 steps a cycle | 1896 | 1.7 ps |
+
+  Looser Newton tolerances (reltol 3e-3, abstol 1 nA, vntol 10 uV) cut the iterations by 12 % on that run and
+  moved no edge by more than 0.04 ps. In the closed loop they cut the iterations a time point by 10 %, and the
+  figures at typical moved by up to 0.2 ps, but at fast the start error moved 0.5 ps to 99.8 ps and the run
+  failed. KLU saved the factor and solve time and moved nothing, but the first .op at fast then failed
+  (timestep too small). Coarse steps through the first six cycles of fine tracking kept every later cycle to
+  0.1 ps, but the pad errors read in those cycles were 30 ps off, and the runt that
+  dll_clk_min_pulse_from_resume_ps reads there moved from 410.9 to 402.9 ps. Fewer held-code cycles were not
+  tried: the held pad error still moves 0.4 ps from the third to the fourth cycle, and the start at fast lies
+  0.8 ps past 100 ps.
 """
 
 import argparse
@@ -173,6 +199,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
     """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
+    stop = START + cycles * period
     probes = (["ck_p_src", "ck_n_src", "padp", "padn", "ck_out", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
               + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
@@ -191,7 +218,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
         loopdeck.preset_lines(True, band, coarse, fine),
         loopdeck.logic_instance(LOGIC_LIBRARY),
-        f".tran {period / STEPS_PER_CYCLE} {START + cycles * period}",
+        f".tran {period / STEPS_PER_CYCLE} {stop}",
         ".control",
         # Reset and the register writes need no accuracy, so they run with the step control of an analog
         # deck and no longest step. ngspice reads both settings again when the run resumes.
@@ -202,13 +229,28 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         "unset nostepsizelimit",
         "unset xtrtol",
         "delete all",
-        "resume",
+        *lock_window_end(stop, (WINDOW + 2) * period, vdd / 2),
         "set wr_singlescale",
         "wrdata loop.txt " + " ".join(f"v({p})" for p in probes) + " i(vcore)",
         ".endc",
         ".end",
     ]) + "\n"
     return deck, [p.replace("xcore.", "") for p in probes] + ["i_core"]
+
+
+def lock_window_end(stop, window, threshold):
+    """Control lines that resume a paused run and end it `window` after lock_obs first rises, or at stop."""
+    return [
+        f"stop when v(lock_obs) > {threshold}",
+        "resume",
+        f"let lock_end = time[length(time) - 1] + {window:.6g}",
+        "delete all",
+        f"if lock_end < {stop:.6g}",
+        "stop when time > $&lock_end",
+        "end",
+        # a run that has already reached its stop time ignores this
+        "resume",
+    ]
 
 
 def loop_trace(data, period, vdd):

@@ -265,3 +265,15 @@ def test_without_out_mux():
     assert changed.count("\n") == netlist.count("\n")
     with pytest.raises(measure.MeasureError):
         loop_bench.without_out_mux(changed)
+
+
+@pytest.mark.parametrize("rise, end", [(30e-9, 49.5e-9), (None, 100e-9), (90e-9, 100e-9)])
+def test_lock_window_end(tmp_path, rise, end):
+    lock = "0" if rise is None else f"pwl(0 0 {rise} 0 {rise + 1e-9} 1)"
+    control = (["stop when time > 5n", "run", "delete all"] + loop_bench.lock_window_end(100e-9, 19e-9, 0.5)
+               + ["wrdata out.txt v(b)"])
+    deck = "\n".join(["* lock window", "v1 a 0 pulse(0 1 0 1n 1n 4n 10n)", "r1 a b 1k", "c1 b 0 1p",
+                      f"vlock lock_obs 0 {lock}", ".tran 0.1n 100n", ".control", *control, ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path)
+    time_axis = np.loadtxt(tmp_path / "out.txt", usecols=0)
+    assert time_axis[-1] == pytest.approx(end, abs=0.2e-9)
