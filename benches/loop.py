@@ -7,18 +7,72 @@ Bench notes
   from band 0 up to the first band whose lock code lies in the search window. The start code is then read
   back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
   whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
-  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is read on the last cycle
-  before the first move, where the preset codes have surely reached the pad.
+  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
+  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
+  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
+  the held run did, and a run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
 - The phase error is the replica pad's differential crossing against the CK source's differential crossing.
+  dq_mean_error_ps adds the replica's delay of each cycle to dll_clk instead, which is where DQ would leave.
 - The transients take 200 steps a cycle (the longest step is a 200th of a period), except the first 24
   cycles of the closed loop, in which the logic is reset and the start codes are written. Those run on
-  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1).
+  ngspice's own step control with the truncation tolerance of an analog deck (7, where XSPICE sets 1), at
+  about 60 steps a cycle. Every figure at typical and slow agreed to 0.01 ps with a run at 200 steps a cycle
+  throughout. Fewer steps later in the run were tried and dropped: a held-code run at typical read its pad
+  error 5.7 ps later at 100 steps a cycle than at 200, and ngspice's own step control with XSPICE's
+  tolerance took 236 steps a cycle.
+- The closed loop ends 34 cycles (the lock window and two) after the lock flag first rises, or at its full
+  length if lock is never declared. The flag is low through the lead-in, and the run is the same as a full
+  one up to that point.
+- Relock from both sides of lock on the schematic (start error, relock cycles, cycle at which lock is
+  declared). The early starts and the late start at typical are runs of commit b6796ca and after it; the
+  late starts at slow and fast ran 120 cycles on commit 30afb44, with 200 steps a cycle throughout.
+
+  | Corner | Early pad (default) | Late pad |
+  |---|---|---|
+  | typical | -115.9 ps, 42, 77 | +112.6 ps, 27, 62 |
+  | slow | -105.2 ps, 111, 64 | +109.2 ps, 115, 60 |
+  | fast | -100.3 ps, 43, 70 | +106.0 ps, 43, 62 |
+
+  At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
+  codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
+  reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
+  reads 0. The early start is run by default, as the worse sign at typical and slow.
+- With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
+  8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
+  That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
+  hangs on ck_out and slows rep_src's input as well.
 - Cost: before the bench was written, a timed 12-cycle run of the whole transistor deck with the logic in
   d_cosim took 198 s of ngspice CPU (16.5 s a cycle at 200 steps a cycle, 8-core machine under load). A
-  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU.
+  whole run at typical (32 open-loop cycles, then 140 closed-loop cycles) took 2459 s of ngspice CPU. The
+  runs of commit b6796ca took 1738 s at typical, 1719 s at slow and 1937 s at fast, with 9 to 13 jobs on
+  the 8 cores. At a load of 6 to 7 a late-start run at typical took 0.049 s of CPU a time point instead of
+  0.066 s, which puts a run at typical near 1300 s.
+- Where the time goes, at typical on commit c559bdd (load 9 on the 8 cores): 1245 s of ngspice CPU, of
+  which the closed loop took 1074 s, the three held-code runs 133 s and the four .op runs 38 s. The closed
+  loop had 27381 time points with 3.9 Newton iterations each, 62 a cycle in the lead-in and 214 a cycle after
+  it. Device evaluation took 88 % of its time, and the matrix factor and solve 8 %. The CPU a time point
+  varied by a quarter between runs at the same load average, so the time points and iterations are the
+  better measure of a change.
+- Tried and dropped, on a held-code run at typical (phase code 25, 976 time points at 200 steps a cycle):
+
+  | Step plan | Time points | Largest change of a pad edge |
+  |---|---|---|
+  | ngspice's own step control, trtol 7, 3, 2, 1 | 315, 510, 584, 772 | 37.8, 14.9, 10.8, 3.1 ps |
+  | longest step a 100th of a period, trtol 3 | 575 | 4.5 ps |
+  | 400 steps a cycle | 1896 | 1.7 ps |
+
+  Looser Newton tolerances (reltol 3e-3, abstol 1 nA, vntol 10 uV) cut the iterations by 12 % on that run and
+  moved no edge by more than 0.04 ps. In the closed loop they cut the iterations a time point by 10 %, and the
+  figures at typical moved by up to 0.2 ps, but at fast the start error moved 0.5 ps to 99.8 ps and the run
+  failed. KLU saved the factor and solve time and moved nothing, but the first .op at fast then failed
+  (timestep too small). Coarse steps through the first six cycles of fine tracking kept every later cycle to
+  0.1 ps, but the pad errors read in those cycles were 30 ps off, and the runt that
+  dll_clk_min_pulse_from_resume_ps reads there moved from 410.9 to 402.9 ps. Fewer held-code cycles were not
+  tried: the held pad error still moves 0.4 ps from the third to the fourth cycle, and the start at fast lies
+  0.8 ps past 100 ps.
 """
 
 import argparse
@@ -145,7 +199,8 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
     """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
-    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
+    stop = START + cycles * period
+    probes = (["ck_p_src", "ck_n_src", "padp", "padn", "ck_out", "dll_clk", "xcore.rep_in", "dec", "ck_logic"]
               + [n + "_obs" for n in loopdeck.STATUS])
     reset_end = START + 3 * period
     deck = "\n".join([
@@ -163,7 +218,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
         loopdeck.preset_lines(True, band, coarse, fine),
         loopdeck.logic_instance(LOGIC_LIBRARY),
-        f".tran {period / STEPS_PER_CYCLE} {START + cycles * period}",
+        f".tran {period / STEPS_PER_CYCLE} {stop}",
         ".control",
         # Reset and the register writes need no accuracy, so they run with the step control of an analog
         # deck and no longest step. ngspice reads both settings again when the run resumes.
@@ -174,13 +229,28 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         "unset nostepsizelimit",
         "unset xtrtol",
         "delete all",
-        "resume",
+        *lock_window_end(stop, (WINDOW + 2) * period, vdd / 2),
         "set wr_singlescale",
         "wrdata loop.txt " + " ".join(f"v({p})" for p in probes) + " i(vcore)",
         ".endc",
         ".end",
     ]) + "\n"
     return deck, [p.replace("xcore.", "") for p in probes] + ["i_core"]
+
+
+def lock_window_end(stop, window, threshold):
+    """Control lines that resume a paused run and end it `window` after lock_obs first rises, or at stop."""
+    return [
+        f"stop when v(lock_obs) > {threshold}",
+        "resume",
+        f"let lock_end = time[length(time) - 1] + {window:.6g}",
+        "delete all",
+        f"if lock_end < {stop:.6g}",
+        "stop when time > $&lock_end",
+        "end",
+        # a run that has already reached its stop time ignores this
+        "resume",
+    ]
 
 
 def loop_trace(data, period, vdd):
@@ -273,6 +343,16 @@ def dq_errors(ck, dll_clk, rep_in, pad, period):
     if not out:
         raise measure.MeasureError("no dll_clk edge with a pad edge after it")
     return measure.phase_error(ck, np.array(out), period)[1]
+
+
+def delays_after(starts, ends):
+    """Each end edge less the last start edge before it; end edges with no start edge before them are left out."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    index = np.searchsorted(starts, ends) - 1
+    if starts.size == 0 or not np.any(index >= 0):
+        raise measure.MeasureError("no end edge follows a start edge")
+    return ends[index >= 0] - starts[index[index >= 0]]
 
 
 def without_out_mux(netlist):
@@ -408,6 +488,9 @@ def main():
     at, value = start_error(errors, fine_step / 2)
     print(f"start_error_ps = {value * 1e12:.1f}")
     print(f"start_error_cycle = {at}")
+    if abs(value) < START_ERROR:
+        raise measure.MeasureError(f"the closed loop started {abs(value) * 1e12:.1f} ps from lock, under "
+                                   f"{START_ERROR * 1e12:.0f} ps")
     print(f"cycles_run = {errors.size}")
     unlocked = np.nonzero(~lock)[0]
     print(f"lock_cycle = {unlocked[-1] + 1 if unlocked.size else 0}")
@@ -440,6 +523,9 @@ def main():
     out = dq_errors(ck, dll_clk[dll_clk > window_start - period],
                     measure.crossings(time_axis, data["rep_in"], vdd / 2, "rise"), pad, period)
     print(f"mean_error_ps = {errors[-WINDOW:].mean() * 1e12:.2f}")
+    ck_out = measure.crossings(time_axis, data["ck_out"], vdd / 2, "rise")
+    out_mux = delays_after(ck_out, dll_clk[dll_clk > window_start])
+    print(f"dll_clk_after_ck_out_ps = {out_mux.mean() * 1e12:.2f}")
     print(f"dq_mean_error_ps = {out[-WINDOW:].mean() * 1e12:.2f}")
 
     # analog supply current in lock
