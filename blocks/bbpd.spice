@@ -45,9 +45,11 @@ XMPPR ref_won_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4
 XMPXR ref_won_n fb_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * keeper, long and weak so the input overrides it at once
 XMPKR ref_won_n ref_won vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* cross pull-down and input, 2u for matching
+* cross pull-down, 2u for matching
 XMNXR ref_won_n fb_won_n ref_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNIR ref_mid ref ref_foot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input, 3u at 0.18u for matching. With the cross devices enlarged as well, the decision at the slow
+* corner followed the previous one (up to 8 ps of hysteresis), so those stay at 2u.
+XMNIR ref_mid ref ref_foot vss sg13_lv_nmos w=3u l=0.18u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 * hold, keeps the decision after ref falls
 XMNHR ref_mid ref_won ref_foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * foot, off during the reset pulse
@@ -66,7 +68,7 @@ XMPPF fb_won_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 XMPXF fb_won_n ref_won_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPKF fb_won_n fb_won vdd vdd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNXF fb_won_n ref_won_n fb_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNIF fb_mid fb fb_foot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNIF fb_mid fb fb_foot vss sg13_lv_nmos w=3u l=0.18u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u
 XMNHF fb_mid fb_won fb_foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNFF fb_foot reset_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMFIN fb_won fb_won_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
