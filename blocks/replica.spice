@@ -48,14 +48,22 @@ XMDNN dn pren vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=1
 XMDNP dn pren vdd vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * series and termination resistors
-* 1.4 kohm series and 2.2 kohm across: 0.5 V swing a leg at about 40 ps edges into the receiver copy
+* 1.4 kohm series and 2.2 kohm across: 0.5 V swing a leg into the receiver copy
 XRSP dp padp vss rppd w=1u l=5.5u
 XRSN dn padn vss rppd w=1u l=5.5u
 XRD padp padn vss rppd w=1u l=8.5u
 
+* speed-up capacitors across the series resistors
+* Through about 1 kohm alone, the copy's own input capacitance and its kick-back from the amplifier
+* made the pad edges slow, and the copy ran 19 to 30 ps behind the input receiver fed from CK's 50 ohm.
+* About 46 fF, a little above the value that matches the resistive divider, gives the pads a low
+* impedance during the edge with a small overshoot. The copy then stays within 6 ps of the input receiver.
+XCSP dp padp cap_cmim w=5.5u l=5.5u
+XCSN dn padn cap_cmim w=5.5u l=5.5u
+
 * scaled pad loads
-XCPP padp vss cap_cmim w=2u l=2u
-XCPN padn vss cap_cmim w=2u l=2u
+XCPP padp vss cap_cmim w=3.5u l=3.5u
+XCPN padn vss cap_cmim w=3.5u l=3.5u
 
 * trim on the complement branch, matches the transmission gate's delay
 XCT sn1 vss cparasitic c=2f
