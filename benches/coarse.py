@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import measure, spice
+from ginstrobe import coredeck, measure, spice
 
 BLOCKS = ["coarse_cell", "bias_gen", "ck_rx", "ck_buf", "clk_mux", "fine_interp", "sa_flop", "replica"]
 BANDS = (0, 1, 2, 3)
@@ -718,7 +718,10 @@ def main(argv=None):
     # delay tables, each band's run sized from the band before it
     rising, falling, spreads, sample_delays = {}, {}, [], []
     allowance = FIRST_ALLOWANCE
-    start = [bias] + first_nodesets()
+    # The first transient starts from a plain .op of its own deck: at slow its transient operating
+    # point from node sets alone did not converge.
+    first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
+    start = [bias, coredeck.operating_point(first, folder, "op_b0").rstrip("\n")]
     for band in BANDS:
         log = run(table_deck(band, vdd, header, netlist, start, allowance), folder, f"table_b{band}")
         if band == BANDS[0]:
