@@ -48,7 +48,9 @@ XMKS start enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 * output mirrors, each carrying its diode current and the share below
 XMO1 nbias pcore vdd vdd sg13_lv_pmos w=22.4u l=1u ng=6 as=5.077p ad=3.808p ps=32.59u pd=24.44u
 * from MN2's gate, the lowest overdrive in the core, so it stays saturated on pbias at the slow corner
-XMO2 pbias g2 vss vss sg13_lv_nmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+* 15u puts the pbias diode about a quarter above the share that balanced rise and fall. Falling taps then
+* lead rising ones at every corner, which the duty aligner needs because it can only delay falling edges.
+XMO2 pbias g2 vss vss sg13_lv_nmos w=15u l=1u ng=6 as=3.4p ad=2.55p ps=22.72u pd=17.04u
 
 * supply-proportional share, a third of the diode current at typical
 * A resistor current from the supply is mirrored out of nbias and into pbias, quarter-size, and cut in standby.

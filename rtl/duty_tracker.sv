@@ -1,0 +1,85 @@
+// Falling-edge tracker of the duty aligner.
+// The falling-edge detector's decisions are gathered four to a word on CK, at the
+// phase loop's word timing, and every second logic cycle the word moves the code:
+// three or four decisions that the pad's falling edge is late take one step off,
+// three or four that it is early add one, and a tie holds. The code starts at
+// mid-scale, stops at both ends, and is retimed on the rising edge of ck_out, while
+// the aligner's input is high and its capacitors are discharged.
+module duty_tracker (
+    input  logic       ck,
+    input  logic       ck_out,
+    input  logic       reset_n,
+    input  logic       capture_word,  // clock divider: the CK edge at which the phase loop's word is taken
+    input  logic       tick,          // clock divider: the CK edge at which clk_div4 rises
+    input  logic       track,         // level from the logic clock's domain; 0 holds the code
+    input  logic       dec_fall,      // 1 = the pad's falling edge is late
+    output logic [4:0] duty
+);
+    localparam logic [4:0] MIDDLE = 5'd16;
+
+    // The detector retimes on the rising edge of the received CK, so its decision settles early in
+    // the CK cycle and is taken on the falling edge.
+    logic [3:0] history;
+
+    always_ff @(negedge ck or negedge reset_n) begin
+        if (!reset_n)
+            history <= 4'b0011;
+        else
+            history <= {history[2:0], dec_fall};
+    end
+
+    logic [3:0] word;
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n)
+            word <= 4'b0011;
+        else if (capture_word)
+            word <= history;
+    end
+
+    // Vote
+    logic [2:0] late;
+    logic       down;
+    logic       up;
+    assign late = {2'd0, word[0]} + {2'd0, word[1]} + {2'd0, word[2]} + {2'd0, word[3]};
+    assign down = late >= 3'd3;
+    assign up   = late <= 3'd1;
+
+    // Update every second tick, eight CK after the last, from a word that holds only decisions
+    // on falling edges that left the aligner after that update. The clk_div4 tree is too slow for
+    // its registers to gate CK paths, so track is synchronised here.
+    logic       second;
+    logic [1:0] track_sync;
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n) begin
+            second     <= 1'b0;
+            track_sync <= 2'b00;
+        end else begin
+            if (tick)
+                second <= !second;
+            track_sync <= {track_sync[0], track};
+        end
+    end
+
+    logic [4:0] code;
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n)
+            code <= MIDDLE;
+        else if (tick && second && track_sync[1]) begin
+            if (down && code != 5'd0)
+                code <= code - 5'd1;
+            else if (up && code != 5'd31)
+                code <= code + 5'd1;
+        end
+    end
+
+    // Retime
+    always_ff @(posedge ck_out or negedge reset_n) begin
+        if (!reset_n)
+            duty <= MIDDLE;
+        else
+            duty <= code;
+    end
+endmodule
