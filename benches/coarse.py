@@ -11,10 +11,12 @@ import numpy as np
 
 from ginstrobe import coredeck, measure, spice
 
-BLOCKS = ["coarse_cell", "bias_gen", "ck_rx", "ck_buf", "clk_mux", "fine_interp", "sa_flop", "replica"]
+BLOCKS = ["coarse_cell", "bias_gen", "ck_rx", "ck_buf", "clk_mux", "fine_interp", "sa_flop", "replica", "duty_adj"]
 BANDS = (0, 1, 2, 3)
 CODES = 17
 TAPS = 17
+# duty aligner code, its mid-code as at reset
+DUTY_CODE = 16
 FREQUENCIES = (400e6, 600e6)
 TABLE_FREQUENCY = 400e6
 START = 0.5e-9
@@ -387,7 +389,8 @@ def bias_start(log, vdd):
 
 # nodes driven by the bench's sources, and bias_gen's, which starts from .ic instead
 DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "b0", "b1", "nbias", "pbias"} \
-    | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)}
+    | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)} \
+    | {f"d{k}" for k in range(5)}
 
 
 def first_nodesets():
@@ -445,16 +448,24 @@ def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, 
         *[f"VSE{k} se{k} vss {vdd if k == 0 else 0}" for k in range(9)],
         *[f"VSO{k} so{k} vss {vdd if k == 0 else 0}" for k in range(8)],
         *[f"VW{k} w{k} vss 0" for k in range(8)],
+        *[f"VD{k} d{k} vss {vdd if (DUTY_CODE >> k) & 1 else 0}" for k in range(5)],
         "",
         "* receivers and clock buffer, equal loads on both receivers",
-        "Xrx ck_p ck_n rx_en ckr vdd vss ck_rx",
-        "Xrx_copy padp padn rx_en fbr vdd vss ck_rx",
+        "Xrx ck_p ck_n rx_en ckr ckr_b vdd vss ck_rx",
+        "Xrx_copy padp padn rx_en fbr fbr_b vdd vss ck_rx",
         "Xbuf ckr ck_logic vdd vss ck_buf",
         "Xbuf_dummy fbr vdd vss ck_buf_dummy",
         "Xmux_dummy vss fbr vss mux_dummy_y vdd vss clk_mux",
-        "* detector inputs, estimated from its ref and fb gates",
+        "Xbuf_dummy_ckr_b ckr_b vdd vss ck_buf_dummy",
+        "Xmux_dummy_ckr_b ckr_b ckr_b vss mux_dummy_ckr_b_y vdd vss clk_mux",
+        "Xbuf_dummy_fbr_b fbr_b vdd vss ck_buf_dummy",
+        "Xmux_dummy_fbr_b1 vss fbr_b vss mux_dummy_fbr_b1_y vdd vss clk_mux",
+        "Xmux_dummy_fbr_b2 vss fbr_b vss mux_dummy_fbr_b2_y vdd vss clk_mux",
+        "* detector inputs, estimated from their ref and fb gates",
         "XCref ckr vss cparasitic c=8f",
         "XCfb fbr vss cparasitic c=8f",
+        "XCref_b ckr_b vss cparasitic c=8f",
+        "XCfb_b fbr_b vss cparasitic c=8f",
         "",
         "* line source, bias and line",
         "Xline_src ckr fbr meas t0 vdd vss clk_mux",
@@ -466,16 +477,17 @@ def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, 
         *[f"Xsa_dummy{j} t{2 * j + 1} {sampler_clock} vdd vss sa_flop_dummy" for j in range(8)],
         "XClogic ck_logic vss cparasitic c=6f",
         "",
-        "* interpolator, output mux and replica",
+        "* interpolator, duty aligner at its mid-code, output mux and replica",
         "Xfine t0 " + taps,
         "+ " + " ".join(f"se{k}" for k in range(9)),
         "+ " + " ".join(f"so{k}" for k in range(8)),
         "+ " + " ".join(f"w{k}" for k in range(8)),
         "+ b0 b1 ck_out vdd vss fine_interp",
-        "Xout_mux ck_out vss vss dll_clk vdd vss clk_mux",
+        "Xadj ck_out d0 d1 d2 d3 d4 ck_adj vdd vss duty_adj",
+        "Xout_mux ck_adj vss vss dll_clk vdd vss clk_mux",
         "XCtree dll_clk vss cparasitic c=20f",
         "XCretime ck_out vss cparasitic c=4f",
-        "Xrep_src ck_out ckr meas rep_in vdd vss clk_mux",
+        "Xrep_src ck_adj ckr meas rep_in vdd vss clk_mux",
         "Xreplica rep_in padp padn vdd vss replica",
         "",
         "* bias_gen from its own operating point, and node sets that spare the operating point the",

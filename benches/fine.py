@@ -9,7 +9,7 @@ import numpy as np
 
 from ginstrobe import measure, spice
 
-BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop"]
+BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop", "duty_adj"]
 BANDS = (0, 1, 2, 3)
 WEIGHTS = 9
 CYCLES_PER_WEIGHT = 2
@@ -26,6 +26,8 @@ BAND_CLOCK_MHZ = {
     "fast": (600, 500, 450, 435),
 }
 LOWEST_CLOCK_MHZ = 400
+# duty aligner code, its mid-code as at reset
+DUTY_CODE = 16
 START = 0.5e-9
 # 0-100 % time of a 40 ps 20-80 % ramp
 RAMP = 40e-12 / 0.6
@@ -196,9 +198,12 @@ def deck(band, vdd, header, netlist, period):
     lines += weight_register(vdd, period)
     lines += [
         "",
-        "* output loads: out_mux and rep_src inputs, retiming flop clock, wire",
-        "Xout_mux out vss vss dll_clk vdd vss clk_mux",
-        "Xrep_src out vss vss rep_in vdd vss clk_mux",
+        "* output loads: the duty aligner at its mid-code with out_mux and rep_src behind it, retiming flop",
+        "* clock, wire",
+        *[f"VD{k} d{k} vss {vdd if (DUTY_CODE >> k) & 1 else 0}" for k in range(5)],
+        "Xadj out d0 d1 d2 d3 d4 aligned vdd vss duty_adj",
+        "Xout_mux aligned vss vss dll_clk vdd vss clk_mux",
+        "Xrep_src aligned vss vss rep_in vdd vss clk_mux",
         "XCtree dll_clk vss cparasitic c=20f",
         "XCreplica rep_in vss cparasitic c=10f",
         "XCflop out vss cparasitic c=3f",

@@ -1,4 +1,5 @@
-"""Phase detector bench: bbpd behind two receivers, its offset and the duty-cycle cases; sampler check."""
+"""Phase detector bench: bbpd behind two receivers, its offset and the duty-cycle cases, the falling-edge
+detector's offset; sampler check."""
 
 import argparse
 import pathlib
@@ -157,8 +158,8 @@ def detector_deck(header, netlist, cycles, period):
         "Ven en 0 {vdd}",
         clock_source("ref", ref_edges),
         clock_source("fb", fb_edges),
-        "Xrx_ref refp refn en ref vdd 0 ck_rx",
-        "Xrx_fb fbp fbn en fb vdd 0 ck_rx",
+        "Xrx_ref refp refn en ref ref_b vdd 0 ck_rx",
+        "Xrx_fb fbp fbn en fb fb_b vdd 0 ck_rx",
         "Xbuf ref ck_logic vdd 0 ck_buf",
         "Xbuf_copy fb ck_copy vdd 0 ck_buf",
         f"XCmux_ref ref 0 cparasitic c={MUX_INPUTS_AND_WIRE}",
@@ -167,27 +168,45 @@ def detector_deck(header, netlist, cycles, period):
         f"XCcopy ck_copy 0 cparasitic c={CLOCK_BUFFER_LOAD}",
         "Xpd ref fb en dec vdd 0 bbpd",
         f"XCdec dec 0 cparasitic c={LOGIC_FLOP_INPUT}",
+        "* complementary outputs, loaded as the true ones, into the falling-edge detector",
+        "Xbuf_b ref_b ck_logic_b vdd 0 ck_buf",
+        "Xbuf_copy_b fb_b ck_copy_b vdd 0 ck_buf",
+        f"XCmux_ref_b ref_b 0 cparasitic c={MUX_INPUTS_AND_WIRE}",
+        f"XCmux_fb_b fb_b 0 cparasitic c={MUX_INPUTS_AND_WIRE}",
+        f"XClogic_b ck_logic_b 0 cparasitic c={CLOCK_BUFFER_LOAD}",
+        f"XCcopy_b ck_copy_b 0 cparasitic c={CLOCK_BUFFER_LOAD}",
+        "Xpd_fall ref_b fb_b en dec_fall vdd 0 bbpd",
+        f"XCdec_fall dec_fall 0 cparasitic c={LOGIC_FLOP_INPUT}",
         f".tran 1p {stop:.6e} 0 20p",
         ".control",
         "run",
         "set wr_singlescale",
-        "wrdata detector.dat v(ref) v(fb) v(dec)",
+        "wrdata detector.dat v(ref) v(fb) v(dec) v(ref_b) v(dec_fall)",
         ".endc",
         ".end"]) + "\n"
 
 
-def cycle_decisions(data, vdd, count):
-    """Retimed decision of each cycle, read at the next rising edge of the received ref."""
-    rises = measure.crossings(data["time"], data["ref"], vdd / 2, "rise")
+def cycle_decisions(data, vdd, count, ref="ref", dec="dec"):
+    """Retimed decision of each cycle, read at the next rising edge of the detector's received ref."""
+    rises = measure.crossings(data["time"], data[ref], vdd / 2, "rise")
     if rises.size != count:
-        raise measure.MeasureError(f"{rises.size} ref edges at the detector, expected {count}")
-    return logic_levels(data["time"], data["dec"], rises[1:], vdd)
+        raise measure.MeasureError(f"{rises.size} {ref} edges at the detector, expected {count}")
+    return logic_levels(data["time"], data[dec], rises[1:], vdd)
 
 
-def detector_figures(cycles, decisions):
+def detector_figures(cycles, decisions, fall_decisions=None):
     segments = np.array([cycle[0] for cycle in cycles[:-1]])
     skews = np.array([cycle[1] for cycle in cycles[:-1]]) * 1e12
     figures = {"offset_ps": flip_skew(skews[segments == "offset"], decisions[segments == "offset"])}
+
+    # The offset sweep moves fb's falling edges with its rising ones. The falling detector's offset is
+    # not a row, so a sample without a flip point is reported and leaves the other figures standing.
+    if fall_decisions is not None:
+        pick = segments == "offset"
+        try:
+            figures["fall_offset_ps"] = flip_skew(skews[pick], fall_decisions[pick])
+        except measure.MeasureError as error:
+            print(f"# fall_offset_ps not measured: {error}")
     for case in DUTY_RATIO:
         pick = segments == f"duty_{case}"
         figures[f"duty_{case}_correct"] = duty_verdict(skews[pick], decisions[pick])
@@ -206,8 +225,9 @@ def run_detector(folder, header, netlist, vdd):
     period = 1 / FREQUENCY
     cycles = schedule()
     spice.run(detector_deck(header, netlist, cycles, period), folder, "detector")
-    data = spice.read_wrdata(folder / "detector.dat", ["ref", "fb", "dec"])
-    return detector_figures(cycles, cycle_decisions(data, vdd, len(cycles)))
+    data = spice.read_wrdata(folder / "detector.dat", ["ref", "fb", "dec", "ref_b", "dec_fall"])
+    return detector_figures(cycles, cycle_decisions(data, vdd, len(cycles)),
+                            cycle_decisions(data, vdd, len(cycles), "ref_b", "dec_fall"))
 
 
 # Sampler check: a tap edge placed at these skews from clk at the sampler's pins

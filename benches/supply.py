@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply-induced jitter of the forward path, codes held at the lock code, 20 mV of ripple at 10 MHz."""
+"""Supply-induced jitter of the forward path, codes held at the lock code (aligner at mid-code), 20 mV ripple at 10 MHz."""
 
 import argparse
 import os
@@ -21,7 +21,7 @@ STEPS_PER_CYCLE = 100
 # 1 Gohm on every node, about 1 nA a node; the transients start from an .op's node voltages
 SHUNT = "1e9"
 
-BLOCKS = ("receiver", "line_src", "line", "interpolator", "rep_src", "replica")
+BLOCKS = ("receiver", "line_src", "line", "interpolator", "aligner", "rep_src", "replica")
 
 
 def path_edges(starts, chain):
@@ -111,7 +111,7 @@ def ripple_deck(folder, period, vdd, band, phase_code, periods, bias, steps):
     coarse, fine = divmod(phase_code, 8)
     taps = [f"xcore.t{k}" for k in range(coarse + 1)]
     probes = ["ck_p_src", "ck_n_src", "ck_p", "ck_n", "xcore.ckr"] + taps \
-        + ["ck_out", "xcore.rep_in", "padp", "padn", "vdd"]
+        + ["ck_out", "xcore.ck_adj", "xcore.rep_in", "padp", "padn", "vdd"]
     stop = coredeck.START + (WARM_UP_CYCLES + periods + 1) * period + 1 / RIPPLE_FREQUENCY + period
     deck = "\n".join([
         "* forward path under supply ripple, codes held",
@@ -144,7 +144,8 @@ def ripple_figures(data, period, vdd, coarse, periods):
     ck_source = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
     ck_pins = measure.differential_crossings(time_axis, data["ck_p"], data["ck_n"], "rise")
     pads = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
-    chain = [rising("ckr")] + [rising(f"t{k}") for k in range(coarse + 1)] + [rising("ck_out"), rising("rep_in"), pads]
+    chain = [rising("ckr")] + [rising(f"t{k}") for k in range(coarse + 1)] \
+        + [rising("ck_out"), rising("ck_adj"), rising("rep_in"), pads]
 
     # the first pad edge of the window comes from the first CK edge after the warm-up
     ripple_period = 1 / RIPPLE_FREQUENCY
@@ -156,7 +157,7 @@ def ripple_figures(data, period, vdd, coarse, periods):
     # the line ends at tap c, the earlier tap of the mixed pair, and the interpolator adds the fraction
     tap = 2 + coarse
     boundaries = {"receiver": (0, 1), "line_src": (1, 2), "line": (2, tap), "interpolator": (tap, tap + 1),
-                  "rep_src": (tap + 1, tap + 2), "replica": (tap + 2, tap + 3)}
+                  "aligner": (tap + 1, tap + 2), "rep_src": (tap + 2, tap + 3), "replica": (tap + 3, tap + 4)}
     shares = block_shares(rows, boundaries, time_axis, supply, vdd)
     inside = (time_axis >= rows[0, -1]) & (time_axis <= rows[-1, -1])
     return {

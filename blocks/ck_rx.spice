@@ -1,5 +1,5 @@
 * ck_rx: self-biased complementary CK receiver
-.subckt ck_rx inp inn en out vdd vss
+.subckt ck_rx inp inn en out outb vdd vss
 
 * enable inverter
 * minimum, static
@@ -34,7 +34,7 @@ XMP5 ampn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 XMP6 ampp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output inverters, one on each side
-* 5u/7u for about 40 fF of mux, buffer, detector and wire. The pmos share sets the switching point on
+* 5u/7u for about 40 fF of mux, buffer, detector and wire on each output. The pmos share sets the switching point on
 * ampn so that rising and falling delays stay within 11 ps of each other at every corner.
 XMN7 out ampn vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.85p ps=11.36u pd=5.68u
 XMP7 out ampn vdd vdd sg13_lv_pmos w=7u l=0.13u ng=4 as=1.785p ad=1.19p ps=12.54u pd=8.36u
@@ -69,5 +69,5 @@ XCcm cm vss cap_cmim w=8u l=8u
 XCW1 ampn vss cparasitic c=2f
 XCW2 ampp vss cparasitic c=2f
 XCW3 out vss cparasitic c=6f
-XCW4 outb vss cparasitic c=2f
+XCW4 outb vss cparasitic c=6f
 .ends ck_rx

@@ -3,15 +3,23 @@
 + se0 se1 se2 se3 se4 se5 se6 se7 se8
 + so0 so1 so2 so3 so4 so5 so6 so7
 + w0 w1 w2 w3 w4 w5 w6 w7
-+ ck_logic ck_out dec q0 q1 q2 q3 q4 q5 q6 q7 dll_clk padp padn vdd vss
++ d0 d1 d2 d3 d4
++ ck_logic ck_out dec dec_fall q0 q1 q2 q3 q4 q5 q6 q7 dll_clk padp padn vdd vss
 
 * receivers and clock buffer
-Xrx ck_p ck_n rx_en ckr vdd vss ck_rx
-Xrx_copy padp padn rx_en fbr vdd vss ck_rx
+Xrx ck_p ck_n rx_en ckr ckr_b vdd vss ck_rx
+Xrx_copy padp padn rx_en fbr fbr_b vdd vss ck_rx
 Xbuf ckr ck_logic vdd vss ck_buf
 * equal loads on both receivers
 Xbuf_dummy fbr vdd vss ck_buf_dummy
 Xmux_dummy vss fbr vss mux_dummy_y vdd vss clk_mux
+* equal loads on the complementary outputs: a buffer input and two mux inputs each, selected as on the
+* true outputs (ckr feeds line_src's selected input, fbr only unselected ones)
+Xbuf_dummy_ckr_b ckr_b vdd vss ck_buf_dummy
+Xmux_dummy_ckr_b ckr_b ckr_b vss mux_dummy_ckr_b_y vdd vss clk_mux
+Xbuf_dummy_fbr_b fbr_b vdd vss ck_buf_dummy
+Xmux_dummy_fbr_b1 vss fbr_b vss mux_dummy_fbr_b1_y vdd vss clk_mux
+Xmux_dummy_fbr_b2 vss fbr_b vss mux_dummy_fbr_b2_y vdd vss clk_mux
 
 * line source, bias and coarse line
 Xline_src ckr fbr meas t0 vdd vss clk_mux
@@ -24,8 +32,11 @@ Xfine t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + so0 so1 so2 so3 so4 so5 so6 so7
 + w0 w1 w2 w3 w4 w5 w6 w7
 + b0 b1 ck_out vdd vss fine_interp
-Xout_mux ck_out vss vss dll_clk vdd vss clk_mux
-Xrep_src ck_out ckr meas rep_in vdd vss clk_mux
+
+* duty aligner: delays the falling edges only, ahead of both output paths
+Xadj ck_out d0 d1 d2 d3 d4 ck_adj vdd vss duty_adj
+Xout_mux ck_adj vss vss dll_clk vdd vss clk_mux
+Xrep_src ck_adj ckr meas rep_in vdd vss clk_mux
 * input of the real clock tree, estimated
 XCtree dll_clk vss cparasitic c=20f
 * code retiming register clock, one flip-flop and wire
@@ -34,8 +45,9 @@ XCretime ck_out vss cparasitic c=4f
 * replica of tree and output driver
 Xreplica rep_in padp padn vdd vss replica
 
-* detector
+* detectors: rising edges on the true outputs, falling edges on the complementary ones
 Xpd ckr fbr pd_en dec vdd vss bbpd
+Xpd_fall ckr_b fbr_b pd_en dec_fall vdd vss bbpd
 
 * sampler clock gate, stopped low outside measure mode
 * 4u nmos stack and 4u pmos: the inverter's 30u of gate at about 40 ps edges

@@ -8,8 +8,11 @@ from ginstrobe import loopdeck, measure, spice
 
 ROOT = spice.ROOT
 STDCELLS = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CORE_BLOCKS = spice.LEAF_BLOCKS + ["duty_adj"]
 
 CK_SWING = 0.25  # each leg, about the crossing
+# duty aligner code at reset, and where the forward path holds it
+DUTY_MIDDLE = 16
 CK_EDGE = 40e-12 / 0.6  # 40 ps from 20 to 80 %
 START = 1e-9
 
@@ -29,9 +32,10 @@ def clock_sources(period, vdd):
 def core_instance(supply="vdd"):
     """The analog core on its supply node (a node of its own lets a bench read the core's current)."""
     codes = " ".join(loopdeck.CODES[:2]) + "\n+ " + " ".join(loopdeck.CODES[2:11]) + "\n+ " \
-        + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27])
+        + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27]) + "\n+ " \
+        + " ".join(loopdeck.CODES[27:32])
     return (f"Xcore ck_p ck_n rx_en bias_en line_en pd_en meas sa_en {codes}\n"
-            "+ ck_logic ck_out dec " + " ".join(f"q{k}" for k in range(8))
+            "+ ck_logic ck_out dec dec_fall " + " ".join(f"q{k}" for k in range(8))
             + f" dll_clk padp padn {supply} 0 dll_core")
 
 
@@ -41,19 +45,23 @@ def includes(folder, shunt, core=None):
     core names another dll_core netlist in place of the project's, for a bench case."""
     return "\n".join(([f".option rshunt={shunt}"] if shunt is not None else []) + [
         f".include {spice.header_path(folder)}",
-        f".include {spice.netlist_path(folder)}",
+        f".include {spice.netlist_path(folder, CORE_BLOCKS)}",
         f".include {STDCELLS}",
         f".include {ROOT / 'blocks' / 'coarse_line.spice'}",
         f".include {core or ROOT / 'blocks' / 'dll_core.spice'}",
     ])
 
 
-def held_codes(coarse, fine, vdd, band=None, band_window=None):
-    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f.
+def held_codes(coarse, fine, vdd, band=None, band_window=None, duty=DUTY_MIDDLE):
+    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f,
+    and the duty aligner's code.
 
     With band_window set, the band steps through 0..3, one window each, instead of holding `band`."""
+    if not 0 <= duty < 32:
+        raise measure.MeasureError(f"duty code {duty} lies outside 0..31")
     even, odd, weight = select_pattern(coarse, fine)
     values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1, "sa_en": 0}
+    values.update({f"d{k}": (duty >> k) & 1 for k in range(5)})
     values.update({f"se{k}": int(k == even) for k in range(9)})
     values.update({f"so{k}": int(k == odd) for k in range(8)})
     values.update({f"w{k}": int(k < weight) for k in range(8)})

@@ -2,21 +2,22 @@
 
 LOGIC_IN = (["ck", "ck_out", "rst_n", "standby", "dec"] + [f"q{k}" for k in range(8)]
             + ["preset", "pband0", "pband1"] + [f"pcoarse{k}" for k in range(4)]
-            + [f"pfine{k}" for k in range(4)])
+            + [f"pfine{k}" for k in range(4)] + ["dec_fall"])
 
 LOGIC_OUT = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
              + [f"w{k}" for k in range(8)]
              + ["meas", "line_en", "rx_en", "bias_en", "sa_en", "pd_en", "lock", "cal_fail", "clk_div4"]
              + [f"rdata{k}" for k in range(8)] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)]
-             + [f"state{k}" for k in range(4)])
+             + [f"state{k}" for k in range(4)] + [f"d{k}" for k in range(5)])
 
 # Logic outputs that drive the analog core
 CODES = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
-         + [f"w{k}" for k in range(8)] + ["meas", "line_en", "rx_en", "bias_en", "pd_en", "sa_en"])
+         + [f"w{k}" for k in range(8)] + [f"d{k}" for k in range(5)]
+         + ["meas", "line_en", "rx_en", "bias_en", "pd_en", "sa_en"])
 
 # Logic outputs read back by the bench
 STATUS = ["lock", "cal_fail"] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)] \
-    + [f"state{k}" for k in range(4)]
+    + [f"state{k}" for k in range(4)] + [f"d{k}" for k in range(5)]
 
 
 def vector(names, prefix="d_"):
@@ -25,8 +26,10 @@ def vector(names, prefix="d_"):
 
 
 def logic_instance(library):
-    assert len(LOGIC_IN) == 24 and len(LOGIC_OUT) == 56
+    """The logic, with the falling-edge detector's bridge (the to_logic model of bridges())."""
+    assert len(LOGIC_IN) == 25 and len(LOGIC_OUT) == 61
     return "\n".join([
+        "Aadc_fall [dec_fall] [d_dec_fall] to_logic",
         f"Alogic {vector(LOGIC_IN)} {vector(LOGIC_OUT)} logic_model",
         f'.model logic_model d_cosim simulation="{library}" delay=1e-12',
     ])

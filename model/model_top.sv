@@ -7,7 +7,7 @@ module model_top (
 );
     logic [29:0] plant_in;
     logic [12:0] plant_out;
-    logic [55:0] logic_out;
+    logic [60:0] logic_out;
 
     plant behaviour (
         .din  (plant_in),
@@ -16,7 +16,7 @@ module model_top (
 
     // ck_logic, ck_out, rst_n, standby, dec, q and the preset bits
     loop_cosim control (
-        .din  ({din[13:3], plant_out[10:3], plant_out[2], din[2], din[1], plant_out[1], plant_out[0]}),
+        .din  ({1'b0, din[13:3], plant_out[10:3], plant_out[2], din[2], din[1], plant_out[1], plant_out[0]}),
         .dout (logic_out)
     );
 

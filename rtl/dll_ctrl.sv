@@ -4,8 +4,9 @@
 // of the codes that the phase code has registered at mid-cycle, the codes are
 // launched on the falling edge of CK and retimed on the falling edge of the
 // interpolator output, and the filter, lock detector and sequencer count the
-// vote one logic cycle later. Standby gates the logic clock and the analog
-// enables, and the wake count runs on the ungated CK.
+// vote one logic cycle later. A second detector on the falling edges moves the
+// duty aligner's code in fine tracking and lock. Standby gates the logic clock
+// and the analog enables, and the wake count runs on the ungated CK.
 module dll_ctrl #(
     parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
     parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
@@ -17,11 +18,13 @@ module dll_ctrl #(
     input  logic       rst_n,
     input  logic       standby,
     input  logic       dec,
+    input  logic       dec_fall,
     input  logic [7:0] q,
     output logic [1:0] band,
     output logic [8:0] se,
     output logic [7:0] so,
     output logic [7:0] w,
+    output logic [4:0] duty,
     output logic       meas,
     output logic       line_en,
     output logic       rx_en,
@@ -308,6 +311,22 @@ module dll_ctrl #(
         .se          (se),
         .so          (so),
         .w           (w)
+    );
+
+    // Falling-edge aligner. It moves only while the phase loop tracks in fine steps or holds lock,
+    // and standby stops the ticks, so its code is held through standby with the others.
+    logic duty_track;
+    assign duty_track = (state == 4'd4) || (state == 4'd5);
+
+    duty_tracker aligner (
+        .ck           (ck),
+        .ck_out       (ck_out),
+        .reset_n      (reset_n),
+        .capture_word (capture_word),
+        .tick         (tick),
+        .track        (duty_track),
+        .dec_fall     (dec_fall),
+        .duty         (duty)
     );
 
     // Enables return as soon as the standby pin falls

@@ -5,8 +5,8 @@ module dll_ctrl_cosim #(
     parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
     parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
 ) (
-    input  logic [24:0] din,
-    output logic [55:0] dout
+    input  logic [25:0] din,
+    output logic [60:0] dout
 );
     dll_ctrl #(
         .OFFSET_BAND0 (OFFSET_BAND0),
@@ -19,6 +19,7 @@ module dll_ctrl_cosim #(
         .rst_n     (din[2]),
         .standby   (din[3]),
         .dec       (din[4]),
+        .dec_fall  (din[25]),
         .q         (din[12:5]),
         .reg_addr  (din[15:13]),
         .reg_wdata (din[23:16]),
@@ -27,6 +28,7 @@ module dll_ctrl_cosim #(
         .se        (dout[10:2]),
         .so        (dout[18:11]),
         .w         (dout[26:19]),
+        .duty      (dout[60:56]),
         .meas      (dout[27]),
         .line_en   (dout[28]),
         .rx_en     (dout[29]),

@@ -2,8 +2,8 @@
 // codes and resumes fine tracking after reset, as a system controller would.
 `timescale 1ps/1ps
 module loop_cosim (
-    input  logic [23:0] din,
-    output logic [55:0] dout
+    input  logic [24:0] din,
+    output logic [60:0] dout
 );
     logic       preset;
     logic [1:0] preset_band;
@@ -24,7 +24,7 @@ module loop_cosim (
     assign clk_div4 = dout[35];
 
     dll_ctrl_cosim logic_core (
-        .din  ({reg_we, reg_wdata, reg_addr, din[12:0]}),
+        .din  ({din[24], reg_we, reg_wdata, reg_addr, din[12:0]}),
         .dout (dout)
     );
 

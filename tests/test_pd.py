@@ -157,6 +157,39 @@ def test_detector_figures_negative_offset_and_a_failed_duty_case():
     assert figures["duty_lo_correct"] == 0
 
 
+def test_falling_detector_offset_apart_from_the_rising_one():
+    cycles, rising = synthetic_run(1.3)
+    _, falling = synthetic_run(-4.2)
+    figures = pd.detector_figures(cycles, pd.cycle_decisions(rising, 1.2, len(cycles)),
+                                  pd.cycle_decisions(falling, 1.2, len(cycles)))
+    assert figures["offset_ps"] == pytest.approx(1.25)
+    assert figures["fall_offset_ps"] == pytest.approx(-4.25)
+    # swapped, each figure follows its own decisions
+    figures = pd.detector_figures(cycles, pd.cycle_decisions(falling, 1.2, len(cycles)),
+                                  pd.cycle_decisions(rising, 1.2, len(cycles)))
+    assert figures["offset_ps"] == pytest.approx(-4.25)
+    assert figures["fall_offset_ps"] == pytest.approx(1.25)
+
+
+def test_falling_detector_without_a_flip_is_reported_and_the_rest_stands(capsys):
+    cycles, data = synthetic_run(0.7)
+    decisions = pd.cycle_decisions(data, 1.2, len(cycles))
+    figures = pd.detector_figures(cycles, decisions, np.ones_like(decisions))
+    assert "fall_offset_ps" not in figures
+    assert figures["offset_ps"] == pytest.approx(0.75)
+    assert "fall_offset_ps not measured" in capsys.readouterr().out
+
+
+def test_cycle_decisions_read_the_named_detector():
+    cycles, data = synthetic_run(1.3)
+    _, other = synthetic_run(-4.2)
+    data["ref_b"], data["dec_fall"] = other["ref"], other["dec"]
+    assert np.array_equal(pd.cycle_decisions(data, 1.2, len(cycles), "ref_b", "dec_fall"),
+                          pd.cycle_decisions(other, 1.2, len(cycles)))
+    with pytest.raises(KeyError):
+        pd.cycle_decisions(data, 1.2, len(cycles), "ref_b", "dec_missing")
+
+
 def test_cycle_decisions_missing_edge_fails():
     cycles, data = synthetic_run(0.0)
     with pytest.raises(measure.MeasureError):
