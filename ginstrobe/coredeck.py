@@ -123,20 +123,58 @@ def receiver_guess(prefix="xcore."):
     return ".nodeset " + " ".join(f"v({node})=0.6" for node in nodes) + "\n"
 
 
+def rest_guess(vdd=1.2, decided=True, prefix="xcore."):
+    """.nodeset lines for the core at rest with CK's positive leg low and the receivers on.
+
+    The path from the receivers' true outputs to the pads rests low. The receivers' amplifiers start at
+    the rails they settle to (decided) or, as in receiver_guess, near half the supply. With the
+    falling-edge detector and the aligner in the core, the .op converged from the first at typical and
+    from the second at slow, and from receiver_guess alone at neither."""
+    values = {}
+    for receiver in ("xrx", "xrx_copy"):
+        values.update({f"{prefix}{receiver}.cm": vdd / 2, f"{prefix}{receiver}.ampn": vdd if decided else vdd / 2,
+                       f"{prefix}{receiver}.ampp": 0.0 if decided else vdd / 2})
+    values.update({f"{prefix}ckr": 0.0, f"{prefix}fbr": 0.0, f"{prefix}ckr_b": vdd, f"{prefix}fbr_b": vdd})
+    values.update({f"{prefix}t{k}": 0.0 for k in range(17)})
+    values.update({"ck_out": 0.0, f"{prefix}ck_adj": 0.0, "dll_clk": 0.0, f"{prefix}rep_in": 0.0,
+                   f"{prefix}xadj.x": vdd, "padp": vdd / 2 - CK_SWING, "padn": vdd / 2 + CK_SWING})
+    items = [f"v({node})={value:.4g}" for node, value in values.items()]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
+SUPPLY_LINE = re.compile(r"^Vdd vdd 0 ([-+0-9.e]+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
 def operating_point(deck, folder, name, guess=None):
     """.nodeset lines for every node of a transient deck's circuit, from an .op of that circuit.
 
     The whole core's transient operating point does not converge from scratch with a 1 Gohm node shunt.
     Its .op does with the codes at phase code 0, if need be through ngspice's own pseudo-transient, and
-    the .op at other codes converges from that one's voltages (guess). A transient started from its
-    .op's voltages converges at once to its own operating point, so no edge moves."""
+    the .op at other codes converges from that one's voltages (guess). Without a guess, a core's .op
+    starts from its rest state, with the receivers decided and then, should that fail, undecided. A
+    transient started from its .op's voltages converges at once to its own operating point, so no edge
+    moves."""
     body = deck.split(".control", 1)[0]
     if not re.search(r"^\.tran ", body, re.MULTILINE):
         raise spice.SpiceError(f"{name}: the deck has no .tran line")
-    if guess is None:
-        guess = receiver_guess() if "Xcore " in body else ""
-    op = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE) + guess + ".control\nop\nprint all\n.endc\n.end\n"
-    log = spice.run(op, folder, name)
+    if guess is not None:
+        guesses = [guess]
+    elif "Xcore " in body:
+        supply = SUPPLY_LINE.search(body)
+        vdd = float(supply.group(1)) if supply else 1.2
+        guesses = [rest_guess(vdd, decided=True), rest_guess(vdd, decided=False)]
+    else:
+        guesses = [""]
+    circuit = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE)
+    for attempt, start in enumerate(guesses):
+        try:
+            log = spice.run(circuit + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
+                            name if attempt == 0 else f"{name}_{attempt}")
+            break
+        except spice.SpiceError as error:
+            if attempt == len(guesses) - 1 or "operating point" not in str(error):
+                raise
+            print(f"# {name}: no operating point from rest guess {attempt}, trying the next")
     values = []
     for line in log.splitlines():
         match = NODE_VALUE.match(line)

@@ -50,7 +50,7 @@ The word changes only on the CK edge one cycle before clk_div4 rises, and the re
 
 ## d_cosim layout
 
-`dll_ctrl_cosim(input [24:0] din, output [55:0] dout)` wraps dll_ctrl. d_cosim lists each vector from its top bit down, so the first node of the input list is din[24] and the first node of the output list is dout[55] (tb/cosim_smoke.cir shows the whole list).
+`dll_ctrl_cosim(input [25:0] din, output [60:0] dout)` wraps dll_ctrl. d_cosim lists each vector from its top bit down, so the first node of the input list is din[25] and the first node of the output list is dout[60] (tb/cosim_smoke.cir shows the whole list).
 
 | din | Signal |
 |---|---|
@@ -63,6 +63,7 @@ The word changes only on the CK edge one cycle before clk_div4 rises, and the re
 | 15:13 | reg_addr[2:0] |
 | 23:16 | reg_wdata[7:0] |
 | 24 | reg_we |
+| 25 | dec_fall |
 
 | dout | Signal |
 |---|---|
@@ -83,6 +84,7 @@ The word changes only on the CK edge one cycle before clk_div4 rises, and the re
 | 47:44 | coarse code c, from the phase code's position |
 | 51:48 | fine code f (P = 128 reads as c = 15, f = 8) |
 | 55:52 | sequencer state |
+| 60:56 | duty (aligner code) |
 
 `tb/build_cosim.sh OUTDIR TOP SOURCE... [-- verilator options]` builds OUTDIR/TOP.so with `ngspice vlnggen`. For this wrapper TOP is dll_ctrl_cosim and the sources are tb/dll_ctrl_cosim.sv and rtl/*.sv. The measure offsets can be set after `--`, for example `-- -GOFFSET_BAND0=3`. tb/loop_cosim.sv adds a register writer that loads preset codes for the loop runs. `make -f rtl/Makefile.inc cosim-smoke` builds into build/logic/cosim and runs tb/cosim_smoke.cir, which prints the clk_div4 toggles and period (26 toggles and 6.668 ns for 600 MHz CK over 100 ns).
 
