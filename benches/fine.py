@@ -9,7 +9,7 @@ import numpy as np
 
 from ginstrobe import measure, spice
 
-BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop"]
+BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop", "duty_adj"]
 BANDS = (0, 1, 2, 3)
 WEIGHTS = 9
 CYCLES_PER_WEIGHT = 2
@@ -19,13 +19,16 @@ WARMUP_CYCLES = 3
 # CK per band and corner, in MHz: the highest at which band search picks the band, which is where
 # its mixer must settle. None marks a band that band search never picks at that corner, and it runs
 # at the lowest CK. From pick_max_mhz_b0..3 of the coarse bench (schematic, signoff sim at each
-# corner) on the blocks of commit bca07c7; refill it when the line, the samplers or the offsets change.
+# corner) on the blocks of commit bca07c7, and at fast again with the duty aligner in the forward
+# path; refill it when the line, the samplers, the offsets or the forward path change.
 BAND_CLOCK_MHZ = {
     "typical": (600, None, None, None),
     "slow": (600, None, None, None),
-    "fast": (600, 500, 450, 435),
+    "fast": (600, 520, 470, 450),
 }
 LOWEST_CLOCK_MHZ = 400
+# duty aligner code, its mid-code as at reset
+DUTY_CODE = 16
 START = 0.5e-9
 # 0-100 % time of a 40 ps 20-80 % ramp
 RAMP = 40e-12 / 0.6
@@ -196,9 +199,12 @@ def deck(band, vdd, header, netlist, period):
     lines += weight_register(vdd, period)
     lines += [
         "",
-        "* output loads: out_mux and rep_src inputs, retiming flop clock, wire",
-        "Xout_mux out vss vss dll_clk vdd vss clk_mux",
-        "Xrep_src out vss vss rep_in vdd vss clk_mux",
+        "* output loads: the duty aligner at its mid-code with out_mux and rep_src behind it, retiming flop",
+        "* clock, wire",
+        *[f"VD{k} d{k} vss {vdd if (DUTY_CODE >> k) & 1 else 0}" for k in range(5)],
+        "Xadj out d0 d1 d2 d3 d4 aligned vdd vss duty_adj",
+        "Xout_mux aligned vss vss dll_clk vdd vss clk_mux",
+        "Xrep_src aligned vss vss rep_in vdd vss clk_mux",
         "XCtree dll_clk vss cparasitic c=20f",
         "XCreplica rep_in vss cparasitic c=10f",
         "XCflop out vss cparasitic c=3f",

@@ -8,8 +8,11 @@ from ginstrobe import loopdeck, measure, spice
 
 ROOT = spice.ROOT
 STDCELLS = spice.KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+CORE_BLOCKS = spice.LEAF_BLOCKS + ["duty_adj"]
 
 CK_SWING = 0.25  # each leg, about the crossing
+# duty aligner code at reset, and where the forward path holds it
+DUTY_MIDDLE = 16
 CK_EDGE = 40e-12 / 0.6  # 40 ps from 20 to 80 %
 START = 1e-9
 
@@ -29,9 +32,10 @@ def clock_sources(period, vdd):
 def core_instance(supply="vdd"):
     """The analog core on its supply node (a node of its own lets a bench read the core's current)."""
     codes = " ".join(loopdeck.CODES[:2]) + "\n+ " + " ".join(loopdeck.CODES[2:11]) + "\n+ " \
-        + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27])
+        + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27]) + "\n+ " \
+        + " ".join(loopdeck.CODES[27:32])
     return (f"Xcore ck_p ck_n rx_en bias_en line_en pd_en meas sa_en {codes}\n"
-            "+ ck_logic ck_out dec " + " ".join(f"q{k}" for k in range(8))
+            "+ ck_logic ck_out dec dec_fall " + " ".join(f"q{k}" for k in range(8))
             + f" dll_clk padp padn {supply} 0 dll_core")
 
 
@@ -41,19 +45,23 @@ def includes(folder, shunt, core=None):
     core names another dll_core netlist in place of the project's, for a bench case."""
     return "\n".join(([f".option rshunt={shunt}"] if shunt is not None else []) + [
         f".include {spice.header_path(folder)}",
-        f".include {spice.netlist_path(folder)}",
+        f".include {spice.netlist_path(folder, CORE_BLOCKS)}",
         f".include {STDCELLS}",
         f".include {ROOT / 'blocks' / 'coarse_line.spice'}",
         f".include {core or ROOT / 'blocks' / 'dll_core.spice'}",
     ])
 
 
-def held_codes(coarse, fine, vdd, band=None, band_window=None):
-    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f.
+def held_codes(coarse, fine, vdd, band=None, band_window=None, duty=DUTY_MIDDLE):
+    """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f,
+    and the duty aligner's code.
 
     With band_window set, the band steps through 0..3, one window each, instead of holding `band`."""
+    if not 0 <= duty < 32:
+        raise measure.MeasureError(f"duty code {duty} lies outside 0..31")
     even, odd, weight = select_pattern(coarse, fine)
     values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1, "sa_en": 0}
+    values.update({f"d{k}": (duty >> k) & 1 for k in range(5)})
     values.update({f"se{k}": int(k == even) for k in range(9)})
     values.update({f"so{k}": int(k == odd) for k in range(8)})
     values.update({f"w{k}": int(k < weight) for k in range(8)})
@@ -115,20 +123,58 @@ def receiver_guess(prefix="xcore."):
     return ".nodeset " + " ".join(f"v({node})=0.6" for node in nodes) + "\n"
 
 
+def rest_guess(vdd=1.2, decided=True, prefix="xcore."):
+    """.nodeset lines for the core at rest with CK's positive leg low and the receivers on.
+
+    The path from the receivers' true outputs to the pads rests low. The receivers' amplifiers start at
+    the rails they settle to (decided) or, as in receiver_guess, near half the supply. With the
+    falling-edge detector and the aligner in the core, the .op converged from the first at typical and
+    from the second at slow, and from receiver_guess alone at neither."""
+    values = {}
+    for receiver in ("xrx", "xrx_copy"):
+        values.update({f"{prefix}{receiver}.cm": vdd / 2, f"{prefix}{receiver}.ampn": vdd if decided else vdd / 2,
+                       f"{prefix}{receiver}.ampp": 0.0 if decided else vdd / 2})
+    values.update({f"{prefix}ckr": 0.0, f"{prefix}fbr": 0.0, f"{prefix}ckr_b": vdd, f"{prefix}fbr_b": vdd})
+    values.update({f"{prefix}t{k}": 0.0 for k in range(17)})
+    values.update({"ck_out": 0.0, f"{prefix}ck_adj": 0.0, "dll_clk": 0.0, f"{prefix}rep_in": 0.0,
+                   f"{prefix}xadj.x": vdd, "padp": vdd / 2 - CK_SWING, "padn": vdd / 2 + CK_SWING})
+    items = [f"v({node})={value:.4g}" for node, value in values.items()]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
+SUPPLY_LINE = re.compile(r"^Vdd vdd 0 ([-+0-9.e]+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
 def operating_point(deck, folder, name, guess=None):
     """.nodeset lines for every node of a transient deck's circuit, from an .op of that circuit.
 
     The whole core's transient operating point does not converge from scratch with a 1 Gohm node shunt.
     Its .op does with the codes at phase code 0, if need be through ngspice's own pseudo-transient, and
-    the .op at other codes converges from that one's voltages (guess). A transient started from its
-    .op's voltages converges at once to its own operating point, so no edge moves."""
+    the .op at other codes converges from that one's voltages (guess). Without a guess, a core's .op
+    starts from its rest state, with the receivers decided and then, should that fail, undecided. A
+    transient started from its .op's voltages converges at once to its own operating point, so no edge
+    moves."""
     body = deck.split(".control", 1)[0]
     if not re.search(r"^\.tran ", body, re.MULTILINE):
         raise spice.SpiceError(f"{name}: the deck has no .tran line")
-    if guess is None:
-        guess = receiver_guess() if "Xcore " in body else ""
-    op = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE) + guess + ".control\nop\nprint all\n.endc\n.end\n"
-    log = spice.run(op, folder, name)
+    if guess is not None:
+        guesses = [guess]
+    elif "Xcore " in body:
+        supply = SUPPLY_LINE.search(body)
+        vdd = float(supply.group(1)) if supply else 1.2
+        guesses = [rest_guess(vdd, decided=True), rest_guess(vdd, decided=False)]
+    else:
+        guesses = [""]
+    circuit = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE)
+    for attempt, start in enumerate(guesses):
+        try:
+            log = spice.run(circuit + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
+                            name if attempt == 0 else f"{name}_{attempt}")
+            break
+        except spice.SpiceError as error:
+            if attempt == len(guesses) - 1 or "operating point" not in str(error):
+                raise
+            print(f"# {name}: no operating point from rest guess {attempt}, trying the next")
     values = []
     for line in log.splitlines():
         match = NODE_VALUE.match(line)
