@@ -6,7 +6,7 @@ export PDK ?= ihp-sg13g2
 include rtl/Makefile.inc
 include model/Makefile.inc
 
-.PHONY: setup build test loop signoff ci
+.PHONY: setup build test loop signoff ci crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy
@@ -25,3 +25,13 @@ signoff: build
 
 ci:
 	bash .ci/run
+
+# Shortest bench of every block at the crossings of the specification's ranges, outside CI
+CROSSINGS_DIR ?= build/crossings
+CROSSINGS_JOBS ?= 2
+CROSSINGS = slow_cold,fast_hot,slow_bcs,fast_wcs
+
+crossings: build
+	signoff validate crossings/crossings.toml
+	signoff sim crossings/crossings.toml coarse fine bias pd --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) \
+		--out $(CROSSINGS_DIR)

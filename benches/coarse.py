@@ -385,6 +385,21 @@ def bias_start(log, vdd):
     return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items()))
 
 
+# The cold crossing (ss, -40 C) found no .op from scratch: gmin and source stepping and the pseudo-transient
+# all ended in NaN. The same deck 40 C warmer converges, and its voltages as node sets lead the cold .op
+# straight to its own solution, so no figure moves.
+WARM_GUESS_OFFSET = 40
+
+
+def warm_guess(text, folder, temp):
+    """Node sets from an .op of the deck at a higher temperature, which overrides the corner's."""
+    marker = ".options rshunt=1e12\n"
+    if marker not in text:
+        raise spice.SpiceError("the deck has no shunt line to place the warmer .temp after")
+    warm = text.replace(marker, f"{marker}.temp {temp + WARM_GUESS_OFFSET:g}\n", 1)
+    return coredeck.operating_point(warm, folder, "op_b0_warm", "")
+
+
 # nodes driven by the bench's sources, and bias_gen's, which starts from .ic instead
 DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "b0", "b1", "nbias", "pbias"} \
     | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)}
@@ -709,7 +724,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the rising-edge delay table to this PNG")
     args = parser.parse_args(argv)
 
-    corner_name, vdd, _ = spice.corner()
+    corner_name, vdd, temp = spice.corner()
     folder = spice.run_folder("build/coarse")
     header = spice.header_path(folder)
     netlist = spice.netlist_path(folder, BLOCKS)
@@ -723,9 +738,11 @@ def main(argv=None):
     # did not, with or without the receivers' guess, while the transient's own did.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
     start = [bias] + first_nodesets()
-    for name, guess in (("op_b0", ""), ("op_b0_guess", coredeck.receiver_guess(prefix=""))):
+    guesses = (("op_b0", lambda: ""), ("op_b0_guess", lambda: coredeck.receiver_guess(prefix="")),
+               ("op_b0_from_warm", lambda: warm_guess(first, folder, temp)))
+    for name, guess in guesses:
         try:
-            start = [bias, coredeck.operating_point(first, folder, name, guess).rstrip("\n")]
+            start = [bias, coredeck.operating_point(first, folder, name, guess()).rstrip("\n")]
             break
         except spice.SpiceError as error:
             print(f"# {name}: no operating point ({str(error).splitlines()[0][:80]})")

@@ -24,6 +24,10 @@ BAND_CLOCK_MHZ = {
     "typical": (600, None, None, None),
     "slow": (600, None, None, None),
     "fast": (600, 500, 450, 435),
+    # crossings of the specification's ranges, from the coarse bench at each (schematic, commit 0b25f5e)
+    "fast_hot": (600, 480, 450, 435),
+    "slow_bcs": (600, None, None, None),
+    "slow_cold": (600, None, None, None),
 }
 LOWEST_CLOCK_MHZ = 400
 START = 0.5e-9
