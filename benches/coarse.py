@@ -387,8 +387,10 @@ def bias_start(log, vdd):
 
 # The cold crossing (ss, -40 C) found no .op from scratch: gmin and source stepping and the pseudo-transient
 # all ended in NaN. The same deck 40 C warmer converges, and its voltages as node sets lead the cold .op
-# straight to its own solution, so no figure moves.
+# straight to its own solution, so no figure moves. Only corners below 0 C try it, so the others keep
+# their earlier start.
 WARM_GUESS_OFFSET = 40
+WARM_GUESS_BELOW = 0
 
 
 def warm_guess(text, folder, temp):
@@ -738,8 +740,9 @@ def main(argv=None):
     # did not, with or without the receivers' guess, while the transient's own did.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
     start = [bias] + first_nodesets()
-    guesses = (("op_b0", lambda: ""), ("op_b0_guess", lambda: coredeck.receiver_guess(prefix="")),
-               ("op_b0_from_warm", lambda: warm_guess(first, folder, temp)))
+    guesses = [("op_b0", lambda: ""), ("op_b0_guess", lambda: coredeck.receiver_guess(prefix=""))]
+    if temp < WARM_GUESS_BELOW:
+        guesses.append(("op_b0_from_warm", lambda: warm_guess(first, folder, temp)))
     for name, guess in guesses:
         try:
             start = [bias, coredeck.operating_point(first, folder, name, guess()).rstrip("\n")]
