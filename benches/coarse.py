@@ -387,6 +387,23 @@ def bias_start(log, vdd):
     return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(values.items()))
 
 
+# The cold crossing (ss, -40 C) found no .op from scratch: gmin and source stepping and the pseudo-transient
+# all ended in NaN. The same deck 40 C warmer converges, and its voltages as node sets lead the cold .op
+# straight to its own solution, so no figure moves. Only corners below 0 C try it, so the others keep
+# their earlier start.
+WARM_GUESS_OFFSET = 40
+WARM_GUESS_BELOW = 0
+
+
+def warm_guess(text, folder, temp):
+    """Node sets from an .op of the deck at a higher temperature, which overrides the corner's."""
+    marker = ".options rshunt=1e12\n"
+    if marker not in text:
+        raise spice.SpiceError("the deck has no shunt line to place the warmer .temp after")
+    warm = text.replace(marker, f"{marker}.temp {temp + WARM_GUESS_OFFSET:g}\n", 1)
+    return coredeck.operating_point(warm, folder, "op_b0_warm", "")
+
+
 # nodes driven by the bench's sources, and bias_gen's, which starts from .ic instead
 DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "b0", "b1", "nbias", "pbias"} \
     | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)} \
@@ -721,7 +738,7 @@ def main(argv=None):
     parser.add_argument("--plot", help="write the rising-edge delay table to this PNG")
     args = parser.parse_args(argv)
 
-    corner_name, vdd, _ = spice.corner()
+    corner_name, vdd, temp = spice.corner()
     folder = spice.run_folder("build/coarse")
     header = spice.header_path(folder)
     netlist = spice.netlist_path(folder, BLOCKS)
@@ -736,12 +753,14 @@ def main(argv=None):
     # state is tried first, as in the loop and supply benches.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
     start = [bias] + first_nodesets()
-    guesses = (("op_b0_rest", coredeck.rest_guess(vdd, decided=True, prefix="")),
-               ("op_b0_rest_undecided", coredeck.rest_guess(vdd, decided=False, prefix="")),
-               ("op_b0", ""), ("op_b0_guess", coredeck.receiver_guess(prefix="")))
+    guesses = [("op_b0_rest", lambda: coredeck.rest_guess(vdd, decided=True, prefix="")),
+               ("op_b0_rest_undecided", lambda: coredeck.rest_guess(vdd, decided=False, prefix="")),
+               ("op_b0", lambda: ""), ("op_b0_guess", lambda: coredeck.receiver_guess(prefix=""))]
+    if temp < WARM_GUESS_BELOW:
+        guesses.append(("op_b0_from_warm", lambda: warm_guess(first, folder, temp)))
     for name, guess in guesses:
         try:
-            start = [bias, coredeck.operating_point(first, folder, name, guess).rstrip("\n")]
+            start = [bias, coredeck.operating_point(first, folder, name, guess()).rstrip("\n")]
             break
         except spice.SpiceError as error:
             print(f"# {name}: no operating point ({str(error).splitlines()[0][:80]})")

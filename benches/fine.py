@@ -25,6 +25,10 @@ BAND_CLOCK_MHZ = {
     "typical": (600, None, None, None),
     "slow": (600, None, None, None),
     "fast": (600, 520, 470, 450),
+    # crossings of the specification's ranges, from the coarse bench at each (schematic, commit 0b25f5e)
+    "fast_hot": (600, 480, 450, 435),
+    "slow_bcs": (600, None, None, None),
+    "slow_cold": (600, None, None, None),
 }
 LOWEST_CLOCK_MHZ = 400
 # duty aligner code, its mid-code as at reset
