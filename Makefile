@@ -6,7 +6,7 @@ export PDK ?= ihp-sg13g2
 include rtl/Makefile.inc
 include model/Makefile.inc
 
-.PHONY: setup build test loop signoff ci
+.PHONY: setup build test loop wake signoff ci
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy
@@ -19,6 +19,11 @@ test:
 # Transistor loop at typical, with the lock-transient plot
 loop: setup build
 	PYTHONPATH=. SIGNOFF_DIR=$(CURDIR)/build/loop $(PYTHON) benches/loop.py --plot doc/plots/lock_transient.png
+
+# Transistor wake from standby at one corner, run by hand
+CORNER ?= typical
+wake: setup build
+	PYTHONPATH=. SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/wake/$(CORNER) $(PYTHON) benches/wake.py
 
 signoff: build
 	signoff run signoff/ginstrobe.toml
