@@ -15,6 +15,23 @@ Bench notes
   period of its CK edge counts as outside +-25 ps.
 - bias_settle_ns runs from bias_en rising to the last time that either diode current of bias_gen, averaged
   over one CK period to remove the line's kicks, lies outside 1 % of its mean over the last 16 cycles.
+
+Runs of commit 1f35ed5 (schematic, 600 MHz, `SIGNOFF_CORNER=... python3 benches/wake.py`, ngspice CPU on the
+shared 8-core machine):
+
+| Corner | Preset code, held error | bias_settle_ns | Clock open | Inside +-25 ps from | relock_cycles | Lock back | lock_lost | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typical | 33, +3.2 ps | 45.5 | cycle 43 | cycle 9 | 56 | cycle 91 | 0 | 2099 s |
+| fast | 66, +0.4 ps | 45.0 | cycle 43 | cycle 8 | 56 | cycle 91 | 0 | 2586 s |
+
+In standby both diode currents fell to 0.02 % of their running value, with nbias parked at the supply and
+pbias at ground. The pad edges return in cycle 1, up to 236 ps early at fast while the bias starts, and lie
+inside +-25 ps from cycle 8 or 9 to cycle 47 at the held code. The first vote after the wake then moves four
+fine steps (+58 ps at typical, +48 ps at fast), because a wake with valid codes clears the decision filter
+and lock is low, so the filter is back in its acquisition gear and the loop's eight cycles on one side of
+zero make a unanimous vote. Two more updates bring the error back inside, and those 13 cycles set
+relock_cycles. With the first vote in the single-step gear the relock would end at the bias start-up, near
+cycle 9.
 """
 
 import argparse
