@@ -357,10 +357,10 @@ def delays_after(starts, ends):
 
 def without_out_mux(netlist):
     """dll_core with out_mux replaced by a wire, for the case that shows what the mux copy is for."""
-    pattern = re.compile(r"^Xout_mux ck_out \S+ \S+ dll_clk .*$", re.MULTILINE)
+    pattern = re.compile(r"^Xout_mux (\S+) \S+ \S+ dll_clk .*$", re.MULTILINE)
     if len(pattern.findall(netlist)) != 1:
-        raise measure.MeasureError("dll_core has no single out_mux from ck_out to dll_clk")
-    return pattern.sub("Rout_mux_removed ck_out dll_clk 1", netlist)
+        raise measure.MeasureError("dll_core has no single out_mux into dll_clk")
+    return pattern.sub(r"Rout_mux_removed \1 dll_clk 1", netlist)
 
 
 def plot(path, errors, lock, corner):

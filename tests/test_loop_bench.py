@@ -261,7 +261,7 @@ def test_without_out_mux():
     netlist = (spice.ROOT / "blocks" / "dll_core.spice").read_text()
     changed = loop_bench.without_out_mux(netlist)
     assert "Xout_mux" not in changed
-    assert "ck_out dll_clk" in changed
+    assert "Rout_mux_removed ck_adj dll_clk 1" in changed
     assert changed.count("\n") == netlist.count("\n")
     with pytest.raises(measure.MeasureError):
         loop_bench.without_out_mux(changed)
