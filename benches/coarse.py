@@ -52,7 +52,7 @@ READ_MARGIN = 0.1e-9
 LINE_MARGIN = 0.1e-9
 
 # Band search as in the logic: the default offsets (OFFSET_BAND0..3 of dll_ctrl) and the code window
-DEFAULT_OFFSETS = (0, 0, 0, 0)
+DEFAULT_OFFSETS = (4, -6, 2, 2)
 WINDOW = (2, 13)
 PICK_GRID_MHZ = range(400, 601, 5)
 # a sampler reading whose tap edge lies within this of the sampling instant is not held against

@@ -8,10 +8,10 @@
 // duty aligner's code in fine tracking and lock. Standby gates the logic clock
 // and the analog enables, and the wake count runs on the ungated CK.
 module dll_ctrl #(
-    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd4,
+    parameter logic signed [7:0] OFFSET_BAND1 = -8'sd6,
+    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd2,
+    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
     input  logic       ck,
     input  logic       ck_out,

@@ -1,9 +1,9 @@
 // dll_ctrl with one input and one output vector, for d_cosim (vlnggen reorders ports)
 module dll_ctrl_cosim #(
-    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND1 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd0,
-    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd0
+    parameter logic signed [7:0] OFFSET_BAND0 = 8'sd4,
+    parameter logic signed [7:0] OFFSET_BAND1 = -8'sd6,
+    parameter logic signed [7:0] OFFSET_BAND2 = 8'sd2,
+    parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
     input  logic [25:0] din,
     output logic [60:0] dout

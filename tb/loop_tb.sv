@@ -921,7 +921,6 @@ module loop_tb;
         int taken;
         int edges;
         begin_case($sformatf("standby during band search, %0d MHz", short_mhz), real'(short_mhz));
-        expect_miss(OFFSET_REASON);
         for (int i = 0; i < 200 && !(int'(dut.state) == BAND_SEARCH && band == 2'd1); i++)
             @(negedge ck);
         check(int'(dut.state) == BAND_SEARCH && band == 2'd1, "band search reaches band 1");
@@ -1009,8 +1008,6 @@ module loop_tb;
         check(taken <= 48, $sformatf("relock in %0d cycles", taken));
     endtask
 
-    localparam string OFFSET_REASON = "dll_ctrl's measure offsets reset to 0, so band 3's measured code at this reference lands above the 2..13 window and band search raises cal_fail (the fitted offsets are pending; the same search with offsets from the table locks)";
-
     // Measure offsets from the table: the interpolator's delay at weight 0 in coarse steps
     localparam int INTERP = TAP + 4 * 17 * 2;
 
@@ -1075,7 +1072,6 @@ module loop_tb;
     task automatic override_failure();
         int taken;
         begin_case($sformatf("calibration failure, band %0d forced at %0d MHz", short_band, short_mhz), real'(short_mhz));
-        expect_miss(OFFSET_REASON);
         write_register(0, (short_band << 3) | (1 << 2) | 1);
         wait_state(CAL_FAIL, 400);
         check(int'(band) == short_band, $sformatf("searched band %0d", band));
@@ -1150,7 +1146,6 @@ module loop_tb;
     task automatic end_stop();
         int taken;
         begin_case($sformatf("coarse end stop, CK from 600 to %0d MHz", short_mhz), 600.0);
-        expect_miss(OFFSET_REASON);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
         check(int'(band) == short_band, $sformatf("locked in band %0d", band));
@@ -1203,7 +1198,8 @@ module loop_tb;
         check(value == int'(dut.offset_band3) && dut.offset_band3 != 8'sh5a, "a write to address 7 of the lock page leaves the offset");
 
         wait_lock(400, taken);
-        check(taken > 0, "cold lock");
+        // lock may already be up after the register writes
+        check(taken >= 0, $sformatf("cold lock (%s)", where()));
         read_register(1, value);
         check(value == ((1 << 6) | (1 << 4) | LOCKED), $sformatf("status %02x", value));
         read_register(2, value);

@@ -262,9 +262,10 @@ def test_paired_estimate_wide_disagreement_fails(first, second):
 def test_band_search_takes_the_lowest_band_in_the_window():
     readings = {0: (NO_STEP, NO_STEP), 1: (LATE_STEP, LATE_STEP), 2: (STEP_AT_8, STEP_AT_8),
                 3: (STEP_AT_4, STEP_AT_4)}
-    assert coarse.band_search(readings) == (2, 9)
+    assert coarse.band_search(readings, offsets=(0, 0, 0, 0)) == (2, 9)
+    assert coarse.band_search(readings, offsets=(0, 0, 2, 0)) == (2, 7)
     # listing the bands in another order changes nothing
-    assert coarse.band_search(dict(reversed(list(readings.items())))) == (2, 9)
+    assert coarse.band_search(dict(reversed(list(readings.items()))), offsets=(0, 0, 0, 0)) == (2, 9)
 
 
 def test_band_search_subtracts_the_offset():
@@ -401,7 +402,7 @@ def test_pick_limits_known_answers():
     # (corrected code 13 or less): band 0 (50 ps taps) above 1 / 1.7 ns, band 1 (100 ps) above
     # 1 / 2.4 ns, and band 2 (200 ps) from 400 MHz up. Band 3 is never the lowest that passes.
     timing = pick_timing({0: 0.05 * NS, 1: 0.1 * NS, 2: 0.2 * NS, 3: 0.3 * NS})
-    assert coarse.pick_limits(timing) == {0: 600, 1: 585, 2: 415, 3: -1}
+    assert coarse.pick_limits(timing, offsets=(0, 0, 0, 0)) == {0: 600, 1: 585, 2: 415, 3: -1}
 
 
 def test_pick_limits_follow_the_offsets():
