@@ -21,17 +21,23 @@ shared 8-core machine):
 
 | Corner | Preset code, held error | bias_settle_ns | Clock open | Inside +-25 ps from | relock_cycles | Lock back | lock_lost | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typical | 33, +3.2 ps | 45.5 | cycle 43 | cycle 9 | 56 | cycle 91 | 0 | 2099 s |
-| fast | 66, +0.4 ps | 45.0 | cycle 43 | cycle 8 | 56 | cycle 91 | 0 | 2586 s |
+| typical | 33, +3.2 ps | 45.5 | cycle 43 | cycle 8 | 56 | cycle 91 | 0 | 2099 s |
+| slow | 85, -7.1 ps | 42.7 | cycle 44 | cycle 12 | 57 | cycle 92 | 0 | 2011 s |
+| fast | 66, +0.4 ps | 45.0 | cycle 43 | cycle 9 | 56 | cycle 91 | 0 | 2586 s |
 
 In standby both diode currents fell to 0.02 % of their running value, with nbias parked at the supply and
-pbias at ground. The pad edges return in cycle 1, up to 236 ps early at fast while the bias starts, and lie
-inside +-25 ps from cycle 8 or 9 to cycle 47 at the held code. The first vote after the wake then moves four
-fine steps (+58 ps at typical, +48 ps at fast), because a wake with valid codes clears the decision filter
+pbias at ground. The pad edges return in cycle 1 (cycle 3 at slow) while the bias starts, up to 236 ps early
+at fast, where the parked starving devices let the line run fast, and up to 257 ps late at slow. They lie
+inside +-25 ps from cycle 8 to 12 until the first vote at the held code. That vote moves four fine steps
+(to +58, +58 and +48 ps at typical, slow and fast), because a wake with valid codes clears the decision filter
 and lock is low, so the filter is back in its acquisition gear and the loop's eight cycles on one side of
 zero make a unanimous vote. Two more updates bring the error back inside, and those 13 cycles set
 relock_cycles. With the first vote in the single-step gear the relock would end at the bias start-up, near
-cycle 9.
+cycle 10.
+
+At slow the loop dithered between -18 and +2 ps before and after standby, inside the window, where the loop
+bench (200 steps a cycle) finds its far code just outside. The 50 steps a cycle of this run moved the
+errors by 2 to 3 ps at typical, so a run at 200 steps a cycle could show the slow dither outside again.
 """
 
 import argparse
