@@ -558,3 +558,20 @@ def test_edges_kept_passes_a_full_line_and_fails_a_lossy_one():
         coarse.edges_kept(first, (first + 3 * NS)[::2], 1 * NS, 21 * NS)
     with pytest.raises(measure.MeasureError):
         coarse.edges_kept(first, [], 1 * NS, 21 * NS)
+
+
+def test_warm_guess_sets_a_warmer_temperature(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_operating_point(text, folder, name, guess):
+        seen["text"] = text
+        return ".nodeset v(t0)=0.1"
+
+    monkeypatch.setattr(coarse.coredeck, "operating_point", fake_operating_point)
+    deck = "* deck\n.options rshunt=1e12\nVDD vdd 0 1.14\n.end\n"
+    assert coarse.warm_guess(deck, tmp_path, -40) == ".nodeset v(t0)=0.1"
+    assert ".options rshunt=1e12\n.temp 0\nVDD" in seen["text"]
+    coarse.warm_guess(deck, tmp_path, -10)
+    assert ".temp 30\n" in seen["text"]
+    with pytest.raises(coarse.spice.SpiceError):
+        coarse.warm_guess("* deck\nVDD vdd 0 1.14\n.end\n", tmp_path, -40)
