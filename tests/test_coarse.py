@@ -431,14 +431,11 @@ def test_bias_start_garbled_or_stopped_fails(log):
 
 def test_sampler_clock_gated_outside_measure_mode():
     table = coarse.table_deck(0, 1.2, "h.spice", "n.spice", [".ic v(nbias)=0.6"], 5 * NS)
-    assert "Xsa0 t2 sa_clk q0 vdd vss sa_flop" in table
-    assert "VSAEN sa_en vss 0" in table
-    assert "XMGN2 gate_mid sa_en vss vss" in table
+    assert "Xsa0 t2 vss q0 vdd vss sa_flop" in table
     assert "VMEAS meas vss 0" in table
     windows = coarse.measure_windows(400e6, {band: 5 * NS for band in coarse.BANDS}, 0.1 * NS)
     text, _ = coarse.measure_deck(400e6, 1.2, "h.spice", "n.spice", [".ic v(nbias)=0.6"], windows)
-    assert "Xsa0 t2 sa_clk q0 vdd vss sa_flop" in text
-    assert "VSAEN sa_en vss 1.2" in text
+    assert "Xsa0 t2 ck_logic q0 vdd vss sa_flop" in text
     assert "VMEAS meas vss 1.2" in text
 
 
