@@ -405,7 +405,7 @@ def warm_guess(text, folder, temp):
 
 
 # nodes driven by the bench's sources, and bias_gen's, which starts from .ic instead
-DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "sa_en", "b0", "b1", "nbias", "pbias"} \
+DRIVEN = {"vdd", "vss", "ckp_src", "ckn_src", "rx_en", "bias_en", "line_en", "meas", "b0", "b1", "nbias", "pbias"} \
     | {f"se{k}" for k in range(9)} | {f"so{k}" for k in range(8)} | {f"w{k}" for k in range(8)} \
     | {f"d{k}" for k in range(5)}
 
@@ -438,14 +438,9 @@ def operating_point(log):
     return [".nodeset " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16)]
 
 
-# dll_core's sampler clock gate, so the samplers see the clock that they see in the core
-SAMPLER_GATE = [line for line in (spice.ROOT / "blocks" / "dll_core.spice").read_text().splitlines()
-                if line.split()[:1] and line.split()[0] in
-                ("XMGN1", "XMGN2", "XMGP1", "XMGP2", "XMGN3", "XMGP3", "XCgate", "XCsa_clk")]
-
-
 def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, output):
     taps = " ".join(f"t{k}" for k in range(1, TAPS))
+    sampler_clock = "ck_logic" if meas else "vss"
     lines = [
         f"* {title}",
         f".include {header}",
@@ -466,7 +461,6 @@ def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, 
         f"VBIASEN bias_en vss {vdd}",
         f"VLINEEN line_en vss {vdd}",
         f"VMEAS meas vss {vdd if meas else 0}",
-        f"VSAEN sa_en vss {vdd if meas else 0}",
         *bands,
         *[f"VSE{k} se{k} vss {vdd if k == 0 else 0}" for k in range(9)],
         *[f"VSO{k} so{k} vss {vdd if k == 0 else 0}" for k in range(8)],
@@ -496,9 +490,8 @@ def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, 
         f"Xline t0 line_en b0 b1 nbias pbias {taps} vdd vss coarse_line",
         "",
         "* samplers on even taps, dummies on odd taps; their clock is gated outside measure mode",
-        *SAMPLER_GATE,
-        *[f"Xsa{j} t{2 * j + 2} sa_clk q{j} vdd vss sa_flop" for j in range(8)],
-        *[f"Xsa_dummy{j} t{2 * j + 1} sa_clk vdd vss sa_flop_dummy" for j in range(8)],
+        *[f"Xsa{j} t{2 * j + 2} {sampler_clock} q{j} vdd vss sa_flop" for j in range(8)],
+        *[f"Xsa_dummy{j} t{2 * j + 1} {sampler_clock} vdd vss sa_flop_dummy" for j in range(8)],
         "XClogic ck_logic vss cparasitic c=6f",
         "",
         "* interpolator, duty aligner at its mid-code, output mux and replica",
@@ -529,7 +522,7 @@ def deck(title, vdd, header, netlist, period, stop, meas, bands, start, probes, 
 
 
 TABLE_PROBES = ["ck_p", "ck_n", "padp", "padn"] + [f"t{k}" for k in range(TAPS)] + ["ck_logic"]
-MEASURE_PROBES = TABLE_PROBES + [f"q{j}" for j in range(8)] + ["sa_clk"]
+MEASURE_PROBES = TABLE_PROBES + [f"q{j}" for j in range(8)]
 
 
 def table_deck(band, vdd, header, netlist, start, allowance):
@@ -670,7 +663,7 @@ def measure_from_run(path, vdd, frequency, windows):
     period = 1 / frequency
     data = spice.read_wrdata(path, MEASURE_PROBES)
     time_axis = data["time"]
-    edges = {"sample": measure.crossings(time_axis, data["sa_clk"], vdd / 2, "rise")}
+    edges = {"sample": measure.crossings(time_axis, data["ck_logic"], vdd / 2, "rise")}
     for direction in ("rise", "fall"):
         ck = measure.differential_crossings(time_axis, data["ck_p"], data["ck_n"], direction)
         pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], direction)
