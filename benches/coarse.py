@@ -733,12 +733,14 @@ def main(argv=None):
     # The first transient starts from a plain .op of its own deck where one converges: at slow its
     # transient operating point from node sets alone did not converge, and at typical the plain .op
     # did not, with or without the receivers' guess, while the transient's own did. The core's rest
-    # state is tried first, as in the loop and supply benches.
+    # state, as in the loop and supply benches, comes after the plain .op. With the aligner in the deck
+    # the plain .op converged at typical, where the rest state did not, and the rest state at fast.
     first = table_deck(BANDS[0], vdd, header, netlist, [bias] + first_nodesets(), allowance)
     start = [bias] + first_nodesets()
-    guesses = (("op_b0_rest", coredeck.rest_guess(vdd, decided=True, prefix="")),
+    guesses = (("op_b0", ""),
+               ("op_b0_rest", coredeck.rest_guess(vdd, decided=True, prefix="")),
                ("op_b0_rest_undecided", coredeck.rest_guess(vdd, decided=False, prefix="")),
-               ("op_b0", ""), ("op_b0_guess", coredeck.receiver_guess(prefix="")))
+               ("op_b0_guess", coredeck.receiver_guess(prefix="")))
     for name, guess in guesses:
         try:
             start = [bias, coredeck.operating_point(first, folder, name, guess).rstrip("\n")]

@@ -19,10 +19,10 @@ WARMUP_CYCLES = 3
 # CK per band and corner, in MHz: the highest at which band search picks the band, which is where
 # its mixer must settle. None marks a band that band search never picks at that corner, and it runs
 # at the lowest CK. From pick_max_mhz_b0..3 of the coarse bench (schematic, signoff sim at each
-# corner) on the blocks of commit bca07c7, and at fast again with the duty aligner in the forward
-# path; refill it when the line, the samplers, the offsets or the forward path change.
+# corner) on the blocks of commit bca07c7, and at typical and fast again with the duty aligner in the
+# forward path; refill it when the line, the samplers, the offsets or the forward path change.
 BAND_CLOCK_MHZ = {
-    "typical": (600, None, None, None),
+    "typical": (600, 415, None, None),
     "slow": (600, None, None, None),
     "fast": (600, 520, 470, 450),
 }
