@@ -168,3 +168,18 @@ In lock the first decision with a new code came 3 CK edges after the change in e
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
 
 The bench was also run on two altered copies of rtl/. With the launch register on the rising edge of CK at the logic edge, it reported codes changing 8 ps from a falling edge of ck_out in lock at typical 600 MHz and 44 ps at slow 400 MHz. With the word captured two CK cycles before the logic edge, the early-feedback case took 9 updates with a decision made before the last change, and 8 of its words mixed stale decisions.
+
+## Falling edges in the transistor loop
+
+dll_core has a second detector on the complementary outputs of the input receiver and the receiver copy, so it compares CK's falling edge with the pad's falling edge. Its decision enters dll_ctrl as dec_fall, and duty_tracker gathers it four to a word at the phase loop's word timing. The tracker moves the duty aligner's code (dout[60:56]) by one step every second logic cycle, only in FINE_TRACK and LOCKED, so band search and coarse tracking leave it alone and standby holds it. It starts at mid-code 16 after reset.
+
+The loop bench (benches/loop.py) prints the falling static error as the mean falling-edge error over its last 32 cycles. These are its results on the schematic with the aligner in the core, from a start about 100 ps short of lock and 112 cycles after the resume, and from a run by hand at typical, 400 MHz (`--frequency 400e6 --cycles 80`). The bench picks the lowest band whose lock code lies in the window, which was band 0 there, while band search with the aligner in the forward path picks band 1 (coarse bench, accepted_band_400).
+
+| Corner, CK | Falling static error | Falling jitter | Duty code at the end | Rising static error |
+|---|---|---|---|---|
+| typical, 600 MHz | 23.6 ps | 41.5 ps pp | 5, still moving down | 6.0 ps |
+| slow, 600 MHz | 2.5 ps | 33.5 ps pp | 13 and 14 | 7.9 ps |
+| fast, 600 MHz | 12.8 ps | 17.4 ps pp | 16 and 17 | 3.0 ps |
+| typical, 400 MHz, 80 cycles | 14.5 ps | 43.6 ps pp | 15, still moving down | 6.3 ps |
+
+The tracker takes 8 CK a step, so the 112 cycles of the bench cover 13 or 14 steps after the resume. At typical, 600 MHz, the falling edges need a code near 4, and the run ended while the code was still coming down from 16. The falling error then averages the last steps of the approach. At the code the run reached (5) it was 3 and 15 ps over the phase dither. The run at 400 MHz was also still approaching its code. In lock the code follows the phase dither, one step up when the phase code steps early and one down when it steps late, so the falling error moves by a phase step and an aligner step together. At fast the falling errors sat at 4 and 21 ps while the rising ones sat at -4 and 10 ps, which puts the falling detector's zero about 10 ps later than the rising detector's.
