@@ -212,7 +212,39 @@ its measure-mode readings through the encoder, the default offsets of dll_ctrl (
 the 2..13 window. The corrected code exceeds the true lock code by 3.3 to 4.9 steps at 400 MHz and
 3.8 to 4.0 at 600 MHz (typical and fast), because the measure path lacks the interpolator and the
 output mux. At slow and 600 MHz the measure path finds the lock point one CK period short of the one
-the loop locks to (N of 2). The offsets are still to be fitted and stand in the pending list.
+the loop locks to (N of 2).
+
+**With offsets of 0, cold lock never came at slow and 600 MHz.** The loop's one-period lock point
+lies just below code 0 there (pad error +12.5 ps at code 0), and the measure path, which lacks the
+interpolator, finds that period three to five taps in. The loop's real lock point is two periods, at
+code 10.5. The offsets are now fitted to the model's plant at the three corners (model bench,
+ginstrobe/fastlock.py) and are dll_ctrl's defaults: 4, −6, 2 and 2 coarse steps for bands 0 to 3.
+Band 0's offset rejects the one-period estimate, and band 1's negative offset takes the period back,
+so band 1 gives code 9 against a lock code of 9.2. The worst fast-lock error is 1.1 steps against the
+two allowed. The fit has been checked at 400 and 600 MHz only, so the frequencies between them stand
+in the pending list. The offsets were not fitted from the coarse bench's fastlock_error, because its
+measure deck clocks the samplers straight from ck_logic and reads one sampler (two taps) early against
+the gated clock of dll_core. Clocking that deck through a copy of the gate broke its window timing
+(every band reported a decision on an edge that entered before the band switch), so the change was
+taken back, and the model's plant, which has the gate, sets the offsets.
+
+**A wake relocks in 56 cycles although the bias settles in 45 ns.** One transistor wake from standby
+was run at each corner (benches/wake.py, 600 MHz, schematic, 50 steps a cycle). bias_gen collapses
+fully in standby and restarts inside the wake count (45.5, 42.7 and 45.0 ns at typical, slow and
+fast), lock is never lost, and the pad error is back inside ±25 ps by cycle 8 to 12. The count comes
+from the logic: a wake with valid codes clears the decision filter, which then sits in its four-step
+acquisition gear, and the first vote, unanimous over a whole word, jumps four fine steps (to +48 to
++58 ps). Two more updates bring it back, so the last cycle outside ±25 ps is cycle 56 or 57. A
+first vote in single steps would end the relock near cycle 10; it has not been tried, and the model's
+drift case would need to be rerun with it.
+
+**The loop run's CPU could not be cut further without moving a figure.** In a run at typical the
+closed loop takes 1074 of 1245 s, and 88 % of that is device evaluation at 214 time points a cycle.
+ngspice's own step control moved a held-code pad error by 3 to 38 ps depending on the truncation
+tolerance, a longest step of a 100th of a period by 4.5 ps, looser Newton tolerances moved the fast
+start error across the 100 ps check, and ending the run a lock window after lock is declared would
+have ended the slow run before its dither's far edge and reported a lock that the full run does not
+show. The loop bench's notes give the figures.
 
 **The supply bench's operating point failed with a 1 GΩ shunt.** The transient's own operating point
 did not converge with gmin and source stepping, while a plain ``.op`` of the same deck did. The bench

@@ -24,8 +24,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # Detector decision, retimed on the falling edge of the received clock
-set_input_delay -clock ck -clock_fall -max 0.40 [get_ports dec]
-set_input_delay -clock ck -clock_fall -min 0.05 [get_ports dec]
+set_input_delay -clock ck -clock_fall -max 0.40 [get_ports {dec dec_fall}]
+set_input_delay -clock ck -clock_fall -min 0.05 [get_ports {dec dec_fall}]
 
 # Sampler outputs resolve just after the rising edge
 set_input_delay -clock ck -max 0.40 [get_ports {q[*]}]
@@ -55,6 +55,11 @@ set_output_delay -clock clk_div4 -max 0.00 -add_delay [get_ports sa_en]
 set code_outputs [get_ports {band[*] se[*] so[*] w[*]}]
 set_output_delay -clock ck_out -clock_fall -max [expr {$clk_period - 0.60}] $code_outputs
 set_output_delay -clock ck_out -clock_fall -min 0.00 $code_outputs
+
+# The duty aligner's code is retimed on the rising edge of ck_out, while the
+# aligner's capacitors are discharged, and must settle before ck_out falls.
+set_output_delay -clock ck_out -max [expr {$clk_period / 2 - 0.30}] [get_ports {duty[*]}]
+set_output_delay -clock ck_out -min 0.00 [get_ports {duty[*]}]
 
 # Reset and standby are asynchronous and enter through synchronisers. We bound
 # their wires to one CK period and drop the hold check, because the synchroniser

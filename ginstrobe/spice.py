@@ -19,7 +19,7 @@ CORNERS = {
 }
 
 LEAF_BLOCKS = ["ck_rx", "ck_buf", "clk_mux", "bias_gen", "coarse_cell", "fine_interp",
-               "bbpd", "sa_flop", "replica"]
+               "bbpd", "sa_flop", "replica", "duty_adj"]
 
 
 class SpiceError(RuntimeError):
