@@ -116,8 +116,9 @@ of ck_rx devices at a time showed the largest share in the two 20 kΩ common-mod
 sheet mismatch moved cm in opposite directions on the two half cycles. A receiver with rppd
 resistors, a 100 fF filter on cm and strong tails at twice minimum length gave mean ± 3 sigma within
 8 ps at typical and fast and 8.1 ps at slow (detector bench, 30 samples a corner, schematic). In the
-slow loop run it moved the lock point to −26 ps (the receiver copy, driven by the replica's pads
-through about 1 kΩ, lagged more), so it is held back until the copy's drive is mended.
+slow loop run it moved the lock point to −26 ps, because the receiver copy, driven by the replica's
+pads through about 1 kΩ, lagged more. That receiver is now in the core, with the copy's drive mended
+as described under the front end.
 
 Front end and replica
 ---------------------
@@ -144,7 +145,23 @@ drivers and a 2 fF trim on the complement branch took it to 6 ps.
 schematic, typical to slow). Its source is the pads' impedance of about 1 kΩ against CK's 50 Ω, and
 at slow and fast the pads' midpoint at half the supply against a CK crossing fixed at 0.6 V. The
 loop benches now drive CK about half the supply, as DDR3 references its CK crossing to half of
-VDDQ (here the core supply). The impedance part stands.
+VDDQ (here the core supply).
+
+**Through the pads' 1 kΩ the copy ran 19 to 30 ps behind the input receiver** once the reworked
+receiver was in (scratch runs of the front end, schematic). The copy's own input capacitance and its
+kick-back from the amplifier slowed the pad edges. A 46 fF capacitor across each series resistor,
+a little above the value that matches the resistive divider, gives the pads a low impedance during
+the edge with a small overshoot, and larger pad loads keep the swing. The copy then stays within
+6 ps of the input receiver at every corner, and the slow loop dithers between +2.4 and −17.7 ps
+instead of around −26 ps (loop bench, schematic, with the falling-edge aligner in the core).
+
+**The core's operating point failed again once the receivers exported their complementary
+outputs.** At typical the .op failed without a guess, with the receivers' guess and with node sets
+on the second detector's latch, and at slow with the receivers' guess alone. The core now starts from
+its rest state (the true path low, the complementary outputs and the aligner's charge node high, the
+pads at CK's levels), first with the receivers decided at the rails, then undecided at half the
+supply, which converged at slow. The coarse bench's own deck converged with a plain .op at typical,
+where the rest state did not, so it tries the plain .op first.
 
 Interpolator
 ------------
@@ -330,6 +347,24 @@ strength in opposite ways. Since the sign changes with the corner, no sizing of 
 error at every corner. A falling-edge aligner is therefore being designed: a falling-edge delay set
 by a digital code after the interpolator, a second detector on the complementary clocks, and a
 tracker in the logic that moves the code by the same bang-bang rule as the phase loop.
+
+**A falling-edge aligner now follows the interpolator.** duty_adj passes rising edges straight
+through a NOR-type gate and delays falling ones: a node is charged through about 1 kΩ into five
+binary-weighted capacitor units, and the output falls only when it has charged. The step is 8.0,
+10.5 and 5.7 ps and the range 248, 327 and 176 ps (typical, slow, fast; duty bench, schematic), and
+it adds 79, 110 and 58 ps to the rising path. bias_gen's pbias mirror was widened (12 µm to 15 µm)
+so that the falling edges of the line always come early and the aligner only has to delay them. A
+second bbpd compares the complementary outputs of the input receiver and the receiver copy, and
+duty_tracker in dll_ctrl moves the code one step every second logic cycle in fine tracking and lock,
+from a reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
+
+In the loop run at 600 MHz the falling static error is 23.6, 2.5 and 12.8 ps at typical, slow and
+fast (runs on the branch before merging, schematic). The typical figure is marginal because the
+needed code is near 4, and at one step in 8 CK the 112-cycle run ends while the code is still coming
+down from 16. A reset value nearer the typical code, or larger first steps, would fix this, but
+neither has been tried. At fast the falling detector's zero sits about 10 ps later than the rising
+one. A run by hand at typical, 400 MHz, 80 cycles, gave 14.5 ps with the code still approaching.
+The runs at 400 MHz at slow and fast were not made.
 
 Supply sensitivity of the line
 ------------------------------
