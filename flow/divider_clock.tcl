@@ -2,8 +2,8 @@
 # Clock tree synthesis crashes on a generated clock whose source is a register
 # output, so the clock loads of clk_div4 are moved onto a buffer after the divider
 # register and the generated clock is defined again on its output. Clock loads
-# are register clock pins and the inverters or buffers that feed only such pins
-# (the falling-edge registers). The divider's own feedback, the phase decodes
+# are register clock pins and the inverters or buffers that feed only such pins,
+# directly or through further buffers (the falling-edge registers). The divider's own feedback, the phase decodes
 # and the clk_div4 port stay on the register output.
 proc feeds_only_clock_pins { pin } {
   set cell [get_cells -of_objects $pin]
@@ -17,7 +17,7 @@ proc feeds_only_clock_pins { pin } {
     return 0
   }
   foreach load $loads {
-    if { ![get_property $load is_clock] } {
+    if { ![get_property $load is_clock] && ![feeds_only_clock_pins $load] } {
       return 0
     }
   }

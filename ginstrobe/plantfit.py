@@ -118,6 +118,7 @@ def code_sources(band, vdd, switch=None, from_zero=False):
     held.update({f"se{k}": int(k == 0) for k in range(9)})
     held.update({f"so{k}": int(k == 0) for k in range(8)})
     held.update({f"w{k}": 0 for k in range(8)})
+    held.update({f"d{k}": coredeck.DUTY_MIDDLE >> k & 1 for k in range(5)})
     lines = [f"V{name}_held {name}_logic 0 {vdd * level:g}" for name, level in held.items()]
     if switch is None:
         mode = "0"
@@ -367,11 +368,13 @@ def interp_deck(band, header, netlist, vdd, bias, period=1 / FREQUENCY):
         "+ " + " ".join(f"w{k}" for k in range(8)),
         "+ b0 b1 ck_out vdd 0 fine_interp",
         weight_register(vdd, period),
-        "* next stages as in the core",
-        "Xout_mux ck_out 0 0 dll_clk vdd 0 clk_mux",
+        "* next stages as in the core, the duty aligner at its mid-code",
+        "Xadj ck_out " + " ".join("vdd" if coredeck.DUTY_MIDDLE >> k & 1 else "0" for k in range(5))
+        + " ck_adj vdd 0 duty_adj",
+        "Xout_mux ck_adj 0 0 dll_clk vdd 0 clk_mux",
         "XCtree dll_clk 0 cparasitic c=20f",
         "XCretime ck_out 0 cparasitic c=4f",
-        "Xrep_src ck_out 0 0 rep_in vdd 0 clk_mux",
+        "Xrep_src ck_adj 0 0 rep_in vdd 0 clk_mux",
         "Xreplica rep_in padp padn vdd 0 replica",
         bias,
         f".tran {period / INTERP_STEPS_PER_CYCLE:.4g} {stop:.6g}",
@@ -453,11 +456,18 @@ def flip_deck(name, header, netlist, vdd, bias, fb_edges, cycles, period=1 / FRE
         differential_source("ck", ck_edges(cycles, period), vdd),
         differential_source("fb", fb_edges, vdd),
         "* receivers and their loads as in the core",
-        "Xrx ck_p ck_n vdd ckr vdd 0 ck_rx",
-        "Xrx_copy fb_p fb_n vdd fbr vdd 0 ck_rx",
+        "Xrx ck_p ck_n vdd ckr ckr_b vdd 0 ck_rx",
+        "Xrx_copy fb_p fb_n vdd fbr fbr_b vdd 0 ck_rx",
         "Xbuf ckr ck_logic vdd 0 ck_buf",
         "Xbuf_dummy fbr vdd 0 ck_buf_dummy",
         "Xmux_dummy 0 fbr 0 mux_dummy_y vdd 0 clk_mux",
+        "Xbuf_dummy_ckr_b ckr_b vdd 0 ck_buf_dummy",
+        "Xmux_dummy_ckr_b ckr_b ckr_b 0 mux_dummy_ckr_b_y vdd 0 clk_mux",
+        "Xbuf_dummy_fbr_b fbr_b vdd 0 ck_buf_dummy",
+        "Xmux_dummy_fbr_b1 0 fbr_b 0 mux_dummy_fbr_b1_y vdd 0 clk_mux",
+        "Xmux_dummy_fbr_b2 0 fbr_b 0 mux_dummy_fbr_b2_y vdd 0 clk_mux",
+        "Xpd_fall ckr_b fbr_b vdd dec_fall vdd 0 bbpd",
+        "XCdec_fall dec_fall 0 cparasitic c=5f",
         "Xrep_src 0 ckr 0 rep_in vdd 0 clk_mux",
         "XCrep_in rep_in 0 cparasitic c=10f",
         "Xpd ckr fbr vdd dec vdd 0 bbpd",
