@@ -245,6 +245,8 @@ def main():
         signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code),
                                  RELOCK_CYCLES + 30, table)
         errors, lock = from_fine_tracking(signals, period)
+        # a later cycle without a pad edge counts as outside +-25 ps, as in the drift runs
+        errors = np.where(np.isfinite(errors), errors, period / 2)
         figures = measure.loop_figures(errors[:RELOCK_CYCLES], lock[:RELOCK_CYCLES])
         margin = loop_model.bound_margin(errors[:RELOCK_CYCLES], BOUND)
         sweep.append((figures["relock_cycles"], code, error, margin, figures["locked"]))

@@ -34,6 +34,10 @@ def relock_stimulus(frequency, band, code):
     return stimulus
 
 
+# cycles after the preset in which the pad edge may still be in flux
+PRESET_CYCLES = 3
+
+
 def from_fine_tracking(signals, period):
     """Per-cycle pad error and lock flag from the first CK cycle in fine tracking."""
     ck = loop_model.rising(signals["ck"])
@@ -43,6 +47,12 @@ def from_fine_tracking(signals, period):
         raise measure.MeasureError("the logic never entered fine tracking")
     first = tracking[0]
     errors = loop_model.cycle_errors(ck, loop_model.rising(signals["pad"]), period)
+    # The preset moves the pad edge by up to a period, so the first cycles in fine tracking may have
+    # no pad edge within half a period of CK; the response starts at the first one that has.
+    found = np.nonzero(np.isfinite(errors[first:first + PRESET_CYCLES + 1]))[0]
+    if found.size == 0:
+        raise measure.MeasureError(f"no pad edge in the first {PRESET_CYCLES + 1} cycles of fine tracking")
+    first += found[0]
     return errors[first:], loop_model.level_at(signals["lock"], ck)[first:]
 
 

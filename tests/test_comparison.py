@@ -97,3 +97,38 @@ def test_model_run_from_the_start_code(tmp_path, monkeypatch):
     # the held start code before the first move
     start = comparison.plantfit.pad_delay(plant, 0, 40)
     assert model["errors"][5] == pytest.approx((start + period / 2) % period - period / 2, abs=0.01 * PS)
+
+
+# Response from the first cycle in fine tracking
+
+def tracking_signals(pad_offsets, state_from=2):
+    """CK at 1 ns, the state word FINE_TRACK from cycle `state_from`, a pad edge at each given offset
+    after its CK edge (None for no edge near it), lock low."""
+    period = 1e-9
+    ck_times = np.arange(len(pad_offsets)) * period + 0.1e-9
+    ck = (np.sort(np.concatenate([ck_times, ck_times + period / 2])),
+          np.tile([1, 0], len(pad_offsets)))
+    pad_times = [t + offset for t, offset in zip(ck_times, pad_offsets) if offset is not None]
+    pad = (np.sort(np.concatenate([pad_times, np.asarray(pad_times) + period / 2])), np.tile([1, 0], len(pad_times)))
+    state = comparison.loop_model.FINE_TRACK
+    change = np.array([0.0, ck_times[state_from] - 0.2e-9])
+    signals = {"ck": ck, "pad": pad, "lock": (np.array([0.0]), np.array([0]))}
+    for bit in range(4):
+        signals[f"state{bit}"] = (change, np.array([0, state >> bit & 1]))
+    return signals, period
+
+
+def test_response_starts_at_the_first_pad_edge_in_fine_tracking():
+    offsets = [10e-12, 10e-12, None, -40e-12, -30e-12, -20e-12]
+    signals, period = tracking_signals(offsets)
+    errors, lock = comparison.from_fine_tracking(signals, period)
+    assert errors == pytest.approx([-40e-12, -30e-12, -20e-12])
+    assert list(lock) == [0, 0, 0]
+    signals, period = tracking_signals([10e-12, 10e-12, 30e-12, -40e-12])
+    assert comparison.from_fine_tracking(signals, period)[0] == pytest.approx([30e-12, -40e-12])
+
+
+def test_response_without_a_pad_edge_fails():
+    signals, period = tracking_signals([10e-12, None, None, None, None, None, None], state_from=1)
+    with pytest.raises(measure.MeasureError):
+        comparison.from_fine_tracking(signals, period)
