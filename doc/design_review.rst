@@ -27,8 +27,8 @@ First review
        fine steps outside lock.
      - Logic bench ``loop_tb``: filter cadence and gears, a check on every vote that its word holds only
        decisions made after the last change, relock of ±100 ps from every fine code (21 to 41 cycles).
-       Loop bench ``loop.relock_cycles`` at typical. Model cold lock at 400 and 600 MHz at every corner:
-       not run yet.
+       Loop bench ``loop.relock_cycles`` at three corners. Model bench ``model.cold_lock_cycles`` at 400
+       and 600 MHz at every corner, band search included.
    * - 2
      - Fast lock landed high and the band window tested the raw tap. At 400 MHz fast the only band
        that reaches sits near code 12.65, and an encoder reporting the first 0 gives 14 and raises
@@ -37,7 +37,9 @@ First review
      - The encoder takes the last tap reading 1 plus one, less a per-band offset register. The window
        tests the corrected code.
      - Logic bench ``band_search_tb``: encoder and offsets against 400 MHz fast and 600 MHz slow tables.
-       The coarse bench prints the offsets. Model cold lock at every corner: not run yet.
+       The coarse bench prints the fast-lock error. The default offsets (4, −6, 2, 2) are fitted to the
+       model's plant at three corners (``tests/test_fastlock.py`` holds the fit), and the model bench's
+       cold lock covers every corner at 400 and 600 MHz. Frequencies between them: not run yet.
    * - 3
      - One mixer time constant cannot interpolate an 8 to 1 range of tap spacing. Sized for band 0 at
        slow, band 3 gave steps of 0.29 to 2.5 times the mean.
@@ -61,8 +63,10 @@ First review
      - major
      - A fixed-select copy of clk_mux (out_mux) in dll_clk, the sampler and logic clocks on ck_buf with a
        dummy on the copy, and the static error read at the replica pad.
-     - Loop bench ``loop.static_error_ps``, read at the pad against the CK source. The loop bench has a
-       case with out_mux replaced by a wire (``--without-out-mux``), not yet run and recorded.
+     - Loop bench ``loop.static_error_ps``, read at the pad against the CK source. The case with out_mux
+       replaced by a wire (``--without-out-mux``) was run by hand at typical and is recorded in the loop
+       bench's notes: the pad still locks (8.3 ps against 4.0 ps), and the output edge moves 123 ps
+       early, the mux delay (115.4 ps) and 8 ps of tree load on ck_out.
    * - 7
      - Tap selects changed under weight, giving a two-step jump in lock and a runt on dll_clk.
      - major
@@ -113,8 +117,9 @@ Second review
      - major
      - The first reversal moves two steps, and the update after a move stopped at a tap is a fresh full
        move.
-     - Logic bench ``loop_tb``: relock of ±100 ps from every fine code and both signs. The model sweep
-       and a transistor run from the worst start: not run yet.
+     - Logic bench ``loop_tb``: relock of ±100 ps from every fine code and both signs, around the
+       fitted typical table. Model bench relock sweep at every corner (``model.relock_worst_cycles``,
+       printed, not a row). A transistor run from the sweep's worst start: not run yet.
    * - 4
      - The receiver copy got a single-ended signal while the input receiver got a differential one.
      - major
@@ -171,17 +176,17 @@ and the interpolator. Figures are schematic.
    * - 12
      - Receiver mismatch spread the detector's offset over ±31, ±40 and ±17 ps at 3 sigma.
      - major
-     - Not yet fixed.
-     - Detector bench over 30 samples. A reworked receiver (rppd common-mode resistors with a filter
-       capacitor, strong tails) gave 8 ps at 3 sigma in scratch runs of the bench, but is not landed
-       because it moved the slow loop's lock point to −26 ps (finding 13); the CI run still reads the
-       old receiver.
+     - ck_rx senses its common mode through rppd resistors with a 100 fF filter, and its tails are
+       strong devices at twice minimum length with folded pairs. Mismatching one device group at a time
+       had put the largest share in the old 20 kΩ resistors.
+     - Detector bench ``pd.offset_ps`` over 30 samples at three corners in the CI run, every sample
+       giving a figure (README results).
    * - 13
      - The receiver copy is 5 to 13 ps slower than the input receiver.
      - major
-     - Not yet fixed.
-     - Loop static error at three corners (CI run): the copy's drive is not mended yet, and at slow the
-       lock point sits at about −14 ps.
+     - Capacitors of about 46 fF across the replica's pad series resistors and larger pad loads keep the
+       copy within 6 ps of the input receiver at every corner.
+     - Loop bench ``loop.static_error_ps`` at three corners in the CI run (README results).
    * - 14
      - No loop figure at slow: the core's operating point does not converge.
      - major
@@ -193,15 +198,17 @@ and the interpolator. Figures are schematic.
      - major
      - The start code is read back in a held-code run of its own and moved to the code nearest lock whose
        pad error is 100 ps or more; start_error_ps is read where the preset codes have reached the pad.
-     - Loop relock in the CI run (start short of lock). The start past lock was run by hand at typical
-       (relock in 35 cycles, locked) and fast (43 cycles, locked), not yet at slow, and is not yet
-       recorded in the bench's notes.
+     - Loop relock in the CI run (start short of lock). The start past lock was run by hand at each
+       corner and is recorded in the loop bench's notes (27, 115 and 43 cycles at typical, slow and
+       fast, the slow run before the copy's drive was mended); the start short of lock was the worse
+       sign at typical and slow and is the one CI runs.
    * - 16
      - CI took 80 to 100 of its 120 minutes. The coarse bench alone took 2451 s at typical.
      - major
      - The coarse bench reads every tap from one transient a band. The loop bench reads each band's
        taps in a 4-cycle run, and runs the reset and register writes on ngspice's own step control.
-       The loop run is still over 25 minutes of CPU at its slowest corner, and CI over 45 minutes.
+       Changes that would have cut the loop run further moved a figure and were dropped (design notes,
+       benches). The loop run's CPU and the whole CI time are in the README.
      - CI time and each bench's CPU time in the README.
    * - 17
      - The samplers are clocked in tracking.
@@ -220,26 +227,27 @@ and the interpolator. Figures are schematic.
      - Falling pad edges were held by no row.
      - major
      - The project row falling_static_error holds the falling pad edges to 25 ps in the loop run. The
-       coarse cell's rise-fall skew changes sign across the corners, so a falling-edge aligner (a
-       digitally set falling-edge delay, a second detector and a tracker) is designed and not yet in
-       the core.
-     - Loop bench ``loop.falling_static_error_ps`` at three corners (pending). 400 MHz in the highest
-       band: not run yet.
+       coarse cell's rise-fall skew changes sign across the corners, so a falling-edge aligner
+       (duty_adj after the interpolator, a second detector on the complementary receiver outputs and
+       duty_tracker in the logic) is in the core.
+     - Loop bench ``loop.falling_static_error_ps`` at three corners in the CI run; duty bench at three
+       corners. 400 MHz was run by hand at typical only (14.5 ps, testbench notes); slow and fast: not
+       run yet.
    * - 20
      - The lock point sat at the edge of the ±25 ps window.
      - major
      - The run covers the start's relock, lock detection and 32 locked cycles, and lock is also declared
        on held votes (a tied vote holds the code), so a loop resting at the detector's zero with no
-       reversal reads locked. The centred lock point waits on finding 13.
-     - Loop rows at three corners in the CI run; at slow the dither's far code lies outside ±25 ps.
+       reversal reads locked. The lock point is centred by the copy's mended drive (finding 13).
+     - Loop rows at three corners in the CI run (README results).
    * - 21
      - A band-3 target of code 13 at 400 MHz fast let band search reject the only band that reaches.
      - blocker
      - Band 3 at fast steps about 156 ps and reaches the 400 MHz delay near code 10. The coarse bench
        passes its measure-mode readings through the encoder, the default offsets and the 2..13
        window at 400 and 600 MHz.
-     - Coarse bench rows ``band_accepted_400`` and ``band_accepted_600`` at three corners. Model cold
-       lock: not run yet.
+     - Coarse bench rows ``band_accepted_400`` and ``band_accepted_600`` at three corners. Model bench
+       cold lock at 400 and 600 MHz at three corners.
    * - 22
      - The fine-step and supply findings pull the coarse cell apart.
      - major
@@ -250,5 +258,25 @@ and the interpolator. Figures are schematic.
      - bias_gen restarted far slower than the 32-cycle wake count.
      - major
      - A stronger start-up and a 1 µm core. It settles in 42 to 45 ns at the three corners.
-     - Bias bench row ``bias_settle`` at three corners. The model's wake and a transistor wake: not run
-       yet.
+     - Bias bench row ``bias_settle`` at three corners. The model's wake includes the fitted start-up
+       time (model bench drift relock). One transistor wake from standby was run by hand at each corner
+       (benches/wake.py, 600 MHz): the bias settles in 45.5, 42.7 and 45.0 ns, lock is never lost, and
+       the loop relocks in 56, 57 and 56 cycles (design notes, benches).
+   * - 24
+     - The calibration-failure cases at 300 and 800 MHz lock, so a bench expecting cal_fail there can pass
+       only if the logic refuses valid lock points.
+     - major
+     - The logic bench closes its loops around the fitted typical table and picks its failing
+       references from it: 190 MHz, below every band's reach, and 290 MHz with band 0 forced by the
+       override register.
+     - Logic bench ``loop_tb``: calibration failure at 190 MHz and the forced band at 290 MHz, each
+       raising cal_fail and parking.
+   * - 25
+     - The model comparison started at the edge of the relock count, where a 5 ps difference in start
+       error turns 26 cycles into 18.
+     - major
+     - The loop bench fits the model in its lock band and calibrates its line and forward delay on the
+       bench's own open-loop band run, and both responses count from their last cycle before the first
+       move. The start is still the bench's own, about 100 ps short of lock; the model sweep's worst
+       start with half a fine step of margin is printed by the model bench but not yet used.
+     - Loop bench ``loop.model_error_pct`` at three corners in the CI run.

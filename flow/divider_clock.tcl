@@ -24,6 +24,20 @@ proc feeds_only_clock_pins { pin } {
   return 1
 }
 
+# Synthesis may put a buffer on clk_div4 that feeds the falling-edge registers'
+# clock inverter and logic at once. Such buffers are removed first, so every
+# clock load sits on clk_div4 itself.
+set divider_buffers {}
+foreach pin [get_pins -of_objects [get_nets clk_div4] -filter "direction == input"] {
+  set cell [get_cells -of_objects $pin]
+  if { [get_property [get_lib_cells -of_objects $cell] is_buffer] } {
+    lappend divider_buffers $cell
+  }
+}
+if { [llength $divider_buffers] > 0 } {
+  remove_buffers $divider_buffers
+}
+
 # An inverter that clocks the falling-edge registers also feeds logic, so it is
 # first cloned for each of its loads.
 repair_clock_inverters
