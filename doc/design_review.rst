@@ -200,8 +200,8 @@ and the interpolator. Figures are schematic.
        pad error is 100 ps or more; start_error_ps is read where the preset codes have reached the pad.
      - Loop relock in the CI run (start short of lock). The start past lock was run by hand at each
        corner and is recorded in the loop bench's notes (27, 115 and 43 cycles at typical, slow and
-       fast, the slow run before the copy's drive was mended); the start short of lock was the worse
-       sign at typical and slow and is the one CI runs.
+       fast, the slow run before the copy's drive was mended). The start short of lock was the worse
+       sign at typical (42 against 27 cycles), both took 43 at fast, and CI runs it.
    * - 16
      - CI took 80 to 100 of its 120 minutes. The coarse bench alone took 2451 s at typical.
      - major
