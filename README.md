@@ -13,15 +13,20 @@ sense-amplifier flops sample every second tap on the reference edge, and a prior
 the coarse code to within two steps of lock. Bang-bang tracking in SystemVerilog, clocked at CK/4,
 holds it. Standby keeps every code for a fast relock on power-down exit.
 
+DQ also leaves on CK's falling edge, and the line's rise-fall skew changes sign across the corners,
+so a second detector compares the complementary outputs of the input receiver and the receiver copy,
+and the logic moves a 5-bit falling-edge delay (duty_adj, after the interpolator) by the same
+bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
+
 ## Block diagram
 
 ```
                      ┌─ ck_buf ─► 8 × sa_flop clocks, dll_ctrl ck        (ck_buf dummy on the copy)
  ck_p/ck_n ─► ck_rx ─┼──────────────────────────────── ref ─────────────────────► bbpd ─► dec ─┐
                      │                                                             ▲ fb          │
-                     ├► line_src ─► coarse line ──► fine_interp ─┬─► out_mux ─► dll_clk (tree)   │
-                     │  (clk_mux)   16 coarse_cell   tap select  ├─► rep_src ─► replica ═► ck_rx copy
-                     │              starved, trimmed  + mixer    │   (clk_mux)  tree+OCD  padp/padn
+                     ├► line_src ─► coarse line ──► fine_interp ─┬─► duty_adj ─┬─► out_mux ─► dll_clk (tree)
+                     │  (clk_mux)   16 coarse_cell   tap select  │   falling    └─► rep_src ─► replica ═► ck_rx copy
+                     │              starved, trimmed  + mixer    │   edge delay     (clk_mux)  tree+OCD  padp/padn
                      │                 │ taps 2,4..16            └─► ck_out (code retiming)
                      │                 ▼
  bias_gen ─► nbias/pbias         8 × sa_flop ─► q[7:0] ─► dll_ctrl (SystemVerilog, CK/4) ◄─ dec
