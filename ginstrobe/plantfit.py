@@ -793,9 +793,10 @@ def write_table(path, first, second=None):
 
 
 def read_table(path):
-    """The two sets of a plant table, as written by write_table."""
+    """The two sets of a plant table, as written by write_table; // comment lines are passed over."""
+    lines = [line for line in pathlib.Path(path).read_text().splitlines() if not line.lstrip().startswith("//")]
     try:
-        words = [int(line, 16) for line in pathlib.Path(path).read_text().split()]
+        words = [int(word, 16) for word in " ".join(lines).split()]
     except ValueError:
         raise FitError(f"{path} holds a word that is not hexadecimal") from None
     if len(words) != 2 + 2 * SET_WORDS or words[0] != MAGIC or words[1] != SET_WORDS:

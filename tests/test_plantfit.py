@@ -56,6 +56,16 @@ def test_table_words_in_plant_order():
     assert words[taps_start + 2:taps_start + 4] == [124000, round(124000 * 1.05)]
 
 
+def test_comment_lines_are_passed_over(tmp_path):
+    path = tmp_path / "plant.mem"
+    plantfit.write_table(path, linear_plant())
+    path.write_text("// made by a test\n// second line\n" + path.read_text())
+    assert plantfit.read_table(path)[0]["rx"] == pytest.approx([194 * PS, 197 * PS], abs=1e-18)
+    path.write_text("// only comments\n")
+    with pytest.raises(plantfit.FitError):
+        plantfit.read_table(path)
+
+
 def test_one_set_serves_both(tmp_path):
     path = tmp_path / "plant.mem"
     plantfit.write_table(path, linear_plant())

@@ -111,7 +111,11 @@ OpenROAD installed:
 
 The project's tests run with `make test` (pytest over tests/). Other targets: `make build` (the d_cosim
 libraries), `make signoff`, `make -f rtl/Makefile.inc logic-lint` and `logic-synth`, and
-`PYTHONPATH=. python3 model/loop_model.py` for the behavioural loop.
+`PYTHONPATH=. python3 model/loop_model.py model/plant_typical.mem` for the behavioural loop around the
+fitted typical plant. Two runs are kept outside CI:
+`make crossings` runs the block benches at the crossings of the specification's ranges (figures in
+doc/crossings.rst), and `make wake CORNER=typical` puts the transistor loop into standby in lock and
+wakes it (about 35 minutes of CPU a corner).
 
 ## Sign-off
 
