@@ -43,7 +43,7 @@ def main():
     header = [
         f"// Loop model plant at {name} ({vdd:g} V, {temp:g} C), 600 MHz fit, schematic",
         "// made by tb/plant_table.py with ginstrobe.plantfit.fit and write_table",
-        f"// commit {source}, runs in {folder / 'fit'}, {cpu:.0f} s of ngspice CPU",
+        f"// commit {source}, {cpu:.0f} s of ngspice CPU",
     ]
     arguments.table.write_text("\n".join(header) + "\n" + words.read_text())
     print(f"table = {arguments.table}")
