@@ -446,3 +446,28 @@ quadrature part in the 10 MHz response. Half through the copy gives a loop gain 
 
 **A resistor share alone on the old core needed 0.34 to 0.84 of the diode current**, and the diode
 currents then spread from −22 % to +46 % over the corners, so the core itself was changed.
+
+Crossings
+---------
+
+The block benches were run once at the four crossings of the specification's ranges, on the blocks
+before the receiver rework and the falling-edge aligner (Crossings of the specification's ranges,
+which gives every figure). Four failures came out of it.
+
+**The coarse bench found no operating point at slow transistors and −40 °C.** Gmin and source
+stepping and the pseudo-transient all ended in NaN, while the same deck 40 °C warmer converged. Node
+sets from that warmer .op lead the cold one to its own solution, so the bench tries them below 0 °C.
+
+**At fast transistors with wcs passives, band 3 was still moving after the bench's warm-up.** bias_gen
+gives its lowest current there, and pbias carries 2.4 pF, so its start-up takes 53.3 ns against the
+53 ns wake count, and the line's falling edges run up to 662 ps behind the rising ones along band 3.
+With a longer warm-up band 3 lost edges at 600 MHz in measure mode. The line's rise-fall balance at
+this crossing is still open.
+
+**bias_gen stayed latched on in standby at slow transistors with bcs passives.** An .op with en low
+showed the core on (352 µA), because the minimum-size kill devices lose to the mirror. Stronger kill
+devices or a series switch are needed; no row reads this current yet.
+
+**At −40 °C on slow transistors the detector's decision followed fb's duty cycle** in every sample,
+which is the first review's finding 8 coming back in the cold. It has not been rerun with the
+reworked receiver.
