@@ -299,7 +299,9 @@ def run_bands(header, netlist, vdd, values, folder, bands=BANDS, period=1 / FREQ
 # Interpolator runs: taps 0 and 1 from two coarse cells, the weight stepping 0..8 through a register
 # on the falling edge of ck_out, ck_out loaded by out_mux and by rep_src into the replica
 
-INTERP_WARMUP = 2
+# four warm-up cycles: with the duty aligner after ck_out, the falling delay to rep_in still moved by
+# 3.2 ps after two at slow
+INTERP_WARMUP = 4
 CYCLES_PER_WEIGHT = 1
 INTERP_STEPS_PER_CYCLE = 60
 REGISTER_DELAY = 50e-12
