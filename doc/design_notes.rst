@@ -263,6 +263,12 @@ start error across the 100 ps check, and ending the run a lock window after lock
 have ended the slow run before its dither's far edge and reported a lock that the full run does not
 show. The loop bench's notes give the figures.
 
+**The model fit failed at slow once the duty aligner followed the interpolator.** Its interpolator
+run reads tap 0 to rep_in, which now passes the aligner, and after two warm-up cycles the falling
+delay still moved by 3.2 ps against the 2 ps it allows, so the model bench and the loop bench's
+model comparison stopped at slow in a CI run. The aligner's charge node needs more cycles to settle,
+and the run now warms up for four.
+
 **The supply bench's operating point failed with a 1 GΩ shunt.** The transient's own operating point
 did not converge with gmin and source stepping, while a plain ``.op`` of the same deck did. The bench
 now starts its transient from node sets taken from that ``.op``, which moves no figure.
@@ -358,10 +364,10 @@ second bbpd compares the complementary outputs of the input receiver and the rec
 duty_tracker in dll_ctrl moves the code one step every second logic cycle in fine tracking and lock,
 from a reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
 
-In the loop run at 600 MHz the falling static error is 23.6, 2.5 and 12.8 ps at typical, slow and
-fast (runs on the branch before merging, schematic). The typical figure is marginal because the
-needed code is near 4, and at one step in 8 CK the 112-cycle run ends while the code is still coming
-down from 16. A reset value nearer the typical code, or larger first steps, would fix this, but
+In the loop run at 600 MHz the falling static error is 36.5, 2.6 and 12.9 ps at typical, slow and
+fast (CI run of commit 0ac4abc, schematic); an earlier run at typical from another start code gave
+23.6 ps. The typical figure misses because the needed code is near 4, and at one step in 8 CK the
+112-cycle run ends while the code is still coming down from 16. A reset value nearer the typical code, or larger first steps, would fix this, but
 neither has been tried. At fast the falling detector's zero sits about 10 ps later than the rising
 one. A run by hand at typical, 400 MHz, 80 cycles, gave 14.5 ps with the code still approaching.
 The runs at 400 MHz at slow and fast were not made.

@@ -36,50 +36,57 @@ bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
 
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
 with junction areas and estimated wire loads; nothing is extracted yet. Every figure below comes from
-the clean-clone CI run of commit 6a081cd (`.ci/run`, `signoff run signoff/ginstrobe.toml`, one run a
-bench, corner and frequency, the detector bench over 30 mismatch samples a corner), except the coarse
-rows: in that run the coarse bench found no first operating point at typical and slow, so its rows
-come from `signoff sim` runs of the coarse bench on the mended commits 850695f (slow, fast) and
-320e84a (typical). Rows not met, and parts not built, stand in signoff/pending.
+the clean-clone CI run of commit 0ac4abc (`.ci/run`, `signoff run signoff/ginstrobe.toml`, one run
+a bench, corner and frequency, the detector bench over 30 mismatch samples a corner). That run ended
+SIGNOFF FAIL: at slow the model fit's interpolator run found the falling delay still moving after its
+warm-up, which stopped the model bench and the loop bench's model comparison there (after the loop's
+own figures, which are shown). The fit now warms up for four cycles (commit eba5d15), and the slow
+model rows marked † come from `signoff sim` runs of the model and loop benches at slow on that commit.
+Model rows come from the loop model (the logic RTL around a plant whose tables were fitted from
+transistor runs of the blocks at that corner in the same run). Rows not met, and parts not built,
+stand in signoff/pending.
 
 | Row | Limit | Typical | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|---|
-| Loop locked on transistors | 1 | 1 | 0 | 1 | loop bench | schematic |
-| Relock from the start error | ≤ 48 cycles | 42 cycles (start -116 ps) | 111 cycles (start -105 ps) | 43 cycles (start -100 ps) | loop bench | schematic |
-| Static phase error | ≤ 25 ps | 4.0 ps | 14.4 ps | 5.5 ps | loop bench | schematic |
-| Deterministic jitter | ≤ 40 ps pp | 17.0 ps pp | 21.4 ps pp | 15.7 ps pp | loop bench | schematic |
-| Falling edges, static error | ≤ 25 ps | 13.3 ps | 107.8 ps | 25.7 ps | loop bench | schematic |
-| dll_clk shortest pulse in tracking | | 814 ps | 734 ps | 773 ps | loop bench | schematic |
-| Analog supply current in lock | | 2.36 mA | 2.23 mA | 2.58 mA | loop bench | schematic |
-| Delay range, margin at 400 MHz | ≥ 0 ps | 1281 ps | 825 ps | 798 ps | coarse bench | schematic |
-| Delay range, margin at 600 MHz | ≥ 0 ps | 748 ps | 1578 ps | 837 ps | coarse bench | schematic |
+| Loop locked on transistors | 1 | 1 | 1 | 1 | loop bench | schematic |
+| Relock from the start error | ≤ 48 cycles | 42 cycles (start -108 ps) | 28 cycles (start -100 ps) | 42 cycles (start -107 ps) | loop bench | schematic |
+| Static phase error | ≤ 25 ps | 5.9 ps | 7.8 ps | 3.0 ps | loop bench | schematic |
+| Deterministic jitter | ≤ 40 ps pp | 17.9 ps pp | 20.4 ps pp | 15.5 ps pp | loop bench | schematic |
+| Falling edges, static error | ≤ 25 ps | 36.5 ps | 2.6 ps | 12.9 ps | loop bench | schematic |
+| Model against transistors | ≤ 20 % | 13.5 % | no figure | 15.7 % | loop bench | model and schematic |
+| dll_clk shortest pulse in tracking |  | 723 ps | 751 ps | 797 ps | loop bench | schematic |
+| Analog supply current in lock |  | 2.89 mA | 2.75 mA | 3.19 mA | loop bench | schematic |
+| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | no figure / no figure | 140 / 92 | model bench | model fitted to the schematic |
+| Relock sweep, worst of every fine code and both signs |  | 52 cycles | no figure | 61 cycles | model bench | model fitted to the schematic |
+| Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | no figure | 64 cycles | model bench | model fitted to the schematic |
+| Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.26 ps | no figure | 0.32 ps | model bench | estimate from the schematic |
+| Delay range, margin at 400 MHz | ≥ 0 ps | 1294 ps | 841 ps | 802 ps | coarse bench | schematic |
+| Delay range, margin at 600 MHz | ≥ 0 ps | 735 ps | 1603 ps | 828 ps | coarse bench | schematic |
 | Band overlap | ≥ 2 steps | 13.0 | 13.1 | 12.8 | coarse bench | schematic |
-| Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 0 | band 3 / band 0 | coarse bench | schematic |
-| Coarse step, bands 0 to 3 | | 124/140/147/179 ps | 156/176/184/220 ps | 103/118/123/153 ps | coarse bench | schematic |
-| Fine step, smallest over mean | ≥ 0.5 | 0.719 | 0.804 | 0.645 | fine bench | schematic |
-| Fine step, largest over mean | ≤ 1.5 | 1.227 | 1.122 | 1.351 | fine bench | schematic |
-| Mean fine step, band 0 | ≤ 25 ps at slow | 15.24 ps | 19.67 ps | 12.36 ps | fine bench | schematic |
-| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 69.7 / 53.9 ps | 91.1 / 115.0 ps | 40.2 / 34.6 ps | supply bench | schematic |
-| bias_gen start-up to 1 % | ≤ 53 ns | 44.7 ns | 42.3 ns | 43.8 ns | bias bench | schematic |
-| Detector offset, mean ± 3 sigma | ±10 ps | -31.4 to +29.6 ps (30 samples) | -40.4 to +39.1 ps (28 samples) | -17.2 to +16.4 ps (30 samples) | pd bench | schematic |
+| Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 1 | band 3 / band 0 | coarse bench | schematic |
+| Coarse step, bands 0 to 3 |  | 123/140/147/179 ps | 156/176/184/220 ps | 103/118/123/153 ps | coarse bench | schematic |
+| Fine step, smallest over mean | ≥ 0.5 | 0.732 | 0.812 | 0.660 | fine bench | schematic |
+| Fine step, largest over mean | ≤ 1.5 | 1.205 | 1.110 | 1.290 | fine bench | schematic |
+| Mean fine step, band 0 | ≤ 25 ps at slow | 15.24 ps | 19.69 ps | 12.35 ps | fine bench | schematic |
+| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 64.8 / 46.2 ps | 78.7 / 104.4 ps | 45.9 / 33.0 ps | supply bench | schematic |
+| bias_gen start-up to 1 % | ≤ 53 ns | 37.8 ns | 33.0 ns | 37.0 ns | bias bench | schematic |
+| Detector offset, mean ± 3 sigma | ±10 ps | -7.3 to +5.7 ps (30 samples) | -8.8 to +6.8 ps (30 samples) | -5.9 to +4.5 ps (30 samples) | pd bench | schematic |
 
 The loop run starts about 100 ps short of lock (the start code is read back in a held-code run of its
-own) and covers relock, lock detection and 32 locked cycles. At slow the loop relocks but dithers
-between two codes that straddle the detector's zero, and the far one lies just outside ±25 ps,
-because the receiver copy, which the replica's pads drive through about 1 kΩ, lags the input
-receiver. A reworked receiver that meets the detector row is held back until the copy's drive is
-mended (design notes, detector and samplers). The falling pad edges carry the line's rise-fall skew,
-which changes sign across the corners; a falling-edge aligner is designed and not yet in the core.
-The supply bench also prints each block's delay t and normalised supply coefficient k:
+own) and covers relock, lock detection and 32 locked cycles. The falling-edge aligner starts each run
+at its mid-code, so the falling static error averages the last steps of its approach where the run
+ends before the code settles. The model comparison fits the loop model in the lock band, calibrates
+its line and forward delay on the loop bench's own open-loop band run, and runs it from the same start
+code. The supply bench also prints each block's delay t and normalised supply coefficient k:
 
-| Corner | receiver | line_src | line | interpolator | rep_src | replica | S |
-|---|---|---|---|---|---|---|---|
-| typical, 400 MHz | 194 ps at -3.48 | 101 ps at -1.88 | 1233 ps at -1.22 | 372 ps at -1.75 | 105 ps at -2.09 | 519 ps at -1.73 | -4140 ps |
-| typical, 600 MHz | 193 ps at -3.60 | 100 ps at -1.89 | 487 ps at -1.23 | 272 ps at -2.09 | 106 ps at -2.20 | 517 ps at -1.90 | -3265 ps |
-| slow, 400 MHz | 268 ps at -3.59 | 143 ps at -1.85 | 778 ps at -1.59 | 428 ps at -2.08 | 148 ps at -2.21 | 757 ps at -1.92 | -5132 ps |
-| slow, 600 MHz | 268 ps at -3.61 | 142 ps at -1.81 | 1555 ps at -1.60 | 488 ps at -1.97 | 145 ps at -2.42 | 757 ps at -2.03 | -6553 ps |
-| fast, 400 MHz | 127 ps at -2.94 | 74 ps at -1.13 | 1610 ps at -0.52 | 268 ps at -1.26 | 81 ps at -2.08 | 364 ps at -1.57 | -2373 ps |
-| fast, 600 MHz | 127 ps at -2.89 | 72 ps at -1.88 | 823 ps at -0.82 | 230 ps at -1.56 | 78 ps at -2.21 | 362 ps at -1.47 | -2242 ps |
+| Corner | receiver | line_src | line | interpolator | duty aligner | rep_src | replica | S |
+|---|---|---|---|---|---|---|---|---|
+| typical, 400 MHz | 114 ps at -0.96 | 95 ps at -1.66 | 1354 ps at -1.23 | 268 ps at -2.10 | 98 ps at -2.11 | 87 ps at -1.83 | 507 ps at -1.76 | -3754 ps |
+| typical, 600 MHz | 114 ps at -1.29 | 94 ps at -1.71 | 487 ps at -1.23 | 299 ps at -1.90 | 98 ps at -1.86 | 87 ps at -2.14 | 506 ps at -1.86 | -2786 ps |
+| slow, 400 MHz | 155 ps at -1.25 | 133 ps at -1.58 | 778 ps at -1.59 | 440 ps at -2.03 | 135 ps at -1.91 | 123 ps at -2.10 | 746 ps at -1.94 | -4503 ps |
+| slow, 600 MHz | 155 ps at -1.52 | 132 ps at -1.51 | 1555 ps at -1.63 | 499 ps at -1.96 | 133 ps at -2.02 | 121 ps at -2.56 | 746 ps at -1.91 | -5955 ps |
+| fast, 400 MHz | 84 ps at 0.43 | 69 ps at -1.38 | 1608 ps at -0.91 | 274 ps at -1.48 | 75 ps at -2.00 | 65 ps at -1.50 | 353 ps at -1.89 | -2838 ps |
+| fast, 600 MHz | 84 ps at -0.54 | 68 ps at -1.95 | 821 ps at -0.80 | 237 ps at -1.59 | 73 ps at -1.62 | 64 ps at -1.77 | 352 ps at -1.83 | -2083 ps |
 
 The replica, which copies the real clock tree and output driver, keeps its share; the rest belongs to
 the IP's own blocks, for which a regulated supply is the next step (design notes, supply sensitivity
@@ -88,16 +95,17 @@ of the line).
 The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine steps at slow in
 doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/lock_transient.png.
 
-Each bench's ngspice CPU time per corner on this 8-core machine, from the same runs. Other work
-shared the machine during the CI run, for its first 20 minutes at the same priority, so neither these
-times nor the run's length (4384 s) are fair CI times; the loop run is still over its 25-minute aim.
+Each bench's ngspice CPU time per corner on this 8-core machine, from the same run, which took
+53 minutes (3168 s) from start to end, with nothing else running; the loop run at slow took over its
+25-minute aim.
 
 | Bench | Typical | Slow | Fast |
 |---|---|---|---|
-| coarse | 534 s | 433 s | 449 s |
-| fine | 375 s | 369 s | 364 s |
-| loop | 1590 s | 1559 s | 1785 s |
-| supply, 400 / 600 MHz | 789 / 897 s | 744 / 830 s | 837 / 868 s |
+| coarse | 354 s | 318 s | 347 s |
+| fine | 358 s | 356 s | 361 s |
+| model | 631 s | no figure | 738 s |
+| loop | 1365 s | 1609 s | 1473 s |
+| supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
 
 ## Set-up and runs
 
