@@ -173,11 +173,12 @@ writes, the clamping of the settings and lock with other settings are cases of t
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block, and the levels coarse_line and dll_core |
-| benches/ | command benches (coarse, fine, pd, loop) and the front-end characterisation bench |
+| benches/ | command benches (coarse, fine, duty, bias, pd, supply, model, loop), the wake run and the front-end characterisation bench |
 | rtl/, tb/ | control logic, its testbenches and the d_cosim wrappers |
-| model/ | behavioural loop for d_cosim |
+| model/ | behavioural loop for d_cosim, its plant, and the fitted typical table of the logic bench |
 | flow/ | OpenROAD flow of the logic |
 | ginstrobe/ | deck running and measurement code shared by the benches |
 | signoff/ | sign-off configuration, locked limits copy, pending list |
-| doc/ | design review, design notes, plots |
+| crossings/ | configuration of the crossings of the specification's ranges, run outside CI |
+| doc/ | design review, design notes, crossings table, plots |
 | tests/ | tests of the project's own measurement code and logic benches |
