@@ -56,10 +56,10 @@ stand in signoff/pending.
 | Model against transistors | ≤ 20 % | 13.5 % | no figure | 15.7 % | loop bench | model and schematic |
 | dll_clk shortest pulse in tracking |  | 723 ps | 751 ps | 797 ps | loop bench | schematic |
 | Analog supply current in lock |  | 2.89 mA | 2.75 mA | 3.19 mA | loop bench | schematic |
-| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | no figure / no figure | 140 / 92 | model bench | model fitted to the schematic |
-| Relock sweep, worst of every fine code and both signs |  | 52 cycles | no figure | 61 cycles | model bench | model fitted to the schematic |
-| Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | no figure | 64 cycles | model bench | model fitted to the schematic |
-| Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.26 ps | no figure | 0.32 ps | model bench | estimate from the schematic |
+| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | 88 / 104 † | 140 / 92 | model bench | model fitted to the schematic |
+| Relock sweep, worst of every fine code and both signs |  | 52 cycles | 41 cycles † | 61 cycles | model bench | model fitted to the schematic |
+| Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | 64 cycles † | 64 cycles | model bench | model fitted to the schematic |
+| Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.26 ps | 0.42 ps † | 0.32 ps | model bench | estimate from the schematic |
 | Delay range, margin at 400 MHz | ≥ 0 ps | 1294 ps | 841 ps | 802 ps | coarse bench | schematic |
 | Delay range, margin at 600 MHz | ≥ 0 ps | 735 ps | 1603 ps | 828 ps | coarse bench | schematic |
 | Band overlap | ≥ 2 steps | 13.0 | 13.1 | 12.8 | coarse bench | schematic |
@@ -103,7 +103,7 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 |---|---|---|---|
 | coarse | 354 s | 318 s | 347 s |
 | fine | 358 s | 356 s | 361 s |
-| model | 631 s | no figure | 738 s |
+| model | 631 s | 538 s † | 738 s |
 | loop | 1365 s | 1609 s | 1473 s |
 | supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
 
