@@ -140,28 +140,22 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 
 | Case | Result |
 |---|---|
-| Cold lock, 600 MHz, reset released at 0.125 and 0.625 of a period | band 0, fast-lock code 7, lock code 31, lock 128 CK after reset, retiming margin 704 ps |
-| Cold lock, 400 MHz, released at 0.375 and 0.875 | band 0, code 13, lock code 84, 124 CK, 998 ps |
-| Cold lock, 500 MHz, released at 0.25 | band 0, code 9, lock code 52, 124 CK, 974 ps |
+| Cold lock, 600 MHz, reset released at 0.125 and 0.625 of a period | band 0, fast-lock code 3, lock code 32, lock 88 CK after reset, retiming margin 704 ps |
+| Cold lock, 400 MHz, released at 0.375 and 0.875 | band 0, code 9, lock code 85, 92 CK, 998 ps |
+| Cold lock, 500 MHz, released at 0.25 | band 0, code 5, lock code 53, 92 CK, 974 ps |
 | Relock of 100 ps from f = 0..8, both signs, 559 to 595 MHz | 9 to 37 cycles from the first update (the specification's limit is 48) |
 | Relock with the decisions made before each change inverted | 13 and 29 cycles, no word mixed stale decisions |
-| Standby and wake with CK 100 ps a period slower | 29 cycles from -113 ps, clk_div4 back 36 CK after standby falls |
+| Standby and wake with CK 100 ps a period slower | 21 cycles from -102 ps, clk_div4 back 36 CK after standby falls |
 | Calibration failure at 190 MHz | cal_fail, parked through 200 cycles, a resume and a standby; restart at 600 MHz locks |
-| Band 0 forced at 290 MHz | cal_fail and parked as above; listed miss (below) |
-| Adjacent alternating readings in band 3 (override) | fast-lock code 11 from the lower reading, lock 74 CK |
-| Wide alternating readings in band 3 | code 7 after two repeats, lock 138 CK |
-| Loss of lock, CK period 4 ps longer every cycle | lost after 62 cycles (at 521 MHz), relock 80 CK after the ramp stops, no band search |
-| The same with a loss run of 3 | lost after 22 cycles, relock 40 CK later |
+| Band 0 forced at 290 MHz | cal_fail and parked as above; a restart without the override locks in band 3 |
+| Adjacent alternating readings in band 3 (override) | fast-lock code 9 from the lower reading, lock 98 CK |
+| Wide alternating readings in band 3 | code 5 after two repeats, lock 126 CK |
+| Loss of lock, CK period 4 ps longer every cycle | lost after 70 cycles (at 513 MHz), relock 72 CK after the ramp stops, no band search |
+| The same with a loss run of 3 | lost after 30 cycles, relock 48 CK later |
 | Band search at 290 MHz with offsets of 2 written from the table | band 3, fast-lock code 13, lock code 98, 126 CK |
-| Lock on four of four settled votes | lock 118 CK after reset, held 64 cycles |
+| Lock on four of four settled votes | lock 70 CK after reset, held 64 cycles |
 
-In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 45 cases with 680 checks, of which 3 failed, all in listed misses:
-
-| Listed miss | Failed check | Reason |
-|---|---|---|
-| Standby during band search, 290 MHz | lock in a higher band after the wake | dll_ctrl's measure offsets reset to 0, so band 3's measured code at 290 MHz is 15, above the 2..13 window, and band search raises cal_fail. With offsets of 2 it is 13 and the loop locks (case above). |
-| Band 0 forced at 290 MHz | lock in another band after a restart without the override | same cause |
-| Coarse end stop, CK from 600 to 290 MHz | lock after the new band search | same cause |
+In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 45 cases with 680 checks and no failure, with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
 
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
 
