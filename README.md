@@ -53,7 +53,7 @@ stand in signoff/pending.
 | Static phase error | ≤ 25 ps | 5.9 ps | 7.8 ps | 3.0 ps | loop bench | schematic |
 | Deterministic jitter | ≤ 40 ps pp | 17.9 ps pp | 20.4 ps pp | 15.5 ps pp | loop bench | schematic |
 | Falling edges, static error | ≤ 25 ps | 36.5 ps | 2.6 ps | 12.9 ps | loop bench | schematic |
-| Model against transistors | ≤ 20 % | 13.5 % | no figure | 15.7 % | loop bench | model and schematic |
+| Model against transistors | ≤ 20 % | 13.5 % | 1.6 % † | 15.7 % | loop bench | model and schematic |
 | dll_clk shortest pulse in tracking |  | 723 ps | 751 ps | 797 ps | loop bench | schematic |
 | Analog supply current in lock |  | 2.89 mA | 2.75 mA | 3.19 mA | loop bench | schematic |
 | Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | 88 / 104 † | 140 / 92 | model bench | model fitted to the schematic |
