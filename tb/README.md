@@ -147,7 +147,7 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 | Relock with the decisions made before each change inverted | 13 and 29 cycles, no word mixed stale decisions |
 | Standby and wake with CK 100 ps a period slower | 21 cycles from -102 ps, clk_div4 back 36 CK after standby falls |
 | Calibration failure at 190 MHz | cal_fail, parked through 200 cycles, a resume and a standby; restart at 600 MHz locks |
-| Band 0 forced at 290 MHz | cal_fail and parked as above; a restart without the override locks in band 3 |
+| Band 0 forced at 290 MHz | cal_fail and parked as above; a restart without the override locks in another band |
 | Adjacent alternating readings in band 3 (override) | fast-lock code 9 from the lower reading, lock 98 CK |
 | Wide alternating readings in band 3 | code 5 after two repeats, lock 126 CK |
 | Loss of lock, CK period 4 ps longer every cycle | lost after 70 cycles (at 513 MHz), relock 72 CK after the ramp stops, no band search |
