@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import measure, spice
+from ginstrobe import delaytable, measure, spice
 
 BLOCKS = ["duty_adj", "fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop"]
 BITS = 5
@@ -30,39 +30,6 @@ STEPS_PER_CYCLE = 250
 
 
 # Measurement
-
-def edge_delays(source, output, period):
-    """Delay from each source edge to the output edge of the same index.
-
-    Both lists must hold equally many edges and every delay must lie inside (0, period), so a
-    missing, extra or runt edge fails instead of shifting the pairing."""
-    source = np.asarray(source, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if source.size == 0:
-        raise measure.MeasureError("no source edges")
-    if source.size != output.size:
-        raise measure.MeasureError(f"{source.size} source edges against {output.size} output edges")
-    delays = output - source
-    if not np.all((delays > 0) & (delays < period)):
-        raise measure.MeasureError("an output edge lies outside the cycle of its source edge")
-    return delays
-
-
-def settled_codes(delays, codes, cycles, warmup, tolerance=SETTLE_TOLERANCE):
-    """Delay of the last cycle at each code, from a run that holds every code for `cycles` cycles.
-
-    Settling is checked on the last two cycles at code 0, which follow the warm-up."""
-    delays = np.asarray(delays, dtype=float)
-    if cycles < 2:
-        raise measure.MeasureError("two or more cycles a code are needed to see settling")
-    if delays.size != warmup + codes * cycles:
-        raise measure.MeasureError(
-            f"{delays.size} delays, expected {warmup} warm-up and {codes} codes x {cycles} cycles")
-    drift = abs(delays[warmup + cycles - 1] - delays[warmup + cycles - 2])
-    if drift > tolerance:
-        raise measure.MeasureError(f"delay at code 0 still moves by {drift * 1e12:.2f} ps")
-    return delays[warmup:].reshape(codes, cycles)[:, -1]
-
 
 def code_figures(rising, falling):
     """Figures of the falling-delay table and the rising delay, both in code order (seconds)."""
@@ -90,15 +57,6 @@ def code_figures(rising, falling):
 
 
 # Deck
-
-def clock_pwl(vdd, cycles, period):
-    points = [(0.0, 0.0)]
-    for n in range(cycles):
-        rise = START + n * period
-        fall = rise + period / 2
-        points += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
-
 
 def code_pwl(vdd, bit, period):
     """Next-code bit: code k is set up at the source's falling edge in the last cycle of code k - 1,
@@ -148,7 +106,7 @@ def deck(vdd, header, netlist, period):
         "VSS vss 0 0",
         "",
         "* clock from a 50 ohm source, 40 ps 20-80 % edges",
-        f"VCK ck_src vss pwl({clock_pwl(vdd, cycles, period)})",
+        f"VCK ck_src vss pwl({delaytable.clock_pwl(vdd, cycles, period, START, RAMP)})",
         "RCK ck_src ck_in 50",
         "",
         "* two coarse cells and the interpolator at weight 0 make ck_out with its own edges",
@@ -199,8 +157,8 @@ def measure_run(path, vdd, period):
     for edge in ("rise", "fall"):
         source = measure.crossings(t, data["ck_out"], vdd / 2, edge)
         output = measure.crossings(t, data["aligned"], vdd / 2, edge)
-        delays = edge_delays(source, output, period)
-        tables[edge] = settled_codes(delays, CODES, CYCLES_PER_CODE, WARMUP_CYCLES)
+        delays = delaytable.edge_delays(source, output, period)
+        tables[edge] = delaytable.settled_table(delays, CODES, CYCLES_PER_CODE, WARMUP_CYCLES, SETTLE_TOLERANCE)
     return tables
 
 

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import measure, spice
+from ginstrobe import delaytable, measure, spice
 
 BLOCKS = ["fine_interp", "coarse_cell", "bias_gen", "clk_mux", "sa_flop", "duty_adj"]
 BANDS = (0, 1, 2, 3)
@@ -48,41 +48,6 @@ TAP_LOAD = 20e-15
 STEPS_PER_CYCLE = 250
 
 
-def edge_delays(source, output, period):
-    """Delay from each source edge to the output edge of the same index.
-
-    The two lists must hold equally many edges and every delay must lie inside (0, period), so a
-    missing, extra or runt output edge fails instead of shifting the pairing."""
-    source = np.asarray(source, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if source.size == 0:
-        raise measure.MeasureError("no source edges")
-    if source.size != output.size:
-        raise measure.MeasureError(f"{source.size} source edges against {output.size} output edges")
-    delays = output - source
-    if not np.all((delays > 0) & (delays < period)):
-        raise measure.MeasureError("an output edge lies outside the cycle of its source edge")
-    return delays
-
-
-def settled_table(delays, weights, cycles, warmup, tolerance=SETTLE_TOLERANCE):
-    """Delay of the last cycle at each weight, from a run that holds every weight for `cycles` cycles.
-
-    The first cycle after a weight change still carries charge left on the units' inner nodes, so
-    only the last is taken. Settling is checked where nothing has moved: the last two cycles at
-    weight 0, which follow the warm-up."""
-    delays = np.asarray(delays, dtype=float)
-    if warmup + cycles < 2:
-        raise measure.MeasureError("two or more cycles at weight 0 are needed to see settling")
-    if delays.size != warmup + weights * cycles:
-        raise measure.MeasureError(
-            f"{delays.size} delays, expected {warmup} warm-up and {weights} weights x {cycles} cycles")
-    drift = abs(delays[warmup + cycles - 1] - delays[warmup + cycles - 2])
-    if drift > tolerance:
-        raise measure.MeasureError(f"delay at weight 0 still moves by {drift * 1e12:.2f} ps")
-    return delays[warmup:].reshape(weights, cycles)[:, -1]
-
-
 def band_figures(tables, prefix=""):
     """Step figures from per-band delay tables (seconds, in weight order), keyed by band number."""
     if not tables:
@@ -113,15 +78,6 @@ def band_clock(corner_name, band, table=BAND_CLOCK_MHZ):
     if not LOWEST_CLOCK_MHZ <= megahertz <= 600:
         raise measure.MeasureError(f"band {band} clock of {megahertz} MHz lies outside 400 to 600 MHz")
     return megahertz * 1e6, True
-
-
-def clock_pwl(vdd, cycles, period):
-    points = [(0.0, 0.0)]
-    for n in range(cycles):
-        rise = START + n * period
-        fall = rise + period / 2
-        points += [(rise, 0.0), (rise + RAMP, vdd), (fall, vdd), (fall + RAMP, 0.0)]
-    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
 
 
 def weight_pwl(vdd, unit, period):
@@ -176,7 +132,7 @@ def deck(band, vdd, header, netlist, period):
         f"VB1 b1 vss {b1}",
         "",
         "* clock from a 50 ohm source, 40 ps 20-80 % edges",
-        f"VCK ck_src vss pwl({clock_pwl(vdd, cycles, period)})",
+        f"VCK ck_src vss pwl({delaytable.clock_pwl(vdd, cycles, period, START, RAMP)})",
         "RCK ck_src ck_in 50",
         "",
         "* two coarse cells make taps t0 and t1, each loaded like a line tap",
@@ -233,14 +189,15 @@ def measure_band(path, vdd, period):
     for edge in ("rise", "fall"):
         source = measure.crossings(t, data["ck_in"], half, edge)
         output = measure.crossings(t, data["out"], half, edge)
-        delays = edge_delays(source, output, period)
-        result[edge] = settled_table(delays, WEIGHTS, CYCLES_PER_WEIGHT, WARMUP_CYCLES)
+        delays = delaytable.edge_delays(source, output, period)
+        result[edge] = delaytable.settled_table(delays, WEIGHTS, CYCLES_PER_WEIGHT, WARMUP_CYCLES,
+                                                SETTLE_TOLERANCE, "weight")
     first = measure.crossings(t, data["t0"], half, "rise")
     second = measure.crossings(t, data["t1"], half, "rise")
     output = measure.crossings(t, data["out"], half, "rise")
     settled_zero = WARMUP_CYCLES + CYCLES_PER_WEIGHT - 1
-    result["spacing"] = edge_delays(first, second, period)[settled_zero]
-    result["tap_to_out"] = edge_delays(first, output, period)[settled_zero]
+    result["spacing"] = delaytable.edge_delays(first, second, period)[settled_zero]
+    result["tap_to_out"] = delaytable.edge_delays(first, output, period)[settled_zero]
     return result
 
 

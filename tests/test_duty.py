@@ -76,38 +76,6 @@ def test_figures_reject_garbled_tables():
         duty.code_figures(rising, falling)
 
 
-# Edge pairing and settling
-
-def test_edge_delays():
-    source = np.array([1e-9, 2e-9, 3e-9])
-    assert duty.edge_delays(source, source + 50e-12, PERIOD) == pytest.approx([50e-12] * 3)
-    with pytest.raises(measure.MeasureError):
-        duty.edge_delays(source, source[:2] + 50e-12, PERIOD)
-    with pytest.raises(measure.MeasureError):
-        duty.edge_delays(source, source - 5e-12, PERIOD)
-    with pytest.raises(measure.MeasureError):
-        duty.edge_delays([], [], PERIOD)
-
-
-def test_settled_codes_takes_the_last_cycle_of_each_code():
-    codes, cycles, warmup = 4, 2, 3
-    per_code = [[110, 100], [121, 108], [130, 116], [141, 124]]
-    delays = np.array([300, 200, 100] + [d for pair in per_code for d in pair]) * 1e-12
-    # both cycles at code 0 must agree
-    delays[warmup] = 100e-12
-    table = duty.settled_codes(delays, codes, cycles, warmup)
-    assert table == pytest.approx(np.array([100, 108, 116, 124]) * 1e-12)
-
-
-def test_settled_codes_rejects_drift_and_wrong_counts():
-    delays = np.full(3 + 4 * 2, 100e-12)
-    delays[4] += 1e-12
-    with pytest.raises(measure.MeasureError):
-        duty.settled_codes(delays, 4, 2, 3)
-    with pytest.raises(measure.MeasureError):
-        duty.settled_codes(np.full(10, 100e-12), 4, 2, 3)
-
-
 # Code sources
 
 def test_code_pwl_sets_each_code_before_its_cycles():

@@ -14,53 +14,6 @@ _spec.loader.exec_module(fine)
 PS = 1e-12
 
 
-def test_edge_delays_known_answer():
-    source = np.array([1.0, 3.5, 6.0]) * 1e-9
-    output = source + np.array([310, 320, 330]) * PS
-    assert fine.edge_delays(source, output, 2.5e-9) == pytest.approx(np.array([310, 320, 330]) * PS)
-
-
-def test_edge_delays_rejects_output_before_source():
-    source = np.array([1.0, 3.5]) * 1e-9
-    with pytest.raises(measure.MeasureError):
-        fine.edge_delays(source, source - 50 * PS, 2.5e-9)
-
-
-def test_edge_delays_rejects_delay_past_the_period():
-    source = np.array([1.0, 3.5]) * 1e-9
-    with pytest.raises(measure.MeasureError):
-        fine.edge_delays(source, source + 2.6e-9, 2.5e-9)
-
-
-@pytest.mark.parametrize("output", [[1.3e-9], [1.3e-9, 3.8e-9, 6.3e-9]])
-def test_edge_delays_rejects_missing_or_extra_edges(output):
-    with pytest.raises(measure.MeasureError):
-        fine.edge_delays([1.0e-9, 3.5e-9], output, 2.5e-9)
-
-
-def test_edge_delays_rejects_no_edges():
-    with pytest.raises(measure.MeasureError):
-        fine.edge_delays([], [], 2.5e-9)
-
-
-def test_settled_table_takes_last_cycle_of_each_weight():
-    delays = np.array([130, 100, 100, 112, 110.2, 125, 120]) * PS
-    table = fine.settled_table(delays, weights=3, cycles=2, warmup=1)
-    assert table == pytest.approx(np.array([100, 110.2, 120]) * PS)
-
-
-def test_settled_table_rejects_drift_at_weight_zero():
-    delays = np.array([130, 100, 101, 110, 110]) * PS
-    with pytest.raises(measure.MeasureError):
-        fine.settled_table(delays, weights=2, cycles=2, warmup=1)
-
-
-@pytest.mark.parametrize("count", [6, 8])
-def test_settled_table_rejects_wrong_count(count):
-    with pytest.raises(measure.MeasureError):
-        fine.settled_table(np.zeros(count), weights=3, cycles=2, warmup=1)
-
-
 def test_band_figures_known_answer():
     # band 0: steps 5,10,...; mean 10 ps, smallest 0.5, largest 1.5
     band0 = np.cumsum([0, 5, 10, 10, 10, 10, 10, 10, 15]) * PS
