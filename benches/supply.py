@@ -13,15 +13,21 @@ from ginstrobe import coredeck, measure, spice
 RIPPLE_PP = 20e-3
 RIPPLE_FREQUENCY = 10e6
 AIM_PP = 36e-12
-WARM_UP_CYCLES = 6
+# Cycles of the ripple run before the first CK edge whose path is read. Against 6, at typical and 600 MHz,
+# 3 left jitter_pp_ps at 46.19 ps and moved the largest coefficient by 0.3 % (k_rep_src, -2.1389 to
+# -2.1325); 2 had moved s_line_ps by 2.9 ps.
+WARM_UP_CYCLES = 3
 # Each band's window in the open-loop table run. At slow, 600 MHz, band 0's last tap fires 2.9 ns after the CK
 # edge that is read, 2.7 cycles into the window. Four cycles instead of eight halved that run (6954 to 3561
-# time points at typical, 600 MHz) and left the lock code as it was. A warm-up of 2 cycles instead of 6 saved
-# 6 % of the ripple run's time points but moved s_line_ps by 2.9 ps, so it stays at 6.
+# time points at typical, 600 MHz) and left the lock code as it was. Band 0 runs alone first, and the other
+# bands only when it holds no lock code, which cuts that run to a quarter wherever band 0 locks.
 BAND_WINDOW_CYCLES = 4
 # At typical, 600 MHz, the ripple run gave 59.60 ps at 200 steps a cycle, 58.94 ps at 100 and 60.56 ps
 # at 50, where rep_src's coefficient was off by a fifth. 100 steps keeps within 1 ps at about half the CPU.
 STEPS_PER_CYCLE = 100
+
+# KLU: the same waveforms as the default solver, and 13 % less CPU in the ripple run at typical, 600 MHz
+SOLVER = ".options klu"
 
 # 1 Gohm on every node, about 1 nA a node; the transients start from an .op's node voltages
 SHUNT = "1e9"
@@ -30,11 +36,22 @@ BLOCKS = ("receiver", "line_src", "line", "interpolator", "aligner", "rep_src", 
 
 
 def path_edges(starts, chain):
-    """Edge times along the path for each start edge, one row a start edge, the start in column 0."""
+    """Edge times along the path for each start edge, one row a start edge, the start in column 0.
+
+    Start edges at the end of the run whose edges have not all arrived are left out."""
     starts = np.asarray(starts, dtype=float)
     if starts.ndim != 1 or starts.size == 0:
         raise measure.MeasureError("no start edges")
-    return np.array([np.concatenate(([start], coredeck.follow(start, chain))) for start in starts])
+    rows = []
+    for start in np.sort(starts):
+        try:
+            rows.append(np.concatenate(([start], coredeck.follow(start, chain))))
+        except measure.MeasureError:
+            # this start edge and every later one run past the end
+            break
+    if not rows:
+        raise measure.MeasureError("no start edge reaches the end of the path")
+    return np.array(rows)
 
 
 def window_rows(times, start, ripple_period, period):
@@ -111,16 +128,23 @@ def lock_code(tables, period):
     return band, phase, int(round(forward / period))
 
 
+def window_start(period, periods):
+    """Start of the ripple window: its first pad edge comes from the first CK edge after the warm-up."""
+    return coredeck.START + (WARM_UP_CYCLES + periods - 0.5) * period
+
+
 def ripple_deck(folder, period, vdd, band, phase_code, periods, bias, steps):
     """Forward path under supply ripple, codes held, probing every block boundary."""
     coarse, fine = divmod(phase_code, 8)
     taps = [f"xcore.t{k}" for k in range(coarse + 1)]
     probes = ["ck_p_src", "ck_n_src", "ck_p", "ck_n", "xcore.ckr"] + taps \
         + ["ck_out", "xcore.ck_adj", "xcore.rep_in", "padp", "padn", "vdd"]
-    stop = coredeck.START + (WARM_UP_CYCLES + periods + 1) * period + 1 / RIPPLE_FREQUENCY + period
+    # the window's last pad edge comes about half a period before its end
+    stop = window_start(period, periods) + 1 / RIPPLE_FREQUENCY + period / 4
     deck = "\n".join([
         "* forward path under supply ripple, codes held",
         coredeck.includes(folder, SHUNT),
+        SOLVER,
         # CK comes from clean sources whose levels do not follow the ripple
         f"Vdd vdd 0 sin({vdd} {RIPPLE_PP / 2} {RIPPLE_FREQUENCY})",
         coredeck.clock_sources(period, vdd),
@@ -152,12 +176,10 @@ def ripple_figures(data, period, vdd, coarse, periods):
     chain = [rising("ckr")] + [rising(f"t{k}") for k in range(coarse + 1)] \
         + [rising("ck_out"), rising("ck_adj"), rising("rep_in"), pads]
 
-    # the first pad edge of the window comes from the first CK edge after the warm-up
     ripple_period = 1 / RIPPLE_FREQUENCY
-    start = coredeck.START + (WARM_UP_CYCLES + periods - 0.5) * period
+    start = window_start(period, periods)
     launch = ck_pins[(ck_pins > start - (periods + 1) * period) & (ck_pins < start + ripple_period)]
-    rows = path_edges(launch[launch + (periods + 1) * period < time_axis[-1]], chain)
-    rows = window_rows(rows, start, ripple_period, period)
+    rows = window_rows(path_edges(launch, chain), start, ripple_period, period)
 
     # the line ends at tap c, the earlier tap of the mixed pair, and the interpolator adds the fraction
     tap = 2 + coarse
@@ -192,12 +214,17 @@ def main():
     _, vdd, _ = spice.corner()
     period = 1 / fck
 
-    # lock code from the open-loop band tables
+    # lock code from the open-loop band tables, band 0 alone first
     bias = coredeck.bias_start(folder, vdd, SHUNT)
     open_deck = coredeck.open_loop_deck(folder, period, BAND_WINDOW_CYCLES, vdd, SHUNT)[0].replace("BIAS_START", bias)
-    start = coredeck.operating_point(open_deck, folder, "open_op")
-    tables = coredeck.band_tables(folder, period, vdd, (SHUNT,), BAND_WINDOW_CYCLES, nodesets=start)
-    band, phase, periods = lock_code(tables, period)
+    start = coredeck.operating_point(coredeck.with_nodesets(open_deck, SOLVER + "\n"), folder, "open_op")
+    try:
+        band, phase, periods = lock_code(coredeck.band_tables(
+            folder, period, vdd, (SHUNT,), BAND_WINDOW_CYCLES, start + SOLVER + "\n", bias, bands=1), period)
+    except measure.MeasureError:
+        print("# band 0 holds no lock code, every band is run")
+        band, phase, periods = lock_code(coredeck.band_tables(
+            folder, period, vdd, (SHUNT,), BAND_WINDOW_CYCLES, start + SOLVER + "\n", bias), period)
     phase_code = int(round(phase))
     print(f"lock_band = {band}")
     print(f"lock_phase_code = {phase:.2f}")

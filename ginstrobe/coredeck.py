@@ -228,8 +228,10 @@ def bias_start(folder, vdd, shunt):
                              for node, value in sorted(values.items()))
 
 
-def open_loop_deck(folder, period, window_cycles, vdd, shunt):
-    """Forward path with the codes held at phase code 0, the band stepping through 0..3."""
+def open_loop_deck(folder, period, window_cycles, vdd, shunt, bands=4):
+    """Forward path with the codes held at phase code 0, the band stepping through 0..3.
+
+    With fewer bands the run ends after their windows."""
     probes = ["ck_p_src", "ck_n_src", "padp", "padn"] + [f"xcore.t{k}" for k in range(17)]
     window = window_cycles * period
     deck = "\n".join([
@@ -240,7 +242,7 @@ def open_loop_deck(folder, period, window_cycles, vdd, shunt):
         held_codes(0, 0, vdd, band_window=window),
         core_instance(),
         "BIAS_START",
-        f".tran {period / 200} {START + 4 * window}",
+        f".tran {period / 200} {START + bands * window}",
         ".control",
         "run",
         "set wr_singlescale",
@@ -251,15 +253,16 @@ def open_loop_deck(folder, period, window_cycles, vdd, shunt):
     return deck, [p.replace("xcore.", "") for p in probes]
 
 
-def band_tables(folder, period, vdd, shunts, window_cycles=8, nodesets=""):
+def band_tables(folder, period, vdd, shunts, window_cycles=8, nodesets="", bias=None, bands=4):
     """Per band: forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0.
 
     Each band's window is read on the CK edge a period after the band change. Given nodesets (from
-    operating_point), the transient starts from them."""
-    start = bias_start(folder, vdd, shunts[0])
+    operating_point), the transient starts from them, and given bias (from bias_start), its .op is
+    not run again. With fewer bands only the first are run and returned."""
+    start = bias or bias_start(folder, vdd, shunts[0])
 
     def deck(shunt):
-        text = open_loop_deck(folder, period, window_cycles, vdd, shunt)[0].replace("BIAS_START", start)
+        text = open_loop_deck(folder, period, window_cycles, vdd, shunt, bands)[0].replace("BIAS_START", start)
         return with_nodesets(text, nodesets) if nodesets else text
 
     run_deck(deck, folder, "open", shunts)
@@ -270,7 +273,7 @@ def band_tables(folder, period, vdd, shunts, window_cycles=8, nodesets=""):
     pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
     taps = [measure.crossings(time_axis, data[f"t{k}"], vdd / 2, "rise") for k in range(17)]
     tables = []
-    for band in range(4):
+    for band in range(bands):
         # an edge launched a period after the band change travels the whole line in the new band
         window_start = START + band * window_cycles * period
         reference = ck[ck > window_start + period][0]

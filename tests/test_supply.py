@@ -130,3 +130,18 @@ def test_lock_code_counts_periods():
     assert band == 0
     assert periods == 1
     assert supply_bench.lock_code([(2500e-12, np.arange(17) * 85e-12)], period)[2] == 2
+
+
+def test_path_edges_leave_out_starts_that_run_past_the_end():
+    starts = 1e-9 + np.arange(6) * PERIOD
+    # the last pad edge of the run belongs to start 3; starts 4 and 5 have none yet
+    blocks = [starts + 300e-12, starts[:4] + 1500e-12]
+    rows = supply_bench.path_edges(starts, blocks)
+    assert rows.shape == (4, 3)
+    assert rows[:, 2] - rows[:, 0] == pytest.approx(np.full(4, 1500e-12))
+
+
+def test_path_edges_with_no_complete_path_fail():
+    starts = 1e-9 + np.arange(3) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        supply_bench.path_edges(starts, [starts + 300e-12, np.array([0.5e-9])])
