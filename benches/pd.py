@@ -26,6 +26,12 @@ DUTY_PATTERN = [1, 1, -1, -1, 1, -1, 1, -1]
 DUTY_RATIO = {"hi": 1.1, "lo": 0.9}
 DUTY_SWEEP_STEP = 2e-12
 
+# Largest time step of the detector run. 40 ps saved 8 % of a sample's CPU but moved both offsets of a
+# two-sample run at typical by 0.5 ps, one grid step, so it stays at 20 ps.
+DETECTOR_MAX_STEP = 20e-12
+# KLU moved no figure of that run and saved 8 %
+SOLVER = ".options klu"
+
 # Decisions further than this from the flip point (ps) must all be right
 FLIP_BAND = 2.0
 
@@ -177,7 +183,8 @@ def detector_deck(header, netlist, cycles, period):
         f"XCcopy_b ck_copy_b 0 cparasitic c={CLOCK_BUFFER_LOAD}",
         "Xpd_fall ref_b fb_b en dec_fall vdd 0 bbpd",
         f"XCdec_fall dec_fall 0 cparasitic c={LOGIC_FLOP_INPUT}",
-        f".tran 1p {stop:.6e} 0 20p",
+        SOLVER,
+        f".tran 1p {stop:.6e} 0 {DETECTOR_MAX_STEP:.3g}",
         ".control",
         "run",
         "set wr_singlescale",
