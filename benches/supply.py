@@ -26,11 +26,17 @@ BAND_WINDOW_CYCLES = 4
 # at 50, where rep_src's coefficient was off by a fifth. 100 steps keeps within 1 ps at about half the CPU.
 STEPS_PER_CYCLE = 100
 
-# KLU: the same waveforms as the default solver, and 13 % less CPU in the ripple run at typical, 600 MHz
+# KLU gave the same figures as the default solver at typical, 600 MHz, and, with the run ending a
+# quarter period after the window instead of two and a half periods, 447 s of ripple run against 517 s
 SOLVER = ".options klu"
 
 # 1 Gohm on every node, about 1 nA a node; the transients start from an .op's node voltages
 SHUNT = "1e9"
+
+# Tried and dropped, at typical and 600 MHz. A ripple deck without the loads on the receiver copy's
+# outputs alone and with sa_flop_dummy for the samplers saved a tenth of the ripple run but moved
+# k_line_src from -1.711 to -1.621 (fbr is line_src's unselected input). Codes tied to the rails in place
+# of their logic cells left the ripple run's .op without a solution.
 
 BLOCKS = ("receiver", "line_src", "line", "interpolator", "aligner", "rep_src", "replica")
 
