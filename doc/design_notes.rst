@@ -273,6 +273,53 @@ and the run now warms up for four.
 did not converge with gmin and source stepping, while a plain ``.op`` of the same deck did. The bench
 now starts its transient from node sets taken from that ``.op``, which moves no figure.
 
+**The supply bench used 3500 s of CPU a CI, six runs of 500 to 750 s.** Most of a run is its ripple
+run, one 10 MHz period (40 or 60 CK cycles) at 100 time points a cycle, where evaluating the whole
+core's devices costs about 60 ms a time point. The open-loop run that finds the lock code stepped all
+four bands, 16 cycles at 200 points a cycle, although band 0 holds the lock code at most corners
+and frequencies. The bench now runs band 0's window alone and all four bands only when
+band 0 holds no lock code, runs bias_gen's ``.op`` once instead of twice, solves with KLU, warms up for
+three cycles instead of six, and ends the ripple run a quarter period after the window instead of
+two and a half periods. Against a run before the cuts (typical, schematic, commit e62a301), the run
+on commit ad24960 used 437 instead of 646 s at 400 MHz and 528 instead of 748 s at 600 MHz.
+jitter_pp_ps stayed at 64.81 and 46.19 ps and every delay t within 0.1 ps. The coefficients moved by
+0.8 % at most (k_rep_src at 400 MHz, −1.828 to −1.842), and the figures that are coefficients times a
+delay moved with them (s_line_ps −1663.2 to −1655.8 ps, rx_allowance_ps 1484.3 to 1476.3 ps, both
+0.5 %). At fast, 400 MHz band 0 holds no lock code (band 2 locks), so there the open-loop run costs
+a quarter more than before, and the whole run took 669 s. The runs at slow and fast on commit
+ad24960 gave 78.67 and 104.43 ps, and 45.86 and 33.04 ps, within 0.1 ps of the CI run of commit
+0ac4abc. Scaled to an idle machine, the six runs now take about 2600 s together.
+
+Two more cuts were tried and dropped. Leaving the loads that hang only on the receiver copy's
+outputs (its ck_buf and clk_mux dummies) and the samplers' latches out of the ripple deck saved a
+tenth of the ripple run, but moved k_line_src from −1.711 to −1.621 and k_receiver by 2 %, because
+fbr drives line_src's unselected input and the detector beside ckr. Tying the held codes straight to
+the rails in place of their logic cells left the ripple run's ``.op`` without a solution (singular
+matrix at the duty aligner's node rn).
+
+**A detector sample takes about a minute.** With other work on the machine it took 53, 62 and 60 s
+at typical, slow and fast (commit a5cf2ff). Every one of its 85 cycles carries a decision that is read
+except the three settling cycles, and the time points come as much from the sources' breakpoints as
+from the 20 ps longest step. KLU saved 8 % and moved nothing in a two-sample run at typical. A
+longest step of 40 ps saved another 8 % but moved both samples' offsets by one 0.5 ps grid step, so
+the step stays at 20 ps. The 30 samples a corner are the largest share of a CI run, about 4000 s of
+an idle machine's CPU.
+
+KLU was also tried in the fine and duty benches, whose decks hold a few coarse cells, the
+interpolator and the aligner. It moved no figure, but neither run got faster (381 s with KLU against 332 s
+without, and 275 against 252 s, at typical with other work on the machine), so both keep the default
+solver. The
+coarse bench already runs with KLU, and its steps and warm-up cycles carry their own checks.
+
+**CI time is set by the order in which signoff hands out its runs.** It runs eight at a time in the
+order of the specification's rows, so the three loop runs, the longest, start only once the coarse,
+fine, detector and supply runs have all been handed out. Replaying that queue with the CPU times of
+the clean-clone CI of commit 0ac4abc (README) puts the start of the last loop run 22 minutes in and
+the end of ``signoff run`` at 47 minutes, or 50 with the build and the tests, against the 53 that
+run took. With the cuts above the last loop run starts at 19 minutes and the estimate falls by
+about 3 minutes. Every cut ahead of the loop rows moves that start earlier, but a loop run stays on
+the critical path.
+
 Logic flow
 ----------
 

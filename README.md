@@ -95,17 +95,38 @@ of the line).
 The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine steps at slow in
 doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/lock_transient.png.
 
-Each bench's ngspice CPU time per corner on this 8-core machine, from the same run, which took
-53 minutes (3168 s) from start to end, with nothing else running; the loop run at slow took over its
-25-minute aim.
+Each bench's ngspice CPU for one run (a detector sample, or a supply run at one frequency) on this
+8-core machine is below. The typical columns come from `signoff sim` runs before the cuts (commit
+e62a301) and after them (supply on ad24960, detector on a5cf2ff), made with other work on the machine,
+which costs about a fifth more CPU than an idle one: the supply runs at typical took 646 and 748 s
+there against 539 and 614 s in the idle clean-clone CI of commit 0ac4abc. Figures marked ‡ come from
+that CI run, the others from `signoff sim` after the cuts.
 
-| Bench | Typical | Slow | Fast |
-|---|---|---|---|
-| coarse | 354 s | 318 s | 347 s |
-| fine | 358 s | 356 s | 361 s |
-| model | 631 s | 538 s † | 738 s |
-| loop | 1365 s | 1609 s | 1473 s |
-| supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
+| Bench | Runs in CI | Typical, before | Typical, after | Slow | Fast |
+|---|---|---|---|---|---|
+| coarse | 3 | 371 s | no cut | 318 s ‡ | 347 s ‡ |
+| fine | 3 | 332 s | no cut | 356 s ‡ | 361 s ‡ |
+| pd, a mismatch sample | 90 | 57 s | 53 s | 62 s | 60 s |
+| supply, 400 / 600 MHz | 6 | 646 / 748 s | 437 / 528 s | 384 / 536 s | 669 / 573 s |
+| bias | 3 | 15 s | no cut | | |
+| model | 3 | 631 s ‡ | not run | 538 s † | 738 s ‡ |
+| loop | 3 | 1365 s ‡ | not run | 1609 s ‡ | 1473 s ‡ |
+| logic, reset, flow | 1 each | 37 s, 1.5 s, 583 s (user time) | no cut | | |
+
+Around `signoff run`, CI builds the d_cosim libraries (53 s) and runs `make test` (91 and 155 s for 445
+tests in two runs). The duty bench (252 s at typical) has no row, so `signoff run` leaves it out.
+
+`signoff run` starts eight runs at a time in the order of the specification's rows, so the three loop
+runs, the longest, start only once every coarse, fine, detector and supply run has been handed out.
+Replaying that queue with the CI run's CPU times (and this machine's figures scaled to an idle one)
+gives 47 minutes for `signoff run` before the cuts and 43 after them, or 50 and 47 minutes of CI with
+the build and the tests. The replay reads 3 minutes below the 53 that CI took, so we expect CI to take
+about 50 minutes after the cuts, still over the 45-minute bound. The last loop run (fast) stays on the
+critical path: it starts about 19 minutes in and runs for 25. With the loop runs under their 25-minute
+aim (20, 25 and 22.5 minutes at typical, slow and fast) the replay gives 45 minutes, or about 48 by the
+same correction, far from the 30-minute aim and before the rail, the power bench, the extracted
+interpolator and the faults are added. Reaching 30 minutes needs the loop runs to be handed out first,
+or the 90 detector samples (about 4000 s together) to shrink.
 
 ## Set-up and runs
 
