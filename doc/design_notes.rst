@@ -297,8 +297,8 @@ fbr drives line_src's unselected input and the detector beside ckr. Tying the he
 the rails in place of their logic cells left the ripple run's ``.op`` without a solution (singular
 matrix at the duty aligner's node rn).
 
-**A detector sample takes about a minute.** With other work on the machine it took 53, 62 and 60 s
-at typical, slow and fast (commit a5cf2ff). Every one of its 85 cycles carries a decision that is read
+**A detector sample takes about a minute.** With other work on the machine it took 49, 62 and 60 s
+at typical, slow and fast (two samples a corner, commit a5cf2ff). Every one of its 85 cycles carries a decision that is read
 except the three settling cycles, and the time points come as much from the sources' breakpoints as
 from the 20 ps longest step. KLU saved 8 % and moved nothing in a two-sample run at typical. A
 longest step of 40 ps saved another 8 % but moved both samples' offsets by one 0.5 ps grid step, so

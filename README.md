@@ -96,17 +96,18 @@ The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine ste
 doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/lock_transient.png.
 
 Each bench's ngspice CPU for one run (a detector sample, or a supply run at one frequency) on this
-8-core machine is below. The typical columns come from `signoff sim` runs before the cuts (commit
-e62a301) and after them (supply on ad24960, detector on a5cf2ff), made with other work on the machine,
-which costs about a fifth more CPU than an idle one: the supply runs at typical took 646 and 748 s
-there against 539 and 614 s in the idle clean-clone CI of commit 0ac4abc. Figures marked ‡ come from
-that CI run, the others from `signoff sim` after the cuts.
+8-core machine is below. The typical columns come from `signoff sim` runs before the cuts (supply, logic,
+reset and flow on commit e62a301, the other benches on a16a177, which moved the fine and duty
+benches' helpers only) and after them (supply on ad24960, detector on a5cf2ff), made with other work
+on the machine, which costs about a fifth more CPU than an idle one: the supply runs at typical took
+646 and 748 s there against 539 and 614 s in the idle clean-clone CI of commit 0ac4abc. Figures
+marked ‡ come from that CI run, the others from `signoff sim` after the cuts.
 
 | Bench | Runs in CI | Typical, before | Typical, after | Slow | Fast |
 |---|---|---|---|---|---|
 | coarse | 3 | 371 s | no cut | 318 s ‡ | 347 s ‡ |
 | fine | 3 | 332 s | no cut | 356 s ‡ | 361 s ‡ |
-| pd, a mismatch sample | 90 | 57 s | 53 s | 62 s | 60 s |
+| pd, a mismatch sample | 90 | 57 s | 49 s | 62 s | 60 s |
 | supply, 400 / 600 MHz | 6 | 646 / 748 s | 437 / 528 s | 384 / 536 s | 669 / 573 s |
 | bias | 3 | 15 s | no cut | | |
 | model | 3 | 631 s ‡ | not run | 538 s † | 738 s ‡ |
