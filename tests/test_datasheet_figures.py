@@ -8,9 +8,19 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
-spec = importlib.util.spec_from_file_location("datasheet_figures", ROOT / "doc" / "datasheet_figures.py")
-figures = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(figures)
+PLOT_RUN = CASES / "plots"
+CORNERS = ["typical", "slow", "fast"]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+figures = load("datasheet_figures")
+plots = load("datasheet_plots")
 
 
 def config():
@@ -160,3 +170,82 @@ def test_row_in_no_table_fails(tmp_path):
     values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("cold_lock")))
     with pytest.raises(figures.DatasheetError, match="cold_lock is in no run's spec/table.md"):
         figures.build(config(), [(folder, "0ac4abc1")], pending())
+
+
+# Plots
+
+
+def test_supply_shares_known_answer():
+    point, printed = plots.read_log(PLOT_RUN / "spec" / "supply" / "typical_fck_400000000.0")
+    assert point == "typical fck=400000000.0"
+    shares, measured = plots.supply_shares(printed, "case")
+    # 20 mV on 1.2 V over S = -3000 ps is 50 ps pp, a sixtieth of each block's k·t
+    assert shares["line"] == pytest.approx(-1000 / 60)
+    assert shares["receiver"] == pytest.approx(-100 / 60)
+    assert sum(shares.values()) == pytest.approx(-50.0)
+    assert measured == 52.1
+
+
+def test_jitter_sources_known_answer():
+    _, printed = plots.read_log(PLOT_RUN / "spec" / "model" / "typical")
+    sources = list(plots.jitter_sources(printed, "case").values())
+    # 5 cells of 0.05 ps own and 0.01 ps shared, and 600 ps of other stages at 0.05 ps per 150 ps
+    assert sources == pytest.approx([0.05 * 5 ** 0.5, 0.05, 0.1])
+
+
+def test_points_follow_the_corners_and_frequencies():
+    found = plots.points(PLOT_RUN, "supply", plots.supply_shares, CORNERS)
+    assert list(found) == ["typical fck=400000000.0", "typical fck=600000000.0", "slow fck=400000000.0"]
+    found = plots.points(PLOT_RUN, "model", plots.jitter_sources, ["slow", "typical", "fast"])
+    assert list(found) == ["slow", "typical"]
+
+
+def copy_plot_run(tmp_path):
+    folder = tmp_path / "plots"
+    shutil.copytree(PLOT_RUN, folder)
+    return folder
+
+
+@pytest.mark.parametrize("bench, point, old, new, message", [
+    ("supply", "typical_fck_400000000.0", "s_line_ps = -1000.0", "s_line_ps = -1000.0.0", "not a number"),
+    ("supply", "typical_fck_400000000.0", "s_line_ps = -1000.0", "s_line_ps = -900.0", "add up to"),
+    ("supply", "typical_fck_400000000.0", "s_replica_ps = -800.0\n", "", "s_replica_ps missing"),
+    ("supply", "typical_fck_400000000.0", "jitter_pp_ps = 52.10", "jitter_pp_ps = nan", "not finite"),
+    ("model", "typical", "rj_rms_ps = 0.158114", "rj_rms_ps = 0.316228", "sources add up to"),
+    ("model", "typical", "rj_line_cells = 5", "rj_line_cells = 0", "out of range"),
+])
+def test_garbled_logs_fail(tmp_path, bench, point, old, new, message):
+    folder = copy_plot_run(tmp_path)
+    log = folder / "spec" / bench / point / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    reader = plots.supply_shares if bench == "supply" else plots.jitter_sources
+    with pytest.raises(plots.PlotError, match=message):
+        plots.points(folder, bench, reader, CORNERS)
+
+
+def test_plot_log_without_header_fails(tmp_path):
+    folder = copy_plot_run(tmp_path)
+    (folder / "spec" / "model" / "slow" / "header.spice").unlink()
+    with pytest.raises(plots.PlotError, match="header.spice: missing"):
+        plots.points(folder, "model", plots.jitter_sources, CORNERS)
+
+
+def test_a_run_without_the_figures_is_left_out(tmp_path):
+    folder = copy_plot_run(tmp_path)
+    log = folder / "spec" / "model" / "slow" / "command.log"
+    log.write_text("cold_lock_cycles = 88\n")
+    assert list(plots.points(folder, "model", plots.jitter_sources, CORNERS)) == ["typical"]
+
+
+def test_plots_are_small(tmp_path):
+    assert plots.main([str(PLOT_RUN), "--commit", "0ac4abc1", "--config", str(CASES / "config.toml"),
+                       "--out", str(tmp_path)]) == 0
+    for name in ("supply_jitter_blocks.png", "random_jitter_sources.png"):
+        assert 0 < (tmp_path / name).stat().st_size < 100_000
+
+
+def test_plots_of_an_empty_run_fail(tmp_path):
+    assert plots.main([str(tmp_path), "--commit", "0ac4abc1", "--config", str(CASES / "config.toml"),
+                       "--out", str(tmp_path / "plots")]) == 1

@@ -1,0 +1,2 @@
+* typical fck=400000000.0
+.lib cornerMOSlv.lib mos_tt
