@@ -3,6 +3,7 @@
 import argparse
 import csv
 import fnmatch
+import json
 import math
 import re
 import sys
@@ -18,6 +19,10 @@ NETLISTS = {"schematic": "schematic", "layout": "extracted", "extracted": "extra
 
 # Benches without cells simulate no circuit, so their figures are neither model nor transistor ones
 CELL_FREE_SOURCES = {"logic": "RTL", "reset": "RTL", "flow": "routed netlist"}
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PASSIVES = ("cap_cmim", "rppd", "rsil", "rhigh")
+WIRE_LOADS = ("cparasitic",)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class DatasheetError(Exception):
@@ -216,6 +221,140 @@ def parse_limits(row):
     return ", ".join(words) or "no limit"
 
 
+# Area estimate
+
+def spice_number(text, where):
+    match = re.fullmatch(r"(-?\d+(?:\.\d*)?(?:e-?\d+)?)([fpnum]?)", text.lower())
+    if not match:
+        raise DatasheetError(f"{where}: {text!r} is not a SPICE number")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def read_subcircuits(folder):
+    """{name: [(model, {parameter: text})]} of every .subckt in the folder's SPICE files."""
+    subcircuits = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        lines = []
+        for line in path.read_text().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = subcircuits.setdefault(words[1], [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0] in "xX":
+                plain = [word for word in words[1:] if "=" not in word]
+                parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current.append((plain[-1], parameters))
+    return subcircuits
+
+
+def device_area(subcircuits, name, where):
+    """Gate, junction, capacitor and resistor area of one subcircuit and everything below it, in m2."""
+    total = 0.0
+    for model, parameters in subcircuits[name]:
+        def value(key):
+            if key not in parameters:
+                raise DatasheetError(f"{where}: {model} in {name} has no {key}")
+            return spice_number(parameters[key], where)
+
+        if model in TRANSISTORS:
+            total += value("w") * value("l") + value("as") + value("ad")
+        elif model in PASSIVES:
+            total += value("w") * value("l")
+        elif model in subcircuits:
+            total += device_area(subcircuits, model, where)
+        elif model not in WIRE_LOADS:
+            raise DatasheetError(f"{where}: {name} holds {model}, which is no device of the kit or subcircuit here")
+    return total
+
+
+def estimated_areas(folder, top):
+    """[(block, instances, device area in um2)] of each block that the top level instantiates."""
+    subcircuits = read_subcircuits(folder)
+    if top not in subcircuits:
+        raise DatasheetError(f"{folder}: no subcircuit {top}")
+    counts = {}
+    for model, _ in subcircuits[top]:
+        if model in subcircuits:
+            counts[model] = counts.get(model, 0) + 1
+    rows = [(model, count, device_area(subcircuits, model, folder) * 1e12) for model, count in counts.items()]
+    own = device_area(subcircuits, top, folder) * 1e12 - sum(count * area for _, count, area in rows)
+    return rows + [(f"{top}, own devices", 1, own)] * (own > 1e-6)
+
+
+def drawn_areas(folder):
+    """{cell: area in um2} that a drawn block's sign-off run recorded in its report."""
+    path = Path(folder) / "report.json"
+    try:
+        report = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: no figures")
+    areas = {name.removesuffix(".area_um2"): value for name, value in figures.items() if name.endswith(".area_um2")}
+    if not areas or not all(isinstance(value, (int, float)) and value > 0 for value in areas.values()):
+        raise DatasheetError(f"{path}: no positive CELL.area_um2 figure")
+    return areas
+
+
+def area_table(blocks, top, drawn):
+    """Rows of the area table: drawn blocks from their run, the others estimated from the netlists."""
+    areas = {}
+    for folder, commit in drawn:
+        areas |= {cell: (value, f"drawn, bounding box, {run_label(folder, commit)}")
+                  for cell, value in drawn_areas(folder).items()}
+    rows = []
+    for block, count, area in estimated_areas(blocks, top):
+        if block in areas:
+            value, source = areas.pop(block)
+            rows.append([block, str(count), number(round(value * count, 1)), source])
+        else:
+            rows.append([block, str(count), number(round(area * count, 1)), "estimate: device area of the netlist"])
+    rows += [[cell, "1", number(round(value, 1)), source] for cell, (value, source) in areas.items()]
+    total = sum(float(row[2]) for row in rows)
+    return rows + [["analog blocks together", "", number(round(total, 1)), "sum of the rows above"]]
+
+
+# Supply current
+
+def loop_supply(folder, config):
+    """{corner: supply current in mA} that the loop bench printed in lock, from its run logs."""
+    found = {}
+    for place in sorted((Path(folder) / "spec" / "loop").glob("*/")):
+        header = read_text(place / "header.spice").split("\n", 1)[0]
+        corner = header[2:].strip() if header.startswith("* ") else ""
+        if corner not in [entry["name"] for entry in config["corner"]]:
+            raise DatasheetError(f"{place}/header.spice: the first line names no corner of the configuration")
+        printed = re.findall(r"(?m)^supply_ma = (\S+)$", read_text(place / "command.log"))
+        if printed:
+            try:
+                found[corner] = float(printed[-1])
+            except ValueError:
+                raise DatasheetError(f"{place}/command.log: supply_ma {printed[-1]!r} is not a number") from None
+    return found
+
+
+def supply_table(folder, commit, config):
+    found = loop_supply(folder, config)
+    if not found:
+        return []
+    cells, power = [], []
+    for corner in config["corner"]:
+        current = found.get(corner["name"])
+        cells.append("no figure" if current is None else number(round(current, 2)))
+        power.append("no figure" if current is None else number(round(current * corner["vdd"], 2)))
+    label = f"loop bench, schematic, {run_label(folder, commit)}"
+    return [["Analog supply current in lock at 600 MHz", "mA", *cells, label],
+            ["Analog power in lock at 600 MHz (current times vdd)", "mW", *power, label]]
+
+
 # Table
 
 def number(value):
@@ -355,7 +494,8 @@ def grid(header, rows):
     return lines
 
 
-def render(config, runs, pending, generator="doc/datasheet_figures.py"):
+def render(config, runs, pending, drawn=(), blocks=ROOT / "blocks", top="dll_core",
+           generator="doc/datasheet_figures.py"):
     corners, tables, margins, notes = build(config, runs, pending)
     folders = ", ".join(f"{folder} ({run_label(folder, commit)})" for folder, commit in runs)
     header = ["Row", "Limit", *corners, "Source", "Run"]
@@ -368,6 +508,16 @@ def render(config, runs, pending, generator="doc/datasheet_figures.py"):
               "The margin is the distance from the worst figure of a row to its limit, negative where the row "
               "is missed.", ""]
     lines += grid(["Row", "Limit", "Worst", "Margin", "Status"], margins) + [""]
+    if supply := supply_table(*runs[0], config):
+        lines += ["Supply current", "~~~~~~~~~~~~~~", "",
+                  "The loop bench reads the analog supply current of the transistor loop in lock, with no split "
+                  "by block.", ""]
+        lines += grid(["Figure", "Unit", *corners, "Run"], supply) + [""]
+    lines += ["Area", "~~~~", "",
+              "A drawn block's area is the bounding box that its sign-off run recorded. The other blocks are "
+              f"estimates: the gate, junction, capacitor and resistor area of their netlists in {blocks.name}/ "
+              "when this file was generated, which is a lower bound of their layout.", ""]
+    lines += grid(["Block", "Instances", "Area, µm²", "Source"], area_table(blocks, top, drawn)) + [""]
     if notes:
         lines += ["Reasons given in the pending list for the figures that were not run:", ""]
         lines += [f".. [{index}] {escape(reason)}" for index, reason in enumerate(notes, 1)] + [""]
@@ -380,16 +530,20 @@ def main(argv=None):
     parser.add_argument("--commit", required=True, help="commit that the run ran on")
     parser.add_argument("--rerun", nargs=2, action="append", default=[], metavar=("FOLDER", "COMMIT"),
                         help="a later run whose figures replace the first one's at the corners it holds")
+    parser.add_argument("--drawn", nargs=2, action="append", default=[], metavar=("FOLDER", "COMMIT"),
+                        help="sign-off run of a drawn block, whose recorded area replaces the estimate")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "ginstrobe.toml")
+    parser.add_argument("--blocks", type=Path, default=ROOT / "blocks")
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet_figures.rst")
     args = parser.parse_args(argv)
     runs = [(args.run, args.commit), *((Path(folder), commit) for folder, commit in args.rerun)]
+    drawn = [(Path(folder), commit) for folder, commit in args.drawn]
     try:
-        for _, commit in runs:
+        for _, commit in runs + drawn:
             if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
                 raise DatasheetError(f"{commit!r} is not a commit")
-        text = render(read_config(args.config), runs, read_pending(args.pending))
+        text = render(read_config(args.config), runs, read_pending(args.pending), drawn, args.blocks)
     except DatasheetError as error:
         print(f"datasheet figures: {error}", file=sys.stderr)
         return 1

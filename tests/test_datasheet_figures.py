@@ -172,6 +172,69 @@ def test_row_in_no_table_fails(tmp_path):
         figures.build(config(), [(folder, "0ac4abc1")], pending())
 
 
+# Area and supply current
+
+BLOCKS = CASES / "blocks"
+
+
+def test_area_estimate_known_answer():
+    # two inverters of 1 um2 a device and 4 um2 of capacitor, and a 0.5 by 10 um resistor in the top level
+    assert figures.estimated_areas(BLOCKS, "top") == [("pair", 2, pytest.approx(6.0)),
+                                                       ("top, own devices", 1, pytest.approx(5.0))]
+
+
+def test_drawn_area_replaces_the_estimate():
+    rows = figures.area_table(BLOCKS, "top", [(CASES / "drawn", "abc1234")])
+    assert rows[0] == ["pair", "2", "81", "drawn, bounding box, sign-off run of abc1234"]
+    assert rows[1][3] == "estimate: device area of the netlist"
+    assert rows[-1][2] == "86"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=2u l=0.25u as", "w=2u as", "has no l"),
+    ("w=2u l=0.25u as", "w=2x l=0.25u as", "not a SPICE number"),
+    ("sg13_lv_pmos", "nokit_pmos", "no device of the kit"),
+])
+def test_bad_netlists_fail(tmp_path, old, new, message):
+    shutil.copytree(BLOCKS, tmp_path / "blocks")
+    path = tmp_path / "blocks" / "pair.spice"
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(figures.DatasheetError, match=message):
+        figures.estimated_areas(tmp_path / "blocks", "top")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"figures": {"pair.area_um2": -1}}', "no positive"),
+    ('{"figures": {"pair.area_um2": 40', "report.json"),
+    ('{"verdict": "PASS"}', "no figures"),
+])
+def test_bad_drawn_reports_fail(tmp_path, text, message):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(figures.DatasheetError, match=message):
+        figures.drawn_areas(tmp_path)
+
+
+def test_drawn_run_without_report_fails(tmp_path):
+    with pytest.raises(figures.DatasheetError, match="report.json: missing"):
+        figures.drawn_areas(tmp_path)
+
+
+def test_loop_supply_current():
+    rows = figures.supply_table(CASES / "run", "0ac4abc1", config())
+    assert rows[0][2:5] == ["2.89", "2.75", "no figure"]
+    assert rows[1][2:5] == ["3.47", "3.13", "no figure"]
+
+
+def test_garbled_loop_supply_fails(tmp_path):
+    folder = copy_run(tmp_path)
+    (folder / "spec" / "loop" / "slow" / "command.log").write_text("supply_ma = 2.7.5\n")
+    with pytest.raises(figures.DatasheetError, match="not a number"):
+        figures.loop_supply(folder, config())
+    (folder / "spec" / "loop" / "slow" / "header.spice").write_text("* nocorner\n")
+    with pytest.raises(figures.DatasheetError, match="names no corner"):
+        figures.loop_supply(folder, config())
+
+
 # Plots
 
 
