@@ -235,6 +235,28 @@ def test_garbled_loop_supply_fails(tmp_path):
         figures.loop_supply(folder, config())
 
 
+def test_drawn_block_rows_follow_the_main_rows():
+    _, tables, margins, notes = built(("run", "0ac4abc1"))
+    figures.add_drawn(tables, margins, notes, CORNERS, [(CASES / "drawn", "abc1234")], CASES, pending())
+    drawn = rows_by_title(tables[False])["Smallest fine step over the mean, every band (fine_interp as drawn)"]
+    assert drawn[2:] == ["0.73", "0.81", "not run [3]_", "extracted", "fine bench, sign-off run of abc1234"]
+    assert notes[2] == "the fine bench at fast has not been run on the drawn block"
+    assert rows_by_title(margins)["Mean fine step in the lowest band (fine_interp as drawn)"][3] == "3.8 ps"
+
+
+def test_drawn_block_with_other_corners_fails():
+    _, tables, margins, notes = built(("run", "0ac4abc1"))
+    with pytest.raises(figures.DatasheetError, match="corners are not those"):
+        figures.add_drawn(tables, margins, notes, ["typical", "fast", "slow"], [(CASES / "drawn", "abc1234")],
+                          CASES, pending())
+
+
+def test_drawn_report_without_name_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(figures.DatasheetError, match="no configuration name"):
+        figures.report_name(tmp_path)
+
+
 # Plots
 
 
