@@ -34,6 +34,8 @@ bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
 
 ## Results
 
+The ginstrobe datasheet in doc/ gives ports, sequences, registers, timing and generated figure tables.
+
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
 with junction areas and estimated wire loads; nothing is extracted yet. Every figure below comes from
 the clean-clone CI run of commit 0ac4abc (`.ci/run`, `signoff run signoff/ginstrobe.toml`, one run
