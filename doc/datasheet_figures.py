@@ -22,6 +22,7 @@ CELL_FREE_SOURCES = {"logic": "RTL", "reset": "RTL", "flow": "routed netlist"}
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVES = ("cap_cmim", "rppd", "rsil", "rhigh")
 WIRE_LOADS = ("cparasitic",)
+SIZES = ("area_um2", "width_um", "height_um")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -59,8 +60,15 @@ def read_config(path):
     return merged
 
 
+def is_size(row):
+    return row.get("figure", "").rpartition(".")[2].lower() in SIZES
+
+
 def row_corners(config, row):
+    """The corners at which a row has figures. A size is the layout's, so it stands under the first."""
     known = [corner["name"] for corner in config["corner"]]
+    if is_size(row):
+        return known[:1]
     if row.get("corners"):
         if unknown := [name for name in row["corners"] if name not in known]:
             raise DatasheetError(f"row {row['name']}: no corner {', '.join(unknown)}")
@@ -136,7 +144,9 @@ def read_values(folder, config):
             raise DatasheetError(f"{where}: no row {name!r} in the configuration")
         row = rows[name]
         match = WHERE.fullmatch(place)
-        if not match or match["corner"] not in corners:
+        if is_size(row) and place.startswith("the bounding box of "):
+            match = WHERE.fullmatch(corners[0])
+        elif not match or match["corner"] not in corners:
             raise DatasheetError(f"{where}: cannot read the place {place!r}")
         try:
             value = float(text)
@@ -152,6 +162,8 @@ def read_values(folder, config):
 
 
 def row_source(row, netlist, benches, cells, where):
+    if is_size(row):
+        return "layout"
     bench = row["figure"].rpartition(".")[0]
     if bench not in benches:
         raise DatasheetError(f"{where}: row {row['name']} names bench {bench!r}, which the configuration lacks")
@@ -450,9 +462,9 @@ def build(config, runs, pending, notes=None):
         title = row.get("about") or name
         if conditions:
             title += f", {' / '.join(sorted(conditions, key=condition_key))}"
-        bench = row["figure"].rpartition(".")[0]
+        origin = row["figure"].rpartition(".")[0] + (" layout" if is_size(row) else " bench")
         tables[bool(row.get("stretch"))].append(
-            [title, limit_text(row), *cells, describe(sources), f"{bench} bench, {describe(labels)}" if labels else ""])
+            [title, limit_text(row), *cells, describe(sources), f"{origin}, {describe(labels)}" if labels else ""])
     return corners, tables, worst_margins(margins), notes
 
 

@@ -242,6 +242,8 @@ def test_drawn_block_rows_follow_the_main_rows():
     assert drawn[2:] == ["0.73", "0.81", "not run [3]_", "extracted", "fine bench, sign-off run of abc1234"]
     assert notes[2] == "the fine bench at fast has not been run on the drawn block"
     assert rows_by_title(margins)["Mean fine step in the lowest band (fine_interp as drawn)"][3] == "3.8 ps"
+    area = rows_by_title(tables[True])["Area of the drawn block (fine_interp as drawn)"]
+    assert area[1:] == ["none", "40.5", "", "", "layout", "fine_interp layout, sign-off run of abc1234"]
 
 
 def test_drawn_block_with_other_corners_fails():

@@ -36,3 +36,10 @@ unit = "ps"
 corners = ["slow"]
 reason = "the mean fine step is largest at slow"
 about = "Mean fine step in the lowest band"
+
+[[spec]]
+name = "area"
+figure = "fine_interp.area_um2"
+unit = "um2"
+stretch = true
+about = "Area of the drawn block"
