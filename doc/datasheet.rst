@@ -40,8 +40,8 @@ Block diagram
 The second detector, which compares the complementary receiver outputs and gives dec_fall, is not
 drawn. dll_clk leaves through out_mux, a fixed-select copy of the clock mux, so that the path to the
 real tree carries the same mux delay as the path into the replica. The loop locks when the receiver,
-line, interpolator, mux, tree and driver delays add up to a whole number N of CK periods, with the
-smallest N that the line reaches.
+line, interpolator, mux, tree and driver delays add up to a whole number N of CK periods, and we
+lock with the smallest N that the line reaches.
 
 The code-dependent delay (bias_gen, the muxes, the line, the interpolator and duty_adj) is planned
 to move onto a regulated rail (vdll, from a linear regulator rail_ldo on vdd) to cut supply-induced

@@ -1,4 +1,4 @@
-"""Electrical tables of the datasheet, from the spec tables of a finished sign-off run."""
+"""Generated tables of the datasheet (figures, margins, supply current and area) from a finished sign-off run."""
 
 import argparse
 import csv
