@@ -233,6 +233,9 @@ receiver is off), and the logic clock stays gated for 32 cycles of the ungated C
 bias_gen time to settle. The loop then relocks in fine tracking from the held codes, with carry into
 the coarse code. If lock was low when standby was entered, the wake starts from band search instead.
 
+Note that the standby current has not been read yet. In one run at the crossings (slow transistors
+with bcs passives) bias_gen stayed latched on with en low, and the pending list keeps that case open.
+
 Registers
 ---------
 
