@@ -33,6 +33,11 @@ STEP_DRIFT = 0.02
 # standby is read over STANDBY_WINDOW ending STANDBY_GUARD before en rises
 STANDBY_WINDOW = 2e-9
 STANDBY_GUARD = 0.1e-9
+# Standby entry from the running state: en falls after the ripple and the current is read over the last
+# ripple period of STANDBY_HOLD, so the ripple's displacement current into the decoupling averages out.
+# The operating point at the start finds the off state by itself. A third reading is an operating point
+# with en low whose node sets hold the core's running levels, which is where the latched state was found.
+STANDBY_HOLD = 200e-9
 # a diode current below this is a dead bias, not a figure
 LEAST_CURRENT = 1e-6
 
@@ -45,6 +50,11 @@ PROBES = {
     "pbias": "v(pbias)",
     "en": "v(en)",
 }
+# core nodes whose running levels seed the latch check
+CORE_NODES = ["pcore", "ncore", "g2", "rmid", "px", "ny", "start", "sa", "sn", "sp", "sb", "nsw", "psw"]
+CORE_PROBES = {f"core_{node}": f"v(xbias.{node})" for node in CORE_NODES}
+# the levels of the latched core that the crossings found at slow transistors with bcs passives
+LATCHED_LEVELS = {"xbias.pcore": 0.33, "xbias.ncore": 0.87}
 
 
 # Measurement
@@ -182,8 +192,10 @@ def timing():
     step_down = step_up + HOLD
     step_back = step_down + HOLD
     ripple = step_back + HOLD
-    stop = ripple + RIPPLE_PERIODS * RIPPLE_PERIOD
-    return dict(step_up=step_up, step_down=step_down, step_back=step_back, ripple=ripple, stop=stop)
+    ripple_end = ripple + RIPPLE_PERIODS * RIPPLE_PERIOD
+    stop = ripple_end + STANDBY_HOLD
+    return dict(step_up=step_up, step_down=step_down, step_back=step_back, ripple=ripple,
+                ripple_end=ripple_end, stop=stop)
 
 
 def supply_pwl(vdd, times):
@@ -201,7 +213,10 @@ def deck(vdd, header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {spice.ROOT / 'blocks' / 'coarse_line.spice'}",
-        ".options method=trap",
+        "* Gear, not trap: with trap the diode currents ring from one time step to the next (+-1 % at",
+        "* fast transistors with wcs passives, still +-0.6 % 100 ns later), which the settling time read as",
+        "* 62 ns against 27 ns with gear",
+        ".options method=gear",
         "",
         "* supply: slow steps, then the 10 MHz ripple; bias_gen draws through its own ammeter",
         f"VDC vdc 0 pwl({supply_pwl(vdd, times)})",
@@ -210,7 +225,8 @@ def deck(vdd, header, netlist):
         "VMEAS vdd vdd_bias 0",
         "",
         "* en from a logic driver on the same supply, so its high level follows the ripple",
-        f"VEN en_n vss pwl(0 {vdd} {EN_RISE:.9g} {vdd} {EN_RISE + EN_EDGE:.9g} 0)",
+        f"VEN en_n vss pwl(0 {vdd} {EN_RISE:.9g} {vdd} {EN_RISE + EN_EDGE:.9g} 0 "
+        f"{times['ripple_end']:.9g} 0 {times['ripple_end'] + EN_EDGE:.9g} {vdd})",
         "XDRVP en en_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "XDRVN en en_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "XCEN en vss cparasitic c=5f",
@@ -221,14 +237,58 @@ def deck(vdd, header, netlist):
         "",
         f".tran 10p {times['stop']:.9g} 0 {MAX_STEP:g}",
         ".control",
-        f"save {' '.join(PROBES.values())}",
+        f"save {' '.join(PROBES.values())} {' '.join(CORE_PROBES.values())}",
         "run",
         "set wr_singlescale",
         f"wrdata bias.txt {' '.join(PROBES.values())}",
+        f"wrdata core.txt {' '.join(CORE_PROBES.values())}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def running_levels(core, data, at):
+    """Node sets of the running core, read at time `at`, with nbias and pbias."""
+    levels = {f"xbias.{node}": float(np.interp(at, core["time"], core[f"core_{node}"])) for node in CORE_NODES}
+    for name in ("nbias", "pbias"):
+        levels[name] = float(np.interp(at, data["time"], data[name]))
+    return levels
+
+
+def latch_deck(vdd, header, netlist, levels):
+    """Operating point with en low from the running levels; prints the block's supply current."""
+    taps = " ".join(f"t{k}" for k in range(1, 17))
+    lines = [
+        "* bias_gen in standby from its running levels",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {spice.ROOT / 'blocks' / 'coarse_line.spice'}",
+        f"VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "VMEAS vdd vdd_bias 0",
+        f"VEN en_n vss {vdd}",
+        "XDRVP en en_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
+        "XDRVN en en_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
+        "Xbias en nbias pbias vdd_bias vss bias_gen",
+        f"Xline vss vdd vss vss nbias pbias {taps} vdd vss coarse_line",
+        ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in levels.items()),
+        ".control",
+        "op",
+        "print i(vmeas)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def latch_current(log):
+    """The supply current that the latch deck prints, in amperes."""
+    values = spice.measures(log)
+    value = values.get("i(vmeas)")
+    if value is None or not np.isfinite(value):
+        raise measure.MeasureError("the latch check printed no supply current")
+    return value
 
 
 def figures(data):
@@ -248,14 +308,17 @@ def figures(data):
         result[f"k_{name}_step"] = step_coefficient(t, current, data["supply"], times["step_down"],
                                                     times["step_back"], final)
         in_phase, ahead = sine_coefficient(t, current, data["supply"],
-                                           times["stop"] - RIPPLE_PERIOD, RIPPLE_PERIOD)
+                                           times["ripple_end"] - RIPPLE_PERIOD, RIPPLE_PERIOD)
         result[f"k_{name}_sine"] = in_phase
         result[f"k_{name}_sine_quad"] = ahead
         result[f"{name}_v"] = window_mean(t, data[name], times["step_up"] - READ_WINDOW, times["step_up"])
         result[f"{name}_standby_v"] = window_mean(t, data[name], *standby)
     result["settle_ns"] = later(settles["nbias"], settles["pbias"]) * 1e9
     # i(vmeas) flows into the block's supply pin
-    result["standby_ua"] = window_mean(t, data["block_current"], *standby) * 1e6
+    result["standby_start_ua"] = window_mean(t, data["block_current"], *standby) * 1e6
+    result["standby_entry_ua"] = window_mean(t, data["block_current"], times["stop"] - RIPPLE_PERIOD,
+                                             times["stop"]) * 1e6
+    result["standby_ua"] = max(result["standby_start_ua"], result["standby_entry_ua"])
     result["supply_ua"] = window_mean(t, data["block_current"], times["step_up"] - READ_WINDOW,
                                       times["step_up"]) * 1e6
     return result
@@ -271,7 +334,13 @@ def main(argv=None):
     netlist = spice.netlist_path(folder, BLOCKS)
     spice.run(deck(vdd, header, netlist), folder, name="bias")
     data = spice.read_wrdata(folder / "bias.txt", list(PROBES))
+    core = spice.read_wrdata(folder / "core.txt", list(CORE_PROBES))
     result = figures(data)
+    seeds = {"running": running_levels(core, data, timing()["step_up"]), "latched": LATCHED_LEVELS}
+    for name, levels in seeds.items():
+        log = spice.run(latch_deck(vdd, header, netlist, levels), folder, name=f"latch_{name}")
+        result[f"standby_{name}_ua"] = latch_current(log) * 1e6
+        result["standby_ua"] = max(result["standby_ua"], result[f"standby_{name}_ua"])
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

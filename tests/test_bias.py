@@ -161,7 +161,7 @@ def synthetic_run(tau_n, tau_p):
     supply[(t >= times["step_down"]) & (t < times["step_back"])] = VDD - bias.STEP
     ripple = t >= times["ripple"]
     supply[ripple] += bias.RIPPLE_AMPLITUDE * np.sin(2 * np.pi * (t[ripple] - times["ripple"]) / bias.RIPPLE_PERIOD)
-    on = t >= bias.EN_RISE
+    on = (t >= bias.EN_RISE) & (t < times["ripple_end"])
     data = {"time": t, "supply": supply}
     for name, tau, final in (("nbias", tau_n, 45e-6), ("pbias", tau_p, 47e-6)):
         current = final * (1 - 0.3 * (supply - VDD) / VDD) * np.where(on, 1 - np.exp(-(t - bias.EN_RISE) / tau), 0)
@@ -202,3 +202,37 @@ def test_wrdata_with_a_missing_column_fails(tmp_path):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "bias.txt", list(bias.PROBES))
+
+
+def test_standby_after_entry_is_read_and_the_larger_reading_kept():
+    data = synthetic_run(4 * NS, 9 * NS)
+    times = bias.timing()
+    data["block_current"] = np.where(data["time"] >= times["ripple_end"] + 20 * NS, 0.4e-6,
+                                     data["block_current"])
+    result = bias.figures(data)
+    assert result["standby_entry_ua"] == pytest.approx(0.4)
+    assert result["standby_start_ua"] == pytest.approx(0.05)
+    assert result["standby_ua"] == pytest.approx(0.4)
+
+
+def test_a_core_left_on_after_entry_reads_its_current():
+    data = synthetic_run(4 * NS, 9 * NS)
+    on = data["time"] >= bias.EN_RISE
+    data["block_current"] = np.where(on, 290e-6, 0.05e-6)
+    assert bias.figures(data)["standby_ua"] == pytest.approx(290, rel=1e-3)
+
+
+def test_latch_current_reads_the_printed_value():
+    assert bias.latch_current("i(vmeas) = 3.52e-04\n") == pytest.approx(3.52e-4)
+
+
+@pytest.mark.parametrize("log", ["", "i(vmeas) = nan\n", "no current here\n"])
+def test_latch_current_fails_without_a_value(log):
+    with pytest.raises(measure.MeasureError):
+        bias.latch_current(log)
+
+
+def test_latch_deck_seeds_the_core_and_holds_en_low():
+    text = bias.latch_deck(1.2, "h.spice", "n.spice", {"xbias.pcore": 0.33, "xbias.ncore": 0.87})
+    assert ".nodeset v(xbias.pcore)=0.33 v(xbias.ncore)=0.87" in text
+    assert "VEN en_n vss 1.2" in text
