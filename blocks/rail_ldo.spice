@@ -1,0 +1,72 @@
+* rail_ldo: linear regulator from vdd to vdll, a fixed fraction of vdd, with a sleep mode
+.subckt rail_ldo en sleep vdll vdd vss
+
+* enables: run = en and not sleep
+XMEP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMEN enb en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRP1 run_p sleep vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRP2 run enb run_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMRN1 run sleep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRN2 run enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reference: 5/8 of vdd from a divider of 150k units, then a 300k and 4 pF low-pass at about 70 kHz
+* 1 uA; rhigh, so that both dividers share one sheet and their ratio holds over the corners
+XMRS rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRR1 rtop rr1 vss rhigh w=0.5u l=50.7u
+XRR2 rr1 rr2 vss rhigh w=0.5u l=50.7u
+XRR3 rr2 rdiv vss rhigh w=0.5u l=50.7u
+XRR4 rdiv rr4 vss rhigh w=0.5u l=50.7u
+XRR5 rr4 rr5 vss rhigh w=0.5u l=50.7u
+XRR6 rr5 rr6 vss rhigh w=0.5u l=50.7u
+XRR7 rr6 rr7 vss rhigh w=0.5u l=50.7u
+XRR8 rr7 vss vss rhigh w=0.5u l=50.7u
+XRF1 rdiv rf1 vss rhigh w=0.5u l=50.7u
+XRF2 rf1 vref vss rhigh w=0.5u l=50.7u
+* 8.4 fF/um2 at 0.75 V of gate: 4 pF
+XCF vss vref vss vss sg13_lv_nmos w=24u l=20u ng=2 as=8.16p ad=4.08p ps=24.68u pd=24.68u
+
+* feedback: 3/4 of vdll, so vdll is (5/8)/(3/4) = 5/6 of vdd; 4 units of 125k, 2 uA
+* the input pair then sits at 0.75 V and leaves the pass gate room to fall to 0.5 V at slow, full load
+XRB1 vdll vfb vss rhigh w=0.5u l=42.3u
+XRB2 vfb rb2 vss rhigh w=0.5u l=42.3u
+XRB3 rb2 rb3 vss rhigh w=0.5u l=42.3u
+XRB4 rb3 fbs vss rhigh w=0.5u l=42.3u
+* opens when en is low, so vdll can be pulled down
+XMFS fbs en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* feed-forward across the top unit, a zero near 13 MHz against the pair's input
+XCFF vdll vfb cap_cmim w=8u l=8u
+
+* amplifier bias: 2 uA from a resistor, alive in sleep, cut only when en is low
+XMBS bsrc enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRBIAS bsrc nb vss rhigh w=0.5u l=135u
+* gm/ID about 12 at 2 uA; l=1u for the mirror's match
+XMBD nb nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* tail: a 1 uA device always on, and 30 uA more through a switch that sleep opens
+XMTS tail nb vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMTM tailm nb vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
+* wide, so its drop stays a few mV
+XMTW tail run tailm vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* input pair, gm/ID about 20 at 15 uA each
+* vfb on the mirror's diode side: a high vdll raises the pass gate
+XMIA mir vfb tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.36u pd=8.68u
+XMIB pgate vref tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.36u pd=8.68u
+* pmos mirror load from vdd, so the pass gate follows vdd at 10 MHz
+XMLA mir mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLB pgate mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* pass gate compensation to vdd: 5k and 5 pF, a zero near 6 MHz, below the loop's crossover
+XRZ pgate pz vss rppd w=1u l=76u
+XCZ vdd pz vdd vdd sg13_lv_pmos w=26u l=26u ng=2 as=4.42p ad=4.42p ps=52.68u pd=52.68u
+
+* pass device: 1.1 mA with 0.19 V across it at slow; gm/ID about 10
+XMP vdll pgate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 as=71.4p ad=68p ps=434.28u pd=413.6u
+
+* off: pass gate to vdd, vdll to vss
+XMOP pgate en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOD vdll enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* decoupling, 100 pF; 4 um fingers keep the channel's own RC near 0.1 ns
+XCD vss vdll vss vss sg13_lv_nmos w=3000u l=4u ng=300 as=513.4p ad=510p ps=3122.68u pd=3102u
+.ends rail_ldo
