@@ -35,7 +35,7 @@ RETURN_CYCLES = 4
 WAKE_LIMIT = 53e-9
 WAKE_BAND = 0.01
 # lock-mode hold after the wake, then measure mode for STEP_HOLD and lock mode again for STEP_HOLD
-WAKE_HOLD = 120e-9
+WAKE_HOLD = 200e-9
 STEP_HOLD = 100e-9
 STEP_BAND = 1e-3
 # final levels are the mean over this last part of each hold
@@ -49,8 +49,8 @@ READ_PERIODS = 2
 LIGHT_SHARE = 0.05
 SMALL_STEP = 0.1
 SMALL_HOLD = 150e-9
-# dropout: vdd swept down at full load until vdll lies this far below its share of vdd
-DROPOUT_SWEEP = 0.6
+# dropout: vdd swept down at full load, far enough that the fast corner leaves regulation too
+DROPOUT_SWEEP = 0.8
 DROPOUT_POINT = 2e-3
 DROPOUT_BAND = 0.01
 # PWL sample of the copied draw: 67 points a cycle, against edges of 30 to 60 ps
@@ -432,12 +432,15 @@ def wake_figures(data, step, back):
     t = data["time"]
     smooth_t, smooth = running_mean(t, data["vdll"], PERIOD)
     final = window_mean(smooth_t, smooth, step - FINAL_WINDOW, step)
+    earlier = window_mean(smooth_t, smooth, step - 2 * FINAL_WINDOW, step - FINAL_WINDOW)
+    if abs(final - earlier) > WAKE_BAND * final / 5:
+        raise measure.MeasureError(f"vdll still moves by {(final - earlier) * 1e3:.2f} mV before the load step")
     settle = settle_time(smooth_t, smooth, SLEEP_RELEASE, step, final, WAKE_BAND * final)
     sleep_level = window_mean(t, data["vdll"], SLEEP_RELEASE / 4, SLEEP_RELEASE * 3 / 4)
     inside = (smooth_t >= SLEEP_RELEASE) & (smooth_t <= step)
     sag = float(np.min(smooth[inside]) - final)
     up = step_figures(smooth_t, smooth, step, back)
-    down = step_figures(smooth_t, smooth, back, times["stop"])
+    down = step_figures(smooth_t, smooth, back, min(times["stop"], smooth_t[-1]))
     ripple = data["vdll"][(t >= step - FINAL_WINDOW) & (t <= step)]
     return {
         "wake_settle_ns": settle * 1e9,

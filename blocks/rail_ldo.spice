@@ -56,9 +56,11 @@ XMIB pgate vref tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.3
 XMLA mir mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLB pgate mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* pass gate compensation to vdd: 5k and 5 pF, a zero near 6 MHz, below the loop's crossover
-XRZ pgate pz vss rppd w=1u l=76u
-XCZ vdd pz vdd vdd sg13_lv_pmos w=26u l=26u ng=2 as=4.42p ad=4.42p ps=52.68u pd=52.68u
+* pass gate compensation to vdd: 70k and 1.5 pF, a zero near 1.5 MHz
+* The capacitor must swing with the gate between sleep and full load (about 0.23 V at slow), so it is kept
+* small: 5 pF behind 20k took over 100 ns to follow at the amplifier's current.
+XRZ pgate pz vss rhigh w=0.5u l=24u
+XCZ vdd pz vdd vdd sg13_lv_pmos w=14.5u l=14.5u as=4.93p ad=4.93p ps=29.68u pd=29.68u
 
 * pass device: 1.1 mA with 0.19 V across it at slow; gm/ID about 10
 XMP vdll pgate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 as=71.4p ad=68p ps=434.28u pd=413.6u
@@ -67,6 +69,6 @@ XMP vdll pgate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 as=71.4p ad=68p ps=434.2
 XMOP pgate en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOD vdll enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* decoupling, 100 pF; 4 um fingers keep the channel's own RC near 0.1 ns
-XCD vss vdll vss vss sg13_lv_nmos w=3000u l=4u ng=300 as=513.4p ad=510p ps=3122.68u pd=3102u
+* decoupling, 150 pF at 8.4 fF/um2; 4 um fingers keep the channel's own RC near 0.1 ns
+XCD vss vdll vss vss sg13_lv_nmos w=4500u l=4u ng=450 as=768.4p ad=765p ps=4673.68u pd=4653u
 .ends rail_ldo

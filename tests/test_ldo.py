@@ -189,3 +189,39 @@ def test_wake_load_repeats_whole_cycles_in_order():
 def test_wrdata_with_a_missing_file_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         ldo.read_run(tmp_path)
+
+
+# Wake
+
+def wake_run(drift):
+    times = ldo.wake_timing()
+    points, step, back = ldo.wake_load({"standby": 2e-5,
+                                       "wake": (np.arange(0, 40e-9, 25e-12), np.full(1600, 1e-3), 40e-9),
+                                       "lock": (np.linspace(0, ldo.PERIOD, 67, endpoint=False),
+                                                np.full(67, 1e-3), ldo.PERIOD),
+                                       "measure": (np.linspace(0, ldo.PERIOD, 67, endpoint=False),
+                                                   np.full(67, 1.1e-3), ldo.PERIOD)})
+    t = np.arange(0, times["stop"], 20e-12)
+    since = np.clip(t - times["back"], 0, None)
+    vdll = 1.0 - 0.03 * np.exp(-since / 8e-9) * (t >= times["back"]) + drift * t / times["stop"]
+    vdll = vdll - 0.002 * ((t >= step) & (t < back))
+    return {"time": t, "vdll": vdll, "vdd": np.full(t.size, 1.2), "supply_current": np.full(t.size, 1e-3)}, step, back
+
+
+def test_wake_settles_on_a_known_sag():
+    data, step, back = wake_run(0.0)
+    result = ldo.wake_figures(data, step, back)
+    times = ldo.wake_timing()
+    # 30 mV back to 10 mV with 8 ns, from the release RETURN_CYCLES earlier; the one-cycle mean lags
+    # by about half a cycle
+    expected = times["back"] - ldo.SLEEP_RELEASE + 8e-9 * np.log(3) + ldo.PERIOD / 2
+    assert result["wake_settle_ns"] == pytest.approx(expected * 1e9, abs=0.6)
+    assert result["wake_sag_mv"] < -20
+    assert result["step_measure_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert result["step_lock_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_wake_fails_when_vdll_still_moves_before_the_step():
+    data, step, back = wake_run(0.2)
+    with pytest.raises(measure.MeasureError):
+        ldo.wake_figures(data, step, back)
