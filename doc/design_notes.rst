@@ -453,6 +453,131 @@ quadrature part in the 10 MHz response. Half through the copy gives a loop gain 
 **A resistor share alone on the old core needed 0.34 to 0.84 of the diode current**, and the diode
 currents then spread from −22 % to +46 % over the corners, so the core itself was changed.
 
+**The core drew more than the budget allows.** The plan gives bias_gen 0.30 mW, counted as its
+current times 1.2 V, and the first core drew about 0.37 mW. Every core width was halved and the
+gate resistor doubled (rppd 10 µm and rsil 300 µm), which keeps the current densities, so pcore and
+g2 sit where they were and the output mirrors keep the diode currents that settle pbias's 2.4 pF.
+The bias bench now reads 241 µA at typical (0.29 mW), and 379 µA against 485 µA before at slow
+transistors with bcs passives, with start-up to 1 % in 36.8, 27.2 and 37.1 ns at typical, slow
+and fast and 32 to 46 ns at the four crossings (bias bench, commit 9105960, schematic). The line
+feels the change: at typical the coarse bench gives 121 ps in band 0 against 123 ps, and the
+600 MHz range margin falls from 735 to 663 ps, with the overlap (13.0 steps) and the accepted bands
+unchanged (coarse bench, typical, commit 934abfb). On its own rail of 0.95 V at slow and at the
+crossings (1.05 V at fast_wcs) bias_gen starts in 37 to 47 ns and reads 0.05 to 0.58 µA in standby
+(bias bench with the supply set to vdll's level).
+
+**The trapezoidal rule rang on the smaller core.** At fast transistors with wcs passives the nbias
+diode current alternated by ±1 % from one time step to the next, still ±0.6 % 100 ns later, and the
+settling time read 62 ns. With Gear integration the same diode settles in 27 ns, and the bias bench
+now uses it.
+
+**bias_gen stayed latched on in standby at slow transistors with bcs passives** (352 µA, crossings
+run before this change). The minimum-size kill devices on pcore and ncore lost against the core.
+They are now 4 µm, so each holds its node against the core at its strongest, and those on px and ny
+are 1 µm. The bias bench reads the standby current four ways and keeps the largest: the operating
+point it starts from, 200 ns after en falls from the running state (averaged over a ripple period,
+so the ripple's current into the decoupling cancels), and two operating points with en low whose
+node sets hold the running levels and the latched levels that the crossings reported (pcore
+0.33 V, ncore 0.87 V). Every reading lies between 0.06 and 0.78 µA at the corners and crossings
+(bias bench, commit 9105960). Neither seed found the latched state on the present core, so the
+bias_standby row guards against its return rather than showing the fix.
+
+Regulator
+---------
+
+rail_ldo feeds vdll, the rail of the code-dependent delay: bias_gen, line_src, the coarse line,
+fine_interp, duty_adj, out_mux and rep_src. A pmos pass device of 400/0.2 µm is driven by a
+five-transistor amplifier with an nmos input pair and a pmos mirror load from vdd, so that the pass
+gate follows vdd at 10 MHz. The reference is 5/8 of vdd from a divider of rhigh units behind
+300 kΩ and 4 pF (about 70 kHz), and the feedback divider takes 3/4 of vdll, so vdll is 5/6 of vdd
+at DC (1.0 V at typical and 0.95 V at slow). Both dividers use one resistor type, so their ratio
+holds over the corners. Feeding back 3/4 of vdll puts the input pair at 0.75 V, which leaves the
+pass gate room to fall to 0.5 V at slow and full load. 150 pF of nmos capacitance decouples vdll,
+and the pass gate carries 70 kΩ and 1.5 pF to vdd.
+
+In sleep the amplifier's own bias (2 µA from a resistor) and a 1 µA tail device stay on, and a
+switch cuts the 32 µA main tail. With en low every branch is cut, the pass gate is pulled to vdd
+and vdll to vss.
+
+The ldo bench drives the regulator with a copy of the vdll blocks' draw. In a transistor run of its
+own, the vdll blocks sit on a source at 5/6 of vdd (the receivers, samplers and replica on vdd) and
+go from standby (bias_en and line_en low) through 32 CK cycles of lock mode into 6 cycles of measure
+mode at 600 MHz. The draw is cut into the wake, one lock cycle and one measure cycle, and played
+back as a current into the regulator. The receivers run throughout, so the draw before the enables
+(about 25 µA, line_src switching) stands in for the sleep load, which is more than the real one. The
+wake releases ldo_sleep, and the load returns 4 CK cycles later. vdll's one-cycle mean must then
+stay within 1 % of its lock-mode level, read 200 ns after the release.
+
+.. list-table:: ldo bench, commit 934abfb, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - vdll at full load
+     - 0.992 V
+     - 0.951 V
+     - 1.027 V
+   * - vdll blocks' draw, lock / measure mode
+     - 1.193 / 1.192 mA
+     - 1.125 / 1.126 mA
+     - 1.260 / 1.259 mA
+   * - Rejection of 10 MHz on vdd
+     - 25.3 dB
+     - 20.1 dB
+     - 32.5 dB
+   * - Wake to 1 % (limit 53 ns)
+     - 0 ns
+     - 56.4 ns
+     - 0 ns (sag 4.5 mV)
+   * - Lowest vdll after the wake, against its final level
+     - −6.2 mV
+     - −13.7 mV
+     - −4.5 mV
+   * - Own supply current, full bias / sleep
+     - 45.2 / 8.3 µA
+     - 41.7 / 6.3 µA
+     - 59.8 / 13.8 µA
+   * - Overshoot of a 10 % load step, light / full load
+     - 0.60 / 0.42
+     - 0.22 / 0.29
+     - 0.76 / 0.46
+   * - Supply at which vdll leaves regulation, full load
+     - 0.707 V
+     - 0.738 V (0.40 V below 1.14 V)
+     - 0.628 V
+
+The measure-mode draw differs from the lock-mode draw by about 0.1 %, because the line, the
+interpolator and the muxes switch alike in both modes until the line's per-cell enables are built.
+The bench still reads vdll's level shift across the mode change (1 to 2 mV) and its settling.
+
+**The decoupling and filter capacitors had their gates on the drain pin.** The kit's MOS devices
+take drain, gate, source and bulk in that order, and the first netlist put the plate node first.
+The 100 pF of decoupling was then 1.5 pF of junction, and the first AC run gave 8 dB of rejection
+at 10 MHz with vdll following vdd above 100 MHz.
+
+**5 pF behind 20 kΩ on the pass gate made the wake slow.** The pass gate moves about 0.23 V between
+sleep and full load at slow, and the amplifier's 32 µA took over 100 ns to swing the capacitor:
+vdll was still 20 mV low 120 ns after the release (scratch runs of the bench's wake deck at slow).
+1.5 pF behind 70 kΩ follows within the count at typical and fast.
+
+**The wake misses the count at slow by 3.4 ns**, and neither more decoupling nor more current mends
+it. After the load returns, the one-cycle mean drops 13.7 mV below its final level and climbs back
+as the compensation capacitor charges. 200 pF of decoupling gave 58.7 ns, and a 48 µA main tail
+gave 63.5 ns with the level 14 mV higher (scratch runs of the wake deck at slow). A faster gate
+drive (a buffer between the amplifier and the pass gate) is the next step.
+
+**The rejection aim of 26 dB is not reached at typical and slow.** The amplifier's current buys the
+loop little gain at 10 MHz, so the rejection rests on the pass gate following vdd and on the
+decoupling. With the first compensation (5 kΩ and 5 pF, 100 pF of decoupling) a doubled main tail
+raised the rejection at typical from 21.5 to 30.5 dB (scratch AC runs into a 1 mA load), but the
+regulator's own current would then exceed its 0.06 mW budget, which the resistor bias already passes
+at fast (0.075 mW).
+
+**The loop rings at light load.** A 10 % step at 5 % of the lock-mode draw overshoots by 0.6 to
+0.76 of its first excursion at typical and fast, where the output pole falls with the load.
+
 Crossings
 ---------
 
@@ -465,14 +590,14 @@ stepping and the pseudo-transient all ended in NaN, while the same deck 40 °C w
 sets from that warmer .op lead the cold one to its own solution, so the bench tries them below 0 °C.
 
 **At fast transistors with wcs passives, band 3 was still moving after the bench's warm-up.** bias_gen
-gives its lowest current there, and pbias carries 2.4 pF, so its start-up takes 53.3 ns against the
-53 ns wake count, and the line's falling edges run up to 662 ps behind the rising ones along band 3.
+gives its lowest current there, and pbias carries 2.4 pF, so its start-up took 53.3 ns against the
+53 ns wake count (45.9 ns after the bias changes above), and the line's falling edges run up to 662 ps behind the rising ones along band 3.
 With a longer warm-up band 3 lost edges at 600 MHz in measure mode. The line's rise-fall balance at
 this crossing is still open.
 
 **bias_gen stayed latched on in standby at slow transistors with bcs passives.** An .op with en low
-showed the core on (352 µA), because the minimum-size kill devices lose to the mirror. Stronger kill
-devices or a series switch are needed; no row reads this current yet.
+showed the core on (352 µA), because the minimum-size kill devices lose to the mirror. The kill
+devices are now 4 µm (Bias, above).
 
 **At −40 °C on slow transistors the detector's decision followed fb's duty cycle** in every sample,
 which is the first review's finding 8 coming back in the cold. It has not been rerun with the
