@@ -56,14 +56,16 @@ XMIB pgate vref tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.3
 XMLA mir mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLB pgate mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* pass gate compensation to vdd: 70k and 1.5 pF, a zero near 1.5 MHz
+* pass gate compensation to vdd: 100k and 1.5 pF, a zero near 1 MHz
 * The capacitor must swing with the gate between sleep and full load (about 0.23 V at slow), so it is kept
 * small: 5 pF behind 20k took over 100 ns to follow at the amplifier's current.
-XRZ pgate pz vss rhigh w=0.5u l=24u
+XRZ pgate pz vss rhigh w=0.5u l=34u
 XCZ vdd pz vdd vdd sg13_lv_pmos w=14.5u l=14.5u as=4.93p ad=4.93p ps=29.68u pd=29.68u
 
-* pass device: 1.1 mA with 0.19 V across it at slow; gm/ID about 10
-XMP vdll pgate vdd vdd sg13_lv_pmos w=400u l=0.2u ng=40 as=71.4p ad=68p ps=434.28u pd=413.6u
+* pass device: 1.2 mA with 0.19 V across it at slow, gate near 0.6 V
+* Minimum length: its gate follows the amplifier faster, and the rejection at slow rose from 20 to 27 dB
+* against 400/0.2 um.
+XMP vdll pgate vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30 as=54.4p ad=51p ps=330.88u pd=310.2u
 
 * off: pass gate to vdd, vdll to vss
 XMOP pgate en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
