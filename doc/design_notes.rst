@@ -486,14 +486,14 @@ Regulator
 ---------
 
 rail_ldo feeds vdll, the rail of the code-dependent delay: bias_gen, line_src, the coarse line,
-fine_interp, duty_adj, out_mux and rep_src. A pmos pass device of 400/0.2 µm is driven by a
+fine_interp, duty_adj, out_mux and rep_src. A pmos pass device of 300/0.13 µm is driven by a
 five-transistor amplifier with an nmos input pair and a pmos mirror load from vdd, so that the pass
 gate follows vdd at 10 MHz. The reference is 5/8 of vdd from a divider of rhigh units behind
 300 kΩ and 4 pF (about 70 kHz), and the feedback divider takes 3/4 of vdll, so vdll is 5/6 of vdd
 at DC (1.0 V at typical and 0.95 V at slow). Both dividers use one resistor type, so their ratio
 holds over the corners. Feeding back 3/4 of vdll puts the input pair at 0.75 V, which leaves the
 pass gate room to fall to 0.5 V at slow and full load. 150 pF of nmos capacitance decouples vdll,
-and the pass gate carries 70 kΩ and 1.5 pF to vdd.
+and the pass gate carries 100 kΩ and 1.5 pF to vdd.
 
 In sleep the amplifier's own bias (2 µA from a resistor) and a 1 µA tail device stay on, and a
 switch cuts the 32 µA main tail. With en low every branch is cut, the pass gate is pulled to vdd
@@ -508,7 +508,7 @@ back as a current into the regulator. The receivers run throughout, so the draw 
 wake releases ldo_sleep, and the load returns 4 CK cycles later. vdll's one-cycle mean must then
 stay within 1 % of its lock-mode level, read 200 ns after the release.
 
-.. list-table:: ldo bench, commit 934abfb, schematic
+.. list-table:: ldo bench, commit 8651755, schematic
    :header-rows: 1
 
    * - Figure
@@ -516,41 +516,45 @@ stay within 1 % of its lock-mode level, read 200 ns after the release.
      - Slow
      - Fast
    * - vdll at full load
-     - 0.992 V
-     - 0.951 V
+     - 0.991 V
+     - 0.948 V
      - 1.027 V
    * - vdll blocks' draw, lock / measure mode
      - 1.193 / 1.192 mA
      - 1.125 / 1.126 mA
      - 1.260 / 1.259 mA
-   * - Rejection of 10 MHz on vdd
-     - 25.3 dB
-     - 20.1 dB
-     - 32.5 dB
+   * - Rejection of 10 MHz on vdd (aim 26 dB)
+     - 32.0 dB
+     - 27.3 dB
+     - 39.8 dB
    * - Wake to 1 % (limit 53 ns)
-     - 0 ns
-     - 56.4 ns
-     - 0 ns (sag 4.5 mV)
-   * - Lowest vdll after the wake, against its final level
-     - −6.2 mV
-     - −13.7 mV
-     - −4.5 mV
+     - 21.3 ns
+     - 48.0 ns
+     - 26.8 ns
+   * - Lowest vdll in the wake, against its final level
+     - −9.5 mV
+     - −14.7 mV
+     - −11.2 mV
+   * - vdll's shift and settling to 1 mV, lock to measure mode
+     - 1.0 mV, 0 ns
+     - 1.7 mV, 27.2 ns
+     - 0.8 mV, 0 ns
    * - Own supply current, full bias / sleep
-     - 45.2 / 8.3 µA
+     - 45.7 / 8.3 µA
      - 41.7 / 6.3 µA
-     - 59.8 / 13.8 µA
+     - 59.7 / 13.8 µA
    * - Overshoot of a 10 % load step, light / full load
-     - 0.60 / 0.42
-     - 0.22 / 0.29
-     - 0.76 / 0.46
+     - 0.28 / 0.40
+     - 0.11 / 0.28
+     - 0.41 / 0.45
    * - Supply at which vdll leaves regulation, full load
-     - 0.707 V
-     - 0.738 V (0.40 V below 1.14 V)
-     - 0.628 V
+     - 0.726 V
+     - 0.785 V (0.35 V below 1.14 V)
+     - 0.635 V
 
 The measure-mode draw differs from the lock-mode draw by about 0.1 %, because the line, the
 interpolator and the muxes switch alike in both modes until the line's per-cell enables are built.
-The bench still reads vdll's level shift across the mode change (1 to 2 mV) and its settling.
+The bench still reads vdll's level shift across the mode change and its settling.
 
 **The decoupling and filter capacitors had their gates on the drain pin.** The kit's MOS devices
 take drain, gate, source and bulk in that order, and the first netlist put the plate node first.
@@ -560,23 +564,22 @@ at 10 MHz with vdll following vdd above 100 MHz.
 **5 pF behind 20 kΩ on the pass gate made the wake slow.** The pass gate moves about 0.23 V between
 sleep and full load at slow, and the amplifier's 32 µA took over 100 ns to swing the capacitor:
 vdll was still 20 mV low 120 ns after the release (scratch runs of the bench's wake deck at slow).
-1.5 pF behind 70 kΩ follows within the count at typical and fast.
+The capacitor is now 1.5 pF.
 
-**The wake misses the count at slow by 3.4 ns**, and neither more decoupling nor more current mends
-it. After the load returns, the one-cycle mean drops 13.7 mV below its final level and climbs back
-as the compensation capacitor charges. 200 pF of decoupling gave 58.7 ns, and a 48 µA main tail
-gave 63.5 ns with the level 14 mV higher (scratch runs of the wake deck at slow). A faster gate
-drive (a buffer between the amplifier and the pass gate) is the next step.
+**A 400/0.2 µm pass device missed the wake count at slow** (56.4 ns, ldo bench, commit 934abfb).
+After the load returned, vdll's one-cycle mean dropped 13.7 mV below its final level and climbed
+back as the gate's capacitor charged. Neither 200 pF of decoupling (58.7 ns) nor a 48 µA main tail
+(63.5 ns, with the level 14 mV higher) helped. Its gate carried about twice the capacitance of the
+present 300/0.13 µm device, which the amplifier moves faster. The shorter device also raised the
+rejection at slow from 20.1 to 27.3 dB.
 
-**The rejection aim of 26 dB is not reached at typical and slow.** The amplifier's current buys the
-loop little gain at 10 MHz, so the rejection rests on the pass gate following vdd and on the
-decoupling. With the first compensation (5 kΩ and 5 pF, 100 pF of decoupling) a doubled main tail
-raised the rejection at typical from 21.5 to 30.5 dB (scratch AC runs into a 1 mA load), but the
-regulator's own current would then exceed its 0.06 mW budget, which the resistor bias already passes
-at fast (0.075 mW).
+**The loop rings at light load at fast.** A 10 % step at 5 % of the lock-mode draw overshoots by
+0.41 of its first excursion at fast, where the output pole falls with the load, and a step at full
+load by 0.45.
 
-**The loop rings at light load.** A 10 % step at 5 % of the lock-mode draw overshoots by 0.6 to
-0.76 of its first excursion at typical and fast, where the output pole falls with the load.
+**The regulator's own current passes its 0.06 mW budget at fast** (0.075 mW). The resistor that
+biases the amplifier gives more current at fast transistors with bcs resistors. A bias that tracks
+the corners less, such as a copy of bias_gen's current, would hold it.
 
 Crossings
 ---------

@@ -71,26 +71,26 @@ stand in signoff/pending.
 | Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 64.8 / 46.2 ps | 78.7 / 104.4 ps | 45.9 / 33.0 ps | supply bench | schematic |
 | bias_gen start-up to 1 % ‡ | ≤ 53 ns | 36.8 ns | 27.2 ns | 37.1 ns | bias bench | schematic |
 | bias_gen standby current ‡ | ≤ 1 µA | 0.11 µA | 0.14 µA | 0.18 µA | bias bench | schematic |
-| vdll's wake to 1 % ‡ | ≤ 53 ns | 0 ns (6.2 mV sag) | 56.4 ns | 0 ns (4.5 mV sag) | ldo bench | schematic |
+| vdll's wake to 1 % ‡ | ≤ 53 ns | 21.3 ns | 48.0 ns | 26.8 ns | ldo bench | schematic |
 | Detector offset, mean ± 3 sigma | ±10 ps | -7.3 to +5.7 ps (30 samples) | -8.8 to +6.8 ps (30 samples) | -5.9 to +4.5 ps (30 samples) | pd bench | schematic |
 
 Rows marked ‡ come from `signoff sim` runs of one bench at a time on later commits: the bias bench
 on 9105960 (after bias_gen's core current was halved and its kill devices widened) and the ldo bench
-on 934abfb. After the bias change the coarse bench at typical (934abfb) gives range margins of
+on 8651755. After the bias change the coarse bench at typical (934abfb) gives range margins of
 1294 / 663 ps at 400 / 600 MHz (735 ps at 600 MHz before), 13.0 steps of band overlap, band 0 accepted
-at both frequencies and coarse steps of 121/137/144/174 ps. The ldo bench drives rail_ldo with a copy of the vdll blocks' draw from their own
-transistor run at 600 MHz and also prints:
+at both frequencies and coarse steps of 121/137/144/174 ps. The ldo bench drives rail_ldo with a copy
+of the vdll blocks' draw from their own transistor run at 600 MHz and also prints:
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| vdll at full load | 0.992 V | 0.951 V | 1.027 V |
+| vdll at full load | 0.991 V | 0.948 V | 1.027 V |
 | vdll blocks' draw, lock / measure mode | 1.193 / 1.192 mA | 1.125 / 1.126 mA | 1.260 / 1.259 mA |
-| Rejection of 20 mV pp at 10 MHz on vdd (aim 26 dB) | 25.3 dB | 20.1 dB | 32.5 dB |
-| Lowest vdll in the wake, against its final level | −6.2 mV | −13.7 mV | −4.5 mV |
-| vdll's shift and settling, lock to measure mode | 1.4 mV, 10.7 ns | 2.1 mV, 36.7 ns | 1.0 mV, 0 ns |
-| Overshoot of a 10 % load step, light / full load | 0.60 / 0.42 | 0.22 / 0.29 | 0.76 / 0.46 |
-| Supply at which vdll leaves regulation, full load | 0.707 V | 0.738 V | 0.628 V |
-| rail_ldo's own power, full bias / sleep current | 0.054 mW / 8.3 µA | 0.048 mW / 6.3 µA | 0.075 mW / 13.8 µA |
+| Rejection of 20 mV pp at 10 MHz on vdd (aim 26 dB) | 32.0 dB | 27.3 dB | 39.8 dB |
+| Lowest vdll in the wake, against its final level | −9.5 mV | −14.7 mV | −11.2 mV |
+| vdll's shift and settling, lock to measure mode | 1.0 mV, 0 ns | 1.7 mV, 27.2 ns | 0.8 mV, 0 ns |
+| Overshoot of a 10 % load step, light / full load | 0.28 / 0.40 | 0.11 / 0.28 | 0.41 / 0.45 |
+| Supply at which vdll leaves regulation, full load | 0.726 V | 0.785 V | 0.635 V |
+| rail_ldo's own power, full bias / sleep current | 0.055 mW / 8.3 µA | 0.048 mW / 6.3 µA | 0.075 mW / 13.8 µA |
 
 The loop run starts about 100 ps short of lock (the start code is read back in a held-code run of its
 own) and covers relock, lock detection and 32 locked cycles. The falling-edge aligner starts each run
@@ -127,7 +127,7 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 | loop | 1365 s | 1609 s | 1473 s |
 | supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
 | bias ‡ | 19 s | 21 s | 21 s |
-| ldo ‡ | 220 s | 191 s | 246 s |
+| ldo ‡ | 229 s | 202 s | 248 s |
 | coarse ‡ | 323 s | | |
 
 ## Set-up and runs
