@@ -517,7 +517,7 @@ def main(argv=None):
                   folder / f"step_{name}", name=f"step_{name}")
         data = read_run(folder / f"step_{name}")
         result[f"ring_{name}"] = ringing(data["time"], data["vdll"], start, start + SMALL_HOLD)
-        change, peak, settle = step_figures(data["time"], data["vdll"], start, start + SMALL_HOLD)
+        _, peak, settle = step_figures(data["time"], data["vdll"], start, start + SMALL_HOLD)
         result[f"step_{name}_peak_mv"] = peak * 1e3
         result[f"step_{name}_settle_ns"] = settle * 1e9
 

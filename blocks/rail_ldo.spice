@@ -42,13 +42,13 @@ XRBIAS bsrc nb vss rhigh w=0.5u l=135u
 * gm/ID about 12 at 2 uA; l=1u for the mirror's match
 XMBD nb nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* tail: a 1 uA device always on, and 30 uA more through a switch that sleep opens
+* tail: a 1 uA device always on, and 32 uA more through a switch that sleep opens
 XMTS tail nb vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMTM tailm nb vss vss sg13_lv_nmos w=16u l=1u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 * wide, so its drop stays a few mV
 XMTW tail run tailm vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, gm/ID about 20 at 15 uA each
+* input pair, gm/ID about 20 at 16 uA each
 * vfb on the mirror's diode side: a high vdll raises the pass gate
 XMIA mir vfb tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.36u pd=8.68u
 XMIB pgate vref tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.36u pd=8.68u

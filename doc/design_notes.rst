@@ -478,7 +478,7 @@ are 1 µm. The bias bench reads the standby current four ways and keeps the larg
 point it starts from, 200 ns after en falls from the running state (averaged over a ripple period,
 so the ripple's current into the decoupling cancels), and two operating points with en low whose
 node sets hold the running levels and the latched levels that the crossings reported (pcore
-0.33 V, ncore 0.87 V). Every reading lies between 0.06 and 0.78 µA at the corners and crossings
+0.33 V, ncore 0.87 V). Every reading lies between 0.05 and 0.78 µA at the corners and crossings
 (bias bench, commit 9105960). Neither seed found the latched state on the present core, so the
 bias_standby row guards against its return rather than showing the fix.
 
