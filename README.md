@@ -130,6 +130,8 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 | ldo ‡ | 229 s | 202 s | 248 s |
 | coarse ‡ | 323 s | | |
 
+The ‡ times come from the single runs named above, made while other work shared the machine.
+
 ## Set-up and runs
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice, Verilator, Icarus, Yosys and
