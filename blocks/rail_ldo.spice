@@ -9,7 +9,7 @@ XMRP2 run enb run_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u
 XMRN1 run sleep vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRN2 run enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reference: 5/8 of vdd from a divider of 150k units, then a 300k and 4 pF low-pass at about 70 kHz
+* reference: 5/8 of vdd from a divider of 150k units, then a 300k and 5.8 pF low-pass at about 50 kHz
 * 1 uA; rhigh, so that both dividers share one sheet and their ratio holds over the corners
 XMRS rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRR1 rtop rr1 vss rhigh w=0.5u l=50.7u
@@ -22,7 +22,7 @@ XRR7 rr6 rr7 vss rhigh w=0.5u l=50.7u
 XRR8 rr7 vss vss rhigh w=0.5u l=50.7u
 XRF1 rdiv rf1 vss rhigh w=0.5u l=50.7u
 XRF2 rf1 vref vss rhigh w=0.5u l=50.7u
-* 8.4 fF/um2 at 0.75 V of gate: 4 pF
+* 12 fF/um2 at 0.75 V of gate: 5.8 pF
 XCF vss vref vss vss sg13_lv_nmos w=24u l=20u ng=2 as=8.16p ad=4.08p ps=24.68u pd=24.68u
 
 * feedback: 3/4 of vdll, so vdll is (5/8)/(3/4) = 5/6 of vdd; 4 units of 125k, 2 uA
@@ -56,9 +56,9 @@ XMIB pgate vref tail vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.04p ad=1.36p ps=13.3
 XMLA mir mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLB pgate mir vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* pass gate compensation to vdd: 100k and 1.5 pF, a zero near 1 MHz
+* pass gate compensation to vdd: 100k and 2.4 pF, a zero near 0.7 MHz
 * The capacitor must swing with the gate between sleep and full load (about 0.23 V at slow), so it is kept
-* small: 5 pF behind 20k took over 100 ns to follow at the amplifier's current.
+* small: 8 pF behind 20k took over 100 ns to follow at the amplifier's current.
 XRZ pgate pz vss rhigh w=0.5u l=34u
 XCZ vdd pz vdd vdd sg13_lv_pmos w=14.5u l=14.5u as=4.93p ad=4.93p ps=29.68u pd=29.68u
 
@@ -71,6 +71,6 @@ XMP vdll pgate vdd vdd sg13_lv_pmos w=300u l=0.13u ng=30 as=54.4p ad=51p ps=330.
 XMOP pgate en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOD vdll enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* decoupling, 150 pF at 8.4 fF/um2; 4 um fingers keep the channel's own RC near 0.1 ns
+* decoupling, 220 pF at 12 fF/um2; 4 um fingers keep the channel's own RC near 0.1 ns
 XCD vss vdll vss vss sg13_lv_nmos w=4500u l=4u ng=450 as=768.4p ad=765p ps=4673.68u pd=4653u
 .ends rail_ldo

@@ -489,11 +489,11 @@ rail_ldo feeds vdll, the rail of the code-dependent delay: bias_gen, line_src, t
 fine_interp, duty_adj, out_mux and rep_src. A pmos pass device of 300/0.13 µm is driven by a
 five-transistor amplifier with an nmos input pair and a pmos mirror load from vdd, so that the pass
 gate follows vdd at 10 MHz. The reference is 5/8 of vdd from a divider of rhigh units behind
-300 kΩ and 4 pF (about 70 kHz), and the feedback divider takes 3/4 of vdll, so vdll is 5/6 of vdd
+300 kΩ and 5.8 pF (about 50 kHz), and the feedback divider takes 3/4 of vdll, so vdll is 5/6 of vdd
 at DC (1.0 V at typical and 0.95 V at slow). Both dividers use one resistor type, so their ratio
 holds over the corners. Feeding back 3/4 of vdll puts the input pair at 0.75 V, which leaves the
-pass gate room to fall to 0.5 V at slow and full load. 150 pF of nmos capacitance decouples vdll,
-and the pass gate carries 100 kΩ and 1.5 pF to vdd.
+pass gate room to fall to 0.5 V at slow and full load. 220 pF of nmos capacitance decouples vdll,
+and the pass gate carries 100 kΩ and 2.4 pF to vdd.
 
 In sleep the amplifier's own bias (2 µA from a resistor) and a 1 µA tail device stay on, and a
 switch cuts the 32 µA main tail. With en low every branch is cut, the pass gate is pulled to vdd
@@ -558,17 +558,17 @@ The bench still reads vdll's level shift across the mode change and its settling
 
 **The decoupling and filter capacitors had their gates on the drain pin.** The kit's MOS devices
 take drain, gate, source and bulk in that order, and the first netlist put the plate node first.
-The 100 pF of decoupling was then 1.5 pF of junction, and the first AC run gave 8 dB of rejection
+The 150 pF of decoupling was then 1.5 pF of junction, and the first AC run gave 8 dB of rejection
 at 10 MHz with vdll following vdd above 100 MHz.
 
-**5 pF behind 20 kΩ on the pass gate made the wake slow.** The pass gate moves about 0.23 V between
+**8 pF behind 20 kΩ on the pass gate made the wake slow.** The pass gate moves about 0.23 V between
 sleep and full load at slow, and the amplifier's 32 µA took over 100 ns to swing the capacitor:
 vdll was still 20 mV low 120 ns after the release (scratch runs of the bench's wake deck at slow).
-The capacitor is now 1.5 pF.
+The capacitor is now 2.4 pF.
 
 **A 400/0.2 µm pass device missed the wake count at slow** (56.4 ns, ldo bench, commit 934abfb).
 After the load returned, vdll's one-cycle mean dropped 13.7 mV below its final level and climbed
-back as the gate's capacitor charged. Neither 200 pF of decoupling (58.7 ns) nor a 48 µA main tail
+back as the gate's capacitor charged. Neither 300 pF of decoupling (58.7 ns) nor a 48 µA main tail
 (63.5 ns, with the level 14 mV higher) helped. Its gate carried about twice the capacitance of the
 present 300/0.13 µm device, which the amplifier moves faster. The shorter device also raised the
 rejection at slow from 20.1 to 27.3 dB.
@@ -577,9 +577,13 @@ rejection at slow from 20.1 to 27.3 dB.
 0.41 of its first excursion at fast, where the output pole falls with the load, and a step at full
 load by 0.45.
 
-**The regulator's own current passes its 0.06 mW budget at fast** (0.075 mW). The resistor that
-biases the amplifier gives more current at fast transistors with bcs resistors. A bias that tracks
-the corners less, such as a copy of bias_gen's current, would hold it.
+**The amplifier's resistor bias spreads too far over the corners.** rail_ldo's own power runs from
+0.033 mW at slow_cold to 0.075 mW at fast and 0.090 mW at fast_hot against a budget of 0.06 mW. At
+slow_cold the loop is then slowest and the wake misses the count (65.6 ns, with vdll's one-cycle
+mean 21.9 mV below its final level), while the other crossings meet it (49.1 ns at slow_bcs,
+41.5 ns at fast_hot, 16.4 ns at fast_wcs). The rejection there is 22.2 dB at slow_bcs and 27 to
+32 dB at the others (ldo bench at the four crossings, commit 8651755). A bias that tracks the
+corners less, such as a copy of bias_gen's current, is the next step for both.
 
 Crossings
 ---------
