@@ -71,8 +71,28 @@ stand in signoff/pending.
 | Fine step, largest over mean | ≤ 1.5 | 1.205 | 1.110 | 1.290 | fine bench | schematic |
 | Mean fine step, band 0 | ≤ 25 ps at slow | 15.24 ps | 19.69 ps | 12.35 ps | fine bench | schematic |
 | Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 64.8 / 46.2 ps | 78.7 / 104.4 ps | 45.9 / 33.0 ps | supply bench | schematic |
-| bias_gen start-up to 1 % | ≤ 53 ns | 37.8 ns | 33.0 ns | 37.0 ns | bias bench | schematic |
+| bias_gen start-up to 1 % ‡ | ≤ 53 ns | 36.8 ns | 27.2 ns | 37.1 ns | bias bench | schematic |
+| bias_gen standby current ‡ | ≤ 1 µA | 0.11 µA | 0.14 µA | 0.18 µA | bias bench | schematic |
+| vdll's wake to 1 % ‡ | ≤ 53 ns | 21.3 ns | 48.0 ns | 26.8 ns | ldo bench | schematic |
 | Detector offset, mean ± 3 sigma | ±10 ps | -7.3 to +5.7 ps (30 samples) | -8.8 to +6.8 ps (30 samples) | -5.9 to +4.5 ps (30 samples) | pd bench | schematic |
+
+Rows marked ‡ come from `signoff sim` runs of one bench at a time on later commits: the bias bench
+on 9105960 (after bias_gen's core current was halved and its kill devices widened) and the ldo bench
+on 8651755. After the bias change the coarse bench at typical (934abfb) gives range margins of
+1294 / 663 ps at 400 / 600 MHz (735 ps at 600 MHz before), 13.0 steps of band overlap, band 0 accepted
+at both frequencies and coarse steps of 121/137/144/174 ps. The ldo bench drives rail_ldo with a copy
+of the vdll blocks' draw from their own transistor run at 600 MHz and also prints:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| vdll at full load | 0.991 V | 0.948 V | 1.027 V |
+| vdll blocks' draw, lock / measure mode | 1.193 / 1.192 mA | 1.125 / 1.126 mA | 1.260 / 1.259 mA |
+| Rejection of 20 mV pp at 10 MHz on vdd (aim 26 dB) | 32.0 dB | 27.3 dB | 39.8 dB |
+| Lowest vdll in the wake, against its final level | −9.5 mV | −14.7 mV | −11.2 mV |
+| vdll's shift and settling, lock to measure mode | 1.0 mV, 0 ns | 1.7 mV, 27.2 ns | 0.8 mV, 0 ns |
+| Overshoot of a 10 % load step, light / full load | 0.28 / 0.40 | 0.11 / 0.28 | 0.41 / 0.45 |
+| Supply at which vdll leaves regulation, full load | 0.726 V | 0.785 V | 0.635 V |
+| rail_ldo's own power, full bias / sleep current | 0.055 mW / 8.3 µA | 0.048 mW / 6.3 µA | 0.075 mW / 13.8 µA |
 
 The loop run starts about 100 ps short of lock (the start code is read back in a held-code run of its
 own) and covers relock, lock detection and 32 locked cycles. The falling-edge aligner starts each run
@@ -111,7 +131,8 @@ marked ‡ come from that CI run, the others from `signoff sim` after the cuts.
 | fine | 3 | 332 s | no cut | 356 s ‡ | 361 s ‡ |
 | pd, a mismatch sample | 90 | 57 s | 49 s | 62 s | 60 s |
 | supply, 400 / 600 MHz | 6 | 646 / 748 s | 437 / 528 s | 384 / 536 s | 669 / 573 s |
-| bias | 3 | 15 s | no cut | | |
+| bias | 3 | 15 s | no cut | 21 s | 21 s |
+| ldo | 3 | 229 s | new | 202 s | 248 s |
 | model | 3 | 631 s ‡ | not run | 538 s † | 738 s ‡ |
 | loop | 3 | 1365 s ‡ | not run | 1609 s ‡ | 1473 s ‡ |
 | logic, reset, flow | 1 each | 37 s, 1.5 s, 583 s (user time) | no cut | | |
