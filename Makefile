@@ -6,12 +6,19 @@ export PDK ?= ihp-sg13g2
 include rtl/Makefile.inc
 include model/Makefile.inc
 
-.PHONY: setup build test loop wake signoff ci crossings
+.PHONY: setup build test loop wake signoff ci crossings layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib numpy
 
-build: cosim
+build: cosim layout
+
+# Drawn blocks; KLayout's Python holds the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/fine_interp.gds
+
+build/layout/fine_interp.gds: layout/fine_interp.py
+	$(KLAYOUT_PYTHON) layout/fine_interp.py --out $@
 
 test:
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests
