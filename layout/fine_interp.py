@@ -41,10 +41,10 @@ TAP_GAP = 0.8
 GATE_Y = -0.45
 PTAP_EVERY = 8
 ROW_GAP = 2.0
-SPINE_PITCH = 2.0
-SPINE_TRACK_PITCH = 2.0
+SPINE_PITCH = 4.0
+GROUP_PITCH = 1.0
 
-SPINE_NETS = ["e0", "e1", "e2", "o0", "o1", "o2", "out", "vdd", "vss"]
+GROUP_NETS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 
 
 def um(value):
@@ -119,25 +119,34 @@ def keeper(s0, s1, s2, node):
 
 
 def unit(weight):
-    nmos = [("nmos", 0.3, 1, "wb", weight, "vss")]
-    pmos = [("pmos", 0.6, 1, "wb", weight, "vdd")]
-    for side, enable, disable in (("e", "wb", weight), ("o", weight, "wb")):
+    """Even part, middle and odd part of a unit, each a (nmos, pmos) pair, the odd part mirrored."""
+    parts = {}
+    for side in ("e", "o"):
         groups = [f"{side}0", f"{side}1", f"{side}2"]
-        pull = f"{side}p"
-        down = f"{side}n"
-        pmos += [("pmos", UNIT_PULLUP_W, 1, pull, group, "vdd") for group in groups]
-        pmos.append(("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", disable, pull))
-        nmos.append(("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", enable, down))
+        pullups = [("pmos", UNIT_PULLUP_W, 1, f"{side}p", group, "vdd") for group in groups]
+        stacks = []
         # stacks rotated so each group sits at every position
         for stack in range(3):
             order = groups[stack:] + groups[:stack]
             top, middle = f"{side}s{stack}0", f"{side}s{stack}1"
-            nmos += [
-                ("nmos", UNIT_STACK_W, 1, down, order[0], top),
+            stacks += [
+                ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
                 ("nmos", UNIT_STACK_W, 1, top, order[1], middle),
                 ("nmos", UNIT_STACK_W, 1, middle, order[2], "vss"),
             ]
-    return nmos, pmos
+        parts[side] = (stacks, pullups)
+    middle = ([
+        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "en"),
+        ("nmos", 0.3, 1, "wb", weight, "vss"),
+        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "on"),
+    ], [
+        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "ep"),
+        ("pmos", 0.6, 1, "wb", weight, "vdd"),
+        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "op"),
+    ])
+    even_stacks, even_pullups = parts["e"]
+    odd_stacks, odd_pullups = parts["o"]
+    return [([], even_pullups), (even_stacks + middle[0], middle[1]), (odd_stacks, odd_pullups)]
 
 
 def band():
@@ -177,33 +186,26 @@ EVEN_GROUPS = [("e0", (0, 3, 6)), ("e1", (1, 4, 7)), ("e2", (2, 5, 8))]
 ODD_GROUPS = [("o0", (0, 3, 6)), ("o1", (1, 4, 7)), ("o2", (2, 5, None))]
 
 
-def select_row(side):
-    """Instances of one side: each group's three selects, then its keeper."""
+def select_row(side, group):
+    """A group's three selects, then its keeper."""
+    node, members = (EVEN_GROUPS if side == "e" else ODD_GROUPS)[group]
     instances = []
-    groups = EVEN_GROUPS if side == "e" else ODD_GROUPS
-    for node, members in groups:
-        selects = []
-        for index in members:
-            if index is None:
-                # disabled cell, so o2 carries three drains like every group
-                instances.append(local(f"so_dummy", sum(select("vss", "vss", node), [])))
-                selects.append("vss")
-                continue
-            tap = 2 * index if side == "e" else 2 * index + 1
-            name = f"s{side}{index}"
-            nmos, pmos = select(f"t{tap}", name, node)
-            instances.append((local(name, nmos), local(name, pmos)))
-            selects.append(name)
-        nmos, pmos = keeper(*selects, node)
-        instances.append(([], local(f"k{side}{node[1]}", pmos)))
-    # the dummy came as a flat list; split it like the others
-    fixed = []
-    for item in instances:
-        if isinstance(item, list):
-            fixed.append(([d for d in item if d[0] == "nmos"], [d for d in item if d[0] == "pmos"]))
-        else:
-            fixed.append(item)
-    return fixed
+    selects = []
+    for index in members:
+        if index is None:
+            # disabled cell, so o2 carries three drains like every group
+            nmos, pmos = select("vss", "vss", node)
+            instances.append((local("so_dummy", nmos), local("so_dummy", pmos)))
+            selects.append("vss")
+            continue
+        tap = 2 * index if side == "e" else 2 * index + 1
+        name = f"s{side}{index}"
+        nmos, pmos = select(f"t{tap}", name, node)
+        instances.append((local(name, nmos), local(name, pmos)))
+        selects.append(name)
+    _, pmos = keeper(*selects, node)
+    instances.append(([], local(f"k{side}{group}", pmos)))
+    return instances
 
 
 class Row:
@@ -221,6 +223,8 @@ class Row:
         self.implant = []
         self.since_ptap = 0
         self.reverse = False
+        self.last_well = False
+        self.well_starts = []
 
     def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
@@ -284,6 +288,7 @@ class Row:
 
     def instance(self, nmos, pmos):
         if nmos:
+            self.last_well = False
             self.tap("ptap1")
             for device in nmos:
                 if self.since_ptap >= PTAP_EVERY:
@@ -291,12 +296,13 @@ class Row:
                 self.device(*device)
                 self.since_ptap += 1
             self.x += WELL_GAP - DEVICE_GAP
-        shared = not nmos and self.nwell
+        shared = not nmos and self.nwell and self.last_well
         if shared:
             # a keeper shares the well and the tap of the select before it
             low, _ = self.nwell.pop()
             self.x += TAP_GAP - WELL_GAP
         start = self.x
+        self.well_starts.append(start)
         for device in pmos:
             self.device(*device)
         self.implant.append((start - 0.18, self.x - DEVICE_GAP + 0.18))
@@ -306,6 +312,7 @@ class Row:
             self.tap("ntap1")
         self.nwell.append((low, self.x - DEVICE_GAP + 0.31))
         self.x += WELL_GAP - DEVICE_GAP
+        self.last_well = bool(pmos)
 
     def cap(self, side, node, bottom_net):
         """MIM load: bottom plate down on Metal4 at its left, top plate over TopVia1 at its right."""
@@ -329,46 +336,59 @@ class Row:
         self.top = max(self.top, self.y + side + 0.82)
         self.x = tx + 0.82 + 1.64
 
-    def route(self, spines, left):
-        """Pack each net's span onto a track, then drop each terminal onto its net's track."""
+    def route(self, spines):
+        """Pack each net's span onto a track, then drop each terminal onto its net's track.
+
+        Group nets run from their spine to the far end of their side's devices, all three alike,
+        on a wider pitch next to the devices. Out takes the first track: with it on top, its columns
+        ran beside the enable sources' columns over the whole channel, some 90 fF in all."""
         d = self.drawing
         d.cell = self.cell
         spans = {}
         for net, x, _, _ in self.terminals:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        for net in spans:
-            if net in spines:
-                spans[net] = (left, spines[net])
+        for side in ("e", "o"):
+            nets = [net for net in spans if net in GROUP_NETS and net[0] == side]
+            if nets:
+                ends = [spines[f"{side}{index}"] for index in range(3)]
+                low = min(min(spans[net][0] for net in nets), *ends)
+                high = max(max(spans[net][1] for net in nets), *ends)
+                for net in nets:
+                    spans[net] = (low, high)
+        for net in ("vdd", "vss"):
+            spans[net] = (min(spans[net][0], spines[net]), max(spans[net][1], spines[net]))
+        if "out" in spans:
+            spans["out"] = (min(spans["out"][0], spines["out"]), max(spans["out"][1], spines["out"]))
+
+        base = self.top + CHANNEL_GAP
+        self.track_y = {}
+        if "out" in spans:
+            self.track_y["out"] = base
+            base += GROUP_PITCH
+        groups = [net for net in GROUP_NETS if net in spans]
+        if self.reverse:
+            groups.reverse()
+        for index, net in enumerate(groups):
+            self.track_y[net] = base + index * GROUP_PITCH
+        y = base + len(groups) * GROUP_PITCH
 
         def rank(net):
-            if net[:1] == "t" and net[1:].isdigit():
-                return (0, spans[net][0])
-            return (1, spans[net][0])
+            return (0 if net[:1] == "t" and net[1:].isdigit() else 1, spans[net][0])
 
-        # local nets packed on a 0.5 um pitch
         tracks = []
-        track_of = {}
-        for net in sorted((net for net in spans if net not in spines), key=rank):
+        for net in sorted((net for net in spans if net not in groups and net != "out"), key=rank):
             low, high = spans[net]
             for index, end in enumerate(tracks):
                 if end + 0.8 < low:
                     tracks[index] = high
-                    track_of[net] = index
+                    self.track_y[net] = y + index * TRACK_PITCH
                     break
             else:
                 tracks.append(high)
-                track_of[net] = len(tracks) - 1
-        base = self.top + CHANNEL_GAP
-        self.track_y = {net: base + index * TRACK_PITCH for net, index in track_of.items()}
+                self.track_y[net] = y + (len(tracks) - 1) * TRACK_PITCH
+        top = y + len(tracks) * TRACK_PITCH
 
-        # Spine nets on a wide pitch: at 0.3 um spacing the coupling between group tracks was
-        # about 100 fF a pair.
-        order = [net for net in (reversed(SPINE_NETS) if self.reverse else SPINE_NETS) if net in spans]
-        spine_base = base + len(tracks) * TRACK_PITCH + SPINE_TRACK_PITCH / 2
-        for index, net in enumerate(order):
-            self.track_y[net] = spine_base + index * SPINE_TRACK_PITCH
-        top = spine_base + len(order) * SPINE_TRACK_PITCH
         for net, (low, high) in spans.items():
             y = self.track_y[net]
             d.box(METAL[3], low - 0.15, y - TRACK_WIDTH / 2, high + 0.15, y + TRACK_WIDTH / 2, net)
@@ -388,12 +408,11 @@ def build():
     load_kit()
     drawing = Drawing()
 
-    # rows top to bottom: even select, four unit rows, odd select, band and loads
-    contents = [("even", select_row("e"))]
-    for pair in range(4):
-        contents.append((f"units{pair}", [tuple(local(f"unit{k}", half) for half in unit(f"w{k}"))
-                                          for k in (2 * pair, 2 * pair + 1)]))
-    contents.append(("odd", select_row("o")))
+    # rows top to bottom: even groups, units, odd groups, band and loads
+    contents = [(f"e{group}", select_row("e", group)) for group in range(3)]
+    contents += [(f"unit{k}", [tuple(local(f"unit{k}", half) for half in part) for part in unit(f"w{k}")])
+                 for k in range(8)]
+    contents += [(f"o{group}", select_row("o", group)) for group in range(3)]
     contents.append(("band", None))
 
     rows = []
@@ -402,19 +421,34 @@ def build():
         if instances is None:
             nmos, pmos = band()
             row.instance(local("band", nmos), local("band", pmos))
-            for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
-                row.cap(LOAD_CAP_SIDE[load], "out", bottom)
         else:
             for nmos, pmos in instances:
                 row.instance(nmos, pmos)
+        row.name = name
         rows.append(row)
 
+    # Spines: even groups and vss on the left, odd groups and vdd on the right, out on Metal5
+    # over the gap before each unit's middle well, where no gate column rises.
     width = max(row.x for row in rows)
-    spines = {net: width + 1.0 + index * SPINE_PITCH for index, net in enumerate(SPINE_NETS)}
-    # unit rows take the spine tracks in alternate orders, so the group nets see equal lengths
+    spines = {"vss": -1.0, "vdd": width + 1.0}
+    for index in range(3):
+        spines[f"e{index}"] = -1.0 - SPINE_PITCH * (index + 1)
+        spines[f"o{index}"] = width + 1.0 + SPINE_PITCH * (index + 1)
+    spines["out"] = rows[3].well_starts[1] - WELL_GAP / 2
+
+    band_row = rows[-1]
+    drawing.cell = band_row.cell
+    band_row.x = max(band_row.x, spines["out"] + 2.0)
+    for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
+        band_row.cap(LOAD_CAP_SIDE[load], "out", bottom)
+
+    for row in rows:
+        for net, x, layer, _ in row.terminals:
+            if layer == 4 and net != "out" and abs(x - spines["out"]) < 0.5:
+                raise RuntimeError(f"gate column of {net} under the out spine in {row.name}")
     for index, row in enumerate(rows):
-        row.reverse = index in (2, 4)
-        row.route(spines, -0.5)
+        row.reverse = row.name.startswith("unit") and index % 2 == 1
+        row.route(spines)
 
     # stack the rows, the first on top
     drawing.cell = drawing.top
@@ -424,12 +458,26 @@ def build():
         row.offset = y - row.bottom
         drawing.place(row.cell, 0.0, row.offset)
 
-    # spines join each net's tracks over all rows
+    # Group spines all span every select row of their side and every unit row, so each sees
+    # the same length whichever row its own selects sit in.
+    units = [row for row in rows if row.name.startswith("unit")]
     for net, x in spines.items():
         ys = [row.offset + row.track_y[net] for row in rows if net in row.track_y]
-        if len(ys) < 2:
+        if net in GROUP_NETS:
+            side = [row for row in rows if row.name[0] == net[0] and not row.name.startswith("unit")]
+            span = [row.offset + row.track_y[f"{net[0]}0"] for row in side + units if f"{net[0]}0" in row.track_y]
+            span += [row.offset + row.track_y[net[0] + "2"] for row in side + units if net[0] + "2" in row.track_y]
+            low, high = min(span + ys), max(span + ys)
+        else:
+            low, high = min(ys), max(ys)
+        if net == "out":
+            drawing.box(METAL[5], x - 0.2, low - 0.2, x + 0.2, high + 0.2, net)
+            for y in ys:
+                drawing.square(VIA[3], x, y, 0.095)
+                drawing.square(METAL[4], x, y, 0.19)
+                drawing.square(VIA[4], x, y, 0.095)
             continue
-        drawing.box(METAL[4], x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145, net)
+        drawing.box(METAL[4], x - 0.1, low - 0.145, x + 0.1, high + 0.145, net)
         for y in ys:
             drawing.square(VIA[3], x, y, 0.095)
 
@@ -441,7 +489,7 @@ def build():
             if "." in net or net in labelled:
                 continue
             xs = [x for n, x, _, _ in row.terminals if n == net]
-            x = spines[net] if net in spines else min(xs)
+            x = min(xs) if xs else spines[net]
             y += row.offset
             drawing.top.shapes(text_layer).insert(db.Text(net, db.Trans(um(x), um(y))))
             drawing.box(PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
