@@ -477,3 +477,51 @@ devices or a series switch are needed; no row reads this current yet.
 **At −40 °C on slow transistors the detector's decision followed fb's duty cycle** in every sample,
 which is the first review's finding 8 coming back in the cold. It has not been rerun with the
 reworked receiver.
+
+Drawn interpolator
+------------------
+
+fine_interp is drawn by ``layout/fine_interp.py`` from the kit's PCells, placed and wired in the
+script, and signed off on its own in ``signoff/fine_interp.toml``. Each group of three selects and
+its keeper takes a row, and so does each mixer unit. A row carries its devices at the bottom and a
+channel of Metal3 tracks above them: every source and drain rises on Metal2 and every gate on Metal4
+to its net's track. The even group nodes run down Metal4 spines on the left, the odd ones on the
+right, and every spine spans all select rows of its side and all unit rows, so the six group nets
+come out at 672 to 678 um each and the seventeen tap wires at 14.6 um each. out runs down a Metal5
+spine over the units and takes the first track in each row.
+
+**LVS refused the schematic's wire loads.** The estimated loads on the group nodes and out were
+ideal capacitors, which no layout can match. They were removed from ``blocks/fine_interp.spice``,
+and every bench now takes them from the extraction.
+
+**pSD.b: the implants of neighbouring pmos PCells stood 0.04 um apart.** Each PCell draws its own
+pSD 0.18 um beyond its active area, and devices sit 0.4 um apart. The script now draws one pSD over
+each well's devices.
+
+**M1.d: the via pads on the small devices' contact strips were under 0.09 um².** The pads are now
+0.45 um tall, grown upwards, away from the gate contacts.
+
+**NW.b and NBL.b: each keeper had its own well and tap next to the select before it.** The wells
+were 0.45 um apart and the ntap1's buried layers closer than 1.5 um. A keeper now shares the well
+and tap of the select before it.
+
+**Cnt.c: the PCell draws no contacts in a 0.225 um finger.** The unit's 0.45 um two-finger enable
+nmos is off the 10 nm finger grid, so the script adds the contacts. They were first centred on the
+Metal1 strips, 0.065 um from the active edge; they now sit at the centre of the contact pads of
+the active area.
+
+**TM1.a: the TopMetal1 bar to the load capacitors' top plates left slivers under 1.64 um.** The
+bar now covers the PCell's whole top plate.
+
+**V3.c1 and an LVS mismatch on e1 and e2: the unit rows' group tracks stopped at the first spine.**
+The tracks were cut at the spine of the first group net found in a row, so the vias of the other two
+spines landed beside them. Each side's three tracks now run to all three spines.
+
+**The first floorplan loaded the group nodes with 125 fF and out with 126 fF.** Two units shared a
+row, every group and supply track ran the full width of all seven rows, and out's columns ran up
+the whole channel beside the enable devices' source columns (about 90 fF between them). The fine
+bench at typical then found the delay at weight 0 still moving by 7.1 ps, and at slow out lost edges
+(fine bench, extracted, commit 7b5e954). With a row for each unit, the group tracks limited to
+their side of the unit, out on the first track and the spines 4 um apart, the group nodes carry 75
+to 84 fF and out 49 fF (extraction of commit eaff471). Wider spacing did not help: with 2 um
+between group tracks and 8 um between spines, the longer wires gave 88 to 92 fF.

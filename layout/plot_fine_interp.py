@@ -4,6 +4,7 @@ import argparse
 import os
 import pathlib
 
+import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = ["Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1", "NWell"]
@@ -13,11 +14,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/fine_interp.gds")
     parser.add_argument("--out", default="doc/plots/fine_interp_layout.png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args(argv)
 
+    # turned a quarter, so the tall block makes a wide picture
+    layout = db.Layout()
+    layout.read(args.gds)
+    layout.transform(db.Trans(db.Trans.R90))
     view = lay.LayoutView()
-    view.load_layout(args.gds)
+    view.show_layout(layout, False)
     view.load_layer_props(str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
                               / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
@@ -33,6 +38,8 @@ def main(argv=None):
     view.resize(args.width, height)
     view.zoom_box(box.enlarged(1.0))
     view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     view.save_image(args.out, args.width, height)
     return 0
 
