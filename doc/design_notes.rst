@@ -525,3 +525,12 @@ bench at typical then found the delay at weight 0 still moving by 7.1 ps, and at
 their side of the unit, out on the first track and the spines 4 um apart, the group nodes carry 75
 to 84 fF and out 49 fF (extraction of commit eaff471). Wider spacing did not help: with 2 um
 between group tracks and 8 um between spines, the longer wires gave 88 to 92 fF.
+
+**At slow, the extracted block's first output edge is a runt.** In band 0 at 600 MHz out reaches
+only 0.26 V in the first cycle, so the fine bench pairs 21 CK edges with 20 output edges and stops
+(fine bench, extracted, commits eaff471 and 9dd62b9). The later edges come 1.02 to 1.22 ns after CK
+over the weights, against about 0.65 ns on the schematic, because the group nodes and out carry 75
+to 84 and 49 fF of wiring. At typical and fast the rows are met with more even steps than on the
+schematic (0.877 to 1.093 and 0.928 to 1.047), since the slower group edges overlap more. The next
+step is a shorter wire on the group nodes, which needs the units packed far closer than one row
+each, and the stronger output edge that the script keeps as constants at its top.
