@@ -47,7 +47,7 @@ First review
      - The band bits switch a load on the mixer node.
      - Fine bench in all four bands (``fine.step_min_ratio``, ``fine.step_max_ratio``) at every corner.
        On the extracted block: the fine bench of ``signoff run signoff/fine_interp.toml`` (commit
-       3b96017) gives 0.877 and 1.093 at typical, 0.928 and 1.047 at fast, and no figure at slow, where
+       9dd62b9) gives 0.877 and 1.093 at typical, 0.928 and 1.047 at fast, and no figure at slow, where
        out's first edge is a runt (pending).
    * - 4
      - Plain CMOS gates have a supply sensitivity near −1.3, which gives 59 ps of supply-induced jitter
@@ -167,7 +167,7 @@ and the interpolator. Figures are schematic.
        Band 0 steps about 124, 154 and 104 ps at typical, slow and fast.
      - Coarse bench ``coarse.step_b0_ps`` and fine bench ``fine.mean_step_lowest_band_ps`` (19.65 ps at
        slow), signoff sim at three corners and the CI run. On the extracted block, the same row in
-       ``signoff run signoff/fine_interp.toml`` (commit 3b96017) reads 15.00 ps at typical and 11.27 ps at
+       ``signoff run signoff/fine_interp.toml`` (commit 9dd62b9) reads 15.00 ps at typical and 11.27 ps at
        fast, and gives no figure at slow (pending); ``signoff sim signoff/ginstrobe.toml fine`` at typical
        gives the same 15.00 ps.
    * - 11

@@ -35,7 +35,8 @@ bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
 ## Results
 
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
-with junction areas and estimated wire loads; nothing is extracted yet. Every figure below comes from
+with junction areas and estimated wire loads. The table predates the drawn interpolator (next section),
+which every bench of signoff/ginstrobe.toml now simulates from its extraction. Every figure below comes from
 the clean-clone CI run of commit 0ac4abc (`.ci/run`, `signoff run signoff/ginstrobe.toml`, one run
 a bench, corner and frequency, the detector bench over 30 mismatch samples a corner). That run ended
 SIGNOFF FAIL: at slow the model fit's interpolator run found the falling delay still moving after its
@@ -107,6 +108,62 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 | loop | 1365 s | 1609 s | 1473 s |
 | supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
 
+## Drawn interpolator
+
+fine_interp, with its tap select, is the one drawn block. `make layout` (part of `make build`) runs
+layout/fine_interp.py, which places the kit's PCells and wires them, and writes
+build/layout/fine_interp.gds. Each group of three selects with its keeper, and each of the eight mixer
+units, takes a row with a channel of tracks above its devices. The even group nodes run down spines
+on the left and the odd ones on the right, each spanning every row of its side, so the six group
+nets are 672 to 678 um long and the seventeen tap wires 14.6 um each. doc/plots/fine_interp_layout.png
+shows it turned a quarter (made by layout/plot_fine_interp.py). signoff/fine_interp.toml signs the
+block off alone: DRC, LVS, extraction and the fine bench on the extracted netlist at three corners.
+
+The block measures 15394 um² (signoff's fine_interp.area_um2, run of commit 9dd62b9). Its
+extraction carries 75 to 84 fF on each group node and 49 fF on out, where the schematic estimated
+1.5 and 4 fF, so the tap-to-output delay is 2.5 times the schematic's at typical.
+
+| Figure, band 0 at 600 MHz | Schematic, typical | Extracted, typical | Extracted, slow | Extracted, fast |
+|---|---|---|---|---|
+| Tap to output | 276 ps | 703 ps | about 880 ps | 541 ps |
+| Fine step, smallest over mean, every band | 0.732 | 0.877 | no figure | 0.928 |
+| Fine step, largest over mean, every band | 1.205 | 1.093 | no figure | 1.047 |
+| Mean fine step, band 0 | 15.24 ps | 15.00 ps | no figure | 11.27 ps |
+
+The extracted figures come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
+9dd62b9 (473, 509 s of ngspice CPU at typical and fast); the same bench in signoff/ginstrobe.toml at typical gave the same figures. The schematic
+column is the fine bench of signoff/ginstrobe.toml at typical on commit e62a301, the last with the wire
+load estimates in the schematic, and its fine steps equal those of the CI run in Results. At slow, out's first edge
+is a 0.26 V runt, so the bench pairs 21 CK edges with 20 output edges and gives no figure; the
+later edges come 1.02 to 1.22 ns after CK over the weights, and the slow row stands in signoff/pending.
+
+The transistor loop with the extracted block (`signoff sim signoff/ginstrobe.toml loop --corner
+typical`, commit 7baaf95, 2201 s of ngspice CPU) locked from −108.8 ps in 40 cycles with a static
+error of 10.7 ps and 26.8 ps pp of deterministic jitter, but at phase code 110.3, coarse code 13 of 16,
+because the slower interpolator costs another period of line. The falling edge missed by 442 ps and
+dll_clk's shortest high pulse fell to 359 ps. The bench then stopped at its model comparison, whose
+plant fit found the interpolator's falling delay still moving by 2.81 ps after its warm-up, so the
+loop rows give no figure and stand in signoff/pending.
+
+The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
+its transistor count at the drawn block's 40.4 um² a device (15394 um² over 381 devices), plus its
+MIM capacitors and resistors with 0.6 and 0.5 um of margin a side. The routed logic is left out,
+because its area comes from the flow run, and so is the regulator, which is not built yet.
+
+| Block | Copies | Devices each | Area, estimate |
+|---|---|---|---|
+| coarse_cell | 17 | 14, three MIM | 10150 um² |
+| sa_flop and its dummy | 8 + 8 | 23 and 15 | 12280 um² |
+| bbpd | 2 | 84 | 6790 um² |
+| clk_mux | 7 | 16 | 4530 um² |
+| ck_rx | 2 | 22, MIM and rppd | 2180 um² |
+| ck_buf and its dummies | 1 + 3 | 4 | 650 um² |
+| bias_gen | 1 | 34, two 10 um MIM, resistors | 2020 um² |
+| duty_adj | 1 | 39, MIM | 1930 um² |
+| replica | 1 | 32, MIM and rppd | 1470 um² |
+| fine_interp (drawn) | 1 | 381, three MIM | 15394 um² |
+| Total, logic and regulator aside | | | about 57400 um² |
+
 ## Set-up and runs
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice, Verilator, Icarus, Yosys and
@@ -173,6 +230,7 @@ writes, the clamping of the settings and lock with other settings are cases of t
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a block, and the levels coarse_line and dll_core |
+| layout/ | the drawn interpolator's layout script and its picture's script |
 | benches/ | command benches (coarse, fine, duty, bias, pd, supply, model, loop), the wake run and the front-end characterisation bench |
 | rtl/, tb/ | control logic, its testbenches and the d_cosim wrappers |
 | model/ | behavioural loop for d_cosim, its plant, and the fitted typical table of the logic bench |
