@@ -131,7 +131,7 @@ extraction carries 75 to 84 fF on each group node and 49 fF on out, where the sc
 | Mean fine step, band 0 | 15.24 ps | 15.00 ps | no figure | 11.27 ps |
 
 The extracted figures come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
-9dd62b9 (473, 509 s of ngspice CPU at typical and fast); the same bench in signoff/ginstrobe.toml at typical gave the same figures. The schematic
+9dd62b9 (532 and 506 s of ngspice CPU at typical and fast); the same bench in signoff/ginstrobe.toml at typical gave the same figures. The schematic
 column is the fine bench of signoff/ginstrobe.toml at typical on commit e62a301, the last with the wire
 load estimates in the schematic, and its fine steps equal those of the CI run in Results. At slow, out's first edge
 is a 0.26 V runt, so the bench pairs 21 CK edges with 20 output edges and gives no figure; the
