@@ -184,7 +184,7 @@ The extracted figures come from the fine bench of `signoff run signoff/fine_inte
 column is the fine bench of signoff/ginstrobe.toml at typical on commit e62a301, the last with the wire
 load estimates in the schematic, and its fine steps equal those of the CI run in Results. At slow, out's first edge
 is a 0.26 V runt, so the bench pairs 21 CK edges with 20 output edges and gives no figure; the
-later edges come 1.02 to 1.22 ns after CK over the weights, and the slow row stands in signoff/pending.
+later edges come 1.02 to 1.22 ns after CK over the weights.
 
 The transistor loop with the extracted block (`signoff sim signoff/ginstrobe.toml loop --corner
 typical`, commit 7baaf95, 2201 s of ngspice CPU) locked from −108.8 ps in 40 cycles with a static
