@@ -217,7 +217,7 @@ def deck(vdd, header, netlist):
         "",
         "Xbias en nbias pbias vdd_bias vss bias_gen",
         "* load: the whole line, enabled, band 0, input held low",
-        f"Xline vss vdd vss vss nbias pbias {taps} vdd vss coarse_line",
+        f"Xline vss {' '.join(['vdd'] * 16)} vss vss nbias pbias {taps} vdd vss coarse_line",
         "",
         f".tran 10p {times['stop']:.9g} 0 {MAX_STEP:g}",
         ".control",

@@ -1,5 +1,7 @@
 * ginstrobe analog core
-.subckt dll_core ck_p ck_n rx_en bias_en line_en pd_en meas sa_en b0 b1
+.subckt dll_core ck_p ck_n rx_en bias_en
++ line_en0 line_en1 line_en2 line_en3 line_en4 line_en5 line_en6 line_en7 line_en8 line_en9 line_en10 line_en11 line_en12 line_en13 line_en14 line_en15
++ pd_en meas sa_en b0 b1
 + se0 se1 se2 se3 se4 se5 se6 se7 se8
 + so0 so1 so2 so3 so4 so5 so6 so7
 + w0 w1 w2 w3 w4 w5 w6 w7
@@ -24,7 +26,8 @@ Xmux_dummy_fbr_b2 vss fbr_b vss mux_dummy_fbr_b2_y vdd vss clk_mux
 * line source, bias and coarse line
 Xline_src ckr fbr meas t0 vdd vss clk_mux
 Xbias bias_en nbias pbias vdd vss bias_gen
-Xline t0 line_en b0 b1 nbias pbias t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss coarse_line
+Xline t0 line_en0 line_en1 line_en2 line_en3 line_en4 line_en5 line_en6 line_en7 line_en8 line_en9 line_en10 line_en11 line_en12 line_en13 line_en14 line_en15
++ b0 b1 nbias pbias t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vdd vss coarse_line
 
 * interpolator and output selects
 Xfine t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16

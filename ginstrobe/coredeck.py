@@ -34,7 +34,7 @@ def core_instance(supply="vdd"):
     codes = " ".join(loopdeck.CODES[:2]) + "\n+ " + " ".join(loopdeck.CODES[2:11]) + "\n+ " \
         + " ".join(loopdeck.CODES[11:19]) + "\n+ " + " ".join(loopdeck.CODES[19:27]) + "\n+ " \
         + " ".join(loopdeck.CODES[27:32])
-    return (f"Xcore ck_p ck_n rx_en bias_en line_en pd_en meas sa_en {codes}\n"
+    return (f"Xcore ck_p ck_n rx_en bias_en {' '.join(loopdeck.LINE_ENABLES)} pd_en meas sa_en {codes}\n"
             "+ ck_logic ck_out dec dec_fall " + " ".join(f"q{k}" for k in range(8))
             + f" dll_clk padp padn {supply} 0 dll_core")
 
@@ -52,15 +52,18 @@ def includes(folder, shunt, core=None):
     ])
 
 
-def held_codes(coarse, fine, vdd, band=None, band_window=None, duty=DUTY_MIDDLE):
+def held_codes(coarse, fine, vdd, band=None, band_window=None, duty=DUTY_MIDDLE, cells=16):
     """Static codes through logic output cells: the retimed selects and weight of phase code 8c + f,
-    and the duty aligner's code.
+    and the duty aligner's code, with line cells 1 to `cells` enabled.
 
     With band_window set, the band steps through 0..3, one window each, instead of holding `band`."""
     if not 0 <= duty < 32:
         raise measure.MeasureError(f"duty code {duty} lies outside 0..31")
+    if not 0 <= cells <= 16:
+        raise measure.MeasureError(f"{cells} line cells enabled, the line has 16")
     even, odd, weight = select_pattern(coarse, fine)
-    values = {"meas": 0, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1, "sa_en": 0}
+    values = {"meas": 0, "rx_en": 1, "bias_en": 1, "pd_en": 1, "sa_en": 0}
+    values.update({name: int(k < cells) for k, name in enumerate(loopdeck.LINE_ENABLES)})
     values.update({f"d{k}": (duty >> k) & 1 for k in range(5)})
     values.update({f"se{k}": int(k == even) for k in range(9)})
     values.update({f"so{k}": int(k == odd) for k in range(8)})

@@ -6,14 +6,18 @@ LOGIC_IN = (["ck", "ck_out", "rst_n", "standby", "dec"] + [f"q{k}" for k in rang
 
 LOGIC_OUT = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
              + [f"w{k}" for k in range(8)]
-             + ["meas", "line_en", "rx_en", "bias_en", "sa_en", "pd_en", "lock", "cal_fail", "clk_div4"]
+             + ["meas", "line_en0", "rx_en", "bias_en", "sa_en", "pd_en", "lock", "cal_fail", "clk_div4"]
              + [f"rdata{k}" for k in range(8)] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)]
-             + [f"state{k}" for k in range(4)] + [f"d{k}" for k in range(5)])
+             + [f"state{k}" for k in range(4)] + [f"d{k}" for k in range(5)]
+             # the cells vector, line_en[15:1], which the library lists ahead of dout
+             + [f"line_en{k}" for k in range(1, 16)])
+
+LINE_ENABLES = [f"line_en{k}" for k in range(16)]
 
 # Logic outputs that drive the analog core
 CODES = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
          + [f"w{k}" for k in range(8)] + [f"d{k}" for k in range(5)]
-         + ["meas", "line_en", "rx_en", "bias_en", "pd_en", "sa_en"])
+         + ["meas"] + LINE_ENABLES + ["rx_en", "bias_en", "pd_en", "sa_en"])
 
 # Logic outputs read back by the bench
 STATUS = ["lock", "cal_fail"] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)] \
@@ -27,7 +31,7 @@ def vector(names, prefix="d_"):
 
 def logic_instance(library):
     """The logic, with the falling-edge detector's bridge (the to_logic model of bridges())."""
-    assert len(LOGIC_IN) == 25 and len(LOGIC_OUT) == 61
+    assert len(LOGIC_IN) == 25 and len(LOGIC_OUT) == 76
     return "\n".join([
         "Aadc_fall [dec_fall] [d_dec_fall] to_logic",
         f"Alogic {vector(LOGIC_IN)} {vector(LOGIC_OUT)} logic_model",

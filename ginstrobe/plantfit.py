@@ -114,7 +114,8 @@ def bias_ic(values, instance):
 def code_sources(band, vdd, switch=None, from_zero=False):
     """Codes at phase code 0 in one band through logic output cells, in measure mode until `switch`
     (from time zero, or else from just after it, so that the operating point is in normal mode)."""
-    held = {"b0": band & 1, "b1": band >> 1 & 1, "line_en": 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
+    held = {"b0": band & 1, "b1": band >> 1 & 1, "rx_en": 1, "bias_en": 1, "pd_en": 1}
+    held.update({name: 1 for name in loopdeck.LINE_ENABLES})
     held.update({f"se{k}": int(k == 0) for k in range(9)})
     held.update({f"so{k}": int(k == 0) for k in range(8)})
     held.update({f"w{k}": 0 for k in range(8)})
@@ -655,7 +656,7 @@ def wake_deck(header, netlist, vdd):
         "Xdrive_en en en_logic vdd 0 sg13g2_buf_1",
         "Xbias en nbias pbias vdd 0 bias_gen",
         "* the whole line as its load, enabled, band 0, input held low",
-        f"Xline 0 vdd 0 0 nbias pbias {taps} vdd 0 coarse_line",
+        f"Xline 0 {' '.join(['vdd'] * 16)} 0 0 nbias pbias {taps} vdd 0 coarse_line",
         f".tran 10p {WAKE_EN_RISE + WAKE_WINDOW:.6g} 0 0.25n",
         ".control",
         "save " + " ".join(WAKE_PROBES.values()),

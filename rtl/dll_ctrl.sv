@@ -26,7 +26,7 @@ module dll_ctrl #(
     output logic [7:0] w,
     output logic [4:0] duty,
     output logic       meas,
-    output logic       line_en,
+    output logic [15:0] line_en,
     output logic       rx_en,
     output logic       bias_en,
     output logic       sa_en,
@@ -305,6 +305,22 @@ module dll_ctrl #(
         .single          (single)
     );
 
+    // Line cells: all of them while the samplers read the taps, else cells 1 to c + 3 with c the lower
+    // selected tap. Cell k runs when a selected tap lies at k - 2 or above, so the upper selected tap
+    // sees a switching next cell and one more cell covers a carry.
+    logic [16:0] taps_next;
+    logic [15:0] cells_next;
+    logic        cells_all;
+    always_comb begin
+        for (int tap = 0; tap < 17; tap++)
+            taps_next[tap] = (tap % 2 == 0) ? even_next[tap / 2] : odd_next[tap / 2];
+        for (int k = 1; k <= 16; k++)
+            cells_next[k - 1] = |(taps_next >> (k < 2 ? 0 : k - 2));
+    end
+    assign cells_all = (state == 4'd0) || (state == 4'd1) || (state == 4'd2);
+
+    logic [15:0] cells;
+
     // Codes to the line and interpolator
     code_retimer retimer (
         .ck          (ck),
@@ -316,10 +332,13 @@ module dll_ctrl #(
         .even_next   (even_next),
         .odd_next    (odd_next),
         .weight_next (weight_next),
+        .cells_all   (cells_all),
+        .cells_next  (cells_next),
         .band        (band),
         .se          (se),
         .so          (so),
-        .w           (w)
+        .w           (w),
+        .cells       (cells)
     );
 
     // Falling-edge aligner. It moves only while the phase loop tracks in fine steps or holds lock,
@@ -341,7 +360,7 @@ module dll_ctrl #(
     // Enables return as soon as the standby pin falls
     assign rx_en   = enable;
     assign bias_en = enable;
-    assign line_en = enable;
+    assign line_en = cells & {16{enable}};
     assign pd_en   = enable;
     assign sa_en   = enable && meas;
 endmodule

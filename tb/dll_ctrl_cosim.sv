@@ -1,4 +1,5 @@
-// dll_ctrl with one input and one output vector, for d_cosim (vlnggen reorders ports)
+// dll_ctrl with one input vector and two output vectors, for d_cosim. vlnggen lists ports by width, so
+// the 15-bit cells vector (line_en[15:1]) comes ahead of dout in the model's output list.
 module dll_ctrl_cosim #(
     parameter logic signed [7:0] OFFSET_BAND0 = 8'sd4,
     parameter logic signed [7:0] OFFSET_BAND1 = -8'sd6,
@@ -6,7 +7,8 @@ module dll_ctrl_cosim #(
     parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
     input  logic [25:0] din,
-    output logic [60:0] dout
+    output logic [60:0] dout,
+    output logic [14:0] cells
 );
     dll_ctrl #(
         .OFFSET_BAND0 (OFFSET_BAND0),
@@ -30,7 +32,7 @@ module dll_ctrl_cosim #(
         .w         (dout[26:19]),
         .duty      (dout[60:56]),
         .meas      (dout[27]),
-        .line_en   (dout[28]),
+        .line_en   ({cells, dout[28]}),
         .rx_en     (dout[29]),
         .bias_en   (dout[30]),
         .sa_en     (dout[31]),

@@ -27,6 +27,8 @@ TIMEOUT_S = 900
 SUMMARY = re.compile(r"^(?:(\w+): )?(?:(\d+) cases, )?(\d+) passed, (\d+) failed\s*$")
 UNKNOWN = re.compile(r"^unknown outputs: (\d+)\s*$")
 WORST = re.compile(r"^cold lock worst (\d+) cycles, relock worst (\d+) cycles\s*$")
+LINE_ENABLES = re.compile(r"^line enables: (\d+) checks, (\d+) mismatches, (\d+) tap changes in tracking, "
+                          r"(\d+) of 16 upper taps\s*$")
 
 
 class BenchError(Exception):
@@ -239,8 +241,22 @@ def loop_figures(log):
     worst = [match for match in map(WORST.match, log.splitlines()) if match]
     if len(worst) != 1:
         raise BenchError(f"expected one 'cold lock worst' line, found {len(worst)}")
-    return {"failures": failed, "cases": cases, "cold_lock_worst_cycles": int(worst[0].group(1)),
-            "relock_worst_cycles": int(worst[0].group(2))}
+    figures = {"failures": failed, "cases": cases, "cold_lock_worst_cycles": int(worst[0].group(1)),
+               "relock_worst_cycles": int(worst[0].group(2))}
+    figures.update(line_enable_figures(log))
+    return figures
+
+
+def line_enable_figures(log):
+    """Checks, mismatches, tap changes and upper taps reached from the line enable monitor's one line."""
+    found = [match for match in map(LINE_ENABLES.match, log.splitlines()) if match]
+    if len(found) != 1:
+        raise BenchError(f"expected one 'line enables' line, found {len(found)}")
+    checks, mismatches, changes, taps = (int(value) for value in found[0].groups())
+    if checks == 0:
+        raise BenchError("the line enable monitor made no checks")
+    return {"line_enable_checks": checks, "line_enable_mismatches": mismatches,
+            "line_enable_tap_changes": changes, "line_enable_upper_taps": taps}
 
 
 def reset_figures(log):

@@ -3,7 +3,8 @@
 `timescale 1ps/1ps
 module loop_cosim (
     input  logic [24:0] din,
-    output logic [60:0] dout
+    output logic [60:0] dout,
+    output logic [14:0] cells
 );
     logic       preset;
     logic [1:0] preset_band;
@@ -25,7 +26,8 @@ module loop_cosim (
 
     dll_ctrl_cosim logic_core (
         .din  ({din[24], reg_we, reg_wdata, reg_addr, din[12:0]}),
-        .dout (dout)
+        .dout  (dout),
+        .cells (cells)
     );
 
     // Writes: coarse, band and fine, then resume

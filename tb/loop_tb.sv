@@ -18,7 +18,7 @@ module loop_tb;
     logic [7:0] w;
     logic [4:0] duty;
     logic       meas;
-    logic       line_en;
+    logic [15:0] line_en;
     logic       rx_en;
     logic       bias_en;
     logic       sa_en;
@@ -33,7 +33,7 @@ module loop_tb;
 
     logic [13:0] plant_out;
     plant loop (
-        .din  ({line_en, bias_en, rx_en, meas, w, so, se, band, ck_pin}),
+        .din  ({line_en[0], bias_en, rx_en, meas, w, so, se, band, ck_pin}),
         .dout (plant_out)
     );
 
@@ -266,6 +266,86 @@ module loop_tb;
     int cycle = 0;
     always @(posedge ck)
         cycle = cycle + 1;
+
+    // ------------------------------------------------------------------
+    // Line cell enables, read on every CK edge through every case: none in standby, every cell in
+    // reset, band search and fast lock, and cells 1 to c + 3 otherwise (c the lower selected tap). A
+    // state's rule is read once the codes launched in it have been retimed, 12 CK after it began; the
+    // selected taps and the cell after each must run at every edge. Fast lock is short, and is read
+    // on from band search, whose rule it shares.
+
+    function automatic logic [15:0] cells_for(input logic [8:0] even, input logic [7:0] odd);
+        int top;
+        int count;
+        top = 2 * index_of(even);
+        if (2 * index_of({1'b0, odd}) + 1 > top)
+            top = 2 * index_of({1'b0, odd}) + 1;
+        count = top + 2 > 16 ? 16 : top + 2;
+        return 16'((17'd1 << count) - 17'd1);
+    endfunction
+
+    function automatic int upper_tap(input logic [8:0] even, input logic [7:0] odd);
+        int top;
+        top = 2 * index_of(even);
+        if (2 * index_of({1'b0, odd}) + 1 > top)
+            top = 2 * index_of({1'b0, odd}) + 1;
+        return top;
+    endfunction
+
+    int         line_checks[8] = '{default: 0};
+    int         line_mismatches = 0;
+    int         line_tap_changes = 0;
+    bit [16:0]  line_tops_seen = '0;
+    int         line_rule_age = 0;
+    int         line_last_rule = -1;
+    int         line_last_top = -1;
+
+    always @(posedge ck_pin) begin
+        int         state_now;
+        int         rule;
+        logic [15:0] wanted;
+        bit         exact;
+        #1;
+        state_now = int'(dut.state);
+        rule = state_now <= FAST_LOCK ? 0 : (state_now == 7 ? 2 : 1);
+        if (rule != line_last_rule) begin
+            line_rule_age = 0;
+            line_last_rule = rule;
+        end else begin
+            line_rule_age++;
+        end
+        // the wake count holds whatever the codes held when standby came
+        exact = line_rule_age >= 12 && rule != 2;
+        if (!dut.enable) begin
+            wanted = 16'd0;
+            exact = 1'b1;
+            state_now = 7;
+        end else if (state_now <= FAST_LOCK) begin
+            wanted = 16'hffff;
+        end else begin
+            wanted = cells_for(se, so);
+        end
+        if ((line_en & cells_for(se, so)) != cells_for(se, so) && dut.enable) begin
+            line_mismatches++;
+            if (line_mismatches <= 4)
+                $display("line enables [%s]: %04h with taps %0d selected (cycle %0d)", case_name, line_en,
+                         upper_tap(se, so), cycle);
+        end else if (exact) begin
+            line_checks[state_now]++;
+            if (line_en != wanted) begin
+                line_mismatches++;
+                if (line_mismatches <= 4)
+                    $display("line enables [%s]: %04h in state %0d, %04h expected (cycle %0d)", case_name, line_en,
+                             state_now, wanted, cycle);
+            end
+        end
+        if (dut.enable && state_now >= COARSE_TRACK && state_now <= LOCKED) begin
+            if (line_last_top >= 0 && upper_tap(se, so) != line_last_top)
+                line_tap_changes++;
+            line_tops_seen[upper_tap(se, so)] = 1'b1;
+            line_last_top = upper_tap(se, so);
+        end
+    end
 
     // Retiming margin in lock: time between a change of the launched codes and a falling edge of
     // ck_out, either way round
@@ -666,7 +746,7 @@ module loop_tb;
         standby = 1'b1;
         for (int i = 0; i < 200 && rx_en; i++)
             #(period / 2.0);
-        check(!rx_en && !bias_en && !line_en && !sa_en && !pd_en, "enables dropped in standby");
+        check(!rx_en && !bias_en && line_en == 16'd0 && !sa_en && !pd_en, "enables dropped in standby");
         check(!clk_div4, "logic clock gated low");
         held_position = int'(dut.position);
         held_se       = se;
@@ -678,7 +758,7 @@ module loop_tb;
         check(!rx_en, "receiver stays off while the pin is high");
         standby = 1'b0;
         #1;
-        check(rx_en && bias_en && line_en && pd_en, "enables return with the pin");
+        check(rx_en && bias_en && line_en[0] && pd_en, "enables return with the pin");
         start = cycle;
         for (int i = 0; i < 200 && !clk_div4; i++)
             #(period / 2.0);
@@ -1242,6 +1322,48 @@ module loop_tb;
         $display("lock on four of four settled votes after %0d CK", taken);
     endtask
 
+
+    // Line enables over the whole line: CK's period ramps by half a picosecond a cycle, slowly enough
+    // for tracking to follow, until the code nears each end of band 0, and the monitor above checks
+    // every edge on the way
+    task automatic line_gating();
+        int taken;
+        int start;
+        begin_case("line enables from one end of the line to the other", 600.0);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock");
+        check(line_en == cells_for(se, so) && line_en != 16'hffff, $sformatf("line enables %04h in lock", line_en));
+        $display("line enables in lock at 600 MHz: %04h, code %0d", line_en, dut.position);
+        clear_monitors();
+        start = cycle;
+        while (int'(dut.position) > 4 && cycle - start < 4000) begin
+            @(negedge ck);
+            period -= 0.5;
+        end
+        check(int'(dut.position) <= 4, $sformatf("code %0d after the falling ramp", dut.position));
+        start = cycle;
+        while (int'(dut.position) < 124 && cycle - start < 8000) begin
+            @(negedge ck);
+            period += 0.5;
+        end
+        check(int'(dut.position) >= 124, $sformatf("code %0d after the rising ramp", dut.position));
+        check(band_search_entries == 0, $sformatf("%0d band searches on the ramps", band_search_entries));
+    endtask
+
+    task automatic line_gating_summary();
+        int states_missing;
+        begin_case("line enables in every state", 600.0);
+        states_missing = 0;
+        for (int s = 1; s <= 7; s++)
+            if (line_checks[s] == 0)
+                states_missing++;
+        check(states_missing == 0, $sformatf("%0d states with no line enable reading", states_missing));
+        check(line_tops_seen[16:1] == 16'hffff, $sformatf("upper taps %05h reached in tracking", line_tops_seen));
+        check(line_mismatches == 0, $sformatf("%0d line enable mismatches", line_mismatches));
+        $display("line enables: %0d checks, %0d mismatches, %0d tap changes in tracking, %0d of 16 upper taps",
+                 line_checks.sum(), line_mismatches, line_tap_changes, $countones(line_tops_seen[16:1]));
+    endtask
+
     initial begin
         case_name = "relock measurement";
         cases++;
@@ -1280,6 +1402,8 @@ module loop_tb;
         offsets_from_table();
         registers();
         lock_settings();
+        line_gating();
+        line_gating_summary();
 
         end_case();
         $display("cold lock worst %0d cycles, relock worst %0d cycles", cold_worst, relock_worst);

@@ -32,15 +32,31 @@ def test_summary_rejects_missing_or_garbled(text):
         summary(text)
 
 
-WORST = "cold lock worst 128 cycles, relock worst 37 cycles\n"
+ENABLES = "line enables: 16533 checks, 2 mismatches, 148 tap changes in tracking, 15 of 16 upper taps\n"
+WORST = ENABLES + "cold lock worst 128 cycles, relock worst 37 cycles\n"
+ENABLE_FIGURES = {"line_enable_checks": 16533, "line_enable_mismatches": 2, "line_enable_tap_changes": 148,
+                  "line_enable_upper_taps": 15}
 
 
 def test_loop_figures():
     assert logic_bench.loop_figures(WORST + "relock: 33 cycles\nloop: 39 cases, 524 passed, 0 failed\n") == \
-        {"failures": 0, "cases": 39, "cold_lock_worst_cycles": 128, "relock_worst_cycles": 37}
-    assert logic_bench.loop_figures("cold lock worst 37 cycles, relock worst 128 cycles\n"
+        {"failures": 0, "cases": 39, "cold_lock_worst_cycles": 128, "relock_worst_cycles": 37, **ENABLE_FIGURES}
+    assert logic_bench.loop_figures(ENABLES + "cold lock worst 37 cycles, relock worst 128 cycles\n"
                                     "loop: 6 cases, 40 passed, 3 failed\n") == \
-        {"failures": 3, "cases": 6, "cold_lock_worst_cycles": 37, "relock_worst_cycles": 128}
+        {"failures": 3, "cases": 6, "cold_lock_worst_cycles": 37, "relock_worst_cycles": 128, **ENABLE_FIGURES}
+
+
+@pytest.mark.parametrize("text", [
+    "cold lock worst 12 cycles, relock worst 37 cycles\nloop: 39 cases, 524 passed, 0 failed\n",
+    ENABLES + WORST + "loop: 39 cases, 524 passed, 0 failed\n",
+    "line enables: 0 checks, 0 mismatches, 0 tap changes in tracking, 0 of 16 upper taps\n"
+    "cold lock worst 12 cycles, relock worst 37 cycles\nloop: 39 cases, 524 passed, 0 failed\n",
+    "line enables: 12 checks, x mismatches, 0 tap changes in tracking, 0 of 16 upper taps\n"
+    "cold lock worst 12 cycles, relock worst 37 cycles\nloop: 39 cases, 524 passed, 0 failed\n",
+])
+def test_loop_figures_need_one_line_enable_count(text):
+    with pytest.raises(BenchError):
+        logic_bench.loop_figures(text)
 
 
 @pytest.mark.parametrize("text", [
