@@ -116,7 +116,7 @@ def front_deck(header, netlist, meas, period):
              "XCtree dll_clk 0 cparasitic c=20f",
              # coarse cell 1 and interpolator tap 0, estimated
              "XCt0 t0 0 cparasitic c=8f",
-             "Xreplica rep_in padp padn vdd_rep 0 replica",
+             "Xreplica rep_in vdd padp padn vdd_rep 0 replica",
              "",
              f".tran 1p {CYCLES * period}",
              ".control",

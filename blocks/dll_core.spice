@@ -45,8 +45,8 @@ XCtree dll_clk vss cparasitic c=20f
 * code retiming register clock, one flip-flop and wire
 XCretime ck_out vss cparasitic c=4f
 
-* replica of tree and output driver
-Xreplica rep_in padp padn vdd vss replica
+* replica of tree and output driver, off with the receivers in standby
+Xreplica rep_in rx_en padp padn vdd vss replica
 
 * detectors: rising edges on the true outputs, falling edges on the complementary ones
 Xpd ckr fbr pd_en dec vdd vss bbpd

@@ -1,5 +1,5 @@
 * replica: clock-tree and output-driver replica with pad termination
-.subckt replica in padp padn vdd vss
+.subckt replica in en padp padn vdd vss
 * clock-tree replica
 * 1u/2u per level, the tree scaled by half with its wire
 XMT1N t1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -33,12 +33,18 @@ XMXP2 sn2 sp2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 * taper 1-2-3 toward the driver
 XMPN1 sp3 sp2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPP1 sp3 sp2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPN2 prep sp3 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPN2 prep sp3 xprep vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPP2 prep sp3 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* enable: with en low both pre-drivers go high, both pads pull low and the divider carries no current
+* static stack device, 2x the signal device keeps its drop small; the pull-up only holds prep high
+XMPN3 xprep en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMPP3 prep en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNN1 sn3 sn2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNP1 sn3 sn2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNN2 pren sn3 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNN2 pren sn3 xpren vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNP2 pren sn3 vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNN3 xpren en vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
+XMNP3 pren en vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * pad drivers
 * well below the series resistor in on-resistance, PMOS 2.5x so padp and padn cross together

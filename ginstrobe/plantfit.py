@@ -378,7 +378,7 @@ def interp_deck(band, header, netlist, vdd, bias, period=1 / FREQUENCY):
         "XCtree dll_clk 0 cparasitic c=20f",
         "XCretime ck_out 0 cparasitic c=4f",
         "Xrep_src ck_adj 0 0 rep_in vdd 0 clk_mux",
-        "Xreplica rep_in padp padn vdd 0 replica",
+        "Xreplica rep_in vdd padp padn vdd 0 replica",
         bias,
         f".tran {period / INTERP_STEPS_PER_CYCLE:.4g} {stop:.6g}",
         ".control",

@@ -88,7 +88,7 @@ def run(command, cwd):
     return result.returncode, result.stdout + result.stderr
 
 
-def verilator_bench(workdir, top, *names, extra=(), arguments=()):
+def verilator_bench(workdir, top, *names, extra=(), arguments=(), options=()):
     """Build TOP with Verilator in WORKDIR, run it there with the given plusargs and return its log."""
     tool("verilator")
     workdir = Path(workdir)
@@ -96,7 +96,7 @@ def verilator_bench(workdir, top, *names, extra=(), arguments=()):
     shutil.rmtree(build, ignore_errors=True)
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "--x-initial-edge", "-j", "2",
-        "--top-module", top, "-Mdir", str(build),
+        "--top-module", top, "-Mdir", str(build), *options,
         "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0",
         *sources(*names, extra=extra),
     ]

@@ -1364,7 +1364,43 @@ module loop_tb;
                  line_checks.sum(), line_mismatches, line_tap_changes, $countones(line_tops_seen[16:1]));
     endtask
 
+
+    // Switching activity for the power bench: a window of lock at 600 MHz, or of standby entered from
+    // lock, dumped alone so that the file's span is the window
+    localparam int POWER_WINDOW_CYCLES = 240;
+
+    task automatic power_window(input string window);
+        int taken;
+        begin_case({"activity window in ", window}, 600.0);
+        wait_lock(400, taken);
+        check(taken > 0, "cold lock");
+        wait_cycles(64);
+        if (window == "standby") begin
+            standby = 1'b1;
+            for (int i = 0; i < 200 && rx_en; i++)
+                #(period / 2.0);
+            check(!rx_en && line_en == 16'd0, "asleep");
+            #(8.0 * period);
+        end else begin
+            check(window == "locked" && lock, {"window ", window});
+        end
+        $dumpfile({"power_", window, ".vcd"});
+        $dumpvars(0, dut);
+        #(POWER_WINDOW_CYCLES * period);
+        $dumpflush;
+        $display("power window %s: %0d CK at 600 MHz, lock %0d, rx_en %0d", window, POWER_WINDOW_CYCLES, lock, rx_en);
+    endtask
+
+    string power_only;
+
     initial begin
+        if ($value$plusargs("power_window=%s", power_only)) begin
+            power_window(power_only);
+            end_case();
+            $display("loop: %0d cases, %0d passed, %0d failed", cases, passed, failed);
+            $finish;
+        end
+
         case_name = "relock measurement";
         cases++;
         relock_self_test();
