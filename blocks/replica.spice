@@ -54,16 +54,19 @@ XMDNN dn pren vss vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=1
 XMDNP dn pren vdd vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
 
 * series and termination resistors
-* 1.4 kohm series and 2.2 kohm across: 0.5 V swing a leg into the receiver copy
-XRSP dp padp vss rppd w=1u l=5.5u
-XRSN dn padn vss rppd w=1u l=5.5u
-XRD padp padn vss rppd w=1u l=8.5u
+* 4.2 kohm series and 6.6 kohm across: 0.5 V swing a leg into the receiver copy. Three times the first
+* divider's impedance, for power: 1.2 V across it drew 0.24 mA.
+XRSP dp padp vss rppd w=1u l=16.5u
+XRSN dn padn vss rppd w=1u l=16.5u
+XRD padp padn vss rppd w=1u l=25.5u
 
 * speed-up capacitors across the series resistors
 * Through about 1 kohm alone, the copy's own input capacitance and its kick-back from the amplifier
 * made the pad edges slow, and the copy ran 19 to 30 ps behind the input receiver fed from CK's 50 ohm.
 * About 46 fF, a little above the value that matches the resistive divider, gives the pads a low
 * impedance during the edge with a small overshoot. The copy then stays within 6 ps of the input receiver.
+* The match sets series R times C equal to the pad's R times C, a ratio of the divider's resistors, so the
+* capacitors stay at 46 fF with the divider at three times the impedance.
 XCSP dp padp cap_cmim w=5.5u l=5.5u
 XCSN dn padn cap_cmim w=5.5u l=5.5u
 
