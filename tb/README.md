@@ -50,7 +50,7 @@ The word changes only on the CK edge one cycle before clk_div4 rises, and the re
 
 ## d_cosim layout
 
-`dll_ctrl_cosim(input [25:0] din, output [60:0] dout)` wraps dll_ctrl. d_cosim lists each vector from its top bit down, so the first node of the input list is din[25] and the first node of the output list is dout[60] (tb/cosim_smoke.cir shows the whole list).
+`dll_ctrl_cosim(input [25:0] din, output [60:0] dout, output [14:0] cells)` wraps dll_ctrl. d_cosim lists each vector from its top bit down, and vlnggen lists the output vectors by width, the narrower first, so the output list starts with cells[14] (line_en[15]) and goes on with dout[60]; the first node of the input list is din[25] (tb/cosim_smoke.cir shows the whole list). A 76-bit single vector would not fit the shim's 64-bit words.
 
 | din | Signal |
 |---|---|
@@ -72,7 +72,7 @@ The word changes only on the CK edge one cycle before clk_div4 rises, and the re
 | 18:11 | so |
 | 26:19 | w |
 | 27 | meas |
-| 28 | line_en |
+| 28 | line_en[0] (cells[14:0] carry line_en[15:1]) |
 | 29 | rx_en |
 | 30 | bias_en |
 | 31 | sa_en |
@@ -113,7 +113,7 @@ tb/logic_bench.py runs loop_tb and reset_tb as the sign-off command benches `log
 
 | Command | Figures |
 |---|---|
-| `PYTHONPATH=. python3 tb/logic_bench.py` | `failures` (failed checks of loop_tb, listed misses included), `cases`, `cold_lock_worst_cycles` and `relock_worst_cycles` |
+| `PYTHONPATH=. python3 tb/logic_bench.py` | `failures` (failed checks of loop_tb, listed misses included), `cases`, `cold_lock_worst_cycles` and `relock_worst_cycles`, and the line enable monitor's `line_enable_checks`, `line_enable_mismatches`, `line_enable_tap_changes` and `line_enable_upper_taps` |
 | `PYTHONPATH=. python3 tb/logic_bench.py --reset` | `unknown_outputs`; a failed reset_tb check of any other kind is an error |
 
 ### The loop in loop_tb
@@ -134,7 +134,13 @@ Besides its own checks, every case checks three timing rules:
 - every word the filter votes on holds only decisions made with the codes that the vote moves from (each ck_out edge carries a number of the codes that made it, each feedback edge that of its ck_out edge, and each decision that of the feedback edge nearest its reference edge);
 - in lock (lock high and the pad error within ±25 ps), no launched code changes within 150 ps of a falling edge of ck_out, either way round.
 
-It also checks the sequencer's registered coarse and single flags against its state at every falling edge of CK.
+It also checks the sequencer's registered coarse and single flags against its state at every falling edge of CK, and the line enables at every rising edge of the CK pin:
+
+- with the enable of standby low, no cell runs;
+- the selected taps and the cell after the upper one always run (the line's load on the interpolator's taps is that of the delay tables);
+- 12 CK after a change of rule, every cell runs in reset, band search and fast lock, and cells 1 to c + 3 (c the lower selected tap) in coarse tracking, fine tracking, lock and the parked state. The wake count keeps what standby froze and is read by the first rule alone.
+
+The case "line enables in every state" fails unless every state from band search to standby was read, every upper tap from 1 to 16 was reached in tracking, and no reading missed. The counts are printed as the bench's `line_enable_*` figures.
 
 A case that is known to fail names its reason, prints it as a listed miss, and still counts its failed checks. Results of `PYTHONPATH=. python3 tb/logic_bench.py` (RTL around the fitted plant, typical table, log in build/logic/bench/loop_tb.log). The retiming margin is the smallest time between a code change and a falling edge of ck_out in the 64 locked cycles after cold lock.
 
@@ -154,6 +160,8 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 | The same with a loss run of 3 | lost after 30 cycles, relock 48 CK later |
 | Band search at 290 MHz with offsets of 2 written from the table | band 3, fast-lock code 13, lock code 98, 126 CK |
 | Lock on four of four settled votes | lock 70 CK after reset, held 64 cycles |
+| Line enables from one end of band 0 to the other: lock at 600 MHz, then CK's period shortened and lengthened by 0.5 ps a cycle until the code passes 4 and 124 | line_en 003f in lock at code 32 (cells 1 to 6), no band search on the ramps |
+| Line enables in every state | 16533 readings, no mismatch, 148 changes of the upper tap in tracking, all 16 upper taps reached |
 
 In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 45 cases with 680 checks and no failure, with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
 
