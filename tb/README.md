@@ -163,7 +163,7 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 | Line enables from one end of band 0 to the other: lock at 600 MHz, then CK's period shortened and lengthened by 0.5 ps a cycle until the code passes 4 and 124 | line_en 003f in lock at code 32 (cells 1 to 6), no band search on the ramps |
 | Line enables in every state | 16533 readings, no mismatch, 148 changes of the upper tap in tracking, all 16 upper taps reached |
 
-In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 45 cases with 680 checks and no failure, with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
+In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 47 cases with 698 checks and no failure (commit 124769d), with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
 
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
 
