@@ -524,9 +524,6 @@ def logic_power(folder, results, vcd, sdc):
         "link_design dll_ctrl",
         f"read_sdc {sdc}",
         f"read_spef {results / '6_final.spef'}",
-        # a pin that neither the file nor the gates before it give an activity stays still
-        "set_power_activity -global -density 0 -duty 0.5",
-        "set_power_activity -input -density 0 -duty 0.5",
         f"read_vcd -scope dut {vcd}",
         "report_activity_annotation",
         "report_power -digits 8",
