@@ -477,3 +477,96 @@ devices or a series switch are needed; no row reads this current yet.
 **At −40 °C on slow transistors the detector's decision followed fb's duty cycle** in every sample,
 which is the first review's finding 8 coming back in the cold. It has not been rerun with the
 reworked receiver.
+
+Power
+-----
+
+The power bench (``benches/power.py``, command bench ``power``) reads the analog core's current a
+block and adds the routed logic's power from OpenSTA. It rewrites dll_core with one supply port a
+block (receivers, their dummy loads, ck_buf, the three muxes, bias_gen, the line, the interpolator,
+duty_adj, the replica, both detectors, and the samplers with their clock gate) and feeds each port
+through a 0 V source from the bench supply. An instance on the supply that belongs to no block stops
+the bench. In lock the codes are held at the lock code of the open-loop band run (band 0, phase code
+34 at typical), with both detectors enabled, the samplers' clock gated and line cells 1 to c + 3
+enabled, and each current is averaged over 8 CK cycles after 6 cycles of warm-up. The logic's
+activity comes from loop_tb, which the bench builds with tracing and runs twice, for 240 CK in lock
+at 600 MHz and 240 CK in standby entered from lock. The bench runs the stock flow on flow/config.mk
+in its own folder while the analog runs go on, and OpenSTA reads the routed netlist, its SPEF and the
+activity at the typical Liberty corner.
+
+**Line gating.** All sixteen cells and the dummy ran in lock while the loop used about four. Each
+cell now has its own enable (the dummy follows cell 16), and dll_ctrl drives line_en[15:0] through
+the code retiming register beside the selects: every cell in reset, band search and fast lock, and
+cells 1 to c + 3 otherwise, with c the lower selected tap, so the upper selected tap always sees a
+switching next cell and one more cell covers a carry. The standby enable gates the register's output,
+so standby stops every cell at once and a wake returns the held set. In lock at 600 MHz typical the
+logic bench holds line_en at 003f (code 32), and the transistor loop locked with the gating in the
+same way as before (loop bench, typical, commit 2655cb2, schematic): relock in 42 cycles from
+−108 ps, static error 6.7 ps, deterministic jitter 17.7 ps pp and falling static error 36.9 ps,
+against 42 cycles, 5.9 ps, 17.9 ps pp and 36.5 ps in the CI run of 0ac4abc, and the core's supply
+current fell from 2.89 to 2.41 mA. That run's model comparison stopped because the replica's port
+list changed while it ran, so the model rows of that run are not figures.
+
+**d_cosim vectors wider than 64 bits do not build.** The fifteen new enables would have taken the
+wrapper's output vector to 76 bits, and the shim keeps each vector in one 64-bit word. The wrappers
+now have a second output vector (cells, line_en[15:1]); vlnggen lists the outputs by width, so the
+15-bit vector comes first in the deck's output list.
+
+**The standby .op found the samplers' latches metastable.** A plain .op, and one with .nodeset on
+each latch, left q and q_b of every sampler at 0.578 V, where the latch drew 14.5 µA (115.8 µA for
+eight). The standby run now holds every latch decided (q low) with .ic through its initial operating
+point and then runs 20 ns of transient with nothing switching, and the bench reads the mean of the
+last 5 ns. It stops if a latch ends less than half the supply apart or the total moves by more than
+1 % between the halves of that window. The samplers then draw 3.7 nA.
+
+**The replica's divider drew 0.26 mW in standby.** Its phase splitter keeps dp and dn opposite, so
+1.2 V stood across the divider (219.7 µA, power bench before the enable). The second pre-driver of
+each pad is now a NAND with en, which dll_core takes from rx_en, so both pads pull low in standby.
+The stack device is twice the signal device, as in the coarse cell. The replica now draws 3 nA in
+standby (power bench, typical, commit ab81058).
+
+**OpenSTA annotates pins, not nets.** The RTL's activity file matched only the 90 port pins, and
+every register output took OpenSTA's default activity. The flow names each flip-flop after its
+register bit (code.position[3]$_DFF_PN0_), so the bench writes a second file whose variables are
+those instances' Q pins, with the values of the register bits, and 307 of 309 flip-flops and all
+ports are annotated. OpenSTA carries the activity through the gates.
+
+**OpenSTA takes a clock pin's activity from its clock.** In standby CK and ck_out do not run, but the
+constraints still define them, so the bench reads standby with the clocks' periods set to a second.
+The standby window still reads 53.7 µW of the logic's internal and switching power besides its
+0.71 µW of leakage (power bench, typical, commit ab81058), which OpenSTA gives the pins that the file
+leaves unset. A global activity of zero for those pins (commit 76450f9) overrode the file as well,
+so lock lost its whole data activity (combinational power 0.4 µW), and it was taken out again.
+
+**The routed logic draws about 14 mW in lock.** The clock trees on CK and ck_out at 600 MHz take
+6.2 mW (each of their sg13g2_buf_16 buffers about 0.12 to 0.17 mW), and the flip-flops' own clock
+power 5.4 mW, with 43 flip-flops on the undivided CK. The budget holds 0.35 mW for the logic. The
+trees come from the flow's clock tree settings (a cluster size of 8 and buffers every 100 µm, built
+from the largest buffer), which are the flow's to change; smaller clock buffers and fewer registers
+on the undivided CK are the next step.
+
+**The replica's divider at three times its impedance.** The series resistors are now 4.2 kΩ and the
+resistor across the pads 6.6 kΩ. The speed-up capacitors stay at 46 fF, because the value that
+matches the divider depends on the ratio of its resistors only. The front-end bench (schematic,
+typical, commit a9958c0) gave the receiver copy 0.5 ps slower than the input receiver on rising
+edges and 6.8 ps faster on falling edges, against 4.8 and 6.5 ps before, with the pads swinging
+0.31 to 0.89 V.
+
+**The receivers' dummy loads switched a whole output stage.** ck_buf_dummy now keeps only ck_buf's
+input devices, with their drains on their own rails, and a 2 fF wire load in place of the share of
+gate-drain capacitance that the real stage's switching adds (included in the front-end figures
+above). The muxes that load the complementary outputs are whole clk_mux instances, one of them
+selected, and were left as they are.
+
+**Attempts at the power rows** (power bench, typical, schematic with the routed logic):
+
+| Run | Change | Lock | Standby |
+|---|---|---|---|
+| commit 2655cb2, by hand, phase code 34 | line gating | analog 2.94 mW, line 0.40 mW | the samplers metastable (115.8 µA) |
+| power_typ1, commit ab81058 | replica enable | 17.18 mW, analog 2.93 mW, logic 14.25 mW | 53.9 µW, analog 0.12 µW |
+| power_typ2, commit 76450f9 | divider at three times its impedance, dummy loads as input stages, activity of unset pins zero | 14.11 mW, analog 2.53 mW, logic 11.58 mW without its data activity | 0.82 µW, logic leakage only |
+
+The loop bench was started on commit 76450f9 to read the static error with the new divider and dummy
+loads, and its first operating point of the core needed ngspice's transient operating point after
+gmin and source stepping had failed (6.5 minutes of CPU against 1.5 minutes before). The run was
+stopped for time, so the loop has not been run with these two changes.
