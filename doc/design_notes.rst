@@ -565,6 +565,7 @@ selected, and were left as they are.
 | commit 2655cb2, by hand, phase code 34 | line gating | analog 2.94 mW, line 0.40 mW | the samplers metastable (115.8 µA) |
 | power_typ1, commit ab81058 | replica enable | 17.18 mW, analog 2.93 mW, logic 14.25 mW | 53.9 µW, analog 0.12 µW |
 | power_typ2, commit 76450f9 | divider at three times its impedance, dummy loads as input stages, activity of unset pins zero | 14.11 mW, analog 2.53 mW, logic 11.58 mW without its data activity | 0.82 µW, logic leakage only |
+| power_typ3, commit 8f3d0e9 | OpenSTA's own default activity again | 16.77 mW, analog 2.52 mW, logic 14.25 mW | 53.85 µW, analog 0.12 µW |
 
 The loop bench was started on commit 76450f9 to read the static error with the new divider and dummy
 loads, and its first operating point of the core needed ngspice's transient operating point after

@@ -114,29 +114,30 @@ The power bench holds the analog core at its lock code at 600 MHz (band 0, phase
 its own supply source, and reads standby from a settled point with every code held and every latch
 decided. It adds the routed logic's power from OpenSTA with the routed netlist's parasitics and the
 logic bench's activity in lock and in standby. These are its figures at typical (`signoff sim
-signoff/ginstrobe.toml power --corner typical`, commit 76450f9, schematic with the routed logic),
+signoff/ginstrobe.toml power --corner typical`, commit 8f3d0e9, schematic with the routed logic),
 every item its current times 1.2 V:
 
 | Block | Lock | Share | Standby |
 |---|---|---|---|
-| Receivers (input and copy) | 0.451 mW | 3.2 % | 0.00383 µW |
+| Receivers (input and copy) | 0.451 mW | 2.7 % | 0.00383 µW |
 | Receivers' dummy loads | 0.045 mW | 0.3 % | 0.00575 µW |
-| ck_buf | 0.113 mW | 0.8 % | 0.000792 µW |
-| line_src, rep_src, out_mux | 0.175 mW | 1.2 % | 0.00381 µW |
-| bias_gen | 0.369 mW | 2.6 % | 0.0553 µW |
-| Coarse line | 0.397 mW | 2.8 % | 0.0307 µW |
-| fine_interp | 0.126 mW | 0.9 % | 0.00246 µW |
-| duty_adj | 0.163 mW | 1.2 % | 0.000589 µW |
-| replica | 0.464 mW | 3.3 % | 0.00314 µW |
-| Detectors (rising and falling) | 0.195 mW | 1.4 % | 0.00252 µW |
+| ck_buf | 0.113 mW | 0.7 % | 0.000792 µW |
+| line_src, rep_src, out_mux | 0.175 mW | 1.0 % | 0.00381 µW |
+| bias_gen | 0.369 mW | 2.2 % | 0.0553 µW |
+| Coarse line | 0.397 mW | 2.4 % | 0.0307 µW |
+| fine_interp | 0.126 mW | 0.8 % | 0.00246 µW |
+| duty_adj | 0.163 mW | 1.0 % | 0.000589 µW |
+| replica | 0.464 mW | 2.8 % | 0.00314 µW |
+| Detectors (rising and falling) | 0.195 mW | 1.2 % | 0.00252 µW |
 | Samplers and their clock gate | 0.026 mW | 0.2 % | 0.00446 µW |
-| Logic (routed, OpenSTA) | 11.580 mW | 82.1 % | 0.706 µW |
-| Total | 14.11 mW | | 0.819 µW |
+| Logic (routed, OpenSTA) | 14.250 mW | 85.0 % | 53.7 µW |
+| Total | 16.77 mW | | 53.9 µW |
 
-Lock is over its 3 mW limit because of the routed logic, whose clock trees on CK and ck_out at
-600 MHz alone take about 6.2 mW; the analog core gives 2.53 mW. Standby meets its 60 µW limit
-(0.82 µW, the logic's leakage 0.71 µW). The bench used 1538 s of CPU, 847 s of it the flow that
-routes the logic, and it runs at typical only.
+Lock is over its 3 mW limit because of the routed logic (14.25 mW), whose clock trees on CK and
+ck_out at 600 MHz alone take 6.2 mW; the analog core gives 2.52 mW. Standby meets its 60 µW limit
+at 53.85 µW, of which 0.71 µW is the logic's leakage and 53.0 µW the power that OpenSTA gives the
+logic's pins the activity file leaves unset, with every clock stopped (design notes, Power). The
+bench used 1409 s of CPU, 766 s of it the flow that routes the logic, and it runs at typical only.
 
 ## Set-up and runs
 
