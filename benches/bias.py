@@ -271,7 +271,7 @@ def latch_deck(vdd, header, netlist, levels):
         "XDRVP en en_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
         "XDRVN en en_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
         "Xbias en nbias pbias vdd_bias vss bias_gen",
-        f"Xline vss vdd vss vss nbias pbias {taps} vdd vss coarse_line",
+        f"Xline vss {' '.join(['vdd'] * 16)} vss vss nbias pbias {taps} vdd vss coarse_line",
         ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in levels.items()),
         ".control",
         "op",

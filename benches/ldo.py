@@ -21,7 +21,8 @@ COARSE = 4
 DUTY_CODE = 16
 MAX_STEP = 25e-12
 
-# Load run: standby, then bias_en and line_en, lock mode to the end of the wake, then measure mode
+# Load run: standby, then bias_en and cells 1 to c + 3, lock mode to the end of the wake, then measure mode
+# with every cell
 LOAD_ENABLE = 2e-9
 LOAD_EDGE = 30e-12
 WAKE_CYCLES = 32
@@ -235,6 +236,7 @@ def load_deck(vdd, header, netlist):
         f"VRXEN rx_en vss {vdd}",
         _ramp("VBIASEN", "bias_en", vdd, LOAD_ENABLE),
         _ramp("VLINEEN", "line_en", vdd, LOAD_ENABLE),
+        _ramp("VLINEHI", "line_en_hi", vdd, times["measure"]),
         _ramp("VMEAS", "meas", vdd, times["measure"]),
         _ramp("VSAEN", "sa_en", vdd, times["measure"]),
         "VB0 b0 vss 0",
@@ -264,7 +266,8 @@ def load_deck(vdd, header, netlist):
         "* the vdll blocks",
         "Xline_src ckr fbr meas t0 vdll vss clk_mux",
         "Xbias bias_en nbias pbias vdll vss bias_gen",
-        f"Xline t0 line_en b0 b1 nbias pbias {taps} vdll vss coarse_line",
+        f"Xline t0 {' '.join('line_en' if cell <= COARSE + 3 else 'line_en_hi' for cell in range(1, 17))} "
+        f"b0 b1 nbias pbias {taps} vdll vss coarse_line",
         "Xfine t0 " + taps,
         "+ " + " ".join(f"se{k}" for k in range(9)),
         "+ " + " ".join(f"so{k}" for k in range(8)),
@@ -277,7 +280,7 @@ def load_deck(vdd, header, netlist):
         "XCretime ck_out vss cparasitic c=4f",
         "",
         "* replica, sampler clock gate and samplers on vdd",
-        "Xreplica rep_in padp padn vdd vss replica",
+        "Xreplica rep_in rx_en padp padn vdd vss replica",
         "XMGN1 sa_clk_b ck_logic gate_mid vss sg13_lv_nmos w=4u l=0.13u as=0.68p ad=1.36p ps=4.34u pd=8.68u",
         "XMGN2 gate_mid sa_en vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.68p ps=8.68u pd=4.34u",
         "XMGP1 sa_clk_b ck_logic vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u",
