@@ -1,10 +1,11 @@
 // Falling-edge tracker of the duty aligner.
 // The falling-edge detector's decisions are gathered four to a word on CK, at the
 // phase loop's word timing, and every second logic cycle the word moves the code:
-// three or four decisions that the pad's falling edge is late take one step off,
-// three or four that it is early add one, and a tie holds. The code starts at
-// mid-scale, stops at both ends, and is retimed on the rising edge of ck_out, while
-// the aligner's input is high and its capacitors are discharged.
+// three or four decisions that the pad's falling edge is late move it down, three
+// or four that it is early move it up, and a tie holds. Each time tracking starts,
+// the moves are two steps until the first move back, and one step after it. The
+// code starts at mid-scale, stops at both ends, and is retimed on the rising edge
+// of ck_out, while the aligner's input is high and its capacitors are discharged.
 module duty_tracker (
     input  logic       ck,
     input  logic       ck_out,
@@ -18,15 +19,13 @@ module duty_tracker (
     localparam logic [4:0] MIDDLE = 5'd16;
 
     // The detector retimes on the rising edge of the received CK, so its decision settles early in
-    // the CK cycle and is taken on the falling edge.
+    // the CK cycle and is taken on the falling edge. The history has no reset: the reset release
+    // would otherwise be a half-cycle recovery path, and every bit is replaced four CK later, long
+    // before the synchroniser below lets a word move the code.
     logic [3:0] history;
 
-    always_ff @(negedge ck or negedge reset_n) begin
-        if (!reset_n)
-            history <= 4'b0011;
-        else
-            history <= {history[2:0], dec_fall};
-    end
+    always_ff @(negedge ck)
+        history <= {history[2:0], dec_fall};
 
     logic [3:0] word;
 
@@ -50,6 +49,7 @@ module duty_tracker (
     // its registers to gate CK paths, so track is synchronised here.
     logic       second;
     logic [1:0] track_sync;
+    logic       update;
 
     always_ff @(posedge ck or negedge reset_n) begin
         if (!reset_n) begin
@@ -62,16 +62,54 @@ module duty_tracker (
         end
     end
 
+    assign update = tick && second && track_sync[1];
+
+    // Gear
+    logic       gear;       // moves of two steps
+    logic       moved;      // a move since tracking started
+    logic       last_down;
+
+    // The code after a move each way is registered every CK from state that changes only at an
+    // update, so the word at the update only picks one of them within its CK cycle.
     logic [4:0] code;
+    logic [4:0] lower;
+    logic [4:0] higher;
+    logic       double_down;
+    logic       double_up;
+    assign double_down = gear && !(moved && !last_down);
+    assign double_up   = gear && !(moved && last_down);
 
     always_ff @(posedge ck or negedge reset_n) begin
-        if (!reset_n)
-            code <= MIDDLE;
-        else if (tick && second && track_sync[1]) begin
-            if (down && code != 5'd0)
-                code <= code - 5'd1;
-            else if (up && code != 5'd31)
-                code <= code + 5'd1;
+        if (!reset_n) begin
+            lower  <= MIDDLE;
+            higher <= MIDDLE;
+        end else begin
+            if (double_down)
+                lower <= (code < 5'd2) ? 5'd0 : code - 5'd2;
+            else
+                lower <= (code == 5'd0) ? 5'd0 : code - 5'd1;
+            if (double_up)
+                higher <= (code > 5'd29) ? 5'd31 : code + 5'd2;
+            else
+                higher <= (code == 5'd31) ? 5'd31 : code + 5'd1;
+        end
+    end
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n) begin
+            code      <= MIDDLE;
+            gear      <= 1'b1;
+            moved     <= 1'b0;
+            last_down <= 1'b0;
+        end else if (!track_sync[1]) begin
+            gear  <= 1'b1;
+            moved <= 1'b0;
+        end else if (update && (down || up)) begin
+            code      <= down ? lower : higher;
+            moved     <= 1'b1;
+            last_down <= down;
+            if (moved && last_down != down)
+                gear <= 1'b0;
         end
     end
 

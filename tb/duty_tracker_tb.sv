@@ -1,5 +1,5 @@
-// duty_tracker around a behavioural falling-edge error: reset value, hold, one step a vote,
-// convergence and dither, ties, end stops, and code changes only while ck_out is high
+// duty_tracker around a behavioural falling-edge error: reset value, hold, two-step moves until the
+// first move back, convergence and dither, ties, end stops, and code changes only while ck_out is high
 `timescale 1ns/1ps
 module duty_tracker_tb;
     logic       ck = 1'b0;
@@ -57,14 +57,22 @@ module duty_tracker_tb;
         end
     endtask
 
-    // Every change of the code is one step, and comes while ck_out is high
+    // Every change of the code comes while ck_out is high and is one step, or two while the bench
+    // expects the gear. Two steps of 10.5 ps at slow stay inside the +-25 ps window.
     logic [4:0] last_duty = 5'd16;
     int changes = 0;
+    int doubles = 0;
+    bit gear_allowed = 1'b1;
     always @(duty) begin
+        int size;
         if (reset_n && $time > 2) begin
+            size = int'(duty) - int'(last_duty);
+            if (size < 0)
+                size = -size;
             check(ck_out === 1'b1, $sformatf("duty changed to %0d while ck_out is low at %t", duty, $time));
-            check((int'(duty) - int'(last_duty) == 1) || (int'(last_duty) - int'(duty) == 1),
-                  $sformatf("duty moved from %0d to %0d", last_duty, duty));
+            check(size == 1 || (gear_allowed && size == 2), $sformatf("duty moved from %0d to %0d", last_duty, duty));
+            if (size == 2)
+                doubles++;
             changes++;
         end
         last_duty = duty;
@@ -77,11 +85,27 @@ module duty_tracker_tb;
         repeat (n) @(posedge ck);
     endtask
 
-    initial begin
+    // Settle for a number of CK, then the code must dither by one step about the null code
+    task automatic check_dither(input int null_target, input int settle);
         int low;
         int high;
+        null_code = null_target;
+        cycles(settle);
+        low = 31;
+        high = 0;
+        repeat (8 * 12) begin
+            @(posedge ck);
+            if (int'(duty) < low) low = int'(duty);
+            if (int'(duty) > high) high = int'(duty);
+        end
+        check(low >= null_target && high <= null_target + 1 && high - low == 1,
+              $sformatf("code ranged %0d..%0d about null code %0d", low, high, null_target));
+    endtask
+
+    initial begin
         int start_changes;
         int start_ticks;
+        int start_doubles;
 
         // reset value, and no move while tracking is off
         #1 reset_n = 1'b0;
@@ -93,22 +117,32 @@ module duty_tracker_tb;
         check(duty == 5'd16, $sformatf("duty moved to %0d with tracking off", duty));
         check(changes == 0, "duty changed with tracking off");
 
-        // one step down every second logic cycle while every decision says late
+        // two steps down every second logic cycle while every decision says late
         track = 1'b1;
         cycles(12);
         start_changes = changes;
         start_ticks = ticks;
-        cycles(64);
-        check(ticks - start_ticks == 16, $sformatf("%0d ticks in 64 CK", ticks - start_ticks));
-        check(changes - start_changes == 8, $sformatf("%0d steps in 64 CK, 8 expected", changes - start_changes));
+        start_doubles = doubles;
+        cycles(48);
+        check(ticks - start_ticks == 12, $sformatf("%0d ticks in 48 CK", ticks - start_ticks));
+        check(changes - start_changes == 6, $sformatf("%0d moves in 48 CK, 6 expected", changes - start_changes));
+        check(doubles - start_doubles == 6, $sformatf("%0d of 6 moves were two steps", doubles - start_doubles));
 
-        // lower end stop
-        cycles(200);
+        // lower end stop, reached from an odd code by one step
+        cycles(100);
         check(duty == 5'd0, $sformatf("duty %0d, not held at 0", duty));
 
-        // upper end stop
+        // the first move back is one step, and so is every move after it
         mode = 2;
-        cycles(8 * 40);
+        cycles(20);
+        gear_allowed = 1'b0;
+        start_changes = changes;
+        cycles(64);
+        check(changes - start_changes == 8, $sformatf("%0d one-step moves in 64 CK, 8 expected",
+                                                      changes - start_changes));
+
+        // upper end stop
+        cycles(8 * 26);
         check(duty == 5'd31, $sformatf("duty %0d, not held at 31", duty));
 
         // a tie holds
@@ -117,39 +151,32 @@ module duty_tracker_tb;
         cycles(8 * 8);
         check(changes == start_changes, "duty moved on alternating decisions");
 
-        // convergence to the null code and a dither of one step about it
+        // convergence to the null code and a dither of one step about it, and back up to another
         mode = 0;
-        null_code = 9;
-        cycles(8 * 30);
-        low = 31;
-        high = 0;
-        repeat (8 * 12) begin
-            @(posedge ck);
-            if (int'(duty) < low) low = int'(duty);
-            if (int'(duty) > high) high = int'(duty);
-        end
-        check(low >= 9 && high <= 10 && high - low == 1,
-              $sformatf("code ranged %0d..%0d about null code 9", low, high));
+        check_dither(9, 8 * 30);
+        check_dither(22, 8 * 20);
 
-        // and back up to another null code
-        null_code = 22;
-        cycles(8 * 20);
-        low = 31;
-        high = 0;
-        repeat (8 * 12) begin
-            @(posedge ck);
-            if (int'(duty) < low) low = int'(duty);
-            if (int'(duty) > high) high = int'(duty);
-        end
-        check(low >= 22 && high <= 23 && high - low == 1,
-              $sformatf("code ranged %0d..%0d about null code 22", low, high));
-
-        // hold again once the synchroniser and the retime have passed, then an asynchronous reset returns mid-scale
+        // hold again once the synchroniser and the retime have passed
         track = 1'b0;
         cycles(3);
         start_changes = changes;
         cycles(64);
         check(changes == start_changes, "duty moved after tracking was turned off");
+
+        // tracking again: two-step moves until the first move back, then one step about the null code
+        gear_allowed = 1'b1;
+        null_code = 4;
+        track = 1'b1;
+        start_doubles = doubles;
+        cycles(8 * 12);
+        check(doubles - start_doubles >= 8, $sformatf("%0d two-step moves from 22 toward 4",
+                                                      doubles - start_doubles));
+        gear_allowed = 1'b0;
+        start_doubles = doubles;
+        check_dither(4, 8 * 2);
+        check(doubles == start_doubles, "a two-step move after the first move back");
+
+        // an asynchronous reset returns mid-scale
         reset_n = 1'b0;
         #1;
         check(duty == 5'd16, "reset does not return mid-scale");
