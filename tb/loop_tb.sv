@@ -5,7 +5,7 @@ module loop_tb;
     logic       rst_n = 1'b1;
     logic       standby = 1'b0;
     logic       dec;
-    logic       dec_fall = 1'b0;
+    logic       dec_fall;
     logic [7:0] q;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -233,6 +233,39 @@ module loop_tb;
 
     assign dec = open_loop ? open_dec : in_dead_zone ? dead_toggle : (plant_dec ^ invert);
     assign q   = use_readings ? readings : plant_q;
+
+    // Falling edges: the pad's falling edge is late when the aligner code that ck_out carried lies
+    // above the null code, and the decision settles after the next rising edge of CK
+    localparam int DUTY_NULL = 6;
+    logic [4:0] duty_applied = 5'd16;
+    bit         duty_moved = 1'b0;
+    bit         duty_down = 1'b0;
+    bit         duty_turned = 1'b0;
+    int         duty_bad_moves = 0;
+
+    always @(negedge ck_out)
+        duty_applied <= duty;
+    always @(posedge ck)
+        dec_fall <= #300 (int'(duty_applied) > DUTY_NULL);
+
+    // Aligner moves: two steps at most, and one after the first move back since tracking started
+    always @(duty) begin
+        int step;
+        step = int'(duty) - int'(duty_applied);
+        if (rst_n && step != 0) begin
+            if ((step > 2 || step < -2) || (duty_turned && step != 1 && step != -1))
+                duty_bad_moves++;
+            if (duty_moved && duty_down != (step < 0))
+                duty_turned = 1'b1;
+            duty_moved = 1'b1;
+            duty_down  = step < 0;
+        end
+    end
+    always @(negedge ck)
+        if (!rst_n || !dut.duty_track) begin
+            duty_moved  = 1'b0;
+            duty_turned = 1'b0;
+        end
 
     // Readings of band search forced in one band, alternating between two
     int alternate_band = -1;
@@ -720,6 +753,10 @@ module loop_tb;
         latency_shortest = 99;
         latency_longest  = 0;
         hold_lock(64, "after cold lock");
+        check(duty == 5'(DUTY_NULL) || duty == 5'(DUTY_NULL + 1),
+              $sformatf("duty code %0d after cold lock, null code %0d", duty, DUTY_NULL));
+        check(duty_bad_moves == 0, $sformatf("%0d aligner moves against the gear", duty_bad_moves));
+        duty_bad_moves = 0;
         $display("cold lock %0d MHz: band %0d, fast-lock code %0d, lock code %0d, lock after %0d CK, then decisions %0d to %0d CK after a change, retiming margin %0.0f ps",
                  frequency_mhz, band, fast_lock_position / 8, int'(dut.position), taken, latency_shortest,
                  latency_longest, retime_margin_ps);
