@@ -332,7 +332,7 @@ module dll_ctrl #(
         .ck_out       (ck_out),
         .reset_n      (reset_n),
         .capture_word (capture_word),
-        .tick         (tick),
+        .hold         (hold),
         .track        (duty_track),
         .dec_fall     (dec_fall),
         .duty         (duty)

@@ -11,7 +11,7 @@ module duty_tracker (
     input  logic       ck_out,
     input  logic       reset_n,
     input  logic       capture_word,  // clock divider: the CK edge at which the phase loop's word is taken
-    input  logic       tick,          // clock divider: the CK edge at which clk_div4 rises
+    input  logic       hold,          // standby control: the divider's count stays at zero
     input  logic       track,         // level from the logic clock's domain; 0 holds the code
     input  logic       dec_fall,      // 1 = the pad's falling edge is late
     output logic [4:0] duty
@@ -44,25 +44,31 @@ module duty_tracker (
     assign down = late >= 3'd3;
     assign up   = late <= 3'd1;
 
-    // Update every second tick, eight CK after the last, from a word that holds only decisions
-    // on falling edges that left the aligner after that update. The clk_div4 tree is too slow for
-    // its registers to gate CK paths, so track is synchronised here.
+    // Update every second rising edge of clk_div4, eight CK after the last, from a word that holds
+    // only decisions on falling edges that left the aligner after that update. The clk_div4 tree is
+    // too slow for its registers to gate CK paths, so track is synchronised here. The divider's
+    // decode of that edge fans out across the logic and left no time for the vote, so we register
+    // our own copy one CK ahead, from the word's capture edge: the count always steps from zero to
+    // one there unless the divider is held.
+    logic       due;
+    logic       update;
     logic       second;
     logic [1:0] track_sync;
-    logic       update;
 
     always_ff @(posedge ck or negedge reset_n) begin
         if (!reset_n) begin
+            due        <= 1'b0;
+            update     <= 1'b0;
             second     <= 1'b0;
             track_sync <= 2'b00;
         end else begin
-            if (tick)
+            due    <= capture_word && !hold;
+            update <= capture_word && !hold && second && track_sync[0];
+            if (due)
                 second <= !second;
             track_sync <= {track_sync[0], track};
         end
     end
-
-    assign update = tick && second && track_sync[1];
 
     // Gear
     logic       gear;       // moves of two steps

@@ -7,11 +7,21 @@ module duty_tracker_tb;
     logic       reset_n = 1'b1;
     logic       capture_word;
     logic       tick;
+    logic       hold = 1'b0;
     logic       track = 1'b0;
     logic       dec_fall = 1'b0;
     logic [4:0] duty;
 
-    duty_tracker dut (.*);
+    duty_tracker dut (
+        .ck           (ck),
+        .ck_out       (ck_out),
+        .reset_n      (reset_n),
+        .capture_word (capture_word),
+        .hold         (hold),
+        .track        (track),
+        .dec_fall     (dec_fall),
+        .duty         (duty)
+    );
 
     // CK of 10 ns; ck_out rises 5.5 ns after CK, as in lock
     always #5 ck = ~ck;
@@ -25,7 +35,7 @@ module duty_tracker_tb;
     assign capture_word = count == 2'd0;
     assign tick = count == 2'd1;
     always @(posedge ck) begin
-        if (reset_n && $time > 2)
+        if (reset_n && $time > 2 && !hold)
             count <= count + 2'd1;
     end
 
@@ -144,6 +154,18 @@ module duty_tracker_tb;
         // upper end stop
         cycles(8 * 26);
         check(duty == 5'd31, $sformatf("duty %0d, not held at 31", duty));
+
+        // a held divider stops the moves
+        mode = 1;
+        wait (count == 2'd0);
+        hold = 1'b1;
+        cycles(2);
+        start_changes = changes;
+        cycles(64);
+        check(changes == start_changes, "duty moved while the divider was held");
+        mode = 3;
+        cycles(6);
+        hold = 1'b0;
 
         // a tie holds
         mode = 3;
