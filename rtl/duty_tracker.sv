@@ -19,30 +19,38 @@ module duty_tracker (
     localparam logic [4:0] MIDDLE = 5'd16;
 
     // The detector retimes on the rising edge of the received CK, so its decision settles early in
-    // the CK cycle and is taken on the falling edge. The history has no reset: the reset release
-    // would otherwise be a half-cycle recovery path, and every bit is replaced four CK later, long
-    // before the synchroniser below lets a word move the code.
-    logic [3:0] history;
+    // the CK cycle and is taken on the falling edge. The vote of the last four decisions is worked
+    // out ahead of that edge, because the path on to the word's capture edge is half a CK cycle.
+    // These registers have no reset: the reset release would otherwise be a half-cycle recovery
+    // path, and they are refilled four CK later, long before the synchroniser below lets a vote
+    // move the code.
+    logic [2:0] history;
+    logic [3:0] last_four;
+    logic [2:0] late;
+    logic       late_vote;   // three or four late
+    logic       early_vote;  // three or four early
+    assign last_four = {history, dec_fall};
+    assign late = {2'd0, last_four[0]} + {2'd0, last_four[1]} + {2'd0, last_four[2]} + {2'd0, last_four[3]};
 
-    always_ff @(negedge ck)
-        history <= {history[2:0], dec_fall};
-
-    logic [3:0] word;
-
-    always_ff @(posedge ck or negedge reset_n) begin
-        if (!reset_n)
-            word <= 4'b0011;
-        else if (capture_word)
-            word <= history;
+    always_ff @(negedge ck) begin
+        history    <= last_four[2:0];
+        late_vote  <= late >= 3'd3;
+        early_vote <= late <= 3'd1;
     end
 
-    // Vote
-    logic [2:0] late;
-    logic       down;
-    logic       up;
-    assign late = {2'd0, word[0]} + {2'd0, word[1]} + {2'd0, word[2]} + {2'd0, word[3]};
-    assign down = late >= 3'd3;
-    assign up   = late <= 3'd1;
+    // Vote at the phase loop's word timing
+    logic down;
+    logic up;
+
+    always_ff @(posedge ck or negedge reset_n) begin
+        if (!reset_n) begin
+            down <= 1'b0;
+            up   <= 1'b0;
+        end else if (capture_word) begin
+            down <= late_vote;
+            up   <= early_vote;
+        end
+    end
 
     // Update every second rising edge of clk_div4, eight CK after the last, from a word that holds
     // only decisions on falling edges that left the aligner after that update. The clk_div4 tree is

@@ -165,7 +165,7 @@ The earlier loop_tb closed the logic around typed-in budget tables at all three 
 
 ## Falling edges in the transistor loop
 
-dll_core has a second detector on the complementary outputs of the input receiver and the receiver copy, so it compares CK's falling edge with the pad's falling edge. Its decision enters dll_ctrl as dec_fall, and duty_tracker gathers it four to a word at the phase loop's word timing. The tracker moves the duty aligner's code (dout[60:56]) by one step every second logic cycle, only in FINE_TRACK and LOCKED, so band search and coarse tracking leave it alone and standby holds it. It starts at mid-code 16 after reset.
+dll_core has a second detector on the complementary outputs of the input receiver and the receiver copy, so it compares CK's falling edge with the pad's falling edge. Its decision enters dll_ctrl as dec_fall, and duty_tracker gathers it four to a word at the phase loop's word timing. The tracker moves the duty aligner's code (dout[60:56]) every second logic cycle, only in FINE_TRACK and LOCKED, so band search and coarse tracking leave it alone and standby holds it. Each time tracking starts, a move is two steps until the first move back and one step after it. The code starts at mid-code 16 after reset. In the logic bench a behavioural falling edge is late when the code that ck_out carried lies above 6, and every cold-lock case checks that the code ends at 6 or 7 and that no move broke the gear.
 
 The loop bench (benches/loop.py) prints the falling static error as the mean falling-edge error over its last 32 cycles. These are its results on the schematic with the aligner in the core, from a start about 100 ps short of lock and 112 cycles after the resume, and from a run by hand at typical, 400 MHz (`--frequency 400e6 --cycles 80`). The bench picks the lowest band whose lock code lies in the window, which was band 0 there, while band search with the aligner in the forward path picks band 1 (coarse bench, accepted_band_400).
 
