@@ -96,9 +96,10 @@ set_multicycle_path -hold -end 2 -fall_from [get_clocks clk_div4] -to $launch_re
 set_multicycle_path -setup -end 4 -rise_from [get_clocks clk_div4] -to $band_copy
 set_multicycle_path -hold -end 3 -rise_from [get_clocks clk_div4] -to $band_copy
 
-# The duty tracker takes the sequencer's tracking state through a two-register
-# synchroniser on CK, so the path into its first stage is not timed.
-set_false_path -setup -from [get_clocks clk_div4] -to [get_cells {aligner.track_sync*}]
+# The duty tracker takes the sequencer's tracking and lock states through
+# two-register synchronisers on CK, so the paths into their first stages are not
+# timed.
+set_false_path -setup -from [get_clocks clk_div4] -to [get_cells {aligner.track_sync* aligner.locked_sync*}]
 
 # The sleep request reaches the CK registers only through the divider's phase
 # zero, which comes two CK cycles after the clk_div4 edge that sets it, so the

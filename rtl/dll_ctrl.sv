@@ -334,6 +334,7 @@ module dll_ctrl #(
         .capture_word (capture_word),
         .hold         (hold),
         .track        (duty_track),
+        .locked       (state == 4'd5),
         .dec_fall     (dec_fall),
         .duty         (duty)
     );

@@ -3,7 +3,7 @@
 // phase loop's word timing, and every second logic cycle the word moves the code:
 // three or four decisions that the pad's falling edge is late move it down, three
 // or four that it is early move it up, and a tie holds. Each time tracking starts,
-// the moves are two steps until the first move back, and one step after it. The
+// the moves are two steps until the first move back in lock, and one step after it. The
 // code starts at mid-scale, stops at both ends, and is retimed on the rising edge
 // of ck_out, while the aligner's input is high and its capacitors are discharged.
 module duty_tracker (
@@ -13,6 +13,7 @@ module duty_tracker (
     input  logic       capture_word,  // clock divider: the CK edge at which the phase loop's word is taken
     input  logic       hold,          // standby control: the divider's count stays at zero
     input  logic       track,         // level from the logic clock's domain; 0 holds the code
+    input  logic       locked,        // level from the logic clock's domain: the phase loop holds lock
     input  logic       dec_fall,      // 1 = the pad's falling edge is late
     output logic [4:0] duty
 );
@@ -54,7 +55,7 @@ module duty_tracker (
 
     // Update every second rising edge of clk_div4, eight CK after the last, from a word that holds
     // only decisions on falling edges that left the aligner after that update. The clk_div4 tree is
-    // too slow for its registers to gate CK paths, so track is synchronised here. The divider's
+    // too slow for its registers to gate CK paths, so track and locked are synchronised here. The divider's
     // decode of that edge fans out across the logic and left no time for the vote, so we register
     // our own copy one CK ahead, from the word's capture edge: the count always steps from zero to
     // one there unless the divider is held.
@@ -62,23 +63,27 @@ module duty_tracker (
     logic       update;
     logic       second;
     logic [1:0] track_sync;
+    logic [1:0] locked_sync;
 
     always_ff @(posedge ck or negedge reset_n) begin
         if (!reset_n) begin
-            due        <= 1'b0;
-            update     <= 1'b0;
-            second     <= 1'b0;
-            track_sync <= 2'b00;
+            due         <= 1'b0;
+            update      <= 1'b0;
+            second      <= 1'b0;
+            track_sync  <= 2'b00;
+            locked_sync <= 2'b00;
         end else begin
             due    <= capture_word && !hold;
             update <= capture_word && !hold && second && track_sync[0];
             if (due)
                 second <= !second;
-            track_sync <= {track_sync[0], track};
+            track_sync  <= {track_sync[0], track};
+            locked_sync <= {locked_sync[0], locked};
         end
     end
 
-    // Gear
+    // Gear. The falling decisions also see the phase loop's own error, so before lock a move back
+    // may come from the phase relock rather than from the falling edge, and it keeps the gear.
     logic       gear;       // moves of two steps
     logic       moved;      // a move since tracking started
     logic       last_down;
@@ -122,7 +127,7 @@ module duty_tracker (
             code      <= down ? lower : higher;
             moved     <= 1'b1;
             last_down <= down;
-            if (moved && last_down != down)
+            if (moved && last_down != down && locked_sync[1])
                 gear <= 1'b0;
         end
     end

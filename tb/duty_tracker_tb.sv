@@ -1,5 +1,5 @@
 // duty_tracker around a behavioural falling-edge error: reset value, hold, two-step moves until the
-// first move back, convergence and dither, ties, end stops, and code changes only while ck_out is high
+// first move back in lock, convergence and dither, ties, end stops, and code changes only while ck_out is high
 `timescale 1ns/1ps
 module duty_tracker_tb;
     logic       ck = 1'b0;
@@ -9,6 +9,7 @@ module duty_tracker_tb;
     logic       tick;
     logic       hold = 1'b0;
     logic       track = 1'b0;
+    logic       locked = 1'b1;
     logic       dec_fall = 1'b0;
     logic [4:0] duty;
 
@@ -19,6 +20,7 @@ module duty_tracker_tb;
         .capture_word (capture_word),
         .hold         (hold),
         .track        (track),
+        .locked       (locked),
         .dec_fall     (dec_fall),
         .duty         (duty)
     );
@@ -185,18 +187,28 @@ module duty_tracker_tb;
         cycles(64);
         check(changes == start_changes, "duty moved after tracking was turned off");
 
-        // tracking again: two-step moves until the first move back, then one step about the null code
+        // tracking again before lock: two-step moves, and a move back keeps the gear
         gear_allowed = 1'b1;
+        locked = 1'b0;
         null_code = 4;
         track = 1'b1;
         start_doubles = doubles;
         cycles(8 * 12);
         check(doubles - start_doubles >= 8, $sformatf("%0d two-step moves from 22 toward 4",
                                                       doubles - start_doubles));
+        null_code = 12;
+        start_doubles = doubles;
+        cycles(8 * 8);
+        check(doubles - start_doubles >= 2, $sformatf("%0d two-step moves from 4 toward 12 before lock",
+                                                      doubles - start_doubles));
+
+        // the first move back in lock ends the gear
+        locked = 1'b1;
+        cycles(8 * 10);
         gear_allowed = 1'b0;
         start_doubles = doubles;
-        check_dither(4, 8 * 2);
-        check(doubles == start_doubles, "a two-step move after the first move back");
+        check_dither(4, 8 * 12);
+        check(doubles == start_doubles, "a two-step move after the first move back in lock");
 
         // an asynchronous reset returns mid-scale
         reset_n = 1'b0;

@@ -242,30 +242,34 @@ module loop_tb;
     bit         duty_down = 1'b0;
     bit         duty_turned = 1'b0;
     int         duty_bad_moves = 0;
+    int         duty_locked_for = 0;
 
     always @(negedge ck_out)
         duty_applied <= duty;
     always @(posedge ck)
         dec_fall <= #300 (int'(duty_applied) > DUTY_NULL);
 
-    // Aligner moves: two steps at most, and one after the first move back since tracking started
+    // Aligner moves: two steps at most, and one after the first move back in lock since tracking
+    // started. A move back counts here once lock has stood for four CK, past the tracker's synchroniser.
     always @(duty) begin
         int step;
         step = int'(duty) - int'(duty_applied);
         if (rst_n && step != 0) begin
             if ((step > 2 || step < -2) || (duty_turned && step != 1 && step != -1))
                 duty_bad_moves++;
-            if (duty_moved && duty_down != (step < 0))
+            if (duty_moved && duty_down != (step < 0) && duty_locked_for >= 4)
                 duty_turned = 1'b1;
             duty_moved = 1'b1;
             duty_down  = step < 0;
         end
     end
-    always @(negedge ck)
+    always @(negedge ck) begin
+        duty_locked_for = (rst_n && dut.state == LOCKED) ? duty_locked_for + 1 : 0;
         if (!rst_n || !dut.duty_track) begin
             duty_moved  = 1'b0;
             duty_turned = 1'b0;
         end
+    end
 
     // Readings of band search forced in one band, alternating between two
     int alternate_band = -1;
