@@ -300,6 +300,61 @@ estimate of the interpolator's own timing, and the path from the coarse flag to 
 registers is too deep for the slow corner. After clock tree synthesis clk_div4 reaches its registers
 3.1 to 3.5 ns after CK at slow, far more than the logic bench's timing assumes.
 
+**The duty tracker added three failing paths.** With the tracker in dll_ctrl the worst setup slack
+at slow fell to −0.42 ns. The worst paths at slow, before and after the tracker's rework (flow bench,
+routed netlist, 5 % derate; commit e62a301 before, b07ba7d after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Check
+     - Before
+     - After
+   * - reset_sync to the tracker's falling-edge history registers
+     - recovery, half a CK cycle
+     - −0.304 ns
+     - path removed
+   * - tracker word to code, through the vote, the step and the end stops
+     - setup, one CK cycle
+     - −0.422 ns
+     - +0.051 ns (worst tracker path)
+   * - retiming register to the se, so, w and band ports
+     - 0.6 ns after ck_out falls
+     - −0.316 ns
+     - −0.313 ns
+   * - decision filter or phase code position to the phase code's mid-cycle registers
+     - half a logic cycle
+     - −0.165 ns
+     - −0.063 ns
+
+The history and the vote registers on CK's falling edge now have no reset. Their contents are
+replaced four CK after the release, and the tracking synchroniser holds the code for far longer, so
+the reset release reaches only rising-edge registers behind the reset synchroniser, as a one-cycle
+recovery path (+0.108 ns at slow for the worst of them). No multicycle path was added. The vote of the last four decisions
+is worked out before the falling edge that takes the newest one, the codes after a move each way are
+registered every CK, and the update enable is a register of its own, so the word only picks.
+
+**A first rework moved the miss onto the divider.** With the codes registered ahead but the update
+still gated by the divider's tick decode (commit 33d433a), the path from the divider count through
+that decode, which fans out over the whole logic, missed by 0.53 ns. The tracker now loads its update
+enable on the word's capture edge, from the capture decode and the divider hold, because the count
+always steps from zero to one there unless it is held.
+
+**A larger setup margin in the flow made things worse.** With SETUP_SLACK_MARGIN at 0.2 ns the
+repair put a chain of eleven small buffers on a phase code net and the half-cycle path into the
+mid-cycle registers fell to −0.29 ns. The margin is back at 0.05 ns.
+
+**Setup still misses at slow by 0.31 ns** after the rework, on the last two rows of the table, which
+lie outside the tracker. The ck_out tree alone takes 0.38 ns at slow, and the retiming register's
+clock-to-output and the port buffer another 0.48 ns, so the codes reach the ports 0.87 ns after the
+falling edge of ck_out. That is later than the next rising edge of ck_out at 600 MHz, so the 0.6 ns
+budget cannot be met by placement and needs a change in code_retimer or in the interpolator's code
+timing. The half-cycle paths into the mid-cycle registers carry 3.2 to 3.4 ns of logic within
+3.33 ns, and which of them is worst changes from one placement to the next (the coarse flag at
+−0.28 ns on commit bccdcc3). Fast meets setup (+0.18 ns), hold is +0.25 ns at slow and +0.09 ns at
+fast, and routing is clean.
+
 Coarse line
 -----------
 
