@@ -416,16 +416,37 @@ binary-weighted capacitor units, and the output falls only when it has charged. 
 it adds 79, 110 and 58 ps to the rising path. bias_gen's pbias mirror was widened (12 µm to 15 µm)
 so that the falling edges of the line always come early and the aligner only has to delay them. A
 second bbpd compares the complementary outputs of the input receiver and the receiver copy, and
-duty_tracker in dll_ctrl moves the code one step every second logic cycle in fine tracking and lock,
-from a reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
+duty_tracker in dll_ctrl moves the code every second logic cycle in fine tracking and lock, from a
+reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
 
-In the loop run at 600 MHz the falling static error is 36.5, 2.6 and 12.9 ps at typical, slow and
+In the loop run at 600 MHz the falling static error was 36.5, 2.6 and 12.9 ps at typical, slow and
 fast (CI run of commit 0ac4abc, schematic); an earlier run at typical from another start code gave
-23.6 ps. The typical figure misses because the needed code is near 4, and at one step in 8 CK the
-112-cycle run ends while the code is still coming down from 16. A reset value nearer the typical code, or larger first steps, would fix this, but
-neither has been tried. At fast the falling detector's zero sits about 10 ps later than the rising
-one. A run by hand at typical, 400 MHz, 80 cycles, gave 14.5 ps with the code still approaching.
-The runs at 400 MHz at slow and fast were not made.
+23.6 ps. The typical figure missed because the needed code is near 4, and at one step in 8 CK the
+112-cycle run ended while the code was still coming down from 16. At fast the falling detector's
+zero sits about 10 ps later than the rising one. A run by hand at typical, 400 MHz, 80 cycles, gave
+14.5 ps with the code still approaching.
+
+**The tracker now has a gear.** Each time tracking starts, a move is two steps until the first move
+back in lock, and one step after it. A move back is itself one step. Two steps are 21 ps at slow,
+inside the ±25 ps window, so a move never jumps across it. The reset code stays at 16, because the
+loop runs put the falling edges near code 4 at typical, 13 to 14 at slow and 16 to 17 at fast
+(dll_ctrl testbenches and d_cosim wrapper, Falling edges in the transistor loop), and 16 reaches
+all of them in six moves or fewer.
+
+**The first gear ended at the phase relock.** In its loop run (typical, commit 33d433a, schematic)
+the falling error was 27.1 ps. Fine tracking starts while the rising edge is still about 100 ps
+early, and the falling detector sees that error too. The code moved from 16 to 14, the phase relock
+then pushed the falling edge late, the code stepped back to 15, and that move back ended the gear.
+From there it came down one step in 8 CK and reached 5 only in the last cycles. A move back now ends
+the gear only while the phase loop holds lock, which the tracker takes through a second
+synchroniser.
+
+With the gear the falling static error is 4.2 ps at typical, 600 MHz (loop bench, commit b07ba7d,
+schematic, 22.4 ps pp of falling jitter). The code went from 16 to 14, followed the phase relock up
+to 15 and back to 14 in one-step moves back, came down two steps at a time to 4 by cycle 91 of the
+run, and after the first move back in lock it dithers between 4 and 5, which puts the falling edge at −7
+and +15 ps. The rising figures are unchanged (6.1 ps static error, relock in 42 cycles). The runs at
+slow and fast, and the runs by hand at 400 MHz at slow and fast, were not made with the gear.
 
 Supply sensitivity of the line
 ------------------------------
