@@ -347,6 +347,61 @@ estimate of the interpolator's own timing, and the path from the coarse flag to 
 registers is too deep for the slow corner. After clock tree synthesis clk_div4 reaches its registers
 3.1 to 3.5 ns after CK at slow, far more than the logic bench's timing assumes.
 
+**The duty tracker added three failing paths.** With the tracker in dll_ctrl the worst setup slack
+at slow fell to −0.42 ns. The worst paths at slow, before and after the tracker's rework (flow bench,
+routed netlist, 5 % derate; commit e62a301 before, b07ba7d after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Check
+     - Before
+     - After
+   * - reset_sync to the tracker's falling-edge history registers
+     - recovery, half a CK cycle
+     - −0.304 ns
+     - path removed
+   * - tracker word to code, through the vote, the step and the end stops
+     - setup, one CK cycle
+     - −0.422 ns
+     - +0.051 ns (worst tracker path)
+   * - retiming register to the se, so, w and band ports
+     - 0.6 ns after ck_out falls
+     - −0.316 ns
+     - −0.313 ns
+   * - decision filter or phase code position to the phase code's mid-cycle registers
+     - half a logic cycle
+     - −0.165 ns
+     - −0.063 ns
+
+The history and the vote registers on CK's falling edge now have no reset. Their contents are
+replaced four CK after the release, and the tracking synchroniser holds the code for far longer, so
+the reset release reaches only rising-edge registers behind the reset synchroniser, as a one-cycle
+recovery path (+0.108 ns at slow for the worst of them). No multicycle path was added. The vote of the last four decisions
+is worked out before the falling edge that takes the newest one, the codes after a move each way are
+registered every CK, and the update enable is a register of its own, so the word only picks.
+
+**A first rework moved the miss onto the divider.** With the codes registered ahead but the update
+still gated by the divider's tick decode (commit 33d433a), the path from the divider count through
+that decode, which fans out over the whole logic, missed by 0.53 ns. The tracker now loads its update
+enable on the word's capture edge, from the capture decode and the divider hold, because the count
+always steps from zero to one there unless it is held.
+
+**A larger setup margin in the flow made things worse.** With SETUP_SLACK_MARGIN at 0.2 ns the
+repair put a chain of eleven small buffers on a phase code net and the half-cycle path into the
+mid-cycle registers fell to −0.29 ns. The margin is back at 0.05 ns.
+
+**Setup still misses at slow by 0.31 ns** after the rework, on the last two rows of the table, which
+lie outside the tracker. The ck_out tree alone takes 0.38 ns at slow, and the retiming register's
+clock-to-output and the port buffer another 0.48 ns, so the codes reach the ports 0.87 ns after the
+falling edge of ck_out. That is later than the next rising edge of ck_out at 600 MHz, so the 0.6 ns
+budget cannot be met by placement and needs a change in code_retimer or in the interpolator's code
+timing. The half-cycle paths into the mid-cycle registers carry 3.2 to 3.4 ns of logic within
+3.33 ns, and which of them is worst changes from one placement to the next (the coarse flag at
+−0.28 ns on commit bccdcc3). Fast meets setup (+0.18 ns), hold is +0.25 ns at slow and +0.09 ns at
+fast, and routing is clean.
+
 Coarse line
 -----------
 
@@ -408,16 +463,37 @@ binary-weighted capacitor units, and the output falls only when it has charged. 
 it adds 79, 110 and 58 ps to the rising path. bias_gen's pbias mirror was widened (12 µm to 15 µm)
 so that the falling edges of the line always come early and the aligner only has to delay them. A
 second bbpd compares the complementary outputs of the input receiver and the receiver copy, and
-duty_tracker in dll_ctrl moves the code one step every second logic cycle in fine tracking and lock,
-from a reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
+duty_tracker in dll_ctrl moves the code every second logic cycle in fine tracking and lock, from a
+reset value of 16. The complementary receiver outputs carry the same loads as the true ones.
 
-In the loop run at 600 MHz the falling static error is 36.5, 2.6 and 12.9 ps at typical, slow and
+In the loop run at 600 MHz the falling static error was 36.5, 2.6 and 12.9 ps at typical, slow and
 fast (CI run of commit 0ac4abc, schematic); an earlier run at typical from another start code gave
-23.6 ps. The typical figure misses because the needed code is near 4, and at one step in 8 CK the
-112-cycle run ends while the code is still coming down from 16. A reset value nearer the typical code, or larger first steps, would fix this, but
-neither has been tried. At fast the falling detector's zero sits about 10 ps later than the rising
-one. A run by hand at typical, 400 MHz, 80 cycles, gave 14.5 ps with the code still approaching.
-The runs at 400 MHz at slow and fast were not made.
+23.6 ps. The typical figure missed because the needed code is near 4, and at one step in 8 CK the
+112-cycle run ended while the code was still coming down from 16. At fast the falling detector's
+zero sits about 10 ps later than the rising one. A run by hand at typical, 400 MHz, 80 cycles, gave
+14.5 ps with the code still approaching.
+
+**The tracker now has a gear.** Each time tracking starts, a move is two steps until the first move
+back in lock, and one step after it. A move back is itself one step. Two steps are 21 ps at slow,
+inside the ±25 ps window, so a move never jumps across it. The reset code stays at 16, because the
+loop runs put the falling edges near code 4 at typical, 13 to 14 at slow and 16 to 17 at fast
+(dll_ctrl testbenches and d_cosim wrapper, Falling edges in the transistor loop), and 16 reaches
+all of them in six moves or fewer.
+
+**The first gear ended at the phase relock.** In its loop run (typical, commit 33d433a, schematic)
+the falling error was 27.1 ps. Fine tracking starts while the rising edge is still about 100 ps
+early, and the falling detector sees that error too. The code moved from 16 to 14, the phase relock
+then pushed the falling edge late, the code stepped back to 15, and that move back ended the gear.
+From there it came down one step in 8 CK and reached 5 only in the last cycles. A move back now ends
+the gear only while the phase loop holds lock, which the tracker takes through a second
+synchroniser.
+
+With the gear the falling static error is 4.2 ps at typical, 600 MHz (loop bench, commit b07ba7d,
+schematic, 22.4 ps pp of falling jitter). The code went from 16 to 14, followed the phase relock up
+to 15 and back to 14 in one-step moves back, came down two steps at a time to 4 by cycle 91 of the
+run, and after the first move back in lock it dithers between 4 and 5, which puts the falling edge at −7
+and +15 ps. The rising figures are unchanged (6.1 ps static error, relock in 42 cycles). The runs at
+slow and fast, and the runs by hand at 400 MHz at slow and fast, were not made with the gear.
 
 Supply sensitivity of the line
 ------------------------------
