@@ -96,11 +96,6 @@ supply pair.
      - out
      - dll_ctrl
      - register read data, combinational from reg_addr
-   * - step_class[7:0]
-     - in
-     - dll_ctrl
-     - each band's fine-step class, two bits a band, tied off at integration from the characterised
-       fine step: 0 for 16.7 ps or more, 1 for 12.5 to 16.7 ps, 2 for less; it sizes the relock gear
    * - vdd, vss
      - supply
      - both
