@@ -91,6 +91,28 @@ asynchronous reset is level-sensitive.
 the top 24 bits of the logic's output vector came out as copies of low bits. The build compiles a
 copy of the shim that shifts a 64-bit one.
 
+**A gear sized by the fine step relocked sooner but broke the model comparison.** The model's relock
+sweep from every fine code (about 100 ps from lock) took up to 52, 41 and 61 cycles at typical, slow
+and fast in the CI run of 3f9b9aa. Traces of the loop model showed three losses: a move that stopped
+at a tap waited 12 CK for the spare input to turn, the four-step gear (51 ps at fast) jumped across
+the ±25 ps window, and slow approaches ran into the loss rule. A reworked filter (the relock branch,
+commits d74d3d9 to 0be8e40) sized the gear by each band's fine step through a new step_class input,
+turned the spare input ahead at a tap, launched loaded codes as selects at zero weight with the
+weight one CK later, and kept gear moves out of the loss rule. On the merged design (commit
+29e240d, schematic) the model bench gave a sweep of 37, 45 and 45 cycles and cold lock of 96, 104
+and 136 cycles at typical, slow and fast, and the transistor loop relocked in 30 and 31 cycles at
+typical and fast. Its loop bench, which started from the model's worst start 100 to 110 ps from
+lock, then read model_error_pct at 100 % at typical and fast: the model's error after an update sat
+at −28.4 ps where the transistors' sat at −18.6 ps, so the model counted 34 cycles of relock against
+17, while the trajectories differed by 8 %. That start ignores the half fine step of margin from the
+window's edge that the comparison needs, and the model ran 6 to 10 ps below the transistors
+throughout. The shortest dll_clk pulse after a resume was still 123.9, 603.0 and 156.6 ps against
+713 to 794 ps in tracking (loop bench of the branch at typical, slow and fast), because the even
+input, which carries the whole weight at a load, still moves onto a tap that can be high at the
+retiming edge. The change is therefore not in this release. The start rule must combine the 100 to
+110 ps window with the margin, and the model's offset must be found, before it comes back; the
+load needs both inputs to sit on low taps while they move.
+
 Detector and samplers
 ---------------------
 
