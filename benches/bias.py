@@ -59,38 +59,15 @@ LATCHED_LEVELS = {"xbias.pcore": 0.33, "xbias.ncore": 0.87}
 
 # Measurement
 
-def _series(t, x):
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise measure.MeasureError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise measure.MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise measure.MeasureError("time must rise strictly")
-    return t, x
-
-
-def window_mean(t, x, start, end):
-    """Time average of x over [start, end], with the ends interpolated."""
-    t, x = _series(t, x)
-    if not (t[0] <= start < end <= t[-1]):
-        raise measure.MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the run")
-    inside = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inside], [end]])
-    values = np.interp(times, t, x)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
-
-
 def settle_time(t, current, start, end, band=SETTLE_BAND, tail=SETTLE_TAIL):
     """Time from start to the last moment the current lies outside +-band of its final value.
 
     The final value is the mean over the last `tail` before end. A current that leaves the band
     inside that tail has not settled, and fails."""
-    t, current = _series(t, current)
+    t, current = measure.series(t, current)
     if not (end - start > tail > 0):
         raise measure.MeasureError("the settling window must be longer than its tail")
-    final = window_mean(t, current, end - tail, end)
+    final = measure.window_mean(t, current, end - tail, end)
     if final <= 0:
         raise measure.MeasureError("final current is not positive")
     inside = (t >= start) & (t <= end)
@@ -133,8 +110,8 @@ def supply_coefficient(current_high, current_low, current, supply_high, supply_l
 def step_level(t, x, end, window=READ_WINDOW):
     """Mean of x over the window before end, and the change between the window's two halves."""
     middle = end - window / 2
-    first = window_mean(t, x, end - window, middle)
-    second = window_mean(t, x, middle, end)
+    first = measure.window_mean(t, x, end - window, middle)
+    second = measure.window_mean(t, x, middle, end)
     return (first + second) / 2, second - first
 
 
@@ -160,8 +137,8 @@ def sine_coefficient(t, current, supply, start, period, points=400):
     Both waveforms are fitted to mean + sine + cosine at the period; the coefficient is the current's
     ripple over its mean against the supply's ripple over its mean, split into the part in phase with
     the supply and the part 90 degrees ahead of it."""
-    t, current = _series(t, current)
-    _, supply = _series(t, supply)
+    t, current = measure.series(t, current)
+    _, supply = measure.series(t, supply)
     if period <= 0 or not (t[0] <= start and start + period <= t[-1]):
         raise measure.MeasureError("the ripple period lies outside the run")
     inside = np.count_nonzero((t >= start) & (t <= start + period))
@@ -311,15 +288,15 @@ def figures(data):
                                            times["ripple_end"] - RIPPLE_PERIOD, RIPPLE_PERIOD)
         result[f"k_{name}_sine"] = in_phase
         result[f"k_{name}_sine_quad"] = ahead
-        result[f"{name}_v"] = window_mean(t, data[name], times["step_up"] - READ_WINDOW, times["step_up"])
-        result[f"{name}_standby_v"] = window_mean(t, data[name], *standby)
+        result[f"{name}_v"] = measure.window_mean(t, data[name], times["step_up"] - READ_WINDOW, times["step_up"])
+        result[f"{name}_standby_v"] = measure.window_mean(t, data[name], *standby)
     result["settle_ns"] = later(settles["nbias"], settles["pbias"]) * 1e9
     # i(vmeas) flows into the block's supply pin
-    result["standby_start_ua"] = window_mean(t, data["block_current"], *standby) * 1e6
-    result["standby_entry_ua"] = window_mean(t, data["block_current"], times["stop"] - RIPPLE_PERIOD,
+    result["standby_start_ua"] = measure.window_mean(t, data["block_current"], *standby) * 1e6
+    result["standby_entry_ua"] = measure.window_mean(t, data["block_current"], times["stop"] - RIPPLE_PERIOD,
                                              times["stop"]) * 1e6
     result["standby_ua"] = max(result["standby_start_ua"], result["standby_entry_ua"])
-    result["supply_ua"] = window_mean(t, data["block_current"], times["step_up"] - READ_WINDOW,
+    result["supply_ua"] = measure.window_mean(t, data["block_current"], times["step_up"] - READ_WINDOW,
                                       times["step_up"]) * 1e6
     return result
 

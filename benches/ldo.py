@@ -60,32 +60,9 @@ LOAD_SAMPLE = 25e-12
 
 # Measurement
 
-def _series(t, x):
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise measure.MeasureError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise measure.MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise measure.MeasureError("time must rise strictly")
-    return t, x
-
-
-def window_mean(t, x, start, end):
-    """Time average of x over [start, end], with the ends interpolated."""
-    t, x = _series(t, x)
-    if not (t[0] <= start < end <= t[-1]):
-        raise measure.MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the run")
-    inside = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inside], [end]])
-    values = np.interp(times, t, x)
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
-
-
 def running_mean(t, x, period):
     """Mean of x over the period before each sample, for samples a period or more into the run."""
-    t, x = _series(t, x)
+    t, x = measure.series(t, x)
     if period <= 0 or t[-1] - t[0] < period:
         raise measure.MeasureError("the run is shorter than the averaging period")
     area = np.concatenate([[0.0], np.cumsum((x[1:] + x[:-1]) * np.diff(t) / 2)])
@@ -98,7 +75,7 @@ def settle_time(t, x, start, end, final, band):
     """Time from start to the last moment within [start, end] that x lies more than band from final.
 
     x must stay inside the band over the last FINAL_WINDOW before end, else it has not settled."""
-    t, x = _series(t, x)
+    t, x = measure.series(t, x)
     if not (band > 0 and np.isfinite(final)):
         raise measure.MeasureError("band must be positive and the final level finite")
     inside = (t >= start) & (t <= end)
@@ -120,9 +97,9 @@ def settle_time(t, x, start, end, final, band):
 def step_figures(t, x, step, end):
     """Signed change of x's level over a step at `step`, its peak excursion from the level before,
     and its settling to STEP_BAND of the level after; levels are means over FINAL_WINDOW."""
-    before = window_mean(t, x, step - FINAL_WINDOW, step)
-    after = window_mean(t, x, end - FINAL_WINDOW, end)
-    t, x = _series(t, x)
+    before = measure.window_mean(t, x, step - FINAL_WINDOW, step)
+    after = measure.window_mean(t, x, end - FINAL_WINDOW, end)
+    t, x = measure.series(t, x)
     inside = (t >= step) & (t <= end)
     if np.count_nonzero(inside) < 2:
         raise measure.MeasureError("no samples after the step")
@@ -137,8 +114,8 @@ def ringing(t, x, step, end):
 
     The first excursion is the peak deviation from the final level after the step; the overshoot is
     the largest deviation of the other sign after that peak (zero when there is none)."""
-    t, x = _series(t, x)
-    final = window_mean(t, x, end - FINAL_WINDOW, end)
+    t, x = measure.series(t, x)
+    final = measure.window_mean(t, x, end - FINAL_WINDOW, end)
     inside = (t >= step) & (t <= end)
     if np.count_nonzero(inside) < 3:
         raise measure.MeasureError("no samples after the step")
@@ -152,7 +129,7 @@ def ringing(t, x, step, end):
 
 def sine_amplitude(t, x, start, period, periods):
     """Amplitude of x's component at 1/period over whole periods from start (mean, sine and cosine fit)."""
-    t, x = _series(t, x)
+    t, x = measure.series(t, x)
     end = start + periods * period
     if period <= 0 or periods < 1 or not (t[0] <= start and end <= t[-1]):
         raise measure.MeasureError("the ripple periods lie outside the run")
@@ -311,10 +288,10 @@ def load_segments(t, draw):
     """The copied draw: the standby level, the wake from the enables to the last lock cycle, one lock
     cycle and one measure cycle, each as (time from its start, current)."""
     times = load_timing()
-    t, draw = _series(t, draw)
+    t, draw = measure.series(t, draw)
     if t[-1] < times["stop"] - 1e-12:
         raise measure.MeasureError("the load run ends before its last measure cycle")
-    standby = window_mean(t, draw, LOAD_ENABLE / 4, LOAD_ENABLE * 3 / 4)
+    standby = measure.window_mean(t, draw, LOAD_ENABLE / 4, LOAD_ENABLE * 3 / 4)
 
     def cut(start, end):
         count = max(2, int(round((end - start) / LOAD_SAMPLE)))
@@ -327,7 +304,7 @@ def load_segments(t, draw):
     windows = {"lock": (lock_start, times["measure"]), "measure": (end - PERIOD, end)}
     segments = dict(standby=standby, wake=cut(LOAD_ENABLE, lock_start))
     for name, window in windows.items():
-        if window_mean(t, draw, *window) <= 0:
+        if measure.window_mean(t, draw, *window) <= 0:
             raise measure.MeasureError(f"the {name}-mode draw is not positive")
         segments[name] = cut(*window)
     return segments
@@ -434,12 +411,12 @@ def wake_figures(data, step, back):
     times = wake_timing()
     t = data["time"]
     smooth_t, smooth = running_mean(t, data["vdll"], PERIOD)
-    final = window_mean(smooth_t, smooth, step - FINAL_WINDOW, step)
-    earlier = window_mean(smooth_t, smooth, step - 2 * FINAL_WINDOW, step - FINAL_WINDOW)
+    final = measure.window_mean(smooth_t, smooth, step - FINAL_WINDOW, step)
+    earlier = measure.window_mean(smooth_t, smooth, step - 2 * FINAL_WINDOW, step - FINAL_WINDOW)
     if abs(final - earlier) > WAKE_BAND * final / 5:
         raise measure.MeasureError(f"vdll still moves by {(final - earlier) * 1e3:.2f} mV before the load step")
     settle = settle_time(smooth_t, smooth, SLEEP_RELEASE, step, final, WAKE_BAND * final)
-    sleep_level = window_mean(t, data["vdll"], SLEEP_RELEASE / 4, SLEEP_RELEASE * 3 / 4)
+    sleep_level = measure.window_mean(t, data["vdll"], SLEEP_RELEASE / 4, SLEEP_RELEASE * 3 / 4)
     inside = (smooth_t >= SLEEP_RELEASE) & (smooth_t <= step)
     sag = float(np.min(smooth[inside]) - final)
     up = step_figures(smooth_t, smooth, step, back)
@@ -463,7 +440,7 @@ def wake_figures(data, step, back):
 def own_current(data, load_mean, start, end):
     """The regulator's own supply current: its supply current less the load's over the window."""
     # i(vmeas) flows into the regulator's supply pin
-    return window_mean(data["time"], data["supply_current"], start, end) - load_mean
+    return measure.window_mean(data["time"], data["supply_current"], start, end) - load_mean
 
 
 def main(argv=None):

@@ -110,3 +110,27 @@ def loop_figures(errors, lock, window=32, bound=25e-12):
         "static_error_ps": abs(float(tail.mean())) * 1e12,
         "dj_pp_ps": float(tail.max() - tail.min()) * 1e12,
     }
+
+
+def series(t, x):
+    """A sampled waveform as two float arrays, checked: equal 1-D, finite, time rising strictly."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two or more samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasureError("waveform holds a non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, x
+
+
+def window_mean(t, x, start, end):
+    """Time average of x over [start, end], with the ends interpolated."""
+    t, x = series(t, x)
+    if not (t[0] <= start < end <= t[-1]):
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the run")
+    inside = (t > start) & (t < end)
+    times = np.concatenate([[start], t[inside], [end]])
+    values = np.interp(times, t, x)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))

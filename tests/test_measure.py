@@ -114,3 +114,29 @@ def test_loop_figures_rejects_short_or_gapped_runs():
         measure.loop_figures(gapped, np.ones(40))
     with pytest.raises(measure.MeasureError):
         measure.loop_figures(np.zeros(40), np.ones(39))
+
+
+# Window mean
+def test_window_mean_of_a_ramp_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 4.0])
+    x = 3.0 * t
+    assert measure.window_mean(t, x, 0.5, 3.0) == pytest.approx(3.0 * 1.75)
+
+
+def test_window_mean_of_a_step_weights_each_side_by_its_time():
+    t = np.array([0.0, 1.0, 1.0 + 1e-9, 4.0])
+    x = np.array([1.0, 1.0, 5.0, 5.0])
+    assert measure.window_mean(t, x, 0.0, 4.0) == pytest.approx((1.0 + 3.0 * 5.0) / 4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, end", [(-1.0, 2.0), (1.0, 5.0), (2.0, 1.0)])
+def test_window_mean_fails_outside_the_run(start, end):
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0.0, 1.0, 2.0, 4.0], [0.0, 1.0, 2.0, 3.0], start, end)
+
+
+@pytest.mark.parametrize("t, x", [([0.0, 1.0], [1.0]), ([0.0, 0.0, 1.0], [1.0, 2.0, 3.0]),
+                                  ([0.0, 1.0, 2.0], [1.0, np.nan, 3.0]), ([0.0], [1.0])])
+def test_series_fails_on_garbled_input(t, x):
+    with pytest.raises(measure.MeasureError):
+        measure.series(t, x)
