@@ -60,11 +60,12 @@ STANDBY_CYCLES = 40
 DRIFT_WINDOW = 200
 
 
-def cold_stimulus(frequency, phase, codes=START_CODES):
+def cold_stimulus(frequency, phase, codes=START_CODES, classes=0):
     """One run of cold-lock cases: each holds its start code in fine tracking, then resets and
     releases rst_n at the given phase. Returns the stimulus, each case's release and window end, and
     the run's length in cycles."""
     stimulus = loop_model.Stimulus(frequency)
+    stimulus.classes(stimulus.edge(0) / 2, classes)
     cases = []
     cycle = 0
     for code in codes:
@@ -125,9 +126,9 @@ def fine_step(plant, band, phase):
     return (taps[coarse + 1] - taps[coarse]) / 8
 
 
-def drift_stimulus(frequency, band, phase):
+def drift_stimulus(frequency, band, phase, classes):
     """Lock from held codes at the lock point, standby, and the wake."""
-    stimulus = relock_stimulus(frequency, band, int(round(phase)))
+    stimulus = relock_stimulus(frequency, band, int(round(phase)), classes)
     standby = stimulus.edge(DRIFT_LOCK_CYCLES) + 0.3 * stimulus.period
     stimulus.set(standby, standby=1)
     wake = stimulus.edge(DRIFT_LOCK_CYCLES + STANDBY_CYCLES) + 0.3 * stimulus.period
@@ -193,6 +194,10 @@ def main():
     plantfit.write_table(table, plant)
     fit_figures(plant)
     show("fit_cpu_s", fit_cpu)
+    # the logic's gear follows each band's fitted fine step
+    classes = plantfit.step_classes(plant)
+    for band in plantfit.BANDS:
+        show(f"step_class_b{band}", classes >> 2 * band & 3)
 
     # fast-lock facts of the plant, and the error with the offset registers' reset values
     offsets = fastlock.reset_offsets(spice.ROOT / "rtl" / "register_block.sv")
@@ -209,7 +214,7 @@ def main():
     rows = []
     for frequency in FREQUENCIES:
         for phase in RELEASE_PHASES:
-            stimulus, cases, cycles = cold_stimulus(frequency, phase)
+            stimulus, cases, cycles = cold_stimulus(frequency, phase, classes=classes)
             name = f"cold_{frequency / 1e6:.0f}_{phase:g}"
             signals = loop_model.run(folder / "runs", name, stimulus, cycles, table)
             rows += [(frequency, phase, *case) for case in cold_cases(signals, cases, stimulus.period)]
@@ -242,7 +247,7 @@ def main():
     show("fine_step_600_ps", step * 1e12)
     sweep = []
     for code, error in relock_starts(plant, band, lock_phase, period):
-        signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code),
+        signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code, classes),
                                  RELOCK_CYCLES + 30, table)
         errors, lock = from_fine_tracking(signals, period)
         # a later cycle without a pad edge counts as outside +-25 ps, as in the drift runs
@@ -291,7 +296,7 @@ def main():
         plantfit.write_table(path, first, second)
         for frequency in FREQUENCIES:
             band, _, phase = starts[frequency]
-            stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase)
+            stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase, classes)
             signals = loop_model.run(folder / "runs", f"drift_{order}_{frequency / 1e6:.0f}", stimulus, cycles, path)
             found = drift_cycles(signals, standby, wake, stimulus.period)
             ck = loop_model.rising(signals["ck"])

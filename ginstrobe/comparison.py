@@ -26,10 +26,12 @@ def release_time(stimulus, cycle, phase):
     return stimulus.edge(cycle) + phase * stimulus.period
 
 
-def relock_stimulus(frequency, band, code):
-    """Reset, with the register writer loading (band, code) and resuming fine tracking."""
+def relock_stimulus(frequency, band, code, classes):
+    """Reset, with the register writer loading (band, code) and resuming fine tracking, and the bands'
+    step classes set."""
     stimulus = loop_model.Stimulus(frequency)
     stimulus.preset(stimulus.edge(0) / 2, band, code)
+    stimulus.classes(stimulus.edge(0) / 2, classes)
     stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
     return stimulus
 
@@ -110,17 +112,18 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def run_model(folder, vdd, band, code, period, cycles, line):
+def run_model(folder, vdd, band, code, period, cycles, line, classes):
     """Fit the band, calibrate it on the open-loop line (forward delay, tap table), and run the model
-    from the start code in fine tracking. Returns its per-cycle errors and lock flags from the first
-    cycle in fine tracking, and the CPU times of the fit and the run."""
+    from the start code in fine tracking with the logic's step classes. Returns its per-cycle errors and
+    lock flags from the first cycle in fine tracking, and the CPU times of the fit and the run."""
     plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
+    stimulus = relock_stimulus(1 / period, band, code, classes)
+    signals = loop_model.run(folder, "relock", stimulus, cycles + LEAD_IN, table)
     run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     errors, lock = from_fine_tracking(signals, period)
     if errors.size < cycles:

@@ -205,7 +205,7 @@ def held_code_error(tmp_path, plant, band, code, edge):
     period = 1 / 600e6
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
-    stimulus = model_bench.relock_stimulus(600e6, band, code)
+    stimulus = model_bench.relock_stimulus(600e6, band, code, 0)
     signals = loop_model.run(tmp_path, f"held_{code}_{edge}", stimulus, 40, table)
     ck = loop_model.rising(signals["ck"])
     state = loop_model.word_at(signals, "state", 4, ck)
@@ -235,7 +235,7 @@ def test_model_refuses_a_garbled_table(tmp_path):
     table = tmp_path / "plant.mem"
     table.write_text("0\n" * 466)
     with pytest.raises(plantfit.FitError):
-        loop_model.run(tmp_path, "garbled", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
+        loop_model.run(tmp_path, "garbled", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
 
 
 def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
@@ -244,7 +244,7 @@ def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
-        loop_model.run(tmp_path, "far", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
+        loop_model.run(tmp_path, "far", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
 
 
 def test_library_rejects_a_sampler_aperture_past_its_output(tmp_path):
@@ -253,4 +253,4 @@ def test_library_rejects_a_sampler_aperture_past_its_output(tmp_path):
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
-        loop_model.run(tmp_path, "late", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
+        loop_model.run(tmp_path, "late", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
