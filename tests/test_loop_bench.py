@@ -260,9 +260,10 @@ def test_lock_window_end(tmp_path, rise, end):
 
 
 def test_preset_lines_tie_the_step_classes():
+    # band 0 class 2, band 1 class 0, band 2 class 1, band 3 class 2
     lines = loopdeck.preset_lines(True, 1, 5, 3, classes=0b10_01_00_10)
     high = {line.split()[0][1:] for line in lines.splitlines() if line.startswith("Ad_") and "d_one_src" in line}
-    assert {"d_class1", "d_class2", "d_class7"} <= high
-    assert not {"d_class0", "d_class3", "d_class4", "d_class5", "d_class6"} & high
+    assert {"d_class1", "d_class4", "d_class7"} <= high
+    assert not {"d_class0", "d_class2", "d_class3", "d_class5", "d_class6"} & high
     with pytest.raises(ValueError):
         loopdeck.preset_lines(True, classes=256)
