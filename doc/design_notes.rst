@@ -91,6 +91,54 @@ asynchronous reset is level-sensitive.
 the top 24 bits of the logic's output vector came out as copies of low bits. The build compiles a
 copy of the shim that shifts a 64-bit one.
 
+**Early relock starts lost updates in three places.** The model's relock sweep (every fine code, both
+signs, about 100 ps from lock at 600 MHz) took up to 52, 41 and 61 cycles at typical, slow and fast
+in the CI run of 3f9b9aa, and some starts had not held lock after 110 cycles. Traces of the loop
+model around plants fitted on e62a301 at typical and fast showed where the updates went:
+
+- A move stopped at the next tap, and the spare input then pointed back, so the next move the same
+  way first launched the turned select alone and voted 12 CK later instead of 8.
+- The four-step gear stayed on until the first reversal. At fast four steps are 51 ps, wider than the
+  ±25 ps window, so the move that reached the window jumped across it (from −4 to +56 ps at fast,
+  then two more updates back).
+- A slow approach in single steps ran into the loss rule: eight moves of one sign outside lock sent
+  the loop back to band search from the −152 and +159 ps starts at fast.
+
+The gear now follows the band's fine step. Each band's step class is an input of the logic
+(``step_class``, two bits a band), and the filter turns it into a gear of two steps (16.7 ps or
+more), three (12.5 to 16.7 ps) or four (under 12.5 ps), the most that stays narrower than the
+window. A slew takes three moves of the gear, one of at most two steps and then single steps, and
+the first reversal is a single step, so the moves near lock cannot jump across the window. While
+the loop slews, a move that ends on a tap turns the spare input at the next launch, which is a
+launch without a vote, and a select that must turn at the start of a move goes out alone with its
+weight one CK later, so no move waits for a turn. The gear's own moves do not count toward the loss
+rule. The fitted steps at 600 MHz give class 1 (three steps) at typical and fast and class 0 (two
+steps) at slow.
+
+The model sweep still needs five updates from its worst starts, which lie up to 180 ps from lock
+(the nine starts of a sign sit within four fine codes of 100 ps). The first update reaches the pad
+13 cycles after the resume, because a resume from band search waits two logic cycles for the line
+to leave measure mode, and updates come every 8 CK, so four updates end at cycle 37 and five at 45.
+A bang-bang loop cannot tell how far it is from lock, and the detector's own zero sits 3 to 14 ps
+from the pad's (the loop dithers between +5 and +23 ps at typical), which narrows the window on one
+side. No schedule of gear moves no wider than the window covered every start of the sweep in four
+updates at all three corners in a search over the fitted code tables (three-step gear at fast, a
+move stopped at each tap). Moves that cross a tap in one update (the spare input turned and the rest
+moved one CK apart) were tried and dropped: the last change came 2.5 CK after the launch, and the
+next vote's first decision was made before it had passed the loop (logic bench, stale words).
+
+**A loaded code put a short pulse on dll_clk.** A resume or the fast-lock code was launched at once,
+so the selects changed under weight, and the loop bench printed a shortest pulse after the resume of
+86.9 ps at fast and 372.6 ps at typical in the CI run of 3f9b9aa, against 723 ps and more in
+tracking. A loaded code now goes out as its selects with no weight on the odd input, and the code
+retimer adds the weight one CK later (a second write of the launch register on the next falling edge
+of CK, each retimed on its own falling edge of ck_out). The loop bench prints the shortest pulse
+from the resume on less the shortest in tracking, and the ``load_pulse`` row holds it at 0 or more.
+
+**A wake from held codes starts in single steps.** The first vote after a wake used to jump four
+fine steps from a settled code (next section). The filter now starts a wake with valid codes in
+single steps, as after a reversal.
+
 Detector and samplers
 ---------------------
 

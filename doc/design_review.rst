@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work, and a second review of the plan and the specification
 followed. Both worked concrete cases through the plan by hand; nothing was simulated. A third review
-was held on the first closed loop, with the project's own runs as its figures. This table
-keeps each finding with its failing case, severity, fix, and the test or run that covers it. A test
-marked *not run yet* belongs to later work and stands in the pending list.
+was held on the first closed loop, and a fourth on the loop at the three corners, both with the
+project's own runs as their figures. Each table keeps a finding with its failing case, severity, fix,
+and the test or run that covers it. A test marked *not run yet* belongs to later work and stands in
+the pending list.
 
 First review
 ------------
@@ -280,3 +281,41 @@ and the interpolator. Figures are schematic.
        move. The start is still the bench's own, about 100 ps short of lock; the model sweep's worst
        start with half a fine step of margin is printed by the model bench but not yet used.
      - Loop bench ``loop.model_error_pct`` at three corners in the CI run.
+
+Review of the corners
+---------------------
+
+Held once the loop locked on transistors at all three corners, with the CI run of 3f9b9aa as its
+figures. Only the findings on the control logic are kept here so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The model's relock sweep from every fine code took 49 cycles from −63 to −105 ps at fast, and
+       starts from −115 to −157 ps (fast) and −143 and −157 ps (typical) had not held lock after 110
+       cycles. After a stop at a tap the four-step gear, 51 ps at fast, carried the error from −17.4 to
+       +41.7 ps.
+     - major
+     - The gear follows each band's fitted fine step (two, three or four steps, narrower than the
+       window), a slew takes three gear moves, one of at most two steps and then single steps, the
+       spare input turns ahead at a tap, and gear moves do not count toward the loss rule (design
+       notes, control logic).
+     - Model bench ``relock_worst_cycles`` and ``relock_unlocked_starts`` at three corners. Loop bench
+       from the worst model start 100 to 110 ps from lock, from its own fit, at three corners (bench
+       notes). Logic bench cases for each failed sweep start and the gear at step classes 0 to 2.
+   * - 37
+     - A resumed or fast-lock code was launched at once, so selects moved under weight: the shortest
+       dll_clk pulse after the resume was 86.9 ps at fast and 372.6 ps at typical, against 723 ps and
+       more in tracking.
+     - minor
+     - A loaded code goes out as its selects with no weight on the odd input, and the weight follows
+       one CK later.
+     - Loop bench ``dll_clk_load_pulse_margin_ps`` (row ``load_pulse``) at three corners. Phase-code
+       testbench: a resume and the fast-lock code launch their selects at zero weight first.
