@@ -2,15 +2,17 @@
 """Closed loop on transistors at 600 MHz: every analog block as transistors, the logic RTL through d_cosim.
 
 Bench notes
-- The run starts from codes at least 100 ps from lock with the logic in fine tracking. Short open-loop runs
-  of the same core with the codes held find the lock code: one run a band reads every tap at phase code 0,
-  from band 0 up to the first band whose lock code lies in the search window. The start code is then read
-  back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
-  whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
-  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
-  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
-  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
-  the held run did, and a run that starts under 100 ps fails.
+- The run starts in fine tracking from the model's worst relock start 100 to 110 ps from lock. Short
+  open-loop runs of the same core with the codes held find the lock band: one run a band reads every tap
+  at phase code 0, from band 0 up to the first band whose lock code lies in the search window. The loop
+  model is then fitted in that band and calibrated on the band run (forward delay and tap table), the
+  logic's step class comes from the same fit, and the model's relock sweep (every fine code, both signs,
+  about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock.
+  That code is read back in a held-code run of its own, and where its pad error lies under 100 ps on
+  transistors the next code away from lock is taken. The logic's register writer loads the start codes
+  after reset and resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and
+  start_error_ps is read on the last cycle before the first move, where the preset codes have surely
+  reached the pad. A run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
@@ -39,7 +41,7 @@ Bench notes
   At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
   codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
   reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
-  reads 0. The early start is run by default, as the worse sign at typical and slow.
+  reads 0. The early start was then run by default, as the worse sign at typical and slow.
 - With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
   8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
   That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
