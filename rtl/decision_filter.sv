@@ -2,12 +2,12 @@
 // Out of lock the loop slews in a gear sized by the band's fine step (step_class):
 // the first three moves take the whole gear, the fourth at most two steps and
 // every later one a single step, so the moves that reach the window cannot jump
-// across it. The first reversal, and every move in lock or after a wake with held codes,
-// is a single step. Three agreeing decisions move at most two steps. Coarse
+// across it. The first reversal, and every move in lock or after a wake with held
+// codes, is a single step. Three agreeing decisions move at most two steps. Coarse
 // tracking moves a whole coarse step on a majority; its reversal is handed on as
-// the first move of the gear. The steps of every possible vote are given to the
-// phase code ahead of the vote, and the vote itself is registered and counted
-// here one logic cycle later.
+// one move of the gear, and single steps follow. The steps of every possible vote
+// are given to the phase code ahead of the vote, and the vote itself is
+// registered and counted here one logic cycle later.
 module decision_filter (
     input  logic       clock,
     input  logic       reset_n,
@@ -113,7 +113,9 @@ module decision_filter (
             last_direction <= direction;
             if (reversal && !coarse)
                 reversed <= 1'b1;
-            if (!(coarse && !reversal) && slewed != 3'd7)
+            if (coarse && reversal)
+                slewed <= GEAR_MOVES + HALF_MOVES;
+            else if (!coarse && slewed != 3'd7)
                 slewed <= slewed + 3'd1;
         end
     end
