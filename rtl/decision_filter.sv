@@ -2,12 +2,12 @@
 // Out of lock the loop slews in a gear sized by the band's fine step (step_class):
 // the first three moves take the whole gear, the fourth at most two steps and
 // every later one a single step, so the moves that reach the window cannot jump
-// across it. The first reversal, and every move in lock or after a wake with held
-// codes, is a single step. Three agreeing decisions move at most two steps. Coarse
-// tracking moves a whole coarse step on a majority; its reversal is handed on as
-// one move of the gear, and single steps follow. The steps of every possible vote
-// are given to the phase code ahead of the vote, and the vote itself is
-// registered and counted here one logic cycle later.
+// across it. The first reversal, every move in lock and the first move after a
+// wake with held codes are single steps. Three agreeing decisions move at most two
+// steps. Coarse tracking moves a whole coarse step on a majority; its reversal is
+// handed on as the first move of the gear. The steps of every possible vote are
+// given to the phase code ahead of the vote, and the vote itself is registered
+// and counted here one logic cycle later.
 module decision_filter (
     input  logic       clock,
     input  logic       reset_n,
@@ -17,7 +17,7 @@ module decision_filter (
     input  logic       coarse,
     input  logic       single,
     input  logic       clear,
-    input  logic       clear_single,  // with clear: every move from here on is a single step
+    input  logic       clear_single,  // with clear: the next move is a single step
     input  logic [1:0] step_class,    // the band's fine step: 0 for 16.7 ps or more, 1 under 16.7 ps, 2 under 12.5 ps
     output logic       update,      // the vote taken at the last edge
     output logic       move,
@@ -33,6 +33,7 @@ module decision_filter (
     logic       have_direction;
     logic       last_direction;
     logic       reversed;
+    logic       first_single;       // the first move after a wake from held codes
     logic [2:0] slewed;             // moves of the gear so far, up to four
     logic [3:0] vote_count;
     logic       vote_last;
@@ -57,7 +58,8 @@ module decision_filter (
         turn = have && (up != last);
         if (coarse_now && !turn)
             size = 4'd8;
-        else if (single_now || reversed_now || (turn && !coarse_now) || slewed_now >= GEAR_MOVES + HALF_MOVES)
+        else if (single_now || reversed_now || first_single || (turn && !coarse_now) ||
+                 slewed_now >= GEAR_MOVES + HALF_MOVES)
             size = 4'd1;
         else if (slewed_now >= GEAR_MOVES)
             size = (gear_now > 4'd2) ? 4'd2 : gear_now;
@@ -103,19 +105,20 @@ module decision_filter (
             have_direction <= 1'b0;
             last_direction <= 1'b0;
             reversed       <= 1'b0;
+            first_single   <= 1'b0;
             slewed         <= 3'd0;
         end else if (clear) begin
             have_direction <= 1'b0;
-            reversed       <= clear_single;
+            reversed       <= 1'b0;
+            first_single   <= clear_single;
             slewed         <= 3'd0;
         end else if (move) begin
             have_direction <= 1'b1;
             last_direction <= direction;
             if (reversal && !coarse)
                 reversed <= 1'b1;
-            if (coarse && reversal)
-                slewed <= GEAR_MOVES + HALF_MOVES;
-            else if (!coarse && slewed != 3'd7)
+            first_single <= 1'b0;
+            if (!(coarse && !reversal) && !first_single && slewed != 3'd7)
                 slewed <= slewed + 3'd1;
         end
     end
