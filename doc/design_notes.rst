@@ -115,17 +115,29 @@ weight one CK later, so no move waits for a turn. The gear's own moves do not co
 rule. The fitted steps at 600 MHz give class 1 (three steps) at typical and fast and class 0 (two
 steps) at slow.
 
-The model sweep still needs five updates from its worst starts, which lie up to 180 ps from lock
-(the nine starts of a sign sit within four fine codes of 100 ps). The first update reaches the pad
-13 cycles after the resume, because a resume from band search waits two logic cycles for the line
-to leave measure mode, and updates come every 8 CK, so four updates end at cycle 37 and five at 45.
-A bang-bang loop cannot tell how far it is from lock, and the detector's own zero sits 3 to 14 ps
-from the pad's (the loop dithers between +5 and +23 ps at typical), which narrows the window on one
-side. No schedule of gear moves no wider than the window covered every start of the sweep in four
-updates at all three corners in a search over the fitted code tables (three-step gear at fast, a
-move stopped at each tap). Moves that cross a tap in one update (the spare input turned and the rest
-moved one CK apart) were tried and dropped: the last change came 2.5 CK after the launch, and the
-next vote's first decision was made before it had passed the loop (logic bench, stale words).
+With this logic the sweep's worst is 37 cycles at typical and 53 at fast (model bench on d74d3d9,
+model fitted to the schematic; the sweep's path is the same on 0be8e40), and 37 at slow (the loop
+model with the same logic around a plant fitted at slow by the model bench's fit on e62a301, outside
+the bench). Two starts a corner, the farthest on one side, had not held lock over the last 32 of
+their 110 cycles, because lock comes three reversals after the loop first crosses the detector's
+zero. At fast the worst starts lie up to 159 ps from lock (the nine starts of a sign sit within four
+fine codes of 100 ps) and need six updates, against the four that 40 cycles leave. The first update
+reaches the pad 13 cycles after the resume, because a resume from band search waits two logic
+cycles for the line to leave measure mode, and updates come every 8 CK, so four updates end at
+cycle 37 and five at 45. A bang-bang loop cannot tell how far it is from lock, and the detector's
+own zero sits 3 to 14 ps from the pad's (the loop dithers between +5 and +23 ps at typical), which
+narrows the window on one side. A search over gear schedules on the fitted code tables found none
+that covers every start of the sweep in four updates at all three corners with moves no wider than
+the window and stopped at each tap. Moves that cross a tap in one update (the spare input turned and
+the rest moved one CK apart) were tried and dropped: the last change came 2.5 CK after the launch,
+and the next vote's first decision was made before it had passed the loop (logic bench, stale
+words). Not counting moves stopped at a tap as gear moves made the fast sweep worse (61 cycles).
+
+Cold lock moved with the gear: 96 and 80 cycles at 400 and 600 MHz at typical (84 and 84 before) and
+136 and 88 at fast (140 and 92), model bench on d74d3d9. Single steps after the coarse reversal were
+tried and dropped, because they made 400 MHz longer still (104 at typical and 152 at fast, the
+model's cold-lock runs on the benches' fitted tables with the logic of 867c664), although the logic
+bench's own cold lock at 400 MHz fell from 104 to 88 CK.
 
 **A loaded code put a short pulse on dll_clk.** A resume or the fast-lock code was launched at once,
 so the selects changed under weight, and the loop bench printed a shortest pulse after the resume of
@@ -135,9 +147,10 @@ retimer adds the weight one CK later (a second write of the launch register on t
 of CK, each retimed on its own falling edge of ck_out). The loop bench prints the shortest pulse
 from the resume on less the shortest in tracking, and the ``load_pulse`` row holds it at 0 or more.
 
-**A wake from held codes starts in single steps.** The first vote after a wake used to jump four
-fine steps from a settled code (next section). The filter now starts a wake with valid codes in
-single steps, as after a reversal.
+**A wake from held codes starts with a single step.** The first vote after a wake used to jump four
+fine steps from a settled code (next section). A wake in single steps throughout took 72 cycles at
+fast for the wake from 0 °C at 400 MHz in band 2 (model bench drift relock on d74d3d9, limit 64), so
+only the first move after a wake is a single step, and the gear follows if the next vote agrees.
 
 Detector and samplers
 ---------------------
@@ -299,9 +312,9 @@ fully in standby and restarts inside the wake count (45.5, 42.7 and 45.0 ns at t
 fast), lock is never lost, and the pad error is back inside ±25 ps by cycle 8 to 12. The count comes
 from the logic: a wake with valid codes clears the decision filter, which then sits in its four-step
 acquisition gear, and the first vote, unanimous over a whole word, jumps four fine steps (to +48 to
-+58 ps). Two more updates bring it back, so the last cycle outside ±25 ps is cycle 56 or 57. A
-first vote in single steps would end the relock near cycle 10; it has not been tried, and the model's
-drift case would need to be rerun with it.
++58 ps). Two more updates bring it back, so the last cycle outside ±25 ps is cycle 56 or 57. The
+logic now takes the first move after a wake as a single step (control logic, above); the transistor
+wake has not been rerun with it.
 
 **The loop run's CPU could not be cut further without moving a figure.** In a run at typical the
 closed loop takes 1074 of 1245 s, and 88 % of that is device evaluation at 214 time points a cycle.
