@@ -42,6 +42,9 @@ SIGNOFF FAIL: at slow the model fit's interpolator run found the falling delay s
 warm-up, which stopped the model bench and the loop bench's model comparison there (after the loop's
 own figures, which are shown). The fit now warms up for four cycles (commit eba5d15), and the slow
 model rows marked † come from `signoff sim` runs of the model and loop benches at slow on that commit.
+Rows marked ‡ come from `signoff sim` runs after the gear was sized by the fine step: the model bench
+at typical and fast on d74d3d9 and the loop bench at three corners on 0be8e40. The slow sweep (§) is
+the loop model of d74d3d9 around the model bench's slow fit, run outside the bench.
 Model rows come from the loop model (the logic RTL around a plant whose tables were fitted from
 transistor runs of the blocks at that corner in the same run). Rows not met, and parts not built,
 stand in signoff/pending.
@@ -56,8 +59,8 @@ stand in signoff/pending.
 | Model against transistors | ≤ 20 % | 13.5 % | 1.6 % † | 15.7 % | loop bench | model and schematic |
 | dll_clk shortest pulse in tracking |  | 723 ps | 751 ps | 797 ps | loop bench | schematic |
 | Analog supply current in lock |  | 2.89 mA | 2.75 mA | 3.19 mA | loop bench | schematic |
-| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | 88 / 104 † | 140 / 92 | model bench | model fitted to the schematic |
-| Relock sweep, worst of every fine code and both signs |  | 52 cycles | 41 cycles † | 61 cycles | model bench | model fitted to the schematic |
+| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 96 / 80 ‡ | 88 / 104 † | 136 / 88 ‡ | model bench | model fitted to the schematic |
+| Relock sweep, worst of every fine code and both signs |  | 37 cycles ‡ | 37 cycles § | 53 cycles ‡ | model bench | model fitted to the schematic |
 | Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | 64 cycles † | 64 cycles | model bench | model fitted to the schematic |
 | Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.26 ps | 0.42 ps † | 0.32 ps | model bench | estimate from the schematic |
 | Delay range, margin at 400 MHz | ≥ 0 ps | 1294 ps | 841 ps | 802 ps | coarse bench | schematic |
