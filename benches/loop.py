@@ -422,7 +422,10 @@ def sweep_start(folder, fitted, band, period, classes):
         sweep.append((relock, code, error))
     chosen = comparison.worst_start(sweep)
     if chosen is None:
-        raise measure.MeasureError("no start of the model's sweep lies 100 to 110 ps from lock")
+        raise measure.MeasureError("no start of the model's sweep lies 100 ps or more from lock")
+    if not START_ERROR <= abs(chosen[2]) <= 1.1 * START_ERROR:
+        print("# no start of the model's sweep lies 100 to 110 ps from lock: the worse of the nearest beyond "
+              "100 ps on each side")
     return chosen
 
 

@@ -157,8 +157,15 @@ def relock_run(folder, name, table, band, code, period, cycles, classes):
 
 def worst_start(sweep, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
     """The start with the longest relock among (relock cycles, code, start error) rows whose error lies
-    low to high from lock; ties go to the larger error. None if no start lies there."""
+    low to high from lock; ties go to the larger error. Where no start lies there, which a fine step
+    wider than the band allows, the worse of the starts nearest beyond `low` on each side. None if no
+    start lies beyond `low`."""
     inside = [row for row in sweep if low <= abs(row[2]) <= high]
+    if not inside:
+        for sign in (-1, 1):
+            beyond = [row for row in sweep if sign * row[2] >= low]
+            if beyond:
+                inside.append(min(beyond, key=lambda row: abs(row[2])))
     if not inside:
         return None
     return max(inside, key=lambda row: (row[0], abs(row[2])))

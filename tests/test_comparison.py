@@ -144,6 +144,11 @@ def test_worst_start_takes_the_longest_relock_between_100_and_110_ps():
     assert comparison.worst_start(list(reversed(tied)))[1] == 57
 
 
-def test_worst_start_outside_the_band_gives_none():
-    assert comparison.worst_start([(45, 50, -150 * PS), (21, 56, -95.0 * PS)]) is None
+def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
+    sweep = [(45, 50, -150 * PS), (29, 51, -113.0 * PS), (21, 56, -97.0 * PS), (29, 60, 113.6 * PS),
+             (37, 61, 129.6 * PS), (21, 62, 98.3 * PS)]
+    # -113.0 and +113.6 are nearest beyond 100 ps; a tie goes to the larger error
+    assert comparison.worst_start(sweep)[1] == 60
+    assert comparison.worst_start(list(reversed(sweep)))[1] == 60
+    assert comparison.worst_start([(21, 56, -95.0 * PS), (21, 62, 98.3 * PS)]) is None
     assert comparison.worst_start([]) is None
