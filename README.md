@@ -106,7 +106,7 @@ Each bench's ngspice CPU time per corner on this 8-core machine, from the same r
 |---|---|---|---|
 | coarse | 354 s | 318 s | 347 s |
 | fine | 358 s | 356 s | 361 s |
-| model | 631 s | 538 s † | 738 s |
+| model | 631 s (935 s ‡) | 538 s † | 738 s (1117 s ‡) |
 | loop | 1365 s | 1609 s | 1473 s |
 | supply, 400 / 600 MHz | 539 / 614 s | 495 / 599 s | 589 / 640 s |
 
