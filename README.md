@@ -43,8 +43,9 @@ warm-up, which stopped the model bench and the loop bench's model comparison the
 own figures, which are shown). The fit now warms up for four cycles (commit eba5d15), and the slow
 model rows marked † come from `signoff sim` runs of the model and loop benches at slow on that commit.
 Rows marked ‡ come from `signoff sim` runs after the gear was sized by the fine step: the model bench
-at typical and fast on d74d3d9 and the loop bench at three corners on 0be8e40. The slow sweep (§) is
-the loop model of d74d3d9 around the model bench's slow fit, run outside the bench.
+at typical and fast on d74d3d9 and the loop bench at slow and fast on 0be8e40 and at typical on
+65153f6. The slow sweep (§) is the loop model of d74d3d9 around the model bench's slow fit, run
+outside the bench.
 Model rows come from the loop model (the logic RTL around a plant whose tables were fitted from
 transistor runs of the blocks at that corner in the same run). Rows not met, and parts not built,
 stand in signoff/pending.
