@@ -91,6 +91,67 @@ asynchronous reset is level-sensitive.
 the top 24 bits of the logic's output vector came out as copies of low bits. The build compiles a
 copy of the shim that shifts a 64-bit one.
 
+**Early relock starts lost updates in three places.** The model's relock sweep (every fine code, both
+signs, about 100 ps from lock at 600 MHz) took up to 52, 41 and 61 cycles at typical, slow and fast
+in the CI run of 3f9b9aa, and some starts had not held lock after 110 cycles. Traces of the loop
+model around plants fitted on e62a301 at typical and fast showed where the updates went:
+
+- A move stopped at the next tap, and the spare input then pointed back, so the next move the same
+  way first launched the turned select alone and voted 12 CK later instead of 8.
+- The four-step gear stayed on until the first reversal. At fast four steps are 51 ps, wider than the
+  ±25 ps window, so the move that reached the window jumped across it (from −4 to +56 ps at fast,
+  then two more updates back).
+- A slow approach in single steps ran into the loss rule: eight moves of one sign outside lock sent
+  the loop back to band search from the −152 and +159 ps starts at fast.
+
+The gear now follows the band's fine step. Each band's step class is an input of the logic
+(``step_class``, two bits a band), and the filter turns it into a gear of two steps (16.7 ps or
+more), three (12.5 to 16.7 ps) or four (under 12.5 ps), the most that stays narrower than the
+window. A slew takes three moves of the gear, one of at most two steps and then single steps, and
+the first reversal is a single step, so the moves near lock cannot jump across the window. While
+the loop slews, a move that ends on a tap turns the spare input at the next launch, which is a
+launch without a vote, and a select that must turn at the start of a move goes out alone with its
+weight one CK later, so no move waits for a turn. The gear's own moves do not count toward the loss
+rule. The fitted steps at 600 MHz give class 1 (three steps) at typical and fast and class 0 (two
+steps) at slow.
+
+With this logic the sweep's worst is 37 cycles at typical and 53 at fast (model bench on d74d3d9,
+model fitted to the schematic; the sweep's path is the same on 0be8e40), and 37 at slow (the loop
+model with the same logic around a plant fitted at slow by the model bench's fit on e62a301, outside
+the bench). Two starts a corner, the farthest on one side, had not held lock over the last 32 of
+their 110 cycles, because lock comes three reversals after the loop first crosses the detector's
+zero. At fast the worst starts lie up to 159 ps from lock (the nine starts of a sign sit within four
+fine codes of 100 ps) and need six updates, against the four that 40 cycles leave. The first update
+reaches the pad 13 cycles after the resume, because a resume from band search waits two logic
+cycles for the line to leave measure mode, and updates come every 8 CK, so four updates end at
+cycle 37 and five at 45. A bang-bang loop cannot tell how far it is from lock, and the detector's
+own zero sits 3 to 14 ps from the pad's (the loop dithers between +5 and +23 ps at typical), which
+narrows the window on one side. A search over gear schedules on the fitted code tables found none
+that covers every start of the sweep in four updates at all three corners with moves no wider than
+the window and stopped at each tap. Moves that cross a tap in one update (the spare input turned and
+the rest moved one CK apart) were tried and dropped: the last change came 2.5 CK after the launch,
+and the next vote's first decision was made before it had passed the loop (logic bench, stale
+words). Not counting moves stopped at a tap as gear moves made the fast sweep worse (61 cycles).
+
+Cold lock moved with the gear: 96 and 80 cycles at 400 and 600 MHz at typical (84 and 84 before) and
+136 and 88 at fast (140 and 92), model bench on d74d3d9. Single steps after the coarse reversal were
+tried and dropped, because they made 400 MHz longer still (104 at typical and 152 at fast, the
+model's cold-lock runs on the benches' fitted tables with the logic of 867c664), although the logic
+bench's own cold lock at 400 MHz fell from 104 to 88 CK.
+
+**A loaded code put a short pulse on dll_clk.** A resume or the fast-lock code was launched at once,
+so the selects changed under weight, and the loop bench printed a shortest pulse after the resume of
+86.9 ps at fast and 372.6 ps at typical in the CI run of 3f9b9aa, against 723 ps and more in
+tracking. A loaded code now goes out as its selects with no weight on the odd input, and the code
+retimer adds the weight one CK later (a second write of the launch register on the next falling edge
+of CK, each retimed on its own falling edge of ck_out). The loop bench prints the shortest pulse
+from the resume on less the shortest in tracking, and the ``load_pulse`` row holds it at 0 or more.
+
+**A wake from held codes starts with a single step.** The first vote after a wake used to jump four
+fine steps from a settled code (next section). A wake in single steps throughout took 72 cycles at
+fast for the wake from 0 °C at 400 MHz in band 2 (model bench drift relock on d74d3d9, limit 64), so
+only the first move after a wake is a single step, and the gear follows if the next vote agrees.
+
 Detector and samplers
 ---------------------
 
@@ -251,9 +312,9 @@ fully in standby and restarts inside the wake count (45.5, 42.7 and 45.0 ns at t
 fast), lock is never lost, and the pad error is back inside ±25 ps by cycle 8 to 12. The count comes
 from the logic: a wake with valid codes clears the decision filter, which then sits in its four-step
 acquisition gear, and the first vote, unanimous over a whole word, jumps four fine steps (to +48 to
-+58 ps). Two more updates bring it back, so the last cycle outside ±25 ps is cycle 56 or 57. A
-first vote in single steps would end the relock near cycle 10; it has not been tried, and the model's
-drift case would need to be rerun with it.
++58 ps). Two more updates bring it back, so the last cycle outside ±25 ps is cycle 56 or 57. The
+logic now takes the first move after a wake as a single step (control logic, above); the transistor
+wake has not been rerun with it.
 
 **The loop run's CPU could not be cut further without moving a figure.** In a run at typical the
 closed loop takes 1074 of 1245 s, and 88 % of that is device evaluation at 214 time points a cycle.
