@@ -291,8 +291,10 @@ and the interpolator. Figures are schematic.
 Review of the corners
 ---------------------
 
-Held once the loop locked on transistors at all three corners, with the CI run of 3f9b9aa as its
-figures. Only the findings on the control logic are kept here so far.
+Held once the loop locked on transistors at all three corners, with the CI run of 3f9b9aa and one
+held-code run of the core at 600 MHz typical as its figures. The plan then moved the code-dependent
+delay onto a regulated rail and gated the line beyond its used taps. Rows marked *not run yet* belong
+to the rail's wiring into dll_core, which follows.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +305,37 @@ figures. Only the findings on the control logic are kept here so far.
      - Severity
      - Fix
      - Covered by
+   * - 26
+     - The supply row cannot be met on one rail: 64.8 / 46.2 ps at typical, 78.7 / 104.4 ps at slow and
+       45.9 / 33.0 ps at fast against 45, from S of −2083 to −5955 ps.
+     - blocker
+     - rail_ldo regulates vdll from vdd for the code-dependent delay; the receivers and the replica stay
+       on vdd. The regulator is built and benched; its wiring into dll_core is next.
+     - Ldo bench ``ldo.rejection_db`` at three corners and four crossings (design notes, Regulator).
+       Supply bench with the rail in the path: *not run yet*.
+   * - 27
+     - A held-code core in lock at 600 MHz typical drew 3.52 mW before the logic, with all sixteen line
+       cells running.
+     - blocker
+     - Per-cell line enables (cells 1 to c + 3 in tracking), the replica's divider at three times its
+       impedance, the receivers' dummy loads as input stages, bias_gen's core current halved, and a power
+       bench.
+     - Power bench ``power.locked_mw`` and ``power.standby_uw`` at typical (design notes, Power). The
+       analog core reads 2.52 mW; the routed logic's clock trees keep the row open (pending).
+   * - 28
+     - bias_gen stayed latched on in standby (352 µA) at slow transistors with bcs passives, and started
+       in 53.3 ns at fast transistors with wcs passives.
+     - major
+     - Kill devices that win against the whole core at every corner, and a core at half the current with
+       the diode currents kept.
+     - Bias bench rows ``bias_settle`` and ``bias_standby`` at three corners and the four crossings
+       (design notes, Bias).
+   * - 29
+     - CI took 53 minutes idle and 76 minutes beside other runs, with more benches to come.
+     - major
+     - Shorter supply runs, KLU in the detector bench, and sign-off runs handed out sixteen at a time so
+       the loop runs start earlier.
+     - CI time and each bench's CPU in the README.
    * - 30
      - The model's relock sweep from every fine code took 49 cycles from −63 to −105 ps at fast, and
        starts from −115 to −157 ps (fast) and −143 and −157 ps (typical) had not held lock after 110
@@ -316,6 +349,41 @@ figures. Only the findings on the control logic are kept here so far.
      - Model bench ``relock_worst_cycles`` and ``relock_unlocked_starts`` at three corners. Loop bench
        from the worst model start 100 to 110 ps from lock, from its own fit, at three corners (bench
        notes). Logic bench cases for each failed sweep start and the gear at step classes 0 to 2.
+   * - 31
+     - The replica's divider drew about 0.29 mW in standby, because its phase splitter keeps the pads
+       opposite whatever the input.
+     - blocker
+     - A replica enable, taken from rx_en: in standby both pads pull low.
+     - Power bench in standby, the replica's own supply source (3 nA at typical).
+   * - 32
+     - On vdll at slow the coarse cell would give a mean fine step of 25.0 to 26.5 ps.
+     - blocker
+     - The coarse cell is sized for vdll.
+     - Coarse and fine benches on vdll at three corners: *not run yet*.
+   * - 33
+     - The power budget undercounted bias_gen, and cutting its current slowed pbias past the wake count.
+     - major
+     - bias_gen's core at half its current with the diode currents that settle pbias kept.
+     - Bias bench start-up at three corners and four crossings (27.2 to 45.9 ns); power bench.
+   * - 34
+     - On vdll the 600 MHz lock point at typical falls below the band search window.
+     - major
+     - The fixed vdll path cut by about one coarse step, and the band offsets refitted on vdll.
+     - Coarse bench on vdll through the encoder at three corners and both frequencies: *not run yet*.
+   * - 35
+     - A sleeping regulator meeting the whole vdll load at wake sags about 3 %.
+     - major
+     - The amplifier's own bias stays on in sleep and only its tail current is cut; ldo_sleep is released
+       first and the load returns a few CK cycles later.
+     - Ldo bench wake case, ``ldo.wake_settle_ns`` (row ``ldo_wake_settle``) at three corners and four
+       crossings; slow_cold is pending. The logic's release order: *not run yet*.
+   * - 36
+     - DQ's own error (dq_mean_error_ps) read 17.2, 11.8 and 9.9 ps against the pad's 5.9, 7.8 and
+       3.0 ps, because out_mux and rep_src drive different loads.
+     - major
+     - out_mux and rep_src see the same load and level.
+     - Loop bench ``dq_mean_error_ps`` beside ``static_error_ps`` at three corners: *not run yet* with
+       the equal loads.
    * - 37
      - A resumed or fast-lock code was launched at once, so selects moved under weight: the shortest
        dll_clk pulse after the resume was 86.9 ps at fast and 372.6 ps at typical, against 723 ps and
