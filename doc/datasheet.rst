@@ -43,9 +43,9 @@ real tree carries the same mux delay as the path into the replica. The loop lock
 line, interpolator, mux, tree and driver delays add up to a whole number N of CK periods, and we
 lock with the smallest N that the line reaches.
 
-The code-dependent delay (bias_gen, the muxes, the line, the interpolator and duty_adj) is planned
-to move onto a regulated rail (vdll, from a linear regulator rail_ldo on vdd) to cut supply-induced
-jitter. In this release every block runs on vdd.
+The code-dependent delay (bias_gen, the muxes, the line, the interpolator and duty_adj) is to move
+onto a regulated rail, vdll, to cut supply-induced jitter. Its regulator, rail_ldo, is built and
+characterised on its own (ldo bench), but in this release every block of dll_core still runs on vdd.
 
 Ports
 -----
@@ -96,6 +96,11 @@ supply pair.
      - out
      - dll_ctrl
      - register read data, combinational from reg_addr
+   * - step_class[7:0]
+     - in
+     - dll_ctrl
+     - each band's fine-step class, two bits a band, tied off at integration from the characterised
+       fine step: 0 for 16.7 ps or more, 1 for 12.5 to 16.7 ps, 2 for less; it sizes the relock gear
    * - vdd, vss
      - supply
      - both
@@ -144,13 +149,18 @@ the falling edge of ck_out, so they change while both mixer inputs are low.
      - meas
      - to the core
      - measure mode for fast lock: the replica takes the receiver output, and the line takes the replica
-   * - rx_en, bias_en, line_en, pd_en, sa_en
-     - rx_en, bias_en, line_en, pd_en, sa_en
+   * - rx_en, bias_en, pd_en, sa_en
+     - rx_en, bias_en, pd_en, sa_en
      - to the core
-     - receivers, bias_gen, line, detectors and samplers on; sa_en only in measure mode
+     - receivers and the replica's pad drivers, bias_gen, detectors and samplers on; sa_en only in
+       measure mode
+   * - line_en[15:0]
+     - line_en0 to line_en15
+     - to the core
+     - one enable a coarse cell: every cell in band search and fast lock, cells 1 to c + 3 in tracking
+       and lock, none in standby; retimed with the selects
 
-In this release line_en enables the whole line. Per-cell enables (line_en[15:0], cells 1 to c + 3 in
-tracking) and an ldo_sleep output for the regulator are planned.
+An ldo_sleep output for the regulator comes with the vdll rail.
 
 Operation
 ---------
@@ -221,8 +231,10 @@ eight moves of one sign, and both settings can be changed in the registers. A lo
 to FINE_TRACK. Eight moves of one sign before lock, or a move past P = 0 or P = 128, returns to band
 search.
 
-The falling-edge tracker moves the duty_adj code one step every second logic cycle in fine tracking
-and lock, from a reset value of 16. A reworked tracker with larger first steps is planned.
+The falling-edge tracker moves the duty_adj code every second logic cycle in fine tracking and
+lock, from a reset value of 16. Each time tracking starts its moves are two steps, and after its
+first move back while the phase loop holds lock they are one step, so the code reaches its lock
+value within a relock.
 
 Standby and wake
 ~~~~~~~~~~~~~~~~
@@ -468,13 +480,13 @@ silent in transient. A figure that a run did not give reads "not run", with the 
 pending list. Only a run that ends SIGNOFF PASS is signed off.
 
 Power at 600 MHz and typical is bounded by the specification at 3 mW in lock and 60 µW in standby,
-logic included. The power bench, which will read each block's current from its own supply source in
-lock and in standby and add the routed logic's power, is planned, so those rows read "not run" and
-no power by block is given yet. The supply current table gives the whole analog current of the
-transistor loop in lock, which the loop bench reads.
+logic included. The power bench reads each block's current from its own supply source with the
+codes held at the lock code, in lock and in standby, and adds the routed logic's power from OpenSTA
+with the logic bench's activity. Its figures by block are in the README.
 
-The area of the drawn block (fine_interp) is the bounding box that its own sign-off run records.
-The other blocks are not drawn, and their area is an estimate marked as such: the gate, junction,
+The drawn block (fine_interp) measures 15394 µm², the bounding box that its own sign-off run on
+commit 9dd62b9 recorded; that configuration is not part of this release's sign-off (its extracted
+block is too slow at the slow corner, design notes). The other blocks are not drawn, and their area is an estimate marked as such: the gate, junction,
 capacitor and resistor area of their netlists, which is a lower bound, since it leaves out spacing,
 wells and wiring. The routed logic's area is in the logic flow's own report and is not collected
 here.
@@ -517,7 +529,7 @@ receiver rework and the falling-edge aligner.
      - ``doc/datasheet_plots.py`` from the model bench's logs
    * - doc/plots/fine_interp_layout.png
      - the drawn interpolator and tap select
-     - the layout script of fine_interp (planned, with the drawn block)
+     - layout/plot_fine_interp.py from the GDS that ``make layout`` writes
 
 The supply bench prints each block's delay t and normalised supply coefficient k at the held lock
 code, and the sum S of k·t over the path. A block's share of the jitter is its k·t over S times the
@@ -541,14 +553,12 @@ command. From the project's root:
 
    make build
    signoff run signoff/ginstrobe.toml
-   signoff run signoff/fine_interp.toml
-   python3 doc/datasheet_figures.py build/signoff/ginstrobe --commit $(git rev-parse HEAD) \
-       --drawn build/signoff/fine_interp $(git rev-parse HEAD)
+   python3 doc/datasheet_figures.py build/signoff/ginstrobe --commit $(git rev-parse HEAD)
    python3 doc/datasheet_plots.py build/signoff/ginstrobe --commit $(git rev-parse HEAD)
 
 The generator fails on a missing or unreadable file, on a garbled line, and on a row without a
 figure at a corner that the pending list does not name. A ``signoff sim`` folder holds only the rows
 of its benches, so it is given after a whole run with ``--rerun FOLDER COMMIT``, and its figures
 replace the whole run's at the corners that it holds. The Run column then names both runs. The
-drawn block's configuration (signoff/fine_interp.toml) comes with its layout, and until then the
-``--drawn`` option is left out.
+drawn block's own configuration (signoff/fine_interp.toml) joins once the block is compacted, and
+its rows then come in with ``--drawn FOLDER COMMIT``.
