@@ -146,6 +146,7 @@ def rest_guess(vdd=1.2, decided=True, prefix="xcore."):
 
 
 SUPPLY_LINE = re.compile(r"^Vdd vdd 0 ([-+0-9.e]+)\s*$", re.MULTILINE | re.IGNORECASE)
+KLU_LINE = re.compile(r"^\.options? klu\s*$\n?", re.MULTILINE | re.IGNORECASE)
 
 
 def operating_point(deck, folder, name, guess=None):
@@ -160,24 +161,29 @@ def operating_point(deck, folder, name, guess=None):
     body = deck.split(".control", 1)[0]
     if not re.search(r"^\.tran ", body, re.MULTILINE):
         raise spice.SpiceError(f"{name}: the deck has no .tran line")
-    if guess is not None:
-        guesses = [guess]
-    elif "Xcore " in body:
+    guesses = [] if guess is None else [guess]
+    if "Xcore " in body:
         supply = SUPPLY_LINE.search(body)
         vdd = float(supply.group(1)) if supply else 1.2
-        guesses = [rest_guess(vdd, decided=True), rest_guess(vdd, decided=False)]
-    else:
+        guesses += [rest_guess(vdd, decided=True), rest_guess(vdd, decided=False)]
+    elif not guesses:
         guesses = [""]
     circuit = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE)
-    for attempt, start in enumerate(guesses):
+    # KLU's .op of the whole core can fail at fast (timestep too small) where the default solver
+    # converges, and the .op's solution is the same either way, so a failed start is tried without it
+    solvers = [circuit]
+    if KLU_LINE.search(circuit):
+        solvers.append(KLU_LINE.sub("", circuit))
+    attempts = [(text, start) for start in guesses for text in solvers]
+    for attempt, (text, start) in enumerate(attempts):
         try:
-            log = spice.run(circuit + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
+            log = spice.run(text + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
                             name if attempt == 0 else f"{name}_{attempt}")
             break
         except spice.SpiceError as error:
-            if attempt == len(guesses) - 1 or "operating point" not in str(error):
+            if attempt == len(attempts) - 1 or "operating point" not in str(error):
                 raise
-            print(f"# {name}: no operating point from rest guess {attempt}, trying the next")
+            print(f"# {name}: no operating point from start {attempt}, trying the next")
     values = []
     for line in log.splitlines():
         match = NODE_VALUE.match(line)
