@@ -342,6 +342,19 @@ run took. With the cuts above the last loop run starts at 19 minutes and the est
 about 3 minutes. Every cut ahead of the loop rows moves that start earlier, but a loop run stays on
 the critical path.
 
+**Sixteen runs at a time did not shorten CI.** signoff hands out its runs in the order of the rows,
+so the loop runs come after the 90 detector samples and the six supply runs. With sixteen runs at a
+time on the eight cores (.ci/run), the clean-clone CI of 74935bb still took about an hour: the loop
+runs started about 20 minutes in, shared the cores with the supply, model and power runs, and the
+slow corner's plant fit, which took 1223 s of CPU in the model bench, ran once more at the end of
+the slow loop run. The slow fit is the next cut.
+
+**The supply bench's ripple deck found no operating point at fast and 600 MHz.** In the CI run of
+74935bb its .op with KLU stopped at "timestep too small", after the replica and the line enables had
+changed the core. The same .op with the default solver converges, and the solution is the same
+either way, so a failed start of a core's .op is now tried again without KLU, then from the rest
+guesses (commit 29fc1ef). The fast 600 MHz run then gave 32.32 ps (signoff sim, 467 s of CPU).
+
 Logic flow
 ----------
 
@@ -896,12 +909,29 @@ selected, and were left as they are.
 
 **Attempts at the power rows** (power bench, typical, schematic with the routed logic):
 
-| Run | Change | Lock | Standby |
-|---|---|---|---|
-| commit 2655cb2, by hand, phase code 34 | line gating | analog 2.94 mW, line 0.40 mW | the samplers metastable (115.8 µA) |
-| power_typ1, commit ab81058 | replica enable | 17.18 mW, analog 2.93 mW, logic 14.25 mW | 53.9 µW, analog 0.12 µW |
-| power_typ2, commit 76450f9 | divider at three times its impedance, dummy loads as input stages, activity of unset pins zero | 14.11 mW, analog 2.53 mW, logic 11.58 mW without its data activity | 0.82 µW, logic leakage only |
-| power_typ3, commit 8f3d0e9 | OpenSTA's own default activity again | 16.77 mW, analog 2.52 mW, logic 14.25 mW | 53.85 µW, analog 0.12 µW |
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Lock
+     - Standby
+   * - commit 2655cb2, by hand, phase code 34
+     - line gating
+     - analog 2.94 mW, line 0.40 mW
+     - the samplers metastable (115.8 µA)
+   * - power_typ1, commit ab81058
+     - replica enable
+     - 17.18 mW, analog 2.93 mW, logic 14.25 mW
+     - 53.9 µW, analog 0.12 µW
+   * - power_typ2, commit 76450f9
+     - divider at three times its impedance, dummy loads as input stages, activity of unset pins zero
+     - 14.11 mW, analog 2.53 mW, logic 11.58 mW without its data activity
+     - 0.82 µW, logic leakage only
+   * - power_typ3, commit 8f3d0e9
+     - OpenSTA's own default activity again
+     - 16.77 mW, analog 2.52 mW, logic 14.25 mW
+     - 53.85 µW, analog 0.12 µW
 
 The loop bench was started on commit 76450f9 to read the static error with the new divider and dummy
 loads, and its first operating point of the core needed ngspice's transient operating point after

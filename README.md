@@ -16,7 +16,14 @@ holds it. Standby keeps every code for a fast relock on power-down exit.
 DQ also leaves on CK's falling edge, and the line's rise-fall skew changes sign across the corners,
 so a second detector compares the complementary outputs of the input receiver and the receiver copy,
 and the logic moves a 5-bit falling-edge delay (duty_adj, after the interpolator) by the same
-bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
+bang-bang rule, two steps a move until its first move back in lock. Rising edges pass duty_adj
+without a code-dependent delay.
+
+Each coarse cell has its own enable: every cell runs in band search and fast lock, and only cells
+1 to c + 3 in tracking and lock (c the coarse code), which cut the line from 0.95 to 0.40 mW in lock
+at 600 MHz typical (power bench). In standby the replica's pads pull low, so its divider carries no current.
+rail_ldo, the regulator that will put the code-dependent delay on its own rail (vdll), is built and
+benched on its own; dll_core still runs every block on vdd.
 
 ## Block diagram
 
@@ -29,129 +36,136 @@ bang-bang rule. Rising edges pass duty_adj without a code-dependent delay.
                      │              starved, trimmed  + mixer    │   edge delay     (clk_mux)  tree+OCD  padp/padn
                      │                 │ taps 2,4..16            └─► ck_out (code retiming)
                      │                 ▼
- bias_gen ─► nbias/pbias         8 × sa_flop ─► q[7:0] ─► dll_ctrl (SystemVerilog, CK/4) ◄─ dec
+ bias_gen ─► nbias/pbias         8 × sa_flop ─► q[7:0] ─► dll_ctrl (SystemVerilog, CK/4) ◄─ dec, dec_fall
+                                                           └─► line_en[15:0], codes, modes
 ```
 
 ## Results
 
-The ginstrobe datasheet in doc/ gives ports, sequences, registers, timing and generated figure tables.
+The datasheet (doc/datasheet.rst) gives ports, sequences, registers, timing and tables generated from a
+sign-off run.
 
 Figures at 600 MHz unless a row says otherwise. "Schematic" means the transistor netlists of blocks/
-with junction areas and estimated wire loads. The drawn interpolator (its own section below) is not
-yet simulated by the benches of signoff/ginstrobe.toml. Every figure below comes from
-the clean-clone CI run of commit 0ac4abc (`.ci/run`, `signoff run signoff/ginstrobe.toml`, one run
-a bench, corner and frequency, the detector bench over 30 mismatch samples a corner). That run ended
-SIGNOFF FAIL: at slow the model fit's interpolator run found the falling delay still moving after its
-warm-up, which stopped the model bench and the loop bench's model comparison there (after the loop's
-own figures, which are shown). The fit now warms up for four cycles (commit eba5d15), and the slow
-model rows marked † come from `signoff sim` runs of the model and loop benches at slow on that commit.
-Model rows come from the loop model (the logic RTL around a plant whose tables were fitted from
-transistor runs of the blocks at that corner in the same run). Rows not met, and parts not built,
-stand in signoff/pending.
+with junction areas and estimated wire loads; the drawn interpolator (below) is not yet simulated by
+these benches. Every figure comes from the clean-clone CI run of commit 74935bb (`.ci/run`, `signoff
+run signoff/ginstrobe.toml`, one run a bench, corner and frequency, the detector bench over 30
+mismatch samples a corner), except the supply figure at fast and 600 MHz (†), whose bench found no
+operating point in that run and comes from `signoff sim` of the supply bench on commit 29fc1ef, which
+mends that. Model rows come from the loop model (the logic RTL around a plant whose tables were
+fitted from transistor runs of the blocks at that corner in the same run). Rows not met, and parts
+not built, stand in signoff/pending.
 
 | Row | Limit | Typical | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|---|
 | Loop locked on transistors | 1 | 1 | 1 | 1 | loop bench | schematic |
-| Relock from the start error | ≤ 48 cycles | 42 cycles (start -108 ps) | 28 cycles (start -100 ps) | 42 cycles (start -107 ps) | loop bench | schematic |
-| Static phase error | ≤ 25 ps | 5.9 ps | 7.8 ps | 3.0 ps | loop bench | schematic |
-| Deterministic jitter | ≤ 40 ps pp | 17.9 ps pp | 20.4 ps pp | 15.5 ps pp | loop bench | schematic |
-| Falling edges, static error | ≤ 25 ps | 36.5 ps | 2.6 ps | 12.9 ps | loop bench | schematic |
-| Model against transistors | ≤ 20 % | 13.5 % | 1.6 % † | 15.7 % | loop bench | model and schematic |
-| dll_clk shortest pulse in tracking |  | 723 ps | 751 ps | 797 ps | loop bench | schematic |
-| Analog supply current in lock |  | 2.89 mA | 2.75 mA | 3.19 mA | loop bench | schematic |
-| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 84 | 88 / 104 † | 140 / 92 | model bench | model fitted to the schematic |
-| Relock sweep, worst of every fine code and both signs |  | 52 cycles | 41 cycles † | 61 cycles | model bench | model fitted to the schematic |
-| Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | 64 cycles † | 64 cycles | model bench | model fitted to the schematic |
-| Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.26 ps | 0.42 ps † | 0.32 ps | model bench | estimate from the schematic |
-| Delay range, margin at 400 MHz | ≥ 0 ps | 1294 ps | 841 ps | 802 ps | coarse bench | schematic |
-| Delay range, margin at 600 MHz | ≥ 0 ps | 735 ps | 1603 ps | 828 ps | coarse bench | schematic |
+| Relock from the start error | ≤ 48 cycles | 42 cycles (start −106.7 ps) | 20 cycles (start −116.5 ps) | 42 cycles (start −105.3 ps) | loop bench | schematic |
+| Static phase error | ≤ 25 ps | 5.0 ps | 6.8 ps | 4.8 ps | loop bench | schematic |
+| Deterministic jitter | ≤ 40 ps pp | 17.4 ps pp | 19.1 ps pp | 15.4 ps pp | loop bench | schematic |
+| Falling edges, static error | ≤ 25 ps | 6.7 ps | 3.5 ps | 0.1 ps | loop bench | schematic |
+| Model against transistors | ≤ 20 % | 8.5 % | 0.8 % | 10.6 % | loop bench | model and schematic |
+| DQ's own error (dll_clk plus the replica's delay) |  | 16.3 ps | 12.8 ps | 11.6 ps | loop bench | schematic |
+| dll_clk shortest pulse in tracking / after a resume |  | 728 / 372 ps | 719 / 616 ps | 790 / 88 ps | loop bench | schematic |
+| Cold lock, 400 / 600 MHz, worst start | ≤ 200 cycles | 84 / 92 | 88 / 112 | 140 / 104 | model bench | model fitted to the schematic |
+| Relock sweep, worst of every fine code and both signs |  | 52 cycles | 41 cycles | 53 cycles | model bench | model fitted to the schematic |
+| Relock after standby with 40 °C of drift (stretch) | ≤ 64 cycles | 64 cycles | 56 cycles | 68 cycles | model bench | model fitted to the schematic |
+| Random jitter, estimate (stretch) | ≤ 2 ps rms | 0.25 ps | 0.41 ps | 0.30 ps | model bench | estimate from the schematic |
+| Delay range, margin at 400 MHz | ≥ 0 ps | 1287 ps | 829 ps | 790 ps | coarse bench | schematic |
+| Delay range, margin at 600 MHz | ≥ 0 ps | 669 ps | 1592 ps | 822 ps | coarse bench | schematic |
 | Band overlap | ≥ 2 steps | 13.0 | 13.1 | 12.8 | coarse bench | schematic |
-| Band accepted by band search, 400 / 600 MHz | 1 / 1 | band 0 / band 0 | band 0 / band 1 | band 3 / band 0 | coarse bench | schematic |
-| Coarse step, bands 0 to 3 |  | 123/140/147/179 ps | 156/176/184/220 ps | 103/118/123/153 ps | coarse bench | schematic |
-| Fine step, smallest over mean | ≥ 0.5 | 0.732 | 0.812 | 0.660 | fine bench | schematic |
-| Fine step, largest over mean | ≤ 1.5 | 1.205 | 1.110 | 1.290 | fine bench | schematic |
-| Mean fine step, band 0 | ≤ 25 ps at slow | 15.24 ps | 19.69 ps | 12.35 ps | fine bench | schematic |
-| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 64.8 / 46.2 ps | 78.7 / 104.4 ps | 45.9 / 33.0 ps | supply bench | schematic |
-| bias_gen start-up to 1 % ‡ | ≤ 53 ns | 36.8 ns | 27.2 ns | 37.1 ns | bias bench | schematic |
-| bias_gen standby current ‡ | ≤ 1 µA | 0.11 µA | 0.14 µA | 0.18 µA | bias bench | schematic |
-| vdll's wake to 1 % ‡ | ≤ 53 ns | 21.3 ns | 48.0 ns | 26.8 ns | ldo bench | schematic |
-| Detector offset, mean ± 3 sigma | ±10 ps | -7.3 to +5.7 ps (30 samples) | -8.8 to +6.8 ps (30 samples) | -5.9 to +4.5 ps (30 samples) | pd bench | schematic |
+| Band accepted by band search, 400 / 600 MHz | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | coarse bench | schematic |
+| Coarse step, bands 0 to 3 |  | 121/137/144/174 ps | 154/173/181/216 ps | 102/117/123/151 ps | coarse bench | schematic |
+| Fine step, smallest over mean | ≥ 0.5 | 0.742 | 0.819 | 0.664 | fine bench | schematic |
+| Fine step, largest over mean | ≤ 1.5 | 1.189 | 1.103 | 1.285 | fine bench | schematic |
+| Mean fine step, band 0 | ≤ 25 ps at slow | 15.01 ps | 19.43 ps | 12.28 ps | fine bench | schematic |
+| Supply-induced jitter, 400 / 600 MHz | ≤ 45 ps pp | 62.0 / 47.0 ps | 79.6 / 104.7 ps | 40.4 / 32.3 ps † | supply bench | schematic |
+| Detector offset, mean ± 3 sigma | ±10 ps | −7.3 to +5.7 ps | −8.8 to +6.8 ps | −5.9 to +4.5 ps | pd bench | schematic |
+| bias_gen start-up to 1 % | ≤ 53 ns | 36.8 ns | 27.2 ns | 37.1 ns | bias bench | schematic |
+| bias_gen standby current | ≤ 1 µA | 0.11 µA | 0.14 µA | 0.18 µA | bias bench | schematic |
+| vdll within 1 % after a wake from sleep | ≤ 53 ns | 21.9 ns | 45.1 ns | 30.7 ns | ldo bench | schematic |
+| Power in lock, typical | ≤ 3 mW | 17.98 mW (analog 2.44 mW) | | | power bench | schematic and routed logic |
+| Power in standby, typical | ≤ 60 µW | 50.74 µW | | | power bench | schematic and routed logic |
+| Logic bench failures / cases | 0 / ≥ 6 | 0 / 47 | | | logic bench | RTL |
+| Unknown outputs after reset | 0 | 0 | | | reset test | RTL |
+| Routed logic: setup / hold slack, slow and fast | ≥ 0 ns | −1.11 / +0.10 ns | | | flow | routed netlist |
+| Routing violations | 0 | 0 | | | flow | routed netlist |
 
-Rows marked ‡ come from `signoff sim` runs of one bench at a time on later commits: the bias bench
-on 9105960 (after bias_gen's core current was halved and its kill devices widened) and the ldo bench
-on 8651755. After the bias change the coarse bench at typical (934abfb) gives range margins of
-1294 / 663 ps at 400 / 600 MHz (735 ps at 600 MHz before), 13.0 steps of band overlap, band 0 accepted
-at both frequencies and coarse steps of 121/137/144/174 ps. The ldo bench drives rail_ldo with a copy
-of the vdll blocks' draw from their own transistor run at 600 MHz and also prints:
+The loop run starts from the model's relock start about 100 ps short of lock, read back in a
+held-code run of its own, and covers relock, lock detection and 32 locked cycles. The model
+comparison fits the loop model in the lock band, calibrates its line and forward delay on the loop
+bench's own open-loop band run, and runs it from the same start code. The supply bench's blocks and
+their supply coefficients are drawn by doc/datasheet_plots.py. The replica, which copies the real
+clock tree and output driver, keeps its share of the supply row on vdd; the rest belongs to the
+IP's own blocks, which the regulator below will take off vdd.
+
+### Regulator
+
+rail_ldo regulates vdll from vdd: a pmos pass device, a five-transistor amplifier, 220 pF of MOS
+decoupling, and a reference of 5/8 of vdd behind a 50 kHz filter, so vdll is 5/6 of vdd at DC. In
+sleep only the amplifier's main tail is cut. The ldo bench first runs the seven vdll blocks on their
+own source from standby through lock mode (line cells 1 to 7) into measure mode (every cell) at
+600 MHz and plays that draw back into the regulator. It is not yet in dll_core. Figures from the same
+CI run (schematic):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| vdll at full load | 0.991 V | 0.948 V | 1.027 V |
-| vdll blocks' draw, lock / measure mode | 1.193 / 1.192 mA | 1.125 / 1.126 mA | 1.260 / 1.259 mA |
-| Rejection of 20 mV pp at 10 MHz on vdd (aim 26 dB) | 32.0 dB | 27.3 dB | 39.8 dB |
-| Lowest vdll in the wake, against its final level | −9.5 mV | −14.7 mV | −11.2 mV |
-| vdll's shift and settling, lock to measure mode | 1.0 mV, 0 ns | 1.7 mV, 27.2 ns | 0.8 mV, 0 ns |
-| Overshoot of a 10 % load step, light / full load | 0.28 / 0.40 | 0.11 / 0.28 | 0.41 / 0.45 |
-| Supply at which vdll leaves regulation, full load | 0.726 V | 0.785 V | 0.635 V |
+| vdll at full load | 0.994 V | 0.952 V | 1.030 V |
+| vdll blocks' draw, lock / measure mode | 0.82 / 1.19 mA | 0.77 / 1.13 mA | 0.85 / 1.26 mA |
+| Rejection of 20 mV pp at 10 MHz on vdd (aim 26 dB) | 32.7 dB | 27.7 dB | 40.7 dB |
+| Lowest vdll in the wake, against its final level | −8.3 mV | −10.0 mV | −10.7 mV |
+| vdll's step and settling, lock to measure mode | −2.1 mV, 46 ns | −3.2 mV, 57 ns | −1.7 mV, 39 ns |
+| Overshoot of a 10 % load step, light / full load | 0.17 / 0.37 | 0.03 / 0.24 | 0.28 / 0.41 |
+| Supply at which vdll leaves regulation, full load | 0.670 V | 0.708 V | 0.593 V |
 | rail_ldo's own power, full bias / sleep current | 0.055 mW / 8.3 µA | 0.048 mW / 6.3 µA | 0.075 mW / 13.8 µA |
 
-The loop run starts about 100 ps short of lock (the start code is read back in a held-code run of its
-own) and covers relock, lock detection and 32 locked cycles. The falling-edge aligner starts each run
-at its mid-code, so the falling static error averages the last steps of its approach where the run
-ends before the code settles. The model comparison fits the loop model in the lock band, calibrates
-its line and forward delay on the loop bench's own open-loop band run, and runs it from the same start
-code. The supply bench also prints each block's delay t and normalised supply coefficient k:
+### Power
 
-| Corner | receiver | line_src | line | interpolator | duty aligner | rep_src | replica | S |
-|---|---|---|---|---|---|---|---|---|
-| typical, 400 MHz | 114 ps at -0.96 | 95 ps at -1.66 | 1354 ps at -1.23 | 268 ps at -2.10 | 98 ps at -2.11 | 87 ps at -1.83 | 507 ps at -1.76 | -3754 ps |
-| typical, 600 MHz | 114 ps at -1.29 | 94 ps at -1.71 | 487 ps at -1.23 | 299 ps at -1.90 | 98 ps at -1.86 | 87 ps at -2.14 | 506 ps at -1.86 | -2786 ps |
-| slow, 400 MHz | 155 ps at -1.25 | 133 ps at -1.58 | 778 ps at -1.59 | 440 ps at -2.03 | 135 ps at -1.91 | 123 ps at -2.10 | 746 ps at -1.94 | -4503 ps |
-| slow, 600 MHz | 155 ps at -1.52 | 132 ps at -1.51 | 1555 ps at -1.63 | 499 ps at -1.96 | 133 ps at -2.02 | 121 ps at -2.56 | 746 ps at -1.91 | -5955 ps |
-| fast, 400 MHz | 84 ps at 0.43 | 69 ps at -1.38 | 1608 ps at -0.91 | 274 ps at -1.48 | 75 ps at -2.00 | 65 ps at -1.50 | 353 ps at -1.89 | -2838 ps |
-| fast, 600 MHz | 84 ps at -0.54 | 68 ps at -1.95 | 821 ps at -0.80 | 237 ps at -1.59 | 73 ps at -1.62 | 64 ps at -1.77 | 352 ps at -1.83 | -2083 ps |
+The power bench holds the core at its lock code at 600 MHz typical (band 0, phase code 34, line cells
+1 to 7, both detectors running, the samplers' clock gated), reads each block's current from its own
+supply source, and reads standby from a settled point with every code held and every sampler latch
+decided. It adds the routed logic's power from OpenSTA with the routed netlist's parasitics and the
+logic bench's activity in lock and in standby. Every item is its current times 1.2 V (CI run of
+74935bb, schematic with the routed logic):
 
-The replica, which copies the real clock tree and output driver, keeps its share; the rest belongs to
-the IP's own blocks, for which a regulated supply is the next step (design notes, supply sensitivity
-of the line).
+| Block | Lock | Standby |
+|---|---|---|
+| Receivers (input and copy) | 0.451 mW | 0.004 µW |
+| Receivers' dummy loads | 0.045 mW | 0.006 µW |
+| ck_buf | 0.113 mW | 0.001 µW |
+| line_src, rep_src, out_mux | 0.175 mW | 0.004 µW |
+| bias_gen | 0.290 mW | 0.054 µW |
+| Coarse line (7 cells) | 0.397 mW | 0.031 µW |
+| fine_interp | 0.127 mW | 0.002 µW |
+| duty_adj | 0.162 mW | 0.001 µW |
+| replica | 0.464 mW | 0.003 µW |
+| Detectors (rising and falling) | 0.194 mW | 0.003 µW |
+| Samplers and their clock gate | 0.026 mW | 0.004 µW |
+| Logic (routed, OpenSTA) | 15.54 mW | 50.63 µW |
+| Total | 17.98 mW | 50.74 µW |
 
-The coarse delay table at typical is in doc/plots/coarse_delay.png, the fine steps at slow in
-doc/plots/fine_steps.png and the relock transient of the loop run in doc/plots/lock_transient.png.
+Lock misses its 3 mW limit because of the routed logic. Its clock trees on CK and ck_out at 600 MHz,
+built from the flow's largest buffers, and the clock pins of the 43 flip-flops on the undivided CK
+take most of it (design notes, Power). The analog core draws 2.44 mW. In standby, 0.71 µW of the
+logic's figure is leakage and the rest is what OpenSTA gives the pins that the activity file leaves
+unset with every clock stopped, so the standby figure is an estimate.
 
-Each bench's ngspice CPU for one run (a detector sample, or a supply run at one frequency) on this
-8-core machine is below. The typical columns come from `signoff sim` runs before the cuts (supply, logic,
-reset and flow on commit e62a301, the other benches on a16a177, which moved the fine and duty
-benches' helpers only) and after them (supply on ad24960, detector on a5cf2ff), made with other work
-on the machine, which costs about a fifth more CPU than an idle one: the supply runs at typical took
-646 and 748 s there against 539 and 614 s in the idle clean-clone CI of commit 0ac4abc. Figures
-marked ‡ come from that CI run, the others from `signoff sim` after the cuts.
+### CPU and CI time
 
-| Bench | Runs in CI | Typical, before | Typical, after | Slow | Fast |
-|---|---|---|---|---|---|
-| coarse | 3 | 371 s | no cut | 318 s ‡ | 347 s ‡ |
-| fine | 3 | 332 s | no cut | 356 s ‡ | 361 s ‡ |
-| pd, a mismatch sample | 90 | 57 s | 49 s | 62 s | 60 s |
-| supply, 400 / 600 MHz | 6 | 646 / 748 s | 437 / 528 s | 384 / 536 s | 669 / 573 s |
-| bias | 3 | 15 s | no cut | 21 s | 21 s |
-| ldo | 3 | 229 s | new | 202 s | 248 s |
-| model | 3 | 631 s ‡ | not run | 538 s † | 738 s ‡ |
-| loop | 3 | 1365 s ‡ | not run | 1609 s ‡ | 1473 s ‡ |
-| logic, reset, flow | 1 each | 37 s, 1.5 s, 583 s (user time) | no cut | | |
+Each bench's ngspice CPU for one run in the same CI run (a detector sample, or a supply run at one
+frequency); sixteen runs shared the eight cores, which costs more CPU than an idle machine.
 
-Around `signoff run`, CI builds the d_cosim libraries (53 s) and runs `make test` (91 and 155 s for 445
-tests in two runs). The duty bench (252 s at typical) has no row, so `signoff run` leaves it out.
+| Bench | Runs in CI | Typical | Slow | Fast |
+|---|---|---|---|---|
+| coarse | 3 | 260 s | 256 s | 236 s |
+| fine | 3 | 270 s | 256 s | 258 s |
+| supply, 400 / 600 MHz | 6 | 321 / 373 s | 263 / 324 s | 486 s / no value (467 s on 29fc1ef) |
+| model | 3 | 562 s | 1223 s | 595 s |
+| loop, to the end of the closed loop | 3 | 1166 s | 1387 s | 1358 s |
+| power (with its own flow run) | 1 | 934 s | | |
 
-`signoff run` starts eight runs at a time in the order of the specification's rows, so the three loop
-runs, the longest, start only once every coarse, fine, detector and supply run has been handed out.
-Replaying that queue with the CI run's CPU times (and this machine's figures scaled to an idle one)
-gives 47 minutes for `signoff run` before the cuts and 43 after them, or 50 and 47 minutes of CI with
-the build and the tests. The replay reads 3 minutes below the 53 that CI took, so we expect CI to take
-about 50 minutes after the cuts, still over the 45-minute bound. The last loop run (fast) stays on the
-critical path: it starts about 19 minutes in and runs for 25. With the loop runs under their 25-minute
-aim (20, 25 and 22.5 minutes at typical, slow and fast) the replay gives 45 minutes, or about 48 by the
-same correction, far from the 30-minute aim and before the rail, the power bench, the extracted
-interpolator and the faults are added. Reaching 30 minutes needs the loop runs to be handed out first,
-or the 90 detector samples (about 4000 s together) to shrink.
+The CI run took 3525 s (59 minutes) from start to end, against the 45-minute bound and the 30-minute
+aim. It ended SIGNOFF OPEN with 26 of 29 spec items met and both faults caught, and 571 tests passed.
+The loop runs, the longest, started about 20 minutes in, and the slow loop run's model comparison,
+whose plant fit at slow costs as much as the model bench's (1223 s), was the last to end.
 
 ## Drawn interpolator
 
@@ -196,7 +210,7 @@ plant fit found the interpolator's falling delay still moving by 2.81 ps after i
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
 its transistor count at the drawn block's 40.4 um² a device (15394 um² over 381 devices), plus its
 MIM capacitors and resistors with 0.6 and 0.5 um of margin a side. The routed logic is left out,
-because its area comes from the flow run, and so is the regulator, which is not built yet.
+because its area comes from the flow run, and so is rail_ldo, which is not yet in dll_core.
 
 | Block | Copies | Devices each | Area, estimate |
 |---|---|---|---|
@@ -212,38 +226,6 @@ because its area comes from the flow run, and so is the regulator, which is not 
 | fine_interp (drawn) | 1 | 381, three MIM | 15394 um² |
 | Total, logic and regulator aside | | | about 57400 um² |
 
-### Power
-
-The power bench holds the analog core at its lock code at 600 MHz (band 0, phase code 33, line cells
-1 to 7 enabled, both detectors running, the samplers' clock gated) and reads each block's current from
-its own supply source, and reads standby from a settled point with every code held and every latch
-decided. It adds the routed logic's power from OpenSTA with the routed netlist's parasitics and the
-logic bench's activity in lock and in standby. These are its figures at typical (`signoff sim
-signoff/ginstrobe.toml power --corner typical`, commit 8f3d0e9, schematic with the routed logic),
-every item its current times 1.2 V:
-
-| Block | Lock | Share | Standby |
-|---|---|---|---|
-| Receivers (input and copy) | 0.451 mW | 2.7 % | 0.00383 µW |
-| Receivers' dummy loads | 0.045 mW | 0.3 % | 0.00575 µW |
-| ck_buf | 0.113 mW | 0.7 % | 0.000792 µW |
-| line_src, rep_src, out_mux | 0.175 mW | 1.0 % | 0.00381 µW |
-| bias_gen | 0.369 mW | 2.2 % | 0.0553 µW |
-| Coarse line | 0.397 mW | 2.4 % | 0.0307 µW |
-| fine_interp | 0.126 mW | 0.8 % | 0.00246 µW |
-| duty_adj | 0.163 mW | 1.0 % | 0.000589 µW |
-| replica | 0.464 mW | 2.8 % | 0.00314 µW |
-| Detectors (rising and falling) | 0.195 mW | 1.2 % | 0.00252 µW |
-| Samplers and their clock gate | 0.026 mW | 0.2 % | 0.00446 µW |
-| Logic (routed, OpenSTA) | 14.250 mW | 85.0 % | 53.7 µW |
-| Total | 16.77 mW | | 53.9 µW |
-
-Lock is over its 3 mW limit because of the routed logic (14.25 mW), whose clock trees on CK and
-ck_out at 600 MHz alone take 6.2 mW; the analog core gives 2.52 mW. Standby meets its 60 µW limit
-at 53.85 µW, of which 0.71 µW is the logic's leakage and 53.0 µW the power that OpenSTA gives the
-logic's pins the activity file leaves unset, with every clock stopped (design notes, Power). The
-bench used 1409 s of CPU, 766 s of it the flow that routes the logic, and it runs at typical only.
-
 ## Set-up and runs
 
 Two commands do all the set-up on a fresh machine with the kit, ngspice, Verilator, Icarus, Yosys and
@@ -255,7 +237,7 @@ OpenROAD installed:
 | `make ci` | runs `.ci/run` as CI does: build, `signoff run` on every configuration, the tests, and the pending list |
 
 The project's tests run with `make test` (pytest over tests/). Other targets: `make build` (the d_cosim
-libraries), `make signoff`, `make -f rtl/Makefile.inc logic-lint` and `logic-synth`, and
+libraries and the interpolator's GDS, which `make layout` writes alone), `make signoff`, `make -f rtl/Makefile.inc logic-lint` and `logic-synth`, and
 `PYTHONPATH=. python3 model/loop_model.py model/plant_typical.mem` for the behavioural loop around the
 fitted typical plant. Two runs are kept outside CI:
 `make crossings` runs the block benches at the crossings of the specification's ranges (figures in
@@ -270,7 +252,11 @@ each figure to the specification's rows in signoff/ginstrobe.limits.toml, a copy
 (refresh it with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root, where the
 locked files are kept beside the project). Only a run whose last line is SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending, each with its reason;
-that file also lists every part of the specification not built yet.
+that file also lists every part of the specification not built yet. .ci/run starts `signoff run` on
+every configuration with 16 runs at a time and runs the tests beside it, and prints each log whole
+once all have ended. Two planted faults, each a patch that signoff applies to a copy, must turn a
+passing row into a failing one: a register field read from the wrong bits (logic bench) and bias_gen's
+share switch gated by the wrong enable (bias bench, standby row).
 
 ## Registers
 
