@@ -89,8 +89,8 @@ not built, stand in signoff/pending.
 | Routed logic: setup / hold slack, slow and fast | ≥ 0 ns | −1.11 / +0.10 ns | | | flow | routed netlist |
 | Routing violations | 0 | 0 | | | flow | routed netlist |
 
-The loop run starts from the model's relock start about 100 ps short of lock, read back in a
-held-code run of its own, and covers relock, lock detection and 32 locked cycles. The model
+The loop run starts about 100 ps short of lock (the start code is read back in a held-code run of
+its own) and covers relock, lock detection and 32 locked cycles. The model
 comparison fits the loop model in the lock band, calibrates its line and forward delay on the loop
 bench's own open-loop band run, and runs it from the same start code. The supply bench's blocks and
 their supply coefficients are drawn by doc/datasheet_plots.py. The replica, which copies the real
