@@ -530,6 +530,13 @@ run, and after the first move back in lock it dithers between 4 and 5, which put
 and +15 ps. The rising figures are unchanged (6.1 ps static error, relock in 42 cycles). The runs at
 slow and fast, and the runs by hand at 400 MHz at slow and fast, were not made with the gear.
 
+**At 400 MHz the falling edges settle too.** The loop bench was run once by hand at 400 MHz at slow
+and fast on commit 08a2f10 (schematic, the CI run's netlists, 200 steps a cycle): at slow in band 0
+it locked from −114.2 ps, relocked in 26 cycles, static error 12.2 ps, falling static error 3.95 ps;
+at fast in band 2 (the lowest band whose lock code lies in the window; band search takes band 3
+there) from −113.0 ps, 27 cycles, 5.5 ps and 6.41 ps. Both runs stopped after their loop figures,
+in the model comparison, which was not needed here.
+
 Supply sensitivity of the line
 ------------------------------
 
