@@ -534,8 +534,8 @@ slow and fast, and the runs by hand at 400 MHz at slow and fast, were not made w
 and fast on commit 08a2f10 (schematic, the CI run's netlists, 200 steps a cycle): at slow in band 0
 it locked from −114.2 ps, relocked in 26 cycles, static error 12.2 ps, falling static error 3.95 ps;
 at fast in band 2 (the lowest band whose lock code lies in the window; band search takes band 3
-there) from −113.0 ps, 27 cycles, 5.5 ps and 6.41 ps. Both runs stopped after their loop figures,
-in the model comparison, which was not needed here.
+there) from −113.0 ps, 27 cycles, 5.5 ps and 6.41 ps. The model comparison that follows in the
+bench was not needed here, and both runs were stopped in it.
 
 Supply sensitivity of the line
 ------------------------------
