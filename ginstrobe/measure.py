@@ -114,15 +114,7 @@ def loop_figures(errors, lock, window=32, bound=25e-12):
 
 def series(t, x):
     """A sampled waveform as two float arrays, checked: equal 1-D, finite, time rising strictly."""
-    t = np.asarray(t, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if t.ndim != 1 or t.shape != x.shape or t.size < 2:
-        raise MeasureError("time and value must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
-        raise MeasureError("waveform holds a non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly")
-    return t, x
+    return _checked(t, x)
 
 
 def window_mean(t, x, start, end):
