@@ -2,15 +2,17 @@
 """Closed loop on transistors at 600 MHz: every analog block as transistors, the logic RTL through d_cosim.
 
 Bench notes
-- The run starts from codes at least 100 ps from lock with the logic in fine tracking. Short open-loop runs
-  of the same core with the codes held find the lock code: one run a band reads every tap at phase code 0,
-  from band 0 up to the first band whose lock code lies in the search window. The start code is then read
-  back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
-  whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
-  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
-  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
-  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
-  the held run did, and a run that starts under 100 ps fails.
+- The run starts in fine tracking from the model's worst relock start 100 to 110 ps from lock. Short
+  open-loop runs of the same core with the codes held find the lock band: one run a band reads every tap
+  at phase code 0, from band 0 up to the first band whose lock code lies in the search window. The loop
+  model is then fitted in that band and calibrated on the band run (forward delay and tap table), the
+  logic's step class comes from the same fit, and the model's relock sweep (every fine code, both signs,
+  about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock.
+  That code is read back in a held-code run of its own, and where its pad error lies under 100 ps on
+  transistors the next code away from lock is taken. The logic's register writer loads the start codes
+  after reset and resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and
+  start_error_ps is read on the last cycle before the first move, where the preset codes have surely
+  reached the pad. A run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
@@ -39,7 +41,7 @@ Bench notes
   At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
   codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
   reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
-  reads 0. The early start is run by default, as the worse sign at typical and slow.
+  reads 0. The early start was then run by default, as the worse sign at typical and slow.
 - With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
   8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
   That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
@@ -76,7 +78,6 @@ Bench notes
 """
 
 import argparse
-import math
 import pathlib
 import re
 import resource
@@ -84,7 +85,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import comparison, loopdeck, measure, spice
+from ginstrobe import comparison, loopdeck, measure, plantfit, spice
 from ginstrobe.coredeck import (START, bias_start, clock_sources, core_instance, find_lock_code, follow,
                                 held_codes, includes, operating_point, with_nodesets)
 
@@ -100,12 +101,13 @@ STEPS_PER_CYCLE = 200
 TABLE_CYCLES = 4
 CHECK_CYCLES = 4
 START_ERROR = 100e-12
+# the model's relock sweep runs this many cycles from each start
+SWEEP_CYCLES = 110
 # CK cycles from the start of the transient to the first cycle in fine tracking, with one to spare
 LEAD_IN = 27
 # cycles of the lead-in, up to the resume, that run on ngspice's own step control
 COARSE_CYCLES = 24
 
-SIGNS = {"early": -1, "late": 1}
 
 
 def logic_drivers(vdd):
@@ -184,19 +186,9 @@ def held_error(data, period):
     return float(measure.phase_error(ck, pad, period)[1][-1])
 
 
-def start_phase(phase, fine_step, offset, sign):
-    """Whole phase code at least offset from the fractional lock code, on the side of sign."""
-    if fine_step <= 0 or offset < 0 or sign not in (-1, 1):
-        raise measure.MeasureError("a start code needs a positive step, an offset and a sign of +-1")
-    away = phase + sign * offset / fine_step
-    code = math.ceil(away - 1e-9) if sign > 0 else math.floor(away + 1e-9)
-    if not 0 <= code <= 128:
-        raise measure.MeasureError(f"start code {code} lies outside 0..128")
-    return code
-
-
-def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
-    """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
+def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None, classes=0):
+    """Closed loop from reset: the register writer loads start_code and resumes fine tracking. classes
+    are the bands' step classes for the logic's gear."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
     stop = START + cycles * period
@@ -216,7 +208,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
         f"Vrst rst_src 0 pwl(0 {vdd} 20p {vdd} 40p 0 {reset_end} 0 {reset_end + 20e-12} {vdd})",
         "Vstandby standby_src 0 0",
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
-        loopdeck.preset_lines(True, band, coarse, fine),
+        loopdeck.preset_lines(True, band, coarse, fine, classes),
         loopdeck.logic_instance(LOGIC_LIBRARY),
         f".tran {period / STEPS_PER_CYCLE} {stop}",
         ".control",
@@ -382,11 +374,11 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
-def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step):
+def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, classes, fitted):
     """The loop model, fitted in the lock band at this corner and calibrated on this bench's own open-loop
     band run, from the same start code. Both responses count from their last cycle before the first move."""
     transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line)
+    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, classes, fitted)
     runs = [(errors, lock), (model["errors"], model["lock"])]
     starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
     length = min(trace.size - start for (trace, _), start in zip(runs, starts))
@@ -406,12 +398,41 @@ def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_s
     print(f"transistor_to_model_cpu = {transistor_cpu / model['run_cpu']:.4g}")
 
 
+def model_lock_phase(plant, band, period, window=(2, 13)):
+    """Fractional lock code of the band in the model, with the fewest periods whose coarse code lies in
+    the window."""
+    phases = {count: phase for count, phase in plantfit.lock_phases(plant, band, period).items()
+              if window[0] <= phase / 8 < window[1] + 1}
+    if not phases:
+        raise measure.MeasureError(f"the model of band {band} has no lock point in the window")
+    return phases[min(phases)]
+
+
+def sweep_start(folder, fitted, band, period, classes):
+    """The model's relock sweep in the lock band (every fine code, both signs, about 100 ps from lock),
+    and the start with the longest relock among those 100 to 110 ps from lock."""
+    plant, table, _ = fitted
+    sweep = []
+    for code, error in comparison.relock_starts(plant, band, model_lock_phase(plant, band, period), period):
+        errors, lock = comparison.relock_run(folder, f"relock_{code}", table, band, code, period, SWEEP_CYCLES,
+                                             classes)
+        errors = np.where(np.isfinite(errors), errors, period / 2)
+        relock = measure.loop_figures(errors, lock, WINDOW)["relock_cycles"]
+        print(f"# model relock from code {code} ({error * 1e12:+.1f} ps): {relock} cycles")
+        sweep.append((relock, code, error))
+    chosen = comparison.worst_start(sweep)
+    if chosen is None:
+        raise measure.MeasureError("no start of the model's sweep lies 100 ps or more from lock")
+    if not START_ERROR <= abs(chosen[2]) <= 1.1 * START_ERROR:
+        print("# no start of the model's sweep lies 100 to 110 ps from lock: the worse of the nearest beyond "
+              "100 ps on each side")
+    return chosen
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--frequency", type=float, default=600e6)
     parser.add_argument("--cycles", type=int, default=112, help="CK cycles after the start of fine tracking")
-    parser.add_argument("--sign", choices=sorted(SIGNS), default="early",
-                        help="start short of lock (early pad) or past it (late pad)")
     parser.add_argument("--without-out-mux", action="store_true", help="replace out_mux in dll_core by a wire")
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
@@ -421,7 +442,6 @@ def main():
     folder = spice.run_folder(ROOT / "build" / "loop")
     name, vdd, _ = spice.corner()
     period = 1 / args.frequency
-    sign = SIGNS[args.sign]
     core = None
     if args.without_out_mux:
         core = folder / "dll_core_without_out_mux.spice"
@@ -452,29 +472,35 @@ def main():
     print(f"lock_phase_code = {phase:.2f}")
     print(f"fine_step_ps = {fine_step * 1e12:.2f}")
 
-    # start code: the code nearest lock whose held pad error is START_ERROR or more
-    code = start_phase(phase, fine_step, START_ERROR, sign)
+    # the model of the lock band, calibrated on the band run, and the start from its relock sweep
+    fitted = comparison.model_plant(folder / "model", vdd, band, period, table)
+    classes = plantfit.step_classes(fitted[0], bands=[band])
+    print(f"step_class = {classes >> 2 * band & 3}")
+    relock, code, error = sweep_start(folder / "model" / "sweep", fitted, band, period, classes)
+    sign = 1 if error > 0 else -1
+    print(f"model_start_code = {code}")
+    print(f"model_start_error_ps = {error * 1e12:.1f}")
+    print(f"model_start_relock_cycles = {relock}")
+
+    # the start is read back with the codes held; where it lies under START_ERROR on transistors the
+    # next code away from lock is taken
     held = {}
     for attempt in range(6):
         data, nodesets = run_held(folder, f"start{attempt}", period, vdd, (band, code // 8, code % 8), bias,
                                   nodesets, CHECK_CYCLES, core)
         held[code] = held_error(data, period)
         print(f"# start code {code}: held pad error {held[code] * 1e12:.1f} ps")
-        enough = sign * held[code] >= START_ERROR
-        if enough and code - sign in held:
+        if sign * held[code] >= START_ERROR:
             break
-        if not enough and code + sign in held:
-            code += sign
-            break
-        code += -sign if enough else sign
+        code += sign
     else:
-        raise measure.MeasureError("the start code search did not settle within six runs")
+        raise measure.MeasureError("no start code within six of the model's holds START_ERROR on transistors")
     print(f"start_phase_code = {code}")
     print(f"held_start_error_ps = {held[code] * 1e12:.1f}")
 
     # closed loop
     deck, probes = closed_loop_deck(folder, period, args.cycles + LEAD_IN, vdd, (band, code // 8, code % 8), bias,
-                                    core)
+                                    core, classes)
     nodesets = operating_point(deck, folder, "loop_op", nodesets)
     spice.run(with_nodesets(deck, nodesets), folder, "loop")
     data = spice.read_wrdata(folder / "loop.txt", probes)
@@ -512,8 +538,10 @@ def main():
     print(f"dll_clk_min_low_ps = {low * 1e12:.1f}")
     print(f"dll_clk_min_pulse_ps = {min(high, low) * 1e12:.1f}")
     resumed = time_axis >= trace["edges"][0] - period
-    print(f"dll_clk_min_pulse_from_resume_ps = "
-          f"{min(pulse_widths(time_axis[resumed], data['dll_clk'][resumed], vdd / 2)) * 1e12:.1f}")
+    from_resume = min(pulse_widths(time_axis[resumed], data["dll_clk"][resumed], vdd / 2))
+    print(f"dll_clk_min_pulse_from_resume_ps = {from_resume * 1e12:.1f}")
+    # the load of the resumed code against tracking: 0 when no pulse after the load is shorter
+    print(f"dll_clk_load_pulse_margin_ps = {(from_resume - min(high, low)) * 1e12:.1f}")
 
     # the output edge that dll_clk gives, through a copy of the replica
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
@@ -536,7 +564,7 @@ def main():
     if args.plot:
         plot(args.plot, errors, lock, name)
 
-    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step)
+    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, classes, fitted)
 
 
 if __name__ == "__main__":

@@ -26,10 +26,12 @@ def release_time(stimulus, cycle, phase):
     return stimulus.edge(cycle) + phase * stimulus.period
 
 
-def relock_stimulus(frequency, band, code):
-    """Reset, with the register writer loading (band, code) and resuming fine tracking."""
+def relock_stimulus(frequency, band, code, classes):
+    """Reset, with the register writer loading (band, code) and resuming fine tracking, and the bands'
+    step classes set."""
     stimulus = loop_model.Stimulus(frequency)
     stimulus.preset(stimulus.edge(0) / 2, band, code)
+    stimulus.classes(stimulus.edge(0) / 2, classes)
     stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
     return stimulus
 
@@ -110,22 +112,72 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def run_model(folder, vdd, band, code, period, cycles, line):
-    """Fit the band, calibrate it on the open-loop line (forward delay, tap table), and run the model
-    from the start code in fine tracking. Returns its per-cycle errors and lock flags from the first
-    cycle in fine tracking, and the CPU times of the fit and the run."""
+def model_plant(folder, vdd, band, period, line):
+    """The band fitted and calibrated on the open-loop line (forward delay, tap table), written to
+    folder/plant.mem. Returns the plant, its table and the fit's CPU time."""
     plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
-    run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return plant, table, fit_cpu
+
+
+# Relock sweep: starts this far either side of lock, one at each fine code within NEAR_LOCK codes
+SWEEP_ERROR = 100e-12
+NEAR_LOCK = 24
+
+
+def relock_starts(plant, band, lock, period, error=SWEEP_ERROR):
+    """Start codes of the relock sweep around a lock point: for each sign, the phase codes within four
+    fine codes of the one whose pad error lies nearest +-error, so every fine code is met. Returns
+    (code, start error) pairs."""
+    near = [code for code in range(129) if abs(code - lock) <= NEAR_LOCK]
+    errors = {code: plantfit.pad_delay(plant, band, code) for code in near}
+    errors = {code: (value + period / 2) % period - period / 2 for code, value in errors.items()}
+    starts = []
+    for sign in (-1, 1):
+        centre = min(near, key=lambda code: abs(errors[code] - sign * error))
+        starts += [(code, errors[code]) for code in range(centre - 4, centre + 5) if code in errors]
+    return starts
+
+
+def relock_run(folder, name, table, band, code, period, cycles, classes):
+    """One relock of the loop model from a held start code: per-cycle pad errors (nan for a cycle without
+    a pad edge) and lock flags from the first cycle in fine tracking, `cycles` long."""
+    signals = loop_model.run(folder, name, relock_stimulus(1 / period, band, code, classes), cycles + LEAD_IN, table)
     errors, lock = from_fine_tracking(signals, period)
     if errors.size < cycles:
         raise ComparisonError(f"the model run gives {errors.size} cycles in fine tracking, {cycles} needed")
     ck = loop_model.rising(signals["ck"])
     if np.any(loop_model.word_at(signals, "band", 2, ck[ck.size - errors.size:]) != band):
         raise ComparisonError(f"the model run left band {band}")
-    return {"errors": errors[:cycles], "lock": lock[:cycles], "fit_cpu": fit_cpu, "run_cpu": run_cpu}
+    return errors[:cycles], lock[:cycles]
+
+
+def worst_start(sweep, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
+    """The start with the longest relock among (relock cycles, code, start error) rows whose error lies
+    low to high from lock; ties go to the larger error. Where no start lies there, which a fine step
+    wider than the band allows, the worse of the starts nearest beyond `low` on each side. None if no
+    start lies beyond `low`."""
+    inside = [row for row in sweep if low <= abs(row[2]) <= high]
+    if not inside:
+        for sign in (-1, 1):
+            beyond = [row for row in sweep if sign * row[2] >= low]
+            if beyond:
+                inside.append(min(beyond, key=lambda row: abs(row[2])))
+    if not inside:
+        return None
+    return max(inside, key=lambda row: (row[0], abs(row[2])))
+
+
+def run_model(folder, vdd, band, code, period, cycles, line, classes, fitted=None):
+    """Run the model from the start code in fine tracking with the logic's step classes, on the band
+    fitted and calibrated on the open-loop line (or on `fitted`, a (plant, table, fit CPU) of
+    model_plant). Returns its per-cycle errors and lock flags from the first cycle in fine tracking, and
+    the CPU times of the fit and the run."""
+    _, table, fit_cpu = fitted if fitted is not None else model_plant(folder, vdd, band, period, line)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    errors, lock = relock_run(folder, "relock", table, band, code, period, cycles, classes)
+    run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return {"errors": errors, "lock": lock, "fit_cpu": fit_cpu, "run_cpu": run_cpu}

@@ -91,7 +91,7 @@ def test_model_run_from_the_start_code(tmp_path, monkeypatch):
     monkeypatch.setattr(comparison, "comparison_plant", lambda folder, vdd, band, period: (plant, 0.0))
     period = 1 / 600e6
     forward = comparison.plantfit.pad_delay(plant, 0, 0)
-    model = comparison.run_model(tmp_path, 1.2, 0, 40, period, 100, (forward, plant["taps"][0, :, 0]))
+    model = comparison.run_model(tmp_path, 1.2, 0, 40, period, 100, (forward, plant["taps"][0, :, 0]), 0)
     assert model["errors"].size == 100
     assert np.all(np.isfinite(model["errors"][1:]))
     # the held start code before the first move
@@ -132,3 +132,23 @@ def test_response_without_a_pad_edge_fails():
     signals, period = tracking_signals([10e-12, None, None, None, None, None, None], state_from=1)
     with pytest.raises(measure.MeasureError):
         comparison.from_fine_tracking(signals, period)
+
+
+def test_worst_start_takes_the_longest_relock_between_100_and_110_ps():
+    sweep = [(45, 50, -150 * PS), (29, 55, -104.8 * PS), (37, 70, 108.0 * PS), (21, 56, -95.0 * PS)]
+    assert comparison.worst_start(sweep)[1] == 70
+    assert comparison.worst_start(list(reversed(sweep)))[1] == 70
+    # a tie goes to the start further from lock
+    tied = [(37, 70, 101.0 * PS), (37, 57, -109.0 * PS)]
+    assert comparison.worst_start(tied)[1] == 57
+    assert comparison.worst_start(list(reversed(tied)))[1] == 57
+
+
+def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
+    sweep = [(45, 50, -150 * PS), (29, 51, -113.0 * PS), (21, 56, -97.0 * PS), (29, 60, 113.6 * PS),
+             (37, 61, 129.6 * PS), (21, 62, 98.3 * PS)]
+    # -113.0 and +113.6 are nearest beyond 100 ps; a tie goes to the larger error
+    assert comparison.worst_start(sweep)[1] == 60
+    assert comparison.worst_start(list(reversed(sweep)))[1] == 60
+    assert comparison.worst_start([(21, 56, -95.0 * PS), (21, 62, 98.3 * PS)]) is None
+    assert comparison.worst_start([]) is None

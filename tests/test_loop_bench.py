@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from ginstrobe import coredeck, measure, spice
+from ginstrobe import coredeck, loopdeck, measure, spice
 
 spec = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "benches" / "loop.py")
 loop_bench = importlib.util.module_from_spec(spec)
@@ -87,26 +87,6 @@ def square(time_axis, rises, width, swing=1.2):
         down = np.clip((time_axis - rise - width) / EDGE + 0.5, 0, 1)
         value += up - down
     return swing * value
-
-
-def test_start_phase_rounds_away_from_lock():
-    # lock at 33.4 with 15 ps steps: 100 ps is 6.67 steps
-    assert loop_bench.start_phase(33.4, 15 * PS, 100 * PS, -1) == 26
-    assert loop_bench.start_phase(33.4, 15 * PS, 100 * PS, 1) == 41
-    # an offset of a whole number of steps is taken as it is
-    assert loop_bench.start_phase(30.0, 10 * PS, 100 * PS, -1) == 20
-    assert loop_bench.start_phase(30.0, 10 * PS, 100 * PS, 1) == 40
-
-
-@pytest.mark.parametrize("phase, step, offset, sign", [
-    (3.0, 10 * PS, 100 * PS, -1),
-    (125.0, 10 * PS, 100 * PS, 1),
-    (30.0, 0.0, 100 * PS, 1),
-    (30.0, 10 * PS, 100 * PS, 0),
-])
-def test_start_phase_out_of_reach_fails(phase, step, offset, sign):
-    with pytest.raises(measure.MeasureError):
-        loop_bench.start_phase(phase, step, offset, sign)
 
 
 def test_start_error_skips_edges_before_the_preset():
@@ -277,3 +257,13 @@ def test_lock_window_end(tmp_path, rise, end):
     spice.run(deck, tmp_path)
     time_axis = np.loadtxt(tmp_path / "out.txt", usecols=0)
     assert time_axis[-1] == pytest.approx(end, abs=0.2e-9)
+
+
+def test_preset_lines_tie_the_step_classes():
+    # band 0 class 2, band 1 class 0, band 2 class 1, band 3 class 2
+    lines = loopdeck.preset_lines(True, 1, 5, 3, classes=0b10_01_00_10)
+    high = {line.split()[0][1:] for line in lines.splitlines() if line.startswith("Ad_") and "d_one_src" in line}
+    assert {"d_class1", "d_class4", "d_class7"} <= high
+    assert not {"d_class0", "d_class2", "d_class3", "d_class5", "d_class6"} & high
+    with pytest.raises(ValueError):
+        loopdeck.preset_lines(True, classes=256)
