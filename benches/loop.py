@@ -98,7 +98,8 @@ SHUNT = "1e9"
 
 WINDOW = 32
 STEPS_PER_CYCLE = 200
-TABLE_CYCLES = 4
+# at typical tap 5 is within 0.3 ps of its settled delay from the fifth CK edge on
+TABLE_CYCLES = 6
 CHECK_CYCLES = 4
 START_ERROR = 100e-12
 # the model's relock sweep runs this many cycles from each start
@@ -163,8 +164,12 @@ def run_held(folder, name, period, vdd, code, bias, guess, cycles, core=None):
 
 
 def band_table(data, period, vdd):
-    """Forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0, from the CK edge a
-    period after the start."""
+    """Forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0, from the last CK edge
+    whose edges reach tap 16 and the pad within the record.
+
+    The line's bias settles over the first cycles after the run's start: at typical tap 5 comes 4.9 ps
+    later on the eighth CK edge than on the second, which put the model calibrated on the second edge
+    about 6 ps early. The first edge is never read."""
     time_axis = data["time"]
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
     pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
@@ -172,10 +177,14 @@ def band_table(data, period, vdd):
     later = ck[ck > START + period / 2]
     if later.size == 0:
         raise measure.MeasureError("no CK edge after the first")
-    reference = later[0]
-    tap_times = follow(reference, taps)
-    forward = follow(tap_times[0], [pad])[0] - reference
-    return forward, tap_times - tap_times[0]
+    for reference in later[::-1]:
+        try:
+            tap_times = follow(reference, taps)
+            forward = follow(tap_times[0], [pad])[0] - reference
+        except measure.MeasureError:
+            continue
+        return forward, tap_times - tap_times[0]
+    raise measure.MeasureError("no CK edge after the first reaches tap 16 and the pad within the run")
 
 
 def held_error(data, period):

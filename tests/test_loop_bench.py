@@ -200,6 +200,25 @@ def test_band_table_from_known_edges():
     assert loop_bench.held_error(data, PERIOD) == pytest.approx(1300 * PS - PERIOD, abs=0.5 * PS)
 
 
+def test_band_table_reads_the_last_whole_edge():
+    # the line slows by 1 ps a tap from one CK edge to the next, and the record ends before the
+    # fourth edge reaches tap 16, so the table comes from the third edge
+    time_axis = np.arange(0, 8e-9, STEP)
+    ck_edges = loop_bench.START + np.arange(4) * PERIOD
+    data = {"time": time_axis,
+            "ck_p_src": 0.35 + square(time_axis, ck_edges, PERIOD / 2, 0.5),
+            "ck_n_src": 0.85 - square(time_axis, ck_edges, PERIOD / 2, 0.5)}
+    for k in range(17):
+        data[f"t{k}"] = square(time_axis, ck_edges + 200 * PS + k * (110 + np.arange(4)) * PS, 600 * PS)
+    pad = ck_edges + 1300 * PS + np.arange(4) * 10 * PS
+    data["padp"] = 0.3 + square(time_axis, pad, PERIOD / 2, 0.6)
+    data["padn"] = 0.9 - square(time_axis, pad, PERIOD / 2, 0.6)
+    assert ck_edges[3] + 200 * PS + 16 * 113 * PS > time_axis[-1]
+    forward, taps = loop_bench.band_table(data, PERIOD, 1.2)
+    assert forward == pytest.approx(1320 * PS, abs=0.5 * PS)
+    assert taps == pytest.approx(np.arange(17) * 112 * PS, abs=0.5 * PS)
+
+
 def test_band_table_with_a_missing_tap_fails():
     time_axis = np.arange(0, 4e-9, STEP)
     ck_edges = loop_bench.START + np.arange(2) * PERIOD
