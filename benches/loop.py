@@ -7,8 +7,11 @@ Bench notes
   at phase code 0, from band 0 up to the first band whose lock code lies in the search window. The loop
   model is then fitted in that band and calibrated on the band run (forward delay and tap table), the
   logic's step class comes from the same fit, and the model's relock sweep (every fine code, both signs,
-  about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock.
-  That code is read back in a held-code run of its own, and where its pad error lies under 100 ps on
+  about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock
+  whose held errors all keep half a fine step from +-25 ps, so that a few ps between model and
+  transistors cannot move an update across the relock count's bound. Where no start in that band keeps
+  the margin, the worse of the nearest starts beyond 100 ps on each side that keep it is taken. That
+  code is read back in a held-code run of its own, and where its pad error lies under 100 ps on
   transistors the next code away from lock is taken. The logic's register writer loads the start codes
   after reset and resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and
   start_error_ps is read on the last cycle before the first move, where the preset codes have surely
@@ -417,9 +420,10 @@ def model_lock_phase(plant, band, period, window=(2, 13)):
     return phases[min(phases)]
 
 
-def sweep_start(folder, fitted, band, period, classes):
+def sweep_start(folder, fitted, band, period, classes, fine_step):
     """The model's relock sweep in the lock band (every fine code, both signs, about 100 ps from lock),
-    and the start with the longest relock among those 100 to 110 ps from lock."""
+    and the start with the longest relock among those 100 to 110 ps from lock whose held errors all
+    keep half a fine step from +-25 ps."""
     plant, table, _ = fitted
     sweep = []
     for code, error in comparison.relock_starts(plant, band, model_lock_phase(plant, band, period), period):
@@ -427,14 +431,17 @@ def sweep_start(folder, fitted, band, period, classes):
                                              classes)
         errors = np.where(np.isfinite(errors), errors, period / 2)
         relock = measure.loop_figures(errors, lock, WINDOW)["relock_cycles"]
-        print(f"# model relock from code {code} ({error * 1e12:+.1f} ps): {relock} cycles")
-        sweep.append((relock, code, error))
-    chosen = comparison.worst_start(sweep)
+        margin = comparison.loop_model.bound_margin(errors)
+        print(f"# model relock from code {code} ({error * 1e12:+.1f} ps): {relock} cycles, held errors "
+              f"{margin * 1e12:.1f} ps from +-25 ps at the nearest")
+        sweep.append((relock, code, error, margin))
+    chosen = comparison.worst_start(sweep, fine_step / 2)
     if chosen is None:
-        raise measure.MeasureError("no start of the model's sweep lies 100 ps or more from lock")
+        raise measure.MeasureError("no start of the model's sweep 100 ps or more from lock keeps half a fine "
+                                   "step from +-25 ps")
     if not START_ERROR <= abs(chosen[2]) <= 1.1 * START_ERROR:
-        print("# no start of the model's sweep lies 100 to 110 ps from lock: the worse of the nearest beyond "
-              "100 ps on each side")
+        print("# no start of the model's sweep 100 to 110 ps from lock keeps half a fine step from +-25 ps: "
+              "the worse of the nearest beyond 100 ps on each side that do")
     return chosen
 
 
@@ -485,11 +492,13 @@ def main():
     fitted = comparison.model_plant(folder / "model", vdd, band, period, table)
     classes = plantfit.step_classes(fitted[0], bands=[band])
     print(f"step_class = {classes >> 2 * band & 3}")
-    relock, code, error = sweep_start(folder / "model" / "sweep", fitted, band, period, classes)
+    relock, code, error, margin = sweep_start(folder / "model" / "sweep", fitted, band, period, classes,
+                                              fine_step)
     sign = 1 if error > 0 else -1
     print(f"model_start_code = {code}")
     print(f"model_start_error_ps = {error * 1e12:.1f}")
     print(f"model_start_relock_cycles = {relock}")
+    print(f"model_start_margin_ps = {margin * 1e12:.1f}")
 
     # the start is read back with the codes held; where it lies under START_ERROR on transistors the
     # next code away from lock is taken

@@ -248,10 +248,11 @@ def main():
         nearest = min(sweep, key=lambda row: abs(row[2] - sign * RELOCK_ERROR))
         show(f"relock_{name}_100_cycles", nearest[0])
         show(f"relock_{name}_100_start_error_ps", nearest[2] * 1e12)
-    # the loop bench starts its transistor run from the worst start 100 to 110 ps from lock, from a fit of its own
-    chosen = comparison.worst_start(sweep)
+    # the loop bench starts its transistor run from the worst start 100 to 110 ps from lock that keeps half a
+    # fine step from +-25 ps, from a fit of its own
+    chosen = comparison.worst_start(sweep, step / 2)
     if chosen is None:
-        print("# no start of the sweep lies 100 to 110 ps from lock")
+        print("# no start of the sweep 100 ps or more from lock keeps half a fine step from +-25 ps")
     else:
         show("relock_worst_100_110_cycles", chosen[0])
         show("relock_worst_100_110_start_code", chosen[1])

@@ -155,20 +155,24 @@ def relock_run(folder, name, table, band, code, period, cycles, classes):
     return errors[:cycles], lock[:cycles]
 
 
-def worst_start(sweep, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
-    """The start with the longest relock among (relock cycles, code, start error) rows whose error lies
-    low to high from lock; ties go to the larger error. Where no start lies there, which a fine step
-    wider than the band allows, the worse of the starts nearest beyond `low` on each side. None if no
-    start lies beyond `low`."""
-    inside = [row for row in sweep if low <= abs(row[2]) <= high]
-    if not inside:
+def worst_start(sweep, margin, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
+    """The comparison's start among (relock cycles, code, start error, held margin) rows of a relock
+    sweep: the longest relock among the starts low to high from lock whose held errors all stay `margin`
+    or more from +-25 ps, ties going to the larger error. Where none lies there, which a fine step wider
+    than that band allows, the worse of the starts that keep the margin nearest beyond `low` on each
+    side. None if no start beyond `low` keeps it."""
+    if not np.isfinite(margin) or margin < 0:
+        raise ComparisonError(f"a margin of {margin!r} s from the bound is not a distance")
+    kept = [row for row in sweep if row[3] >= margin and abs(row[2]) >= low]
+    chosen = [row for row in kept if abs(row[2]) <= high]
+    if not chosen:
         for sign in (-1, 1):
-            beyond = [row for row in sweep if sign * row[2] >= low]
+            beyond = [row for row in kept if sign * row[2] > 0]
             if beyond:
-                inside.append(min(beyond, key=lambda row: abs(row[2])))
-    if not inside:
+                chosen.append(min(beyond, key=lambda row: abs(row[2])))
+    if not chosen:
         return None
-    return max(inside, key=lambda row: (row[0], abs(row[2])))
+    return max(chosen, key=lambda row: (row[0], abs(row[2])))
 
 
 def run_model(folder, vdd, band, code, period, cycles, line, classes, fitted=None):

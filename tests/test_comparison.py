@@ -135,20 +135,40 @@ def test_response_without_a_pad_edge_fails():
 
 
 def test_worst_start_takes_the_longest_relock_between_100_and_110_ps():
-    sweep = [(45, 50, -150 * PS), (29, 55, -104.8 * PS), (37, 70, 108.0 * PS), (21, 56, -95.0 * PS)]
-    assert comparison.worst_start(sweep)[1] == 70
-    assert comparison.worst_start(list(reversed(sweep)))[1] == 70
+    sweep = [(45, 50, -150 * PS, 9 * PS), (29, 55, -104.8 * PS, 9 * PS), (37, 70, 108.0 * PS, 9 * PS),
+             (21, 56, -95.0 * PS, 9 * PS)]
+    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 70
+    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 70
     # a tie goes to the start further from lock
-    tied = [(37, 70, 101.0 * PS), (37, 57, -109.0 * PS)]
-    assert comparison.worst_start(tied)[1] == 57
-    assert comparison.worst_start(list(reversed(tied)))[1] == 57
+    tied = [(37, 70, 101.0 * PS, 9 * PS), (37, 57, -109.0 * PS, 9 * PS)]
+    assert comparison.worst_start(tied, 7.5 * PS)[1] == 57
+    assert comparison.worst_start(list(reversed(tied)), 7.5 * PS)[1] == 57
+
+
+def test_worst_start_passes_over_starts_near_the_bound():
+    # the longer relock holds an error 3 ps from +-25 ps, under half a 15 ps step
+    sweep = [(45, 70, 108.0 * PS, 3 * PS), (29, 55, -104.8 * PS, 7.6 * PS)]
+    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 55
+    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 55
+    # with no margin asked the longer relock is taken
+    assert comparison.worst_start(sweep, 0.0)[1] == 70
+    # none keeps twice the margin, in the band or beyond it
+    assert comparison.worst_start(sweep + [(21, 40, 130 * PS, 10 * PS)], 15 * PS) is None
+    with pytest.raises(comparison.ComparisonError):
+        comparison.worst_start(sweep, -1 * PS)
+    with pytest.raises(comparison.ComparisonError):
+        comparison.worst_start(sweep, float("nan"))
 
 
 def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
-    sweep = [(45, 50, -150 * PS), (29, 51, -113.0 * PS), (21, 56, -97.0 * PS), (29, 60, 113.6 * PS),
-             (37, 61, 129.6 * PS), (21, 62, 98.3 * PS)]
+    sweep = [(45, 50, -150 * PS, 9 * PS), (29, 51, -113.0 * PS, 9 * PS), (21, 56, -97.0 * PS, 9 * PS),
+             (29, 60, 113.6 * PS, 9 * PS), (37, 61, 129.6 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)]
     # -113.0 and +113.6 are nearest beyond 100 ps; a tie goes to the larger error
-    assert comparison.worst_start(sweep)[1] == 60
-    assert comparison.worst_start(list(reversed(sweep)))[1] == 60
-    assert comparison.worst_start([(21, 56, -95.0 * PS), (21, 62, 98.3 * PS)]) is None
-    assert comparison.worst_start([]) is None
+    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 60
+    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 60
+    # +113.6 ps comes within 2 ps of the bound, so the next start out on that side is taken
+    near = [row if row[1] != 60 else row[:3] + (2 * PS,) for row in sweep]
+    assert comparison.worst_start(near, 7.5 * PS)[1] == 61
+    assert comparison.worst_start(list(reversed(near)), 7.5 * PS)[1] == 61
+    assert comparison.worst_start([(21, 56, -95.0 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)], 7.5 * PS) is None
+    assert comparison.worst_start([], 7.5 * PS) is None
