@@ -185,6 +185,7 @@ module dll_ctrl #(
     logic       filter_single;
     logic       turn_ahead;
     logic       slewing;
+    logic [3:0] moved;
     logic       detector_clear;
     logic       coarse;
     logic       single;
@@ -207,6 +208,7 @@ module dll_ctrl #(
         .clear       (filter_clear),
         .clear_single(filter_single),
         .step_class  (step_class[2 * band_code +: 2]),
+        .moved       (moved),
         .update      (update),
         .move        (move),
         .reversal    (reversal),
@@ -271,6 +273,7 @@ module dll_ctrl #(
         .loaded          (loaded),
         .end_stop        (end_stop),
         .position        (position),
+        .moved           (moved),
         .even_next       (even_next),
         .odd_next        (odd_next),
         .weight_next     (weight_next),

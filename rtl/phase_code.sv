@@ -31,6 +31,7 @@ module phase_code (
     output logic       loaded,         // a code was loaded at the last edge
     output logic       end_stop,       // the vote taken at the last edge met an end stop
     output logic [7:0] position,
+    output logic [3:0] moved,          // fine steps of the vote counted at the last edge
     output logic [8:0] even_next,      // selects and weight for the next launch
     output logic [7:0] odd_next,
     output logic [7:0] weight_next,
@@ -167,6 +168,8 @@ module phase_code (
     end
     assign counted_target = counted_up ? by_steps_position(counted_steps, targets_up)
                                        : by_steps_position(counted_steps, targets_down);
+    assign moved          = (!counted_move || counted_end) ? 4'd0
+                          : counted_up ? 4'(counted_target - position) : 4'(position - counted_target);
 
     // A resumed code, with the spare input up except at P = 128
     logic [7:0]  resume_clamped;

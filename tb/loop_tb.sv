@@ -1069,13 +1069,13 @@ module loop_tb;
         check(change_values.size() == 1, "tie moved the code");
         check(updates >= 14, $sformatf("%0d votes in 64 CK on a tie", updates));
 
-        // The first reversal and every move after it a single step
+        // The first reversal one step short of the move before it, and every move after it a single step
         resume_open_loop(8, 4, 4'b1111);
         slew_moves(68, -1, gear, 1'b1, 2, first);
         expect_moves("before reversal", first, 80);
         pattern = 4'b0000;
         deltas = first;
-        deltas.push_back(1);
+        deltas.push_back((first[1] < -1) ? -first[1] - 1 : 1);
         deltas.push_back(1);
         deltas.push_back(1);
         expect_moves("reversal", deltas, 120);

@@ -28,6 +28,7 @@ module phase_code_tb;
     logic [8:0] even_final;
     logic [7:0] odd_final;
     logic [7:0] weight_final;
+    logic [3:0] moved;
 
     phase_code dut (.*);
 
@@ -85,6 +86,18 @@ module phase_code_tb;
         odd_select  = held_odd;
         weight      = held_weight;
         check_codes("one CK after the launch");
+    end
+
+    // The steps that the phase code reports for a counted vote, against its position a logic cycle later
+    int moved_from = -1;
+    int moved_steps = 0;
+    always @(posedge clock) begin
+        #1;
+        if (moved_from >= 0)
+            check((int'(position) > moved_from ? int'(position) - moved_from : moved_from - int'(position)) == moved_steps,
+                  $sformatf("moved %0d steps from %0d, reported %0d", int'(position) - moved_from, moved_from, moved_steps));
+        moved_from  = (counted != 4'd0) ? int'(position) : -1;
+        moved_steps = int'(moved);
     end
 
     // Interpolator phase in eighths of a tap, from the launched codes alone
