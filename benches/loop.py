@@ -76,6 +76,7 @@ Bench notes
 """
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -382,11 +383,12 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
-def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step):
-    """The loop model, fitted in the lock band at this corner and calibrated on this bench's own open-loop
-    band run, from the same start code. Both responses count from their last cycle before the first move."""
-    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line)
+def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, fitted):
+    """The loop model, fitted in the lock band at this corner (`fitted`, from comparison_plant) and
+    calibrated on this bench's own open-loop band run, from the same start code. Both responses count
+    from their last cycle before the first move."""
+    transistor_cpu = spice.cpu()
+    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, fitted)
     runs = [(errors, lock), (model["errors"], model["lock"])]
     starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
     length = min(trace.size - start for (trace, _), start in zip(runs, starts))
@@ -451,6 +453,11 @@ def main():
     print(f"lock_band = {band}")
     print(f"lock_phase_code = {phase:.2f}")
     print(f"fine_step_ps = {fine_step * 1e12:.2f}")
+
+    # The model's fit in the lock band needs nothing more from this bench, so it runs beside the
+    # transistor runs, one more ngspice process, and halves the bench's time at slow.
+    fitter = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    fit = fitter.submit(comparison.comparison_plant, folder / "model" / "fit", vdd, band, period)
 
     # start code: the code nearest lock whose held pad error is START_ERROR or more
     code = start_phase(phase, fine_step, START_ERROR, sign)
@@ -531,12 +538,14 @@ def main():
     # analog supply current in lock
     supply_a = mean_current(time_axis, data["i_core"], window_start, time_axis[-1])
     print(f"supply_ma = {supply_a * 1e3:.3f}")
-    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"ngspice_cpu_s = {spice.cpu():.0f}")
     plot(folder / "lock_transient.png", errors, lock, name)
     if args.plot:
         plot(args.plot, errors, lock, name)
 
-    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step)
+    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, fit.result())
+    fitter.shutdown()
+    print(f"bench_ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 if __name__ == "__main__":

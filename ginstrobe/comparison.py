@@ -1,7 +1,6 @@
 """Loop model against the transistor loop on the relock from a held start code."""
 
 import importlib.util
-import resource
 
 import numpy as np
 
@@ -110,18 +109,19 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def run_model(folder, vdd, band, code, period, cycles, line):
-    """Fit the band, calibrate it on the open-loop line (forward delay, tap table), and run the model
-    from the start code in fine tracking. Returns its per-cycle errors and lock flags from the first
-    cycle in fine tracking, and the CPU times of the fit and the run."""
-    plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
+def run_model(folder, vdd, band, code, period, cycles, line, fitted=None):
+    """Fit the band (or take `fitted`, the plant and CPU time that comparison_plant gave for it),
+    calibrate it on the open-loop line (forward delay, tap table), and run the model from the start code
+    in fine tracking. Returns its per-cycle errors and lock flags from the first cycle in fine tracking,
+    and the CPU times of the fit and the run."""
+    plant, fit_cpu = fitted if fitted is not None else comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = spice.cpu()
     signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
-    run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    run_cpu = spice.cpu() - before
     errors, lock = from_fine_tracking(signals, period)
     if errors.size < cycles:
         raise ComparisonError(f"the model run gives {errors.size} cycles in fine tracking, {cycles} needed")

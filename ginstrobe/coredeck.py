@@ -1,5 +1,6 @@
 """Deck pieces of the whole analog core, shared by the loop and supply benches."""
 
+import pathlib
 import re
 
 import numpy as np
@@ -145,6 +146,66 @@ def rest_guess(vdd=1.2, decided=True, prefix="xcore."):
     return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
 
 
+# Power-up from zero: every source held at its value at time zero, the supply ramped in RAMP_TIME and held
+# to RAMP_STOP, and only the last RAMP_SAVED of the run written
+RAMP_TIME = 20e-9
+RAMP_STOP = 60e-9
+RAMP_SAVED = 0.2e-9
+RAMP_STEP = 100e-12
+SOURCE_WAVE = re.compile(r"\b(pulse|pwl|sin)\s*\(([^)]*)\)", re.IGNORECASE)
+HELD_SUPPLY = re.compile(r"^Vdd vdd 0 (?:dc )?([-+0-9.e]+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def held_sources(circuit):
+    """The circuit with every pulse, pwl and sin source at its value at time zero, and no .ic or .nodeset."""
+    def at_zero(match):
+        values = match.group(2).replace(",", " ").split()
+        return f"dc {values[1] if match.group(1).lower() == 'pwl' else values[0]}"
+    circuit = re.sub(r"^\.(ic|nodeset) .*\n", "", circuit, flags=re.MULTILINE | re.IGNORECASE)
+    return SOURCE_WAVE.sub(at_zero, circuit)
+
+
+def last_point(raw_text):
+    """Node voltages at the last time point of an ascii raw file, by node name."""
+    lines = raw_text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        values = [line.split() for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SpiceError(f"the raw file has no readable header: {error}")
+    starts = [index for index, parts in enumerate(values) if len(parts) == 2]
+    if not starts or len(values) - starts[-1] != count:
+        raise spice.SpiceError("the raw file's last point is incomplete")
+    point = [float(parts[-1]) for parts in values[starts[-1]:]]
+    return {name.lower(): value for name, value in zip(names, point)
+            if name.lower().startswith("v(") and "#" not in name}
+
+
+def ramp_guess(circuit, folder, name):
+    """.nodeset lines from the circuit powered up from zero, or None where the run fails.
+
+    At slow the whole core's .op found no solution from either rest guess (six minutes of CPU for each
+    failed try), and converged at once from the voltages that a 60 ns power-up left."""
+    held = held_sources(circuit)
+    supply = HELD_SUPPLY.search(held)
+    if not supply:
+        return None
+    held = HELD_SUPPLY.sub(f"Vdd vdd 0 pwl(0 0 {RAMP_TIME:.6g} {supply.group(1)})", held, count=1)
+    deck = held + (f".tran {RAMP_STEP:.6g} {RAMP_STOP:.6g} {RAMP_STOP - RAMP_SAVED:.6g} {RAMP_STEP:.6g} uic\n"
+                   f".control\nset filetype=ascii\nrun\nwrite {name}.raw\n.endc\n.end\n")
+    try:
+        spice.run(deck, folder, name)
+        voltages = last_point((pathlib.Path(folder) / f"{name}.raw").read_text())
+    except (spice.SpiceError, OSError) as error:
+        print(f"# {name}: no power-up guess ({str(error).splitlines()[0]})")
+        return None
+    finally:
+        (pathlib.Path(folder) / f"{name}.raw").unlink(missing_ok=True)
+    items = [f"{node}={value:.6g}" for node, value in voltages.items()]
+    return "".join(".nodeset " + " ".join(items[index:index + 8]) + "\n" for index in range(0, len(items), 8))
+
+
 SUPPLY_LINE = re.compile(r"^Vdd vdd 0 ([-+0-9.e]+)\s*$", re.MULTILINE | re.IGNORECASE)
 KLU_LINE = re.compile(r"^\.options? klu\s*$\n?", re.MULTILINE | re.IGNORECASE)
 
@@ -154,36 +215,47 @@ def operating_point(deck, folder, name, guess=None):
 
     The whole core's transient operating point does not converge from scratch with a 1 Gohm node shunt.
     Its .op does with the codes at phase code 0, if need be through ngspice's own pseudo-transient, and
-    the .op at other codes converges from that one's voltages (guess). Without a guess, a core's .op
-    starts from its rest state, with the receivers decided and then, should that fail, undecided. A
-    transient started from its .op's voltages converges at once to its own operating point, so no edge
-    moves."""
+    the .op at other codes converges from that one's voltages (guess). Without a guess, or should it fail,
+    a core's .op starts from the voltages of a short power-up run, and then from its rest state with the
+    receivers decided and then undecided. A transient started from its .op's voltages converges at once
+    to its own operating point, so no edge moves."""
     body = deck.split(".control", 1)[0]
     if not re.search(r"^\.tran ", body, re.MULTILINE):
         raise spice.SpiceError(f"{name}: the deck has no .tran line")
-    guesses = [] if guess is None else [guess]
+    circuit = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE)
+    starts = [] if guess is None else [lambda: guess]
     if "Xcore " in body:
         supply = SUPPLY_LINE.search(body)
         vdd = float(supply.group(1)) if supply else 1.2
-        guesses += [rest_guess(vdd, decided=True), rest_guess(vdd, decided=False)]
-    elif not guesses:
-        guesses = [""]
-    circuit = re.sub(r"^\.tran .*\n", "", body, flags=re.MULTILINE)
+        starts += [lambda: ramp_guess(circuit, folder, f"{name}_ramp"), lambda: rest_guess(vdd, decided=True),
+                   lambda: rest_guess(vdd, decided=False)]
+    elif not starts:
+        starts = [lambda: ""]
     # KLU's .op of the whole core can fail at fast (timestep too small) where the default solver
     # converges, and the .op's solution is the same either way, so a failed start is tried without it
     solvers = [circuit]
     if KLU_LINE.search(circuit):
         solvers.append(KLU_LINE.sub("", circuit))
-    attempts = [(text, start) for start in guesses for text in solvers]
-    for attempt, (text, start) in enumerate(attempts):
-        try:
-            log = spice.run(text + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
-                            name if attempt == 0 else f"{name}_{attempt}")
+    log, failure, attempt = None, None, 0
+    for make_start in starts:
+        start = make_start()
+        if start is None:
+            continue
+        for text in solvers:
+            try:
+                log = spice.run(text + start + ".control\nop\nprint all\n.endc\n.end\n", folder,
+                                name if attempt == 0 else f"{name}_{attempt}")
+                break
+            except spice.SpiceError as error:
+                if "operating point" not in str(error):
+                    raise
+                failure = error
+                print(f"# {name}: no operating point from start {attempt}, trying the next")
+            attempt += 1
+        if log is not None:
             break
-        except spice.SpiceError as error:
-            if attempt == len(attempts) - 1 or "operating point" not in str(error):
-                raise
-            print(f"# {name}: no operating point from start {attempt}, trying the next")
+    if log is None:
+        raise failure
     values = []
     for line in log.splitlines():
         match = NODE_VALUE.match(line)

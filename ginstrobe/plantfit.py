@@ -3,7 +3,6 @@
 import math
 import pathlib
 import re
-import resource
 
 import numpy as np
 
@@ -716,7 +715,7 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / F
         raise FitError(f"bands {bands}: a subset of 0..3, and a base plant unless all are fitted")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = spice.cpu()
     header = corner_header(folder, temp)
     netlist = spice.netlist_path(folder)
     values = bias_point(header, netlist, vdd, folder, "bias_point")
@@ -754,7 +753,7 @@ def fit(folder, vdd, temp=None, bands=BANDS, base=None, guess=None, period=1 / F
         plant["sa_aperture"] = plant["sa_aperture"] + gate
         plant["sa_delay"] += gate
     plant["bias_settle"] = run_wake(header, netlist, vdd, folder)
-    return plant, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, nodesets
+    return plant, spice.cpu() - before, nodesets
 
 
 # Plant table

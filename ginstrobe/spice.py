@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import threading
 
 import numpy as np
 
@@ -109,6 +110,14 @@ def _is_problem(line):
     return lowered.startswith(("error", "fatal")) or any(text in lowered for text in PROBLEMS)
 
 
+_counted = threading.local()
+
+
+def cpu():
+    """User CPU seconds of the ngspice runs that this thread has made."""
+    return getattr(_counted, "seconds", 0.0)
+
+
 def run(deck, folder, name="deck"):
     """Run one deck in batch in folder; return the log text. Fail on any ngspice error."""
     folder = pathlib.Path(folder)
@@ -118,8 +127,11 @@ def run(deck, folder, name="deck"):
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
-        proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU time, which the process-wide count cannot once runs overlap
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    _counted.seconds = cpu() + usage.ru_utime
     text = log_path.read_text(errors="replace")
     problems = [line for line in text.splitlines() if _is_problem(line)]
     if proc.returncode != 0 or problems:
