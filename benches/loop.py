@@ -415,6 +415,8 @@ def main():
     parser.add_argument("--sign", choices=sorted(SIGNS), default="early",
                         help="start short of lock (early pad) or past it (late pad)")
     parser.add_argument("--without-out-mux", action="store_true", help="replace out_mux in dll_core by a wire")
+    parser.add_argument("--band", type=int, choices=range(4),
+                        help="lock in this band (the one that band search picks) instead of the lowest that reaches")
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
 
@@ -433,7 +435,7 @@ def main():
     # lock code from one short run a band
     bias = bias_start(folder, vdd, SHUNT)
     nodesets = None
-    for band in range(4):
+    for band in range(4) if args.band is None else [args.band]:
         data, nodesets = run_held(folder, f"table_b{band}", period, vdd, (band, 0, 0), bias, nodesets,
                                   TABLE_CYCLES, core)
         try:
