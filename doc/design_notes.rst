@@ -355,6 +355,28 @@ changed the core. The same .op with the default solver converges, and the soluti
 either way, so a failed start of a core's .op is now tried again without KLU, then from the rest
 guesses (commit 29fc1ef). The fast 600 MHz run then gave 32.32 ps (signoff sim, 467 s of CPU).
 
+**A failed .op of the whole core cost six minutes of CPU a try at slow.** In the CI run of 74935bb
+the model bench's fit at slow tried two rest guesses that failed (gmin stepping, source stepping and
+ngspice's transient operating point, about 6 minutes of CPU each on an idle core) before a third
+converged, and the loop bench's first band run and its model fit lost one try each. A core's .op
+without a guess now starts from the voltages that a 60 ns power-up leaves: every source held at its
+value at time zero, the supply ramped from zero in 20 ns, and only the last 0.2 ns written. The
+power-up takes about 20 s and the .op from it about 3 s, at every corner. Latches, the detectors'
+internal nodes and the trim plates that are switched off can settle to another of their states than
+the rest guesses gave, so the run that follows starts from a state of its own. The rest guesses
+stay behind it. With this change the model bench at slow took 492 s of ngspice CPU against 1223 s,
+and gave the same cold lock (112 cycles), relock sweep (41), drift relock (56) and RJ (0.414 ps)
+(signoff sim, commit 6196a45).
+
+**The loop bench fits its model beside the transistor runs.** The model comparison's plant fit in the
+lock band needs only the band and the corner, so it starts in a second thread once the band runs have
+found the lock band, and its runs overlap the start-code runs and the closed loop. At slow the bench
+then took 20 minutes from start to end on a loaded machine (1022 s of ngspice CPU for the transistor
+runs and 188 s for the fit, against 1387 and 822 s in the CI run of 74935bb), with the same relock
+(20 cycles), static error (6.78 ps), deterministic jitter (19.06 ps pp), falling static error
+(3.49 ps) and model error (0.84 %) as that CI run (signoff sim, commit 6196a45). Each thread counts
+its own runs' CPU through wait4, because the process's children's total mixes them.
+
 Logic flow
 ----------
 
