@@ -559,6 +559,17 @@ at fast in band 2 (the lowest band whose lock code lies in the window; band sear
 there) from −113.0 ps, 27 cycles, 5.5 ps and 6.41 ps. The model comparison that follows in the
 bench was not needed here, and both runs were stopped in it.
 
+The bench now takes ``--band``, and the other two 400 MHz runs were made in the band that the coarse
+bench's band search accepts (commit 15fb7ad, schematic, own corner headers, 200 steps a cycle). At
+typical in band 0 the loop locked from −109.5 ps, relocked in 42 cycles with a static error of
+0.81 ps, 16.0 ps pp of deterministic jitter and a falling static error of 10.19 ps (1655 s of ngspice
+CPU). At fast in band 3 it locked from −119.4 ps in 30 cycles, with 8.59 ps, 14.2 ps pp and 4.21 ps
+(1537 s). The shortest dll_clk pulse after the resume was 156.7 and 87.5 ps, as at 600 MHz. Both
+runs stopped in the model comparison that follows, because the comparison's fit at 400 MHz found
+rep_src's falling delay and the sampler gate's rising delay still moving between its two read edges
+(6.9 and 5.0 ps against its 4 ps tolerance). The model is fitted at 600 MHz, where the loop rows are
+read, so these runs give transistor figures only.
+
 Supply sensitivity of the line
 ------------------------------
 
