@@ -81,6 +81,7 @@ Bench notes
 """
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import resource
@@ -388,8 +389,9 @@ def plot(path, errors, lock, corner):
 
 def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, classes, fitted):
     """The loop model, fitted in the lock band at this corner and calibrated on this bench's own open-loop
-    band run, from the same start code. Both responses count from their last cycle before the first move."""
-    transistor_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band run (`fitted`, from comparison.model_plant), from the same start code. Both responses count from
+    their last cycle before the first move."""
+    transistor_cpu = spice.cpu()
     model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, classes, fitted)
     runs = [(errors, lock), (model["errors"], model["lock"])]
     starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
@@ -450,6 +452,8 @@ def main():
     parser.add_argument("--frequency", type=float, default=600e6)
     parser.add_argument("--cycles", type=int, default=112, help="CK cycles after the start of fine tracking")
     parser.add_argument("--without-out-mux", action="store_true", help="replace out_mux in dll_core by a wire")
+    parser.add_argument("--band", type=int, choices=range(4),
+                        help="lock in this band (the one that band search picks) instead of the lowest that reaches")
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
 
@@ -467,7 +471,7 @@ def main():
     # lock code from one short run a band
     bias = bias_start(folder, vdd, SHUNT)
     nodesets = None
-    for band in range(4):
+    for band in range(4) if args.band is None else [args.band]:
         data, nodesets = run_held(folder, f"table_b{band}", period, vdd, (band, 0, 0), bias, nodesets,
                                   TABLE_CYCLES, core)
         try:
@@ -488,8 +492,12 @@ def main():
     print(f"lock_phase_code = {phase:.2f}")
     print(f"fine_step_ps = {fine_step * 1e12:.2f}")
 
-    # the model of the lock band, calibrated on the band run, and the start from its relock sweep
-    fitted = comparison.model_plant(folder / "model", vdd, band, period, table)
+    # The model's fit in the lock band runs in a thread of its own, one more ngspice process. The start
+    # comes from the model's relock sweep, so the transistor runs wait for it.
+    fitter = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    fit = fitter.submit(comparison.comparison_plant, folder / "model" / "fit", vdd, band, period)
+    fitted = comparison.model_plant(folder / "model", vdd, band, period, table, fit.result())
+    fitter.shutdown()
     classes = plantfit.step_classes(fitted[0], bands=[band])
     print(f"step_class = {classes >> 2 * band & 3}")
     relock, code, error, margin = sweep_start(folder / "model" / "sweep", fitted, band, period, classes,
@@ -577,12 +585,13 @@ def main():
     # analog supply current in lock
     supply_a = mean_current(time_axis, data["i_core"], window_start, time_axis[-1])
     print(f"supply_ma = {supply_a * 1e3:.3f}")
-    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
+    print(f"ngspice_cpu_s = {spice.cpu():.0f}")
     plot(folder / "lock_transient.png", errors, lock, name)
     if args.plot:
         plot(args.plot, errors, lock, name)
 
     model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, classes, fitted)
+    print(f"bench_ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Loop model against the transistor loop on the relock from a held start code."""
 
 import importlib.util
-import resource
 
 import numpy as np
 
@@ -112,10 +111,11 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def model_plant(folder, vdd, band, period, line):
-    """The band fitted and calibrated on the open-loop line (forward delay, tap table), written to
-    folder/plant.mem. Returns the plant, its table and the fit's CPU time."""
-    plant, fit_cpu = comparison_plant(folder / "fit", vdd, band, period)
+def model_plant(folder, vdd, band, period, line, fitted=None):
+    """The band fitted (or `fitted`, the plant and CPU time that comparison_plant gave for it) and
+    calibrated on the open-loop line (forward delay, tap table), written to folder/plant.mem. Returns the
+    plant, its table and the fit's CPU time."""
+    plant, fit_cpu = fitted if fitted is not None else comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
@@ -181,7 +181,7 @@ def run_model(folder, vdd, band, code, period, cycles, line, classes, fitted=Non
     model_plant). Returns its per-cycle errors and lock flags from the first cycle in fine tracking, and
     the CPU times of the fit and the run."""
     _, table, fit_cpu = fitted if fitted is not None else model_plant(folder, vdd, band, period, line)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = spice.cpu()
     errors, lock = relock_run(folder, "relock", table, band, code, period, cycles, classes)
-    run_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    run_cpu = spice.cpu() - before
     return {"errors": errors, "lock": lock, "fit_cpu": fit_cpu, "run_cpu": run_cpu}
