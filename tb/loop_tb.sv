@@ -944,10 +944,14 @@ module loop_tb;
 
     localparam real FAILED_FAST[8] = '{-63.1, -77.7, -92.3, -105.5, -114.8, -126.0, -138.4, -151.8};
     localparam real FAILED_TYPICAL[2] = '{-143.3, -157.1};
+    localparam real FAILED_SLOW[4] = '{-169.9, +99.6, +118.8, +173.2};
+    localparam real FAILED_FAST_GEAR[1] = '{-144.9};
 
-    // Relock from a start error at 600 MHz, at the code that the plant puts nearest it. These are the
-    // model sweep's starts that relocked in more than 48 cycles or had not held lock at the end of
-    // their run before the gear followed the fine step (CI run of 3f9b9aa).
+    // Relock from a start error at 600 MHz, at the code that the plant puts nearest it. FAILED_FAST and
+    // FAILED_TYPICAL are the model sweep's starts that relocked in more than 48 cycles or had not held
+    // lock at the end of their run before the gear followed the fine step (CI run of 3f9b9aa).
+    // FAILED_SLOW and FAILED_FAST_GEAR are the starts of the sweep with the fine-step gear that took
+    // more than 40 cycles (model sweeps on the fits of commit e668162's blocks, design notes).
     task automatic relock_from(input real error_ps, input string corner);
         int  taken;
         int  position;
@@ -1559,6 +1563,10 @@ module loop_tb;
             relock_from(FAILED_FAST[i], "fast");
         foreach (FAILED_TYPICAL[i])
             relock_from(FAILED_TYPICAL[i], "typical");
+        foreach (FAILED_SLOW[i])
+            relock_from(FAILED_SLOW[i], "slow");
+        foreach (FAILED_FAST_GEAR[i])
+            relock_from(FAILED_FAST_GEAR[i], "fast");
 
         // The gear at the largest fine step of the corners (class 0), the smallest (class 1) and below
         filter_gears(0);
