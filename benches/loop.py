@@ -9,10 +9,11 @@ Bench notes
   logic's step class comes from the same fit, and the model's relock sweep (every fine code, both signs,
   about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock
   whose held errors all keep half a fine step from +-25 ps, so that a few ps between model and
-  transistors cannot move an update across the relock count's bound. Where no start in that band keeps
-  the margin, the worse of the nearest starts beyond 100 ps on each side that keep it is taken. That
-  code is read back in a held-code run of its own, and where its pad error lies under 100 ps on
-  transistors the next code away from lock is taken. The logic's register writer loads the start codes
+  transistors cannot move an update across the relock count's bound. Where no start lies in that band,
+  the nearest beyond 100 ps on each side stand in for it, and where none of them keeps the margin (a code
+  that every approach passes can lie next to the bound), those that keep the most. That code is read
+  back in a held-code run of its own, and where its pad error lies under 100 ps on transistors the next
+  code away from lock is taken. The logic's register writer loads the start codes
   after reset and resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and
   start_error_ps is read on the last cycle before the first move, where the preset codes have surely
   reached the pad. A run that starts under 100 ps fails.
@@ -439,11 +440,11 @@ def sweep_start(folder, fitted, band, period, classes, fine_step):
         sweep.append((relock, code, error, margin))
     chosen = comparison.worst_start(sweep, fine_step / 2)
     if chosen is None:
-        raise measure.MeasureError("no start of the model's sweep 100 ps or more from lock keeps half a fine "
-                                   "step from +-25 ps")
+        raise measure.MeasureError("no start of the model's sweep lies 100 ps or more from lock")
     if not START_ERROR <= abs(chosen[2]) <= 1.1 * START_ERROR:
-        print("# no start of the model's sweep 100 to 110 ps from lock keeps half a fine step from +-25 ps: "
-              "the worse of the nearest beyond 100 ps on each side that do")
+        print("# no start of the model's sweep lies 100 to 110 ps from lock: the nearest beyond 100 ps on each side")
+    if chosen[3] < fine_step / 2:
+        print("# none of those starts keeps half a fine step from +-25 ps: the one that keeps the most")
     return chosen
 
 

@@ -157,22 +157,28 @@ def relock_run(folder, name, table, band, code, period, cycles, classes):
 
 def worst_start(sweep, margin, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
     """The comparison's start among (relock cycles, code, start error, held margin) rows of a relock
-    sweep: the longest relock among the starts low to high from lock whose held errors all stay `margin`
-    or more from +-25 ps, ties going to the larger error. Where none lies there, which a fine step wider
-    than that band allows, the worse of the starts that keep the margin nearest beyond `low` on each
-    side. None if no start beyond `low` keeps it."""
+    sweep: among the starts low to high from lock, or where none lies there (a fine step wider than that
+    band) the nearest beyond `low` on each side, those whose held errors all stay `margin` or more from
+    +-25 ps, and the longest relock of them, ties going to the larger error. Where none of them keeps the
+    margin, because a code that every approach passes lies next to the bound, those that keep the most
+    are taken. None if no start lies beyond `low`."""
     if not np.isfinite(margin) or margin < 0:
         raise ComparisonError(f"a margin of {margin!r} s from the bound is not a distance")
-    kept = [row for row in sweep if row[3] >= margin and abs(row[2]) >= low]
-    chosen = [row for row in kept if abs(row[2]) <= high]
-    if not chosen:
+    candidates = [row for row in sweep if low <= abs(row[2]) <= high]
+    if not candidates:
         for sign in (-1, 1):
-            beyond = [row for row in kept if sign * row[2] > 0]
+            beyond = [row for row in sweep if sign * row[2] >= low]
             if beyond:
-                chosen.append(min(beyond, key=lambda row: abs(row[2])))
-    if not chosen:
+                candidates.append(min(beyond, key=lambda row: abs(row[2])))
+    if not candidates:
         return None
-    return max(chosen, key=lambda row: (row[0], abs(row[2])))
+    if not all(np.isfinite(row[3]) for row in candidates):
+        raise ComparisonError("a start of the sweep has no held margin")
+    kept = [row for row in candidates if row[3] >= margin]
+    if not kept:
+        most = max(row[3] for row in candidates)
+        kept = [row for row in candidates if row[3] == most]
+    return max(kept, key=lambda row: (row[0], abs(row[2])))
 
 
 def run_model(folder, vdd, band, code, period, cycles, line, classes, fitted=None):

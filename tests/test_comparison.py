@@ -147,17 +147,20 @@ def test_worst_start_takes_the_longest_relock_between_100_and_110_ps():
 
 def test_worst_start_passes_over_starts_near_the_bound():
     # the longer relock holds an error 3 ps from +-25 ps, under half a 15 ps step
-    sweep = [(45, 70, 108.0 * PS, 3 * PS), (29, 55, -104.8 * PS, 7.6 * PS)]
+    sweep = [(45, 70, 108.0 * PS, 3 * PS), (29, 55, -104.8 * PS, 7.6 * PS), (53, 40, 150 * PS, 9 * PS)]
     assert comparison.worst_start(sweep, 7.5 * PS)[1] == 55
     assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 55
-    # with no margin asked the longer relock is taken
+    # with no margin asked the longer relock is taken; the start beyond 110 ps never is
     assert comparison.worst_start(sweep, 0.0)[1] == 70
-    # none keeps twice the margin, in the band or beyond it
-    assert comparison.worst_start(sweep + [(21, 40, 130 * PS, 10 * PS)], 15 * PS) is None
+    # none keeps twice the margin, so the start that keeps the most stands
+    assert comparison.worst_start(sweep, 15 * PS)[1] == 55
+    assert comparison.worst_start(list(reversed(sweep)), 15 * PS)[1] == 55
     with pytest.raises(comparison.ComparisonError):
         comparison.worst_start(sweep, -1 * PS)
     with pytest.raises(comparison.ComparisonError):
         comparison.worst_start(sweep, float("nan"))
+    with pytest.raises(comparison.ComparisonError):
+        comparison.worst_start([(45, 70, 108.0 * PS, float("nan"))], 7.5 * PS)
 
 
 def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
@@ -166,9 +169,9 @@ def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
     # -113.0 and +113.6 are nearest beyond 100 ps; a tie goes to the larger error
     assert comparison.worst_start(sweep, 7.5 * PS)[1] == 60
     assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 60
-    # +113.6 ps comes within 2 ps of the bound, so the next start out on that side is taken
+    # +113.6 ps comes within 2 ps of the bound, so the other side's nearest is taken
     near = [row if row[1] != 60 else row[:3] + (2 * PS,) for row in sweep]
-    assert comparison.worst_start(near, 7.5 * PS)[1] == 61
-    assert comparison.worst_start(list(reversed(near)), 7.5 * PS)[1] == 61
+    assert comparison.worst_start(near, 7.5 * PS)[1] == 51
+    assert comparison.worst_start(list(reversed(near)), 7.5 * PS)[1] == 51
     assert comparison.worst_start([(21, 56, -95.0 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)], 7.5 * PS) is None
     assert comparison.worst_start([], 7.5 * PS) is None
