@@ -124,7 +124,7 @@ def test_closed_loop(tmp_path):
     relocks = [int(value) for value in re.findall(r"^relock from code \(.*: (\d+) cycles$", log, re.M)]
     assert len(relocks) == 20, "relock cases missing from the log"
     starts = [int(value) for value in re.findall(r"^relock from code \d+, .* sweep start .*: (\d+) cycles$", log, re.M)]
-    assert len(starts) == 10, "failed sweep starts missing from the log"
+    assert len(starts) == 15, "failed sweep starts missing from the log"
     assert max(relocks + starts) <= 48
 
 
