@@ -109,9 +109,92 @@ window's edge that the comparison needs, and the model ran 6 to 10 ps below the 
 throughout. The shortest dll_clk pulse after a resume was still 123.9, 603.0 and 156.6 ps against
 713 to 794 ps in tracking (loop bench of the branch at typical, slow and fast), because the even
 input, which carries the whole weight at a load, still moves onto a tap that can be high at the
-retiming edge. The change is therefore not in this release. The start rule must combine the 100 to
-110 ps window with the margin, and the model's offset must be found, before it comes back; the
-load needs both inputs to sit on low taps while they move.
+retiming edge. The change was held back until the start rule combined the 100 to 110 ps window with
+the margin and the model's offset was found (below); the load still needs both inputs to sit on low
+taps while they move.
+
+**The model ran 6 ps early because the loop bench read its band table before the line had settled.**
+The comparison calibrates the model's line and forward delay on the loop bench's own open-loop band
+run, which was read on the second CK edge of a four-cycle run. bias_gen's nodes still move there with
+the line's switching. In held-code runs of the loop bench's deck at typical (blocks of commit e668162,
+schematic), tap 5 came 594.6 ps after tap 0 on the second edge and 599.5 ps from the sixth edge on,
+and the pad error at phase code 41 settled at 117.4 ps, the same with all sixteen cells running and
+with only cells 1 to 8. Calibrated on the second edge, the model put code 41 at 111.3 ps, and
+calibrated on a settled edge at 116.4 ps. The band run now lasts six cycles and is read on the last CK
+edge whose edges reach tap 16 and the pad (line_b0_ps 1927.9 against 1919.8 ps, loop bench at
+typical, commit 1870851). The fit's own runs cannot stand in for the bench's: at their 60 steps a
+cycle every delay comes out longer (CK to pad at code 0 1173.0 against 1162.8 ps, code 41 at
+130.2 ps), which is why the comparison calibrates on a run at the loop's 200 steps a cycle. The last
+1 ps was not traced.
+
+**Near lock the model still ran 4 to 7 ps early, and the comparison failed.** In the loop bench at
+typical (commit dc5ab1a, schematic) the model and the transistors agreed within 2.1 ps at phase codes
+40 and 37, but at codes 34, 33 and 32 the model read 8.5, −8.7 and −25.4 ps where the transistors read
+12.9, −3.1 and −18.7 ps. Code 32 then lay 0.4 ps outside the window in the model and 6 ps inside it on
+transistors, so the model counted 25 cycles of relock from the update against 8, and model_error_pct
+read 212.5 % while the trajectories differed by 5.2 %. Every approach of the sweep passes code 32 or
+33, so no start 100 to 110 ps from lock kept half a fine step from ±25 ps in the bench's model, and
+the bench took the start that kept the most (0.4 ps). Part of the offset is duty_adj, whose rising
+delay moves with its code in the closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run),
+while the model holds it at mid-code; the rest, which grows over the first 16 cycles after the resume,
+was not traced.
+
+**The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
+(three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
+traces of the loop model at the three corners (fits of the blocks of commit e668162) showed three
+patterns. A gear move that starts inside the window on the side of the detector's zero it approaches
+from leaves the window on the other side (32 to 29 at typical, −2 to −40 ps), and a first reversal of
+one step then needs two more updates to come back. The first reversal now goes back one step short of
+the move it reverses, which ends inside the window both when that move overshot and when it entered
+the window from outside. A wake from held codes took one single step and then the gear, which threw
+the 400 MHz drift cases at fast out of the window (72 cycles against 68 before the gear); a wake now
+tracks in single steps until the filter is cleared again, and those steps do not count as the gear's
+in the loss rule. Coarse tracking's reversal, handed on as a three-step gear move, made cold lock at
+typical 400 MHz 12 cycles longer than before; it now goes back half a coarse step, as before the
+gear, and counts as the first gear move.
+
+**The sweep's farthest starts cannot relock within 40 cycles at slow and fast.** The first move after
+a resume reaches the pad 12 to 13 cycles into fine tracking and the next ones 8 cycles apart, so a
+relock of 40 cycles or less must be inside ±25 ps after four moves, and no later move may leave the
+window. The sweep's farthest starts lie four fine steps beyond 100 ps. At fast (13.0 ps steps, a gear
+of three steps because four would span 52 ps) code 52 at −144.9 ps needs ten steps to reach −25 ps,
+and its second move stops at tap 56, so the fourth move would have to be a whole gear move. A fourth
+gear move throws the start at +100.5 ps out of the window after its stop at tap 64 next to the
+detector's zero, and both sequences of moves are the same (three, a tap stop, three, and three, three,
+a tap stop), so no rule in the filter can tell them apart. At slow the gear is two steps (19.3 ps) and
+the start at −169.9 ps needs eight steps past a tap stop in four moves, while a fourth move of two
+steps throws +99.6 and +118.8 ps out of the window from the zero, and a fourth move of one step leaves
+four starts unlocked at the end of the run. The stop at a tap and the gear's width are rules of the
+delay code, so these starts stay open (signoff/pending, relock_sweep).
+
+.. list-table:: Model bench, model fitted to the schematic: typical on commit 1870851, slow and fast on
+   b8b7f4f (the filter is the same); before the gear, the clean-clone CI run of 74935bb
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Relock sweep, worst start
+     - 37 cycles (52 before)
+     - 45 cycles at −169.9, +99.6, +118.8 and +173.2 ps (41 before)
+     - 45 cycles at −144.9 ps (53 before)
+   * - Sweep starts not locked at the end of their 110 cycles
+     - 0
+     - 2 (−169.9 and +173.2 ps)
+     - 1 (−144.9 ps)
+   * - Cold lock, 400 / 600 MHz
+     - 88 / 80 cycles (84 / 92 before)
+     - 88 / 112 cycles (88 / 112 before)
+     - 128 / 96 cycles (140 / 104 before)
+   * - Drift relock (limit 64)
+     - 23 cycles (64 before)
+     - 22 cycles (56 before)
+     - 49 cycles (68 before)
+
+The sweep in the loop bench's own model, calibrated on its band run, read up to 46 cycles at typical
+(+116.1 to +148.0 ps, commit 1870851): there code 32 lies 0.4 ps outside the window, and a fourth move
+of two steps from code 34 ends on it.
 
 Detector and samplers
 ---------------------
