@@ -134,10 +134,17 @@ typical (commit dc5ab1a, schematic) the model and the transistors agreed within 
 transistors, so the model counted 25 cycles of relock from the update against 8, and model_error_pct
 read 212.5 % while the trajectories differed by 5.2 %. Every approach of the sweep passes code 32 or
 33, so no start 100 to 110 ps from lock kept half a fine step from ±25 ps in the bench's model, and
-the bench took the start that kept the most (0.4 ps). Part of the offset is duty_adj, whose rising
-delay moves with its code in the closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run),
-while the model holds it at mid-code; the rest, which grows over the first 16 cycles after the resume,
-was not traced.
+the bench took the start that kept the most (0.4 ps). Held-code runs of the same core (eight cycles
+each, typical, blocks of commit e668162) settled at −19.4, −3.9, +12.4 and +101.7 ps at codes 32, 33,
+34 and 40, where the bench's model reads −25.4, −8.7, +8.5 and +100.8 ps. The offset falls with the
+weight on the odd input, from 6.0 ps with the even input alone on tap 4 to 0.9 ps with the odd input
+alone on tap 5. The model gives each input of the interpolator one delay of its own, and the
+calibration pins the even input's at phase code 0, on tap 0. On transistors the even input is 6 ps
+slower from tap 4 than from tap 0, so the delay through an input depends on the tap it selects, and
+the model needs a delay for each tap's select, read from the core, before the comparison can start
+from a sweep start 100 to 110 ps from lock. The closed loop read its codes a further 0.5 to 1.2 ps
+later than the settled held runs, partly from duty_adj, whose rising delay moves with its code in the
+closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run) while the model holds it at mid-code.
 
 **The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
 (three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
