@@ -5,9 +5,9 @@ Bench notes
 - The run starts in fine tracking from the model's worst relock start 100 to 110 ps from lock. Short
   open-loop runs of the same core with the codes held find the lock band: one run a band reads every tap
   at phase code 0, from band 0 up to the first band whose lock code lies in the search window. The loop
-  model is then fitted in that band and calibrated on the band run (forward delay and tap table), the
-  logic's step class comes from the same fit, and the model's relock sweep (every fine code, both signs,
-  about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock
+  model is then fitted in that band, calibrated on the band run (forward delay and tap table) and pinned
+  to the pad error of a held-code run at the lock code, the logic's step class comes from the same fit,
+  and the model's relock sweep (every fine code, both signs, about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock
   whose held errors all keep half a fine step from +-25 ps, so that a few ps between model and
   transistors cannot move an update across the relock count's bound. Where no start lies in that band,
   the nearest beyond 100 ps on each side stand in for it, and where none of them keeps the margin (a code
@@ -513,8 +513,19 @@ def main():
     # comes from the model's relock sweep, so the transistor runs wait for it.
     fitter = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fit = fitter.submit(comparison.comparison_plant, folder / "model" / "fit", vdd, band, period)
-    fitted = comparison.model_plant(folder / "model", vdd, band, period, table, fit.result())
+    fit_result = fit.result()
     fitter.shutdown()
+
+    # The delay through the interpolator depends on the tap each input selects, which the model's one
+    # delay an input does not follow, so its pad error is pinned at the lock code, where the relock
+    # count is decided, from a held-code run there.
+    lock_code = int(round(phase))
+    data, nodesets = run_held(folder, "lock_code", period, vdd, (band, lock_code // 8, lock_code % 8), bias,
+                              nodesets, TABLE_CYCLES, core)
+    pin = (lock_code, held_error(data, period))
+    print(f"held_lock_code = {lock_code}")
+    print(f"held_lock_error_ps = {pin[1] * 1e12:.1f}")
+    fitted = comparison.model_plant(folder / "model", vdd, band, period, table, fit_result, pin)
     classes = plantfit.step_classes(fitted[0], bands=[band])
     print(f"step_class = {classes >> 2 * band & 3}")
     relock, code, error, margin = sweep_start(folder / "model" / "sweep", fitted, band, period, classes,

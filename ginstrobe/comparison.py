@@ -111,12 +111,27 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def model_plant(folder, vdd, band, period, line, fitted=None):
+def pinned(plant, band, code, error, period):
+    """The plant with its replica's rising delay moved so that the pad error at phase code `code` is
+    `error`, as a held-code run of the core reads it there."""
+    if not (0 <= code <= 128 and np.isfinite(error) and abs(error) < period / 2):
+        raise ComparisonError(f"a pad error of {error!r} s at code {code!r} cannot pin the model")
+    now = plantfit.pad_delay(plant, band, code)
+    now = (now + period / 2) % period - period / 2
+    plant = dict(plant)
+    plant["replica"] = np.asarray(plant["replica"], dtype=float) + np.array([error - now, 0.0])
+    return plant
+
+
+def model_plant(folder, vdd, band, period, line, fitted=None, pin=None):
     """The band fitted (or `fitted`, the plant and CPU time that comparison_plant gave for it) and
-    calibrated on the open-loop line (forward delay, tap table), written to folder/plant.mem. Returns the
-    plant, its table and the fit's CPU time."""
+    calibrated on the open-loop line (forward delay, tap table), written to folder/plant.mem, and with
+    `pin`, a (code, pad error) of a held-code run, pinned there. Returns the plant, its table and the
+    fit's CPU time."""
     plant, fit_cpu = fitted if fitted is not None else comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
+    if pin is not None:
+        plant = pinned(plant, band, *pin, period)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)

@@ -175,3 +175,22 @@ def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
     assert comparison.worst_start(list(reversed(near)), 7.5 * PS)[1] == 51
     assert comparison.worst_start([(21, 56, -95.0 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)], 7.5 * PS) is None
     assert comparison.worst_start([], 7.5 * PS) is None
+
+
+def test_pinned_moves_the_pad_error_at_the_code():
+    plant = linear_plant()
+    period = 1 / 600e6
+    before = comparison.plantfit.pad_delay(plant, 1, 33)
+    moved = comparison.pinned(plant, 1, 33, -3.9 * PS, period)
+    error = comparison.plantfit.pad_delay(moved, 1, 33)
+    assert (error + period / 2) % period - period / 2 == pytest.approx(-3.9 * PS, abs=1e-15)
+    # every code moves alike, and the falling replica stays
+    shift = comparison.plantfit.pad_delay(moved, 1, 40) - comparison.plantfit.pad_delay(plant, 1, 40)
+    assert shift == pytest.approx(error - before, abs=1e-15)
+    assert moved["replica"][1] == plant["replica"][1]
+    later = comparison.pinned(plant, 1, 33, 5.0 * PS, period)
+    assert comparison.plantfit.pad_delay(later, 1, 33) - comparison.plantfit.pad_delay(moved, 1, 33) == \
+        pytest.approx(8.9 * PS, abs=1e-15)
+    for code, error in ((33, float("nan")), (129, 0.0), (33, period)):
+        with pytest.raises(comparison.ComparisonError):
+            comparison.pinned(plant, 1, code, error, period)
