@@ -46,22 +46,25 @@ Bench notes
   codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
   reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
   reads 0. The early start was then run by default, as the worse sign at typical and slow.
-- From the model's sweep with the fine-step gear (commit dc5ab1a, schematic, 600 MHz):
+- From the model's sweep with the fine-step gear (schematic, 600 MHz; typical on commit b36444e, whose
+  transistor runs read the same figures as on dc5ab1a, fast on dc5ab1a, before the model was pinned at
+  the lock code):
 
-  | Figure | Typical |
-  |---|---|
-  | Model start: code, error, model relock, margin from +-25 ps | 40, +100.8 ps, 38 cycles, 0.4 ps |
-  | Held start error, closed-loop start error | 100.4 ps, 102.9 ps |
-  | Relock, lock declared | 22 cycles, cycle 65 |
-  | Static error, deterministic jitter | 5.04 ps, 17.41 ps pp |
-  | Falling edges, static error | 0.58 ps |
-  | dll_clk shortest pulse in tracking, after the resume | 709.4 ps, 125.3 ps |
-  | model_error_pct (relock part, trajectory part) | 212.5 % (8 against 25 cycles from the first move), 5.2 % |
-  | ngspice CPU: transistor runs, fit, whole bench | 1092 s, 199 s, 1291 s |
+  | Figure | Typical | Fast |
+  |---|---|---|
+  | Model start: code, error, model relock, margin from +-25 ps | 40, +104.5 ps, 21 cycles, 3.3 ps | 73, +102.3 ps, 29 cycles, 8.0 ps |
+  | Held start error, closed-loop start error | 100.4 ps, 102.9 ps | 102.6 ps, 102.0 ps |
+  | Relock, lock declared | 22 cycles, cycle 65 | 31 cycles, cycle 74 |
+  | Static error, deterministic jitter | 5.04 ps, 17.41 ps pp | 4.74 ps, 15.45 ps pp |
+  | Falling edges, static error | 0.58 ps | 10.02 ps |
+  | dll_clk shortest pulse in tracking, after the resume | 709.4 ps, 125.3 ps | 785.0 ps, 388.4 ps |
+  | model_error_pct (relock part, trajectory part) | 1.97 % (0, 1.97 %) | 0.90 % (0, 0.90 %) |
+  | ngspice CPU: transistor runs, fit, whole bench | 1294 s, 202 s, 1497 s | 1291 s, 208 s, 1499 s |
 
-  No start 100 to 110 ps from lock kept half a fine step from +-25 ps in the bench's model, because its
-  code 32 lies at -25.4 ps, 0.4 ps outside, while the transistors put it at -18.7 ps (design notes,
-  control logic).
+  At typical no start 100 to 110 ps from lock keeps half a fine step from +-25 ps in the bench's model
+  (its code 32 lies at -21.6 ps once pinned), so the start that keeps the most is taken. On dc5ab1a,
+  unpinned, the model put code 32 at -25.4 ps against -18.7 ps on transistors and model_error_pct read
+  212.5 % (design notes, control logic).
 - With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
   8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
   That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now

@@ -131,20 +131,22 @@ cycle every delay comes out longer (CK to pad at code 0 1173.0 against 1162.8 ps
 typical (commit dc5ab1a, schematic) the model and the transistors agreed within 2.1 ps at phase codes
 40 and 37, but at codes 34, 33 and 32 the model read 8.5, −8.7 and −25.4 ps where the transistors read
 12.9, −3.1 and −18.7 ps. Code 32 then lay 0.4 ps outside the window in the model and 6 ps inside it on
-transistors, so the model counted 25 cycles of relock from the update against 8, and model_error_pct
-read 212.5 % while the trajectories differed by 5.2 %. Every approach of the sweep passes code 32 or
-33, so no start 100 to 110 ps from lock kept half a fine step from ±25 ps in the bench's model, and
-the bench took the start that kept the most (0.4 ps). Held-code runs of the same core (eight cycles
-each, typical, blocks of commit e668162) settled at −19.4, −3.9, +12.4 and +101.7 ps at codes 32, 33,
-34 and 40, where the bench's model reads −25.4, −8.7, +8.5 and +100.8 ps. The offset falls with the
-weight on the odd input, from 6.0 ps with the even input alone on tap 4 to 0.9 ps with the odd input
-alone on tap 5. The model gives each input of the interpolator one delay of its own, and the
-calibration pins the even input's at phase code 0, on tap 0. On transistors the even input is 6 ps
-slower from tap 4 than from tap 0, so the delay through an input depends on the tap it selects, and
-the model needs a delay for each tap's select, read from the core, before the comparison can start
-from a sweep start 100 to 110 ps from lock. The closed loop read its codes a further 0.5 to 1.2 ps
+transistors, so the model counted 25 cycles of relock from the first move against 8, and
+model_error_pct read 212.5 % while the trajectories differed by 5.2 %. Held-code runs of the same core
+(eight cycles each, typical, blocks of commit e668162) settled at −19.4, −3.9, +12.4 and +101.7 ps at
+codes 32, 33, 34 and 40, where the bench's model read −25.4, −8.7, +8.5 and +100.8 ps. The offset
+falls with the weight on the odd input, from 6.0 ps with the even input alone on tap 4 to 0.9 ps with
+the odd input alone on tap 5. The model gives each input of the interpolator one delay of its own,
+and the calibration pinned the even input's at phase code 0, on tap 0, but on transistors the even
+input is 6 ps slower from tap 4 than from tap 0. The loop bench now also holds the codes at the lock
+code for six cycles and moves the model's replica so that its pad error there is the held run's,
+because the relock count is decided near lock. At typical (commit b36444e) the model then read
++104.5 ps at the start code where the transistors read +102.9 ps, both relocked 8 cycles after the
+first move, and model_error_pct read 1.97 %. A delay for each tap's select in the model would remove
+the remaining 2 to 4 ps along the approach. The closed loop reads its codes a further 0.5 to 1.2 ps
 later than the settled held runs, partly from duty_adj, whose rising delay moves with its code in the
-closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run) while the model holds it at mid-code.
+closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run) while the model holds it at
+mid-code.
 
 **The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
 (three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
@@ -201,7 +203,8 @@ delay code, so these starts stay open (signoff/pending, relock_sweep).
 
 The sweep in the loop bench's own model, calibrated on its band run, read up to 46 cycles at typical
 (+116.1 to +148.0 ps, commit 1870851): there code 32 lies 0.4 ps outside the window, and a fourth move
-of two steps from code 34 ends on it.
+of two steps from code 34 ends on it. Pinned at the lock code (commit b36444e) it reads 45 cycles at
+worst, from +166.9 ps, and 37 cycles or less from every other start.
 
 Detector and samplers
 ---------------------
