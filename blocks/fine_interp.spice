@@ -49,14 +49,6 @@ Xload1 out load1 vss fine_interp_load_6f
 Xload2 out b1 vss fine_interp_load_3f
 Xload3 out load3 vss fine_interp_load_24f
 
-* wire loads: a group row spans three cells, the output eight units and the loads
-XCW1 e0 vss cparasitic c=1.5f
-XCW2 e1 vss cparasitic c=1.5f
-XCW3 e2 vss cparasitic c=1.5f
-XCW4 o0 vss cparasitic c=1.5f
-XCW5 o1 vss cparasitic c=1.5f
-XCW6 o2 vss cparasitic c=1.5f
-XCW7 out vss cparasitic c=4f
 .ends fine_interp
 
 * tap select: tri-state inverter with its enable devices next to the group node

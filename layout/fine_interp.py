@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 
 import klayout.db as db
@@ -39,12 +40,13 @@ DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
 GATE_Y = -0.45
-PTAP_EVERY = 8
-ROW_GAP = 2.0
-SPINE_PITCH = 4.0
-GROUP_PITCH = 1.0
+PTAP_EVERY = 9
+ROW_GAP = 1.0
+STRAP_PITCH = 2.0
+STRAP_MARGIN = 0.8
+ZONE_PITCH = 1.0
+ZONE_TRACKS = 3
 
-GROUP_NETS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 
 
 def um(value):
@@ -88,6 +90,9 @@ class Drawing:
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
 
+    def place_mirrored(self, cell, x, y):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(x), um(y))))
+
 
 def load_kit():
     root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -101,38 +106,39 @@ def load_kit():
 def select(tap, sel, node):
     return [
         ("nmos", 0.3, 1, "selb", sel, "vss"),
-        ("nmos", 1.0, 2, node, sel, "xn"),
         ("nmos", 1.0, 1, "xn", tap, "vss"),
+        ("nmos", 1.0, 2, node, sel, "xn"),
     ], [
-        ("pmos", 0.6, 1, "selb", sel, "vdd"),
         ("pmos", 2.0, 2, node, "selb", "xp"),
         ("pmos", 2.0, 1, "xp", tap, "vdd"),
+        ("pmos", 0.6, 1, "selb", sel, "vdd"),
     ]
 
 
 def keeper(s0, s1, s2, node):
-    return [], [
-        ("pmos", 0.3, 1, "k0", s0, "vdd"),
-        ("pmos", 0.3, 1, "k1", s1, "k0"),
+    return [
         ("pmos", 0.3, 1, node, s2, "k1"),
+        ("pmos", 0.3, 1, "k1", s1, "k0"),
+        ("pmos", 0.3, 1, "k0", s0, "vdd"),
     ]
 
 
 def unit(weight):
-    """Even part, middle and odd part of a unit, each a (nmos, pmos) pair, the odd part mirrored."""
+    """Even part, middle and odd part of a unit, each a (nmos, pmos) pair."""
     parts = {}
     for side in ("e", "o"):
         groups = [f"{side}0", f"{side}1", f"{side}2"]
         pullups = [("pmos", UNIT_PULLUP_W, 1, f"{side}p", group, "vdd") for group in groups]
         stacks = []
-        # stacks rotated so each group sits at every position
+        # Stacks rotated so each group sits at every position. Each is drawn bottom device first,
+        # so its inner nodes sit on facing strips and are joined on Metal1.
         for stack in range(3):
             order = groups[stack:] + groups[:stack]
             top, middle = f"{side}s{stack}0", f"{side}s{stack}1"
             stacks += [
-                ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
-                ("nmos", UNIT_STACK_W, 1, top, order[1], middle),
                 ("nmos", UNIT_STACK_W, 1, middle, order[2], "vss"),
+                ("nmos", UNIT_STACK_W, 1, top, order[1], middle),
+                ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
             ]
         parts[side] = (stacks, pullups)
     middle = ([
@@ -171,6 +177,7 @@ def band():
 
 
 PORTS = {"vdd", "vss", "out", "b0", "b1", "e0", "e1", "e2", "o0", "o1", "o2"}
+GROUP_NETS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 
 
 def local(prefix, devices):
@@ -182,49 +189,62 @@ def local(prefix, devices):
     return [(kind, w, fingers, name(d), name(g), name(s)) for kind, w, fingers, d, g, s in devices]
 
 
-EVEN_GROUPS = [("e0", (0, 3, 6)), ("e1", (1, 4, 7)), ("e2", (2, 5, 8))]
-ODD_GROUPS = [("o0", (0, 3, 6)), ("o1", (1, 4, 7)), ("o2", (2, 5, None))]
+def jumpered(net):
+    """Inner nodes of a unit's stacks, joined on Metal1 beside their devices."""
+    return re.search(r"\.[eo]s\d\d$", net) is not None
 
 
-def select_row(side, group):
-    """A group's three selects, then its keeper."""
-    node, members = (EVEN_GROUPS if side == "e" else ODD_GROUPS)[group]
-    instances = []
-    selects = []
-    for index in members:
-        if index is None:
-            # disabled cell, so o2 carries three drains like every group
-            nmos, pmos = select("vss", "vss", node)
-            instances.append((local("so_dummy", nmos), local("so_dummy", pmos)))
-            selects.append("vss")
-            continue
+ROWS = 9
+ODD_DUMMY_ROW = 8
+KEEPER_ROWS = (6, 7, 8)
+
+
+def select_part(side, row):
+    """Row r holds select r of its side, in group r % 3; rows 6 to 8 add their group's keeper."""
+    node = f"{side}{row % 3}"
+    if side == "o" and row == ODD_DUMMY_ROW:
+        # disabled cell, so o2 carries three drains like every group
+        nmos, pmos = select("vss", "vss", node)
+        nmos, pmos = local("so_dummy", nmos), local("so_dummy", pmos)
+    else:
+        index = row
         tap = 2 * index if side == "e" else 2 * index + 1
         name = f"s{side}{index}"
         nmos, pmos = select(f"t{tap}", name, node)
-        instances.append((local(name, nmos), local(name, pmos)))
-        selects.append(name)
-    _, pmos = keeper(*selects, node)
-    instances.append(([], local(f"k{side}{group}", pmos)))
-    return instances
+        nmos, pmos = local(name, nmos), local(name, pmos)
+    if row in KEEPER_ROWS:
+        group = row % 3
+        members = [f"s{side}{index}" for index in (group, group + 3, group + 6)]
+        if side == "o" and group == 2:
+            members[2] = "vss"
+        kept = local(f"k{side}{group}", keeper(*members, node))
+        # keeper beside the select's enable pmos, whose drain is the group node too
+        pmos = pmos[:1] + kept + pmos[1:]
+    return nmos, pmos
 
 
 class Row:
-    """One row of devices with a channel of horizontal Metal3 tracks above it."""
+    """One row of devices with a channel of horizontal Metal3 tracks above it and, in unit rows, a zone
+    of group tracks below it that it shares with the mirrored row beneath."""
 
-    def __init__(self, drawing, name):
+    def __init__(self, drawing, name, mirrored):
         self.drawing = drawing
+        self.name = name
+        self.mirrored = mirrored
         self.cell = drawing.layout.create_cell(name)
         drawing.cell = self.cell
         self.y = 0.0
         self.x = 0.0
         self.terminals = []     # (net, x, layer, y_start)
+        self.zone_terminals = []
+        self.jumpers = {}
         self.top = 0.0
         self.nwell = []
         self.implant = []
         self.since_ptap = 0
-        self.reverse = False
         self.last_well = False
         self.well_starts = []
+        self.zone_y = {}
 
     def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
@@ -246,6 +266,10 @@ class Row:
         nets = [source, drain] if fingers == 1 else [source, drain, source]
         for (x1, y1, x2, y2), net in zip(strips, nets):
             cx = (x1 + x2) / 2000 + dx
+            if jumpered(net):
+                self.jumpers.setdefault(net, []).append((x1 / 1000 + dx, y1 / 1000 + dy, x2 / 1000 + dx,
+                                                         y2 / 1000 + dy))
+                continue
             vy = y2 / 1000 + dy - 0.145
             d.box(METAL[1], cx - 0.105, vy - 0.145, cx + 0.105, vy + 0.305)
             d.square(VIA[1], cx, vy, 0.095)
@@ -267,7 +291,10 @@ class Row:
         d.square(VIA[2], gx, gy, 0.095)
         d.square(METAL[3], gx, gy, 0.19)
         d.square(VIA[3], gx, gy, 0.095)
-        self.terminals.append((gate, gx, 4, gy - 0.19))
+        if gate in GROUP_NETS:
+            self.zone_terminals.append((gate, gx))
+        else:
+            self.terminals.append((gate, gx, 4, gy - 0.19))
 
         self.top = max(self.top, self.y + activ.height() / 1000)
         self.x += activ.width() / 1000 + DEVICE_GAP
@@ -286,33 +313,43 @@ class Row:
         self.since_ptap = 0 if kind == "ptap1" else self.since_ptap
         return cell
 
-    def instance(self, nmos, pmos):
-        if nmos:
-            self.last_well = False
-            self.tap("ptap1")
-            for device in nmos:
-                if self.since_ptap >= PTAP_EVERY:
-                    self.tap("ptap1")
-                self.device(*device)
-                self.since_ptap += 1
-            self.x += WELL_GAP - DEVICE_GAP
-        shared = not nmos and self.nwell and self.last_well
-        if shared:
-            # a keeper shares the well and the tap of the select before it
-            low, _ = self.nwell.pop()
-            self.x += TAP_GAP - WELL_GAP
+    def nmos_group(self, nmos):
+        self.tap("ptap1")
+        for device in nmos:
+            if self.since_ptap >= PTAP_EVERY:
+                self.tap("ptap1")
+            self.device(*device)
+            self.since_ptap += 1
+
+    def pmos_group(self, pmos, tap_first=False):
+        low = self.x - 0.31
+        if tap_first:
+            self.tap("ntap1")
+            self.x += TAP_GAP - DEVICE_GAP
         start = self.x
         self.well_starts.append(start)
         for device in pmos:
             self.device(*device)
         self.implant.append((start - 0.18, self.x - DEVICE_GAP + 0.18))
-        if not shared:
+        if not tap_first:
             low = start - 0.31
             self.x += TAP_GAP - DEVICE_GAP
             self.tap("ntap1")
         self.nwell.append((low, self.x - DEVICE_GAP + 0.31))
+
+    def instance(self, nmos, pmos):
+        if nmos:
+            self.nmos_group(nmos)
+            self.x += WELL_GAP - DEVICE_GAP
+        self.pmos_group(pmos)
         self.x += WELL_GAP - DEVICE_GAP
-        self.last_well = bool(pmos)
+
+    def instance_pmos_first(self, nmos, pmos):
+        """The mirror image of instance: well and tap first, so the nmos drains end the part."""
+        self.pmos_group(list(reversed(pmos)), tap_first=True)
+        self.x += WELL_GAP - DEVICE_GAP
+        self.nmos_group(list(reversed(nmos)))
+        self.x += WELL_GAP - DEVICE_GAP
 
     def cap(self, side, node, bottom_net):
         """MIM load: bottom plate down on Metal4 at its left, top plate over TopVia1 at its right."""
@@ -336,58 +373,59 @@ class Row:
         self.top = max(self.top, self.y + side + 0.82)
         self.x = tx + 0.82 + 1.64
 
-    def route(self, spines):
-        """Pack each net's span onto a track, then drop each terminal onto its net's track.
+    def route(self, plan):
+        """Pack each net's span onto a channel track and drop each terminal onto it; drop each group
+        gate onto its zone track.
 
-        Group nets run from their spine to the far end of their side's devices, all three alike,
-        on a wider pitch next to the devices. Out takes the first track: with it on top, its columns
-        ran beside the enable sources' columns over the whole channel, some 90 fF in all."""
+        Out takes the first track: with it on top, its columns ran beside the enable sources' columns
+        over the whole channel. A side's group tracks all run from its farthest strap to its farthest
+        gate or drain, so every group node sees the same length."""
         d = self.drawing
         d.cell = self.cell
+
+        for net, strips in self.jumpers.items():
+            if len(strips) != 2:
+                raise RuntimeError(f"{net} in {self.name} joins {len(strips)} strips")
+            (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = sorted(strips)
+            d.box(METAL[1], ax1, max(ay1, by1), bx2, min(ay2, by2))
+
         spans = {}
         for net, x, _, _ in self.terminals:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
+        for net in list(spans):
+            ends = plan.ends.get(net)
+            if ends:
+                spans[net] = (min(spans[net][0], *ends), max(spans[net][1], *ends))
         for side in ("e", "o"):
             nets = [net for net in spans if net in GROUP_NETS and net[0] == side]
             if nets:
-                ends = [spines[f"{side}{index}"] for index in range(3)]
-                low = min(min(spans[net][0] for net in nets), *ends)
-                high = max(max(spans[net][1] for net in nets), *ends)
+                low = min(spans[net][0] for net in nets)
+                high = max(spans[net][1] for net in nets)
                 for net in nets:
                     spans[net] = (low, high)
-        for net in ("vdd", "vss"):
-            spans[net] = (min(spans[net][0], spines[net]), max(spans[net][1], spines[net]))
-        if "out" in spans:
-            spans["out"] = (min(spans["out"][0], spines["out"]), max(spans["out"][1], spines["out"]))
 
         base = self.top + CHANNEL_GAP
         self.track_y = {}
         if "out" in spans:
             self.track_y["out"] = base
-            base += GROUP_PITCH
-        groups = [net for net in GROUP_NETS if net in spans]
-        if self.reverse:
-            groups.reverse()
-        for index, net in enumerate(groups):
-            self.track_y[net] = base + index * GROUP_PITCH
-        y = base + len(groups) * GROUP_PITCH
+            base += TRACK_PITCH
 
         def rank(net):
             return (0 if net[:1] == "t" and net[1:].isdigit() else 1, spans[net][0])
 
         tracks = []
-        for net in sorted((net for net in spans if net not in groups and net != "out"), key=rank):
+        for net in sorted((net for net in spans if net != "out"), key=rank):
             low, high = spans[net]
             for index, end in enumerate(tracks):
                 if end + 0.8 < low:
                     tracks[index] = high
-                    self.track_y[net] = y + index * TRACK_PITCH
+                    self.track_y[net] = base + index * TRACK_PITCH
                     break
             else:
                 tracks.append(high)
-                self.track_y[net] = y + (len(tracks) - 1) * TRACK_PITCH
-        top = y + len(tracks) * TRACK_PITCH
+                self.track_y[net] = base + (len(tracks) - 1) * TRACK_PITCH
+        top = base + len(tracks) * TRACK_PITCH
 
         for net, (low, high) in spans.items():
             y = self.track_y[net]
@@ -396,80 +434,152 @@ class Row:
             y = self.track_y[net]
             d.box(METAL[layer], x - 0.1, start, x + 0.1, y + 0.145, net)
             d.square(VIA[2] if layer == 2 else VIA[3], x, y, 0.095)
+
+        # group zone: the mirrored row beneath takes the tracks in the opposite order
+        gy = self.y + GATE_Y
+        for side in ("e", "o"):
+            gates = [(net, x) for net, x in self.zone_terminals if net[0] == side]
+            if not gates:
+                continue
+            xs = [x for _, x in gates] + plan.straps[side]
+            low, high = min(xs), max(xs)
+            for net in sorted({net for net, _ in gates}):
+                depth = int(net[1])
+                if self.mirrored:
+                    depth = ZONE_TRACKS - 1 - depth
+                y = gy - ZONE_PITCH * (depth + 1)
+                self.zone_y[net] = y
+                d.box(METAL[3], low - 0.15, y - TRACK_WIDTH / 2, high + 0.15, y + TRACK_WIDTH / 2, net)
+            for net, x in gates:
+                y = self.zone_y[net]
+                d.box(METAL[4], x - 0.1, y - 0.145, x + 0.1, gy + 0.145, net)
+                d.square(VIA[3], x, y, 0.095)
+
         for low, high in self.nwell:
             d.box(NWELL, low, self.y - 0.7, high, self.top + 0.31)
         for low, high in self.implant:
             d.box(PSD, low, self.y - 0.3, high, self.top + 0.3)
-        self.bottom = GATE_Y - 0.3
-        self.height = top - self.bottom
+        if self.zone_terminals:
+            self.bottom = GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1) / 2
+        else:
+            self.bottom = GATE_Y - 0.3
+        self.channel_top = top
+
+
+class Plan:
+    """Where the vertical wires run: group straps, supply spines, out, and the joins of select nets
+    whose keeper sits in another row."""
+
+    def __init__(self):
+        self.straps = {"e": [], "o": []}
+        self.x = {}
+        self.ends = {}
+
+    def vertical(self, net, x, side=None):
+        self.x[net] = x
+        if side:
+            self.straps[side].append(x)
 
 
 def build():
     load_kit()
     drawing = Drawing()
+    rows = [Row(drawing, f"fine_interp_row{index}", index % 2 == 1) for index in range(ROWS)]
 
-    # rows top to bottom: even groups, units, odd groups, band and loads
-    contents = [(f"e{group}", select_row("e", group)) for group in range(3)]
-    contents += [(f"unit{k}", [tuple(local(f"unit{k}", half) for half in part) for part in unit(f"w{k}")])
-                 for k in range(8)]
-    contents += [(f"o{group}", select_row("o", group)) for group in range(3)]
-    contents.append(("band", None))
+    # even selects, pmos first so their group drains face the straps
+    for index, row in enumerate(rows):
+        drawing.cell = row.cell
+        row.instance_pmos_first(*select_part("e", index))
+    plan = Plan()
+    x = max(row.x for row in rows) + DEVICE_GAP
+    for index in range(3):
+        plan.vertical(f"e{index}", x + STRAP_PITCH * index, "e")
+    unit_x = x + STRAP_PITCH * 2 + STRAP_MARGIN
 
-    rows = []
-    for name, instances in contents:
-        row = Row(drawing, f"fine_interp_{name}")
-        if instances is None:
+    # units in rows 0 to 7, band and loads in row 8
+    out_x = None
+    for index, row in enumerate(rows):
+        drawing.cell = row.cell
+        row.x = unit_x
+        if index < 8:
+            parts = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
+            for nmos, pmos in parts:
+                row.instance(nmos, pmos)
+                if len(row.well_starts) and out_x is None and nmos:
+                    # over the gap before the middle well, where no gate column rises
+                    out_x = row.well_starts[-1] - WELL_GAP / 2
+        else:
             nmos, pmos = band()
             row.instance(local("band", nmos), local("band", pmos))
-        else:
-            for nmos, pmos in instances:
-                row.instance(nmos, pmos)
-        row.name = name
-        rows.append(row)
-
-    # Spines: even groups and vss on the left, odd groups and vdd on the right, out on Metal5
-    # over the gap before each unit's middle well, where no gate column rises.
-    width = max(row.x for row in rows)
-    spines = {"vss": -1.0, "vdd": width + 1.0}
-    for index in range(3):
-        spines[f"e{index}"] = -1.0 - SPINE_PITCH * (index + 1)
-        spines[f"o{index}"] = width + 1.0 + SPINE_PITCH * (index + 1)
-    spines["out"] = rows[3].well_starts[1] - WELL_GAP / 2
-
     band_row = rows[-1]
     drawing.cell = band_row.cell
-    band_row.x = max(band_row.x, spines["out"] + 2.0)
+    band_row.x = max(band_row.x, out_x + 2.0)
     for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
         band_row.cap(LOAD_CAP_SIDE[load], "out", bottom)
+    plan.vertical("out", out_x)
+
+    x = max(row.x for row in rows) + DEVICE_GAP - WELL_GAP + DEVICE_GAP
+    for index in range(3):
+        plan.vertical(f"o{index}", x + STRAP_MARGIN + STRAP_PITCH * index, "o")
+    odd_x = x + STRAP_MARGIN + STRAP_PITCH * 2 + STRAP_MARGIN
+    for index, row in enumerate(rows):
+        drawing.cell = row.cell
+        row.x = odd_x
+        row.instance(*select_part("o", index))
+    width = max(row.x for row in rows)
+
+    # supplies and the joined select nets outside the selects
+    plan.vertical("vss", -1.0)
+    plan.vertical("vdd", width + 1.0)
+    joins = {}
+    for row in rows:
+        for net, _, _, _ in row.terminals:
+            if net[:2] in ("se", "so") and net[2:].isdigit():
+                joins.setdefault(net, set()).add(row.name)
+    joined = sorted((net for net in joins if len(joins[net]) > 1), key=lambda net: (net[:2], int(net[2:])))
+    for side, edge, step in (("se", -1.0, -STRAP_PITCH), ("so", width + 1.0, STRAP_PITCH)):
+        for index, net in enumerate(net for net in joined if net[:2] == side):
+            plan.vertical(net, edge + step * (index + 1))
+    for net, x in plan.x.items():
+        plan.ends[net] = [x]
+    for side in ("e", "o"):
+        for net in GROUP_NETS:
+            if net[0] == side:
+                plan.ends[net] = plan.straps[side]
 
     for row in rows:
         for net, x, layer, _ in row.terminals:
-            if layer == 4 and net != "out" and abs(x - spines["out"]) < 0.5:
-                raise RuntimeError(f"gate column of {net} under the out spine in {row.name}")
-    for index, row in enumerate(rows):
-        row.reverse = row.name.startswith("unit") and index % 2 == 1
-        row.route(spines)
+            if layer == 4 and net != "out" and abs(x - out_x) < 0.5:
+                raise RuntimeError(f"gate column of {net} under the out strap in {row.name}")
+        row.route(plan)
 
-    # stack the rows, the first on top
+    # Stack the rows, the first on top. Each odd row is mirrored under the row before it, so the two
+    # share one zone of group tracks between their gates.
     drawing.cell = drawing.top
-    y = 0.0
-    for row in rows:
-        y -= row.height + ROW_GAP
-        row.offset = y - row.bottom
-        drawing.place(row.cell, 0.0, row.offset)
-
-    # Group spines all span every select row of their side and every unit row, so each sees
-    # the same length whichever row its own selects sit in.
-    units = [row for row in rows if row.name.startswith("unit")]
-    for net, x in spines.items():
-        ys = [row.offset + row.track_y[net] for row in rows if net in row.track_y]
-        if net in GROUP_NETS:
-            side = [row for row in rows if row.name[0] == net[0] and not row.name.startswith("unit")]
-            span = [row.offset + row.track_y[f"{net[0]}0"] for row in side + units if f"{net[0]}0" in row.track_y]
-            span += [row.offset + row.track_y[net[0] + "2"] for row in side + units if net[0] + "2" in row.track_y]
-            low, high = min(span + ys), max(span + ys)
+    cursor = 0.0
+    for index, row in enumerate(rows):
+        if not row.mirrored:
+            row.offset = cursor - row.channel_top
+            drawing.place(row.cell, 0.0, row.offset)
+            cursor = row.offset + row.bottom - ROW_GAP
         else:
-            low, high = min(ys), max(ys)
+            above = rows[index - 1]
+            row.offset = above.offset + 2 * GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1)
+            drawing.place_mirrored(row.cell, 0.0, row.offset)
+            cursor = row.offset - row.channel_top - ROW_GAP
+
+    def absolute(row, y):
+        return row.offset - y if row.mirrored else row.offset + y
+
+    # Vertical wires. A side's three straps all span the same rows, the union of their own.
+    side_span = {}
+    for side in ("e", "o"):
+        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) for net in ys
+              if net in GROUP_NETS and net[0] == side]
+        side_span[side] = (min(ys), max(ys))
+    for net, x in plan.x.items():
+        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) if net in ys]
+        low, high = side_span[net[0]] if net in GROUP_NETS else (min(ys), max(ys))
         if net == "out":
             drawing.box(METAL[5], x - 0.2, low - 0.2, x + 0.2, high + 0.2, net)
             for y in ys:
@@ -489,8 +599,8 @@ def build():
             if "." in net or net in labelled:
                 continue
             xs = [x for n, x, _, _ in row.terminals if n == net]
-            x = min(xs) if xs else spines[net]
-            y += row.offset
+            x = min(xs) if xs else plan.x[net]
+            y = absolute(row, y)
             drawing.top.shapes(text_layer).insert(db.Text(net, db.Trans(um(x), um(y))))
             drawing.box(PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             labelled.add(net)
