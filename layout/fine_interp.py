@@ -35,7 +35,7 @@ PIN = (30, 2)
 # rules and pitches, um
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.2
-CHANNEL_GAP = 1.0
+CHANNEL_GAP = 0.6
 DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
@@ -245,6 +245,7 @@ class Row:
         self.last_well = False
         self.well_starts = []
         self.zone_y = {}
+        self.tops = []
 
     def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
@@ -297,6 +298,7 @@ class Row:
             self.terminals.append((gate, gx, 4, gy - 0.19))
 
         self.top = max(self.top, self.y + activ.height() / 1000)
+        self.tops.append((self.x, self.x + activ.width() / 1000, self.y + activ.height() / 1000))
         self.x += activ.width() / 1000 + DEVICE_GAP
         return cell
 
@@ -309,6 +311,7 @@ class Row:
         d.square(VIA[1], cx, cy, 0.095)
         self.terminals.append(("vss" if kind == "ptap1" else "vdd", cx, 2, cy - 0.145))
         self.top = max(self.top, self.y + size)
+        self.tops.append((self.x, self.x + size, self.y + size))
         self.x += size + DEVICE_GAP
         self.since_ptap = 0 if kind == "ptap1" else self.since_ptap
         return cell
@@ -371,6 +374,7 @@ class Row:
         d.square(METAL[4], tx, cy, 0.19)
         self.terminals.append((node, tx, 4, cy - 0.19))
         self.top = max(self.top, self.y + side + 0.82)
+        self.tops.append((x - 0.5, tx + 0.82, self.y + side + 0.82))
         self.x = tx + 0.82 + 1.64
 
     def route(self, plan):
@@ -405,17 +409,26 @@ class Row:
                 for net in nets:
                     spans[net] = (low, high)
 
-        base = self.top + CHANNEL_GAP
+        # Out and the group drains take the lowest tracks, each just above the devices under it, so
+        # their columns run beside their neighbours' for as short a rise as possible.
         self.track_y = {}
-        if "out" in spans:
-            self.track_y["out"] = base
-            base += TRACK_PITCH
+        low_nets = [net for net in ["out"] + GROUP_NETS if net in spans]
+        placed = []
+        for net in low_nets:
+            low, high = spans[net]
+            y = max([top for x1, x2, top in self.tops if x2 > low - 0.5 and x1 < high + 0.5] + [0.0]) + CHANNEL_GAP
+            for other_low, other_high, other_y in placed:
+                if other_high + 0.8 >= low and other_low - 0.8 <= high and abs(other_y - y) < TRACK_PITCH:
+                    y = other_y + TRACK_PITCH
+            placed.append((low, high, y))
+            self.track_y[net] = y
+        base = max([self.top + CHANNEL_GAP] + [y + TRACK_PITCH for _, _, y in placed])
 
         def rank(net):
             return (0 if net[:1] == "t" and net[1:].isdigit() else 1, spans[net][0])
 
         tracks = []
-        for net in sorted((net for net in spans if net != "out"), key=rank):
+        for net in sorted((net for net in spans if net not in low_nets), key=rank):
             low, high = spans[net]
             for index, end in enumerate(tracks):
                 if end + 0.8 < low:
