@@ -35,7 +35,7 @@ PIN = (30, 2)
 # rules and pitches, um
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.2
-CHANNEL_GAP = 0.6
+CHANNEL_GAP = 0.4
 DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
@@ -246,6 +246,7 @@ class Row:
         self.well_starts = []
         self.zone_y = {}
         self.tops = []
+        self.zone_rotation = 0
 
     def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
@@ -416,7 +417,7 @@ class Row:
         placed = []
         for net in low_nets:
             low, high = spans[net]
-            y = max([top for x1, x2, top in self.tops if x2 > low - 0.5 and x1 < high + 0.5] + [0.0]) + CHANNEL_GAP
+            y = max([top for x1, x2, top in self.tops if x2 > low - 0.2 and x1 < high + 0.2] + [0.0]) + CHANNEL_GAP
             for other_low, other_high, other_y in placed:
                 if other_high + 0.8 >= low and other_low - 0.8 <= high and abs(other_y - y) < TRACK_PITCH:
                     y = other_y + TRACK_PITCH
@@ -457,7 +458,7 @@ class Row:
             xs = [x for _, x in gates] + plan.straps[side]
             low, high = min(xs), max(xs)
             for net in sorted({net for net, _ in gates}):
-                depth = int(net[1])
+                depth = (int(net[1]) + self.zone_rotation) % ZONE_TRACKS
                 if self.mirrored:
                     depth = ZONE_TRACKS - 1 - depth
                 y = gy - ZONE_PITCH * (depth + 1)
@@ -560,6 +561,9 @@ def build():
             if net[0] == side:
                 plan.ends[net] = plan.straps[side]
 
+    # The middle zone track couples to both its neighbours, so each pair of rows puts another group there.
+    for index, row in enumerate(rows):
+        row.zone_rotation = (index // 2) % ZONE_TRACKS
     for row in rows:
         for net, x, layer, _ in row.terminals:
             if layer == 4 and net != "out" and abs(x - out_x) < 0.5:
