@@ -141,14 +141,15 @@ def unit(weight):
                 ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
             ]
         parts[side] = (stacks, pullups)
+    # weight inverter outside the enable devices, so out's track spans only the short enable devices
     middle = ([
-        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "en"),
         ("nmos", 0.3, 1, "wb", weight, "vss"),
+        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "en"),
         ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "on"),
     ], [
         ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "ep"),
-        ("pmos", 0.6, 1, "wb", weight, "vdd"),
         ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "op"),
+        ("pmos", 0.6, 1, "wb", weight, "vdd"),
     ])
     even_stacks, even_pullups = parts["e"]
     odd_stacks, odd_pullups = parts["o"]
@@ -207,9 +208,8 @@ def select_part(side, row):
         nmos, pmos = select("vss", "vss", node)
         nmos, pmos = local("so_dummy", nmos), local("so_dummy", pmos)
     else:
-        index = row
-        tap = 2 * index if side == "e" else 2 * index + 1
-        name = f"s{side}{index}"
+        tap = 2 * row if side == "e" else 2 * row + 1
+        name = f"s{side}{row}"
         nmos, pmos = select(f"t{tap}", name, node)
         nmos, pmos = local(name, nmos), local(name, pmos)
     if row in KEEPER_ROWS:
@@ -516,12 +516,12 @@ def build():
         drawing.cell = row.cell
         row.x = unit_x
         if index < 8:
-            parts = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
-            for nmos, pmos in parts:
-                row.instance(nmos, pmos)
-                if len(row.well_starts) and out_x is None and nmos:
-                    # over the gap before the middle well, where no gate column rises
-                    out_x = row.well_starts[-1] - WELL_GAP / 2
+            even, middle, odd = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
+            row.instance(*even)
+            row.instance(*middle)
+            # over the gap before the middle well, where no gate column rises
+            out_x = row.well_starts[-1] - WELL_GAP / 2
+            row.instance(*odd)
         else:
             nmos, pmos = band()
             row.instance(local("band", nmos), local("band", pmos))

@@ -14,13 +14,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default="build/layout/fine_interp.gds")
     parser.add_argument("--out", default="doc/plots/fine_interp_layout.png")
-    parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args(argv)
 
-    # turned a quarter, so the tall block makes a wide picture
     layout = db.Layout()
     layout.read(args.gds)
-    layout.transform(db.Trans(db.Trans.R90))
     view = lay.LayoutView()
     view.show_layout(layout, False)
     view.load_layer_props(str(pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
