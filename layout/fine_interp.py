@@ -217,9 +217,8 @@ def select_part(side, row):
         members = [f"s{side}{index}" for index in (group, group + 3, group + 6)]
         if side == "o" and group == 2:
             members[2] = "vss"
-        kept = local(f"k{side}{group}", keeper(*members, node))
-        # keeper beside the select's enable pmos, whose drain is the group node too
-        pmos = pmos[:1] + kept + pmos[1:]
+        # keeper at the outer end, so the tap's wire spans the same devices in every row
+        pmos = pmos + local(f"k{side}{group}", keeper(*members, node))
     return nmos, pmos
 
 
@@ -317,13 +316,16 @@ class Row:
         self.since_ptap = 0 if kind == "ptap1" else self.since_ptap
         return cell
 
-    def nmos_group(self, nmos):
-        self.tap("ptap1")
+    def nmos_group(self, nmos, tap_last=False):
+        if not tap_last:
+            self.tap("ptap1")
         for device in nmos:
             if self.since_ptap >= PTAP_EVERY:
                 self.tap("ptap1")
             self.device(*device)
             self.since_ptap += 1
+        if tap_last:
+            self.tap("ptap1")
 
     def pmos_group(self, pmos, tap_first=False):
         low = self.x - 0.31
@@ -352,7 +354,7 @@ class Row:
         """The mirror image of instance: well and tap first, so the nmos drains end the part."""
         self.pmos_group(list(reversed(pmos)), tap_first=True)
         self.x += WELL_GAP - DEVICE_GAP
-        self.nmos_group(list(reversed(nmos)))
+        self.nmos_group(list(reversed(nmos)), tap_last=True)
         self.x += WELL_GAP - DEVICE_GAP
 
     def cap(self, side, node, bottom_net):
@@ -410,10 +412,12 @@ class Row:
                 for net in nets:
                     spans[net] = (low, high)
 
-        # Out and the group drains take the lowest tracks, each just above the devices under it, so
-        # their columns run beside their neighbours' for as short a rise as possible.
+        # Out, the taps and the group drains take the lowest tracks, each just above the devices under
+        # it, so their columns run beside their neighbours' for as short a rise as possible. The taps
+        # come before the group drains, which sit higher only in the keepers' rows, one for each group.
         self.track_y = {}
-        low_nets = [net for net in ["out"] + GROUP_NETS if net in spans]
+        taps = [net for net in spans if net[:1] == "t" and net[1:].isdigit()]
+        low_nets = [net for net in ["out"] + taps + GROUP_NETS if net in spans]
         placed = []
         for net in low_nets:
             low, high = spans[net]
@@ -425,11 +429,8 @@ class Row:
             self.track_y[net] = y
         base = max([self.top + CHANNEL_GAP] + [y + TRACK_PITCH for _, _, y in placed])
 
-        def rank(net):
-            return (0 if net[:1] == "t" and net[1:].isdigit() else 1, spans[net][0])
-
         tracks = []
-        for net in sorted((net for net in spans if net not in low_nets), key=rank):
+        for net in sorted((net for net in spans if net not in low_nets), key=lambda net: spans[net][0]):
             low, high = spans[net]
             for index, end in enumerate(tracks):
                 if end + 0.8 < low:
