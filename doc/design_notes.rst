@@ -801,19 +801,33 @@ Drawn interpolator
 ------------------
 
 fine_interp is drawn by ``layout/fine_interp.py`` from the kit's PCells, placed and wired in the
-script. A configuration of its own, ``signoff/fine_interp.toml``, signed it off on commit 9dd62b9;
-it stays out of ``signoff/`` until the block is compacted (below). Each group of three selects and
-its keeper takes a row, and so does each mixer unit. A row carries its devices at the bottom and a
-channel of Metal3 tracks above them: every source and drain rises on Metal2 and every gate on Metal4
-to its net's track. The even group nodes run down Metal4 spines on the left, the odd ones on the
-right, and every spine spans all select rows of its side and all unit rows, so the six group nets
-come out at 672 to 678 um each and the seventeen tap wires at 14.6 um each. out runs down a Metal5
-spine over the units and takes the first track in each row.
+script, and signed off alone by ``signoff/fine_interp.toml`` (DRC, LVS, extraction, the fine bench on
+the extracted netlist at three corners, and the layout fault). The block has nine rows. Rows 0 to 7
+each hold one mixer unit in the middle, one even select on the left and one odd select on the right.
+Row 8 holds the band decode and the three MIM loads, with the last even select and the disabled odd
+cell. Row r holds select r of each side, which belongs to group r mod 3, so every group has a select
+in three rows, and rows 6 to 8 add each group's keeper at the outer end of its select.
+
+Each odd row is mirrored under the row above it, so the two rows of a pair face each other with
+their gates and share a zone of three group tracks between them. Every group gate of a unit drops on
+Metal4 onto its zone track, and the three groups take turns on the middle track from pair to pair,
+because the middle track couples to both its neighbours. Each side's three group straps run down
+Metal4 between its selects and the units, and all three span the same rows. Every other net rises to
+a channel of Metal3 tracks above its row (below it in a mirrored row): sources and drains on Metal2,
+gates on Metal4. out, the taps and the select drains take the lowest tracks, each just above the
+devices under it, and out runs on a Metal5 strap over the gap before each unit's middle well. A
+unit's stacks are drawn bottom device first, so the inner nodes sit on facing contact strips and are
+joined on Metal1 without leaving the devices.
+
+The script's ``--lengths`` option prints each net's drawn length on Metal2 to Metal4 (a zone track
+counts once for each of its two rows). The even group nets come out at 396.7 um each, the odd ones
+at 385.6 um (o2, whose third select is the disabled cell, at 384.1 um), and the seventeen tap wires
+at 11.9 um each.
 
 **LVS refused the schematic's wire loads.** The estimated loads on the group nodes and out were
-ideal capacitors, which no layout can match. The configuration of kind analog ran with them removed
-from ``blocks/fine_interp.spice``. They stay in the schematic that the benches of
-``signoff/ginstrobe.toml`` simulate until those benches take the extraction.
+ideal capacitors, which no layout can match, so they are removed from ``blocks/fine_interp.spice``.
+The benches of ``signoff/ginstrobe.toml`` simulate that schematic without them until they take the
+extraction.
 
 **pSD.b: the implants of neighbouring pmos PCells stood 0.04 um apart.** Each PCell draws its own
 pSD 0.18 um beyond its active area, and devices sit 0.4 um apart. The script now draws one pSD over
@@ -847,14 +861,51 @@ their side of the unit, out on the first track and the spines 4 um apart, the gr
 to 84 fF and out 49 fF (extraction of commit eaff471). Wider spacing did not help: with 2 um
 between group tracks and 8 um between spines, the longer wires gave 88 to 92 fF.
 
-**At slow, the extracted block's first output edge is a runt.** In band 0 at 600 MHz out reaches
-only 0.26 V in the first cycle, so the fine bench pairs 21 CK edges with 20 output edges and stops
-(fine bench, extracted, commits eaff471 and 9dd62b9). The later edges come 1.02 to 1.22 ns after CK
-over the weights, against about 0.65 ns on the schematic, because the group nodes and out carry 75
-to 84 and 49 fF of wiring. At typical and fast the rows are met with more even steps than on the
-schematic (0.877 to 1.093 and 0.928 to 1.047), since the slower group edges overlap more. The next
-step is a shorter wire on the group nodes, which needs the units packed far closer than one row
-each, and the stronger output edge that the script keeps as constants at its top.
+**M4.c1: the group drops ended at the centre of the gate's Via3.** Each drop ran from its zone track
+up to the centre of the gate contact, so the via had Metal4 on half of it (192 markers, one for each
+group gate of the units). The drop now runs 0.145 um past the via's centre.
+
+**The first compact floorplan coupled the group nodes to each other.** With the straps 0.6 um apart
+and the zone tracks at a 0.6 um pitch, the group nodes carried 57 to 71 fF, 23 fF of it between
+neighbouring groups (extraction of commit 6262fb8). Straps 2 um apart and a 1 um zone pitch gave 48
+to 51 fF. A 1.5 um zone pitch, or straps 4 um apart, then changed each node by less than 1.5 fF,
+because most of the coupling between groups lies at the gates, whose contacts and drops stand
+1.21 um apart in the stacks.
+
+**out's columns rose beside the enable devices' source columns.** The channel started above the
+tallest device of the row, the select's 2 um pmos, so out's drain columns climbed 2.5 um between the
+source columns of the two-finger enable devices. out, the taps and the select drains now take tracks
+just above the devices under them, which brought the group nodes to 38 to 41 fF and out to 36 fF
+(extraction of commit 819e7fc). With the weight inverter moved outside the enable devices, out's
+track spans only those devices and out carries 30 fF (extraction of commit 6c5479e).
+
+**The keepers lengthened three tap wires each side.** In rows 6 to 8 the keeper stood between the
+tap's two input devices, so t12 to t16 were 17.8 to 24.6 um long against 14.1 to 15.3 um elsewhere
+(3.2 to 3.8 fF against 2.6 to 2.9 fF in the extraction). The keeper now stands at the select's outer
+end and the taps take the lowest tracks, so every tap wire is 11.9 um. The select drains in the
+keepers' rows then rise a track higher, which costs each group node 1 to 3 fF, and every group
+has one such row.
+
+**At slow, the first layout's first output edge was a runt.** In band 0 at 600 MHz out reached only
+0.26 V in the first cycle, so the fine bench paired 21 CK edges with 20 output edges and stopped
+(fine bench, extracted, commits eaff471 and 9dd62b9). The later edges came 1.02 to 1.22 ns after CK
+over the weights, because the group nodes and out carried 75 to 84 and 49 fF of wiring. The compact
+block gives every edge at slow, with 688 ps from tap to output in band 0 (fine bench of
+``signoff run signoff/fine_interp.toml``, extracted, commit 3ff2dcd).
+
+**The compact block is still 1.8 times slower than the schematic.** Tap to output in band 0 is
+509 ps at typical against 276 ps on the schematic with its wire estimates (fine bench, extracted,
+commit 3ff2dcd, and fine bench of ``signoff/ginstrobe.toml``, schematic, commit e62a301). The group
+nodes carry 40 to 43 fF of wiring and out 30 fF, against the estimates of 1.5 and 4 fF. Nearly half
+of each group node's wiring is coupling to the other two groups, most of it at the stacks' gates
+(wider straps and zone tracks changed it little), a quarter is to the substrate, and the select's own
+inner nodes beside its drains add 4 fF. On out, the sources of the two-finger enable devices on
+either side of its drains take 13 fF. The layout key of ``signoff/ginstrobe.toml`` waits until the
+extracted block is within about 15 % of the schematic, because the first layout, 2.5 times slower,
+made the transistor loop lock a period of line later (loop bench, extracted, commit 7baaf95). The
+next steps are the stronger output edge, whose sizes the script keeps as constants at its top,
+and smaller units, whose stacks could share their diffusion instead of taking a PCell and a channel
+column for every device.
 
 Power
 -----

@@ -171,60 +171,62 @@ whose plant fit at slow costs as much as the model bench's (1223 s), was the las
 
 fine_interp, with its tap select, is the one drawn block. `make layout` (part of `make build`) runs
 layout/fine_interp.py, which places the kit's PCells and wires them, and writes
-build/layout/fine_interp.gds. Each group of three selects with its keeper, and each of the eight mixer
-units, takes a row with a channel of tracks above its devices. The even group nodes run down spines
-on the left and the odd ones on the right, each spanning every row of its side, so the six group
-nets are 672 to 678 um long and the seventeen tap wires 14.6 um each. doc/plots/fine_interp_layout.png
-shows it turned a quarter (made by layout/plot_fine_interp.py). A configuration of kind analog,
-signoff/fine_interp.toml, signed the block off alone on commit 9dd62b9 (DRC, LVS, extraction and the
-fine bench on the extracted netlist at three corners). It passed DRC and LVS, but the extracted block is
-too slow at slow, so the configuration and the layout key of signoff/ginstrobe.toml wait until the
-units are packed closer (signoff/pending, fine_interp_layout); the layout script still runs in
-`make build`.
+build/layout/fine_interp.gds. The block has nine rows. Each of the first eight holds a mixer unit
+with an even select on its left and an odd select on its right, and the last holds the band decode
+and the loads. Every second row is mirrored under the one above, so each pair shares a zone of group
+tracks between its gates, and each group node runs down a strap between its selects and the units.
+Every group net is drawn 396.7 um long on the even side and 385.6 um on the odd side (384.1 um for
+o2, whose third select is the disabled cell), and every tap wire 11.9 um (design notes, Drawn
+interpolator). doc/plots/fine_interp_layout.png shows the block (made by layout/plot_fine_interp.py).
 
-The block measures 15394 um² (signoff's fine_interp.area_um2, run of commit 9dd62b9). Its
-extraction carries 75 to 84 fF on each group node and 49 fF on out, where the schematic estimated
-1.5 and 4 fF, so the tap-to-output delay is 2.5 times the schematic's at typical.
+signoff/fine_interp.toml signs the block off alone: DRC, LVS, the extraction, the fine bench on the
+extracted netlist at three corners, and a layout fault (the odd selects landed one tap high), which
+LVS catches. Its run on commit 3ff2dcd ended SIGNOFF PASS. The block measures 10604 um²
+(signoff's fine_interp.area_um2, same run), against 15394 um² for the first layout (commit 9dd62b9).
+Its extraction carries 40 to 43 fF on each group node and 30 fF on out, where the schematic estimated
+1.5 and 4 fF and the first layout carried 75 to 84 and 49 fF.
 
-| Figure, band 0 at 600 MHz | Schematic, typical | Extracted, typical | Extracted, slow | Extracted, fast |
-|---|---|---|---|---|
-| Tap to output | 276 ps | 703 ps | about 880 ps | 541 ps |
-| Fine step, smallest over mean, every band | 0.732 | 0.877 | no figure | 0.928 |
-| Fine step, largest over mean, every band | 1.205 | 1.093 | no figure | 1.047 |
-| Mean fine step, band 0 | 15.24 ps | 15.00 ps | no figure | 11.27 ps |
+| Figure, band 0 at 600 MHz | Schematic, typical | First layout, typical | Extracted, typical | Extracted, slow | Extracted, fast |
+|---|---|---|---|---|---|
+| Tap to output | 276 ps | 703 ps | 509 ps | 688 ps | 373 ps |
+| Fine step, smallest over mean, every band | 0.732 | 0.877 | 0.906 | 0.916 | 0.904 |
+| Fine step, largest over mean, every band | 1.205 | 1.093 | 1.124 | 1.117 | 1.112 |
+| Mean fine step, band 0 | 15.24 ps | 15.00 ps | 15.20 ps | 20.58 ps | 12.40 ps |
 
-The extracted figures come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
-9dd62b9 (532 and 506 s of ngspice CPU at typical and fast); the same bench in signoff/ginstrobe.toml at typical gave the same figures. The schematic
-column is the fine bench of signoff/ginstrobe.toml at typical on commit e62a301, the last with the wire
-load estimates in the schematic, and its fine steps equal those of the CI run in Results. At slow, out's first edge
-is a 0.26 V runt, so the bench pairs 21 CK edges with 20 output edges and gives no figure; the
-later edges come 1.02 to 1.22 ns after CK over the weights.
+The extracted columns come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
+3ff2dcd (353, 297 and 250 s of ngspice CPU at typical, slow and fast). The schematic column is the
+fine bench of signoff/ginstrobe.toml at typical on commit e62a301, with the wire estimates in the
+schematic, and the first layout's column the same configuration's run on commit 9dd62b9. The steps
+stay within 0.90 to 1.13 of the mean at every corner, more even than on the schematic, since the
+slower group edges overlap more.
 
-The transistor loop with the extracted block (`signoff sim signoff/ginstrobe.toml loop --corner
-typical`, commit 7baaf95, 2201 s of ngspice CPU) locked from −108.8 ps in 40 cycles with a static
-error of 10.7 ps and 26.8 ps pp of deterministic jitter, but at phase code 110.3, coarse code 13 of 16,
-because the slower interpolator costs another period of line. The falling edge missed by 442 ps and
-dll_clk's shortest high pulse fell to 359 ps. The bench then stopped at its model comparison, whose
-plant fit found the interpolator's falling delay still moving by 2.81 ps after its warm-up.
+Tap to output is still 1.8 times the schematic's at typical. The first layout, 2.5 times slower,
+made the transistor loop lock a period of line later (`signoff sim signoff/ginstrobe.toml loop
+--corner typical`, commit 7baaf95: from −108.8 ps in 40 cycles, but at coarse code 13 of 16 with the
+falling edge 442 ps off). So signoff/ginstrobe.toml keeps simulating the schematic until the
+extracted block comes within about 15 % of it (signoff/pending, fine_interp_layout). That schematic
+no longer holds the wire estimates, because LVS refuses ideal capacitors. Without them, the fine
+bench of signoff/ginstrobe.toml at typical (commit 7fe68ef, 217 s of ngspice CPU) gives 263 ps from
+tap to output, steps of 0.723 to 1.222 of the mean and a mean step of 15.01 ps in band 0.
 
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
-its transistor count at the drawn block's 40.4 um² a device (15394 um² over 381 devices), plus its
+its transistor count at the drawn block's 27.8 um² a device (10604 um² over 381 devices), plus its
 MIM capacitors and resistors with 0.6 and 0.5 um of margin a side. The routed logic is left out,
 because its area comes from the flow run, and so is rail_ldo, which is not yet in dll_core.
 
 | Block | Copies | Devices each | Area, estimate |
 |---|---|---|---|
-| coarse_cell | 17 | 14, three MIM | 10150 um² |
-| sa_flop and its dummy | 8 + 8 | 23 and 15 | 12280 um² |
-| bbpd | 2 | 84 | 6790 um² |
-| clk_mux | 7 | 16 | 4530 um² |
-| ck_rx | 2 | 22, MIM and rppd | 2180 um² |
-| ck_buf and its dummies | 1 + 3 | 4 | 650 um² |
-| bias_gen | 1 | 34, two 10 um MIM, resistors | 2020 um² |
-| duty_adj | 1 | 39, MIM | 1930 um² |
-| replica | 1 | 32, MIM and rppd | 1470 um² |
-| fine_interp (drawn) | 1 | 381, three MIM | 15394 um² |
-| Total, logic and regulator aside | | | about 57400 um² |
+| coarse_cell | 17 | 14, three MIM | 7160 um² |
+| sa_flop and its dummy | 8 + 8 | 23 and 15 | 8460 um² |
+| bbpd | 2 | 84 | 4680 um² |
+| clk_mux | 7 | 16 | 3120 um² |
+| ck_rx | 2 | 22, MIM and rppd | 1630 um² |
+| ck_buf and its dummies | 1 + 3 | 4 | 450 um² |
+| bias_gen | 1 | 34, two 10 um MIM, resistors | 1590 um² |
+| duty_adj | 1 | 39, MIM | 1440 um² |
+| replica | 1 | 32, MIM and rppd | 1070 um² |
+| fine_interp (drawn) | 1 | 381, three MIM | 10604 um² |
+| Total, logic and regulator aside | | | about 40200 um² |
 
 ## Set-up and runs
 
