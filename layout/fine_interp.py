@@ -40,13 +40,13 @@ DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
 GATE_Y = -0.45
+# a ptap after nine nmos, which never splits a unit's stacks
 PTAP_EVERY = 9
 ROW_GAP = 1.0
 STRAP_PITCH = 2.0
 STRAP_MARGIN = 0.8
 ZONE_PITCH = 1.0
 ZONE_TRACKS = 3
-
 
 
 def um(value):
@@ -516,7 +516,7 @@ def build():
     for index, row in enumerate(rows):
         drawing.cell = row.cell
         row.x = unit_x
-        if index < 8:
+        if index < ROWS - 1:
             even, middle, odd = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
             row.instance(*even)
             row.instance(*middle)
