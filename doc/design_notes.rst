@@ -893,9 +893,10 @@ over the weights, because the group nodes and out carried 75 to 84 and 49 fF of 
 block gives every edge at slow, with 688 ps from tap to output in band 0 (fine bench of
 ``signoff run signoff/fine_interp.toml``, extracted, commit 3ff2dcd).
 
-**The compact block is still 1.8 times slower than the schematic.** Tap to output in band 0 is
-509 ps at typical against 276 ps on the schematic with its wire estimates (fine bench, extracted,
-commit 3ff2dcd, and fine bench of ``signoff/ginstrobe.toml``, schematic, commit e62a301). The group
+**The compact block is still 1.9 times slower than the schematic.** Tap to output in band 0 is
+509 ps at typical against 263 ps on the schematic (fine bench, extracted, commit 3ff2dcd, and fine
+bench of ``signoff/ginstrobe.toml``, schematic, commit bba7ae8), and 276 ps on the schematic with its
+wire estimates (commit e62a301). The group
 nodes carry 40 to 43 fF of wiring and out 30 fF, against the estimates of 1.5 and 4 fF. Nearly half
 of each group node's wiring is coupling to the other two groups, most of it at the stacks' gates
 (wider straps and zone tracks changed it little), a quarter is to the substrate, and the select's own

@@ -186,28 +186,28 @@ LVS catches. Its run on commit 3ff2dcd ended SIGNOFF PASS. The block measures 10
 Its extraction carries 40 to 43 fF on each group node and 30 fF on out, where the schematic estimated
 1.5 and 4 fF and the first layout carried 75 to 84 and 49 fF.
 
-| Figure, band 0 at 600 MHz | Schematic, typical | First layout, typical | Extracted, typical | Extracted, slow | Extracted, fast |
-|---|---|---|---|---|---|
-| Tap to output | 276 ps | 703 ps | 509 ps | 688 ps | 373 ps |
-| Fine step, smallest over mean, every band | 0.732 | 0.877 | 0.906 | 0.916 | 0.904 |
-| Fine step, largest over mean, every band | 1.205 | 1.093 | 1.124 | 1.117 | 1.112 |
-| Mean fine step, band 0 | 15.24 ps | 15.00 ps | 15.20 ps | 20.58 ps | 12.40 ps |
+| Figure, band 0 at 600 MHz | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
+|---|---|---|---|---|---|---|
+| Tap to output | 263 ps | 509 ps | 371 ps | 688 ps | 193 ps | 373 ps |
+| Fine step, smallest over mean, every band | 0.723 | 0.906 | 0.800 | 0.916 | 0.645 | 0.904 |
+| Fine step, largest over mean, every band | 1.222 | 1.124 | 1.124 | 1.117 | 1.329 | 1.112 |
+| Mean fine step, band 0 | 15.01 ps | 15.20 ps | 19.43 ps | 20.58 ps | 12.29 ps | 12.40 ps |
 
 The extracted columns come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
-3ff2dcd (353, 297 and 250 s of ngspice CPU at typical, slow and fast). The schematic column is the
-fine bench of signoff/ginstrobe.toml at typical on commit e62a301, with the wire estimates in the
-schematic, and the first layout's column the same configuration's run on commit 9dd62b9. The steps
-stay within 0.90 to 1.13 of the mean at every corner, more even than on the schematic, since the
-slower group edges overlap more.
+3ff2dcd (353, 297 and 250 s of ngspice CPU at typical, slow and fast). The schematic columns are the
+fine bench of `signoff sim signoff/ginstrobe.toml fine` at each corner on commit bba7ae8, whose
+interpolator schematic is that of 3ff2dcd (217, 238 and 242 s). That schematic no longer
+holds the wire estimates of 1.5 and 4 fF, because LVS refuses ideal capacitors. With them, the same
+bench gave 276 ps from tap to output at typical (commit e62a301), and the first layout 703 ps
+(commit 9dd62b9). The extracted steps stay within 0.90 to 1.13 of the mean at every corner, more
+even than on the schematic, since the slower group edges overlap more.
 
-Tap to output is still 1.8 times the schematic's at typical. The first layout, 2.5 times slower,
-made the transistor loop lock a period of line later (`signoff sim signoff/ginstrobe.toml loop
---corner typical`, commit 7baaf95: from −108.8 ps in 40 cycles, but at coarse code 13 of 16 with the
-falling edge 442 ps off). So signoff/ginstrobe.toml keeps simulating the schematic until the
-extracted block comes within about 15 % of it (signoff/pending, fine_interp_layout). That schematic
-no longer holds the wire estimates, because LVS refuses ideal capacitors. Without them, the fine
-bench of signoff/ginstrobe.toml at typical (commit 7fe68ef, 217 s of ngspice CPU) gives 263 ps from
-tap to output, steps of 0.723 to 1.222 of the mean and a mean step of 15.01 ps in band 0.
+Tap to output on the extraction is 1.85 to 1.94 times the schematic's at the three corners. The first
+layout, 2.5 times slower, made the transistor loop lock a period of line later (`signoff sim
+signoff/ginstrobe.toml loop --corner typical`, commit 7baaf95: from −108.8 ps in 40 cycles, but at
+coarse code 13 of 16 with the falling edge 442 ps off). So signoff/ginstrobe.toml keeps simulating
+the schematic until the extracted block comes within about 15 % of it (signoff/pending,
+fine_interp_layout).
 
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
 its transistor count at the drawn block's 27.8 um² a device (10604 um² over 381 devices), plus its
