@@ -896,12 +896,11 @@ block gives every edge at slow, with 688 ps from tap to output in band 0 (fine b
 **The compact block is still 1.9 times slower than the schematic.** Tap to output in band 0 is
 509 ps at typical against 263 ps on the schematic (fine bench, extracted, commit 3ff2dcd, and fine
 bench of ``signoff/ginstrobe.toml``, schematic, commit bba7ae8), and 276 ps on the schematic with its
-wire estimates (commit e62a301). The group
-nodes carry 40 to 43 fF of wiring and out 30 fF, against the estimates of 1.5 and 4 fF. Nearly half
-of each group node's wiring is coupling to the other two groups, most of it at the stacks' gates
-(wider straps and zone tracks changed it little), a quarter is to the substrate, and the select's own
-inner nodes beside its drains add 4 fF. On out, the sources of the two-finger enable devices on
-either side of its drains take 13 fF. The layout key of ``signoff/ginstrobe.toml`` waits until the
+wire estimates (commit e62a301). The group nodes carry 40 to 43 fF of wiring and out 30 fF, against
+the estimates of 1.5 and 4 fF. Nearly half of each group node's wiring is coupling to the other two
+groups, most of it at the stacks' gates (wider straps and zone tracks changed it little), a quarter
+is to the substrate, and the select's own inner nodes beside its drains add 4 fF. On out, the
+sources of the two-finger enable devices on either side of its drains take 13 fF. The layout key of ``signoff/ginstrobe.toml`` waits until the
 extracted block is within about 15 % of the schematic, because the first layout, 2.5 times slower,
 made the transistor loop lock a period of line later (loop bench, extracted, commit 7baaf95). The
 next steps are the stronger output edge, whose sizes the script keeps as constants at its top,
