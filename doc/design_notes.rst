@@ -377,6 +377,32 @@ runs and 188 s for the fit, against 1387 and 822 s in the CI run of 74935bb), wi
 (3.49 ps) and model error (0.84 %) as that CI run (signoff sim, commit 6196a45). Each thread counts
 its own runs' CPU through wait4, because the process's children's total mixes them.
 
+**The planted fault for the model's rows catches cold lock at slow only.** The model sees a circuit
+fault only through the plant that it fits, and the loop forgives a large fast-lock error: a cold
+lock that started 0.45 of a period from lock still locked in 176 cycles. Since the encoder's estimate
+wraps with the period, a fault fails cold_lock only where band search accepts no band, or where fast
+lock lands about half a period off. The tries, each with the model bench at one corner on a copy with
+the patch (schematic), with the added delays taken against the fit's first band run without the
+fault (commit f93155a):
+
+- The coarse cell's starving nmos gated from vdd stopped the fit, a crash, which counts as no catch,
+  and band 3's third trim capacitor left floating moved cold lock from 140 to 160 cycles at fast
+  (commit e62a301).
+- clk_mux's output pull-up on the b side (XMY2) at 0.52u in place of 5.2u delays y's rising edge
+  whenever b is selected, and line_src and rep_src select b in measure mode only. At typical it
+  added 237 and 162 ps to their rising edges, fast lock landed 4.6 steps early at 600 MHz, and cold
+  lock took 144 cycles (commit 454dab4). At slow it added 322 and 230 ps, no band gave a 1-to-0
+  step at 600 MHz, and every 600 MHz case ran out its 260 cycles (commit f93155a). This is the
+  planted fault (tests/faults/mux_b_pullup.patch).
+- The same device at 0.3u, or at l=1.3u, lost the measure path's edges in the fit's first band run
+  (at typical for 0.3u, at slow for 1.3u), so the fit stopped. At typical the 1.3u device added 771 ps
+  to the rising edges and 200 ps to the falling ones, and cold lock took 176 cycles (the typical fault
+  plant with the measure delays of that band run put in, commit 454dab4).
+
+The slow catch holds while the fault's added rising delay stays within about 80 ps either side of
+the 552 ps above, as the estimates worked out from that run's plant show. A change of the line's
+taps at slow moves that window, so the fault must be run again once the line moves to its own rail.
+
 Logic flow
 ----------
 
