@@ -381,9 +381,9 @@ its own runs' CPU through wait4, because the process's children's total mixes th
 fault only through the plant that it fits, and the loop forgives a large fast-lock error: a cold
 lock that started 0.45 of a period from lock still locked in 176 cycles. Since the encoder's estimate
 wraps with the period, a fault fails cold_lock only where band search accepts no band, or where fast
-lock lands about half a period off. The tries, each with the model bench at one corner on a copy with
-the patch (schematic), with the added delays taken against the fit's first band run without the
-fault (commit f93155a):
+lock lands about half a period off. The tries below ran at one corner on a copy with the patch
+(schematic), and their added delays are taken against the fit's first band run without the fault
+(commit f93155a).
 
 - The coarse cell's starving nmos gated from vdd stopped the fit, a crash, which counts as no catch,
   and band 3's third trim capacitor left floating moved cold lock from 140 to 160 cycles at fast
@@ -392,12 +392,14 @@ fault (commit f93155a):
   whenever b is selected, and line_src and rep_src select b in measure mode only. At typical it
   added 237 and 162 ps to their rising edges, fast lock landed 4.6 steps early at 600 MHz, and cold
   lock took 144 cycles (commit 454dab4). At slow it added 322 and 230 ps, no band gave a 1-to-0
-  step at 600 MHz, and every 600 MHz case ran out its 260 cycles (commit f93155a). This is the
+  step at 600 MHz, and every 600 MHz case ran out its 260 cycles (commit f93155a). At the fast corner
+  fast lock landed 3.1 steps early at 600 MHz and cold lock took 124 cycles (commit 3ac075f). This is the
   planted fault (tests/faults/mux_b_pullup.patch).
-- The same device at 0.3u, or at l=1.3u, lost the measure path's edges in the fit's first band run
-  (at typical for 0.3u, at slow for 1.3u), so the fit stopped. At typical the 1.3u device added 771 ps
-  to the rising edges and 200 ps to the falling ones, and cold lock took 176 cycles (the typical fault
-  plant with the measure delays of that band run put in, commit 454dab4).
+- The same device at 0.3u, or at l=1.3u, stopped the fit's first band run, whose measure-path delays
+  of two successive CK edges came a period apart (at typical for 0.3u, at slow for 1.3u). At typical
+  the 1.3u device added 771 ps to the rising edges and 200 ps to the falling ones, and cold lock took
+  176 cycles (the loop model on the typical fault plant above with that band run's measure delays put
+  in, commit 454dab4).
 
 The slow catch holds while the fault's added rising delay stays within about 80 ps either side of
 the 552 ps above, as the estimates worked out from that run's plant show. A change of the line's
