@@ -580,6 +580,20 @@ timing. The half-cycle paths into the mid-cycle registers carry 3.2 to 3.4 ns of
 −0.28 ns on commit bccdcc3). Fast meets setup (+0.18 ns), hold is +0.25 ns at slow and +0.09 ns at
 fast, and routing is clean.
 
+**A timing rework of the logic is not in this release.** The worst paths of the CI run of 74935bb were
+reworked on a branch of their own (commit 40a0d75, flow bench at slow): the all-cells flag taken with
+the word over three CK (−1.11 to +1.73 ns), the launched cell enables given one and a half CK (−0.49
+to +0.57 ns), the vote's steps registered from the filter's next state (−0.39 to +0.14 ns), the tap
+flags registered with the position (−0.24 to +0.10 ns) and the select and band ports given four
+cycles (−0.39 to +4.70 ns). The worst slack rose to −0.32 ns, with the launch enable into the launch
+register (−0.32 ns), the word into it (−0.21 ns) and the weight ports (−0.25 ns, the ck_out tree
+taking 0.47 ns of the 0.6 ns window) still failing. The same branch releases ldo_sleep first on a
+wake and raises the bias and line enables four CK later, and it found that the power bench's
+activity windows had ended in the next case's reset, which had put the logic's standby power at
+about 54 µW against 0.82 µW without it. Its filter conflicts with the relock gear of this release,
+it was never run in the transistor loop, and the four-cycle port paths do not hold at a load, so it
+waits for the next change of the logic.
+
 Coarse line
 -----------
 
@@ -903,6 +917,24 @@ mean 21.9 mV below its final level), while the other crossings meet it (49.1 ns 
 41.5 ns at fast_hot, 16.4 ns at fast_wcs). The rejection there is 22.2 dB at slow_bcs and 27 to
 32 dB at the others (ldo bench at the four crossings, commit 8651755). A bias that tracks the
 corners less, such as a copy of bias_gen's current, is the next step for both.
+
+**The delay path on vdll is not in this release.** On a branch of its own (last commit 91fa595,
+schematic) rail_ldo feeds vdll inside dll_core, with bias_gen, line_src, the coarse line, fine_interp,
+duty_adj, out_mux and rep_src on it, and the tree's first buffer drawn as the replica's first stage
+so that out_mux and rep_src carry the same load. The coarse cell was sized for the lower rail (twice
+the starving current, a 1.5 times wider output NAND): band 0's step is 126.3, 168.9 and 97.5 ps at
+typical, slow and fast (coarse bench, commit a3a2f6c), range, overlap and band acceptance are met,
+and the fine-step rows are met at all three corners with a mean step of 22.2 ps at slow. The supply
+bench gave 11.65 ps at fast and 600 MHz (41.9 dB of rejection on vdll), 19.79 ps at typical and
+400 MHz (34.2 dB) and about 31.3 ps at slow and 600 MHz (28.2 dB, read by hand from that run's
+ripple waveform), against the 45 ps limit. The branch stops short of a release for four reasons.
+The 600 MHz lock point at typical lies at code 1.84, outside fast lock's window, because four output
+stages tried on the interpolator did not cut the fixed path (its select stage sets the delay). The
+other three supply points ran past the bench's 30 minutes with the 200 ns lead-in that vdll needs
+to settle. The model's fit still runs its blocks on vdd, and with rail_ldo in the core its band runs
+failed their own settling check at slow (41.8 ps between successive edges). The loop, model, power
+and wake benches were never run on vdll: a loop run at typical reached 31 minutes of CPU in its
+closed loop without ending, and was stopped.
 
 Crossings
 ---------
