@@ -2,21 +2,15 @@
 """Closed loop on transistors at 600 MHz: every analog block as transistors, the logic RTL through d_cosim.
 
 Bench notes
-- The run starts in fine tracking from the model's worst relock start 100 to 110 ps from lock. Short
-  open-loop runs of the same core with the codes held find the lock band: one run a band reads every tap
-  at phase code 0, from band 0 up to the first band whose lock code lies in the search window. The loop
-  model is then fitted in that band, calibrated on the band run (forward delay and tap table) and pinned
-  to the pad error of a held-code run at the lock code, the logic's step class comes from the same fit,
-  and the model's relock sweep (every fine code, both signs, about 100 ps from lock) picks the start with the longest relock among those 100 to 110 ps from lock
-  whose held errors all keep half a fine step from +-25 ps, so that a few ps between model and
-  transistors cannot move an update across the relock count's bound. Where no start lies in that band,
-  the nearest beyond 100 ps on each side stand in for it, and where none of them keeps the margin (a code
-  that every approach passes can lie next to the bound), those that keep the most. That code is read
-  back in a held-code run of its own, and where its pad error lies under 100 ps on transistors the next
-  code away from lock is taken. The logic's register writer loads the start codes
-  after reset and resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and
-  start_error_ps is read on the last cycle before the first move, where the preset codes have surely
-  reached the pad. A run that starts under 100 ps fails.
+- The run starts from codes at least 100 ps from lock with the logic in fine tracking. Short open-loop runs
+  of the same core with the codes held find the lock code: one run a band reads every tap at phase code 0,
+  from band 0 up to the first band whose lock code lies in the search window. The start code is then read
+  back in a run of its own, with the codes held, and moved a fine step at a time to the code nearest lock
+  whose pad error is 100 ps or more. The logic's register writer loads the start codes after reset and
+  resumes fine tracking. Cycle 0 of the figures is the first cycle in fine tracking, and start_error_ps is
+  read on the last cycle before the first move, where the preset codes have surely reached the pad (they do
+  by cycle 1 at typical and cycle 4 at fast). The closed loop read its start up to 2.6 ps nearer lock than
+  the held run did, and a run that starts under 100 ps fails.
 - Every run starts from the node voltages of an .op of its own circuit with a 1 Gohm node shunt. The .op
   of the open-loop core at phase code 0 converges from scratch, and each later .op starts from the one
   before it.
@@ -45,26 +39,7 @@ Bench notes
   At slow the early start relocks in 29 cycles and the late one in 27, and the loop then dithers between
   codes that put the pad 4.4 and 24.5 ps early. The first pad edge after each move to the earlier code
   reads 24.9 to 25.0 ps early, so the last edge outside 25 ps comes near the end of the run and locked
-  reads 0. The early start was then run by default, as the worse sign at typical and slow.
-- From the model's sweep with the fine-step gear (schematic, 600 MHz; typical on commit b36444e, whose
-  transistor runs read the same figures as on dc5ab1a, fast on dc5ab1a, before the model was pinned at
-  the lock code):
-
-  | Figure | Typical | Fast |
-  |---|---|---|
-  | Model start: code, error, model relock, margin from +-25 ps | 40, +104.5 ps, 21 cycles, 3.3 ps | 73, +102.3 ps, 29 cycles, 8.0 ps |
-  | Held start error, closed-loop start error | 100.4 ps, 102.9 ps | 102.6 ps, 102.0 ps |
-  | Relock, lock declared | 22 cycles, cycle 65 | 31 cycles, cycle 74 |
-  | Static error, deterministic jitter | 5.04 ps, 17.41 ps pp | 4.74 ps, 15.45 ps pp |
-  | Falling edges, static error | 0.58 ps | 10.02 ps |
-  | dll_clk shortest pulse in tracking, after the resume | 709.4 ps, 125.3 ps | 785.0 ps, 388.4 ps |
-  | model_error_pct (relock part, trajectory part) | 1.97 % (0, 1.97 %) | 0.90 % (0, 0.90 %) |
-  | ngspice CPU: transistor runs, fit, whole bench | 1294 s, 202 s, 1497 s | 1291 s, 208 s, 1499 s |
-
-  At typical no start 100 to 110 ps from lock keeps half a fine step from +-25 ps in the bench's model
-  (its code 32 lies at -21.6 ps once pinned), so the start that keeps the most is taken. On dc5ab1a,
-  unpinned, the model put code 32 at -25.4 ps against -18.7 ps on transistors and model_error_pct read
-  212.5 % (design notes, control logic).
+  reads 0. The early start is run by default, as the worse sign at typical and slow.
 - With out_mux replaced by a wire (--without-out-mux, typical), the loop still locks the pad (static error
   8.3 ps against 4.0 ps), but the output edge (dq_mean_error_ps) moves from 7.3 ps late to 115.8 ps early.
   That is 123 ps: the mux delay (dll_clk 115.4 ps after ck_out), and 8 ps from the tree's load, which now
@@ -102,6 +77,7 @@ Bench notes
 
 import argparse
 import concurrent.futures
+import math
 import pathlib
 import re
 import resource
@@ -109,7 +85,7 @@ import sys
 
 import numpy as np
 
-from ginstrobe import comparison, loopdeck, measure, plantfit, spice
+from ginstrobe import comparison, loopdeck, measure, spice
 from ginstrobe.coredeck import (START, bias_start, clock_sources, core_instance, find_lock_code, follow,
                                 held_codes, includes, operating_point, with_nodesets)
 
@@ -122,17 +98,15 @@ SHUNT = "1e9"
 
 WINDOW = 32
 STEPS_PER_CYCLE = 200
-# at typical tap 5 is within 0.3 ps of its settled delay from the fifth CK edge on
-TABLE_CYCLES = 6
+TABLE_CYCLES = 4
 CHECK_CYCLES = 4
 START_ERROR = 100e-12
-# the model's relock sweep runs this many cycles from each start
-SWEEP_CYCLES = 110
 # CK cycles from the start of the transient to the first cycle in fine tracking, with one to spare
 LEAD_IN = 27
 # cycles of the lead-in, up to the resume, that run on ngspice's own step control
 COARSE_CYCLES = 24
 
+SIGNS = {"early": -1, "late": 1}
 
 
 def logic_drivers(vdd):
@@ -188,12 +162,8 @@ def run_held(folder, name, period, vdd, code, bias, guess, cycles, core=None):
 
 
 def band_table(data, period, vdd):
-    """Forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0, from the last CK edge
-    whose edges reach tap 16 and the pad within the record.
-
-    The line's bias settles over the first cycles after the run's start: at typical tap 5 comes 4.9 ps
-    later on the eighth CK edge than on the second, which put the model calibrated on the second edge
-    about 6 ps early. The first edge is never read."""
+    """Forward delay (CK to pad) at phase code 0 and each tap's delay after tap 0, from the CK edge a
+    period after the start."""
     time_axis = data["time"]
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
     pad = measure.differential_crossings(time_axis, data["padp"], data["padn"], "rise")
@@ -201,14 +171,10 @@ def band_table(data, period, vdd):
     later = ck[ck > START + period / 2]
     if later.size == 0:
         raise measure.MeasureError("no CK edge after the first")
-    for reference in later[::-1]:
-        try:
-            tap_times = follow(reference, taps)
-            forward = follow(tap_times[0], [pad])[0] - reference
-        except measure.MeasureError:
-            continue
-        return forward, tap_times - tap_times[0]
-    raise measure.MeasureError("no CK edge after the first reaches tap 16 and the pad within the run")
+    reference = later[0]
+    tap_times = follow(reference, taps)
+    forward = follow(tap_times[0], [pad])[0] - reference
+    return forward, tap_times - tap_times[0]
 
 
 def held_error(data, period):
@@ -219,9 +185,19 @@ def held_error(data, period):
     return float(measure.phase_error(ck, pad, period)[1][-1])
 
 
-def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None, classes=0):
-    """Closed loop from reset: the register writer loads start_code and resumes fine tracking. classes
-    are the bands' step classes for the logic's gear."""
+def start_phase(phase, fine_step, offset, sign):
+    """Whole phase code at least offset from the fractional lock code, on the side of sign."""
+    if fine_step <= 0 or offset < 0 or sign not in (-1, 1):
+        raise measure.MeasureError("a start code needs a positive step, an offset and a sign of +-1")
+    away = phase + sign * offset / fine_step
+    code = math.ceil(away - 1e-9) if sign > 0 else math.floor(away + 1e-9)
+    if not 0 <= code <= 128:
+        raise measure.MeasureError(f"start code {code} lies outside 0..128")
+    return code
+
+
+def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None):
+    """Closed loop from reset: the register writer loads start_code and resumes fine tracking."""
     band, coarse, fine = start_code
     coarse_end = START + COARSE_CYCLES * period
     stop = START + cycles * period
@@ -241,7 +217,7 @@ def closed_loop_deck(folder, period, cycles, vdd, start_code, bias, core=None, c
         f"Vrst rst_src 0 pwl(0 {vdd} 20p {vdd} 40p 0 {reset_end} 0 {reset_end + 20e-12} {vdd})",
         "Vstandby standby_src 0 0",
         "Actl [rst_src standby_src] [d_rst_n d_standby] to_logic",
-        loopdeck.preset_lines(True, band, coarse, fine, classes),
+        loopdeck.preset_lines(True, band, coarse, fine),
         loopdeck.logic_instance(LOGIC_LIBRARY),
         f".tran {period / STEPS_PER_CYCLE} {stop}",
         ".control",
@@ -407,12 +383,12 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
-def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, classes, fitted):
-    """The loop model, fitted in the lock band at this corner and calibrated on this bench's own open-loop
-    band run (`fitted`, from comparison.model_plant), from the same start code. Both responses count from
-    their last cycle before the first move."""
+def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, fitted):
+    """The loop model, fitted in the lock band at this corner (`fitted`, from comparison_plant) and
+    calibrated on this bench's own open-loop band run, from the same start code. Both responses count
+    from their last cycle before the first move."""
     transistor_cpu = spice.cpu()
-    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, classes, fitted)
+    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, fitted)
     runs = [(errors, lock), (model["errors"], model["lock"])]
     starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
     length = min(trace.size - start for (trace, _), start in zip(runs, starts))
@@ -432,45 +408,12 @@ def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_s
     print(f"transistor_to_model_cpu = {transistor_cpu / model['run_cpu']:.4g}")
 
 
-def model_lock_phase(plant, band, period, window=(2, 13)):
-    """Fractional lock code of the band in the model, with the fewest periods whose coarse code lies in
-    the window."""
-    phases = {count: phase for count, phase in plantfit.lock_phases(plant, band, period).items()
-              if window[0] <= phase / 8 < window[1] + 1}
-    if not phases:
-        raise measure.MeasureError(f"the model of band {band} has no lock point in the window")
-    return phases[min(phases)]
-
-
-def sweep_start(folder, fitted, band, period, classes, fine_step):
-    """The model's relock sweep in the lock band (every fine code, both signs, about 100 ps from lock),
-    and the start with the longest relock among those 100 to 110 ps from lock whose held errors all
-    keep half a fine step from +-25 ps."""
-    plant, table, _ = fitted
-    sweep = []
-    for code, error in comparison.relock_starts(plant, band, model_lock_phase(plant, band, period), period):
-        errors, lock = comparison.relock_run(folder, f"relock_{code}", table, band, code, period, SWEEP_CYCLES,
-                                             classes)
-        errors = np.where(np.isfinite(errors), errors, period / 2)
-        relock = measure.loop_figures(errors, lock, WINDOW)["relock_cycles"]
-        margin = comparison.loop_model.bound_margin(errors)
-        print(f"# model relock from code {code} ({error * 1e12:+.1f} ps): {relock} cycles, held errors "
-              f"{margin * 1e12:.1f} ps from +-25 ps at the nearest")
-        sweep.append((relock, code, error, margin))
-    chosen = comparison.worst_start(sweep, fine_step / 2)
-    if chosen is None:
-        raise measure.MeasureError("no start of the model's sweep lies 100 ps or more from lock")
-    if not START_ERROR <= abs(chosen[2]) <= 1.1 * START_ERROR:
-        print("# no start of the model's sweep lies 100 to 110 ps from lock: the nearest beyond 100 ps on each side")
-    if chosen[3] < fine_step / 2:
-        print("# none of those starts keeps half a fine step from +-25 ps: the one that keeps the most")
-    return chosen
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--frequency", type=float, default=600e6)
     parser.add_argument("--cycles", type=int, default=112, help="CK cycles after the start of fine tracking")
+    parser.add_argument("--sign", choices=sorted(SIGNS), default="early",
+                        help="start short of lock (early pad) or past it (late pad)")
     parser.add_argument("--without-out-mux", action="store_true", help="replace out_mux in dll_core by a wire")
     parser.add_argument("--band", type=int, choices=range(4),
                         help="lock in this band (the one that band search picks) instead of the lowest that reaches")
@@ -482,6 +425,7 @@ def main():
     folder = spice.run_folder(ROOT / "build" / "loop")
     name, vdd, _ = spice.corner()
     period = 1 / args.frequency
+    sign = SIGNS[args.sign]
     core = None
     if args.without_out_mux:
         core = folder / "dll_core_without_out_mux.spice"
@@ -512,52 +456,34 @@ def main():
     print(f"lock_phase_code = {phase:.2f}")
     print(f"fine_step_ps = {fine_step * 1e12:.2f}")
 
-    # The model's fit in the lock band runs in a thread of its own, one more ngspice process. The start
-    # comes from the model's relock sweep, so the transistor runs wait for it.
+    # The model's fit in the lock band needs nothing more from this bench, so it runs beside the
+    # transistor runs, one more ngspice process, and halves the bench's time at slow.
     fitter = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     fit = fitter.submit(comparison.comparison_plant, folder / "model" / "fit", vdd, band, period)
-    fit_result = fit.result()
-    fitter.shutdown()
 
-    # The delay through the interpolator depends on the tap each input selects, which the model's one
-    # delay an input does not follow, so its pad error is pinned at the lock code, where the relock
-    # count is decided, from a held-code run there.
-    lock_code = int(round(phase))
-    data, nodesets = run_held(folder, "lock_code", period, vdd, (band, lock_code // 8, lock_code % 8), bias,
-                              nodesets, TABLE_CYCLES, core)
-    pin = (lock_code, held_error(data, period))
-    print(f"held_lock_code = {lock_code}")
-    print(f"held_lock_error_ps = {pin[1] * 1e12:.1f}")
-    fitted = comparison.model_plant(folder / "model", vdd, band, period, table, fit_result, pin)
-    classes = plantfit.step_classes(fitted[0], bands=[band])
-    print(f"step_class = {classes >> 2 * band & 3}")
-    relock, code, error, margin = sweep_start(folder / "model" / "sweep", fitted, band, period, classes,
-                                              fine_step)
-    sign = 1 if error > 0 else -1
-    print(f"model_start_code = {code}")
-    print(f"model_start_error_ps = {error * 1e12:.1f}")
-    print(f"model_start_relock_cycles = {relock}")
-    print(f"model_start_margin_ps = {margin * 1e12:.1f}")
-
-    # the start is read back with the codes held; where it lies under START_ERROR on transistors the
-    # next code away from lock is taken
+    # start code: the code nearest lock whose held pad error is START_ERROR or more
+    code = start_phase(phase, fine_step, START_ERROR, sign)
     held = {}
     for attempt in range(6):
         data, nodesets = run_held(folder, f"start{attempt}", period, vdd, (band, code // 8, code % 8), bias,
                                   nodesets, CHECK_CYCLES, core)
         held[code] = held_error(data, period)
         print(f"# start code {code}: held pad error {held[code] * 1e12:.1f} ps")
-        if sign * held[code] >= START_ERROR:
+        enough = sign * held[code] >= START_ERROR
+        if enough and code - sign in held:
             break
-        code += sign
+        if not enough and code + sign in held:
+            code += sign
+            break
+        code += -sign if enough else sign
     else:
-        raise measure.MeasureError("no start code within six of the model's holds START_ERROR on transistors")
+        raise measure.MeasureError("the start code search did not settle within six runs")
     print(f"start_phase_code = {code}")
     print(f"held_start_error_ps = {held[code] * 1e12:.1f}")
 
     # closed loop
     deck, probes = closed_loop_deck(folder, period, args.cycles + LEAD_IN, vdd, (band, code // 8, code % 8), bias,
-                                    core, classes)
+                                    core)
     nodesets = operating_point(deck, folder, "loop_op", nodesets)
     spice.run(with_nodesets(deck, nodesets), folder, "loop")
     data = spice.read_wrdata(folder / "loop.txt", probes)
@@ -595,10 +521,8 @@ def main():
     print(f"dll_clk_min_low_ps = {low * 1e12:.1f}")
     print(f"dll_clk_min_pulse_ps = {min(high, low) * 1e12:.1f}")
     resumed = time_axis >= trace["edges"][0] - period
-    from_resume = min(pulse_widths(time_axis[resumed], data["dll_clk"][resumed], vdd / 2))
-    print(f"dll_clk_min_pulse_from_resume_ps = {from_resume * 1e12:.1f}")
-    # the load of the resumed code against tracking: 0 when no pulse after the load is shorter
-    print(f"dll_clk_load_pulse_margin_ps = {(from_resume - min(high, low)) * 1e12:.1f}")
+    print(f"dll_clk_min_pulse_from_resume_ps = "
+          f"{min(pulse_widths(time_axis[resumed], data['dll_clk'][resumed], vdd / 2)) * 1e12:.1f}")
 
     # the output edge that dll_clk gives, through a copy of the replica
     ck = measure.differential_crossings(time_axis, data["ck_p_src"], data["ck_n_src"], "rise")
@@ -621,7 +545,8 @@ def main():
     if args.plot:
         plot(args.plot, errors, lock, name)
 
-    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, classes, fitted)
+    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, fit.result())
+    fitter.shutdown()
     print(f"bench_ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 

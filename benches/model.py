@@ -35,9 +35,8 @@ import sys
 
 import numpy as np
 
-from ginstrobe import comparison, fastlock, jitter, measure, plantfit, spice
-from ginstrobe.comparison import (NEAR_LOCK, SWEEP_ERROR as RELOCK_ERROR, loop_model, release_time, relock_run,
-                                  relock_starts, relock_stimulus)
+from ginstrobe import fastlock, jitter, measure, plantfit, spice
+from ginstrobe.comparison import from_fine_tracking, loop_model, release_time, relock_stimulus
 
 FREQUENCIES = (400e6, 600e6)
 RELOCK_FREQUENCY = 600e6
@@ -49,6 +48,9 @@ RESET_CYCLES = 4
 COLD_WINDOW = 260
 # lock must have held this long by the end of a case's window
 LOCKED_CYCLES = 32
+RELOCK_ERROR = 100e-12
+# start codes are looked for this many fine codes either side of the lock point
+NEAR_LOCK = 24
 RELOCK_CYCLES = 110
 BOUND = 25e-12
 DRIFT = 40.0
@@ -58,12 +60,11 @@ STANDBY_CYCLES = 40
 DRIFT_WINDOW = 200
 
 
-def cold_stimulus(frequency, phase, codes=START_CODES, classes=0):
+def cold_stimulus(frequency, phase, codes=START_CODES):
     """One run of cold-lock cases: each holds its start code in fine tracking, then resets and
     releases rst_n at the given phase. Returns the stimulus, each case's release and window end, and
     the run's length in cycles."""
     stimulus = loop_model.Stimulus(frequency)
-    stimulus.classes(stimulus.edge(0) / 2, classes)
     cases = []
     cycle = 0
     for code in codes:
@@ -104,15 +105,29 @@ def worst_cold(results):
     return max(results, key=lambda row: np.inf if row[3] is None else row[3])
 
 
+def relock_starts(plant, band, lock, period, error=RELOCK_ERROR):
+    """Start codes of the relock sweep around a lock point: for each sign, the phase codes within four
+    fine codes of the one whose pad error lies nearest +-error, so every fine code is met. Returns
+    (code, start error) pairs."""
+    near = [code for code in range(129) if abs(code - lock) <= NEAR_LOCK]
+    errors = {code: plantfit.pad_delay(plant, band, code) for code in near}
+    errors = {code: (value + period / 2) % period - period / 2 for code, value in errors.items()}
+    starts = []
+    for sign in (-1, 1):
+        centre = min(near, key=lambda code: abs(errors[code] - sign * error))
+        starts += [(code, errors[code]) for code in range(centre - 4, centre + 5) if code in errors]
+    return starts
+
+
 def fine_step(plant, band, phase):
     coarse = min(int(phase // 8), 15)
     taps = plant["taps"][band, :, 0]
     return (taps[coarse + 1] - taps[coarse]) / 8
 
 
-def drift_stimulus(frequency, band, phase, classes):
+def drift_stimulus(frequency, band, phase):
     """Lock from held codes at the lock point, standby, and the wake."""
-    stimulus = relock_stimulus(frequency, band, int(round(phase)), classes)
+    stimulus = relock_stimulus(frequency, band, int(round(phase)))
     standby = stimulus.edge(DRIFT_LOCK_CYCLES) + 0.3 * stimulus.period
     stimulus.set(standby, standby=1)
     wake = stimulus.edge(DRIFT_LOCK_CYCLES + STANDBY_CYCLES) + 0.3 * stimulus.period
@@ -178,10 +193,6 @@ def main():
     plantfit.write_table(table, plant)
     fit_figures(plant)
     show("fit_cpu_s", fit_cpu)
-    # the logic's gear follows each band's fitted fine step
-    classes = plantfit.step_classes(plant)
-    for band in plantfit.BANDS:
-        show(f"step_class_b{band}", classes >> 2 * band & 3)
 
     # fast-lock facts of the plant, and the error with the offset registers' reset values
     offsets = fastlock.reset_offsets(spice.ROOT / "rtl" / "register_block.sv")
@@ -198,7 +209,7 @@ def main():
     rows = []
     for frequency in FREQUENCIES:
         for phase in RELEASE_PHASES:
-            stimulus, cases, cycles = cold_stimulus(frequency, phase, classes=classes)
+            stimulus, cases, cycles = cold_stimulus(frequency, phase)
             name = f"cold_{frequency / 1e6:.0f}_{phase:g}"
             signals = loop_model.run(folder / "runs", name, stimulus, cycles, table)
             rows += [(frequency, phase, *case) for case in cold_cases(signals, cases, stimulus.period)]
@@ -231,7 +242,9 @@ def main():
     show("fine_step_600_ps", step * 1e12)
     sweep = []
     for code, error in relock_starts(plant, band, lock_phase, period):
-        errors, lock = relock_run(folder / "runs", f"relock_{code}", table, band, code, period, RELOCK_CYCLES, classes)
+        signals = loop_model.run(folder / "runs", f"relock_{code}", relock_stimulus(RELOCK_FREQUENCY, band, code),
+                                 RELOCK_CYCLES + 30, table)
+        errors, lock = from_fine_tracking(signals, period)
         # a later cycle without a pad edge counts as outside +-25 ps, as in the drift runs
         errors = np.where(np.isfinite(errors), errors, period / 2)
         figures = measure.loop_figures(errors[:RELOCK_CYCLES], lock[:RELOCK_CYCLES])
@@ -248,15 +261,16 @@ def main():
         nearest = min(sweep, key=lambda row: abs(row[2] - sign * RELOCK_ERROR))
         show(f"relock_{name}_100_cycles", nearest[0])
         show(f"relock_{name}_100_start_error_ps", nearest[2] * 1e12)
-    # the loop bench starts its transistor run from the worst start 100 to 110 ps from lock that keeps half a
-    # fine step from +-25 ps, from a fit of its own
-    chosen = comparison.worst_start(sweep, step / 2)
-    if chosen is None:
-        print("# no start of the sweep 100 ps or more from lock keeps half a fine step from +-25 ps")
-    else:
-        show("relock_worst_100_110_cycles", chosen[0])
-        show("relock_worst_100_110_start_code", chosen[1])
-        show("relock_worst_100_110_start_error_ps", chosen[2] * 1e12)
+    # the transistor loop starts from the worst start whose held errors keep half a fine step from the
+    # bound, or failing that from the start that keeps the most
+    clear = [row for row in sweep if row[3] >= step / 2]
+    chosen = max(clear) if clear else max(sweep, key=lambda row: row[3])
+    if not clear:
+        print("# no start of the sweep keeps every held error half a fine step from +-25 ps")
+    show("comparison_start_code", chosen[1])
+    show("comparison_start_error_ps", chosen[2] * 1e12)
+    show("comparison_relock_cycles", chosen[0])
+    show("comparison_margin_ps", chosen[3] * 1e12)
     show("relock_cpu_s", cpu() - before)
 
     # Drift relock, from a second fit at the other junction. It fits only the bands that the runs lock
@@ -277,7 +291,7 @@ def main():
         plantfit.write_table(path, first, second)
         for frequency in FREQUENCIES:
             band, _, phase = starts[frequency]
-            stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase, classes)
+            stimulus, standby, wake, cycles = drift_stimulus(frequency, band, phase)
             signals = loop_model.run(folder / "runs", f"drift_{order}_{frequency / 1e6:.0f}", stimulus, cycles, path)
             found = drift_cycles(signals, standby, wake, stimulus.period)
             ck = loop_model.rising(signals["ck"])

@@ -206,6 +206,18 @@ The sweep in the loop bench's own model, calibrated on its band run, read up to 
 of two steps from code 34 ends on it. Pinned at the lock code (commit b36444e) it reads 45 cycles at
 worst, from +166.9 ps, and 37 cycles or less from every other start.
 
+**The second relock attempt is held back too.** The gear sized by the band's fine step came back with
+a first reversal one step short of the move it reverses, coarse tracking's reversal at half a coarse
+step, single steps after a wake from held codes, the phase code reporting the steps each move made,
+the model calibrated on a settled band table and pinned at the lock code, and the loop bench starting
+from the sweep's worst start 100 to 110 ps from lock. In the clean-clone CI run of commit 465fc03
+(schematic) the transistor loop met every loop row at the three corners (relock 46, 28 and 36
+cycles, static error 8.2, 10.8 and 3.7 ps), the sweep read 46, 37 and 45 cycles and drift relock 23,
+22 and 48. The same run gave the routed logic −3.06 ns of setup slack (−1.11 ns before) and
+24.88 mW in lock (17.98 mW before), standby 63.84 µW against 60, and model agreement at fast
+22.73 % against 20, so the release keeps the logic and benches of commit f93155a. The change needs
+the flow and the power bench before it comes back, and its model pin at fast must be checked.
+
 Detector and samplers
 ---------------------
 

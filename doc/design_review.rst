@@ -309,9 +309,12 @@ to the rail's wiring into dll_core, which follows.
        45.9 / 33.0 ps at fast against 45, from S of −2083 to −5955 ps.
      - blocker
      - rail_ldo regulates vdll from vdd for the code-dependent delay; the receivers and the replica stay
-       on vdd. The regulator is built and benched; its wiring into dll_core is next.
+       on vdd. The regulator is built and benched. Its wiring into dll_core was built and is held back
+       (design notes, Regulator).
      - Ldo bench ``ldo.rejection_db`` at three corners and four crossings (design notes, Regulator).
-       Supply bench with the rail in the path: *not run yet*.
+       Supply bench with the rail in the path, held-back wiring: 11.65 ps at fast and 600 MHz,
+       19.79 ps at typical and 400 MHz, about 31.3 ps at slow and 600 MHz; the other three points did
+       not finish. Not in CI.
    * - 27
      - A held-code core in lock at 600 MHz typical drew 3.52 mW before the logic, with all sixteen line
        cells running.
@@ -340,11 +343,13 @@ to the rail's wiring into dll_core, which follows.
        some starts had not held lock after 110 cycles. After a stop at a tap the four-step gear, 51 ps at
        fast, carried the error from −17.4 to +41.7 ps.
      - major
-     - Open. A gear sized by each band's fine step was built and gave a sweep of 37, 45 and 45 cycles
-       (typical, slow, fast) and transistor relocks of 30 to 31 cycles, but its loop bench start made the
-       model comparison read 100 % at typical and fast (design notes, control logic), so it is not in
-       this release.
-     - Model bench ``relock_worst_cycles`` at three corners (pending, relock_sweep).
+     - A gear sized by each band's fine step, the spare input turned ahead at a tap, a first reversal one
+       step short of the move it reverses, and a wake from held codes in single steps. The model is
+       calibrated on a settled band table and pinned at the lock code, and the loop bench starts from
+       the sweep's worst start 100 to 110 ps from lock with the most margin from ±25 ps (design notes,
+       control logic). The sweep's worst is 37, 45 and 45 cycles, so slow and fast stay open.
+     - Model bench ``relock_worst_cycles`` at three corners (pending, relock_sweep); loop bench
+       ``relock_cycles`` and ``model_error_pct`` from the sweep's start in CI.
    * - 31
      - The replica's divider drew about 0.29 mW in standby, because its phase splitter keeps the pads
        opposite whatever the input.
@@ -354,8 +359,9 @@ to the rail's wiring into dll_core, which follows.
    * - 32
      - On vdll at slow the coarse cell would give a mean fine step of 25.0 to 26.5 ps.
      - blocker
-     - The coarse cell is sized for vdll.
-     - Coarse and fine benches on vdll at three corners: *not run yet*.
+     - The coarse cell is sized for vdll (held back with the rail's wiring).
+     - Coarse and fine benches on vdll at three corners, held-back branch: band 0's step 126.3, 168.9
+       and 97.5 ps, mean fine step 22.2 ps at slow (design notes, Regulator). Not in CI.
    * - 33
      - The power budget undercounted bias_gen, and cutting its current slowed pbias past the wake count.
      - major
@@ -365,7 +371,9 @@ to the rail's wiring into dll_core, which follows.
      - On vdll the 600 MHz lock point at typical falls below the band search window.
      - major
      - The fixed vdll path cut by about one coarse step, and the band offsets refitted on vdll.
-     - Coarse bench on vdll through the encoder at three corners and both frequencies: *not run yet*.
+     - Coarse bench on vdll at three corners, held-back branch: the offsets refitted to 5, −4, 3 and 4,
+       but the 600 MHz lock point at typical still lies at code 1.84, because four output stages tried on
+       the interpolator did not shorten the path. Open.
    * - 35
      - A sleeping regulator meeting the whole vdll load at wake sags about 3 %.
      - major

@@ -25,12 +25,10 @@ def release_time(stimulus, cycle, phase):
     return stimulus.edge(cycle) + phase * stimulus.period
 
 
-def relock_stimulus(frequency, band, code, classes):
-    """Reset, with the register writer loading (band, code) and resuming fine tracking, and the bands'
-    step classes set."""
+def relock_stimulus(frequency, band, code):
+    """Reset, with the register writer loading (band, code) and resuming fine tracking."""
     stimulus = loop_model.Stimulus(frequency)
     stimulus.preset(stimulus.edge(0) / 2, band, code)
-    stimulus.classes(stimulus.edge(0) / 2, classes)
     stimulus.set(release_time(stimulus, 3, 0.25), rst_n=1)
     return stimulus
 
@@ -111,98 +109,23 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def pinned(plant, band, code, error, period):
-    """The plant with its replica's rising delay moved so that the pad error at phase code `code` is
-    `error`, as a held-code run of the core reads it there."""
-    if not (0 <= code <= 128 and np.isfinite(error) and abs(error) < period / 2):
-        raise ComparisonError(f"a pad error of {error!r} s at code {code!r} cannot pin the model")
-    now = plantfit.pad_delay(plant, band, code)
-    now = (now + period / 2) % period - period / 2
-    plant = dict(plant)
-    plant["replica"] = np.asarray(plant["replica"], dtype=float) + np.array([error - now, 0.0])
-    return plant
-
-
-def model_plant(folder, vdd, band, period, line, fitted=None, pin=None):
-    """The band fitted (or `fitted`, the plant and CPU time that comparison_plant gave for it) and
-    calibrated on the open-loop line (forward delay, tap table), written to folder/plant.mem, and with
-    `pin`, a (code, pad error) of a held-code run, pinned there. Returns the plant, its table and the
-    fit's CPU time."""
+def run_model(folder, vdd, band, code, period, cycles, line, fitted=None):
+    """Fit the band (or take `fitted`, the plant and CPU time that comparison_plant gave for it),
+    calibrate it on the open-loop line (forward delay, tap table), and run the model from the start code
+    in fine tracking. Returns its per-cycle errors and lock flags from the first cycle in fine tracking,
+    and the CPU times of the fit and the run."""
     plant, fit_cpu = fitted if fitted is not None else comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
-    if pin is not None:
-        plant = pinned(plant, band, *pin, period)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)
-    return plant, table, fit_cpu
-
-
-# Relock sweep: starts this far either side of lock, one at each fine code within NEAR_LOCK codes
-SWEEP_ERROR = 100e-12
-NEAR_LOCK = 24
-
-
-def relock_starts(plant, band, lock, period, error=SWEEP_ERROR):
-    """Start codes of the relock sweep around a lock point: for each sign, the phase codes within four
-    fine codes of the one whose pad error lies nearest +-error, so every fine code is met. Returns
-    (code, start error) pairs."""
-    near = [code for code in range(129) if abs(code - lock) <= NEAR_LOCK]
-    errors = {code: plantfit.pad_delay(plant, band, code) for code in near}
-    errors = {code: (value + period / 2) % period - period / 2 for code, value in errors.items()}
-    starts = []
-    for sign in (-1, 1):
-        centre = min(near, key=lambda code: abs(errors[code] - sign * error))
-        starts += [(code, errors[code]) for code in range(centre - 4, centre + 5) if code in errors]
-    return starts
-
-
-def relock_run(folder, name, table, band, code, period, cycles, classes):
-    """One relock of the loop model from a held start code: per-cycle pad errors (nan for a cycle without
-    a pad edge) and lock flags from the first cycle in fine tracking, `cycles` long."""
-    signals = loop_model.run(folder, name, relock_stimulus(1 / period, band, code, classes), cycles + LEAD_IN, table)
+    before = spice.cpu()
+    signals = loop_model.run(folder, "relock", relock_stimulus(1 / period, band, code), cycles + LEAD_IN, table)
+    run_cpu = spice.cpu() - before
     errors, lock = from_fine_tracking(signals, period)
     if errors.size < cycles:
         raise ComparisonError(f"the model run gives {errors.size} cycles in fine tracking, {cycles} needed")
     ck = loop_model.rising(signals["ck"])
     if np.any(loop_model.word_at(signals, "band", 2, ck[ck.size - errors.size:]) != band):
         raise ComparisonError(f"the model run left band {band}")
-    return errors[:cycles], lock[:cycles]
-
-
-def worst_start(sweep, margin, low=SWEEP_ERROR, high=1.1 * SWEEP_ERROR):
-    """The comparison's start among (relock cycles, code, start error, held margin) rows of a relock
-    sweep: among the starts low to high from lock, or where none lies there (a fine step wider than that
-    band) the nearest beyond `low` on each side, those whose held errors all stay `margin` or more from
-    +-25 ps, and the longest relock of them, ties going to the larger error. Where none of them keeps the
-    margin, because a code that every approach passes lies next to the bound, those that keep the most
-    are taken. None if no start lies beyond `low`."""
-    if not np.isfinite(margin) or margin < 0:
-        raise ComparisonError(f"a margin of {margin!r} s from the bound is not a distance")
-    candidates = [row for row in sweep if low <= abs(row[2]) <= high]
-    if not candidates:
-        for sign in (-1, 1):
-            beyond = [row for row in sweep if sign * row[2] >= low]
-            if beyond:
-                candidates.append(min(beyond, key=lambda row: abs(row[2])))
-    if not candidates:
-        return None
-    if not all(np.isfinite(row[3]) for row in candidates):
-        raise ComparisonError("a start of the sweep has no held margin")
-    kept = [row for row in candidates if row[3] >= margin]
-    if not kept:
-        most = max(row[3] for row in candidates)
-        kept = [row for row in candidates if row[3] == most]
-    return max(kept, key=lambda row: (row[0], abs(row[2])))
-
-
-def run_model(folder, vdd, band, code, period, cycles, line, classes, fitted=None):
-    """Run the model from the start code in fine tracking with the logic's step classes, on the band
-    fitted and calibrated on the open-loop line (or on `fitted`, a (plant, table, fit CPU) of
-    model_plant). Returns its per-cycle errors and lock flags from the first cycle in fine tracking, and
-    the CPU times of the fit and the run."""
-    _, table, fit_cpu = fitted if fitted is not None else model_plant(folder, vdd, band, period, line)
-    before = spice.cpu()
-    errors, lock = relock_run(folder, "relock", table, band, code, period, cycles, classes)
-    run_cpu = spice.cpu() - before
-    return {"errors": errors, "lock": lock, "fit_cpu": fit_cpu, "run_cpu": run_cpu}
+    return {"errors": errors[:cycles], "lock": lock[:cycles], "fit_cpu": fit_cpu, "run_cpu": run_cpu}

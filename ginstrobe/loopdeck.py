@@ -2,7 +2,7 @@
 
 LOGIC_IN = (["ck", "ck_out", "rst_n", "standby", "dec"] + [f"q{k}" for k in range(8)]
             + ["preset", "pband0", "pband1"] + [f"pcoarse{k}" for k in range(4)]
-            + [f"pfine{k}" for k in range(4)] + ["dec_fall"] + [f"class{k}" for k in range(8)])
+            + [f"pfine{k}" for k in range(4)] + ["dec_fall"])
 
 LOGIC_OUT = (["b0", "b1"] + [f"se{k}" for k in range(9)] + [f"so{k}" for k in range(8)]
              + [f"w{k}" for k in range(8)]
@@ -31,7 +31,7 @@ def vector(names, prefix="d_"):
 
 def logic_instance(library):
     """The logic, with the falling-edge detector's bridge (the to_logic model of bridges())."""
-    assert len(LOGIC_IN) == 33 and len(LOGIC_OUT) == 76
+    assert len(LOGIC_IN) == 25 and len(LOGIC_OUT) == 76
     return "\n".join([
         "Aadc_fall [dec_fall] [d_dec_fall] to_logic",
         f"Alogic {vector(LOGIC_IN)} {vector(LOGIC_OUT)} logic_model",
@@ -48,15 +48,12 @@ def bridges(vdd):
     ])
 
 
-def preset_lines(preset, band=0, coarse=0, fine=0, classes=0):
-    """Static preset bits for the register writer and the bands' step classes, as logic constants."""
-    if not 0 <= classes < 256:
-        raise ValueError("the step classes are two bits a band")
+def preset_lines(preset, band=0, coarse=0, fine=0):
+    """Static preset bits for the register writer, as logic constants."""
     bits = {"preset": int(preset)}
     bits.update({f"pband{k}": (band >> k) & 1 for k in range(2)})
     bits.update({f"pcoarse{k}": (coarse >> k) & 1 for k in range(4)})
     bits.update({f"pfine{k}": (fine >> k) & 1 for k in range(4)})
-    bits.update({f"class{k}": (classes >> k) & 1 for k in range(8)})
     high = [f"d_{name}" for name, bit in bits.items() if bit]
     low = [f"d_{name}" for name, bit in bits.items() if not bit]
     lines = ["Aone d_one_src onepull", ".model onepull d_pullup(load=1e-15)",

@@ -858,29 +858,6 @@ def lock_phases(plant, band, period):
     return {count: float(np.interp(count * period, delays, np.arange(129))) for count in turns}
 
 
-# Fine-step classes of the logic's gear (decision_filter): 2 under 12.5 ps, 1 under 50/3 ps, else 0
-CLASS_BOUNDS = (50e-12 / 3, 12.5e-12)
-
-
-def fine_steps(plant):
-    """Mean fine step of each band: the line's rising span over its 128 fine steps."""
-    taps = np.asarray(plant["taps"], dtype=float)[:, :, 0]
-    return (taps[:, -1] - taps[:, 0]) / 128
-
-
-def step_class(step):
-    if not np.isfinite(step) or step <= 0:
-        raise FitError(f"no step class for a fine step of {step!r} s")
-    return sum(step < bound for bound in CLASS_BOUNDS)
-
-
-def step_classes(plant, bands=BANDS):
-    """The logic's step_class input: two bits a band, band 0 lowest. Bands left out read class 0, the
-    two-step gear."""
-    steps = fine_steps(plant)
-    return sum(step_class(steps[band]) << 2 * band for band in bands)
-
-
 def lock_point(plant, period, window=(2, 13)):
     """Lowest band with a lock point whose coarse code lies in the window, as the loop bench picks
     its start: the band, the number of periods and the fractional phase code."""

@@ -2,7 +2,7 @@
 // d_cosim applies an input that arrives in the same time step as one of the model's outputs at the
 // output's time, up to a whole step early, so every input is made here and the library has none.
 // stimulus.mem holds a magic word, the CK period in as, its first rising edge in fs, its number of
-// cycles and the number of events, then one word an event: its time in fs above the 22 input bits.
+// cycles and the number of events, then one word an event: its time in fs above the 14 input bits.
 `timescale 1ps/1fs
 module loop_drive (
     input  logic        unused,
@@ -12,12 +12,12 @@ module loop_drive (
     localparam logic [63:0] EVENTS = 64'd65536;
 
     logic [63:0] words [0:65540];
-    logic [21:0] inputs = 22'd0;
+    logic [13:0] inputs = 14'd0;
     logic        ck = 1'b0;
     logic [17:0] model_out;
 
     model_top loop (
-        .din  ({inputs[21:1], ck}),
+        .din  ({inputs[13:1], ck}),
         .dout (model_out)
     );
 
@@ -42,7 +42,7 @@ module loop_drive (
 
     initial begin
         for (int k = 0; stimulus_ok && k < int'(words[4]); k++)
-            #(fs_to_ps(words[5 + k] >> 22) - $realtime) inputs = words[5 + k][21:0];
+            #(fs_to_ps(words[5 + k] >> 14) - $realtime) inputs = words[5 + k][13:0];
     end
 
     assign dout = {stimulus_ok & loop.behaviour.table_ok, ck, model_out};

@@ -14,14 +14,13 @@ ROOT = spice.ROOT
 MODEL_LIBRARY = ROOT / "build" / "cosim" / "loop_drive.so"
 
 MODEL_IN = (["ck", "rst_n", "standby", "preset", "pband0", "pband1"] + [f"pcoarse{k}" for k in range(4)]
-            + [f"pfine{k}" for k in range(4)] + [f"class{k}" for k in range(8)])
+            + [f"pfine{k}" for k in range(4)])
 MODEL_OUT = (["pad", "lock", "cal_fail"] + [f"c{k}" for k in range(4)] + [f"f{k}" for k in range(4)]
              + [f"state{k}" for k in range(4)] + ["dll_clk", "band0", "band1"])
 # loop_drive adds the CK it makes to model_top's outputs, and whether its stimulus and plant table read well
 DRIVE_OUT = MODEL_OUT + ["ck", "valid"]
 STIMULUS_MAGIC = 0x53544D4C
 STIMULUS_EVENTS = 65536
-INPUT_BITS = 22
 
 # d_cosim passes an output on exactly this long after the model made it, as long as no analog time
 # step is longer, so every output is read back this much earlier. With the default 1 ps the outputs
@@ -69,12 +68,6 @@ class Stimulus:
         levels.update({f"pfine{k}": fine >> k & 1 for k in range(4)})
         self.set(time, **levels)
 
-    def classes(self, time, value):
-        """The bands' step classes, two bits a band (plantfit.step_classes)."""
-        if not 0 <= value < 256:
-            raise ModelError("the step classes are two bits a band")
-        self.set(time, **{f"class{k}": value >> k & 1 for k in range(8)})
-
     def words(self, cycles):
         """stimulus.mem for model/loop_drive.sv: the CK header, then each change of the other inputs."""
         changes = {}
@@ -89,7 +82,7 @@ class Stimulus:
         for time in sorted(changes):
             state.update(changes[time])
             bits = sum(state[name] << k for k, name in enumerate(MODEL_IN) if name != "ck")
-            words.append(time << INPUT_BITS | bits)
+            words.append(time << 14 | bits)
         return "".join(f"{word:016x}\n" for word in words)
 
 

@@ -2,7 +2,7 @@
 // Both share one library because two Verilator libraries in one ngspice clash.
 `timescale 1ps/1fs
 module model_top (
-    input  logic [21:0] din,
+    input  logic [13:0] din,
     output logic [17:0] dout
 );
     logic [31:0] plant_in;
@@ -15,10 +15,10 @@ module model_top (
         .dout (plant_out)
     );
 
-    // ck_logic, ck_out, rst_n, standby, dec, q, the preset bits and the step classes
+    // ck_logic, ck_out, rst_n, standby, dec, q and the preset bits
     loop_cosim control (
-        .din  ({din[21:14], 1'b0, din[13:3], plant_out[10:3], plant_out[2], din[2], din[1], plant_out[1], plant_out[0]}),
-        .dout (logic_out),
+        .din  ({1'b0, din[13:3], plant_out[10:3], plant_out[2], din[2], din[1], plant_out[1], plant_out[0]}),
+        .dout  (logic_out),
         .cells (logic_cells)
     );
 

@@ -11,9 +11,6 @@ module code_retimer (
     input  logic [7:0] weight_next,
     input  logic       cells_all,
     input  logic [15:0] cells_next,
-    input  logic [8:0] even_final,
-    input  logic [7:0] odd_final,
-    input  logic [7:0] weight_final,
     output logic [1:0] band,
     output logic [8:0] se,
     output logic [7:0] so,
@@ -44,13 +41,8 @@ module code_retimer (
     logic [7:0] launch_odd;
     logic [7:0] launch_weight;
     logic [15:0] launch_cells;
-    logic       follow;
-    logic [8:0] follow_even;
-    logic [7:0] follow_odd;
-    logic [7:0] follow_weight;
     logic [26:0] launch_next;
     assign launch_next = launch ? {code_band, even_next, odd_next, weight_next}
-                       : follow ? {launch_band, follow_even, follow_odd, follow_weight}
                                 : {launch_band, launch_even, launch_odd, launch_weight};
 
     always_ff @(negedge ck or negedge reset_n) begin
@@ -66,26 +58,6 @@ module code_retimer (
             launch_cells <= 16'hffff;
         else if (launch)
             launch_cells <= code_all ? 16'hffff : cells_next;
-    end
-
-    // A select that turns goes out alone at the launch, without weight, and the weight of the same
-    // code follows on the next falling edge of CK. Each change is retimed on its own falling edge of
-    // ck_out, and the second is through the loop before the next vote's word begins. A code without a
-    // turned select is written twice.
-    always_ff @(negedge ck or negedge reset_n) begin
-        if (!reset_n) begin
-            follow        <= 1'b0;
-            follow_even   <= 9'd1;
-            follow_odd    <= 8'd1;
-            follow_weight <= 8'd0;
-        end else begin
-            follow <= launch;
-            if (launch) begin
-                follow_even   <= even_final;
-                follow_odd    <= odd_final;
-                follow_weight <= weight_final;
-            end
-        end
     end
 
     // Retime

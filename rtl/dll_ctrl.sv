@@ -20,7 +20,6 @@ module dll_ctrl #(
     input  logic       dec,
     input  logic       dec_fall,
     input  logic [7:0] q,
-    input  logic [7:0] step_class,   // each band's fine-step class, two bits a band (decision_filter)
     output logic [1:0] band,
     output logic [8:0] se,
     output logic [7:0] so,
@@ -182,10 +181,6 @@ module dll_ctrl #(
     logic       filter_enable;
     logic       voting;
     logic       filter_clear;
-    logic       filter_single;
-    logic       turn_ahead;
-    logic       slewing;
-    logic [3:0] moved;
     logic       detector_clear;
     logic       coarse;
     logic       single;
@@ -206,15 +201,10 @@ module dll_ctrl #(
         .coarse      (coarse),
         .single      (single),
         .clear       (filter_clear),
-        .clear_single(filter_single),
-        .step_class  (step_class[2 * band_code +: 2]),
-        .moved       (moved),
         .update      (update),
         .move        (move),
         .reversal    (reversal),
         .counted     (counted),
-        .turn_ahead  (turn_ahead),
-        .slewing     (slewing),
         .steps_up4   (steps_up4),
         .steps_up3   (steps_up3),
         .steps_down3 (steps_down3),
@@ -230,7 +220,6 @@ module dll_ctrl #(
         .update    (update),
         .move      (move),
         .reversal  (reversal),
-        .slewing   (slewing),
         .window    (lock_window),
         .threshold (lock_threshold),
         .loss_run  (loss_run),
@@ -246,9 +235,6 @@ module dll_ctrl #(
     logic [8:0] even_next;
     logic [7:0] odd_next;
     logic [7:0] weight_next;
-    logic [8:0] even_final;
-    logic [7:0] odd_final;
-    logic [7:0] weight_final;
     logic       pending;
     logic       loaded;
     logic       end_stop;
@@ -261,7 +247,6 @@ module dll_ctrl #(
         .load_position   (load_position),
         .enable          (filter_enable),
         .counted         (counted),
-        .turn_ahead      (turn_ahead),
         .steps_up4       (steps_up4),
         .steps_up3       (steps_up3),
         .steps_down3     (steps_down3),
@@ -273,13 +258,9 @@ module dll_ctrl #(
         .loaded          (loaded),
         .end_stop        (end_stop),
         .position        (position),
-        .moved           (moved),
         .even_next       (even_next),
         .odd_next        (odd_next),
-        .weight_next     (weight_next),
-        .even_final      (even_final),
-        .odd_final       (odd_final),
-        .weight_final    (weight_final)
+        .weight_next     (weight_next)
     );
 
     // P = 128 reads back as (15, 8)
@@ -319,7 +300,6 @@ module dll_ctrl #(
         .band_load       (band_load),
         .filter_enable   (filter_enable),
         .filter_clear    (filter_clear),
-        .filter_single   (filter_single),
         .detector_clear  (detector_clear),
         .coarse          (coarse),
         .single          (single)
@@ -354,9 +334,6 @@ module dll_ctrl #(
         .weight_next (weight_next),
         .cells_all   (cells_all),
         .cells_next  (cells_next),
-        .even_final  (even_final),
-        .odd_final   (odd_final),
-        .weight_final(weight_final),
         .band        (band),
         .se          (se),
         .so          (so),

@@ -3,8 +3,7 @@
 // (a tied vote): three of the last eight after reset, both numbers set in the register block. A loop
 // that dithers across the detector's zero reverses, and one that sits at the zero ties, while a loop
 // still slewing toward lock has agreeing decisions and does neither. Lock is lost after a run of moves
-// of one sign, eight after reset. The gear's own moves (slewing) do not count toward the run, so a long
-// approach that ends in single steps is not taken for a runaway.
+// of one sign, eight after reset.
 module lock_detector (
     input  logic       clock,
     input  logic       reset_n,
@@ -12,7 +11,6 @@ module lock_detector (
     input  logic       update,
     input  logic       move,
     input  logic       reversal,
-    input  logic       slewing,
     input  logic [3:0] window,
     input  logic [3:0] threshold,
     input  logic [3:0] loss_run,
@@ -40,7 +38,7 @@ module lock_detector (
                      : (same_sign >= loss_run) ? loss_run : same_sign + 4'd1;
 
     assign locked = update && (count >= threshold);
-    assign lost   = move && !slewing && (same_next >= loss_run);
+    assign lost   = move && (same_next >= loss_run);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -52,7 +50,7 @@ module lock_detector (
         end else begin
             if (update)
                 history <= {history[5:0], settled};
-            if (move && !slewing)
+            if (move)
                 same_sign <= same_next;
         end
     end

@@ -39,7 +39,6 @@ module sequencer (
     output logic       band_load,
     output logic       filter_enable,
     output logic       filter_clear,
-    output logic       filter_single,
     output logic       detector_clear,
     output logic       coarse,
     output logic       single
@@ -107,8 +106,6 @@ module sequencer (
 
     assign filter_clear   = (state == FAST_LOCK) || do_resume || (wake && codes_valid) ||
                             (state == LOCKED && lost && !command);
-    // A wake from held codes starts in single steps, because the codes were settled before standby
-    assign filter_single  = wake && codes_valid;
     assign detector_clear = filter_clear || (coarse && reversal && !command);
 
     always_ff @(posedge clock or negedge reset_n) begin

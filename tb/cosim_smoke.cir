@@ -10,12 +10,12 @@ aclocks [ck ck_out rst_n] [d_ck d_ck_out d_rst_n] threshold
 .model threshold adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
 
 * Remaining inputs held low
-aquiet [0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
-+ [d_class7 d_class6 d_class5 d_class4 d_class3 d_class2 d_class1 d_class0 d_dec_fall d_we d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
+aquiet [0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
++ [d_dec_fall d_we d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
 +  d_addr2 d_addr1 d_addr0 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0 d_dec d_standby] threshold
 
 * d_cosim lists each vector from its top bit down, the narrower output vector first
-adut [d_class7 d_class6 d_class5 d_class4 d_class3 d_class2 d_class1 d_class0 d_dec_fall d_we d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
+adut [d_dec_fall d_we d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0
 +     d_addr2 d_addr1 d_addr0 d_q7 d_q6 d_q5 d_q4 d_q3 d_q2 d_q1 d_q0
 +     d_dec d_standby d_rst_n d_ck_out d_ck]
 +    [line_en15 line_en14 line_en13 line_en12 line_en11 line_en10 line_en9 line_en8 line_en7 line_en6

@@ -6,7 +6,7 @@ module dll_ctrl_cosim #(
     parameter logic signed [7:0] OFFSET_BAND2 = 8'sd2,
     parameter logic signed [7:0] OFFSET_BAND3 = 8'sd2
 ) (
-    input  logic [33:0] din,
+    input  logic [25:0] din,
     output logic [60:0] dout,
     output logic [14:0] cells
 );
@@ -23,7 +23,6 @@ module dll_ctrl_cosim #(
         .dec       (din[4]),
         .dec_fall  (din[25]),
         .q         (din[12:5]),
-        .step_class(din[33:26]),
         .reg_addr  (din[15:13]),
         .reg_wdata (din[23:16]),
         .reg_we    (din[24]),

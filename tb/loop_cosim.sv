@@ -2,7 +2,7 @@
 // codes and resumes fine tracking after reset, as a system controller would.
 `timescale 1ps/1ps
 module loop_cosim (
-    input  logic [32:0] din,
+    input  logic [24:0] din,
     output logic [60:0] dout,
     output logic [14:0] cells
 );
@@ -25,8 +25,8 @@ module loop_cosim (
     assign clk_div4 = dout[35];
 
     dll_ctrl_cosim logic_core (
-        .din  ({din[32:24], reg_we, reg_wdata, reg_addr, din[12:0]}),
-        .dout (dout),
+        .din  ({din[24], reg_we, reg_wdata, reg_addr, din[12:0]}),
+        .dout  (dout),
         .cells (cells)
     );
 

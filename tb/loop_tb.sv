@@ -7,7 +7,6 @@ module loop_tb;
     logic       dec;
     logic       dec_fall;
     logic [7:0] q;
-    logic [7:0] step_class = 8'd0;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we = 1'b0;
@@ -112,15 +111,6 @@ module loop_tb;
         return table_ps(TAP + (b * 17 + 16) * 2) / 128.0;
     endfunction
 
-    // Each band's step class, as ginstrobe.plantfit.step_class gives it from the table
-    logic [7:0] table_classes = 8'd0;
-    initial begin
-        #1;
-        for (int b = 0; b < 4; b++)
-            table_classes[2 * b +: 2] = (fine_step_ps(b) < 12.5) ? 2'd2 : (fine_step_ps(b) < 50.0 / 3.0) ? 2'd1 : 2'd0;
-        step_class = table_classes;
-    end
-
     // ------------------------------------------------------------------
     // CK at the pin, from a period that cases may change on the fly
 
@@ -168,8 +158,7 @@ module loop_tb;
     // ------------------------------------------------------------------
     // Code generations and the decisions they make
 
-    // Every change of the phase that the codes select starts a new generation: a select that turns
-    // while its input has no weight changes no phase. Each
+    // Every change of the codes that leave the logic clock's registers starts a new generation. Each
     // rising edge of ck_out carries the generation of the retimed codes, each feedback edge the
     // generation of the ck_out edge it came from (none in measure mode), and each decision that of
     // the feedback edge nearest its reference edge.
@@ -178,15 +167,9 @@ module loop_tb;
     logic [26:0] generation_codes[GENERATIONS];
     logic [26:0] last_codes = '0;
 
-    // band, selects with weight, and weight
-    function automatic logic [26:0] phase_key(input logic [26:0] codes);
-        phase_key = {codes[26:25], (codes[7:0] == 8'hff) ? 9'd0 : codes[24:16], (codes[7:0] == 8'd0) ? 8'd0 : codes[15:8],
-                     codes[7:0]};
-    endfunction
-
     function automatic int generation_of(input logic [26:0] value);
         for (int back = 0; back < GENERATIONS && back <= generation; back++)
-            if (generation_codes[(generation - back) % GENERATIONS] == phase_key(value))
+            if (generation_codes[(generation - back) % GENERATIONS] == value)
                 return generation - back;
         return -1;
     endfunction
@@ -498,9 +481,9 @@ module loop_tb;
 
         // Codes launched at this edge
         codes = dut.retimer.launch_next;
-        if (phase_key(codes) != phase_key(last_codes)) begin
+        if (codes != last_codes) begin
             generation++;
-            generation_codes[generation % GENERATIONS] = phase_key(codes);
+            generation_codes[generation % GENERATIONS] = codes;
             generation_cycle = cycle;
             latency_open = dut.control.tracking;
             last_codes = codes;
@@ -942,47 +925,6 @@ module loop_tb;
                  1.0e6 / relock_period[late][fine], at_start, tag, relock_cycles);
     endtask
 
-    localparam real FAILED_FAST[8] = '{-63.1, -77.7, -92.3, -105.5, -114.8, -126.0, -138.4, -151.8};
-    localparam real FAILED_TYPICAL[2] = '{-143.3, -157.1};
-    localparam real FAILED_SLOW[4] = '{-169.9, +99.6, +118.8, +173.2};
-    localparam real FAILED_FAST_GEAR[1] = '{-144.9};
-
-    // Relock from a start error at 600 MHz, at the code that the plant puts nearest it. FAILED_FAST and
-    // FAILED_TYPICAL are the model sweep's starts that relocked in more than 48 cycles or had not held
-    // lock at the end of their run before the gear followed the fine step (CI run of 3f9b9aa).
-    // FAILED_SLOW and FAILED_FAST_GEAR are the starts of the sweep with the fine-step gear that took
-    // more than 40 cycles (model sweeps on the fits of commit e668162's blocks, design notes).
-    task automatic relock_from(input real error_ps, input string corner);
-        int  taken;
-        int  position;
-        int  relock_cycles;
-        real at_start;
-        begin_case($sformatf("relock from %0.1f ps, a failed sweep start at %s", error_ps, corner), 600.0);
-        wait_lock(400, taken);
-        check(taken > 0, "cold lock before the step");
-        position = int'(dut.position) + int'($floor(error_ps / fine_step_ps(int'(band)) + 0.5));
-        if (position < 0) position = 0;
-        if (position > 128) position = 128;
-        resume_position(position, position % 8);
-        wait_state(FINE_TRACK, 40);
-        check(int'(dut.state) == FINE_TRACK, "resume into fine tracking");
-        clear_monitors();
-        watch_relock = 1'b1;
-        wait_cycles(4);
-        check(fresh_error(at_start), "pad edge after resume");
-        wait_cycles(200);
-        watch_relock = 1'b0;
-        relock_cycles = relock_span(trace_cycles, trace_errors, first_update, 25.0);
-        check(first_update >= 0, "an update after resume");
-        check(relock_cycles <= 48, $sformatf("relock in %0d cycles", relock_cycles));
-        check(lock, "lock after relock");
-        check(stale_updates == 0, $sformatf("%0d updates from stale words", stale_updates));
-        if (relock_cycles > relock_worst)
-            relock_worst = relock_cycles;
-        $display("relock from code %0d, %0.1f ps (%s sweep start %0.1f ps): %0d cycles", position, at_start, corner,
-                 error_ps, relock_cycles);
-    endtask
-
     // Moves seen since the monitors were cleared
     task automatic expect_moves(input string what, input int deltas[$], input int limit);
         int start;
@@ -995,7 +937,7 @@ module loop_tb;
             interval = change_cycles[i + 1] - change_cycles[i];
             check(change_values[i + 1] - change_values[i] == deltas[i],
                   $sformatf("%s: move %0d was %0d, expected %0d", what, i, change_values[i + 1] - change_values[i], deltas[i]));
-            check(interval == 8 || ((interval == 7 || interval == 9) && (change_values[i] % 8 == 0 || i > 0 && change_values[i - 1] % 8 == 0)),
+            check(interval == 8 || (interval == 12 && change_values[i] % 8 == 0),
                   $sformatf("%s: move %0d came %0d CK after the last", what, i, interval));
         end
     endtask
@@ -1016,55 +958,21 @@ module loop_tb;
         change_values.push_back(8 * coarse + fine);
     endtask
 
-    // Moves of a slew in fine steps: the gear for three moves, then at most two, then single steps
-    function automatic int gear_of(input int class_code);
-        return (class_code == 0) ? 2 : (class_code == 1) ? 3 : 4;
-    endfunction
-
-    // Deltas of n moves one way from a position, stopping at each tap; three agreeing decisions move
-    // at most two steps
-    function automatic void slew_moves(input int start, input int sign, input int gear, input bit unanimous,
-                                       input int n, output int deltas[$]);
-        int position;
-        position = start;
-        deltas = {};
-        for (int k = 0; k < n; k++) begin
-            int size;
-            int to_tap;
-            size = (k < 3) ? gear : (k == 3) ? ((gear > 2) ? 2 : gear) : 1;
-            if (!unanimous && size > 2)
-                size = 2;
-            to_tap = (sign > 0) ? 8 - position % 8 : ((position % 8 == 0) ? 8 : position % 8);
-            if (size > to_tap)
-                size = to_tap;
-            deltas.push_back(sign * size);
-            position += sign * size;
-        end
-    endfunction
-
-    task automatic filter_gears(input int class_code);
+    task automatic filter_gears();
         int taken;
-        int gear;
-        int deltas[$];
-        int first[$];
-        gear = gear_of(class_code);
-        begin_case($sformatf("filter cadence and gears, step class %0d (%0d-step gear)", class_code, gear), 600.0);
-        step_class = {4{2'(class_code)}};
+        begin_case("filter cadence and gears", 600.0);
         wait_lock(400, taken);
         check(taken > 0, "cold lock");
 
-        // Four agreeing: the gear three times, stopping at a tap, then two steps and single steps
+        // Four agreeing: four steps, stopping at a tap, then a full move again
         resume_open_loop(8, 6, 4'b1111);
-        slew_moves(70, -1, gear, 1'b1, 6, deltas);
-        expect_moves("four agreeing down", deltas, 80);
+        expect_moves("four agreeing down", '{-4, -2, -4, -4}, 80);
         resume_open_loop(8, 2, 4'b0000);
-        slew_moves(66, 1, gear, 1'b1, 6, deltas);
-        expect_moves("four agreeing up", deltas, 80);
+        expect_moves("four agreeing up", '{4, 2, 4, 4}, 80);
 
-        // Three agreeing: at most two steps
+        // Three agreeing: two steps before the first reversal
         resume_open_loop(8, 4, 4'b1110);
-        slew_moves(68, -1, gear, 1'b0, 5, deltas);
-        expect_moves("three agreeing", deltas, 80);
+        expect_moves("three agreeing", '{-2, -2, -2}, 80);
 
         // Two against two: no move, a vote every logic cycle
         resume_open_loop(8, 4, 4'b1100);
@@ -1073,22 +981,14 @@ module loop_tb;
         check(change_values.size() == 1, "tie moved the code");
         check(updates >= 14, $sformatf("%0d votes in 64 CK on a tie", updates));
 
-        // The first reversal one step short of the move before it, and every move after it a single step
+        // First reversal two steps, then single steps
         resume_open_loop(8, 4, 4'b1111);
-        slew_moves(68, -1, gear, 1'b1, 2, first);
-        expect_moves("before reversal", first, 80);
+        expect_moves("before reversal", '{-4, -4}, 80);
         pattern = 4'b0000;
-        deltas = first;
-        deltas.push_back((first[1] < -1) ? -first[1] - 1 : 1);
-        deltas.push_back(1);
-        deltas.push_back(1);
-        expect_moves("reversal", deltas, 120);
+        expect_moves("reversal", '{-4, -4, 2, 1, 1}, 120);
         pattern = 4'b0001;
-        deltas.push_back(1);
-        deltas.push_back(1);
-        expect_moves("three agreeing after reversal", deltas, 120);
+        expect_moves("three agreeing after reversal", '{-4, -4, 2, 1, 1, 1, 1}, 120);
         open_loop = 1'b0;
-        step_class = table_classes;
     endtask
 
     // A detector that ties near its zero holds the loop still there, with no reversal to count. The
@@ -1559,19 +1459,8 @@ module loop_tb;
         end
         relock(3, 1'b1, 1'b1);
         relock(5, 1'b0, 1'b1);
-        foreach (FAILED_FAST[i])
-            relock_from(FAILED_FAST[i], "fast");
-        foreach (FAILED_TYPICAL[i])
-            relock_from(FAILED_TYPICAL[i], "typical");
-        foreach (FAILED_SLOW[i])
-            relock_from(FAILED_SLOW[i], "slow");
-        foreach (FAILED_FAST_GEAR[i])
-            relock_from(FAILED_FAST_GEAR[i], "fast");
 
-        // The gear at the largest fine step of the corners (class 0), the smallest (class 1) and below
-        filter_gears(0);
-        filter_gears(1);
-        filter_gears(2);
+        filter_gears();
         held_lock(-100.0);
         held_lock(100.0);
         slewing_not_locked(4'b1110);

@@ -1,5 +1,5 @@
-// Every phase-code transition, as the launch register sees it at the launch and one CK later: selects
-// one-hot, weight thermometer, no select change under weight
+// Every phase-code transition, as the launch register sees it: selects one-hot, weight thermometer,
+// no select change under weight
 `timescale 1ns/1ps
 module phase_code_tb;
     logic       clock = 1'b0;
@@ -10,7 +10,6 @@ module phase_code_tb;
     logic [7:0] load_position = 8'd0;
     logic       enable = 1'b0;
     logic [3:0] counted = 4'd0;
-    logic       turn_ahead = 1'b0;
     logic [3:0] steps_up4 = 4'd1;
     logic [3:0] steps_up3 = 4'd1;
     logic [3:0] steps_down3 = 4'd1;
@@ -25,15 +24,10 @@ module phase_code_tb;
     logic [8:0] even_next;
     logic [7:0] odd_next;
     logic [7:0] weight_next;
-    logic [8:0] even_final;
-    logic [7:0] odd_final;
-    logic [7:0] weight_final;
-    logic [3:0] moved;
 
     phase_code dut (.*);
 
-    // Logic clock of 40 ns; the launch register takes the codes 5 ns after each rising edge, and the
-    // final codes of the same launch 5 ns after that
+    // Logic clock of 40 ns; the launch register takes the codes 5 ns after each rising edge
     always #20 clock = ~clock;
 
     int passed = 0;
@@ -68,36 +62,12 @@ module phase_code_tb;
     logic [7:0] weight = 8'd0;
     logic [3:0] class_moving = 4'd0;
 
-    logic [8:0] held_even;
-    logic [7:0] held_odd;
-    logic [7:0] held_weight;
     always @(posedge clock) begin
         counted <= voting ? class_moving : 4'd0;
-        held_even   = even_final;
-        held_odd    = odd_final;
-        held_weight = weight_final;
         #5;
         even_select = even_next;
         odd_select  = odd_next;
         weight      = weight_next;
-        check_codes("launch");
-        #5;
-        even_select = held_even;
-        odd_select  = held_odd;
-        weight      = held_weight;
-        check_codes("one CK after the launch");
-    end
-
-    // The steps that the phase code reports for a counted vote, against its position a logic cycle later
-    int moved_from = -1;
-    int moved_steps = 0;
-    always @(posedge clock) begin
-        #1;
-        if (moved_from >= 0)
-            check((int'(position) > moved_from ? int'(position) - moved_from : moved_from - int'(position)) == moved_steps,
-                  $sformatf("moved %0d steps from %0d, reported %0d", int'(position) - moved_from, moved_from, moved_steps));
-        moved_from  = (counted != 4'd0) ? int'(position) : -1;
-        moved_steps = int'(moved);
     end
 
     // Interpolator phase in eighths of a tap, from the launched codes alone
@@ -112,19 +82,16 @@ module phase_code_tb;
     logic [7:0] last_odd = 8'd1;
     logic [7:0] last_weight = 8'd0;
 
-    // A loaded code moves both selects at once, the weight at zero; the rule below is tracking's
-    bit loading = 1'b0;
-
     task automatic check_codes(input string where);
         int odd_units;
         odd_units = units(weight);
         check($onehot(even_select), {where, ": even select one-hot"});
         check($onehot(odd_select), {where, ": odd select one-hot"});
         check(weight == 8'(8'hff >> (8 - odd_units)), {where, ": weight thermometer"});
-        if (even_select != last_even && !loading)
+        if (even_select != last_even)
             check(units(last_weight) == 8 && odd_units == 8,
                   $sformatf("%s: even select moved under weight (w %b -> %b)", where, last_weight, weight));
-        if (odd_select != last_odd && !loading)
+        if (odd_select != last_odd)
             check(units(last_weight) == 0 && odd_units == 0,
                   $sformatf("%s: odd select moved under weight (w %b -> %b)", where, last_weight, weight));
         last_even   = even_select;
@@ -135,7 +102,8 @@ module phase_code_tb;
     // One logic cycle, from just after a launch to just after the next
     task automatic cycle(input string where);
         @(posedge clock);
-        #11;
+        #6;
+        check_codes(where);
     endtask
 
     // Word of a vote with a given number of late decisions
@@ -154,17 +122,13 @@ module phase_code_tb;
     // Resume at a code; it is launched at the edge that loads it
     task automatic put(input int target);
         resume          = 1'b1;
-        loading         = 1'b1;
         resume_position = 8'(target);
         @(negedge clock);
         @(posedge clock);
         #1;
         resume = 1'b0;
         #5;
-        check(units(weight) == 0, $sformatf("resume %0d selects launched at zero weight", target));
-        #5;
         check($onehot(even_select) && $onehot(odd_select), $sformatf("resume %0d selects", target));
-        loading = 1'b0;
         check(eighths() == target, $sformatf("resume %0d launched %0d", target, eighths()));
         last_even   = even_select;
         last_odd    = odd_select;
@@ -173,8 +137,8 @@ module phase_code_tb;
         cycle($sformatf("after resume %0d", target));
     endtask
 
-    // One vote of late decisions; the move must stop at the next tap, and a turned select gets its
-    // weight one CK after the launch
+    // One vote of late decisions; the move must stop at the next tap, and a turned select takes a
+    // second launch
     task automatic vote(input int late, input int n, input string where);
         int start;
         int expected;
@@ -205,12 +169,17 @@ module phase_code_tb;
         #1;
         enable = 1'b0;
         cycle(where);
+        if (eighths() != expected) begin
+            // the spare input had to turn first
+            check(eighths() == start, $sformatf("%s: weight moved with its select", where));
+            check(late != 2, $sformatf("%s: a tie moved a select", where));
+        end
         set_word(2);
 
-        // The vote is counted at the next edge
+        // The vote is counted at the next edge, where a turned select gets its weight
         @(negedge clock);
         #1;
-        check(!pending, $sformatf("%s: pending flag", where));
+        check(pending == (eighths() != expected), $sformatf("%s: pending flag", where));
         check(end_stop == at_end, $sformatf("%s: end stop flag", where));
         cycle(where);
         check(eighths() == expected,
@@ -269,7 +238,6 @@ module phase_code_tb;
 
         // The fast-lock code reaches the launch one logic cycle after the position
         load          = 1'b1;
-        loading       = 1'b1;
         load_position = 8'd72;
         @(posedge clock);
         #1;
@@ -282,46 +250,10 @@ module phase_code_tb;
         check(pending, "fast-lock code pending");
         @(posedge clock);
         #6;
-        check(units(weight) == 0, "fast-lock selects launched at zero weight");
-        #5;
         check(eighths() == 72, $sformatf("fast-lock code launched %0d", eighths()));
-        loading = 1'b0;
         last_even   = even_select;
         last_odd    = odd_select;
         last_weight = weight;
-
-        // While slewing, a move that ends on a tap turns the spare input at the next launch, and the
-        // next move the same way goes out whole at its own launch
-        for (int p = 1; p <= 120; p += 7) begin
-            for (int dir = 0; dir < 2; dir++) begin
-                int target;
-                int distance;
-                target   = dir ? (p - p % 8 + 8) : ((p % 8 == 0) ? p - 8 : p - p % 8);
-                distance = dir ? target - p : p - target;
-                if (distance > 4 && distance != 8)
-                    continue;
-                put(p);
-                turn_ahead = 1'b1;
-                vote(dir ? 0 : 4, distance, $sformatf("to the tap from %0d", p));
-                turn_ahead = 1'b0;
-                if (target > 0 && target < 128) begin
-                    steps_up4   = 4'd2;
-                    steps_down4 = 4'd2;
-                    set_word(dir ? 0 : 4);
-                    enable = 1'b1;
-                    @(negedge clock);
-                    #1;
-                    enable = 1'b0;
-                    @(posedge clock);
-                    #6;
-                    check(eighths() == target + (dir ? 2 : -2),
-                          $sformatf("turned ahead at %0d: launch gave %0d", target, eighths()));
-                    set_word(2);
-                    cycle("after a move from a turned tap");
-                    cycle("after a move from a turned tap");
-                end
-            end
-        end
 
         // (c,8) reached from below and (c+1,0) from above drive the same taps
         for (int c = 0; c < 15; c++) begin

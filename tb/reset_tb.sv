@@ -8,7 +8,6 @@ module reset_tb;
     logic       dec = 1'b0;
     logic       dec_fall = 1'b0;
     logic [7:0] q = 8'd0;
-    logic [7:0] step_class = 8'd0;
     logic [2:0] reg_addr = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       reg_we = 1'b0;

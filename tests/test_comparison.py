@@ -91,7 +91,7 @@ def test_model_run_from_the_start_code(tmp_path, monkeypatch):
     monkeypatch.setattr(comparison, "comparison_plant", lambda folder, vdd, band, period: (plant, 0.0))
     period = 1 / 600e6
     forward = comparison.plantfit.pad_delay(plant, 0, 0)
-    model = comparison.run_model(tmp_path, 1.2, 0, 40, period, 100, (forward, plant["taps"][0, :, 0]), 0)
+    model = comparison.run_model(tmp_path, 1.2, 0, 40, period, 100, (forward, plant["taps"][0, :, 0]))
     assert model["errors"].size == 100
     assert np.all(np.isfinite(model["errors"][1:]))
     # the held start code before the first move
@@ -132,65 +132,3 @@ def test_response_without_a_pad_edge_fails():
     signals, period = tracking_signals([10e-12, None, None, None, None, None, None], state_from=1)
     with pytest.raises(measure.MeasureError):
         comparison.from_fine_tracking(signals, period)
-
-
-def test_worst_start_takes_the_longest_relock_between_100_and_110_ps():
-    sweep = [(45, 50, -150 * PS, 9 * PS), (29, 55, -104.8 * PS, 9 * PS), (37, 70, 108.0 * PS, 9 * PS),
-             (21, 56, -95.0 * PS, 9 * PS)]
-    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 70
-    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 70
-    # a tie goes to the start further from lock
-    tied = [(37, 70, 101.0 * PS, 9 * PS), (37, 57, -109.0 * PS, 9 * PS)]
-    assert comparison.worst_start(tied, 7.5 * PS)[1] == 57
-    assert comparison.worst_start(list(reversed(tied)), 7.5 * PS)[1] == 57
-
-
-def test_worst_start_passes_over_starts_near_the_bound():
-    # the longer relock holds an error 3 ps from +-25 ps, under half a 15 ps step
-    sweep = [(45, 70, 108.0 * PS, 3 * PS), (29, 55, -104.8 * PS, 7.6 * PS), (53, 40, 150 * PS, 9 * PS)]
-    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 55
-    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 55
-    # with no margin asked the longer relock is taken; the start beyond 110 ps never is
-    assert comparison.worst_start(sweep, 0.0)[1] == 70
-    # none keeps twice the margin, so the start that keeps the most stands
-    assert comparison.worst_start(sweep, 15 * PS)[1] == 55
-    assert comparison.worst_start(list(reversed(sweep)), 15 * PS)[1] == 55
-    with pytest.raises(comparison.ComparisonError):
-        comparison.worst_start(sweep, -1 * PS)
-    with pytest.raises(comparison.ComparisonError):
-        comparison.worst_start(sweep, float("nan"))
-    with pytest.raises(comparison.ComparisonError):
-        comparison.worst_start([(45, 70, 108.0 * PS, float("nan"))], 7.5 * PS)
-
-
-def test_worst_start_without_a_start_in_the_band_takes_the_nearest_beyond_it():
-    sweep = [(45, 50, -150 * PS, 9 * PS), (29, 51, -113.0 * PS, 9 * PS), (21, 56, -97.0 * PS, 9 * PS),
-             (29, 60, 113.6 * PS, 9 * PS), (37, 61, 129.6 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)]
-    # -113.0 and +113.6 are nearest beyond 100 ps; a tie goes to the larger error
-    assert comparison.worst_start(sweep, 7.5 * PS)[1] == 60
-    assert comparison.worst_start(list(reversed(sweep)), 7.5 * PS)[1] == 60
-    # +113.6 ps comes within 2 ps of the bound, so the other side's nearest is taken
-    near = [row if row[1] != 60 else row[:3] + (2 * PS,) for row in sweep]
-    assert comparison.worst_start(near, 7.5 * PS)[1] == 51
-    assert comparison.worst_start(list(reversed(near)), 7.5 * PS)[1] == 51
-    assert comparison.worst_start([(21, 56, -95.0 * PS, 9 * PS), (21, 62, 98.3 * PS, 9 * PS)], 7.5 * PS) is None
-    assert comparison.worst_start([], 7.5 * PS) is None
-
-
-def test_pinned_moves_the_pad_error_at_the_code():
-    plant = linear_plant()
-    period = 1 / 600e6
-    before = comparison.plantfit.pad_delay(plant, 1, 33)
-    moved = comparison.pinned(plant, 1, 33, -3.9 * PS, period)
-    error = comparison.plantfit.pad_delay(moved, 1, 33)
-    assert (error + period / 2) % period - period / 2 == pytest.approx(-3.9 * PS, abs=1e-15)
-    # every code moves alike, and the falling replica stays
-    shift = comparison.plantfit.pad_delay(moved, 1, 40) - comparison.plantfit.pad_delay(plant, 1, 40)
-    assert shift == pytest.approx(error - before, abs=1e-15)
-    assert moved["replica"][1] == plant["replica"][1]
-    later = comparison.pinned(plant, 1, 33, 5.0 * PS, period)
-    assert comparison.plantfit.pad_delay(later, 1, 33) - comparison.plantfit.pad_delay(moved, 1, 33) == \
-        pytest.approx(8.9 * PS, abs=1e-15)
-    for code, error in ((33, float("nan")), (129, 0.0), (33, period)):
-        with pytest.raises(comparison.ComparisonError):
-            comparison.pinned(plant, 1, code, error, period)

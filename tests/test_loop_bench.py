@@ -3,7 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
-from ginstrobe import coredeck, loopdeck, measure, spice
+from ginstrobe import coredeck, measure, spice
 
 spec = importlib.util.spec_from_file_location("loop_bench", spice.ROOT / "benches" / "loop.py")
 loop_bench = importlib.util.module_from_spec(spec)
@@ -87,6 +87,26 @@ def square(time_axis, rises, width, swing=1.2):
         down = np.clip((time_axis - rise - width) / EDGE + 0.5, 0, 1)
         value += up - down
     return swing * value
+
+
+def test_start_phase_rounds_away_from_lock():
+    # lock at 33.4 with 15 ps steps: 100 ps is 6.67 steps
+    assert loop_bench.start_phase(33.4, 15 * PS, 100 * PS, -1) == 26
+    assert loop_bench.start_phase(33.4, 15 * PS, 100 * PS, 1) == 41
+    # an offset of a whole number of steps is taken as it is
+    assert loop_bench.start_phase(30.0, 10 * PS, 100 * PS, -1) == 20
+    assert loop_bench.start_phase(30.0, 10 * PS, 100 * PS, 1) == 40
+
+
+@pytest.mark.parametrize("phase, step, offset, sign", [
+    (3.0, 10 * PS, 100 * PS, -1),
+    (125.0, 10 * PS, 100 * PS, 1),
+    (30.0, 0.0, 100 * PS, 1),
+    (30.0, 10 * PS, 100 * PS, 0),
+])
+def test_start_phase_out_of_reach_fails(phase, step, offset, sign):
+    with pytest.raises(measure.MeasureError):
+        loop_bench.start_phase(phase, step, offset, sign)
 
 
 def test_start_error_skips_edges_before_the_preset():
@@ -200,25 +220,6 @@ def test_band_table_from_known_edges():
     assert loop_bench.held_error(data, PERIOD) == pytest.approx(1300 * PS - PERIOD, abs=0.5 * PS)
 
 
-def test_band_table_reads_the_last_whole_edge():
-    # the line slows by 1 ps a tap from one CK edge to the next, and the record ends before the
-    # fourth edge reaches tap 16, so the table comes from the third edge
-    time_axis = np.arange(0, 8e-9, STEP)
-    ck_edges = loop_bench.START + np.arange(4) * PERIOD
-    data = {"time": time_axis,
-            "ck_p_src": 0.35 + square(time_axis, ck_edges, PERIOD / 2, 0.5),
-            "ck_n_src": 0.85 - square(time_axis, ck_edges, PERIOD / 2, 0.5)}
-    for k in range(17):
-        data[f"t{k}"] = square(time_axis, ck_edges + 200 * PS + k * (110 + np.arange(4)) * PS, 600 * PS)
-    pad = ck_edges + 1300 * PS + np.arange(4) * 10 * PS
-    data["padp"] = 0.3 + square(time_axis, pad, PERIOD / 2, 0.6)
-    data["padn"] = 0.9 - square(time_axis, pad, PERIOD / 2, 0.6)
-    assert ck_edges[3] + 200 * PS + 16 * 113 * PS > time_axis[-1]
-    forward, taps = loop_bench.band_table(data, PERIOD, 1.2)
-    assert forward == pytest.approx(1320 * PS, abs=0.5 * PS)
-    assert taps == pytest.approx(np.arange(17) * 112 * PS, abs=0.5 * PS)
-
-
 def test_band_table_with_a_missing_tap_fails():
     time_axis = np.arange(0, 4e-9, STEP)
     ck_edges = loop_bench.START + np.arange(2) * PERIOD
@@ -276,13 +277,3 @@ def test_lock_window_end(tmp_path, rise, end):
     spice.run(deck, tmp_path)
     time_axis = np.loadtxt(tmp_path / "out.txt", usecols=0)
     assert time_axis[-1] == pytest.approx(end, abs=0.2e-9)
-
-
-def test_preset_lines_tie_the_step_classes():
-    # band 0 class 2, band 1 class 0, band 2 class 1, band 3 class 2
-    lines = loopdeck.preset_lines(True, 1, 5, 3, classes=0b10_01_00_10)
-    high = {line.split()[0][1:] for line in lines.splitlines() if line.startswith("Ad_") and "d_one_src" in line}
-    assert {"d_class1", "d_class4", "d_class7"} <= high
-    assert not {"d_class0", "d_class2", "d_class3", "d_class5", "d_class6"} & high
-    with pytest.raises(ValueError):
-        loopdeck.preset_lines(True, classes=256)

@@ -73,25 +73,12 @@ def test_stimulus_words():
     stimulus.preset(1e-9, 2, 128)
     words = [int(word, 16) for word in stimulus.words(10).split()]
     assert words[:5] == [loop_model.STIMULUS_MAGIC, 1666666667, 2000000, 10, 2]
-    # preset at 1 ns: preset (bit 3), band 2 (bit 5), coarse 15 (bits 6-9), fine 8 (bit 13), above 22 input bits
-    bits = (1 << loop_model.INPUT_BITS) - 1
-    assert loop_model.INPUT_BITS == 22
-    assert words[5] >> 22 == 1000000
-    assert words[5] & bits == (1 << 3) | (1 << 5) | (0xF << 6) | (1 << 13)
+    # preset at 1 ns: preset (bit 3), band 2 (bit 5), coarse 15 (bits 6-9), fine 8 (bit 13)
+    assert words[5] >> 14 == 1000000
+    assert words[5] & 0x3FFF == (1 << 3) | (1 << 5) | (0xF << 6) | (1 << 13)
     # rst_n (bit 1) joins at 3 ns, and bit 0 (CK) stays clear
-    assert words[6] >> 22 == 3000000
-    assert words[6] & bits == words[5] & bits | 1 << 1
-
-
-def test_stimulus_step_classes():
-    stimulus = loop_model.Stimulus(600e6)
-    stimulus.classes(1e-9, 0b10_01_00_10)
-    words = [int(word, 16) for word in stimulus.words(10).split()]
-    # class0 is input bit 14, the top band's high bit is bit 21
-    assert words[5] >> 22 == 1000000
-    assert words[5] & 0x3FFFFF == 0b10_01_00_10 << 14
-    with pytest.raises(loop_model.ModelError):
-        stimulus.classes(2e-9, 256)
+    assert words[6] >> 14 == 3000000
+    assert words[6] & 0x3FFF == words[5] & 0x3FFF | 1 << 1
 
 
 def test_stimulus_rejects_unknown_inputs_and_time_zero():
@@ -218,7 +205,7 @@ def held_code_error(tmp_path, plant, band, code, edge):
     period = 1 / 600e6
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
-    stimulus = model_bench.relock_stimulus(600e6, band, code, 0)
+    stimulus = model_bench.relock_stimulus(600e6, band, code)
     signals = loop_model.run(tmp_path, f"held_{code}_{edge}", stimulus, 40, table)
     ck = loop_model.rising(signals["ck"])
     state = loop_model.word_at(signals, "state", 4, ck)
@@ -248,7 +235,7 @@ def test_model_refuses_a_garbled_table(tmp_path):
     table = tmp_path / "plant.mem"
     table.write_text("0\n" * 466)
     with pytest.raises(plantfit.FitError):
-        loop_model.run(tmp_path, "garbled", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
+        loop_model.run(tmp_path, "garbled", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
 
 
 def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
@@ -257,7 +244,7 @@ def test_library_rejects_a_table_with_a_flip_point_beyond_its_reach(tmp_path):
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
-        loop_model.run(tmp_path, "far", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
+        loop_model.run(tmp_path, "far", model_bench.relock_stimulus(600e6, 0, 20), 20, table)
 
 
 def test_library_rejects_a_sampler_aperture_past_its_output(tmp_path):
@@ -266,4 +253,4 @@ def test_library_rejects_a_sampler_aperture_past_its_output(tmp_path):
     table = tmp_path / "plant.mem"
     plantfit.write_table(table, plant)
     with pytest.raises(loop_model.ModelError):
-        loop_model.run(tmp_path, "late", model_bench.relock_stimulus(600e6, 0, 20, 0), 20, table)
+        loop_model.run(tmp_path, "late", model_bench.relock_stimulus(600e6, 0, 20), 20, table)

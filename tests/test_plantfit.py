@@ -382,26 +382,3 @@ def test_first_deck_passes_other_failures_on(tmp_path, monkeypatch):
     monkeypatch.setattr(plantfit.coredeck, "operating_point", operating_point)
     with pytest.raises(plantfit.spice.SpiceError, match="subckt"):
         plantfit.first_deck(0, "h.spice", "n.spice", 1.2, "", 1e-8, [], tmp_path, 1 / 600e6)
-
-
-def test_step_class_bounds():
-    assert plantfit.step_class(12.0e-12) == 2
-    assert plantfit.step_class(12.9e-12) == 1
-    assert plantfit.step_class(16.0e-12) == 1
-    assert plantfit.step_class(19.7e-12) == 0
-
-
-@pytest.mark.parametrize("step", [0.0, -1e-12, float("nan")])
-def test_step_class_of_no_step_fails(step):
-    with pytest.raises(plantfit.FitError):
-        plantfit.step_class(step)
-
-
-def test_step_classes_two_bits_a_band():
-    taps = np.zeros((4, plantfit.TAPS, 2))
-    for band, step in enumerate((12.0e-12, 15.0e-12, 19.0e-12, 12.4e-12)):
-        taps[band, :, 0] = np.arange(plantfit.TAPS) * 8 * step
-    plant = {"taps": taps}
-    assert plantfit.step_classes(plant) == 2 | 1 << 2 | 0 << 4 | 2 << 6
-    # a band left out reads class 0
-    assert plantfit.step_classes(plant, bands=[1]) == 1 << 2

@@ -254,11 +254,14 @@ each figure to the specification's rows in signoff/ginstrobe.limits.toml, a copy
 (refresh it with `rsync -rl --exclude pending ../shared/lock/ .` from the project's root, where the
 locked files are kept beside the project). Only a run whose last line is SIGNOFF PASS is signed off.
 A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending, each with its reason;
-that file also lists every part of the specification not built yet. .ci/run starts `signoff run` on
-every configuration with 16 runs at a time and runs the tests beside it, and prints each log whole
-once all have ended. Two planted faults, each a patch that signoff applies to a copy, must turn a
-passing row into a failing one: a register field read from the wrong bits (logic bench) and bias_gen's
-share switch gated by the wrong enable (bias bench, standby row).
+that file also lists every part of the specification not built yet. signoff/fine_interp.toml signs
+off the drawn interpolator alone (DRC, LVS, its extraction and the fine-step rows on it). .ci/run
+starts `signoff run` on both configurations with 8 runs at a time each and runs the tests beside
+them, and prints each log whole once all have ended. Four planted faults, each a patch that signoff
+applies to a copy, must turn a passing check into a failing one: a register field read from the wrong
+bits (logic bench), bias_gen's share switch gated by the wrong enable (bias bench, standby row),
+clk_mux's b-side pull-up drawn a tenth of its width (model bench, cold lock, which fails at slow)
+and the interpolator's odd selects landed one tap high (LVS of the drawn block).
 
 ## Registers
 

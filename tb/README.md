@@ -151,8 +151,6 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 | Cold lock, 500 MHz, released at 0.25 | band 0, code 5, lock code 53, 92 CK, 974 ps |
 | Relock of 100 ps from f = 0..8, both signs, 559 to 595 MHz | 9 to 37 cycles from the first update (the specification's limit is 48) |
 | Relock with the decisions made before each change inverted | 13 and 29 cycles, no word mixed stale decisions |
-| Relock from the model sweep's failed starts (typical table, each start error at the code nearest it): 10 from the CI run of 3f9b9aa, and 5 that took more than 40 cycles with the fine-step gear at slow and fast | 1 to 33 cycles from the first update, lock after each (limit 48) |
-| Filter cadence and gears at step classes 0, 1 and 2 (two, three and four steps) | three moves of the gear, a fourth of at most two steps and single steps, the first reversal one step short of the move before it |
 | Standby and wake with CK 100 ps a period slower | 21 cycles from -102 ps, clk_div4 back 36 CK after standby falls |
 | Calibration failure at 190 MHz | cal_fail, parked through 200 cycles, a resume and a standby; restart at 600 MHz locks |
 | Band 0 forced at 290 MHz | cal_fail and parked as above; a restart without the override locks in another band |
@@ -165,7 +163,7 @@ A case that is known to fail names its reason, prints it as a listed miss, and s
 | Line enables from one end of band 0 to the other: lock at 600 MHz, then CK's period shortened and lengthened by 0.5 ps a cycle until the code passes 4 and 124 | line_en 003f in lock at code 32 (cells 1 to 6), no band search on the ramps |
 | Line enables in every state | 16533 readings, no mismatch, 148 changes of the upper tap in tracking, all 16 upper taps reached |
 
-In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (a tie, 8 CK between moves, 7 or 9 next to a tap), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 64 cases with no failure on commit 6de3676 (47 on commit 124769d), with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
+In lock the first decision with a new code came 3 CK edges after the change in every cold-lock case. The other cases are filter cadence and gears (four, two and one steps, a tie, 8 or 12 CK between moves), held lock in a 20 ps dead zone that the bench puts in front of the detector from both signs, slewing that must not read as lock, standby in tracking before the first lock (wakes into band search), a second standby before the relock completes (wakes into fine tracking, no band search), and the register block (reset values, the page bit, clamping of the settings, offsets, override and restart). The bench ran 47 cases with 698 checks and no failure (commit 124769d), with dll_ctrl's fitted default offsets (4, -6, 2 and 2). With offsets of 0, three cases had failed as listed misses (standby during band search, the restart without the override and the coarse end stop, all at 290 MHz), because band 3's measured code there was 15, above the 2..13 window.
 
 The lock times include band search at 16 CK a band and the lock detector counting each vote one logic cycle after it.
 
