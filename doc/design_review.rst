@@ -335,8 +335,9 @@ to the rail's wiring into dll_core, which follows.
    * - 29
      - CI took 53 minutes idle and 76 minutes beside other runs, with more benches to come.
      - major
-     - Shorter supply runs, KLU in the detector bench, and sign-off runs handed out sixteen at a time so
-       the loop runs start earlier.
+     - Shorter supply runs, KLU in the detector bench, a core's .op from a power-up run (the model bench
+       at slow from 1223 to 492 s of CPU), the loop bench's model fit beside its transistor runs, a core
+       for each sign-off run, and the model-row fault in the release check only.
      - CI time and each bench's CPU in the README.
    * - 30
      - The model's relock sweep from every fine code took 49 cycles from −63 to −105 ps at fast, and
