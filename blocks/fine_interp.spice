@@ -1,4 +1,4 @@
-* fine_interp: tap select onto three group nodes a side, merged onto a bus a side, 8-unit phase mixer on the output
+* fine_interp: tap select onto three group nodes a side, 8-unit phase mixer on the output
 .subckt fine_interp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + se0 se1 se2 se3 se4 se5 se6 se7 se8
 + so0 so1 so2 so3 so4 so5 so6 so7
@@ -33,19 +33,15 @@ Xko0 so0 so3 so6 o0 vdd fine_interp_keeper
 Xko1 so1 so4 so7 o1 vdd fine_interp_keeper
 Xko2 so2 so5 vss o2 vdd fine_interp_keeper
 
-* merge each side's groups and drive its bus to the units
-Xme e0 e1 e2 ea vdd vss fine_interp_merge
-Xmo o0 o1 o2 oa vdd vss fine_interp_merge
-
-* mixer, unit k on the odd bus when wk is high
-Xunit0 ea oa w0 out vdd vss fine_interp_unit
-Xunit1 ea oa w1 out vdd vss fine_interp_unit
-Xunit2 ea oa w2 out vdd vss fine_interp_unit
-Xunit3 ea oa w3 out vdd vss fine_interp_unit
-Xunit4 ea oa w4 out vdd vss fine_interp_unit
-Xunit5 ea oa w5 out vdd vss fine_interp_unit
-Xunit6 ea oa w6 out vdd vss fine_interp_unit
-Xunit7 ea oa w7 out vdd vss fine_interp_unit
+* mixer, unit k on the odd groups when wk is high
+Xunit0 e0 e1 e2 o0 o1 o2 w0 out vdd vss fine_interp_unit
+Xunit1 e0 e1 e2 o0 o1 o2 w1 out vdd vss fine_interp_unit
+Xunit2 e0 e1 e2 o0 o1 o2 w2 out vdd vss fine_interp_unit
+Xunit3 e0 e1 e2 o0 o1 o2 w3 out vdd vss fine_interp_unit
+Xunit4 e0 e1 e2 o0 o1 o2 w4 out vdd vss fine_interp_unit
+Xunit5 e0 e1 e2 o0 o1 o2 w5 out vdd vss fine_interp_unit
+Xunit6 e0 e1 e2 o0 o1 o2 w6 out vdd vss fine_interp_unit
+Xunit7 e0 e1 e2 o0 o1 o2 w7 out vdd vss fine_interp_unit
 
 * band load on the output: 6, 9 and 33 fF in bands 1 to 3, for even steps at the fast corner
 Xband b0 b1 load1 load3 vdd vss fine_interp_band
@@ -76,34 +72,48 @@ XMK1 k1 s1 k0 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.
 XMK2 node s2 k1 vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends fine_interp_keeper
 
-* mixer unit: a tri-state inverter on each bus, one side enabled
-.subckt fine_interp_unit ea oa w out vdd vss
+* mixer unit: tri-state NAND3 of the three groups on each side, one side enabled
+.subckt fine_interp_unit e0 e1 e2 o0 o1 o2 w out vdd vss
 * static weight inverter, minimum
 XMIN wb w vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIP wb w vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* even half, enabled while w is low
 * Weak units: the output's own load integrates both taps' currents, which keeps the steps even
-* without a separate mixer node and buffer.
-XMEP ep ea vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMEPE out w ep vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMENE out wb en vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMEN en ea vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMOP op oa vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMOPE out wb op vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMONE out w on vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMON on oa vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* without a separate mixer node and buffer. 0.7u pull-ups balance rise and fall against the stacks.
+XMEP0 ep e0 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMEP1 ep e1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMEP2 ep e2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+* enable pair in two fingers on a shared drain, half the junction on the output
+XMEPE out w ep vdd sg13_lv_pmos w=0.7u l=0.13u ng=2 as=0.238p ad=0.119p ps=2.76u pd=1.38u
+XMENE out wb en vss sg13_lv_nmos w=0.45u l=0.13u ng=2 as=0.153p ad=0.0765p ps=2.26u pd=1.13u
+* Three 0.2u stacks in rotated order, so each group's tap sits at every stack position. In one stack
+* the bottom input was up to 25 ps slower than the top one, which bent the coarse steps by group.
+XMES00 en e0 es00 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES01 es00 e1 es01 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES02 es01 e2 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES10 en e1 es10 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES11 es10 e2 es11 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES12 es11 e0 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES20 en e2 es20 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES21 es20 e0 es21 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMES22 es21 e1 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* odd half, enabled while w is high
+XMOP0 op o0 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMOP1 op o1 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMOP2 op o2 vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMOPE out wb op vdd sg13_lv_pmos w=0.7u l=0.13u ng=2 as=0.238p ad=0.119p ps=2.76u pd=1.38u
+XMONE out w on vss sg13_lv_nmos w=0.45u l=0.13u ng=2 as=0.153p ad=0.0765p ps=2.26u pd=1.13u
+* rotated stacks as on the even half
+XMOS00 on o0 os00 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS01 os00 o1 os01 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS02 os01 o2 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS10 on o1 os10 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS11 os10 o2 os11 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS12 os11 o0 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS20 on o2 os20 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS21 os20 o0 os21 vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
+XMOS22 os21 o1 vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
 .ends fine_interp_unit
-
-* group merge: NAND3 of a side's groups, then the bus driver
-.subckt fine_interp_merge g0 g1 g2 bus vdd vss
-XMP0 m g0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMP1 m g1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMP2 m g2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMN0 m g0 x0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN1 x0 g1 x1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 x1 g2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBP bus m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=6.68u pd=3.34u
-XMBN bus m vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.255p ps=3.68u pd=1.84u
-.ends fine_interp_merge
 
 * switched load: MIM capacitor with its bottom plate switched to vss
 .subckt fine_interp_load_6f node sw vss

@@ -8,15 +8,12 @@ import sys
 
 import klayout.db as db
 
-UNIT_DATA_PMOS_W = 0.7
-UNIT_DATA_NMOS_W = 0.3
-UNIT_DATA_LENGTH = 0.13
+# output side, read by a later change to the output edge
 UNIT_ENABLE_PMOS_W = 0.7
 UNIT_ENABLE_NMOS_W = 0.45
-MERGE_PULLUP_W = 1.5
-MERGE_STACK_W = 2.0
-DRIVER_PMOS_W = 3.0
-DRIVER_NMOS_W = 1.5
+UNIT_ENABLE_FINGERS = 2
+UNIT_PULLUP_W = 0.7
+UNIT_STACK_W = 0.2
 LOAD_SWITCH_W = {"load_6f": 0.9, "load_3f": 0.45, "load_24f": 3.6}
 LOAD_CAP_SIDE = {"load_6f": 2.0, "load_3f": 1.41, "load_24f": 4.0}
 
@@ -43,15 +40,13 @@ DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
 GATE_Y = -0.45
-# at most nine nmos between ptaps
+# a ptap after nine nmos, which never splits a unit's stacks
 PTAP_EVERY = 9
 ROW_GAP = 1.0
-STRAP_PITCH = 0.6
+STRAP_PITCH = 2.0
 STRAP_MARGIN = 0.8
-# room for the three merge straps between the merge nmos and pmos
-MERGE_SPACE = 1.6
-# an M4 strap keeps this far from any M4 gate column it passes
-STRAP_CLEARANCE = 0.5
+ZONE_PITCH = 1.0
+ZONE_TRACKS = 3
 
 
 def um(value):
@@ -70,7 +65,7 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2, net=None):
         index = self.layout.layer(*layer)
         self.cell.shapes(index).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-        if net is not None and layer in (METAL[2], METAL[3], METAL[4], METAL[5]):
+        if net is not None and layer in (METAL[2], METAL[3], METAL[4]):
             self.wire[net] = self.wire.get(net, 0.0) + max(abs(x2 - x1), abs(y2 - y1))
 
     def square(self, layer, x, y, half):
@@ -95,6 +90,9 @@ class Drawing:
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
 
+    def place_mirrored(self, cell, x, y):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(x), um(y))))
+
 
 def load_kit():
     root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
@@ -103,152 +101,155 @@ def load_kit():
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
-# Devices are (kind, w, fingers, drain, gate, source[, length]); a one-finger device's contact strips
-# run source then drain from left to right.
+# Subcircuits as device lists: (kind, w, fingers, drain, gate, source)
 
 def select(tap, sel, node):
     return [
-        ("n", ("nmos", 0.3, 1, "selb", sel, "vss")),
-        ("n", ("nmos", 1.0, 1, "xn", tap, "vss")),
-        ("n", ("nmos", 1.0, 2, node, sel, "xn")),
-        ("p", ("pmos", 2.0, 2, node, "selb", "xp")),
-        ("p", ("pmos", 2.0, 1, "xp", tap, "vdd")),
-        ("p", ("pmos", 0.6, 1, "selb", sel, "vdd")),
+        ("nmos", 0.3, 1, "selb", sel, "vss"),
+        ("nmos", 1.0, 1, "xn", tap, "vss"),
+        ("nmos", 1.0, 2, node, sel, "xn"),
+    ], [
+        ("pmos", 2.0, 2, node, "selb", "xp"),
+        ("pmos", 2.0, 1, "xp", tap, "vdd"),
+        ("pmos", 0.6, 1, "selb", sel, "vdd"),
     ]
 
 
 def keeper(s0, s1, s2, node):
     return [
-        ("p", ("pmos", 0.3, 1, node, s2, "k1")),
-        ("p", ("pmos", 0.3, 1, "k1", s1, "k0")),
-        ("p", ("pmos", 0.3, 1, "k0", s0, "vdd")),
+        ("pmos", 0.3, 1, node, s2, "k1"),
+        ("pmos", 0.3, 1, "k1", s1, "k0"),
+        ("pmos", 0.3, 1, "k0", s0, "vdd"),
     ]
-
-
-def merge_stack(group):
-    """Group g's devices of its side's merge: its pull-up and its place in the nmos stack."""
-    drain, source = [("m", "x0"), ("x0", "x1"), ("x1", "vss")][group]
-    return [("n", ("nmos", MERGE_STACK_W, 1, drain, f"g{group}", source))], \
-        [("p", ("pmos", MERGE_PULLUP_W, 1, "m", f"g{group}", "vdd"))]
-
-
-def driver():
-    return [("n", ("nmos", DRIVER_NMOS_W, 2, "bus", "m", "vss"))], \
-        [("p", ("pmos", DRIVER_PMOS_W, 2, "bus", "m", "vdd"))]
 
 
 def unit(weight):
-    """Each data device faces its enable device, so their inner node is joined on Metal1, and the
-    four enable devices meet at out in the middle of their well's side."""
-    data_n = ("nmos", UNIT_DATA_NMOS_W, 1)
-    data_p = ("pmos", UNIT_DATA_PMOS_W, 1)
-    return [
-        "ptap",
-        ("n", ("nmos", 0.3, 1, "wb", weight, "vss")),
-        ("n", data_n + ("en", "ea", "vss", UNIT_DATA_LENGTH)),
-        ("n", ("nmos", UNIT_ENABLE_NMOS_W, 1, "out", "wb", "en")),
-        ("n", ("nmos", UNIT_ENABLE_NMOS_W, 1, "on", weight, "out")),
-        ("n", data_n + ("vss", "oa", "on", UNIT_DATA_LENGTH)),
-        ("p", data_p + ("ep", "ea", "vdd", UNIT_DATA_LENGTH)),
-        ("p", ("pmos", UNIT_ENABLE_PMOS_W, 1, "out", weight, "ep")),
-        ("p", ("pmos", UNIT_ENABLE_PMOS_W, 1, "op", "wb", "out")),
-        ("p", data_p + ("vdd", "oa", "op", UNIT_DATA_LENGTH)),
-        ("p", ("pmos", 0.6, 1, "wb", weight, "vdd")),
-    ]
-
-
-def swapped(items):
-    """A unit with its even and odd devices trading places."""
-    return items[:2] + mirrored(items[2:6]) + mirrored(items[6:10]) + items[10:]
+    """Even part, middle and odd part of a unit, each a (nmos, pmos) pair."""
+    parts = {}
+    for side in ("e", "o"):
+        groups = [f"{side}0", f"{side}1", f"{side}2"]
+        pullups = [("pmos", UNIT_PULLUP_W, 1, f"{side}p", group, "vdd") for group in groups]
+        stacks = []
+        # Stacks rotated so each group sits at every position. Each is drawn bottom device first,
+        # so its inner nodes sit on facing strips and are joined on Metal1.
+        for stack in range(3):
+            order = groups[stack:] + groups[:stack]
+            top, middle = f"{side}s{stack}0", f"{side}s{stack}1"
+            stacks += [
+                ("nmos", UNIT_STACK_W, 1, middle, order[2], "vss"),
+                ("nmos", UNIT_STACK_W, 1, top, order[1], middle),
+                ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
+            ]
+        parts[side] = (stacks, pullups)
+    # weight inverter outside the enable devices, so out's track spans only the short enable devices
+    middle = ([
+        ("nmos", 0.3, 1, "wb", weight, "vss"),
+        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "en"),
+        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "on"),
+    ], [
+        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "ep"),
+        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "op"),
+        ("pmos", 0.6, 1, "wb", weight, "vdd"),
+    ])
+    even_stacks, even_pullups = parts["e"]
+    odd_stacks, odd_pullups = parts["o"]
+    return [([], even_pullups), (even_stacks + middle[0], middle[1]), (odd_stacks, odd_pullups)]
 
 
 def band():
     return [
-        "ptap",
-        ("n", ("nmos", LOAD_SWITCH_W["load_6f"], 1, "bot1", "load1", "vss")),
-        ("n", ("nmos", LOAD_SWITCH_W["load_3f"], 1, "bot2", "b1", "vss")),
-        ("n", ("nmos", LOAD_SWITCH_W["load_24f"], 1, "bot3", "load3", "vss")),
-        ("n", ("nmos", 0.3, 1, "nor", "b0", "vss")),
-        ("n", ("nmos", 0.3, 1, "nor", "b1", "vss")),
-        ("n", ("nmos", 0.3, 1, "load1", "nor", "vss")),
-        ("n", ("nmos", 0.3, 1, "nand", "b0", "xa")),
-        ("n", ("nmos", 0.3, 1, "xa", "b1", "vss")),
-        ("n", ("nmos", 0.3, 1, "load3", "nand", "vss")),
-        ("p", ("pmos", 0.6, 1, "xo", "b0", "vdd")),
-        ("p", ("pmos", 0.6, 1, "nor", "b1", "xo")),
-        ("p", ("pmos", 0.6, 1, "load1", "nor", "vdd")),
-        ("p", ("pmos", 0.6, 1, "nand", "b0", "vdd")),
-        ("p", ("pmos", 0.6, 1, "nand", "b1", "vdd")),
-        ("p", ("pmos", 0.6, 1, "load3", "nand", "vdd")),
-        "ntap",
+        ("nmos", 0.3, 1, "nor", "b0", "vss"),
+        ("nmos", 0.3, 1, "nor", "b1", "vss"),
+        ("nmos", 0.3, 1, "load1", "nor", "vss"),
+        ("nmos", 0.3, 1, "nand", "b0", "xa"),
+        ("nmos", 0.3, 1, "xa", "b1", "vss"),
+        ("nmos", 0.3, 1, "load3", "nand", "vss"),
+        ("nmos", LOAD_SWITCH_W["load_6f"], 1, "bot1", "load1", "vss"),
+        ("nmos", LOAD_SWITCH_W["load_3f"], 1, "bot2", "b1", "vss"),
+        ("nmos", LOAD_SWITCH_W["load_24f"], 1, "bot3", "load3", "vss"),
+    ], [
+        ("pmos", 0.6, 1, "xo", "b0", "vdd"),
+        ("pmos", 0.6, 1, "nor", "b1", "xo"),
+        ("pmos", 0.6, 1, "load1", "nor", "vdd"),
+        ("pmos", 0.6, 1, "nand", "b0", "vdd"),
+        ("pmos", 0.6, 1, "nand", "b1", "vdd"),
+        ("pmos", 0.6, 1, "load3", "nand", "vdd"),
     ]
 
 
-def mirrored(items):
-    """Reversed placement; drain and source swap, so facing strips still face."""
-    result = []
-    for item in reversed(items):
-        if isinstance(item, tuple) and item[0] in "np":
-            kind, w, fingers, drain, gate, source, *rest = item[1]
-            item = (item[0], (kind, w, fingers, source, gate, drain, *rest))
-        result.append(item)
-    return result
+PORTS = {"vdd", "vss", "out", "b0", "b1", "e0", "e1", "e2", "o0", "o1", "o2"}
+GROUP_NETS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 
 
-PORTS = {"vdd", "vss", "out", "b0", "b1", "ea", "oa"}
-
-
-def local(prefix, items, names=None):
-    """Instance-local nets get the instance's prefix; ports keep their names, and names maps the
-    instance's own port names onto the block's nets."""
-    names = names or {}
-
+def local(prefix, devices):
+    """Instance-local nets get the instance's prefix; ports and group nodes keep their names."""
     def name(net):
-        if net in names:
-            return names[net]
-        if net in PORTS or re.fullmatch(r"(t|w|se|so)\d+|[eo]\d", net):
+        if net in PORTS or net[:1] in "tw" and net[1:].isdigit() or net[:2] in ("se", "so") and net[2:].isdigit():
             return net
         return f"{prefix}.{net}"
-    result = []
-    for item in items:
-        if isinstance(item, tuple) and item[0] in "np":
-            kind, w, fingers, drain, gate, source, *rest = item[1]
-            item = (item[0], (kind, w, fingers, name(drain), name(gate), name(source), *rest))
-        result.append(item)
-    return result
+    return [(kind, w, fingers, name(d), name(g), name(s)) for kind, w, fingers, d, g, s in devices]
 
 
 def jumpered(net):
-    """Inner nodes of a unit, joined on Metal1 between facing strips."""
-    return re.search(r"^unit\d\.[eo][np]$", net) is not None
+    """Inner nodes of a unit's stacks, joined on Metal1 beside their devices."""
+    return re.search(r"\.[eo]s\d\d$", net) is not None
+
+
+ROWS = 9
+ODD_DUMMY_ROW = 8
+KEEPER_ROWS = (6, 7, 8)
+
+
+def select_part(side, row):
+    """Row r holds select r of its side, in group r % 3; rows 6 to 8 add their group's keeper."""
+    node = f"{side}{row % 3}"
+    if side == "o" and row == ODD_DUMMY_ROW:
+        # disabled cell, so o2 carries three drains like every group
+        nmos, pmos = select("vss", "vss", node)
+        nmos, pmos = local("so_dummy", nmos), local("so_dummy", pmos)
+    else:
+        tap = 2 * row if side == "e" else 2 * row + 1
+        name = f"s{side}{row}"
+        nmos, pmos = select(f"t{tap}", name, node)
+        nmos, pmos = local(name, nmos), local(name, pmos)
+    if row in KEEPER_ROWS:
+        group = row % 3
+        members = [f"s{side}{index}" for index in (group, group + 3, group + 6)]
+        if side == "o" and group == 2:
+            members[2] = "vss"
+        # keeper at the outer end, so the tap's wire spans the same devices in every row
+        pmos = pmos + local(f"k{side}{group}", keeper(*members, node))
+    return nmos, pmos
 
 
 class Row:
-    """One row of devices with a channel of horizontal Metal3 tracks above it."""
+    """One row of devices with a channel of horizontal Metal3 tracks above it and, in unit rows, a zone
+    of group tracks below it that it shares with the mirrored row beneath."""
 
-    def __init__(self, drawing, name):
+    def __init__(self, drawing, name, mirrored):
         self.drawing = drawing
         self.name = name
+        self.mirrored = mirrored
         self.cell = drawing.layout.create_cell(name)
+        drawing.cell = self.cell
         self.y = 0.0
         self.x = 0.0
         self.terminals = []     # (net, x, layer, y_start)
+        self.zone_terminals = []
         self.jumpers = {}
         self.top = 0.0
         self.nwell = []
         self.implant = []
-        self.tops = []
-        self.last = None        # side of the last item placed: "n" or "p"
-        self.well_low = None
-        self.implant_low = None
         self.since_ptap = 0
-        self.run_ptap = True
-        self.marks = {}
+        self.last_well = False
+        self.well_starts = []
+        self.zone_y = {}
+        self.tops = []
+        self.zone_rotation = 0
 
-    def device(self, kind, w, fingers, drain, gate, source, length=LENGTH):
+    def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
-        d.cell = self.cell
-        cell = d.pcell(kind, w=f"{w:g}u", l=f"{length:g}u", ng=fingers)
+        cell = d.pcell(kind, w=f"{w:g}u", l=f"{LENGTH:g}u", ng=fingers)
         activ = cell.bbox_per_layer(d.layout.layer(*ACTIV))
         strips = d.shapes(cell, METAL[1])
         strips = [s for s in strips if not any(o != s and o[0] <= s[0] and o[2] >= s[2] and o[1] <= s[1]
@@ -291,16 +292,18 @@ class Row:
         d.square(VIA[2], gx, gy, 0.095)
         d.square(METAL[3], gx, gy, 0.19)
         d.square(VIA[3], gx, gy, 0.095)
-        self.terminals.append((gate, gx, 4, gy - 0.19))
+        if gate in GROUP_NETS:
+            self.zone_terminals.append((gate, gx))
+        else:
+            self.terminals.append((gate, gx, 4, gy - 0.19))
 
         self.top = max(self.top, self.y + activ.height() / 1000)
         self.tops.append((self.x, self.x + activ.width() / 1000, self.y + activ.height() / 1000))
-        self.x += activ.width() / 1000
+        self.x += activ.width() / 1000 + DEVICE_GAP
         return cell
 
     def tap(self, kind):
         d = self.drawing
-        d.cell = self.cell
         size = 0.78 if kind == "ptap1" else 1.0
         cell = d.pcell(kind, w=f"{size:g}u", l=f"{size:g}u")
         d.place(cell, self.x, self.y)
@@ -309,81 +312,54 @@ class Row:
         self.terminals.append(("vss" if kind == "ptap1" else "vdd", cx, 2, cy - 0.145))
         self.top = max(self.top, self.y + size)
         self.tops.append((self.x, self.x + size, self.y + size))
-        self.x += size
-        return cx
+        self.x += size + DEVICE_GAP
+        self.since_ptap = 0 if kind == "ptap1" else self.since_ptap
+        return cell
 
-    def close_implant(self):
-        if self.implant_low is not None:
-            self.implant.append((self.implant_low, self.x + 0.18))
-            self.implant_low = None
-
-    def close_well(self):
-        self.close_implant()
-        if self.well_low is not None:
-            self.nwell.append((self.well_low, self.x + 0.31))
-            self.well_low = None
-
-    def place(self, items):
-        """Place devices and taps left to right with the spacing each pair of neighbours needs.
-        Consecutive pmos and ntaps share one well, and each run of pmos one pSD."""
-        for item in items:
-            if isinstance(item, tuple) and item[0] == "space":
-                if self.last and self.last[0] == "p":
-                    self.close_well()
-                self.x += item[1]
-                continue
-            name = item if isinstance(item, str) else None
-            side = "p" if name == "ntap" or (name is None and item[0] == "p") else "n"
-            pmos = name is None and side == "p"
-            previous = self.last
-            if side == "n" and (previous is None or previous[0] != "n"):
-                self.since_ptap, self.run_ptap = 0, False
-            if previous is not None and previous[0] == "n" and side != "n":
-                self.check_ptap()
-            if previous is None:
-                pass
-            elif previous[0] != side:
-                self.close_well()
-                self.x += WELL_GAP
-            elif previous == ("p", True) and not pmos or previous == ("p", False) and pmos:
-                self.close_implant()
-                self.x += TAP_GAP
-            else:
-                self.x += DEVICE_GAP
-            if side == "p" and self.well_low is None:
-                self.well_low = self.x - 0.31
-            if pmos and self.implant_low is None:
-                self.implant_low = self.x - 0.18
-            if name == "ptap":
+    def nmos_group(self, nmos, tap_last=False):
+        if not tap_last:
+            self.tap("ptap1")
+        for device in nmos:
+            if self.since_ptap >= PTAP_EVERY:
                 self.tap("ptap1")
-                self.since_ptap, self.run_ptap = 0, True
-            elif name == "ntap":
-                self.tap("ntap1")
-            else:
-                self.device(*item[1])
-                if side == "n":
-                    self.since_ptap += 1
-                    if self.since_ptap > PTAP_EVERY:
-                        raise RuntimeError(f"{self.name}: nmos at {self.x:.2f} too far from a ptap")
-            self.last = (side, pmos)
+            self.device(*device)
+            self.since_ptap += 1
+        if tap_last:
+            self.tap("ptap1")
 
-    def check_ptap(self):
-        if not self.run_ptap:
-            raise RuntimeError(f"{self.name}: nmos without a ptap before {self.x:.2f}")
+    def pmos_group(self, pmos, tap_first=False):
+        low = self.x - 0.31
+        if tap_first:
+            self.tap("ntap1")
+            self.x += TAP_GAP - DEVICE_GAP
+        start = self.x
+        self.well_starts.append(start)
+        for device in pmos:
+            self.device(*device)
+        self.implant.append((start - 0.18, self.x - DEVICE_GAP + 0.18))
+        if not tap_first:
+            low = start - 0.31
+            self.x += TAP_GAP - DEVICE_GAP
+            self.tap("ntap1")
+        self.nwell.append((low, self.x - DEVICE_GAP + 0.31))
 
-    def mark(self, name):
-        self.marks[name] = self.x
+    def instance(self, nmos, pmos):
+        if nmos:
+            self.nmos_group(nmos)
+            self.x += WELL_GAP - DEVICE_GAP
+        self.pmos_group(pmos)
+        self.x += WELL_GAP - DEVICE_GAP
 
-    def finish_place(self):
-        if self.last and self.last[0] == "n":
-            self.check_ptap()
-        self.close_well()
-        self.x += WELL_GAP
+    def instance_pmos_first(self, nmos, pmos):
+        """The mirror image of instance: well and tap first, so the nmos drains end the part."""
+        self.pmos_group(list(reversed(pmos)), tap_first=True)
+        self.x += WELL_GAP - DEVICE_GAP
+        self.nmos_group(list(reversed(nmos)), tap_last=True)
+        self.x += WELL_GAP - DEVICE_GAP
 
     def cap(self, side, node, bottom_net):
         """MIM load: bottom plate down on Metal4 at its left, top plate over TopVia1 at its right."""
         d = self.drawing
-        d.cell = self.cell
         cell = d.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
         x = self.x + 0.6
         d.place(cell, x, self.y)
@@ -405,8 +381,12 @@ class Row:
         self.x = tx + 0.82 + 1.64
 
     def route(self, plan):
-        """Pack each net's span onto a channel track and drop each terminal onto it. The nets in each
-        set of plan.equal share one span, so each sees the same length of track."""
+        """Pack each net's span onto a channel track and drop each terminal onto it; drop each group
+        gate onto its zone track.
+
+        Out takes the first track: with it on top, its columns ran beside the enable sources' columns
+        over the whole channel. A side's group tracks all run from its farthest strap to its farthest
+        gate or drain, so every group node sees the same length."""
         d = self.drawing
         d.cell = self.cell
 
@@ -414,8 +394,6 @@ class Row:
             if len(strips) != 2:
                 raise RuntimeError(f"{net} in {self.name} joins {len(strips)} strips")
             (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = sorted(strips)
-            if bx1 - ax2 > DEVICE_GAP + 0.5:
-                raise RuntimeError(f"{net} in {self.name}: its strips do not face each other")
             d.box(METAL[1], ax1, max(ay1, by1), bx2, min(ay2, by2))
 
         spans = {}
@@ -426,20 +404,20 @@ class Row:
             ends = plan.ends.get(net)
             if ends:
                 spans[net] = (min(spans[net][0], *ends), max(spans[net][1], *ends))
-        for nets in plan.equal:
-            present = [net for net in nets if net in spans]
-            if present:
-                low = min(spans[net][0] for net in present)
-                high = max(spans[net][1] for net in present)
-                for net in present:
+        for side in ("e", "o"):
+            nets = [net for net in spans if net in GROUP_NETS and net[0] == side]
+            if nets:
+                low = min(spans[net][0] for net in nets)
+                high = max(spans[net][1] for net in nets)
+                for net in nets:
                     spans[net] = (low, high)
 
-        # Out, the taps and the group nodes take the lowest tracks, each just above the devices
-        # under it, so their columns rise beside their neighbours' for as short a way as possible.
+        # Out, the taps and the group drains take the lowest tracks, each just above the devices under
+        # it, so their columns run beside their neighbours' for as short a rise as possible. The taps
+        # come before the group drains, which sit higher only in the keepers' rows, one for each group.
         self.track_y = {}
         taps = [net for net in spans if net[:1] == "t" and net[1:].isdigit()]
-        groups = [net for net in spans if re.fullmatch(r"[eo]\d", net)]
-        low_nets = [net for net in ["out"] + taps + groups if net in spans]
+        low_nets = [net for net in ["out"] + taps + GROUP_NETS if net in spans]
         placed = []
         for net in low_nets:
             low, high = spans[net]
@@ -472,156 +450,154 @@ class Row:
             d.box(METAL[layer], x - 0.1, start, x + 0.1, y + 0.145, net)
             d.square(VIA[2] if layer == 2 else VIA[3], x, y, 0.095)
 
+        # group zone: the mirrored row beneath takes the tracks in the opposite order
+        gy = self.y + GATE_Y
+        for side in ("e", "o"):
+            gates = [(net, x) for net, x in self.zone_terminals if net[0] == side]
+            if not gates:
+                continue
+            xs = [x for _, x in gates] + plan.straps[side]
+            low, high = min(xs), max(xs)
+            for net in sorted({net for net, _ in gates}):
+                depth = (int(net[1]) + self.zone_rotation) % ZONE_TRACKS
+                if self.mirrored:
+                    depth = ZONE_TRACKS - 1 - depth
+                y = gy - ZONE_PITCH * (depth + 1)
+                self.zone_y[net] = y
+                d.box(METAL[3], low - 0.15, y - TRACK_WIDTH / 2, high + 0.15, y + TRACK_WIDTH / 2, net)
+            for net, x in gates:
+                y = self.zone_y[net]
+                d.box(METAL[4], x - 0.1, y - 0.145, x + 0.1, gy + 0.145, net)
+                d.square(VIA[3], x, y, 0.095)
+
         for low, high in self.nwell:
             d.box(NWELL, low, self.y - 0.7, high, self.top + 0.31)
         for low, high in self.implant:
             d.box(PSD, low, self.y - 0.3, high, self.top + 0.3)
-        self.bottom = GATE_Y - 0.3
+        if self.zone_terminals:
+            self.bottom = GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1) / 2
+        else:
+            self.bottom = GATE_Y - 0.3
         self.channel_top = top
 
 
 class Plan:
-    """Where the vertical wires run, and which nets must see the same length of track."""
+    """Where the vertical wires run: group straps, supply spines, out, and the joins of select nets
+    whose keeper sits in another row."""
 
     def __init__(self):
+        self.straps = {"e": [], "o": []}
         self.x = {}
         self.ends = {}
-        self.equal = []
 
-    def vertical(self, net, x):
+    def vertical(self, net, x, side=None):
         self.x[net] = x
-        self.ends[net] = [x]
-
-
-ROWS = 4
-GROUP_ROWS = 3
-BAND_ROW = 3
-
-
-def side_row(side, group):
-    """Row `group` of a side: the group's three selects with its keeper between the first two, its
-    part of the merge between the second and third, and in the middle row the bus driver."""
-    prefix = f"s{side}"
-    node = f"{side}{group}"
-    members = [group, group + 3, group + 6]
-    parts = []
-    for index in members:
-        if side == "o" and index == 8:
-            # disabled cell, so o2 carries three drains like every group
-            parts.append(local("so_dummy", select("vss", "vss", node)))
-        else:
-            tap = 2 * index if side == "e" else 2 * index + 1
-            parts.append(local(f"{prefix}{index}", select(f"t{tap}", f"{prefix}{index}", node)))
-    selects = [f"{prefix}{index}" if not (side == "o" and index == 8) else "vss" for index in members]
-    first, second, third = parts
-    merge = f"m{side}"
-    names = {f"g{group}": node, "bus": f"{side}a"}
-    stack_n, stack_p = merge_stack(group)
-    stack_n, stack_p = local(merge, stack_n, names), local(merge, stack_p, names)
-    items = ["ptap"] + first + local(f"k{side}{group}", keeper(*selects, node)) + ["ntap"]
-    items += mirrored(second) + ["ptap"] + stack_n + [("space", MERGE_SPACE), ("mark", "merge")] + stack_p
-    items += ["ntap"] + mirrored(third) + ["ptap"]
-    if group == 1:
-        drive_n, drive_p = driver()
-        items += [("mark", "driver")] + local(merge, drive_n, names) + local(merge, drive_p, names) + ["ntap"]
-    return items
-
-
-def place_items(row, items):
-    plain = []
-    for item in items:
-        if isinstance(item, tuple) and item[0] == "mark":
-            row.place(plain)
-            plain = []
-            row.mark(item[1])
-        else:
-            plain.append(item)
-    row.place(plain)
-    row.finish_place()
+        if side:
+            self.straps[side].append(x)
 
 
 def build():
     load_kit()
     drawing = Drawing()
-    rows = [Row(drawing, f"fine_interp_row{index}") for index in range(ROWS)]
+    rows = [Row(drawing, f"fine_interp_row{index}", index % 2 == 1) for index in range(ROWS)]
+
+    # even selects, pmos first so their group drains face the straps
+    for index, row in enumerate(rows):
+        drawing.cell = row.cell
+        row.instance_pmos_first(*select_part("e", index))
     plan = Plan()
+    x = max(row.x for row in rows) + DEVICE_GAP
+    for index in range(3):
+        plan.vertical(f"e{index}", x + STRAP_PITCH * index, "e")
+    unit_x = x + STRAP_PITCH * 2 + STRAP_MARGIN
 
-    # even side, its merge straps in the space left in each row
-    for group in range(GROUP_ROWS):
-        place_items(rows[group], side_row("e", group))
-    merge_x = rows[0].marks["merge"] - MERGE_SPACE
-    for index, net in enumerate(("me.m", "me.x0", "me.x1")):
-        plan.vertical(net, merge_x + 0.7 + STRAP_PITCH * index)
-    x = max(row.x for row in rows[:GROUP_ROWS]) - WELL_GAP + STRAP_MARGIN
-    plan.vertical("ea", x)
-    unit_x = x + STRAP_MARGIN
-
-    # Units, two a row about the well tap they share, where out rises. The second is the mirror image
-    # of the first with its halves swapped, so the even bus reaches as far into the row as the odd one.
+    # units in rows 0 to 7, band and loads in row 8
     out_x = None
     for index, row in enumerate(rows):
+        drawing.cell = row.cell
         row.x = unit_x
-        row.last = None
-        first = local(f"unit{2 * index}", unit(f"w{2 * index}"))
-        second = local(f"unit{2 * index + 1}", swapped(unit(f"w{2 * index + 1}")))
-        row.place(first + ["ntap"])
-        out_x = row.x - 0.5
-        row.last = ("p", False)
-        row.place(mirrored(second))
-        row.finish_place()
-    x = max(row.x for row in rows) - WELL_GAP + STRAP_MARGIN
-    plan.vertical("out", out_x)
-    plan.vertical("oa", x)
-    odd_x = x + STRAP_MARGIN
-
-    # odd side, the mirror image of the even side, its driver first in the middle row
-    for group in (1, 0, 2):
-        row = rows[group]
-        row.x = odd_x if group == 1 else rows[1].marks["driver"] + WELL_GAP
-        row.last = None
-        place_items(row, mirrored(side_row("o", group)))
-    merge_x = rows[0].marks["merge"] + MERGE_SPACE + WELL_GAP
-    for index, net in enumerate(("mo.m", "mo.x0", "mo.x1")):
-        plan.vertical(net, merge_x - 0.7 - STRAP_PITCH * index)
-
-    # band decode and loads under the odd side
-    band_row = rows[BAND_ROW]
-    band_row.x = odd_x
+        if index < ROWS - 1:
+            even, middle, odd = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
+            row.instance(*even)
+            row.instance(*middle)
+            # over the gap before the middle well, where no gate column rises
+            out_x = row.well_starts[-1] - WELL_GAP / 2
+            row.instance(*odd)
+        else:
+            nmos, pmos = band()
+            row.instance(local("band", nmos), local("band", pmos))
+    band_row = rows[-1]
+    drawing.cell = band_row.cell
+    band_row.x = max(band_row.x, out_x + 2.0)
     for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
         band_row.cap(LOAD_CAP_SIDE[load], "out", bottom)
-    band_row.last = None
-    band_row.place(local("band", band()))
-    band_row.finish_place()
+    plan.vertical("out", out_x)
+
+    x = max(row.x for row in rows) + DEVICE_GAP - WELL_GAP + DEVICE_GAP
+    for index in range(3):
+        plan.vertical(f"o{index}", x + STRAP_MARGIN + STRAP_PITCH * index, "o")
+    odd_x = x + STRAP_MARGIN + STRAP_PITCH * 2 + STRAP_MARGIN
+    for index, row in enumerate(rows):
+        drawing.cell = row.cell
+        row.x = odd_x
+        row.instance(*select_part("o", index))
     width = max(row.x for row in rows)
 
+    # supplies and the joined select nets outside the selects
     plan.vertical("vss", -1.0)
     plan.vertical("vdd", width + 1.0)
-    plan.equal = [("ea", "oa")]
-
+    joins = {}
     for row in rows:
+        for net, _, _, _ in row.terminals:
+            if net[:2] in ("se", "so") and net[2:].isdigit():
+                joins.setdefault(net, set()).add(row.name)
+    joined = sorted((net for net in joins if len(joins[net]) > 1), key=lambda net: (net[:2], int(net[2:])))
+    for side, edge, step in (("se", -1.0, -STRAP_PITCH), ("so", width + 1.0, STRAP_PITCH)):
+        for index, net in enumerate(net for net in joined if net[:2] == side):
+            plan.vertical(net, edge + step * (index + 1))
+    for net, x in plan.x.items():
+        plan.ends[net] = [x]
+    for side in ("e", "o"):
+        for net in GROUP_NETS:
+            if net[0] == side:
+                plan.ends[net] = plan.straps[side]
+
+    # The middle zone track couples to both its neighbours, so each pair of rows puts another group there.
+    for index, row in enumerate(rows):
+        row.zone_rotation = (index // 2) % ZONE_TRACKS
+    for row in rows:
+        for net, x, layer, _ in row.terminals:
+            if layer == 4 and net != "out" and abs(x - out_x) < 0.5:
+                raise RuntimeError(f"gate column of {net} under the out strap in {row.name}")
         row.route(plan)
 
-    # Stack the rows, the first on top.
+    # Stack the rows, the first on top. Each odd row is mirrored under the row before it, so the two
+    # share one zone of group tracks between their gates.
     drawing.cell = drawing.top
     cursor = 0.0
-    for row in rows:
-        row.offset = cursor - row.channel_top
-        drawing.place(row.cell, 0.0, row.offset)
-        cursor = row.offset + row.bottom - ROW_GAP
+    for index, row in enumerate(rows):
+        if not row.mirrored:
+            row.offset = cursor - row.channel_top
+            drawing.place(row.cell, 0.0, row.offset)
+            cursor = row.offset + row.bottom - ROW_GAP
+        else:
+            above = rows[index - 1]
+            row.offset = above.offset + 2 * GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1)
+            drawing.place_mirrored(row.cell, 0.0, row.offset)
+            cursor = row.offset - row.channel_top - ROW_GAP
 
-    # Vertical wires, each checked against the gate columns of the rows it crosses
+    def absolute(row, y):
+        return row.offset - y if row.mirrored else row.offset + y
+
+    # Vertical wires. A side's three straps all span the same rows, the union of their own.
+    side_span = {}
+    for side in ("e", "o"):
+        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) for net in ys
+              if net in GROUP_NETS and net[0] == side]
+        side_span[side] = (min(ys), max(ys))
     for net, x in plan.x.items():
-        hits = [(row, row.offset + row.track_y[net]) for row in rows if net in row.track_y]
-        if not hits:
-            raise RuntimeError(f"no row carries {net}")
-        ys = [y for _, y in hits]
-        low, high = min(ys), max(ys)
-        for row in rows:
-            if row.offset + row.bottom > high or row.offset + row.channel_top < low:
-                continue
-            for other, column, layer, _ in row.terminals:
-                if layer == 4 and other != net and abs(column - x) < STRAP_CLEARANCE:
-                    raise RuntimeError(f"gate column of {other} under the {net} strap in {row.name}")
+        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) if net in ys]
+        low, high = side_span[net[0]] if net in GROUP_NETS else (min(ys), max(ys))
         if net == "out":
             drawing.box(METAL[5], x - 0.2, low - 0.2, x + 0.2, high + 0.2, net)
             for y in ys:
@@ -634,17 +610,15 @@ def build():
             drawing.square(VIA[3], x, y, 0.095)
 
     # port labels on the tracks
-    ports = {"vdd", "vss", "out", "b0", "b1"}
     labelled = set()
     text_layer = drawing.layout.layer(*PIN_TEXT)
     for row in rows:
         for net, y in row.track_y.items():
-            port = net in ports or re.fullmatch(r"(t|w|se|so)\d+", net)
-            if not port or net in labelled:
+            if "." in net or net in labelled:
                 continue
             xs = [x for n, x, _, _ in row.terminals if n == net]
             x = min(xs) if xs else plan.x[net]
-            y = row.offset + y
+            y = absolute(row, y)
             drawing.top.shapes(text_layer).insert(db.Text(net, db.Trans(um(x), um(y))))
             drawing.box(PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
             labelled.add(net)
@@ -654,7 +628,7 @@ def build():
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/fine_interp.gds")
-    parser.add_argument("--lengths", action="store_true", help="print the wire length of each shared net")
+    parser.add_argument("--lengths", action="store_true", help="print the wire length of each tap and group net")
     args = parser.parse_args(argv)
     drawing = build()
     path = pathlib.Path(args.out)
@@ -662,7 +636,7 @@ def main(argv=None):
     drawing.layout.write(str(path))
     if args.lengths:
         for net in sorted(drawing.wire):
-            if "." not in net or net.startswith(("me.", "mo.")):
+            if "." not in net:
                 print(f"{net} {drawing.wire[net]:.1f} um")
     return 0
 
