@@ -1083,6 +1083,56 @@ next steps are the stronger output edge, whose sizes the script keeps as constan
 and smaller units, whose stacks could share their diffusion instead of taking a PCell and a channel
 column for every device.
 
+**How much wiring the present schematic can carry.** We added capacitors to the schematic's group
+nodes and out and ran a copy of the fine bench's band 0 deck with every weight held at 0 (typical,
+600 MHz, schematic of da5d707, 263.1 ps from tap to output as in the bench). 10 fF more on every
+group node adds 45 ps, and 10 fF more on out adds 13 ps, so a block within 15 % (302 ps) may carry
+about 6 fF of wiring on each group node and 8 fF on out. Lumped capacitors of 41 and 30 fF in place
+of the extraction give 476 ps (the extraction itself 509 ps), and 20 and 10 fF would still give
+366 ps, 1.39 times the schematic. A stronger select moves the ratio less than the wiring does:
+
+.. list-table:: Tap to output, band 0 at typical, schematic of da5d707 with lumped wire capacitors
+   :header-rows: 1
+
+   * - Select, input and enable devices
+     - Schematic
+     - With 41 and 30 fF
+     - With 20 and 10 fF
+   * - As drawn (2u/1u)
+     - 263 ps
+     - 476 ps (1.81)
+     - 366 ps (1.39)
+   * - Twice as wide
+     - 218 ps
+     - 348 ps (1.60)
+     - 277 ps (1.27)
+   * - Three times as wide
+     - 201 ps
+     - 304 ps (1.51)
+     - 247 ps (1.23)
+
+The wider selects also load the taps two and three times as much, which the coarse line is not
+sized for. The script gives each gate and drain its own column up to a channel track, and each
+costs 1 to 2 fF with its share of the track, so the group nodes, with about 40 terminals each, cannot come
+near 6 fF this way. That needs the units' stacks drawn with shared diffusion and the group gates
+joined in poly or Metal1.
+
+**A merge stage in front of the units did not help.** Commit 108f580 merged each side's three
+groups in a NAND3 and drove a bus from it (3u/1.5u inverter) into eight tri-state inverter units,
+so a group node carried only its three selects, its keeper and one gate. Its own floor plan of four
+rows measured 4864 um² and passed DRC and LVS (``signoff run signoff/fine_interp.toml --only
+drc,lvs``). On the schematic it took 289.5 ps from tap to output at typical, but the largest step
+reached 1.57 of the mean (limit 1.5), because the units now saw sharp bus edges and out's edge no
+longer spanned the tap spacing. With the units' data devices 0.25 um long the steps stayed within
+0.66 to 1.37 of the mean, at 351 ps from tap to output (the same bench on a copy of 108f580 with
+that change). The extraction took 542.3 ps, 1.87 times the schematic. Its group nodes still carried
+17 to 19 fF, 7 fF of it to the selects' own inner nets, the even bus 62 fF, 22 fF of it to the odd
+bus beside it, and out 28 fF. Its mean step fell to 11.1 ps, because the even path came out slower
+than the odd one. All of these are fine bench runs of ``signoff sim`` on signoff/fine_interp.toml
+at typical, with ``--schematic`` for the schematic. The merge adds two stages ahead of a mixing
+stage that must still be as slow as the tap spacing, so its schematic is slower than the present
+one, and it was reverted (743e052).
+
 Power
 -----
 

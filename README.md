@@ -207,7 +207,9 @@ layout, 2.5 times slower, made the transistor loop lock a period of line later (
 signoff/ginstrobe.toml loop --corner typical`, commit 7baaf95: from −108.8 ps in 40 cycles, but at
 coarse code 13 of 16 with the falling edge 442 ps off). So signoff/ginstrobe.toml keeps simulating
 the schematic until the extracted block comes within about 15 % of it (signoff/pending,
-fine_interp_layout).
+fine_interp_layout). For that, the present schematic can carry only about 6 fF of wiring on each
+group node and 8 fF on out, and a merge stage in front of smaller units came no closer (design
+notes, Drawn interpolator).
 
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
 its transistor count at the drawn block's 27.8 um² a device (10604 um² over 381 devices), plus its
