@@ -1,17 +1,15 @@
-"""Layout of fine_interp from the kit's PCells; writes build/layout/fine_interp.gds."""
+"""Layout of fine_interp; writes build/layout/fine_interp.gds."""
 
 import argparse
 import os
 import pathlib
-import re
 import sys
 
 import klayout.db as db
 
-# output side, read by a later change to the output edge
+# unit and load sizes, as in blocks/fine_interp.spice
 UNIT_ENABLE_PMOS_W = 0.7
 UNIT_ENABLE_NMOS_W = 0.45
-UNIT_ENABLE_FINGERS = 2
 UNIT_PULLUP_W = 0.7
 UNIT_STACK_W = 0.2
 LOAD_SWITCH_W = {"load_6f": 0.9, "load_3f": 0.45, "load_24f": 3.6}
@@ -29,8 +27,6 @@ NWELL = (31, 0)
 PSD = (14, 0)
 TOP_VIA = (125, 0)
 TOP_METAL = (126, 0)
-PIN_TEXT = (30, 25)
-PIN = (30, 2)
 
 # rules and pitches, um
 TRACK_PITCH = 0.5
@@ -40,13 +36,8 @@ DEVICE_GAP = 0.4
 WELL_GAP = 1.0
 TAP_GAP = 0.8
 GATE_Y = -0.45
-# a ptap after nine nmos, which never splits a unit's stacks
-PTAP_EVERY = 9
 ROW_GAP = 1.0
-STRAP_PITCH = 2.0
-STRAP_MARGIN = 0.8
-ZONE_PITCH = 1.0
-ZONE_TRACKS = 3
+SELECT_GAP = 0.6
 
 
 def um(value):
@@ -87,11 +78,14 @@ class Drawing:
         found = {(b.left, b.bottom, b.right, b.top) for b in (s.bbox() for s in cell.each_shape(index))}
         return sorted(found)
 
+    def label(self, net, x, y, layer):
+        half = 0.08 if layer == 1 else 0.1
+        self.top.shapes(self.layout.layer(METAL[layer][0], 25)).insert(db.Text(net, db.Trans(um(x), um(y))))
+        self.top.shapes(self.layout.layer(METAL[layer][0], 2)).insert(
+            db.Box(um(x - half), um(y - half), um(x + half), um(y + half)))
+
     def place(self, cell, x, y):
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
-
-    def place_mirrored(self, cell, x, y):
-        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(x), um(y))))
 
 
 def load_kit():
@@ -101,62 +95,8 @@ def load_kit():
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 
-# Subcircuits as device lists: (kind, w, fingers, drain, gate, source)
-
-def select(tap, sel, node):
-    return [
-        ("nmos", 0.3, 1, "selb", sel, "vss"),
-        ("nmos", 1.0, 1, "xn", tap, "vss"),
-        ("nmos", 1.0, 2, node, sel, "xn"),
-    ], [
-        ("pmos", 2.0, 2, node, "selb", "xp"),
-        ("pmos", 2.0, 1, "xp", tap, "vdd"),
-        ("pmos", 0.6, 1, "selb", sel, "vdd"),
-    ]
-
-
-def keeper(s0, s1, s2, node):
-    return [
-        ("pmos", 0.3, 1, node, s2, "k1"),
-        ("pmos", 0.3, 1, "k1", s1, "k0"),
-        ("pmos", 0.3, 1, "k0", s0, "vdd"),
-    ]
-
-
-def unit(weight):
-    """Even part, middle and odd part of a unit, each a (nmos, pmos) pair."""
-    parts = {}
-    for side in ("e", "o"):
-        groups = [f"{side}0", f"{side}1", f"{side}2"]
-        pullups = [("pmos", UNIT_PULLUP_W, 1, f"{side}p", group, "vdd") for group in groups]
-        stacks = []
-        # Stacks rotated so each group sits at every position. Each is drawn bottom device first,
-        # so its inner nodes sit on facing strips and are joined on Metal1.
-        for stack in range(3):
-            order = groups[stack:] + groups[:stack]
-            top, middle = f"{side}s{stack}0", f"{side}s{stack}1"
-            stacks += [
-                ("nmos", UNIT_STACK_W, 1, middle, order[2], "vss"),
-                ("nmos", UNIT_STACK_W, 1, top, order[1], middle),
-                ("nmos", UNIT_STACK_W, 1, f"{side}n", order[0], top),
-            ]
-        parts[side] = (stacks, pullups)
-    # weight inverter outside the enable devices, so out's track spans only the short enable devices
-    middle = ([
-        ("nmos", 0.3, 1, "wb", weight, "vss"),
-        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "en"),
-        ("nmos", UNIT_ENABLE_NMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "on"),
-    ], [
-        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", weight, "ep"),
-        ("pmos", UNIT_ENABLE_PMOS_W, UNIT_ENABLE_FINGERS, "out", "wb", "op"),
-        ("pmos", 0.6, 1, "wb", weight, "vdd"),
-    ])
-    even_stacks, even_pullups = parts["e"]
-    odd_stacks, odd_pullups = parts["o"]
-    return [([], even_pullups), (even_stacks + middle[0], middle[1]), (odd_stacks, odd_pullups)]
-
-
 def band():
+    """Band decode and load switches as (kind, w, fingers, drain, gate, source) lists."""
     return [
         ("nmos", 0.3, 1, "nor", "b0", "vss"),
         ("nmos", 0.3, 1, "nor", "b1", "vss"),
@@ -177,75 +117,32 @@ def band():
     ]
 
 
-PORTS = {"vdd", "vss", "out", "b0", "b1", "e0", "e1", "e2", "o0", "o1", "o2"}
+PORTS = {"vdd", "vss", "out", "b0", "b1"}
 GROUP_NETS = ["e0", "e1", "e2", "o0", "o1", "o2"]
 
 
 def local(prefix, devices):
-    """Instance-local nets get the instance's prefix; ports and group nodes keep their names."""
+    """Instance-local nets get the instance's prefix; ports keep their names."""
     def name(net):
-        if net in PORTS or net[:1] in "tw" and net[1:].isdigit() or net[:2] in ("se", "so") and net[2:].isdigit():
-            return net
-        return f"{prefix}.{net}"
+        return net if net in PORTS else f"{prefix}.{net}"
     return [(kind, w, fingers, name(d), name(g), name(s)) for kind, w, fingers, d, g, s in devices]
 
 
-def jumpered(net):
-    """Inner nodes of a unit's stacks, joined on Metal1 beside their devices."""
-    return re.search(r"\.[eo]s\d\d$", net) is not None
-
-
-ROWS = 9
-ODD_DUMMY_ROW = 8
-KEEPER_ROWS = (6, 7, 8)
-
-
-def select_part(side, row):
-    """Row r holds select r of its side, in group r % 3; rows 6 to 8 add their group's keeper."""
-    node = f"{side}{row % 3}"
-    if side == "o" and row == ODD_DUMMY_ROW:
-        # disabled cell, so o2 carries three drains like every group
-        nmos, pmos = select("vss", "vss", node)
-        nmos, pmos = local("so_dummy", nmos), local("so_dummy", pmos)
-    else:
-        tap = 2 * row if side == "e" else 2 * row + 1
-        name = f"s{side}{row}"
-        nmos, pmos = select(f"t{tap}", name, node)
-        nmos, pmos = local(name, nmos), local(name, pmos)
-    if row in KEEPER_ROWS:
-        group = row % 3
-        members = [f"s{side}{index}" for index in (group, group + 3, group + 6)]
-        if side == "o" and group == 2:
-            members[2] = "vss"
-        # keeper at the outer end, so the tap's wire spans the same devices in every row
-        pmos = pmos + local(f"k{side}{group}", keeper(*members, node))
-    return nmos, pmos
-
-
 class Row:
-    """One row of devices with a channel of horizontal Metal3 tracks above it and, in unit rows, a zone
-    of group tracks below it that it shares with the mirrored row beneath."""
+    """The band row: the kit's PCells in a line, with a channel of horizontal Metal3 tracks above them."""
 
-    def __init__(self, drawing, name, mirrored):
+    def __init__(self, drawing, name):
         self.drawing = drawing
         self.name = name
-        self.mirrored = mirrored
         self.cell = drawing.layout.create_cell(name)
         drawing.cell = self.cell
         self.y = 0.0
         self.x = 0.0
         self.terminals = []     # (net, x, layer, y_start)
-        self.zone_terminals = []
-        self.jumpers = {}
         self.top = 0.0
         self.nwell = []
         self.implant = []
-        self.since_ptap = 0
-        self.last_well = False
-        self.well_starts = []
-        self.zone_y = {}
         self.tops = []
-        self.zone_rotation = 0
 
     def device(self, kind, w, fingers, drain, gate, source):
         d = self.drawing
@@ -259,18 +156,9 @@ class Row:
         dy = self.y - activ.bottom / 1000
         d.place(cell, dx, dy)
 
-        # PCell fingers under 0.3 um off the 10 nm grid come without contacts
-        if not d.shapes(cell, CONT):
-            for x1, y1, x2, y2 in strips:
-                d.square(CONT, (x1 + x2) / 2000 + dx, self.y + 0.15, 0.08)
-
         nets = [source, drain] if fingers == 1 else [source, drain, source]
         for (x1, y1, x2, y2), net in zip(strips, nets):
             cx = (x1 + x2) / 2000 + dx
-            if jumpered(net):
-                self.jumpers.setdefault(net, []).append((x1 / 1000 + dx, y1 / 1000 + dy, x2 / 1000 + dx,
-                                                         y2 / 1000 + dy))
-                continue
             vy = y2 / 1000 + dy - 0.145
             d.box(METAL[1], cx - 0.105, vy - 0.145, cx + 0.105, vy + 0.305)
             d.square(VIA[1], cx, vy, 0.095)
@@ -292,10 +180,7 @@ class Row:
         d.square(VIA[2], gx, gy, 0.095)
         d.square(METAL[3], gx, gy, 0.19)
         d.square(VIA[3], gx, gy, 0.095)
-        if gate in GROUP_NETS:
-            self.zone_terminals.append((gate, gx))
-        else:
-            self.terminals.append((gate, gx, 4, gy - 0.19))
+        self.terminals.append((gate, gx, 4, gy - 0.19))
 
         self.top = max(self.top, self.y + activ.height() / 1000)
         self.tops.append((self.x, self.x + activ.width() / 1000, self.y + activ.height() / 1000))
@@ -313,48 +198,20 @@ class Row:
         self.top = max(self.top, self.y + size)
         self.tops.append((self.x, self.x + size, self.y + size))
         self.x += size + DEVICE_GAP
-        self.since_ptap = 0 if kind == "ptap1" else self.since_ptap
         return cell
 
-    def nmos_group(self, nmos, tap_last=False):
-        if not tap_last:
-            self.tap("ptap1")
+    def instance(self, nmos, pmos):
+        self.tap("ptap1")
         for device in nmos:
-            if self.since_ptap >= PTAP_EVERY:
-                self.tap("ptap1")
             self.device(*device)
-            self.since_ptap += 1
-        if tap_last:
-            self.tap("ptap1")
-
-    def pmos_group(self, pmos, tap_first=False):
-        low = self.x - 0.31
-        if tap_first:
-            self.tap("ntap1")
-            self.x += TAP_GAP - DEVICE_GAP
+        self.x += WELL_GAP - DEVICE_GAP
         start = self.x
-        self.well_starts.append(start)
         for device in pmos:
             self.device(*device)
         self.implant.append((start - 0.18, self.x - DEVICE_GAP + 0.18))
-        if not tap_first:
-            low = start - 0.31
-            self.x += TAP_GAP - DEVICE_GAP
-            self.tap("ntap1")
-        self.nwell.append((low, self.x - DEVICE_GAP + 0.31))
-
-    def instance(self, nmos, pmos):
-        if nmos:
-            self.nmos_group(nmos)
-            self.x += WELL_GAP - DEVICE_GAP
-        self.pmos_group(pmos)
-        self.x += WELL_GAP - DEVICE_GAP
-
-    def instance_pmos_first(self, nmos, pmos):
-        """The mirror image of instance: well and tap first, so the nmos drains end the part."""
-        self.pmos_group(list(reversed(pmos)), tap_first=True)
-        self.x += WELL_GAP - DEVICE_GAP
-        self.nmos_group(list(reversed(nmos)), tap_last=True)
+        self.x += TAP_GAP - DEVICE_GAP
+        self.tap("ntap1")
+        self.nwell.append((start - 0.31, self.x - DEVICE_GAP + 0.31))
         self.x += WELL_GAP - DEVICE_GAP
 
     def cap(self, side, node, bottom_net):
@@ -381,21 +238,10 @@ class Row:
         self.x = tx + 0.82 + 1.64
 
     def route(self, plan):
-        """Pack each net's span onto a channel track and drop each terminal onto it; drop each group
-        gate onto its zone track.
-
-        Out takes the first track: with it on top, its columns ran beside the enable sources' columns
-        over the whole channel. A side's group tracks all run from its farthest strap to its farthest
-        gate or drain, so every group node sees the same length."""
+        """Pack each net's span onto a channel track and drop each terminal onto it. Out takes the
+        lowest track, just above the devices under it."""
         d = self.drawing
         d.cell = self.cell
-
-        for net, strips in self.jumpers.items():
-            if len(strips) != 2:
-                raise RuntimeError(f"{net} in {self.name} joins {len(strips)} strips")
-            (ax1, ay1, ax2, ay2), (bx1, by1, bx2, by2) = sorted(strips)
-            d.box(METAL[1], ax1, max(ay1, by1), bx2, min(ay2, by2))
-
         spans = {}
         for net, x, _, _ in self.terminals:
             low, high = spans.get(net, (x, x))
@@ -404,20 +250,9 @@ class Row:
             ends = plan.ends.get(net)
             if ends:
                 spans[net] = (min(spans[net][0], *ends), max(spans[net][1], *ends))
-        for side in ("e", "o"):
-            nets = [net for net in spans if net in GROUP_NETS and net[0] == side]
-            if nets:
-                low = min(spans[net][0] for net in nets)
-                high = max(spans[net][1] for net in nets)
-                for net in nets:
-                    spans[net] = (low, high)
 
-        # Out, the taps and the group drains take the lowest tracks, each just above the devices under
-        # it, so their columns run beside their neighbours' for as short a rise as possible. The taps
-        # come before the group drains, which sit higher only in the keepers' rows, one for each group.
         self.track_y = {}
-        taps = [net for net in spans if net[:1] == "t" and net[1:].isdigit()]
-        low_nets = [net for net in ["out"] + taps + GROUP_NETS if net in spans]
+        low_nets = [net for net in ("out",) if net in spans]
         placed = []
         for net in low_nets:
             low, high = spans[net]
@@ -440,7 +275,7 @@ class Row:
             else:
                 tracks.append(high)
                 self.track_y[net] = base + (len(tracks) - 1) * TRACK_PITCH
-        top = base + len(tracks) * TRACK_PITCH
+        self.channel_top = base + len(tracks) * TRACK_PITCH
 
         for net, (low, high) in spans.items():
             y = self.track_y[net]
@@ -450,178 +285,529 @@ class Row:
             d.box(METAL[layer], x - 0.1, start, x + 0.1, y + 0.145, net)
             d.square(VIA[2] if layer == 2 else VIA[3], x, y, 0.095)
 
-        # group zone: the mirrored row beneath takes the tracks in the opposite order
-        gy = self.y + GATE_Y
-        for side in ("e", "o"):
-            gates = [(net, x) for net, x in self.zone_terminals if net[0] == side]
-            if not gates:
-                continue
-            xs = [x for _, x in gates] + plan.straps[side]
-            low, high = min(xs), max(xs)
-            for net in sorted({net for net, _ in gates}):
-                depth = (int(net[1]) + self.zone_rotation) % ZONE_TRACKS
-                if self.mirrored:
-                    depth = ZONE_TRACKS - 1 - depth
-                y = gy - ZONE_PITCH * (depth + 1)
-                self.zone_y[net] = y
-                d.box(METAL[3], low - 0.15, y - TRACK_WIDTH / 2, high + 0.15, y + TRACK_WIDTH / 2, net)
-            for net, x in gates:
-                y = self.zone_y[net]
-                d.box(METAL[4], x - 0.1, y - 0.145, x + 0.1, gy + 0.145, net)
-                d.square(VIA[3], x, y, 0.095)
-
         for low, high in self.nwell:
             d.box(NWELL, low, self.y - 0.7, high, self.top + 0.31)
         for low, high in self.implant:
             d.box(PSD, low, self.y - 0.3, high, self.top + 0.3)
-        if self.zone_terminals:
-            self.bottom = GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1) / 2
-        else:
-            self.bottom = GATE_Y - 0.3
-        self.channel_top = top
+
+
+# Unit array: the eight mixer units stacked in slots, every second one mirrored, with each group's
+# gates on poly columns that run through all eight slots.
+SLOT = 2.62
+STACK_PITCH = 0.57
+MIDDLE_PITCH = 0.6
+Y_NMOS = 0.425
+Y_LOW = 0.98
+Y_HIGH = 1.43
+PMOS_BOTTOM = 1.65
+Y_PMOS_VIA = 1.95
+Y_OUT_VIA = 2.0
+Y_OUT_JOG = 2.3
+Y_VDD_CONTACT = 2.18
+JOIN_PITCH = 1.0
+# first join track well clear of the top slot's vss bar, which it runs beside for its whole length
+JOIN_GAP = 1.2
+# Stacks rotated so each group sits at every position: vss, three gates, en, three gates, vss, three
+# gates, en. The pull-ups share the first three columns.
+STACK_GATES = [2, 1, 0, 1, 2, 0, 1, 0, 2]
+STACK_CONTACTS = {0: "vss", 3: "n", 6: "vss", 9: "n"}
+PULLUP_CONTACTS = {0: "vdd", 1: "p", 2: "vdd", 3: "p"}
+# Join track of each group, from the array up. Group 2 owns both edge columns and so couples least
+# to the other groups; it takes the lowest track, which also sees the top slot's vss bar.
+JOIN_ORDER = [2, 1, 0]
+
+
+class UnitArray:
+    def __init__(self, drawing):
+        self.d = drawing
+        self.columns = []       # (x, net)
+        self.join_y = {}
+        self.out_x = None
+        self.top = None
+
+    def poly_contact(self, x, y):
+        self.d.square(POLY, x, y, 0.15)
+        self.d.square(CONT, x, y, 0.08)
+        self.d.box(METAL[1], x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+    def slot(self, y0, mirrored, weight):
+        d = self.d
+
+        def Y(y):
+            return y0 - y if mirrored else y0 + y
+
+        def box(layer, x1, y1, x2, y2):
+            d.box(layer, x1, Y(y1), x2, Y(y2))
+
+        def sd(x, y, net_via=False):
+            d.square(CONT, x, Y(y), 0.08)
+            if net_via:
+                d.box(METAL[1], x - 0.155, Y(y - 0.15), x + 0.155, Y(y + 0.15))
+                d.square(VIA[1], x, Y(y), 0.095)
+            else:
+                d.box(METAL[1], x - 0.08, Y(y - 0.13), x + 0.08, Y(y + 0.13))
+
+        def pc(x, y, via=False):
+            d.square(POLY, x, Y(y), 0.15)
+            d.square(CONT, x, Y(y), 0.08)
+            if via:
+                d.box(METAL[1], x - 0.155, Y(y - 0.15), x + 0.155, Y(y + 0.15))
+                d.square(VIA[1], x, Y(y), 0.095)
+            else:
+                d.box(METAL[1], x - 0.08, Y(y - 0.13), x + 0.08, Y(y + 0.13))
+
+        pmos_top = PMOS_BOTTOM + UNIT_PULLUP_W
+        for side, gaps in (("e", self.even_gaps), ("o", self.odd_gaps)):
+            # stacks: 0.2 um strip, 0.3 um pads under the contacts
+            lo, hi = min(gaps[0], gaps[9]), max(gaps[0], gaps[9])
+            box(ACTIV, lo - 0.15, Y_NMOS - UNIT_STACK_W / 2, hi + 0.15, Y_NMOS + UNIT_STACK_W / 2)
+            for index, net in STACK_CONTACTS.items():
+                x = gaps[index]
+                box(ACTIV, x - 0.15, Y_NMOS - 0.15, x + 0.15, Y_NMOS + 0.15)
+                if net == "vss":
+                    sd(x, Y_NMOS)
+                    box(METAL[1], x - 0.08, 0.0, x + 0.08, Y_NMOS)
+                else:
+                    sd(x, Y_NMOS, net_via=True)
+            # pull-ups on the first three columns
+            lo, hi = min(gaps[0], gaps[3]), max(gaps[0], gaps[3])
+            box(ACTIV, lo - 0.15, PMOS_BOTTOM, hi + 0.15, pmos_top)
+            for index, net in PULLUP_CONTACTS.items():
+                x = gaps[index]
+                if net == "vdd":
+                    sd(x, Y_VDD_CONTACT)
+                    box(METAL[1], x - 0.08, Y_VDD_CONTACT, x + 0.08, SLOT)
+                else:
+                    sd(x, Y_PMOS_VIA, net_via=True)
+            # en and ep to the middle on Metal2
+            far = self.middle_n[0] if side == "e" else self.middle_n[2]
+            outer = gaps[3]
+            box(METAL[2], min(outer, far) - 0.145, Y_NMOS - 0.1, max(outer, far) + 0.145, Y_NMOS + 0.1)
+            far = self.middle_p[0] if side == "e" else self.middle_p[2]
+            outer = gaps[1]
+            box(METAL[2], min(outer, far) - 0.145, Y_PMOS_VIA - 0.1, max(outer, far) + 0.145, Y_PMOS_VIA + 0.1)
+
+        # enable nmos: en | wb | out | w | on, gates contacted on the low row
+        a0, a1, a2 = self.middle_n
+        box(ACTIV, a0 - 0.15, 0.27, a2 + 0.15, 0.27 + UNIT_ENABLE_NMOS_W)
+        for x in (a0, a2):
+            sd(x, Y_NMOS, net_via=True)
+        sd(a1, Y_NMOS, net_via=True)
+        d.square(METAL[2], a1, Y(Y_NMOS), 0.195)
+        d.square(VIA[2], a1, Y(Y_NMOS), 0.095)
+        for x in (a0 + MIDDLE_PITCH / 2, a1 + MIDDLE_PITCH / 2):
+            box(POLY, x - LENGTH / 2, 0.27 - 0.18, x + LENGTH / 2, Y_LOW)
+        wb_n, w_n = a0 + MIDDLE_PITCH / 2, a1 + MIDDLE_PITCH / 2
+        pc(wb_n, Y_LOW)
+        pc(w_n, Y_LOW)
+
+        # enable pmos: ep | w | out | wb | op, gates contacted on the high row
+        p0, p1, p2 = self.middle_p
+        box(ACTIV, p0 - 0.15, PMOS_BOTTOM, p2 + 0.15, pmos_top)
+        sd(p0, Y_PMOS_VIA, net_via=True)
+        sd(p2, Y_PMOS_VIA, net_via=True)
+        sd(p1, Y_OUT_VIA, net_via=True)
+        d.square(METAL[2], p1, Y(Y_OUT_VIA), 0.195)
+        d.square(VIA[2], p1, Y(Y_OUT_VIA), 0.095)
+        # up off the op line before turning to out's column
+        box(METAL[3], p1 - 0.1, Y_OUT_VIA - 0.145, p1 + 0.1, Y_OUT_JOG + 0.1)
+        box(METAL[3], p1 - 0.1, Y_OUT_JOG - 0.1, a1 + 0.1, Y_OUT_JOG + 0.1)
+        w_p, wb_p = p0 + MIDDLE_PITCH / 2, p1 + MIDDLE_PITCH / 2
+        for x in (w_p, wb_p):
+            box(POLY, x - LENGTH / 2, Y_HIGH, x + LENGTH / 2, pmos_top + 0.18)
+        pc(w_p, Y_HIGH, via=True)
+        pc(wb_p, Y_HIGH)
+
+        # weight inverter between them: wb | w | vdd and wb | w | vss
+        drain, gate, supply = self.inverter
+        box(ACTIV, drain - 0.15, Y_NMOS - 0.15, supply + 0.15, Y_NMOS + 0.15)
+        box(ACTIV, drain - 0.15, PMOS_BOTTOM, supply + 0.15, PMOS_BOTTOM + 0.6)
+        box(POLY, gate - LENGTH / 2, Y_NMOS - 0.15 - 0.18, gate + LENGTH / 2, PMOS_BOTTOM + 0.6 + 0.18)
+        pc(gate, Y_HIGH, via=True)
+        sd(drain, Y_NMOS)
+        sd(drain, Y_PMOS_VIA)
+        box(METAL[1], drain - 0.08, Y_NMOS, drain + 0.08, Y_PMOS_VIA)
+        sd(supply, Y_NMOS)
+        box(METAL[1], supply - 0.08, 0.0, supply + 0.08, Y_NMOS)
+        vdd_y = PMOS_BOTTOM + 0.6 - 0.15
+        sd(supply, vdd_y)
+        box(METAL[1], supply - 0.08, vdd_y, supply + 0.08, SLOT)
+
+        # wb: pmos gate to the inverter on the high row, inverter to the nmos gate on the low row
+        box(METAL[1], wb_p, Y_HIGH - 0.08, drain, Y_HIGH + 0.08)
+        box(METAL[1], drain, Y_LOW - 0.08, wb_n, Y_LOW + 0.08)
+        # w: pmos gate to the inverter on Metal2, inverter to the nmos gate on Metal1
+        box(METAL[2], w_p - 0.145, Y_HIGH - 0.1, gate + 0.145, Y_HIGH + 0.1)
+        box(METAL[1], gate, Y_HIGH - 0.08, w_n + 0.08, Y_HIGH + 0.08)
+        box(METAL[1], w_n - 0.08, Y_LOW, w_n + 0.08, Y_HIGH + 0.08)
+        label = (w_p + gate) / 2
+        d.label(weight, label, Y(Y_HIGH), 2)
+
+        # supply bars: vss on the slot's own edge, vdd on the edge it shares with the next slot
+        box(METAL[1], self.left, -0.08, self.right, 0.08)
+        box(METAL[1], self.left, SLOT - 0.08, self.right, SLOT + 0.08)
+
+    def place(self, x0):
+        """Sets the array's columns from its left edge x0; returns its right edge."""
+        self.left = x0
+        self.taps = (x0 + 0.4, None)
+        self.even_gaps = [x0 + 1.3 + STACK_PITCH * index for index in range(10)]
+        p0 = self.even_gaps[9] + 0.5
+        self.middle_p = [p0, p0 + MIDDLE_PITCH, p0 + 2 * MIDDLE_PITCH]
+        drain = self.middle_p[2] + 0.6
+        self.inverter = [drain, drain + 0.45, drain + 0.75]
+        a0 = self.inverter[2] + 0.6
+        self.middle_n = [a0, a0 + MIDDLE_PITCH, a0 + 2 * MIDDLE_PITCH]
+        start = self.middle_n[2] + 0.6
+        self.odd_gaps = [start + STACK_PITCH * (9 - index) for index in range(10)]
+        self.taps = (x0 + 0.4, self.odd_gaps[0] + 1.0)
+        self.right = self.taps[1] + 0.4
+        self.out_x = self.middle_n[1]
+        return self.right
+
+    def draw(self, y0):
+        """Draws the array with its lowest vss bar at y0."""
+        d = self.d
+        tap, right_tap = self.taps
+        x0 = self.left
+        self.bottom = y0
+        for index in range(8):
+            mirrored = index % 2 == 1
+            y = y0 + SLOT * (index + 1) if mirrored else y0 + SLOT * index
+            self.slot(y, mirrored, f"w{index}")
+        top = y0 + 8 * SLOT
+
+        # wells, implant and taps at both ends of every bar
+        for index in range(9):
+            y = y0 + SLOT * index
+            for x in (tap, right_tap):
+                if index % 2 == 0:
+                    d.square(ACTIV, x, y, 0.18)
+                    d.square(PSD, x, y, 0.26)
+                else:
+                    d.square(ACTIV, x, y, 0.18)
+                d.square(CONT, x, y, 0.08)
+        for index in range(1, 8, 2):
+            y = y0 + SLOT * index
+            reach = SLOT - PMOS_BOTTOM + 0.31
+            d.box(NWELL, x0 - 0.1, y - reach, self.right + 0.1, y + reach)
+            reach = SLOT - PMOS_BOTTOM + 0.3
+            d.box(PSD, tap + 0.5, y - reach, right_tap - 0.5, y + reach)
+
+        # group columns, joined on Metal1 tracks above the array
+        self.join_y = {}
+        for side, gaps, sign in (("e", self.even_gaps, 1), ("o", self.odd_gaps, -1)):
+            for group in range(3):
+                self.join_y[f"{side}{group}"] = top + JOIN_GAP + JOIN_PITCH * JOIN_ORDER[group]
+            for index, group in enumerate(STACK_GATES):
+                x = gaps[index] + sign * STACK_PITCH / 2
+                net = f"{side}{group}"
+                d.box(POLY, x - LENGTH / 2, y0 - 0.2, x + LENGTH / 2, top + JOIN_GAP + JOIN_PITCH * 2 + 0.15)
+                self.poly_contact(x, self.join_y[net])
+                self.columns.append((x, net))
+        self.top = top + JOIN_GAP + JOIN_PITCH * 2 + 0.3
+
+        # out on Metal3 through every slot's enable drains, down past the foot of the array
+        self.out_y = y0 - 0.6
+        d.box(METAL[3], self.out_x - 0.1, self.out_y - 0.19, self.out_x + 0.1, top - Y_NMOS + 0.19)
+
+    def height(self):
+        return 8 * SLOT + JOIN_GAP + 2 * JOIN_PITCH + 1.0
+
+    def join(self, net, low, high, strap):
+        """A group's join track from low to high, up to Metal3 at its strap."""
+        y = self.join_y[net]
+        self.d.box(METAL[1], low - 0.15, y - 0.13, high + 0.15, y + 0.13, net)
+        self.stack(strap, y, 3)
+
+    def stack(self, x, y, layer):
+        """Vias from Metal1 up to the given layer, with pads that meet the area rules."""
+        self.d.box(METAL[1], x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+        for level in range(1, layer):
+            self.d.square(VIA[level], x, y, 0.095)
+            self.d.square(METAL[level + 1], x, y, 0.195)
+
+
+# Tap selects: each group's three selects stacked in a column of slots, every second one mirrored.
+# The keeper's three series devices are spread over the column, one beside each select, so each
+# takes its gate from its own select.
+SELECT_SLOT = 3.5
+SELECT_PITCH = 0.51
+SELECT_NMOS = (0.5, 1.0)
+SELECT_PMOS = (2.22, 3.22)
+KEEPER_PMOS = (2.42, 2.72)
+INVERTER_NMOS = (0.6, 0.9)
+INVERTER_PMOS = (2.22, 2.82)
+Y_XN = 0.34
+Y_SELECT_NMOS = 0.75
+Y_SEL = 1.22
+Y_TAP = 1.61
+Y_SELB = 2.0
+Y_SELECT_PMOS = 2.5
+Y_XP = 2.91
+Y_KEEPER_JOIN = 3.17
+
+
+class SelectColumn:
+    def __init__(self, drawing, x0):
+        self.d = drawing
+        self.left = x0
+        self.gaps = [x0 + 0.5 + SELECT_PITCH * index for index in range(5)]
+        g4 = self.gaps[4]
+        self.keeper = [g4 + 0.6, g4 + 0.9, g4 + 1.2]
+        i0 = self.keeper[2] + 0.6
+        self.inverter = [i0, i0 + 0.3, i0 + 0.7]
+        self.tap_x = self.inverter[2] + 0.8
+        self.right = self.tap_x + 0.4
+        self.node_x = self.gaps[2]
+
+    def draw(self, y0, members, group_net):
+        """members: (tap, sel) of the three selects, bottom slot first; a tap of None is the disabled cell."""
+        d = self.d
+        g = self.gaps
+        # keeper source and drain in each slot, so that k0 and k1 each meet on one column
+        roles = [("vdd", "k0"), ("k1", "k0"), ("k1", group_net)]
+        for index, (tap, sel) in enumerate(members):
+            mirrored = index % 2 == 1
+            base = y0 + SELECT_SLOT * (index + 1) if mirrored else y0 + SELECT_SLOT * index
+
+            def Y(y):
+                return base - y if mirrored else base + y
+
+            def box(layer, x1, y1, x2, y2, net=None):
+                d.box(layer, x1, Y(y1), x2, Y(y2), net)
+
+            def contact(x, y, via=False):
+                d.square(CONT, x, Y(y), 0.08)
+                if via:
+                    box(METAL[1], x - 0.155, y - 0.15, x + 0.155, y + 0.15)
+                    d.square(VIA[1], x, Y(y), 0.095)
+                else:
+                    box(METAL[1], x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+            def poly_contact(x, y):
+                box(POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+                contact(x, y)
+
+            # select nmos: vss | tap | xn | sel | node | sel | xn | tap | vss
+            box(ACTIV, g[0] - 0.15, SELECT_NMOS[0], g[4] + 0.15, SELECT_NMOS[1])
+            for x in (g[0], g[4]):
+                contact(x, Y_SELECT_NMOS)
+                box(METAL[1], x - 0.08, 0.0, x + 0.08, Y_SELECT_NMOS)
+            for x in (g[1], g[3]):
+                contact(x, Y_SELECT_NMOS)
+                box(METAL[1], x - 0.08, Y_XN, x + 0.08, Y_SELECT_NMOS)
+            box(METAL[1], g[1] - 0.08, Y_XN - 0.08, g[3] + 0.08, Y_XN + 0.08)
+            contact(g[2], Y_SELECT_NMOS, via=True)
+
+            # select pmos: vdd | tap | xp | selb | node | selb | xp | tap | vdd
+            box(ACTIV, g[0] - 0.15, SELECT_PMOS[0], g[4] + 0.15, SELECT_PMOS[1])
+            for x in (g[0], g[4]):
+                contact(x, Y_SELECT_PMOS)
+                box(METAL[1], x - 0.08, Y_SELECT_PMOS, x + 0.08, SELECT_SLOT)
+            for x in (g[1], g[3]):
+                contact(x, Y_SELECT_PMOS)
+                box(METAL[1], x - 0.08, Y_SELECT_PMOS, x + 0.08, Y_XP)
+            box(METAL[1], g[1] - 0.08, Y_XP - 0.08, g[3] + 0.08, Y_XP + 0.08)
+            contact(g[2], Y_SELECT_PMOS, via=True)
+            box(METAL[2], g[2] - 0.1, Y_SELECT_NMOS - 0.145, g[2] + 0.1, Y_SELECT_PMOS + 0.145)
+            d.square(METAL[2], g[2], Y(Y_SELECT_PMOS), 0.195)
+            d.square(VIA[2], g[2], Y(Y_SELECT_PMOS), 0.095)
+
+            # gates: taps straight through, enables joined on bars beside the rows
+            taps = [g[0] + SELECT_PITCH / 2, g[3] + SELECT_PITCH / 2]
+            enables = [g[1] + SELECT_PITCH / 2, g[2] + SELECT_PITCH / 2]
+            for x in taps:
+                box(POLY, x - LENGTH / 2, SELECT_NMOS[0] - 0.18, x + LENGTH / 2, SELECT_PMOS[1] + 0.18)
+                poly_contact(x, Y_TAP)
+            for x in enables:
+                box(POLY, x - LENGTH / 2, SELECT_NMOS[0] - 0.18, x + LENGTH / 2, Y_SEL)
+                box(POLY, x - LENGTH / 2, Y_SELB, x + LENGTH / 2, SELECT_PMOS[1] + 0.18)
+            box(POLY, enables[0] - 0.15, Y_SEL - 0.15, enables[1] + 0.15, Y_SEL + 0.15)
+            box(POLY, enables[0] - 0.15, Y_SELB - 0.15, enables[1] + 0.15, Y_SELB + 0.15)
+            contact(g[2], Y_SEL)
+            contact(g[2], Y_SELB)
+
+            # keeper device
+            q0, kg, q1 = self.keeper
+            box(ACTIV, q0 - 0.15, KEEPER_PMOS[0], q1 + 0.15, KEEPER_PMOS[1])
+            box(POLY, kg - LENGTH / 2, Y_SEL, kg + LENGTH / 2, KEEPER_PMOS[1] + 0.18)
+            poly_contact(kg, Y_SEL)
+            source, drain = roles[index]
+            keeper_y = (KEEPER_PMOS[0] + KEEPER_PMOS[1]) / 2
+            for x, net in ((q0, source), (q1, drain)):
+                if net == "vdd":
+                    contact(x, keeper_y)
+                    box(METAL[1], x - 0.08, keeper_y, x + 0.08, SELECT_SLOT)
+                elif net == group_net:
+                    # over k1's column on Metal3, above its end
+                    contact(x, keeper_y, via=True)
+                    box(METAL[2], x - 0.1, keeper_y - 0.145, x + 0.1, Y_KEEPER_JOIN + 0.145)
+                    d.square(METAL[2], x, Y(Y_KEEPER_JOIN), 0.195)
+                    d.square(VIA[2], x, Y(Y_KEEPER_JOIN), 0.095)
+                    box(METAL[3], g[2] - 0.1, Y_KEEPER_JOIN - 0.1, x + 0.145, Y_KEEPER_JOIN + 0.1)
+                else:
+                    contact(x, keeper_y, via=True)
+                    d.square(METAL[2], x, Y(keeper_y), 0.195)
+                    d.square(VIA[2], x, Y(keeper_y), 0.095)
+
+            # enable inverter: vss | sel | selb and vdd | sel | selb
+            i0, ig, i1 = self.inverter
+            box(ACTIV, i0 - 0.15, INVERTER_NMOS[0], i1 + 0.15, INVERTER_NMOS[1])
+            box(ACTIV, i0 - 0.15, INVERTER_PMOS[0], i1 + 0.15, INVERTER_PMOS[1])
+            box(POLY, ig - LENGTH / 2, INVERTER_NMOS[0] - 0.18, ig + LENGTH / 2, INVERTER_PMOS[1] + 0.18)
+            poly_contact(ig, Y_SEL)
+            nmos_y = (INVERTER_NMOS[0] + INVERTER_NMOS[1]) / 2
+            pmos_y = (INVERTER_PMOS[0] + INVERTER_PMOS[1]) / 2
+            contact(i0, nmos_y)
+            box(METAL[1], i0 - 0.08, 0.0, i0 + 0.08, nmos_y)
+            contact(i0, pmos_y)
+            box(METAL[1], i0 - 0.08, pmos_y, i0 + 0.08, SELECT_SLOT)
+            contact(i1, nmos_y)
+            contact(i1, pmos_y)
+            box(METAL[1], i1 - 0.08, nmos_y, i1 + 0.08, pmos_y)
+
+            # sel and selb lines, and the tap line out to the column's left edge
+            box(METAL[1], g[2], Y_SEL - 0.08, ig, Y_SEL + 0.08)
+            box(METAL[1], g[2], Y_SELB - 0.08, i1, Y_SELB + 0.08)
+            box(METAL[1], self.left, Y_TAP - 0.08, taps[1], Y_TAP + 0.08, tap)
+            if tap is None:
+                # disabled cell: tap and sel tied to vss
+                box(METAL[1], self.left, 0.0, self.left + 0.16, Y_TAP + 0.08)
+                box(METAL[1], self.left, Y_SEL - 0.08, g[2], Y_SEL + 0.08)
+            else:
+                d.label(tap, self.left + 0.1, Y(Y_TAP), 1)
+                d.label(sel, g[2] + 0.5, Y(Y_SEL), 1)
+
+            # supply bars, taps, well and implant
+            box(METAL[1], self.left, -0.08, self.right, 0.08)
+            box(METAL[1], self.left, SELECT_SLOT - 0.08, self.right, SELECT_SLOT + 0.08)
+            d.square(ACTIV, self.tap_x, Y(0.0), 0.18)
+            d.square(PSD, self.tap_x, Y(0.0), 0.26)
+            d.square(CONT, self.tap_x, Y(0.0), 0.08)
+            d.square(ACTIV, self.tap_x, Y(SELECT_SLOT), 0.18)
+            d.square(CONT, self.tap_x, Y(SELECT_SLOT), 0.08)
+            box(NWELL, self.left - SELECT_GAP, SELECT_PMOS[0] - 0.31, self.right + SELECT_GAP, SELECT_SLOT + 0.45)
+            box(PSD, self.left + 0.1, SELECT_PMOS[0] - 0.3, self.tap_x - 0.35, SELECT_SLOT + 0.3)
+
+        # node, k0 and k1 up the column on Metal3
+        d.box(METAL[3], g[2] - 0.1, self.join_bottom - 0.195, g[2] + 0.1, y0 + 2 * SELECT_SLOT + Y_KEEPER_JOIN + 0.1,
+              group_net)
+        keeper_y = (KEEPER_PMOS[0] + KEEPER_PMOS[1]) / 2
+        q0, _, q1 = self.keeper
+        d.box(METAL[3], q1 - 0.1, y0 + keeper_y - 0.195, q1 + 0.1, y0 + 2 * SELECT_SLOT - keeper_y + 0.195)
+        d.box(METAL[3], q0 - 0.1, y0 + 2 * SELECT_SLOT - keeper_y - 0.195, q0 + 0.1,
+              y0 + 2 * SELECT_SLOT + keeper_y + 0.195)
+        self.supply = [(y0 + SELECT_SLOT * index, "vss" if index % 2 == 0 else "vdd") for index in range(4)]
 
 
 class Plan:
-    """Where the vertical wires run: group straps, supply spines, out, and the joins of select nets
-    whose keeper sits in another row."""
+    """Where the vertical wires of the band row's nets run."""
 
     def __init__(self):
-        self.straps = {"e": [], "o": []}
         self.x = {}
         self.ends = {}
 
-    def vertical(self, net, x, side=None):
+    def vertical(self, net, x):
         self.x[net] = x
-        if side:
-            self.straps[side].append(x)
 
 
 def build():
     load_kit()
     drawing = Drawing()
-    rows = [Row(drawing, f"fine_interp_row{index}", index % 2 == 1) for index in range(ROWS)]
+    array = UnitArray(drawing)
+    array.place(0.0)
 
-    # even selects, pmos first so their group drains face the straps
-    for index, row in enumerate(rows):
-        drawing.cell = row.cell
-        row.instance_pmos_first(*select_part("e", index))
-    plan = Plan()
-    x = max(row.x for row in rows) + DEVICE_GAP
-    for index in range(3):
-        plan.vertical(f"e{index}", x + STRAP_PITCH * index, "e")
-    unit_x = x + STRAP_PITCH * 2 + STRAP_MARGIN
+    # select columns above the array, even groups on the left and odd on the right
+    probe = SelectColumn(drawing, 0.0)
+    column_width = probe.right - probe.left + SELECT_GAP
+    first = (array.left + array.right) / 2 - (6 * column_width - SELECT_GAP) / 2
+    columns = {}
+    for index, net in enumerate(GROUP_NETS):
+        columns[net] = SelectColumn(drawing, first + column_width * index)
 
-    # units in rows 0 to 7, band and loads in row 8
-    out_x = None
-    for index, row in enumerate(rows):
-        drawing.cell = row.cell
-        row.x = unit_x
-        if index < ROWS - 1:
-            even, middle, odd = [tuple(local(f"unit{index}", half) for half in part) for part in unit(f"w{index}")]
-            row.instance(*even)
-            row.instance(*middle)
-            # over the gap before the middle well, where no gate column rises
-            out_x = row.well_starts[-1] - WELL_GAP / 2
-            row.instance(*odd)
-        else:
-            nmos, pmos = band()
-            row.instance(local("band", nmos), local("band", pmos))
-    band_row = rows[-1]
+    # band decode and loads in a row under the array
+    band_row = Row(drawing, "fine_interp_band")
     drawing.cell = band_row.cell
-    band_row.x = max(band_row.x, out_x + 2.0)
+    band_row.x = array.left
+    nmos, pmos = band()
+    band_row.instance(local("band", nmos), local("band", pmos))
+    band_row.x = max(band_row.x, array.out_x + 2.0)
     for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
         band_row.cap(LOAD_CAP_SIDE[load], "out", bottom)
-    plan.vertical("out", out_x)
 
-    x = max(row.x for row in rows) + DEVICE_GAP - WELL_GAP + DEVICE_GAP
-    for index in range(3):
-        plan.vertical(f"o{index}", x + STRAP_MARGIN + STRAP_PITCH * index, "o")
-    odd_x = x + STRAP_MARGIN + STRAP_PITCH * 2 + STRAP_MARGIN
-    for index, row in enumerate(rows):
-        drawing.cell = row.cell
-        row.x = odd_x
-        row.instance(*select_part("o", index))
-    width = max(row.x for row in rows)
-
-    # supplies and the joined select nets outside the selects
-    plan.vertical("vss", -1.0)
-    plan.vertical("vdd", width + 1.0)
-    joins = {}
-    for row in rows:
-        for net, _, _, _ in row.terminals:
-            if net[:2] in ("se", "so") and net[2:].isdigit():
-                joins.setdefault(net, set()).add(row.name)
-    joined = sorted((net for net in joins if len(joins[net]) > 1), key=lambda net: (net[:2], int(net[2:])))
-    for side, edge, step in (("se", -1.0, -STRAP_PITCH), ("so", width + 1.0, STRAP_PITCH)):
-        for index, net in enumerate(net for net in joined if net[:2] == side):
-            plan.vertical(net, edge + step * (index + 1))
+    left = min(columns["e0"].left, array.left, 0.0)
+    right = max(columns["o2"].right, array.right, band_row.x)
+    plan = Plan()
+    plan.vertical("vss", left - 1.0)
+    plan.vertical("vdd", right + 1.0)
+    plan.vertical("out", array.out_x)
     for net, x in plan.x.items():
         plan.ends[net] = [x]
-    for side in ("e", "o"):
-        for net in GROUP_NETS:
-            if net[0] == side:
-                plan.ends[net] = plan.straps[side]
+    for net, x, layer, _ in band_row.terminals:
+        if layer == 4 and net != "out" and abs(x - array.out_x) < 0.5:
+            raise RuntimeError(f"gate column of {net} under the out strap in the band row")
+    band_row.route(plan)
 
-    # The middle zone track couples to both its neighbours, so each pair of rows puts another group there.
-    for index, row in enumerate(rows):
-        row.zone_rotation = (index // 2) % ZONE_TRACKS
-    for row in rows:
-        for net, x, layer, _ in row.terminals:
-            if layer == 4 and net != "out" and abs(x - out_x) < 0.5:
-                raise RuntimeError(f"gate column of {net} under the out strap in {row.name}")
-        row.route(plan)
-
-    # Stack the rows, the first on top. Each odd row is mirrored under the row before it, so the two
-    # share one zone of group tracks between their gates.
+    # stack: selects on top, the array, the band row
     drawing.cell = drawing.top
-    cursor = 0.0
-    for index, row in enumerate(rows):
-        if not row.mirrored:
-            row.offset = cursor - row.channel_top
-            drawing.place(row.cell, 0.0, row.offset)
-            cursor = row.offset + row.bottom - ROW_GAP
+    array.draw(0.0)
+    select_bottom = array.top + 1.0
+    for net, column in columns.items():
+        group = int(net[1])
+        if net[0] == "e":
+            members = [(f"t{2 * (group + 3 * slot)}", f"se{group + 3 * slot}") for slot in range(3)]
         else:
-            above = rows[index - 1]
-            row.offset = above.offset + 2 * GATE_Y - ZONE_PITCH * (ZONE_TRACKS + 1)
-            drawing.place_mirrored(row.cell, 0.0, row.offset)
-            cursor = row.offset - row.channel_top - ROW_GAP
+            members = [(f"t{2 * (group + 3 * slot) + 1}", f"so{group + 3 * slot}") for slot in range(3)]
+            if group == 2:
+                # disabled cell, so o2 carries three drains like every group
+                members[2] = (None, "vss")
+        # every node column runs down to its side's lowest join track, so all have one length
+        column.join_bottom = min(array.join_y[other] for other in GROUP_NETS if other[0] == net[0])
+        column.draw(select_bottom, members, net)
+    band_row.offset = array.bottom - ROW_GAP - band_row.channel_top
+    drawing.place(band_row.cell, 0.0, band_row.offset)
 
-    def absolute(row, y):
-        return row.offset - y if row.mirrored else row.offset + y
-
-    # Vertical wires. A side's three straps all span the same rows, the union of their own.
-    side_span = {}
+    # Each side's three join tracks run over the same span, from its farthest select to its farthest column.
     for side in ("e", "o"):
-        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) for net in ys
-              if net in GROUP_NETS and net[0] == side]
-        side_span[side] = (min(ys), max(ys))
-    for net, x in plan.x.items():
-        ys = [absolute(row, ys[net]) for row in rows for ys in (row.track_y, row.zone_y) if net in ys]
-        low, high = side_span[net[0]] if net in GROUP_NETS else (min(ys), max(ys))
-        if net == "out":
-            drawing.box(METAL[5], x - 0.2, low - 0.2, x + 0.2, high + 0.2, net)
-            for y in ys:
-                drawing.square(VIA[3], x, y, 0.095)
-                drawing.square(METAL[4], x, y, 0.19)
-                drawing.square(VIA[4], x, y, 0.095)
-            continue
-        drawing.box(METAL[4], x - 0.1, low - 0.145, x + 0.1, high + 0.145, net)
-        for y in ys:
-            drawing.square(VIA[3], x, y, 0.095)
+        nets = [net for net in GROUP_NETS if net[0] == side]
+        xs = [x for x, net in array.columns if net[0] == side] + [columns[net].node_x for net in nets]
+        for net in nets:
+            array.join(net, min(xs), max(xs), columns[net].node_x)
 
-    # port labels on the tracks
-    labelled = set()
-    text_layer = drawing.layout.layer(*PIN_TEXT)
-    for row in rows:
-        for net, y in row.track_y.items():
-            if "." in net or net in labelled:
-                continue
-            xs = [x for n, x, _, _ in row.terminals if n == net]
-            x = min(xs) if xs else plan.x[net]
-            y = absolute(row, y)
-            drawing.top.shapes(text_layer).insert(db.Text(net, db.Trans(um(x), um(y))))
-            drawing.box(PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-            labelled.add(net)
+    # supplies: a strap of each on both sides, joined through every bar
+    straps = {"vss": [left - 1.0, right + 2.0], "vdd": [left - 2.0, right + 1.0]}
+    ys = {"vss": [], "vdd": []}
+    bars = [(array.bottom + SLOT * index, "vss" if index % 2 == 0 else "vdd") for index in range(9)]
+    bars += columns["e0"].supply
+    for y, net in bars:
+        low, high = straps[net]
+        drawing.box(METAL[1], low - 0.2, y - 0.08, high + 0.2, y + 0.08)
+        for x in straps[net]:
+            array.stack(x, y, 3)
+        ys[net].append(y)
+    for net, xs in straps.items():
+        for x in xs:
+            # the band row's supply tracks reach only the plan's strap
+            levels = ys[net] + ([band_row.offset + band_row.track_y[net]] if x == plan.x[net] else [])
+            drawing.box(METAL[4], x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145, net)
+            for y in levels:
+                drawing.square(VIA[3], x, y, 0.095)
+
+    # out from the array's foot down to the band row on Metal5
+    out_ys = [array.out_y, band_row.offset + band_row.track_y["out"]]
+    drawing.box(METAL[5], array.out_x - 0.2, min(out_ys) - 0.2, array.out_x + 0.2, max(out_ys) + 0.2, "out")
+    for y in out_ys:
+        drawing.square(VIA[3], array.out_x, y, 0.095)
+        drawing.square(METAL[4], array.out_x, y, 0.19)
+        drawing.square(VIA[4], array.out_x, y, 0.095)
+
+    # band row ports on its tracks
+    for net, y in band_row.track_y.items():
+        if "." in net:
+            continue
+        xs = [x for n, x, _, _ in band_row.terminals if n == net]
+        drawing.label(net, min(xs) if xs else plan.x[net], band_row.offset + y, 3)
     return drawing
 
 
