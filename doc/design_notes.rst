@@ -976,29 +976,90 @@ reworked receiver.
 Drawn interpolator
 ------------------
 
-fine_interp is drawn by ``layout/fine_interp.py`` from the kit's PCells, placed and wired in the
-script, and signed off alone by ``signoff/fine_interp.toml`` (DRC, LVS, extraction, the fine bench on
-the extracted netlist at three corners, and the layout fault). The block has nine rows. Rows 0 to 7
-each hold one mixer unit in the middle, one even select on the left and one odd select on the right.
-Row 8 holds the band decode and the three MIM loads, with the last even select and the disabled odd
-cell. Row r holds select r of each side, which belongs to group r mod 3, so every group has a select
-in three rows, and rows 6 to 8 add each group's keeper at the outer end of its select.
+fine_interp is drawn by ``layout/fine_interp.py`` and signed off alone by
+``signoff/fine_interp.toml`` (DRC, LVS, extraction, the fine bench on the extracted netlist at
+three corners, and the layout fault). The script draws the units and the selects from shapes of its
+own and uses the kit's PCells only in the band row. The block has three parts, from the top: the
+tap selects, the unit array, and the band row with the three MIM loads.
 
-Each odd row is mirrored under the row above it, so the two rows of a pair face each other with
-their gates and share a zone of three group tracks between them. Every group gate of a unit drops on
-Metal4 onto its zone track, and the three groups take turns on the middle track from pair to pair,
-because the middle track couples to both its neighbours. Each side's three group straps run down
-Metal4 between its selects and the units, and all three span the same rows. Every other net rises to
-a channel of Metal3 tracks above its row (below it in a mirrored row): sources and drains on Metal2,
-gates on Metal4. out, the taps and the select drains take the lowest tracks, each just above the
-devices under it, and out runs on a Metal5 strap over the gap before each unit's middle well. A
-unit's stacks are drawn bottom device first, so the inner nodes sit on facing contact strips and are
-joined on Metal1 without leaving the devices.
+The eight units sit in slots stacked up the array, every second one mirrored so that two slots
+share each vss and vdd bar. A slot holds the even half's stacks and pull-ups on the left, the odd
+half's on the right as a mirror image, and the enable devices and the weight inverter in the middle.
+Each half's three stacks lie on one nmos strip (vss, three gates, en, three gates, vss, three gates,
+en), with contacts only at vss and en, so the inner nodes are plain diffusion. The pull-ups lie on
+a pmos strip over the first three of those gates. The nine gate positions of a half are poly
+columns that run through all eight slots, so every unit's gate of a group is the same poly line and
+each group has three columns a side. The columns are joined on Metal1 tracks above the array, one
+for each group, and every column runs up to the highest track so that all have one length. en, ep,
+on and op reach the middle on Metal2 over their strips, and out runs down a Metal3 column through
+every slot's enable drains.
 
-The script's ``--lengths`` option prints each net's drawn length on Metal2 to Metal4 (a zone track
-counts once for each of its two rows). The even group nets come out at 396.7 um each, the odd ones
-at 385.6 um (o2, whose third select is the disabled cell, at 384.1 um), and the seventeen tap wires
-at 11.9 um each.
+The middle of a slot holds the enable nmos (en, wb, out, w, on) on the nmos row and the enable pmos
+(ep, w, out, wb, op) on the pmos row, side by side with the weight inverter between them. Their
+gates are contacted in two rows between the strips, the nmos gates on the lower and the pmos gates
+on the higher, because the two devices' gate order is crossed. wb runs from the pmos gate to the
+inverter on the higher row and on to the nmos gate on the lower one; w runs from the pmos gate to
+the inverter on Metal2 and on to the nmos gate on Metal1. The enable devices are drawn as one finger
+each, where the schematic has two, and the even and odd devices share out's drain; LVS compares
+their total width.
+
+Each group's three selects sit in a column of three slots, every second one mirrored. A select is
+one nmos and one pmos strip (supply, tap, inner node, enable, group node, enable, inner node, tap,
+supply), so each input and each enable device is two fingers, and the enable gates of each strip
+are joined by a poly bar between the strips. The group node rises on Metal2 from the nmos to the
+pmos drain and runs down the column on Metal3 to its join track. The keeper's three series devices
+are spread over the column, one beside each select, so each takes its gate from its own select's
+sel line; k0 and k1 run between the slots on Metal3. The three even columns and the three odd ones
+stand side by side above the array, and every node column runs down to its side's lowest track.
+Each tap enters on a Metal1 line at its column's left edge, the same in every slot.
+
+The script's ``--lengths`` option prints each net's drawn length on Metal2 to Metal4. Every group
+net comes out at 13.8 um there (its node column and stack pads); its poly columns and Metal1 track
+are the same for the three groups of a side, and the odd side is the mirror image of the even one.
+The extraction of commit 36d62bb gives each group node 12.5 to 12.8 fF, out 17.7 fF and each tap
+1.05 to 1.06 fF.
+
+**V1.c1: the supply bars were narrower than their vias at the straps.** The 0.16 um bars took a
+0.19 um Via1 at each supply strap. Each via stack now starts on a Metal1 pad.
+
+**NW.e and NW.b: each select column had its own well.** The ntap at a column's end sat 0.22 um
+inside the well, and the wells of neighbouring columns stood 0.55 um apart. Each column's well now
+reaches into the gap on both sides, so the columns share one well.
+
+**V3.c1: vias at both supply straps on the band row's tracks.** The band row's vss and vdd tracks
+reach only the strap on their own side, but the straps on the other side took a via at their
+height too. Only the strap that a track reaches takes its via.
+
+**M1.b and Pin.e in the selects.** The xn line stood 0.17 um from the vss bar, and the pin boxes of
+the tap and sel labels were 0.2 um squares on 0.16 um lines. The xn line moved up by 10 nm, and each
+pin box now fits its line.
+
+**LVS: k1 was shorted to the group node.** In the third slot of a column, the keeper's drain reached
+the node on Metal2, across the via pad of k1 on the keeper's other side. The drain now rises on
+Metal2 above the end of k1's Metal3 column and reaches the node on Metal3.
+
+**The group nodes differed by 1.1 fF.** With the tracks in group order, e0's track ran 0.39 um
+from the top slot's vss bar, and e2 has the array's two edge columns, so it couples least to the
+other groups (e0 13.37, e1 12.50 and e2 12.29 fF, extraction of a working copy). The first track
+now stands 1.2 um above the array and group 2 takes it, which leaves 12.5 to 12.8 fF.
+
+**With the units in the array and the selects still in rows, the group nodes carried 25 fF.** A
+first step kept the selects, keepers and straps of the row floor plan below and put the unit array
+under them. The group nodes came to 22.5 to 25.2 fF and out to 19.2 fF, and tap to output took
+377.6 ps at typical, 535.1 ps at slow and 273.7 ps at fast (``signoff run
+signoff/fine_interp.toml``, extracted, an uncommitted working copy before commit 36d62bb). The straps ran the
+height of the nine select rows, and the selects' own inner nodes coupled 7.6 fF to each group node.
+
+**The array block is still 1.2 times slower than the schematic.** Tap to output in band 0 is 317.6,
+454.4 and 228.6 ps at typical, slow and fast against 263, 371 and 193 ps on the schematic (fine
+bench of ``signoff run signoff/fine_interp.toml``, extracted, commit 36d62bb), 1.21, 1.22 and 1.18
+times. Of a group node's 12.6 fF, the poly columns with their run up to the tracks take about half
+(the slot pitch of 2.62 um is set by the middle's two contact rows), the 15.6 um join tracks about
+2 fF, and the selects and node columns the rest. out's 17.7 fF is mostly its Metal3 column and its
+eight jogs from the pmos drains, and the band row's track to the loads.
+
+The notes below concern the row floor plans before the array (the last at commit 3ff2dcd) and the
+merge-stage attempt.
 
 **LVS refused the schematic's wire loads.** The estimated loads on the group nodes and out were
 ideal capacitors, which no layout can match, so they are removed from ``blocks/fine_interp.spice``.
