@@ -214,8 +214,9 @@ class Row:
         self.nwell.append((start - 0.31, self.x - DEVICE_GAP + 0.31))
         self.x += WELL_GAP - DEVICE_GAP
 
-    def cap(self, side, node, bottom_net):
-        """MIM load: bottom plate down on Metal4 at its left, top plate over TopVia1 at its right."""
+    def cap(self, side, bottom_net):
+        """MIM load: bottom plate down on Metal4 at its left, top plate over TopVia1 to a Metal5 pad at
+        its right, which the caller wires; returns the pad's centre."""
         d = self.drawing
         cell = d.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
         x = self.x + 0.6
@@ -230,12 +231,10 @@ class Row:
         plate = cell.dbbox_per_layer(d.layout.layer(*TOP_METAL))
         d.box(TOP_METAL, x + plate.left, min(cy - 0.82, self.y + plate.bottom), tx + 0.82,
               max(cy + 0.82, self.y + plate.top))
-        d.square(VIA[4], tx, cy, 0.095)
-        d.square(METAL[4], tx, cy, 0.19)
-        self.terminals.append((node, tx, 4, cy - 0.19))
         self.top = max(self.top, self.y + side + 0.82)
         self.tops.append((x - 0.5, tx + 0.82, self.y + side + 0.82))
         self.x = tx + 0.82 + 1.64
+        return tx, cy
 
     def route(self, plan):
         """Pack each net's span onto a channel track and drop each terminal onto it. Out takes the
@@ -732,21 +731,16 @@ def build():
     band_row.x = array.left
     nmos, pmos = band()
     band_row.instance(local("band", nmos), local("band", pmos))
-    band_row.x = max(band_row.x, array.out_x + 2.0)
-    for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3")):
-        band_row.cap(LOAD_CAP_SIDE[load], "out", bottom)
+    loads = [band_row.cap(LOAD_CAP_SIDE[load], bottom)
+             for load, bottom in (("load_6f", "band.bot1"), ("load_3f", "band.bot2"), ("load_24f", "band.bot3"))]
 
     left = min(columns["e0"].left, array.left, 0.0)
     right = max(columns["o2"].right, array.right, band_row.x)
     plan = Plan()
     plan.vertical("vss", left - 1.0)
     plan.vertical("vdd", right + 1.0)
-    plan.vertical("out", array.out_x)
     for net, x in plan.x.items():
         plan.ends[net] = [x]
-    for net, x, layer, _ in band_row.terminals:
-        if layer == 4 and net != "out" and abs(x - array.out_x) < 0.5:
-            raise RuntimeError(f"gate column of {net} under the out strap in the band row")
     band_row.route(plan)
 
     # stack: selects on top, the array, the band row
@@ -794,13 +788,17 @@ def build():
             for y in levels:
                 drawing.square(VIA[3], x, y, 0.095)
 
-    # out from the array's foot down to the band row on Metal5
-    out_ys = [array.out_y, band_row.offset + band_row.track_y["out"]]
-    drawing.box(METAL[5], array.out_x - 0.2, min(out_ys) - 0.2, array.out_x + 0.2, max(out_ys) + 0.2, "out")
-    for y in out_ys:
-        drawing.square(VIA[3], array.out_x, y, 0.095)
-        drawing.square(METAL[4], array.out_x, y, 0.19)
-        drawing.square(VIA[4], array.out_x, y, 0.095)
+    # Out leaves the array's foot on Metal5 and drops to each load's top plate. It keeps out of the
+    # band row's channel, where it ran beside the supply tracks.
+    drawing.square(VIA[3], array.out_x, array.out_y, 0.095)
+    drawing.square(METAL[4], array.out_x, array.out_y, 0.19)
+    drawing.square(VIA[4], array.out_x, array.out_y, 0.095)
+    far = max(x for x, _ in loads)
+    drawing.box(METAL[5], min(array.out_x, far) - 0.2, array.out_y - 0.2, max(array.out_x, far) + 0.2,
+                array.out_y + 0.2, "out")
+    for x, y in loads:
+        drawing.box(METAL[5], x - 0.2, band_row.offset + y, x + 0.2, array.out_y, "out")
+    drawing.label("out", array.out_x, array.out_y, 5)
 
     # band row ports on its tracks
     for net, y in band_row.track_y.items():
