@@ -1016,8 +1016,8 @@ Each tap enters on a Metal1 line at its column's left edge, the same in every sl
 The script's ``--lengths`` option prints each net's drawn length on Metal2 to Metal4. Every group
 net comes out at 13.8 um there (its node column and stack pads); its poly columns and Metal1 track
 are the same for the three groups of a side, and the odd side is the mirror image of the even one.
-The extraction of commit 36d62bb gives each group node 12.5 to 12.8 fF, out 17.7 fF and each tap
-1.05 to 1.06 fF.
+The extraction of commit c210eb7 gives each group node 12.5 to 12.8 fF, out 13.8 fF and each tap
+1.05 to 1.06 fF. out leaves the array's foot on Metal5 and drops onto each load's top-plate pad.
 
 **V1.c1: the supply bars were narrower than their vias at the straps.** The 0.16 um bars took a
 0.19 um Via1 at each supply strap. Each via stack now starts on a Metal1 pad.
@@ -1050,13 +1050,22 @@ under them. The group nodes came to 22.5 to 25.2 fF and out to 19.2 fF, and tap 
 signoff/fine_interp.toml``, extracted, an uncommitted working copy before commit 36d62bb). The straps ran the
 height of the nine select rows, and the selects' own inner nodes coupled 7.6 fF to each group node.
 
-**The array block is still 1.2 times slower than the schematic.** Tap to output in band 0 is 317.6,
-454.4 and 228.6 ps at typical, slow and fast against 263, 371 and 193 ps on the schematic (fine
-bench of ``signoff run signoff/fine_interp.toml``, extracted, commit 36d62bb), 1.21, 1.22 and 1.18
+**out ran beside the band row's supply tracks.** With out on the lowest track of the band row's
+channel, from the strap to the three loads, out carried 17.7 fF, and the band row's part alone
+9.5 fF, 7.0 fF of it to vdd and vss (extraction of commit 36d62bb, and of a working copy with the
+strap cut). out now runs on Metal5 from the array's foot over the band row and drops onto each
+load's top-plate pad, which leaves 13.8 fF (extraction of commit c210eb7). Tap to output at typical
+went from 317.6 to 312.5 ps (fine bench of ``signoff run signoff/fine_interp.toml``, extracted,
+commits 36d62bb and c210eb7).
+
+**The array block is still 1.2 times slower than the schematic.** Tap to output in band 0 is 312.5,
+447.4 and 225.1 ps at typical, slow and fast against 263, 371 and 193 ps on the schematic (fine
+bench of ``signoff run signoff/fine_interp.toml``, extracted, commit c210eb7), 1.19, 1.21 and 1.17
 times. Of a group node's 12.6 fF, the poly columns with their run up to the tracks take about half
 (the slot pitch of 2.62 um is set by the middle's two contact rows), the 15.6 um join tracks about
-2 fF, and the selects and node columns the rest. out's 17.7 fF is mostly its Metal3 column and its
-eight jogs from the pmos drains, and the band row's track to the loads.
+2 fF, and the selects and node columns the rest. Of out's 13.8 fF, the Metal3 jogs from the eight
+pmos drains to out's column and their via stacks take about 3.5 fF (extraction of a working copy
+without them).
 
 The notes below concern the row floor plans before the array (the last at commit 3ff2dcd) and the
 merge-stage attempt.

@@ -175,33 +175,34 @@ mixer units sit in slots stacked up an array, and each half's stacks lie on one 
 slot, so every group's gates are poly columns that run through all eight units. Above the array,
 each group's three selects stand in a column of their own, with the keeper's three devices spread
 over the column, and each group's node runs down to a Metal1 track that joins its poly columns. The
-band decode and the loads lie in a row under the array. Every group net is drawn alike, and every
-tap enters on the same Metal1 line in its select (design notes, Drawn interpolator).
+band decode and the loads lie in a row under the array, and out reaches the loads on Metal5. Every
+group net is drawn alike, and every tap enters on the same Metal1 line in its select (design notes,
+Drawn interpolator).
 doc/plots/fine_interp_layout.png shows the block (made by layout/plot_fine_interp.py).
 
 signoff/fine_interp.toml signs the block off alone: DRC, LVS, the extraction, the fine bench on the
 extracted netlist at three corners, and a layout fault (the odd selects landed one tap high), which
-LVS catches. Its run on commit 36d62bb ended SIGNOFF PASS. The block measures 2850.5 um²
+LVS catches. Its run on commit c210eb7 ended SIGNOFF PASS. The block measures 2821.6 um²
 (signoff's fine_interp.area_um2, same run), against 10604 um² for the row floor plan before it
-(commit 3ff2dcd). Its extraction carries 12.5 to 12.8 fF on each group node and 17.7 fF on out,
+(commit 3ff2dcd). Its extraction carries 12.5 to 12.8 fF on each group node and 13.8 fF on out,
 against 40 to 43 and 30 fF in the row floor plan.
 
 | Figure, band 0 at 600 MHz | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|
-| Tap to output | 263 ps | 317.6 ps | 371 ps | 454.4 ps | 193 ps | 228.6 ps |
-| Fine step, smallest over mean, every band | 0.723 | 0.791 | 0.800 | 0.867 | 0.645 | 0.709 |
-| Fine step, largest over mean, every band | 1.222 | 1.127 | 1.124 | 1.064 | 1.329 | 1.213 |
-| Mean fine step, band 0 | 15.01 ps | 14.57 ps | 19.43 ps | 18.87 ps | 12.29 ps | 11.96 ps |
+| Tap to output | 263 ps | 312.5 ps | 371 ps | 447.4 ps | 193 ps | 225.1 ps |
+| Fine step, smallest over mean, every band | 0.723 | 0.786 | 0.800 | 0.863 | 0.645 | 0.704 |
+| Fine step, largest over mean, every band | 1.222 | 1.135 | 1.124 | 1.067 | 1.329 | 1.217 |
+| Mean fine step, band 0 | 15.01 ps | 14.57 ps | 19.43 ps | 18.86 ps | 12.29 ps | 11.96 ps |
 
 The extracted columns come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
-36d62bb (261, 242 and 256 s of ngspice CPU at typical, slow and fast). The schematic columns are the
+c210eb7 (245, 240 and 286 s of ngspice CPU at typical, slow and fast). The schematic columns are the
 fine bench of `signoff sim signoff/ginstrobe.toml fine` at each corner on commit bba7ae8, whose
-interpolator schematic is that of 36d62bb (217, 238 and 242 s). That schematic no longer holds the
+interpolator schematic is that of c210eb7 (217, 238 and 242 s). That schematic no longer holds the
 wire estimates of 1.5 and 4 fF, because LVS refuses ideal capacitors. With them, the same bench gave
 276 ps from tap to output at typical (commit e62a301), the first layout 703 ps (commit 9dd62b9) and
 the row floor plan 509 ps (commit 3ff2dcd).
 
-Tap to output on the extraction is 1.21, 1.22 and 1.18 times the schematic's at typical, slow and
+Tap to output on the extraction is 1.19, 1.21 and 1.17 times the schematic's at typical, slow and
 fast. The first layout, 2.5 times slower, made the transistor loop lock a period of line later
 (`signoff sim signoff/ginstrobe.toml loop --corner typical`, commit 7baaf95: from −108.8 ps in 40
 cycles, but at coarse code 13 of 16 with the falling edge 442 ps off). So signoff/ginstrobe.toml
@@ -210,23 +211,23 @@ keeps simulating the schematic until the extracted block comes within about 15 %
 each group node and 8 fF on out for that (design notes, Drawn interpolator).
 
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
-its transistor count at the drawn block's 7.48 um² a device (2850.5 um² over 381 devices), plus its
+its transistor count at the drawn block's 7.41 um² a device (2821.6 um² over 381 devices), plus its
 MIM capacitors and resistors with 0.6 and 0.5 um of margin a side. The routed logic is left out,
 because its area comes from the flow run, and so is rail_ldo, which is not yet in dll_core.
 
 | Block | Copies | Devices each | Area, estimate |
 |---|---|---|---|
-| coarse_cell | 17 | 14, three MIM | 2320 um² |
-| sa_flop and its dummy | 8 + 8 | 23 and 15 | 2270 um² |
-| bbpd | 2 | 84 | 1260 um² |
-| clk_mux | 7 | 16 | 840 um² |
+| coarse_cell | 17 | 14, three MIM | 2300 um² |
+| sa_flop and its dummy | 8 + 8 | 23 and 15 | 2250 um² |
+| bbpd | 2 | 84 | 1250 um² |
+| clk_mux | 7 | 16 | 830 um² |
 | ck_rx | 2 | 22, MIM and rppd | 730 um² |
 | ck_buf and its dummies | 1 + 3 | 4 | 120 um² |
 | bias_gen | 1 | 34, two 10 um MIM, resistors | 900 um² |
-| duty_adj | 1 | 39, MIM | 650 um² |
+| duty_adj | 1 | 39, MIM | 640 um² |
 | replica | 1 | 32, MIM and rppd | 420 um² |
-| fine_interp (drawn) | 1 | 381, three MIM | 2850.5 um² |
-| Total, logic and regulator aside | | | about 12400 um² |
+| fine_interp (drawn) | 1 | 381, three MIM | 2821.6 um² |
+| Total, logic and regulator aside | | | about 12300 um² |
 
 ## Set-up and runs
 
