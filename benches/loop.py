@@ -383,12 +383,13 @@ def plot(path, errors, lock, corner):
     plt.close(figure)
 
 
-def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, fitted):
-    """The loop model, fitted in the lock band at this corner (`fitted`, from comparison_plant) and
-    calibrated on this bench's own open-loop band run, from the same start code. Both responses count
-    from their last cycle before the first move."""
+def model_comparison(folder, vdd, band, code, period, errors, lock, line, fine_step, fitted, pin):
+    """The loop model, fitted in the lock band at this corner (`fitted`, from comparison_plant),
+    calibrated on this bench's own open-loop band run and pinned to `pin`, the held-code run's pad error
+    at the lock code, from the same start code. Both responses count from their last cycle before the
+    first move."""
     transistor_cpu = spice.cpu()
-    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, fitted)
+    model = comparison.run_model(folder / "model", vdd, band, code, period, errors.size, line, fitted, pin)
     runs = [(errors, lock), (model["errors"], model["lock"])]
     starts = [start_error(trace, fine_step / 2)[0] for trace, _ in runs]
     length = min(trace.size - start for (trace, _), start in zip(runs, starts))
@@ -481,6 +482,16 @@ def main():
     print(f"start_phase_code = {code}")
     print(f"held_start_error_ps = {held[code] * 1e12:.1f}")
 
+    # The delay through the interpolator depends on the tap each input selects, which the model's one
+    # delay an input does not follow, so the model is pinned at the lock code, where the relock count is
+    # decided, from a held-code run there.
+    lock_code = int(round(phase))
+    data, nodesets = run_held(folder, "lock_code", period, vdd, (band, lock_code // 8, lock_code % 8), bias,
+                              nodesets, CHECK_CYCLES, core)
+    pin = (lock_code, held_error(data, period))
+    print(f"held_lock_code = {lock_code}")
+    print(f"held_lock_error_ps = {pin[1] * 1e12:.1f}")
+
     # closed loop
     deck, probes = closed_loop_deck(folder, period, args.cycles + LEAD_IN, vdd, (band, code // 8, code % 8), bias,
                                     core)
@@ -545,7 +556,7 @@ def main():
     if args.plot:
         plot(args.plot, errors, lock, name)
 
-    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, fit.result())
+    model_comparison(folder, vdd, band, code, period, errors, lock, table, fine_step, fit.result(), pin)
     fitter.shutdown()
     print(f"bench_ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 

@@ -148,6 +148,17 @@ later than the settled held runs, partly from duty_adj, whose rising delay moves
 closed loop (rep_in 182.4 to 184.3 ps after ck_out over the run) while the model holds it at
 mid-code.
 
+**The pin at the lock code went out with the relock gear.** Taking the gear out again (commit 8b86ea0)
+restored the loop bench and the comparison of a commit from before the pin, and model agreement at
+fast fell to 27.59 % in the CI run of that commit. In that run's loop at fast the model sat 8 to 11 ps
+below the transistors all along (−122.2 against −114.1 ps at the start, phase code 57), so its updates
+after the first move read −35.6 and +23.6 ps where the transistors read −24.4 and +33.3 ps, and each
+crossed the ±25 ps bound on the other side (relock 21 against 29 cycles from the first move). The
+bench again holds the codes at the lock code for four cycles and pins the model there. Recomputed
+from that run's own waveforms and the same fit, the figure is 1.42 % (held error +20.9 ps at code
+67); pinned at the start code instead it is 0.91 %, but the relock count is decided near lock, so the
+pin stays there.
+
 **The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
 (three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
 traces of the loop model at the three corners (fits of the blocks of commit e668162) showed three

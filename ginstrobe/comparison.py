@@ -109,13 +109,27 @@ def calibrate(plant, band, forward, taps):
     return plant
 
 
-def run_model(folder, vdd, band, code, period, cycles, line, fitted=None):
+def pinned(plant, band, code, error, period):
+    """The plant with its rising forward delay moved so that the pad error at phase code `code` is
+    `error`, as a held-code run of the core reads it there. The tap table stays as calibrated."""
+    if not np.isfinite(error) or abs(error) >= period / 2 or not 0 <= code <= 128:
+        raise ComparisonError(f"a pad error of {error!r} s at code {code!r} cannot pin the model")
+    delay = plantfit.pad_delay(plant, band, code)
+    shift = (error - delay + period / 2) % period - period / 2
+    plant = dict(plant)
+    plant["replica"] = plant["replica"] + np.array([shift, 0.0])
+    return plant
+
+
+def run_model(folder, vdd, band, code, period, cycles, line, fitted=None, pin=None):
     """Fit the band (or take `fitted`, the plant and CPU time that comparison_plant gave for it),
-    calibrate it on the open-loop line (forward delay, tap table), and run the model from the start code
-    in fine tracking. Returns its per-cycle errors and lock flags from the first cycle in fine tracking,
+    calibrate it on the open-loop line (forward delay, tap table), pin it to `pin`, a (phase code, pad
+    error) of a held-code run, when given, and run the model from the start code in fine tracking. Returns its per-cycle errors and lock flags from the first cycle in fine tracking,
     and the CPU times of the fit and the run."""
     plant, fit_cpu = fitted if fitted is not None else comparison_plant(folder / "fit", vdd, band, period)
     plant = calibrate(plant, band, *line)
+    if pin is not None:
+        plant = pinned(plant, band, *pin, period)
     folder.mkdir(parents=True, exist_ok=True)
     table = folder / "plant.mem"
     plantfit.write_table(table, plant)

@@ -86,6 +86,23 @@ def test_calibrate_sets_line_and_forward_delay():
         comparison.calibrate(plant, 1, np.nan, taps)
 
 
+def test_pin_moves_the_forward_delay_to_the_held_error():
+    plant = linear_plant()
+    period = 1 / 600e6
+    pad = comparison.plantfit.pad_delay
+    for error in (-111 * PS, 96 * PS):
+        pinned = comparison.pinned(plant, 0, 57, error, period)
+        wrapped = (pad(pinned, 0, 57) + period / 2) % period - period / 2
+        assert wrapped == pytest.approx(error, abs=0.001 * PS)
+        # one shift for every code: the steps and the falling edge stay as they were
+        assert pad(pinned, 0, 65) - pad(pinned, 0, 57) == pytest.approx(pad(plant, 0, 65) - pad(plant, 0, 57))
+        assert pad(pinned, 0, 57, 1) == pytest.approx(pad(plant, 0, 57, 1))
+        assert abs(pad(pinned, 0, 57) - pad(plant, 0, 57)) <= period / 2
+    for code, error in ((57, np.nan), (57, period), (129, 0.0), (-1, 0.0)):
+        with pytest.raises(measure.MeasureError):
+            comparison.pinned(plant, 0, code, error, period)
+
+
 def test_model_run_from_the_start_code(tmp_path, monkeypatch):
     plant = linear_plant()
     monkeypatch.setattr(comparison, "comparison_plant", lambda folder, vdd, band, period: (plant, 0.0))
