@@ -150,7 +150,7 @@ mid-code.
 
 **The pin at the lock code went out with the relock gear.** Taking the gear out again (commit 8b86ea0)
 restored the loop bench and the comparison of a commit from before the pin, and model agreement at
-fast fell to 27.59 % in the CI run of that commit. In that run's loop at fast the model sat 8 to 11 ps
+fast fell to 27.59 % in the CI run of da5d707. In a loop run at fast of that commit the model sat 8 to 11 ps
 below the transistors all along (−122.2 against −114.1 ps at the start, phase code 57), so its updates
 after the first move read −35.6 and +23.6 ps where the transistors read −24.4 and +33.3 ps, and each
 crossed the ±25 ps bound on the other side (relock 21 against 29 cycles from the first move). The
