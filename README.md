@@ -259,7 +259,9 @@ A run that ends SIGNOFF OPEN has failures that all stand in signoff/pending, eac
 that file also lists every part of the specification not built yet. signoff/fine_interp.toml signs
 off the drawn interpolator alone (DRC, LVS, its extraction and the fine-step rows on it). .ci/run
 starts `signoff run` on both configurations with 8 runs at a time each and runs the tests beside
-them, and prints each log whole once all have ended. Four planted faults, each a patch that signoff
+them, and prints each log whole once all have ended. The three loop runs are its longest path, so
+every other bench of signoff/ginstrobe.toml runs at nice 5, and the drawn block's configuration and
+the tests at nice 10. Four planted faults, each a patch that signoff
 applies to a copy, must turn a passing check into a failing one: a register field read from the wrong
 bits (logic bench), bias_gen's share switch gated by the wrong enable (bias bench, standby row),
 clk_mux's b-side pull-up drawn a tenth of its width (model bench, cold lock, which fails at slow)
