@@ -154,10 +154,36 @@ fast fell to 27.59 % in the CI run of da5d707. In a loop run at fast of that com
 below the transistors all along (−122.2 against −114.1 ps at the start, phase code 57), so its updates
 after the first move read −35.6 and +23.6 ps where the transistors read −24.4 and +33.3 ps, and each
 crossed the ±25 ps bound on the other side (relock 21 against 29 cycles from the first move). The
-bench again holds the codes at the lock code for four cycles and pins the model there. Recomputed
-from that run's own waveforms and the same fit, the figure is 1.42 % (held error +20.9 ps at code
-67); pinned at the start code instead it is 0.91 %, but the relock count is decided near lock, so the
-pin stays there.
+bench again holds the codes at the lock code for four cycles and pins the model there. The pin moves
+no transistor figure, so the comparison was recomputed from loop runs of da5d707 at each corner (their
+own waveforms, band runs and fits) with a held run at the lock code added:
+
+.. list-table:: Model against transistors, loop bench at 600 MHz, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Held error at the lock code
+     - Pinned at the lock code
+     - Pinned at the start code
+     - Not pinned
+   * - typical
+     - +15.0 ps at code 35
+     - 2.88 %
+     - 3.78 %
+     - 8.50 % (CI run of 8b86ea0)
+   * - slow
+     - −4.6 ps at code 88
+     - 3.04 %
+     - 1.57 %
+     - 2.10 % (CI run of 8b86ea0)
+   * - fast
+     - +20.9 ps at code 67
+     - 1.42 %
+     - 0.91 %
+     - 27.59 %
+
+Pinned at the start code the figures are a little lower at slow and fast, but the relock count is
+decided near lock, so the pin stays at the lock code.
 
 **The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
 (three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
