@@ -294,14 +294,14 @@ class Row:
 # gates on poly columns that run through all eight slots.
 SLOT = 2.62
 STACK_PITCH = 0.57
-MIDDLE_PITCH = 0.6
+MIDDLE_PITCH = 0.9
 Y_NMOS = 0.425
-Y_LOW = 0.98
+Y_LOW = 0.95
 Y_HIGH = 1.43
+Y_MIDDLE = 1.19
 PMOS_BOTTOM = 1.65
 Y_PMOS_VIA = 1.95
 Y_OUT_VIA = 2.0
-Y_OUT_JOG = 2.3
 Y_VDD_CONTACT = 2.18
 JOIN_PITCH = 1.0
 # first join track well clear of the top slot's vss bar, which it runs beside for its whole length
@@ -379,50 +379,43 @@ class UnitArray:
                 else:
                     sd(x, Y_PMOS_VIA, net_via=True)
             # en and ep to the middle on Metal2
-            far = self.middle_n[0] if side == "e" else self.middle_n[2]
+            far = self.middle[0] if side == "e" else self.middle[2]
             outer = gaps[3]
             box(METAL[2], min(outer, far) - 0.145, Y_NMOS - 0.1, max(outer, far) + 0.145, Y_NMOS + 0.1)
-            far = self.middle_p[0] if side == "e" else self.middle_p[2]
+            far = self.middle[0] if side == "e" else self.middle[2]
             outer = gaps[1]
             box(METAL[2], min(outer, far) - 0.145, Y_PMOS_VIA - 0.1, max(outer, far) + 0.145, Y_PMOS_VIA + 0.1)
 
-        # enable nmos: en | wb | out | w | on, gates contacted on the low row
-        a0, a1, a2 = self.middle_n
+        # Enable devices, the nmos (en | wb | out | w | on) under the pmos (ep | w | out | wb | op), so
+        # both drains sit on out's column. Their gates cross over: the nmos gates are contacted on the
+        # low row, the pmos gates on the high row, wb joins them on Metal1 round out's column and w on
+        # Metal2.
+        a0, a1, a2 = self.middle
+        m0, m1 = a0 + MIDDLE_PITCH / 2, a1 + MIDDLE_PITCH / 2
         box(ACTIV, a0 - 0.15, 0.27, a2 + 0.15, 0.27 + UNIT_ENABLE_NMOS_W)
-        for x in (a0, a2):
+        box(ACTIV, a0 - 0.15, PMOS_BOTTOM, a2 + 0.15, pmos_top)
+        for x in (a0, a1, a2):
             sd(x, Y_NMOS, net_via=True)
-        sd(a1, Y_NMOS, net_via=True)
-        d.square(METAL[2], a1, Y(Y_NMOS), 0.195)
-        d.square(VIA[2], a1, Y(Y_NMOS), 0.095)
-        for x in (a0 + MIDDLE_PITCH / 2, a1 + MIDDLE_PITCH / 2):
+        sd(a0, Y_PMOS_VIA, net_via=True)
+        sd(a2, Y_PMOS_VIA, net_via=True)
+        sd(a1, Y_OUT_VIA, net_via=True)
+        for y in (Y_NMOS, Y_OUT_VIA):
+            d.square(METAL[2], a1, Y(y), 0.195)
+            d.square(VIA[2], a1, Y(y), 0.095)
+        for x in (m0, m1):
             box(POLY, x - LENGTH / 2, 0.27 - 0.18, x + LENGTH / 2, Y_LOW)
-        wb_n, w_n = a0 + MIDDLE_PITCH / 2, a1 + MIDDLE_PITCH / 2
-        pc(wb_n, Y_LOW)
-        pc(w_n, Y_LOW)
-
-        # enable pmos: ep | w | out | wb | op, gates contacted on the high row
-        p0, p1, p2 = self.middle_p
-        box(ACTIV, p0 - 0.15, PMOS_BOTTOM, p2 + 0.15, pmos_top)
-        sd(p0, Y_PMOS_VIA, net_via=True)
-        sd(p2, Y_PMOS_VIA, net_via=True)
-        sd(p1, Y_OUT_VIA, net_via=True)
-        d.square(METAL[2], p1, Y(Y_OUT_VIA), 0.195)
-        d.square(VIA[2], p1, Y(Y_OUT_VIA), 0.095)
-        # up off the op line before turning to out's column
-        box(METAL[3], p1 - 0.1, Y_OUT_VIA - 0.145, p1 + 0.1, Y_OUT_JOG + 0.1)
-        box(METAL[3], p1 - 0.1, Y_OUT_JOG - 0.1, a1 + 0.1, Y_OUT_JOG + 0.1)
-        w_p, wb_p = p0 + MIDDLE_PITCH / 2, p1 + MIDDLE_PITCH / 2
-        for x in (w_p, wb_p):
             box(POLY, x - LENGTH / 2, Y_HIGH, x + LENGTH / 2, pmos_top + 0.18)
-        pc(w_p, Y_HIGH, via=True)
-        pc(wb_p, Y_HIGH)
+        pc(m0, Y_LOW)
+        pc(m1, Y_LOW, via=True)
+        pc(m0, Y_HIGH, via=True)
+        pc(m1, Y_HIGH)
 
-        # weight inverter between them: wb | w | vdd and wb | w | vss
+        # weight inverter beside them: wb | w | vss and wb | w | vdd
         drain, gate, supply = self.inverter
         box(ACTIV, drain - 0.15, Y_NMOS - 0.15, supply + 0.15, Y_NMOS + 0.15)
         box(ACTIV, drain - 0.15, PMOS_BOTTOM, supply + 0.15, PMOS_BOTTOM + 0.6)
         box(POLY, gate - LENGTH / 2, Y_NMOS - 0.15 - 0.18, gate + LENGTH / 2, PMOS_BOTTOM + 0.6 + 0.18)
-        pc(gate, Y_HIGH, via=True)
+        pc(gate, Y_MIDDLE, via=True)
         sd(drain, Y_NMOS)
         sd(drain, Y_PMOS_VIA)
         box(METAL[1], drain - 0.08, Y_NMOS, drain + 0.08, Y_PMOS_VIA)
@@ -432,15 +425,15 @@ class UnitArray:
         sd(supply, vdd_y)
         box(METAL[1], supply - 0.08, vdd_y, supply + 0.08, SLOT)
 
-        # wb: pmos gate to the inverter on the high row, inverter to the nmos gate on the low row
-        box(METAL[1], wb_p, Y_HIGH - 0.08, drain, Y_HIGH + 0.08)
-        box(METAL[1], drain, Y_LOW - 0.08, wb_n, Y_LOW + 0.08)
-        # w: pmos gate to the inverter on Metal2, inverter to the nmos gate on Metal1
-        box(METAL[2], w_p - 0.145, Y_HIGH - 0.1, gate + 0.145, Y_HIGH + 0.1)
-        box(METAL[1], gate, Y_HIGH - 0.08, w_n + 0.08, Y_HIGH + 0.08)
-        box(METAL[1], w_n - 0.08, Y_LOW, w_n + 0.08, Y_HIGH + 0.08)
-        label = (w_p + gate) / 2
-        d.label(weight, label, Y(Y_HIGH), 2)
+        # wb: nmos gate, round out's column, pmos gate, inverter
+        box(METAL[1], m0, Y_LOW - 0.08, a1 + 0.08, Y_LOW + 0.08)
+        box(METAL[1], a1 - 0.08, Y_LOW - 0.08, a1 + 0.08, Y_HIGH + 0.08)
+        box(METAL[1], a1 - 0.08, Y_HIGH - 0.08, drain, Y_HIGH + 0.08)
+        # w: nmos gate, pmos gate and inverter on Metal2
+        box(METAL[2], m1 - 0.1, Y_LOW - 0.145, m1 + 0.1, Y_MIDDLE + 0.1)
+        box(METAL[2], m0 - 0.1, Y_MIDDLE - 0.1, m0 + 0.1, Y_HIGH + 0.145)
+        box(METAL[2], m0 - 0.1, Y_MIDDLE - 0.1, gate + 0.145, Y_MIDDLE + 0.1)
+        d.label(weight, (a2 + drain) / 2, Y(Y_MIDDLE), 2)
 
         # supply bars: vss on the slot's own edge, vdd on the edge it shares with the next slot
         box(METAL[1], self.left, -0.08, self.right, 0.08)
@@ -451,17 +444,15 @@ class UnitArray:
         self.left = x0
         self.taps = (x0 + 0.4, None)
         self.even_gaps = [x0 + 1.3 + STACK_PITCH * index for index in range(10)]
-        p0 = self.even_gaps[9] + 0.5
-        self.middle_p = [p0, p0 + MIDDLE_PITCH, p0 + 2 * MIDDLE_PITCH]
-        drain = self.middle_p[2] + 0.6
+        a0 = self.even_gaps[9] + 0.6
+        self.middle = [a0, a0 + MIDDLE_PITCH, a0 + 2 * MIDDLE_PITCH]
+        drain = self.middle[2] + 0.6
         self.inverter = [drain, drain + 0.45, drain + 0.75]
-        a0 = self.inverter[2] + 0.6
-        self.middle_n = [a0, a0 + MIDDLE_PITCH, a0 + 2 * MIDDLE_PITCH]
-        start = self.middle_n[2] + 0.6
+        start = self.inverter[2] + 0.6
         self.odd_gaps = [start + STACK_PITCH * (9 - index) for index in range(10)]
         self.taps = (x0 + 0.4, self.odd_gaps[0] + 1.0)
         self.right = self.taps[1] + 0.4
-        self.out_x = self.middle_n[1]
+        self.out_x = self.middle[1]
         return self.right
 
     def draw(self, y0):
