@@ -1031,14 +1031,13 @@ for each group, and every column runs up to the highest track so that all have o
 on and op reach the middle on Metal2 over their strips, and out runs down a Metal3 column through
 every slot's enable drains.
 
-The middle of a slot holds the enable nmos (en, wb, out, w, on) on the nmos row and the enable pmos
-(ep, w, out, wb, op) on the pmos row, side by side with the weight inverter between them. Their
-gates are contacted in two rows between the strips, the nmos gates on the lower and the pmos gates
-on the higher, because the two devices' gate order is crossed. wb runs from the pmos gate to the
-inverter on the higher row and on to the nmos gate on the lower one; w runs from the pmos gate to
-the inverter on Metal2 and on to the nmos gate on Metal1. The enable devices are drawn as one finger
-each, where the schematic has two, and the even and odd devices share out's drain; LVS compares
-their total width.
+The middle of a slot holds the enable nmos (en, wb, out, w, on) under the enable pmos (ep, w, out,
+wb, op), so both share out's column, and the weight inverter beside them. The two devices' gate
+order is crossed, so their gates stop short of each other: the nmos gates are contacted on a low row
+and the pmos gates on a high row between the strips. wb runs on Metal1 from the nmos gate round
+out's column to the pmos gate and on to the inverter's drains, and w joins the other two gates and
+the inverter's gate on Metal2. The enable devices are drawn as one finger each, where the schematic
+has two, and the even and odd devices share out's drain; LVS compares their total width.
 
 Each group's three selects sit in a column of three slots, every second one mirrored. A select is
 one nmos and one pmos strip (supply, tap, inner node, enable, group node, enable, inner node, tap,
@@ -1053,7 +1052,7 @@ Each tap enters on a Metal1 line at its column's left edge, the same in every sl
 The script's ``--lengths`` option prints each net's drawn length on Metal2 to Metal4. Every group
 net comes out at 13.8 um there (its node column and stack pads); its poly columns and Metal1 track
 are the same for the three groups of a side, and the odd side is the mirror image of the even one.
-The extraction of commit c210eb7 gives each group node 12.5 to 12.8 fF, out 13.8 fF and each tap
+The extraction of commit 0b36c90 gives each group node 12.4 to 12.9 fF, out 11.9 fF and each tap
 1.05 to 1.06 fF. out leaves the array's foot on Metal5 and drops onto each load's top-plate pad.
 
 **V1.c1: the supply bars were narrower than their vias at the straps.** The 0.16 um bars took a
@@ -1078,14 +1077,16 @@ Metal2 above the end of k1's Metal3 column and reaches the node on Metal3.
 **The group nodes differed by 1.1 fF.** With the tracks in group order, e0's track ran 0.39 um
 from the top slot's vss bar, and e2 has the array's two edge columns, so it couples least to the
 other groups (e0 13.37, e1 12.50 and e2 12.29 fF, extraction of a working copy). The first track
-now stands 1.2 um above the array and group 2 takes it, which leaves 12.5 to 12.8 fF.
+now stands 1.2 um above the array and group 2 takes it, which leaves 12.5 to 12.8 fF (extraction
+of commit 36d62bb).
 
 **With the units in the array and the selects still in rows, the group nodes carried 25 fF.** A
 first step kept the selects, keepers and straps of the row floor plan below and put the unit array
 under them. The group nodes came to 22.5 to 25.2 fF and out to 19.2 fF, and tap to output took
 377.6 ps at typical, 535.1 ps at slow and 273.7 ps at fast (``signoff run
-signoff/fine_interp.toml``, extracted, an uncommitted working copy before commit 36d62bb). The straps ran the
-height of the nine select rows, and the selects' own inner nodes coupled 7.6 fF to each group node.
+signoff/fine_interp.toml``, extracted, an uncommitted working copy before commit 36d62bb). The
+straps ran the height of the nine select rows, and the selects' own inner nodes coupled 7.6 fF to
+each group node.
 
 **out ran beside the band row's supply tracks.** With out on the lowest track of the band row's
 channel, from the strap to the three loads, out carried 17.7 fF, and the band row's part alone
@@ -1095,14 +1096,23 @@ load's top-plate pad, which leaves 13.8 fF (extraction of commit c210eb7). Tap t
 went from 317.6 to 312.5 ps (fine bench of ``signoff run signoff/fine_interp.toml``, extracted,
 commits 36d62bb and c210eb7).
 
-**The array block is still 1.2 times slower than the schematic.** Tap to output in band 0 is 312.5,
-447.4 and 225.1 ps at typical, slow and fast against 263, 371 and 193 ps on the schematic (fine
-bench of ``signoff run signoff/fine_interp.toml``, extracted, commit c210eb7), 1.19, 1.21 and 1.17
+**out jogged from each pmos drain to its column.** The enable pmos first sat beside the enable nmos,
+with the inverter between them, so each slot took a 3.2 um Metal3 jog from the pmos drain to out's
+column; the jogs and their via stacks carried about 3.5 fF of out's 13.8 fF (extraction of a working
+copy without them, against commit c210eb7). With the pmos over the nmos and the Metal1 and Metal2
+crossing of w and wb between them, out carries 11.9 fF (extraction of commit 0b36c90). Both contact
+rows now have pads on the same gate columns, and 0.45 um apart they left the poly pads 0.15 um apart
+(Gat.b) and the Metal1 pads 0.17 um (M1.b); the low row moved down by 30 nm. Tap to
+output stayed at 312.6 ps at typical (312.5 ps before), while the steps came out more even (0.721
+to 1.206 of the mean at fast, against 0.704 to 1.217), both from the fine bench of ``signoff run
+signoff/fine_interp.toml`` on commits 0b36c90 and c210eb7.
+
+**The array block is still 1.2 times slower than the schematic.** Tap to output in band 0 is 312.6,
+448.4 and 224.9 ps at typical, slow and fast against 263, 371 and 193 ps on the schematic (fine
+bench of ``signoff run signoff/fine_interp.toml``, extracted, commit 0b36c90), 1.19, 1.21 and 1.17
 times. Of a group node's 12.6 fF, the poly columns with their run up to the tracks take about half
 (the slot pitch of 2.62 um is set by the middle's two contact rows), the 15.6 um join tracks about
-2 fF, and the selects and node columns the rest. Of out's 13.8 fF, the Metal3 jogs from the eight
-pmos drains to out's column and their via stacks take about 3.5 fF (extraction of a working copy
-without them).
+2 fF, and the selects and node columns the rest.
 
 The notes below concern the row floor plans before the array (the last at commit 3ff2dcd) and the
 merge-stage attempt.

@@ -182,22 +182,22 @@ doc/plots/fine_interp_layout.png shows the block (made by layout/plot_fine_inter
 
 signoff/fine_interp.toml signs the block off alone: DRC, LVS, the extraction, the fine bench on the
 extracted netlist at three corners, and a layout fault (the odd selects landed one tap high), which
-LVS catches. Its run on commit c210eb7 ended SIGNOFF PASS. The block measures 2821.6 um²
+LVS catches. Its run on commit 0b36c90 ended SIGNOFF PASS. The block measures 2848.5 um²
 (signoff's fine_interp.area_um2, same run), against 10604 um² for the row floor plan before it
-(commit 3ff2dcd). Its extraction carries 12.5 to 12.8 fF on each group node and 13.8 fF on out,
+(commit 3ff2dcd). Its extraction carries 12.4 to 12.9 fF on each group node and 11.9 fF on out,
 against 40 to 43 and 30 fF in the row floor plan.
 
 | Figure, band 0 at 600 MHz | Typical, schematic | Typical, extracted | Slow, schematic | Slow, extracted | Fast, schematic | Fast, extracted |
 |---|---|---|---|---|---|---|
-| Tap to output | 263 ps | 312.5 ps | 371 ps | 447.4 ps | 193 ps | 225.1 ps |
-| Fine step, smallest over mean, every band | 0.723 | 0.786 | 0.800 | 0.863 | 0.645 | 0.704 |
-| Fine step, largest over mean, every band | 1.222 | 1.135 | 1.124 | 1.067 | 1.329 | 1.217 |
-| Mean fine step, band 0 | 15.01 ps | 14.57 ps | 19.43 ps | 18.86 ps | 12.29 ps | 11.96 ps |
+| Tap to output | 263 ps | 312.6 ps | 371 ps | 448.4 ps | 193 ps | 224.9 ps |
+| Fine step, smallest over mean, every band | 0.723 | 0.803 | 0.800 | 0.880 | 0.645 | 0.721 |
+| Fine step, largest over mean, every band | 1.222 | 1.119 | 1.124 | 1.058 | 1.329 | 1.206 |
+| Mean fine step, band 0 | 15.01 ps | 14.99 ps | 19.43 ps | 19.42 ps | 12.29 ps | 12.25 ps |
 
 The extracted columns come from the fine bench of `signoff run signoff/fine_interp.toml` on commit
-c210eb7 (245, 240 and 286 s of ngspice CPU at typical, slow and fast). The schematic columns are the
+0b36c90 (265, 258 and 277 s of ngspice CPU at typical, slow and fast). The schematic columns are the
 fine bench of `signoff sim signoff/ginstrobe.toml fine` at each corner on commit bba7ae8, whose
-interpolator schematic is that of c210eb7 (217, 238 and 242 s). That schematic no longer holds the
+interpolator schematic is that of 0b36c90 (217, 238 and 242 s). That schematic no longer holds the
 wire estimates of 1.5 and 4 fF, because LVS refuses ideal capacitors. With them, the same bench gave
 276 ps from tap to output at typical (commit e62a301), the first layout 703 ps (commit 9dd62b9) and
 the row floor plan 509 ps (commit 3ff2dcd).
@@ -211,23 +211,23 @@ keeps simulating the schematic until the extracted block comes within about 15 %
 each group node and 8 fF on out for that (design notes, Drawn interpolator).
 
 The whole IP's area below is an estimate. The interpolator is the drawn figure; every other block is
-its transistor count at the drawn block's 7.41 um² a device (2821.6 um² over 381 devices), plus its
+its transistor count at the drawn block's 7.48 um² a device (2848.5 um² over 381 devices), plus its
 MIM capacitors and resistors with 0.6 and 0.5 um of margin a side. The routed logic is left out,
 because its area comes from the flow run, and so is rail_ldo, which is not yet in dll_core.
 
 | Block | Copies | Devices each | Area, estimate |
 |---|---|---|---|
-| coarse_cell | 17 | 14, three MIM | 2300 um² |
-| sa_flop and its dummy | 8 + 8 | 23 and 15 | 2250 um² |
-| bbpd | 2 | 84 | 1250 um² |
-| clk_mux | 7 | 16 | 830 um² |
+| coarse_cell | 17 | 14, three MIM | 2320 um² |
+| sa_flop and its dummy | 8 + 8 | 23 and 15 | 2270 um² |
+| bbpd | 2 | 84 | 1260 um² |
+| clk_mux | 7 | 16 | 840 um² |
 | ck_rx | 2 | 22, MIM and rppd | 730 um² |
 | ck_buf and its dummies | 1 + 3 | 4 | 120 um² |
 | bias_gen | 1 | 34, two 10 um MIM, resistors | 900 um² |
-| duty_adj | 1 | 39, MIM | 640 um² |
+| duty_adj | 1 | 39, MIM | 650 um² |
 | replica | 1 | 32, MIM and rppd | 420 um² |
-| fine_interp (drawn) | 1 | 381, three MIM | 2821.6 um² |
-| Total, logic and regulator aside | | | about 12300 um² |
+| fine_interp (drawn) | 1 | 381, three MIM | 2848.5 um² |
+| Total, logic and regulator aside | | | about 12400 um² |
 
 ## Set-up and runs
 
