@@ -442,7 +442,6 @@ class UnitArray:
     def place(self, x0):
         """Sets the array's columns from its left edge x0; returns its right edge."""
         self.left = x0
-        self.taps = (x0 + 0.4, None)
         self.even_gaps = [x0 + 1.3 + STACK_PITCH * index for index in range(10)]
         a0 = self.even_gaps[9] + 0.6
         self.middle = [a0, a0 + MIDDLE_PITCH, a0 + 2 * MIDDLE_PITCH]
@@ -471,12 +470,10 @@ class UnitArray:
         for index in range(9):
             y = y0 + SLOT * index
             for x in (tap, right_tap):
-                if index % 2 == 0:
-                    d.square(ACTIV, x, y, 0.18)
-                    d.square(PSD, x, y, 0.26)
-                else:
-                    d.square(ACTIV, x, y, 0.18)
+                d.square(ACTIV, x, y, 0.18)
                 d.square(CONT, x, y, 0.08)
+                if index % 2 == 0:
+                    d.square(PSD, x, y, 0.26)
         for index in range(1, 8, 2):
             y = y0 + SLOT * index
             reach = SLOT - PMOS_BOTTOM + 0.31
@@ -504,11 +501,11 @@ class UnitArray:
     def height(self):
         return 8 * SLOT + JOIN_GAP + 2 * JOIN_PITCH + 1.0
 
-    def join(self, net, low, high, strap):
-        """A group's join track from low to high, up to Metal3 at its strap."""
+    def join(self, net, low, high, node_x):
+        """A group's join track from low to high, up to Metal3 under its select column's node."""
         y = self.join_y[net]
         self.d.box(METAL[1], low - 0.15, y - 0.13, high + 0.15, y + 0.13, net)
-        self.stack(strap, y, 3)
+        self.stack(node_x, y, 3)
 
     def stack(self, x, y, layer):
         """Vias from Metal1 up to the given layer, with pads that meet the area rules."""
