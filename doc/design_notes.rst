@@ -182,8 +182,11 @@ own waveforms, band runs and fits) with a held run at the lock code added:
      - 0.91 %
      - 27.59 %
 
-Pinned at the start code the figures are a little lower at slow and fast, but the relock count is
-decided near lock, so the pin stays at the lock code.
+The lock-code column was recomputed from those runs' waveforms and fits, and the fast figure was then
+confirmed by a whole loop bench run of e45dbc0 (1.42 %). The start-code column at typical and slow
+comes from whole loop bench runs of a working copy that pinned the model at the held start code, and
+at fast from the same recomputation. Pinned at the start code the figures are a little lower at slow
+and fast, but the relock count is decided near lock, so the pin stays at the lock code.
 
 **The sweep lost its updates to overshoots, tap stops and the lock count.** With the fine-step gear
 (three moves of two, three or four steps by step class, a fourth of at most two, then single steps),
