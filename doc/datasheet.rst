@@ -41,7 +41,9 @@ The second detector, which compares the complementary receiver outputs and gives
 drawn. dll_clk leaves through out_mux, a fixed-select copy of the clock mux, so that the path to the
 real tree carries the same mux delay as the path into the replica. The loop locks when the receiver,
 line, interpolator, mux, tree and driver delays add up to a whole number N of CK periods, and we
-lock with the smallest N that the line reaches.
+lock with the smallest N that the line reaches. At slow transistors with bcs passives (1.14 V,
+125 °C) the loop fails to lock at 600 MHz, and cal_fail stays low (Crossings of the specification's
+ranges).
 
 The code-dependent delay (bias_gen, the muxes, the line, the interpolator and duty_adj) is to move
 onto a regulated rail, vdll, to cut supply-induced jitter. Its regulator, rail_ldo, is built and
@@ -63,7 +65,11 @@ supply pair.
    * - ck_p, ck_n
      - in
      - dll_core
-     - CK from the pins, differential, crossing at half the supply
+     - CK from the pins, differential, crossing at half the supply. The loop figures are for CK legs
+       of ±0.25 V about half the supply from 50 Ω sources with 40 ps (20 to 80 %) edges and no pin
+       capacitance, with the phase error read against the sources' crossing. Slower CK edges delay
+       the input receiver against its copy and move the lock point late, so the static phase error
+       row holds only for CK edges this fast.
    * - dll_clk
      - out
      - dll_core

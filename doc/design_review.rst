@@ -397,3 +397,9 @@ to the rail's wiring into dll_core, which follows.
      - Open. Launching the selects at zero weight and the weight one CK later still left short pulses
        (design notes, control logic).
      - Loop bench ``dll_clk_min_pulse_from_resume_ps`` at three corners: *not met yet*.
+   * - 38
+     - At slow_bcs and 600 MHz band 0's code has no lock point; the loop cycles without lock or
+       cal_fail. CK edges slower than the loop bench's move the lock point late.
+     - major
+     - Open; the datasheet names both.
+     - *not run yet*

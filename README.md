@@ -50,10 +50,13 @@ with junction areas and estimated wire loads; the drawn interpolator (below) is 
 these benches. Every figure comes from the clean-clone CI run of commit 74935bb (`.ci/run`, `signoff
 run signoff/ginstrobe.toml`, one run a bench, corner and frequency, the detector bench over 30
 mismatch samples a corner), except the supply figure at fast and 600 MHz (†), whose bench found no
-operating point in that run and comes from `signoff sim` of the supply bench on commit 29fc1ef, which
-mends that. Model rows come from the loop model (the logic RTL around a plant whose tables were
-fitted from transistor runs of the blocks at that corner in the same run). Rows not met, and parts
-not built, stand in signoff/pending.
+operating point in that run and comes from `signoff sim` of the supply bench on commit 29fc1ef,
+which mends that. Model rows come from the loop model (the logic RTL around a plant whose tables
+were fitted from transistor runs of the blocks at that corner in the same run). Rows not met, and
+parts not built, stand in signoff/pending. The loop figures are for CK legs of ±0.25 V about half
+the supply from 50 Ω sources with 40 ps (20 to 80 %) edges and no pin capacitance, with the phase
+error read against the sources' crossing. Slower CK edges delay the input receiver against its copy
+and move the lock point late, so the static phase error row holds only for CK edges this fast.
 
 | Row | Limit | Typical | Slow | Fast | Run | Source |
 |---|---|---|---|---|---|---|
