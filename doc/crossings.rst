@@ -70,12 +70,13 @@ exits non-zero while any bench fails at a crossing.
 The loop bench (26 to 30 minutes of ngspice CPU a corner) and the supply bench (two runs of 12 to 15
 minutes a corner) were not run at the crossings. Their rows (lock, relock, static error, jitter,
 falling edges and supply jitter) have no crossing figures. At slow_bcs the loop fails to lock at 600
-MHz (a transistor loop of dll_core, with the drawn interpolator's extraction, and the dll_ctrl RTL,
-from a supply ramp and reset): band search keeps band 0 with a code whose one-period lock point lies
-below code 0, tracking runs into the end stop, the sequencer returns to band search, and the same
-code is loaded again, so neither lock nor cal_fail rises. At 400 and 533 MHz the same loop locks
-there. The fixed path (interpolator, mux, replica) is slow at ss and 125 °C while the bcs trim
-capacitors make the coarse step small, so band 0's measure offset is too small there.
+MHz, in a run outside the benches and outside CI (a transistor loop of dll_core, with the drawn
+interpolator's extraction, and the dll_ctrl RTL, from a supply ramp and reset): band search keeps
+band 0 with a code whose one-period lock point lies below code 0, tracking runs into the end stop,
+the sequencer returns to band search, and the same code is loaded again, so neither lock nor
+cal_fail rises. At 400 and 533 MHz the same loop locks there. The fixed path (interpolator, mux,
+replica) is slow at ss and 125 °C while the bcs trim capacitors make the coarse step small, so band
+0's measure offset is too small there.
 
 Results
 -------
@@ -158,8 +159,9 @@ printed for comparison.
      - −16.8 to +16.2 ps
 
 The band-accepted row checks only that the corrected code lies in 2 to 13, not that the loaded code
-has a lock point. At slow_bcs and 600 MHz band 0's code lies inside that window, but its one-period
-lock point lies below code 0, so the loop cannot lock from it (above).
+has a lock point. The row's figures come from commit 05dddac; in the later loop run above, band
+search at slow_bcs and 600 MHz also keeps band 0, whose code lies inside that window while its
+one-period lock point lies below code 0, so the loop cannot lock from it.
 
 The detector row has no value from signoff at any crossing, because the samples that failed at
 slow_cold void the row. Its ranges above are the mean ± 3 sigma of the offsets that the samples
